@@ -1,0 +1,41 @@
+# ---------------------------------------------------------------------------
+# Makefile: builds every view of PATIQ
+# ---------------------------------------------------------------------------
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt 1; set undo_type memory"
+
+export PDK ?= ihp-sg13g2
+
+.PHONY: all netlists setup test loop plots clean
+
+all: netlists
+
+# Python packages that the model, benches and tests import
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p $(@D)
+	python3 -m pip install -q numpy scipy matplotlib pytest
+	@touch $@
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
+	@mkdir -p $(@D) "$$HOME/.xschem"
+	$(XSCHEM) -o $(abspath $(@D)) -N $(@F) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+netlist/%: build/netlist/%.spice ;
+
+test: setup netlists
+	python3 -m pytest -q tests
+
+# closed loop at typical, then its lock-transient plot
+loop: setup netlists
+	signoff sim signoff/patiq.toml loop --corner typical
+	PYTHONPATH=model python3 -m patiq.plots lock build/signoff/patiq.sim.loop doc/plots/lock_typical.png
+
+clean:
+	rm -rf build

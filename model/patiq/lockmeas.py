@@ -1,0 +1,79 @@
+# ---------------------------------------------------------------------------
+# lockmeas.py: phase error and power of a loop transient
+# ---------------------------------------------------------------------------
+import numpy as np
+
+from .spice import crossings
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _checked(time, *signals):
+    time = np.asarray(time, float)
+    if time.ndim != 1 or time.size < 3:
+        raise MeasurementError("the time vector is missing or too short")
+    if not np.all(np.diff(time) > 0):
+        raise MeasurementError("time does not rise strictly")
+    arrays = []
+    for signal in signals:
+        signal = np.asarray(signal, float)
+        if signal.shape != time.shape:
+            raise MeasurementError("a signal and its time vector differ in length")
+        if not np.all(np.isfinite(signal)):
+            raise MeasurementError("a signal holds a value that is not a number")
+        arrays.append(signal)
+    return time, arrays
+
+
+def phase_errors(time, ref, fb, threshold):
+    """(reference edge times, fb edge minus reference edge) for every reference rising edge
+    that has a feedback rising edge within half a reference period. Positive: fb lags."""
+    time, (ref, fb) = _checked(time, ref, fb)
+    ref_edges = crossings(time, ref, threshold)
+    fb_edges = crossings(time, fb, threshold)
+    if ref_edges.size < 2 or fb_edges.size < 1:
+        raise MeasurementError(f"{ref_edges.size} reference and {fb_edges.size} feedback edges: no loop to measure")
+    half = 0.5 * np.median(np.diff(ref_edges))
+    nearest = np.searchsorted(fb_edges, ref_edges)
+    times, errors = [], []
+    for edge, index in zip(ref_edges, nearest):
+        near = [fb_edges[i] for i in (index - 1, index) if 0 <= i < fb_edges.size]
+        best = min(near, key=lambda other: abs(other - edge))
+        if abs(best - edge) < half:
+            times.append(edge)
+            errors.append(best - edge)
+    return np.array(times), np.array(errors)
+
+
+def hold_error(edge_times, errors, cycles=20):
+    """Worst |phase error| over the last cycles reference edges."""
+    edge_times, errors = np.asarray(edge_times, float), np.asarray(errors, float)
+    if errors.size < cycles or edge_times.size != errors.size:
+        raise MeasurementError(f"{errors.size} paired edges, fewer than the {cycles} the hold window needs")
+    if not np.all(np.isfinite(errors)):
+        raise MeasurementError("a phase error is not a number")
+    return float(np.max(np.abs(errors[-cycles:])))
+
+
+def settling_time(edge_times, errors, bound):
+    """Time of the first reference edge after which |error| stays within bound; None if never."""
+    edge_times, errors = np.asarray(edge_times, float), np.asarray(errors, float)
+    outside = np.nonzero(np.abs(errors) > bound)[0]
+    if outside.size == 0:
+        return float(edge_times[0])
+    if outside[-1] + 1 >= errors.size:
+        return None
+    return float(edge_times[outside[-1] + 1])
+
+
+def average_power(time, current, volts, start, stop):
+    """Mean of volts times the current drawn from a supply source over [start, stop].
+    ngspice gives a source's current flowing into its positive node, so a load draws a negative one."""
+    time, (current,) = _checked(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"the window {start:g} to {stop:g} s lies outside the run")
+    grid = np.linspace(start, stop, 4001)
+    drawn = -np.interp(grid, time, current)
+    return float(volts * np.trapezoid(drawn, grid) / (stop - start))

@@ -1,0 +1,119 @@
+# ---------------------------------------------------------------------------
+# test_lockmeas.py: phase error and power measurements
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from patiq.lockmeas import MeasurementError, average_power, hold_error, phase_errors, settling_time
+from patiq.spice import crossings
+
+PERIOD = 4e-9
+STEP = 1e-12
+
+
+def square(time, delays, edge=30e-12):
+    """A 1.2 V clock whose k-th rising edge is at k*PERIOD + delays[k], with linear edges."""
+    out = np.zeros_like(time)
+    for k, delay in enumerate(delays):
+        start = k * PERIOD + delay
+        rise = np.clip((time - start) / edge, 0, 1)
+        fall = np.clip((time - start - PERIOD / 2) / edge, 0, 1)
+        out += 1.2 * (rise - fall)
+    return out
+
+
+def clocks(errors):
+    time = np.arange(0, (len(errors) + 1) * PERIOD, STEP)
+    ref = square(time, [1e-9] * len(errors))
+    fb = square(time, [1e-9 + e for e in errors])
+    return time, ref, fb
+
+
+# ---- phase error ----
+
+def test_known_lag_and_sign():
+    errors = [100e-12 * 0.8 ** k for k in range(30)]
+    time, ref, fb = clocks(errors)
+    _, found = phase_errors(time, ref, fb, 0.6)
+    assert found == pytest.approx(errors, abs=0.05e-12)
+    assert found[0] > 0
+
+
+def test_lead_is_negative():
+    time, ref, fb = clocks([-37e-12] * 25)
+    _, found = phase_errors(time, ref, fb, 0.6)
+    assert np.all(found == pytest.approx(-37e-12, abs=0.05e-12))
+
+
+def test_falling_edges_are_not_taken():
+    time, ref, fb = clocks([5e-12] * 25)
+    _, found = phase_errors(time, ref, 1.2 - fb, 0.6)
+    assert not np.any(np.abs(found - 5e-12) < 1e-12)
+
+
+def test_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0])
+    assert crossings(time, np.array([0.0, 0.0, 1.0]), 0.25) == pytest.approx([1.25])
+
+
+# ---- hold window ----
+
+def test_hold_takes_worst_of_last_twenty_in_both_orders():
+    tail = [1e-12] * 19
+    for errors in ([50e-12] + [8e-12] + tail, [50e-12] + tail + [-8e-12]):
+        times = np.arange(len(errors)) * PERIOD
+        assert hold_error(times, errors) == pytest.approx(8e-12)
+
+
+def test_hold_needs_twenty_cycles():
+    with pytest.raises(MeasurementError):
+        hold_error(np.arange(19) * PERIOD, [1e-12] * 19)
+
+
+def test_hold_rejects_nan():
+    errors = [1e-12] * 20
+    errors[5] = float("nan")
+    with pytest.raises(MeasurementError):
+        hold_error(np.arange(20) * PERIOD, errors)
+
+
+def test_settling():
+    errors = [100e-12, 40e-12, 12e-12, 9e-12, -3e-12, 2e-12]
+    times = np.arange(6) * PERIOD
+    assert settling_time(times, errors, 10e-12) == pytest.approx(3 * PERIOD)
+    assert settling_time(times, errors[:3], 10e-12) is None
+
+
+# ---- garbled input ----
+
+def test_missing_feedback_fails():
+    time = np.arange(0, 40e-9, STEP)
+    with pytest.raises(MeasurementError):
+        phase_errors(time, square(time, [0] * 9), np.zeros_like(time), 0.6)
+
+
+def test_unequal_lengths_fail():
+    time, ref, fb = clocks([0] * 5)
+    with pytest.raises(MeasurementError):
+        phase_errors(time, ref, fb[:-1], 0.6)
+
+
+def test_time_must_rise():
+    time, ref, fb = clocks([0] * 5)
+    with pytest.raises(MeasurementError):
+        phase_errors(time[::-1], ref, fb, 0.6)
+
+
+# ---- power ----
+
+def test_power_of_known_current():
+    time = np.linspace(0, 10e-9, 1001)
+    current = np.where(time < 5e-9, -10e-3, -20e-3)
+    assert average_power(time, current, 1.2, 5e-9, 10e-9) == pytest.approx(24e-3, rel=1e-3)
+    assert average_power(time, current, 1.2, 0, 5e-9) == pytest.approx(12e-3, rel=1e-3)
+
+
+def test_power_window_outside_run_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(MeasurementError):
+        average_power(time, -np.ones_like(time), 1.2, 5e-9, 11e-9)

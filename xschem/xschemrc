@@ -1,0 +1,3 @@
+# xschemrc: kit symbols plus the project's cells
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [info script]]
