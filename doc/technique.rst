@@ -1,0 +1,133 @@
+.. ---------------------------------------------------------------------------
+.. technique.rst: amplitude-optimal tank bias, method and figures
+.. ---------------------------------------------------------------------------
+
+Amplitude-optimal tank bias
+===========================
+
+The oscillator's tail code is chosen so that the tank's own phase noise and the tail noise
+converted through the varactors are balanced. Tank noise falls as the amplitude rises, following
+the single-sideband expression with the loaded Q ("Design Issues of LC Tuned Oscillators for
+Integrated Transceivers", section II, eq. 1). The loaded Q includes the loading Q_T of the
+cross-coupled pair (section IV of the same paper). Tail noise modulates the amplitude, and the
+MOS varactors turn that modulation into phase noise through K_am/pm (section V). K_am/pm changes
+with the amplitude, so an optimum exists. The bias current is set against phase noise as in "The
+Design of 2.4-GHz CMOS LC-Tank Oscillators" (sections 4 and 5), where phase noise is simulated
+against the bias current of each topology. The tools are in ``patiq.technique`` and are run by
+the command bench ``technique``.
+
+1 Method
+--------
+
+1.1 Operating point
+~~~~~~~~~~~~~~~~~~~
+
+Every extraction is made at mid band (band code 8), with vctrl = vdd − 0.625 V (the pump's
+vmid). The deck is the tuning testbench of ``patiq.tuning``: the coil with its centre tap at
+vdd, the CML divider with 8 fF on each output, the peak detector, and 100 µA references from
+rppd resistors to vdd. The tail code is swept over the odd codes from 3 to 31. Each code is one
+transient of 8 ns with a time step of at most 1.25 ps (about 100 steps a cycle, trap
+integration), started by a 200 fC current kick across the tank. The first 4 ns let the
+amplitude settle and the last 4 ns are analysed. A code whose amplitude moves by more than 1 %
+between the two halves of that window is left out, because it is still ringing down or
+starting.
+
+1.2 C_eff and K_am/pm
+~~~~~~~~~~~~~~~~~~~~~
+
+The frequency is taken from the rising zero crossings of the differential tank voltage, and
+C_eff follows from ω0 = 1/√(L·C_eff) (section V, eq. 7). L is the coil's parallel-equivalent
+inductance across its two ends, from an AC run of the coil model at the median tank frequency of
+the sweep. The slope ∂C_eff/∂A0 at each code comes from a quadratic through the five codes
+nearest in amplitude, and gives K_am/pm = Q·(∂C_eff/∂A0)·A0/C_eff (section V, eq. 6) with Q the
+loaded Q of the same code. A0 is the peak of the fundamental of the differential tank voltage.
+A single quadratic over the whole sweep left systematic residuals of 0.5 fF, so the fit is
+local.
+
+C_eff falls with the amplitude at low codes and rises at high codes, so K_am/pm passes through
+zero inside the sweep. A code that lands on that null would show no tail noise at all, although
+the amplitude trim ends within a code of its target. The tail term therefore uses the K_am/pm
+of largest magnitude within half the spacing to each neighbouring code of the sweep (one code
+either side), printed as ``kampm_bound``.
+
+1.3 Q_T and the loaded Q
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The kit's MOSFETs report no terminal currents in a transient. The bench therefore simulates a
+copy of the VCO netlist in which a 0 V source is placed in the gate and the drain of each
+cross-coupled device, and every other element is left unchanged. The pair's parasitic current
+is the differential gate current, as the base current is in section IV. Its harmonics up to the
+ninth are each projected on the carrier's phase, the in-phase current is rebuilt from them, and
+R_IN is the carrier divided by that current over one cycle. Q_T = ⟨R_IN⟩/(ω0·L), which equals
+the paper's ω0·⟨R_IN⟩·C at resonance.
+
+The plain time average of R_IN used in section IV has no meaning for this pair. The in-phase
+third harmonic of the gate current is larger than its in-phase fundamental, so the in-phase
+current passes through zero inside the cycle and R_IN has a pole at every code and corner run.
+⟨R_IN⟩ is therefore the average of R_IN weighted by the carrier's power (1/⟨R_IN⟩ is the mean of
+v1²/R_IN over the mean of v1²). It draws the same power from the carrier as R_IN(t) does, and
+it equals the time average wherever R_IN is constant. The bench still attempts the time average
+and prints "pole" in its table where it is undefined.
+
+The rest of the tank (coil, varactors, bank, divider and detector) is measured by power balance.
+In steady state the in-phase fundamental of the pair's whole current (drains and gates) supplies
+every other loss, so it gives the parallel resistance of the rest and its Q, Q_tank. The loaded
+Q is Q_tank and Q_T in parallel.
+
+1.4 Noise budget
+~~~~~~~~~~~~~~~~
+
+The tank term is eq. 1 of section II with C = C_eff, the loaded Q and F = 1. The noise factor F
+of the pair is an assumption and is not extracted. The tail term follows section V through the
+frequency shift. From eq. 6 and eq. 7 a relative amplitude change δA/A0 moves the frequency by
+δω/ω0 = −(K_am/pm/2Q)·δA/A0. The tail current moves the amplitude by (∂A0/∂I)·δI, with ∂A0/∂I
+from a quadratic fit of A0 against the tail current over the sweep. The single-sideband noise is
+half of the phase spectrum that this frequency noise gives at the offset. With A0 = R·i1 it
+reduces to the section's rule of K_am/pm² times the tank's shaping applied to the AM noise. The
+tail current noise density is an ngspice ``.noise`` run of the VCO cell at its bias, with both
+tank ports tied to vdd through a sense source, so the pair is balanced and the tail branch is at
+its DC operating point. The density therefore includes the bench's bias resistor and the tail
+mirror, and it is an estimate from device noise.
+
+Both terms are evaluated at 1 MHz offset, and the code with the least sum is chosen (a tie goes
+to the lower code). Every phase-noise figure below is an estimate.
+
+2 Results
+---------
+
+The chosen operating point at each corner is given in the following table. Every figure comes
+from the command bench ``technique`` on the schematic netlists of vco, peak_det and cml_div2 at
+the corner named. The noise figures are estimates at 1 MHz offset from the tank frequency of
+band 8 at vmid, which is not the 8.0 GHz of the specification's phase-noise row.
+
+=============================  ===========  ===========  ===========
+Figure                         typical      slow         fast
+=============================  ===========  ===========  ===========
+tail_code                      15           31           11
+Tail current (mA)              5.41         7.02         5.45
+amplitude_mv (differential)    989          1140         1037
+Tank frequency (GHz)           7.744        7.450        8.048
+ceff_ff                        552.7        597.1        511.8
+kampm at the code              0.0004       −0.0034      0.064
+kampm_bound                    −0.031       −0.011       0.114
+qt                             10950        4811         8212
+Q_tank (rest of the tank)      7.33         7.22         7.29
+Loaded Q                       7.32         7.21         7.29
+Tank term (dBc/Hz)             −115.9       −116.3       −116.9
+Tail term (dBc/Hz)             −120.4       −133.5       −110.8
+Sum (dBc/Hz)                   −114.6       −116.2       −109.8
+Codes kept of 15               13           9            15
+=============================  ===========  ===========  ===========
+
+Q_T is between 2300 and 51000 over every code and corner run, so the pair's gate loading is
+negligible against the rest of the tank, whose Q of 7.0 to 7.5 sets the loaded Q. The tank Q
+is below the coil's own Q of 10 because the varactors, the bank switches, the divider and the
+peak detector load it.
+
+At the slow corner (ss, 1.14 V, 125 °C) codes 13 and below do not hold their amplitude within
+the window, and the K_am/pm null lies at the top of the DAC, so the full code is chosen. At the
+fast corner (ff, 1.26 V, −40 °C) the null falls between codes 9 and 11, and the tail term at
+the chosen code is within 1 dB of the sum. The tail term is estimated 5.9 dB below the sum at
+typical, 17.2 dB at slow and 1.0 dB at fast, against the 6 dB of the specification's stretch
+row on tail upconversion. That row is judged by the oscillator's own phase-noise bench, not by
+these figures.

@@ -1,0 +1,623 @@
+# ---------------------------------------------------------------------------
+# technique.py: tank amplitude set against AM-to-PM conversion
+# ---------------------------------------------------------------------------
+# Method from "Design Issues of LC Tuned Oscillators for Integrated Transceivers":
+# the single-sideband expression (section II, eq. 1), Q_T from the in-phase current
+# of the transconductor (section IV), and K_am/pm with C_eff from the period
+# (section V, eqs. 6 and 7). Bias against phase noise follows "The Design of
+# 2.4-GHz CMOS LC-Tank Oscillators" (sections 4 and 5).
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import spice, tuning
+
+BOLTZMANN = 1.380649e-23
+OFFSET = 1e6
+HARMONICS = 9
+SAMPLES = 256
+
+# The pair's own channel noise is taken as F = 1 in eq. 1. It is an assumption,
+# not an extraction, and the tank term moves by 10*log10((1 + F) / 2) with it.
+NOISE_FACTOR = 1.0
+
+
+# ---------------------------------------------------------------------------
+# Input checks
+# ---------------------------------------------------------------------------
+def _vector(values, what, size=None, least=1):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not a list of numbers") from None
+    if array.ndim != 1 or array.size < least:
+        raise ValueError(f"{what} needs {least} values or more")
+    if size is not None and array.size != size:
+        raise ValueError(f"{what} holds {array.size} values, not {size}")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{what} holds a value that is not a number")
+    return array
+
+
+def _positive(value, what):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{what} is not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise ValueError(f"{what} must be a positive number, not {value}")
+    return value
+
+
+def _waveform(time, *signals):
+    time = _vector(time, "time", least=3)
+    if not np.all(np.diff(time) > 0):
+        raise ValueError("time does not rise strictly")
+    return time, [_vector(signal, "signal", size=time.size) for signal in signals]
+
+
+# ---------------------------------------------------------------------------
+# C_eff and K_am/pm
+# ---------------------------------------------------------------------------
+def effective_capacitance(frequency, inductance):
+    """C_eff from w0 = 1/sqrt(L*C_eff), for one frequency or an array of them."""
+    inductance = _positive(inductance, "inductance")
+    frequency = _vector(np.atleast_1d(frequency), "frequency")
+    if np.any(frequency <= 0):
+        raise ValueError("a frequency is not positive")
+    capacitance = 1 / ((2 * math.pi * frequency) ** 2 * inductance)
+    return capacitance if capacitance.size > 1 else float(capacitance[0])
+
+
+def local_fit(x, y, degree=2, span=5, at=None):
+    """Value and slope of y at each point of at (default x), from a polynomial through the
+    span nearest points of x."""
+    x = _vector(x, "x", least=degree + 1)
+    y = _vector(y, "y", size=x.size)
+    at = x if at is None else _vector(at, "at")
+    if np.unique(x).size < degree + 1:
+        raise ValueError(f"a fit of degree {degree} needs {degree + 1} distinct points")
+    span = max(span, degree + 1)
+    value, slope = np.empty_like(at), np.empty_like(at)
+    for index, centre in enumerate(at):
+        near = np.argsort(np.abs(x - centre), kind="stable")[:span]
+        if np.unique(x[near]).size < degree + 1:
+            raise ValueError(f"the points near {centre:g} repeat")
+        fit = np.polynomial.Polynomial.fit(x[near], y[near], degree)
+        value[index], slope[index] = fit(centre), fit.deriv()(centre)
+    return value, slope
+
+
+def _sweep(amplitude, capacitance, quality, degree):
+    amplitude = _vector(amplitude, "amplitude", least=degree + 1)
+    capacitance = _vector(capacitance, "capacitance", size=amplitude.size)
+    quality = np.broadcast_to(np.asarray(quality, dtype=float), amplitude.shape)
+    if np.any(amplitude <= 0) or np.any(capacitance <= 0) or not np.all(quality > 0):
+        raise ValueError("amplitude, capacitance and Q must be positive")
+    return amplitude, capacitance, quality
+
+
+def am_to_pm(amplitude, capacitance, quality, degree=2, span=5):
+    """K_am/pm = Q*(dC_eff/dA0)*A0/C_eff at each amplitude, from a local polynomial fit."""
+    amplitude, capacitance, quality = _sweep(amplitude, capacitance, quality, degree)
+    fitted, slope = local_fit(amplitude, capacitance, degree, span)
+    return quality * slope * amplitude / fitted
+
+
+def am_to_pm_bound(amplitude, capacitance, quality, degree=2, span=5):
+    """K_am/pm of largest magnitude within half the spacing to each neighbouring amplitude.
+
+    K_am/pm can pass through zero between two codes, and a code that lands on the null
+    would show no tail noise at all. The trim ends within a code of its target, so the
+    tail term takes the worst K_am/pm over that interval."""
+    amplitude, capacitance, quality = _sweep(amplitude, capacitance, quality, degree)
+    order = np.argsort(amplitude, kind="stable")
+    ranked = amplitude[order]
+    middle = 0.5 * (ranked[:-1] + ranked[1:])
+    lower = np.concatenate([ranked[:1], middle])
+    upper = np.concatenate([middle, ranked[-1:]])
+
+    bound = np.empty_like(amplitude)
+    for rank, index in enumerate(order):
+        probe = np.array([lower[rank], ranked[rank], upper[rank]])
+        fitted, slope = local_fit(amplitude, capacitance, degree, span, at=probe)
+        ratio = slope * probe / fitted
+        bound[index] = quality[index] * ratio[np.argmax(np.abs(ratio))]
+    return bound
+
+
+# ---------------------------------------------------------------------------
+# Q_T from the in-phase current
+# ---------------------------------------------------------------------------
+def harmonics(time, signal, period, count=HARMONICS):
+    """Complex amplitudes c[k], k = 0..count, of the whole cycles that end at the last sample.
+
+    The signal is Re(sum c[k] exp(j*k*w*t)) with t counted from the window's start."""
+    time, (signal,) = _waveform(time, signal)
+    period = _positive(period, "period")
+    cycles = int((time[-1] - time[0]) / period)
+    if cycles < 1:
+        raise ValueError("the record is shorter than one period")
+
+    grid = time[-1] - cycles * period + np.arange(cycles * SAMPLES) * period / SAMPLES
+    spectrum = np.fft.rfft(np.interp(grid, time, signal)) / grid.size
+    amplitudes = spectrum[np.arange(count + 1) * cycles].copy()
+    amplitudes[1:] *= 2
+    return amplitudes
+
+
+def in_phase(time, voltage, current, period, count=HARMONICS):
+    """Carrier amplitude and the in-phase part a[k] of each current harmonic, k = 1..count.
+
+    Harmonic k is projected on cos(k*theta), theta being the carrier's phase, so that it
+    shares the carrier's zero crossings."""
+    carrier = harmonics(time, voltage, period, count)[1]
+    if abs(carrier) == 0:
+        raise ValueError("the voltage has no fundamental")
+    order = np.arange(1, count + 1)
+    parts = harmonics(time, current, period, count)[1:]
+    return abs(carrier), np.real(parts * np.exp(-1j * order * np.angle(carrier)))
+
+
+def _cycle(time, voltage, current, period, count):
+    amplitude, parts = in_phase(time, voltage, current, period, count)
+    phase = 2 * math.pi * (np.arange(SAMPLES) + 0.5) / SAMPLES
+    carrier = amplitude * np.cos(phase)
+    loss = np.cos(np.outer(phase, np.arange(1, count + 1))) @ parts
+    return phase, carrier, loss
+
+
+def input_resistance(time, voltage, current, period, count=HARMONICS):
+    """R_IN over one cycle: the carrier over the in-phase current, on a grid of carrier phase."""
+    phase, carrier, loss = _cycle(time, voltage, current, period, count)
+    return phase, carrier / loss
+
+
+def mean_input_resistance(time, voltage, current, period, count=HARMONICS, weighting="power"):
+    """<R_IN>, the average of R_IN over the cycle.
+
+    Weighting "time" is the plain time average of section IV. Weighting "power" averages
+    1/R_IN with the carrier's power as weight, so the result draws the same power from the
+    carrier as R_IN(t) does. The latter has no pole, and it is what the loaded Q needs."""
+    if weighting not in ("time", "power"):
+        raise ValueError(f"no weighting {weighting!r}: use 'time' or 'power'")
+    phase, carrier, loss = _cycle(time, voltage, current, period, count)
+    if weighting == "power":
+        return float(np.mean(carrier ** 2) / np.mean(carrier * loss))
+
+    # Near the carrier's zero crossings R_IN tends to 0/0 and may take either sign
+    # harmlessly. Elsewhere a negative value means the in-phase current passes zero,
+    # so R_IN has a pole and its time average is meaningless.
+    resistance = carrier / loss
+    away = np.abs(np.cos(phase)) > 0.1
+    if np.any(resistance[away] <= 0):
+        raise ValueError("the in-phase current opposes the carrier over part of the cycle")
+    return float(np.mean(resistance))
+
+
+def parallel_resistance(time, voltage, current, period):
+    """Signed resistance that draws the current's in-phase fundamental (negative: it supplies)."""
+    amplitude, parts = in_phase(time, voltage, current, period, count=1)
+    if parts[0] == 0:
+        raise ValueError("the current has no in-phase fundamental")
+    return float(amplitude / parts[0])
+
+
+def transconductor_q(resistance, frequency, inductance):
+    """Q_T = <R_IN>/(w0*L), equal to the w0*<R_IN>*C of section IV at resonance."""
+    resistance = _positive(resistance, "<R_IN>")
+    return resistance / (2 * math.pi * _positive(frequency, "frequency") * _positive(inductance, "inductance"))
+
+
+def loaded_q(*qualities):
+    """Q of parallel losses, each given as its own Q."""
+    if not qualities:
+        raise ValueError("no Q given")
+    return 1 / sum(1 / _positive(quality, "Q") for quality in qualities)
+
+
+# ---------------------------------------------------------------------------
+# Phase-noise terms
+# ---------------------------------------------------------------------------
+def tank_noise(amplitude, capacitance, frequency, quality, temperature, offset=OFFSET,
+               noise_factor=NOISE_FACTOR):
+    """SSCR of eq. 1, as a ratio: (1/2)*(kT/C)*(w0/Q)*(1+F)/(A0^2/2)/alpha^2."""
+    amplitude = _positive(amplitude, "amplitude")
+    capacitance = _positive(capacitance, "capacitance")
+    omega = 2 * math.pi * _positive(frequency, "frequency")
+    alpha = 2 * math.pi * _positive(offset, "offset")
+    kelvin = _positive(temperature + 273.15, "temperature")
+    if noise_factor < 0:
+        raise ValueError("the noise factor is negative")
+    thermal = BOLTZMANN * kelvin / capacitance * omega / _positive(quality, "Q")
+    return 0.5 * thermal * (1 + noise_factor) / (amplitude ** 2 / 2) / alpha ** 2
+
+
+def tail_noise(amplitude, frequency, kampm, quality, slope, density, offset=OFFSET):
+    """SSCR of the tail noise converted through the varactors, as a ratio.
+
+    From eq. 6 and w0 = 1/sqrt(L*C_eff), dw/w0 = -(K_am/pm/2Q)*dA/A0, and the tail moves
+    the amplitude by dA = slope*dI, so S_phi = (w0*K_am/pm/2Q)^2*S_A/alpha^2 and the
+    single sideband is half of it. With A0 = R*i1 this is section V's rule of K_am/pm^2
+    times the tank's shaping applied to the AM noise current."""
+    amplitude = _positive(amplitude, "amplitude")
+    omega = 2 * math.pi * _positive(frequency, "frequency")
+    alpha = 2 * math.pi * _positive(offset, "offset")
+    if not math.isfinite(kampm) or not math.isfinite(slope):
+        raise ValueError("K_am/pm and the amplitude slope must be numbers")
+    if density < 0 or not math.isfinite(density):
+        raise ValueError("the tail noise density must be a number of zero or more")
+    fractional = (slope / amplitude) ** 2 * density
+    shift = omega * kampm / (2 * _positive(quality, "Q"))
+    return 0.5 * shift ** 2 * fractional / alpha ** 2
+
+
+def decibels(ratio):
+    return 10 * math.log10(_positive(ratio, "noise ratio"))
+
+
+# ---------------------------------------------------------------------------
+# Budget over the tail codes
+# ---------------------------------------------------------------------------
+@dataclass
+class Point:
+    """One tail code, simulated at the corner."""
+
+    code: int
+    current: float       # tail current, A
+    frequency: float     # Hz
+    amplitude: float     # differential fundamental, V peak
+    resistance: float    # <R_IN> of the pair's gates, ohm
+    load: float          # parallel resistance of the rest of the tank, ohm
+    density: float       # tail current noise at the offset, A^2/Hz
+    timed: float = math.nan    # plain time average of R_IN, nan where it has a pole
+    drift: float = 0.0         # amplitude change over the analysed window, relative
+
+
+@dataclass
+class Row:
+    code: int
+    current: float
+    frequency: float
+    amplitude: float
+    capacitance: float
+    kampm: float
+    bound: float
+    qt: float
+    qtank: float
+    quality: float
+    tank: float
+    tail: float
+    point: Point = None
+
+    @property
+    def total(self):
+        return self.tank + self.tail
+
+
+def budget(points, inductance, temperature, offset=OFFSET, noise_factor=NOISE_FACTOR, degree=2, span=5):
+    """Rows of tank and tail noise for each point, K_am/pm and dA0/dI from local fits over the sweep."""
+    points = sorted(points, key=lambda point: point.current)
+    if len(points) < degree + 1:
+        raise ValueError(f"the budget needs {degree + 1} oscillating codes or more, not {len(points)}")
+    current = _vector([point.current for point in points], "tail current")
+    if np.unique(current).size != current.size:
+        raise ValueError("two codes give one tail current")
+    frequency = _vector([point.frequency for point in points], "frequency")
+    amplitude = _vector([point.amplitude for point in points], "amplitude")
+
+    capacitance = np.atleast_1d(effective_capacitance(frequency, inductance))
+    qt = np.array([transconductor_q(point.resistance, point.frequency, inductance) for point in points])
+    qtank = np.array([transconductor_q(point.load, point.frequency, inductance) for point in points])
+    quality = np.array([loaded_q(*pair) for pair in zip(qtank, qt)])
+    kampm = am_to_pm(amplitude, capacitance, quality, degree, span)
+    bound = am_to_pm_bound(amplitude, capacitance, quality, degree, span)
+    slope = local_fit(current, amplitude, degree, span)[1]
+
+    rows = []
+    for index, point in enumerate(points):
+        rows.append(Row(
+            code=point.code, current=point.current, frequency=point.frequency, amplitude=point.amplitude,
+            capacitance=capacitance[index], kampm=kampm[index], bound=bound[index], qt=qt[index],
+            qtank=qtank[index],
+            quality=quality[index],
+            tank=tank_noise(point.amplitude, capacitance[index], point.frequency, quality[index], temperature,
+                            offset, noise_factor),
+            tail=tail_noise(point.amplitude, point.frequency, bound[index], quality[index], slope[index],
+                            point.density, offset),
+            point=point))
+    return rows
+
+
+def choose(rows):
+    """The row with the least total noise; a tie goes to the lower code."""
+    if not rows:
+        raise ValueError("no code to choose from")
+    return min(rows, key=lambda row: (row.total, row.code))
+
+
+# ---------------------------------------------------------------------------
+# Probed copy of the oscillator cell
+# ---------------------------------------------------------------------------
+def _statements(text):
+    statements = []
+    for line in text.splitlines():
+        if line.startswith("+") and statements:
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line.rstrip())
+    return statements
+
+
+def probed_cell(text, cell="vco", name="vco_probed"):
+    """The cell renamed, with a 0 V source in the gate and the drain of each cross-coupled device.
+
+    Kit MOSFETs report no terminal currents in transient, so the pair's own current is read
+    through these sources. The devices and every other element are left as they are.
+    Returns the subcircuit text and the sources on each tank port, as {"gate"|"drain": {port: [...]}}."""
+    statements = _statements(text)
+    heads = [index for index, line in enumerate(statements)
+             if line.lower().split()[:2] == [".subckt", cell.lower()]]
+    if len(heads) != 1:
+        raise ValueError(f"the netlist holds {len(heads)} definitions of {cell}, not one")
+    start = heads[0]
+    ends = [index for index in range(start + 1, len(statements)) if statements[index].lower().startswith(".ends")]
+    if not ends:
+        raise ValueError(f"{cell} has no .ends")
+
+    header = statements[start].split()
+    ports = [token.lower() for token in header[2:] if "=" not in token]
+    if len(ports) < 2:
+        raise ValueError(f"{cell} has fewer than two ports")
+    tank = ports[:2]
+    sources = {"gate": {port: [] for port in tank}, "drain": {port: [] for port in tank}}
+
+    body = [" ".join([header[0], name] + header[2:])]
+    for line in statements[start + 1:ends[0]]:
+        tokens = line.split()
+        crossed = (len(tokens) > 5 and tokens[0][0] in "xXmM" and "mos" in tokens[5].lower()
+                   and {tokens[1].lower(), tokens[2].lower()} == set(tank))
+        if not crossed:
+            body.append(line)
+            continue
+        device = tokens[0].lower()
+        drain, gate = tokens[1].lower(), tokens[2].lower()
+        body.append(f"vdrain_{device} {drain} {device}_d 0")
+        body.append(f"vgate_{device} {gate} {device}_g 0")
+        body.append(" ".join([tokens[0], f"{device}_d", f"{device}_g"] + tokens[3:]))
+        sources["drain"][drain].append(f"vdrain_{device}")
+        sources["gate"][gate].append(f"vgate_{device}")
+    body.append(statements[ends[0]])
+
+    if not all(sources["gate"].values()):
+        raise ValueError(f"{cell} has no cross-coupled pair on {tank[0]} and {tank[1]}")
+    return "\n".join(body), sources
+
+
+# ---------------------------------------------------------------------------
+# Runs at the corner
+# ---------------------------------------------------------------------------
+BAND = 8
+CODES = tuple(range(3, 32, 2))
+WORKERS = 2
+
+# Finer than the tuning bench (100 steps a cycle), because the in-phase gate current is
+# a small part of a mostly capacitive current and is read up to the ninth harmonic.
+STEP = 1.25e-12
+SETTLE = 4e-9
+MEASURE = 4e-9
+SETTLED = 0.01
+
+
+def _oscillator_deck(vdd, code, cell, name="vco_probed"):
+    """The tuning bench's deck (coil, divider and peak detector), with the probed cell and a finer step."""
+    body = tuning.tank_body(vdd, BAND, vdd - tuning.VMID_BELOW_VDD, code, SETTLE + MEASURE)
+    lines = body.splitlines()
+
+    def only(start, end=""):
+        found = [index for index, line in enumerate(lines) if line.startswith(start) and line.endswith(end)]
+        if len(found) != 1:
+            raise ValueError(f"the tuning bench holds {len(found)} lines '{start}...{end}', not one")
+        return found[0]
+
+    lines[only("xvco ", " vco")] = lines[only("xvco ", " vco")][:-len("vco")] + name
+    lines[only(".tran ")] = f".tran {STEP:.3g} {SETTLE + MEASURE:.4g} {SETTLE:.4g} {STEP:.3g}"
+
+    # With the gate and drain sources in place, the operating point under the bench's .ic
+    # does not converge at the fast corner, so the tank is started by a 20 ps current kick
+    # of 200 fC (about 0.35 V across the tank) instead.
+    lines[only(".ic ")] = "ikick outp outn pwl(0 0 10p 10m 30p 10m 40p 0)"
+    return "\n".join([cell] + lines)
+
+
+def _noise_deck(vdd, code):
+    """The VCO with both tank ports at vdd through a sense source, read as 1 V/A."""
+    bands = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
+    tails = " ".join(f"tail{bit}" for bit in (4, 3, 2, 1, 0))
+    lines = [
+        f"vsupply vdd 0 {vdd}",
+        f"vvctrl vctrl 0 dc {vdd - tuning.VMID_BELOW_VDD:.4f} ac 1",
+        f"ven en 0 {vdd}",
+        *tuning.code_sources("band", BAND, 4, vdd),
+        *tuning.code_sources("tail", code, 5, vdd),
+        _bias_line(vdd),
+        "vsense vdd top 0",
+        "hsense sense 0 vsense 1",
+        f"xvco top top vctrl {bands} {tails} en ibias vdd 0 vco",
+        ".noise v(sense) vvctrl dec 10 1e5 1e7",
+    ]
+    return "\n".join(lines)
+
+
+def _bias_line(vdd):
+    body = tuning.tank_body(vdd, BAND, vdd - tuning.VMID_BELOW_VDD, 0, SETTLE + MEASURE)
+    found = [line for line in body.splitlines() if line.startswith("xribias ")]
+    if len(found) != 1:
+        raise ValueError("the tuning bench no longer holds one xribias line")
+    return found[0]
+
+
+def _coil_deck():
+    return "\n".join([
+        "xcoil p n ct coil",
+        "vct ct 0 0",
+        "idrive n p dc 0 ac 1",
+        ".ac lin 81 6e9 10e9",
+    ])
+
+
+def oscillation(session, code, cell, sources):
+    """Point of one tail code (density still unset), or None when the tank does not oscillate."""
+    names = {kind: {port: [f"i(v.xvco.{source})" for source in found] for port, found in sides.items()}
+             for kind, sides in sources.items()}
+    probes = ["v(outp)", "v(outn)", "i(vtank)"]
+    probes += [name for sides in names.values() for found in sides.values() for name in found]
+    vectors = session.run(f"technique_tran_{code:02d}", _oscillator_deck(session.vdd, code, cell), probes).vectors
+
+    time = vectors["time"]
+    voltage = vectors["v(outp)"] - vectors["v(outn)"]
+    if 0.5 * np.ptp(voltage) < tuning.LEAST_AMPLITUDE:
+        return None
+    period = 1 / tuning.measure_tone(time, voltage, time[0]).frequency
+
+    # a code whose amplitude still moves is ringing down from the kick or still starting
+    early = time < 0.5 * (time[0] + time[-1])
+    first = harmonics(time[early], voltage[early], period, 1)[1]
+    last = harmonics(time[~early], voltage[~early], period, 1)[1]
+    drift = abs(last) / abs(first) - 1
+    if abs(drift) > SETTLED:
+        print(f"* code {code}: amplitude moves {drift * 100:+.1f} % over the window, left out", flush=True)
+        return None
+
+    def differential(kind):
+        port_p, port_n = names[kind]
+        return 0.5 * (sum(vectors[name] for name in names[kind][port_p])
+                      - sum(vectors[name] for name in names[kind][port_n]))
+
+    gate = differential("gate")
+    pair = gate + differential("drain")
+    try:
+        timed = mean_input_resistance(time, voltage, gate, period, weighting="time")
+    except ValueError:
+        timed = math.nan
+    return Point(code=code, current=-float(np.mean(vectors["i(vtank)"])), frequency=1 / period,
+                 amplitude=in_phase(time, voltage, gate, period, 1)[0],
+                 resistance=mean_input_resistance(time, voltage, gate, period),
+                 load=-parallel_resistance(time, voltage, pair, period), density=math.nan,
+                 timed=timed, drift=drift)
+
+
+def tail_density(session, code, offset=OFFSET):
+    """Tail current noise at the offset (A^2/Hz), from .noise with the pair balanced at vdd."""
+    vectors = session.run(f"technique_noise_{code}", _noise_deck(session.vdd, code),
+                          ["noise1.onoise_spectrum"]).vectors
+    frequency, spectrum = vectors["time"], vectors["noise1.onoise_spectrum"]
+    if not frequency[0] <= offset <= frequency[-1]:
+        raise ValueError("the noise sweep does not reach the offset")
+    return float(np.interp(math.log(offset), np.log(frequency), spectrum)) ** 2
+
+
+def coil_inductance(session, frequency):
+    """Parallel-equivalent inductance of the coil across its ends at the frequency."""
+    probes = ("real(v(p)-v(n))", "imag(v(p)-v(n))")
+    vectors = session.run("technique_coil", _coil_deck(), probes).vectors
+    sweep = vectors["time"]
+    if not sweep[0] <= frequency <= sweep[-1]:
+        raise ValueError(f"{frequency / 1e9:.3f} GHz is outside the coil's ac sweep")
+    impedance = complex(np.interp(frequency, sweep, vectors[probes[0]]), np.interp(frequency, sweep, vectors[probes[1]]))
+    admittance = 1 / impedance
+    if admittance.imag >= 0:
+        raise ValueError("the coil is not inductive at the tank frequency")
+    return -1 / (2 * math.pi * frequency * admittance.imag)
+
+
+def measure(session, codes=CODES):
+    """Budget rows of every oscillating code and the inductance used, at the session's corner."""
+    cell, sources = probed_cell(_netlist_text(session.netlist))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        found = [point for point in pool.map(lambda code: oscillation(session, code, cell, sources), codes) if point]
+        if len(found) < 3:
+            raise ValueError(f"only {len(found)} of {len(codes)} tail codes oscillate")
+        densities = list(pool.map(lambda point: tail_density(session, point.code), found))
+    for point, density in zip(found, densities):
+        point.density = density
+
+    inductance = coil_inductance(session, float(np.median([point.frequency for point in found])))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        raise ValueError("SIGNOFF_TEMP is not set: run this through signoff")
+    return budget(found, inductance, temperature), inductance, len(codes)
+
+
+def choose_tail_code(session):
+    """Tail code with the least estimated phase noise at 1 MHz, for the session's corner."""
+    return choose(measure(session)[0]).code
+
+
+def _netlist_text(path, depth=0):
+    """The netlist with its .include files read in, so that the cell is found wherever it sits."""
+    if depth > 4:
+        raise ValueError(f"{path}: includes nest too deep")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split(maxsplit=1)
+        if words and words[0].lower() == ".include" and len(words) > 1:
+            target = Path(words[1].strip().strip("'\""))
+            lines.append(_netlist_text(target if target.is_absolute() else Path(path).parent / target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------------
+# Command bench
+# ---------------------------------------------------------------------------
+def main():
+    session = spice.Session.from_environment()
+    try:
+        rows, inductance, tried = measure(session)
+    except (ValueError, spice.SimulationError) as failure:
+        print(f"technique: {failure}", file=sys.stderr)
+        return 1
+    chosen = choose(rows)
+
+    print(f"{'code':>4} {'I_mA':>6} {'f_GHz':>7} {'A0_mV':>6} {'drift_%':>7} {'Ceff_fF':>8} {'Kampm':>8} {'bound':>8} "
+          f"{'<R_IN>_k':>8} {'time_k':>8} {'Q_T':>7} {'Q_tank':>6} {'Q':>5} {'tail_pA':>7} {'tank_dBc':>8} "
+          f"{'tail_dBc':>8}")
+    for row in rows:
+        timed = f"{row.point.timed / 1e3:8.1f}" if math.isfinite(row.point.timed) else f"{'pole':>8}"
+        print(f"{row.code:>4} {row.current * 1e3:6.2f} {row.frequency / 1e9:7.4f} {row.amplitude * 1e3:6.0f} "
+              f"{row.point.drift * 100:7.2f} {row.capacitance * 1e15:8.2f} {row.kampm:8.4f} {row.bound:8.4f} "
+              f"{row.point.resistance / 1e3:8.1f} {timed} {row.qt:7.0f} {row.qtank:6.2f} {row.quality:5.2f} "
+              f"{math.sqrt(row.point.density) * 1e12:7.1f} {decibels(row.tank):8.1f} {decibels(row.tail):8.1f}")
+
+    figures = {
+        "tail_code": chosen.code,
+        "tail_ma": chosen.current * 1e3,
+        "amplitude_mv": chosen.amplitude * 1e3,
+        "kampm": chosen.kampm,
+        "kampm_bound": chosen.bound,
+        "qt": chosen.qt,
+        "q_tank": chosen.qtank,
+        "q_loaded": chosen.quality,
+        "ceff_ff": chosen.capacitance * 1e15,
+        "coil_nh": inductance * 1e9,
+        "pn_tank_dbc": decibels(chosen.tank),
+        "pn_tail_dbc": decibels(chosen.tail),
+        "pn_total_dbc": decibels(chosen.total),
+        "codes_oscillating": len(rows),
+        "drift_max_pct": 100 * max(abs(row.point.drift) for row in rows),
+        "codes_tried": tried,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
