@@ -613,6 +613,8 @@ def main():
         "codes_oscillating": len(rows),
         "drift_max_pct": 100 * max(abs(row.point.drift) for row in rows),
         "codes_tried": tried,
+        "full_scale_code": max(rows, key=lambda row: row.code).code,
+        "full_scale_mv": max(rows, key=lambda row: row.code).amplitude * 1e3,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -1,0 +1,227 @@
+=====================================
+PATIQ analog blocks, first cut
+=====================================
+
+Every block is an xschem leaf cell in ``xschem/`` with its own bench in ``bench/`` or ``model/patiq/``.
+All figures in this document come from ``signoff sim signoff/patiq.toml BENCH --corner CORNER`` on the
+schematic netlists, with junction areas and estimated wire loads, unless a row says otherwise. No block
+is drawn yet.
+
+1 Device count
+==============
+
+The loop deck holds the cells below. Its count is printed by the bench ``loop`` as ``mosfets``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - MOSFETs
+     - Instances in the loop
+   * - ``vco``
+     - 32
+     - 1
+   * - ``cml_div2``
+     - 13
+     - 1
+   * - ``cml2cmos``
+     - 7
+     - 4
+   * - ``tspc_div2``
+     - 10
+     - 7 (four in div16, three dummy loads)
+   * - ``peak_det``
+     - 2
+     - 1
+   * - ``pfd``
+     - 30
+     - 1
+   * - ``cp``
+     - 30
+     - 1
+   * - ``lf``
+     - 0
+     - 1
+   * - ``bandgap``
+     - 14
+     - 1
+   * - ``bias``
+     - 24
+     - 1
+   * - ``comp``
+     - 16
+     - 0 (clocked by the logic, which is not built)
+
+2 Oscillator
+============
+
+The tank is a centre-tapped coil of 0.757 nH with Q = 10.0 at 8 GHz (``spice/coil.spice``, checked by an
+ac run of the model alone), an NMOS pair of 24/0.13 µm, two inversion-mode varactors of 30/0.3 µm with
+their gates on the tank and their diffusions on vctrl, and a binary bank of 9.37, 18.65, 37.2 and 74.1 fF.
+The tail DAC gives 1.20 mA at code 0 and 8.86 mA at code 31 (typical, DC). The tuning curves below come
+from the bench ``vco`` at tail code 14 with four vctrl points a band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f_low_ghz
+     - f_high_ghz
+     - overlap_min_steps
+     - coverage_min_steps
+     - Kvco (MHz/V)
+   * - typical
+     - 7.245
+     - 8.437
+     - 1.12
+     - 2.17
+     - 381 to 427
+   * - slow
+     - 6.961
+     - 8.185
+     - 1.34
+     - 2.36
+     - 239 to 491
+   * - fast
+     - 7.534
+     - 8.673
+     - 0.94
+     - 2.01
+     - 323 to 377
+
+The slow and fast figures were taken one revision of the tuning script earlier than the typical one,
+which moved the typical overlap by 0.002 steps. The peak detector loads the tank by about 0.5 % of its loss
+(amplitude with and without it, typical) and gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25,
+0.40, 0.55 and 0.70 V single-ended (bench ``vco_peak``, typical).
+
+3 Dividers and buffers
+======================
+
+The divider's clock devices act as its tails, mirrored from ibias, with the clock AC-coupled through
+75 fF. It puts 28 fF on each tank node. The figures are from the benches ``div2``, ``buffer`` and ``tspc``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Divides at 7.0, 8.0 and 8.8 GHz (0.3 V a side)
+     - yes
+     - yes (own deck with the corner's models)
+     - yes
+   * - Divider current
+     - 2.99 mA
+     - 2.23 mA (own deck)
+     - 3.84 mA
+   * - Buffer duty cycle, I and Q
+     - 52.2 and 52.2 %
+     - 43 and 18 % (fails)
+     - 51.0 and 50.7 %
+   * - Buffer swing
+     - 1.27 V
+     - 0.83 V
+     - 1.34 V
+   * - TSPC at 5 GHz
+     - divides
+     - divides
+     - divides
+   * - TSPC power at 4 GHz
+     - 0.165 mW
+     - 0.145 mW
+     - 0.185 mW
+
+The buffer does not work at the slow corner, so the feedback divider does not toggle there. The bench
+``quad`` gives 0.94° with no mismatch and 9.83° as the worst of 20 mismatch samples at typical, against the
+specification's 3°.
+
+4 Phase detector, pump and filter
+=================================
+
+The figures are from the benches ``pfd``, ``cp`` and ``lf``. The pump's charge in phase was measured
+with the PFD, the pump and the filter alone (own deck, typical, vctrl = 0.51 V).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - icp_ua (mirror gain times 25 µA)
+     - 246.1
+     - 244.6
+     - 250.1
+   * - mismatch_pct, 0.35 to 0.80 V
+     - 0.81
+     - 1.71
+     - 1.02
+   * - Highest vctrl within 2 % (V)
+     - 0.86
+     - 0.80
+     - 0.92
+   * - leak_na, en low
+     - 0.046
+     - 0.83
+     - 0.088
+   * - preset_error_mv
+     - 3.03
+     - 7.93
+     - 1.57
+   * - PFD reset pulse (ps)
+     - 134
+     - 188
+     - 98
+   * - Filter R, C1, C2
+     - 8.00 kΩ, 27.0 pF, 1.37 pF
+     - 8.96 kΩ, 29.8 pF, 1.51 pF
+     - 7.14 kΩ, 24.3 pF, 1.24 pF
+
+The pump figures were taken with the up-side gate drivers in place. The PFD's were taken with the PFD
+driven from pulse sources behind 200 Ω (ref) and 1 kΩ (fb).
+
+5 Reference and bias
+====================
+
+The figures are from the benches ``bandgap``, ``bias`` and ``comp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - vbg at 1.08 V
+     - 0.6006 V
+     - 0.5978 V
+     - 0.6052 V
+   * - vbg at the corner's vdd
+     - 0.5992 V
+     - 0.5981 V
+     - 0.6002 V
+   * - Start-up (from the start of a 1 µs ramp)
+     - 1.005 µs
+     - 1.016 µs
+     - 0.998 µs
+   * - ibias_cp at code 4
+     - 25.19 µA
+     - 22.37 µA
+     - 28.34 µA
+   * - ibias_vco, ibias_cml
+     - 100.75, 99.82 µA
+     - 89.50, 88.71 µA
+     - 113.38, 112.28 µA
+   * - vdd − vmid
+     - 0.622 V
+     - 0.612 V
+     - 0.632 V
+   * - Comparator decision at 25 mV, low and high common mode
+     - 2.91, 1.64 ns
+     - 4.97, 2.52 ns
+     - 1.59, 1.10 ns
+
+The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. The comparator's offset was
+−9.0 to +4.8 mV over 8 mismatch samples at typical, a sigma of 4.4 mV at high common mode, so the 10 mV
+target is not yet met at three sigma.

@@ -1,0 +1,196 @@
+# ---------------------------------------------------------------------------
+# loop.py: closed loop on transistors from preset codes
+# ---------------------------------------------------------------------------
+"""Bench `loop`. Measures what the loop needs at the corner, then runs the whole
+transistor deck from preset codes and vctrl with a reference phase error."""
+
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import lockmeas
+from .loopgain import Loop
+from .spice import LEVELS, Session, SimulationError
+
+# ---- run plan ----
+REFERENCE_HZ = 250e6
+DIVIDE = 32
+PHASE_ERROR = 100e-12        # reference lags fb at the first counted edge
+STEP = 2.5e-12               # 50 steps of an 8 GHz cycle
+RUN = 550e-9
+FREE_RUN = 6e-9             # long enough for fb's first edge
+HOLD_CYCLES = 20
+ICP_CODE = 4
+AMP_CODE = 8
+LEVEL_FILES = ("div16.spice", "outputs.spice", "core.spice")
+LOAD = "xload{name} {node} vss cap_cmim w=5.77u l=5.77u"   # 50 fF of sampler input and wire
+
+
+def bits(code, width):
+    return [(code >> k) & 1 for k in reversed(range(width))]
+
+
+def code_sources(vdd, band, tail, icp=ICP_CODE, amp=AMP_CODE):
+    lines = []
+    for name, code, width in (("band", band, 4), ("tail", tail, 5), ("icp", icp, 3), ("amp", amp, 4)):
+        for index, bit in zip(reversed(range(width)), bits(code, width)):
+            lines.append(f"v{name}{index} {name}[{index}] 0 {vdd * bit:g}")
+    return lines
+
+
+def deck_body(vdd, band, tail, vctrl, ref_start, stop, kicks):
+    """The loop: core, reference through 100 ohm with 30 ps edges, outputs loaded with 50 fF.
+    The pump is on from the start, so its enable adds no charge once the loop runs."""
+    period = 1 / REFERENCE_HZ
+    ref = (f"vref refsrc 0 pulse(0 {vdd:g} {ref_start - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
+           if ref_start is not None else "vref refsrc 0 0")
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        ref,
+        "rref refsrc ref 100",
+        "vpump pump_en 0 {vdd}",
+        "vosc osc_en 0 {vdd}",
+        "vpreset preset 0 0",
+        *code_sources(vdd, band, tail),
+        "xcore ref fb vctrl out_i out_q out_ib out_qb band[3] band[2] band[1] band[0]"
+        " tail[4] tail[3] tail[2] tail[1] tail[0] icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]"
+        " osc_en pump_en preset vdd vss patiq_core",
+        *(LOAD.format(name=name, node=f"out_{name}") for name in ("i", "q", "ib", "qb")),
+        ".ic " + " ".join([f"v(vctrl)={vctrl:.5f}", *kicks]),
+        ".options method=trap rshunt=1e9",
+        f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
+        ".save v(ref) v(fb) v(vctrl) i(vdd)",
+    ]
+    return "\n".join(lines)
+
+
+def fb_edges(result, vdd):
+    from .spice import crossings
+    data = result.vectors
+    return crossings(data["time"], data["v(fb)"], vdd / 2)
+
+
+def count_mosfets(paths, top="patiq_core"):
+    """MOSFETs under top, expanding every subcircuit of the given files."""
+    bodies, current = {}, None
+    for path in paths:
+        for line in Path(path).read_text().splitlines():
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                current = words[1].lower()
+                bodies[current] = []
+            elif words[0].lower().startswith(".ends"):
+                current = None
+            elif current and words[0][0] in "xXmM":
+                model = next((w for w in reversed(words) if "=" not in w), "").lower()
+                bodies[current].append(model)
+
+    def count(name, seen=()):
+        if name in seen:
+            raise ValueError(f"{name} holds itself")
+        total = 0
+        for model in bodies.get(name, []):
+            if re.fullmatch(r"sg13_(lv|hv)_[np]mos", model):
+                total += 1
+            elif model in bodies:
+                total += count(model, (*seen, name))
+        return total
+
+    if top not in bodies:
+        raise ValueError(f"no .subckt {top}")
+    return count(top)
+
+
+def main():
+    session = Session.from_environment(LEVEL_FILES)
+    vdd = session.vdd
+    target = DIVIDE * REFERENCE_HZ
+
+    from . import technique, tuning
+    tail = technique.choose_tail_code(session)
+    point = tuning.operating_point(session, target, tail)
+    band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
+    icp = pump_current(session, vctrl)
+    loop = Loop(icp, kvco)
+    print(f"tail_code = {tail}")
+    print(f"band_code = {band}")
+    print(f"vctrl_lock_v = {vctrl:.4f}")
+    print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
+    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"loop_bw_mhz = {loop.bandwidth() / 1e6:.3f}")
+    print(f"loop_pm_deg = {loop.phase_margin():.2f}")
+
+    # A noiseless deck holds a balanced tank and divider, so both get a small split.
+    # The PFD starts reset: its operating point may otherwise hold dn on until the first reference edge.
+    kicks = [f"v(xcore.tankp)={vdd + 0.05:.3f}", f"v(xcore.tankn)={vdd - 0.05:.3f}",
+             f"v(xcore.i)={vdd - 0.1:.3f}", f"v(xcore.ib)={vdd - 0.4:.3f}",
+             "v(xcore.up)=0", "v(xcore.dn)=0", f"v(xcore.upb)={vdd:g}", f"v(xcore.dnb)={vdd:g}"]
+
+    # ---- same deck with the reference held low: where fb's first edge falls ----
+    # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR.
+    ahead = session.run("loop_free", deck_body(vdd, band, tail, vctrl, None, FREE_RUN, kicks), probes=("v(fb)",))
+    edges = fb_edges(ahead, vdd)
+    if edges.size == 0:
+        raise SimulationError("the feedback divider gave no edge in the free run")
+    ref_start = edges[0] + PHASE_ERROR
+
+    # ---- closed loop ----
+    begun = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    result = session.run("loop_closed", deck_body(vdd, band, tail, vctrl, ref_start, RUN, kicks),
+                         probes=("v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"))
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begun
+    data = result.vectors
+    times, errors = lockmeas.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2)
+    np.savetxt(session.folder / "phase_error.dat", np.column_stack([times, errors]), header="ref_edge_s error_s")
+    hold = lockmeas.hold_error(times, errors, HOLD_CYCLES)
+    window = (times[-HOLD_CYCLES], data["time"][-1])
+    power = lockmeas.average_power(data["time"], data["i(vdd)"], vdd, *window)
+    settle = lockmeas.settling_time(times, errors, 10e-12)
+
+    print(f"mosfets = {count_mosfets([session.netlist, *(LEVELS / name for name in LEVEL_FILES)])}")
+    print(f"sim_ns = {RUN * 1e9:.0f}")
+    print(f"cpu_s = {cpu:.0f}")
+    print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"static_error_ps = {np.mean(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
+    if settle is not None:
+        print(f"settle_ns = {(settle - ref_start) * 1e9:.1f}")
+    print(f"hold_error_ps = {hold * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
+def pump_current(session, vctrl):
+    """Icp through the bias block: up held on, vctrl held at its lock value, current into vctrl."""
+    vdd = session.vdd
+    body = "\n".join([
+        "vdd vdd 0 {vdd}",
+        "vss vss 0 0",
+        *[line for line in code_sources(vdd, 0, 0) if line.startswith(("vicp", "vamp"))],
+        "xbandgap vbg vdd vdd vss bandgap",
+        "xbias vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi vamp vdd vss bias",
+        "xvco_load ibias_vco ibias_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1",
+        "xcml_load ibias_cml ibias_cml vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1",
+        f"vup up 0 {vdd:g}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}",
+        f"ven en 0 {vdd:g}", "vpre preset 0 0",
+        "xcp up upb dn dnb en preset vmid vctrl ibias_cp vdd vss cp",
+        f"vhold vctrl 0 {vctrl:.4f}",
+        ".op",
+    ])
+    result = session.run("pump_current", body + "\n.print dc i(vhold)")
+    match = re.search(r"(?m)^i\(vhold\)\s*=\s*(\S+)", result.log)
+    if not match:
+        raise SimulationError("the pump current run printed no i(vhold)")
+    return -float(match[1])
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, lockmeas.MeasurementError, ValueError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
