@@ -59,38 +59,46 @@ The tank is a centre-tapped coil of 0.757 nH with Q = 10.0 at 8 GHz (``spice/coi
 ac run of the model alone), an NMOS pair of 24/0.13 µm, two inversion-mode varactors of 30/0.3 µm with
 their gates on the tank and their diffusions on vctrl, and a binary bank of 9.37, 18.65, 37.2 and 74.1 fF.
 The tail DAC gives 1.20 mA at code 0 and 8.86 mA at code 31 (typical, DC). The tuning curves below come
-from the bench ``vco`` at tail code 14 with four vctrl points a band.
+from the bench ``vco``, which runs at the tail code that the amplitude budget picks at the corner, with four
+vctrl points a band (``doc/plots/tuning_typical.png`` shows the typical run).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
+     - Tail code
      - f_low_ghz
      - f_high_ghz
      - overlap_min_steps
      - coverage_min_steps
      - Kvco (MHz/V)
+     - Tank power (mW)
    * - typical
-     - 7.245
-     - 8.437
-     - 1.12
-     - 2.17
-     - 381 to 427
+     - 15
+     - 7.246
+     - 8.430
+     - 1.06
+     - 2.10
+     - 363 to 405
+     - 6.4 to 6.6
    * - slow
-     - 6.961
-     - 8.185
-     - 1.34
-     - 2.36
-     - 239 to 491
+     - 31
+     - 6.971
+     - 8.137
+     - 0.64
+     - 1.65
+     - 287 to 309
+     - 7.8 to 8.1
    * - fast
-     - 7.534
-     - 8.673
-     - 0.94
-     - 2.01
-     - 323 to 377
+     - 11
+     - 7.542
+     - 8.703
+     - 1.10
+     - 2.17
+     - 388 to 443
+     - 6.8 to 7.0
 
-The slow and fast figures were taken one revision of the tuning script earlier than the typical one,
-which moved the typical overlap by 0.002 steps. The peak detector loads the tank by about 0.5 % of its loss
+The peak detector loads the tank by about 0.5 % of its loss
 (amplitude with and without it, typical) and gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25,
 0.40, 0.55 and 0.70 V single-ended (bench ``vco_peak``, typical).
 

@@ -181,11 +181,15 @@ def pump_current(session, vctrl):
         f"vhold vctrl 0 {vctrl:.4f}",
         ".op",
     ])
-    result = session.run("pump_current", body + "\n.print dc i(vhold)")
+    result = session.run("pump_current", body, commands=("print i(vhold)",))
     match = re.search(r"(?m)^i\(vhold\)\s*=\s*(\S+)", result.log)
     if not match:
         raise SimulationError("the pump current run printed no i(vhold)")
-    return -float(match[1])
+    # ngspice counts a source's current from its + node through it, so the up current reads positive
+    current = float(match[1])
+    if not current > 0:
+        raise SimulationError(f"the pump sources {current:g} A with up on")
+    return current
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # plots.py: datasheet plots from bench runs
 # ---------------------------------------------------------------------------
-"""python -m patiq.plots lock RUN_FOLDER OUT.png"""
+"""python -m patiq.plots lock|tuning RUN_FOLDER OUT.png"""
 
 import sys
 from pathlib import Path
@@ -39,8 +39,24 @@ def lock(folder, out):
     figure.savefig(out, dpi=90)
 
 
+def tuning(folder, out):
+    data = np.loadtxt(_one(folder, "tuning_curves.dat"), ndmin=2)
+    figure, axis = plt.subplots(figsize=(6.4, 4.4))
+    for band in range(1, data.shape[1]):
+        axis.plot(data[:, 0], data[:, band] / 1e9, ".-", lw=0.8, ms=3)
+    axis.axhspan(7.68, 8.0, color="grey", alpha=0.15)
+    axis.set_xlabel("vctrl (V)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"VCO tuning curves, 16 bands, {Path(folder).name} (schematic)")
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+PLOTS = {"lock": lock, "tuning": tuning}
+
 if __name__ == "__main__":
-    if len(sys.argv) != 4 or sys.argv[1] not in ("lock",):
+    if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
         raise SystemExit(__doc__)
     Path(sys.argv[3]).parent.mkdir(parents=True, exist_ok=True)
-    {"lock": lock}[sys.argv[1]](sys.argv[2], sys.argv[3])
+    PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])

@@ -86,19 +86,19 @@ class Session:
     def vdd(self):
         return float(os.environ.get("SIGNOFF_VDD", "nan"))
 
-    def deck(self, name, body, probes=(), stop=None):
+    def deck(self, name, body, probes=(), commands=()):
         lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
         lines += [f'.include "{LEVELS / level}"' for level in self.levels]
-        lines += [body.strip(), ".control", "run"]
+        lines += [body.strip(), ".control", "run", *commands]
         if probes:
             lines.append(f"wrdata {name}.dat " + " ".join(probes))
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def run(self, name, body, probes=(), minutes=60):
-        """Run one deck; probes are ngspice expressions written as vectors."""
+    def run(self, name, body, probes=(), minutes=60, commands=()):
+        """Run one deck; probes are ngspice expressions written as vectors, commands run after the analysis."""
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.deck(name, body, probes))
+        deck.write_text(self.deck(name, body, probes, commands))
         log = self.folder / f"{name}.log"
         with open(log, "w") as out:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,

@@ -286,10 +286,15 @@ def main():
     session = Session.from_environment()
     vdd = session.vdd
     vmid = vdd - VMID_BELOW_VDD
-    points, curves, amplitudes, currents = band_curves(session)
+    # the amplitude budget picks the tail code at this corner
+    from .technique import choose_tail_code
+    tail = choose_tail_code(session)
+    points, curves, amplitudes, currents = band_curves(session, tail)
     result = figures(curves, points, vmid)
+    np.savetxt(session.folder / "tuning_curves.dat", np.column_stack([points, *(curves[band] for band in sorted(curves))]),
+               header="vctrl_v " + " ".join(f"band{band:02d}_hz" for band in sorted(curves)))
 
-    print(f"tail_code = {TAIL_CODE}")
+    print(f"tail_code = {tail}")
     print(f"vctrl_points = {points.size}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
