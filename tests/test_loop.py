@@ -31,3 +31,7 @@ def test_count_expands_hierarchy():
 def test_count_needs_the_top():
     with pytest.raises(ValueError):
         count_mosfets([CASES / "loop_count.spice"], top="nokit_core")
+
+
+def test_count_follows_continuation_lines():
+    assert count_mosfets([CASES / "loop_count.spice"], top="patiq_wide") == 3

@@ -78,7 +78,8 @@ def count_mosfets(paths, top="patiq_core"):
     """MOSFETs under top, expanding every subcircuit of the given files."""
     bodies, current = {}, None
     for path in paths:
-        for line in Path(path).read_text().splitlines():
+        text = re.sub(r"\n\+", " ", Path(path).read_text())
+        for line in text.splitlines():
             words = line.split()
             if not words or words[0].startswith("*"):
                 continue

@@ -12,3 +12,8 @@ xm9 a a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 xc1 a vss cap_cmim w=5u l=5u
 xw1 a vss cparasitic C=1f
 .ends patiq_core
+.subckt patiq_wide a b vss
+x1 a b
++ vss inner
+xm9 a a vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+.ends patiq_wide
