@@ -140,7 +140,8 @@ The divider's clock devices act as its tails, mirrored from ibias, with the cloc
      - 0.145 mW
      - 0.185 mW
 
-The buffer does not work at the slow corner, so the feedback divider does not toggle there. The bench
+The buffer fails its own bench at the slow corner, driven by the divider bench's 0.3 V a side. In the loop
+deck at slow, where the tank swings 0.9 to 1.4 V, the buffers and div16 did run and the loop locked. The bench
 ``quad`` gives 0.94° with no mismatch and 9.83° as the worst of 20 mismatch samples at typical, against the
 specification's 3°.
 

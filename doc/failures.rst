@@ -161,6 +161,18 @@ its fix. Figures come from schematic runs at the named corner.
    * - vctrl fell by 240 mV before the first reference edge.
      - The PFD's operating point held dn on, so the pump sank until the first reference edge.
      - The loop deck starts the PFD reset by initial conditions.
+   * - The loop bench timed out at 45 minutes at every corner.
+     - The closed loop alone took 34.5 minutes of CPU (243 MOSFETs, 550 ns at 2.5 ps), and the bench also
+       runs the amplitude budget and the tuning search first.
+     - The bench's time-out was raised to 100 minutes. The deck is over the plan's 20 minutes a corner.
+   * - First closed-loop attempt on transistors: the loop locks but holds fb 28.0 ps ahead of ref at
+       typical (21.3 ps at fast, 42.4 ps at slow), against the 10 ps of the row ``lock_typical``. The
+       error still drifted by 0.03 ps a cycle at the end of the run.
+     - Not found yet. With ref and fb both from pulse sources the PFD, pump and filter leave only 2 ps at
+       this vctrl, but in the loop fb reaches the PFD from the last TSPC stage with 72 ps edges (20 to
+       80 %) against the reference's 18 ps, so the PFD's trigger points and its reset overlap differ.
+     - Open. A buffered, sharpened fb into the PFD and a pump check with the real divider's edges are the
+       next steps.
    * - Enabling the pump just after the first reference edge moved vctrl by 80 mV.
      - fb edges before the first reference edge had left dn set.
      - The pump runs from time zero and the first reference edge is placed 100 ps after fb's first edge,

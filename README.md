@@ -8,9 +8,10 @@ a budget of tank noise against tail noise upconverted through AM-to-PM conversio
 each corner.
 
 This is the first cut. Every analog block is a transistor-level schematic with junction areas and
-estimated wire loads, and the closed loop locks on transistors at the typical corner. The logic, the
-phase-domain model, the phase-noise and spur benches and the drawn divider are not built yet, and every
-open item is listed in `signoff/pending`.
+estimated wire loads. The closed loop on transistors acquires from a 100 ps phase error and locks at every
+corner, but it holds a static phase error of 21 to 42 ps, so the lock rows are not met yet. The logic, the
+phase-domain model, the phase-noise and spur benches and the drawn divider are not built yet. Every open
+item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -30,10 +31,30 @@ divide-by-4 chains and the three comparators belong to the logic's interface and
 
 ## 2 Results
 
-Every figure below names the run that made it. All come from schematic netlists, none from a model or an
-extracted layout.
+The main figures are given in the following table, each with the bench and corner that made it. Every
+run is `signoff run signoff/patiq.toml` or `signoff sim` of that bench. "Schematic" means transistor-level
+netlists with junction areas and estimated wire loads, and nothing here comes from an extracted layout. An
+estimate is computed from simulated sensitivities and device noise, never from a noiseless transient.
 
-RESULTS_TABLE
+| Figure | Value | Limit | Run | Source |
+|---|---|---|---|---|
+| Closed loop, worst \|fb − ref\| over the last 20 reference cycles | 27.97 ps (missed, open) | at most 10 ps | bench `loop`, typical | schematic |
+| Closed loop at fast and slow | 21.30 and 42.44 ps (missed, open) | at most 10 ps | bench `loop`, fast and slow | schematic |
+| Static phase error at the end of the run (fb leading) | −28.0 ps | | bench `loop`, typical | schematic |
+| Power in lock, outputs loaded, logic not included | 16.28 mW | at most 36 mW | bench `loop`, typical | schematic |
+| Loop deck | 243 MOSFETs, 550 ns at 2.5 ps, 34.5 min of CPU | 280, 550 ns, about 20 min | bench `loop`, typical | |
+| Lock point: band, vctrl, Kvco, Icp | 4, 0.5115 V, 378 MHz/V, 249 µA | | bench `loop`, typical | schematic |
+| Loop bandwidth and phase margin from that Kvco and Icp | 5.28 MHz, 65.4° | 3.5 to 7 MHz, 55° | bench `loop`, typical (`patiq.loopgain`) | model on schematic figures |
+| VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.246 to 8.430 GHz | covers 7.68 to 8.0 GHz | bench `vco`, typical | schematic |
+| VCO range at slow and fast | 6.971 to 8.137 GHz, 7.542 to 8.703 GHz | covers 7.68 to 8.0 GHz | bench `vco`, slow and fast | schematic |
+| Least overlap of adjacent bands (typical, slow, fast) | 1.06, 0.64, 1.10 steps | at least 0.25 | bench `vco` | schematic |
+| Amplitude choice at typical | tail code 15 (5.41 mA), 989 mV differential peak | | bench `technique`, typical | schematic |
+| Tank and tail terms at 1 MHz from 7.74 GHz, at that code | −115.9 and −120.4 dBc/Hz | | bench `technique`, typical | estimate |
+| Amplitude choice at slow and fast | tail code 31 (7.02 mA), 1140 mV; code 11 (5.45 mA), 1037 mV | | bench `technique`, slow and fast | schematic |
+| Quadrature error, worst of 20 mismatch samples | 9.83° | at most 3° | bench `quad`, typical | schematic (open) |
+
+The lock transient of the typical run is plotted in `doc/plots/lock_typical.png` (bench `loop`, typical,
+schematic), and the tuning curves in `doc/plots/tuning_typical.png` (bench `vco`, typical, schematic).
 
 The loop runs at the tail code that the amplitude budget picks for its corner (`patiq.technique`), with the
 band and vctrl that put the VCO at 32 × 250 MHz and the Kvco and Icp measured there. The power figure holds
@@ -48,7 +69,7 @@ clone, these two commands set everything up and run it:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics and runs the closed loop at the typical corner (about 45 minutes), then writes the lock transient to `doc/plots/lock_typical.png` |
+| `make loop` | installs the Python packages, netlists the schematics and runs the closed loop at the typical corner (about 40 minutes), then writes the lock transient to `doc/plots/lock_typical.png` |
 | `make test` | installs the Python packages, netlists the schematics and runs the unit tests |
 
 CI runs `.ci/run`, which calls `make test` and then `signoff run` on every configuration in `signoff/`.
