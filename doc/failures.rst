@@ -170,7 +170,9 @@ its fix. Figures come from schematic runs at the named corner.
        error still drifted by 0.03 ps a cycle at the end of the run.
      - Not found yet. With ref and fb both from pulse sources the PFD, pump and filter leave only 2 ps at
        this vctrl, but in the loop fb reaches the PFD from the last TSPC stage with 72 ps edges (20 to
-       80 %) against the reference's 18 ps, so the PFD's trigger points and its reset overlap differ.
+       80 %) against the reference's 18 ps, so the PFD's trigger points and its reset overlap differ. A
+       pulse-source fb with 120 ps edges into the same PFD, pump and filter moves the zero-charge point
+       by only about 7 ps (fb leading), so the edge rate explains part of the offset.
      - Open. A buffered, sharpened fb into the PFD and a pump check with the real divider's edges are the
        next steps.
    * - Enabling the pump just after the first reference edge moved vctrl by 80 mV.
