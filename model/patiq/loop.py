@@ -13,7 +13,7 @@ import numpy as np
 
 from . import lockmeas
 from .loopgain import Loop
-from .spice import LEVELS, Session, SimulationError
+from .spice import LEVELS, Session, SimulationError, crossings
 
 # ---- run plan ----
 REFERENCE_HZ = 250e6
@@ -69,7 +69,6 @@ def deck_body(vdd, band, tail, vctrl, ref_start, stop, kicks):
 
 
 def fb_edges(result, vdd):
-    from .spice import crossings
     data = result.vectors
     return crossings(data["time"], data["v(fb)"], vdd / 2)
 
