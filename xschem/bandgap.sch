@@ -9,113 +9,85 @@ C {opin.sym} -600 0 0 0 {name=p1 lab=vbg}
 C {ipin.sym} -600 40 0 0 {name=p2 lab=en}
 C {iopin.sym} -600 80 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -600 120 0 0 {name=p4 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=a}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vdd}
 T {core mirror: wide and long, weak inversion leaves 0.23 V of drain headroom at 1.08 V and -40 C} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M2 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 0 0 1 {name=l6 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=b}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
 T {core mirror: wide and long, weak inversion leaves 0.23 V of drain headroom at 1.08 V and -40 C} 260 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l10 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {output copy of the core current into R3} 580 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=1.7p ps=10.68u pd=10.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 0 0 1 {name=l14 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 980 30 0 0 {name=l15 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vdd}
 T {quarter copy biases the amplifier tail} 900 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1260 0 0 1 {name=l18 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {tail bias diode} 1220 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 0 0 1 {name=l22 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {amplifier tail, about 4 uA} 1540 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=M7 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 1900 0 0 1 {name=l26 sig_type=std_logic lab=b}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=vss}
 T {b drives the diode side, so the loop through pg is negative} 1860 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M8 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=M8 l=2u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2220 0 0 1 {name=l30 sig_type=std_logic lab=a}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {input pair works from the VBE common mode} 2180 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M9 l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M9 l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 260 0 1 {name=l34 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 20 290 0 0 {name=l35 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 20 260 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {load density matches M1 so ld equals pg and the offset is small} -60 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M10 l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.85p ad=0.85p ps=5.68u pd=5.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M10 l=2u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 260 0 1 {name=l38 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 340 290 0 0 {name=l39 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 340 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {mirror load, output pg} 260 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 260 0 1 {name=l42 sig_type=std_logic lab=en}
 C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {en low holds pg at vdd and stops every branch} 580 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l45 sig_type=std_logic lab=en}
 C {lab_pin.sym} 940 260 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 290 0 0 {name=l47 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {weak start-up pull-up, sourced from en so a disabled cell draws nothing} 900 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l49 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1260 260 0 1 {name=l50 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1300 290 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 260 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {ends the kick once vbg is up} 1220 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l53 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1580 260 0 1 {name=l54 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1620 290 0 0 {name=l55 sig_type=std_logic lab=vss}

@@ -22,33 +22,25 @@ C {opin.sym} -600 520 0 0 {name=p14 lab=vhi}
 C {opin.sym} -600 560 0 0 {name=p15 lab=vamp}
 C {iopin.sym} -600 600 0 0 {name=p16 lab=vdd}
 C {iopin.sym} -600 640 0 0 {name=p17 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=pg}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {input pair at the 0.6 V common mode of vbg} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 300 0 0 1 {name=l6 sig_type=std_logic lab=f}
 C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {f on the diode side closes the loop negatively} 260 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=M3 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 0 0 1 {name=l10 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
 T {mirror load} 580 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 0 0 1 {name=l14 sig_type=std_logic lab=ld}
 C {lab_pin.sym} 980 30 0 0 {name=l15 sig_type=std_logic lab=pg}
@@ -58,9 +50,7 @@ C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=RT w=0.5e-6 l=116.5e-6 model=rppd body=v
 C {lab_pin.sym} 1280 -30 0 0 {name=l17 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1280 30 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {tail resistor, about 5 uA, needs no start-up} 1220 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=3.64p ad=3.04p ps=23.64u pd=19.04u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M5 l=2u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l20 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=f}
@@ -70,105 +60,79 @@ C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RREF w=1e-6 l=185.45e-6 model=rppd body=
 C {lab_pin.sym} 1920 -30 0 0 {name=l23 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1920 30 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {48 kOhm carries vbg, so I*R of every copy tracks the rppd spread} 1860 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M6 l=2u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=24.92p ad=24.32p ps=156.92u pd=152.32u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M6 l=2u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 0 0 1 {name=l26 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 2260 30 0 0 {name=l27 sig_type=std_logic lab=ibias_vco}
 C {lab_pin.sym} 2260 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {64 units, 100 uA} 2180 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=2u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=24.92p ad=24.32p ps=156.92u pd=152.32u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M7 l=2u w=128u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 260 0 1 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=ibias_cml}
 C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {64 units, 100 uA} -60 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=24u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 260 0 1 {name=l34 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {12 units, 18.75 uA base of the pump reference} 260 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 260 0 1 {name=l38 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {1 unit, 6.25 % trim step} 580 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.36p ad=0.76p ps=9.36u pd=4.76u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 1 {name=l42 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {2 units} 900 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 260 0 1 {name=l46 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1300 290 0 0 {name=l47 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1300 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {4 units, code 4 gives 16 units = 25 uA} 1220 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l49 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1580 260 0 1 {name=l50 sig_type=std_logic lab=icp[0]}
 C {lab_pin.sym} 1620 290 0 0 {name=l51 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 1620 260 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {switch sits at the consumer diode voltage, so vdd on its gate turns it fully on} 1540 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 260 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 260 0 0 {name=M13 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 0 {name=l53 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 1900 260 0 1 {name=l54 sig_type=std_logic lab=icp[1]}
 C {lab_pin.sym} 1940 290 0 0 {name=l55 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 1940 260 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {trim switch} 1860 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M14 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 230 0 0 {name=l57 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 2220 260 0 1 {name=l58 sig_type=std_logic lab=icp[2]}
 C {lab_pin.sym} 2260 290 0 0 {name=l59 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 2260 260 0 0 {name=l60 sig_type=std_logic lab=vss}
 T {trim switch} 2180 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M15 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=M15 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 0 {name=l61 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 520 0 1 {name=l62 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 550 0 0 {name=l63 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 520 0 0 {name=l64 sig_type=std_logic lab=vdd}
 T {4 units, 6.25 uA into the sink diode} -60 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=M16 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.72p ad=0.72p ps=5.44u pd=5.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 520 0 0 {name=M16 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 490 0 0 {name=l65 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 300 520 0 1 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 520 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {long sink diode in moderate inversion, because the copies see 0.35 to 0.9 V of drain} 260 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M17 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.72p ad=0.72p ps=5.44u pd=5.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M17 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 620 520 0 1 {name=l70 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 660 550 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 660 520 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {window string sink, 6.25 uA} 580 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M18 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.72p ad=0.72p ps=5.44u pd=5.44u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M18 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l73 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 940 520 0 1 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 550 0 0 {name=l75 sig_type=std_logic lab=vss}
@@ -190,49 +154,37 @@ C {sg13g2_pr/rppd.sym} 2240 520 0 0 {name=RM w=1e-6 l=503e-6 model=rppd body=vss
 C {lab_pin.sym} 2240 490 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2240 550 0 0 {name=l84 sig_type=std_logic lab=vamp}
 T {130 kOhm, 6.25 uA alone gives vdd - 0.80 V at code 0} 2180 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M19 l=2u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.0918p ad=0.0918p ps=1.22u pd=1.22u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M19 l=2u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l85 sig_type=std_logic lab=amp[0]}
 C {lab_pin.sym} -20 780 0 1 {name=l86 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 810 0 0 {name=l87 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 20 780 0 0 {name=l88 sig_type=std_logic lab=vdd}
 T {leg sourced from its own code bit, so a low bit turns it off without a switch; 30 mV step, width set in simulation} -60 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=M20 l=2u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.1972p ad=0.1972p ps=1.84u pd=1.84u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=M20 l=2u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 750 0 0 {name=l89 sig_type=std_logic lab=amp[1]}
 C {lab_pin.sym} 300 780 0 1 {name=l90 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 340 810 0 0 {name=l91 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 340 780 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {2 steps, about 1 uA from amp[1]} 260 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=M21 l=2u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.4216p ad=0.4216p ps=3.16u pd=3.16u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=M21 l=2u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 780 0 1 {name=l94 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 810 0 0 {name=l95 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 660 780 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {4 steps} 580 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 780 0 0 {name=M22 l=2u w=2.48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.8432p ad=0.4712p ps=6.32u pd=3.24u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 780 0 0 {name=M22 l=2u w=2.48u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 750 0 0 {name=l97 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 780 0 1 {name=l98 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 980 810 0 0 {name=l99 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 980 780 0 0 {name=l100 sig_type=std_logic lab=vdd}
 T {8 steps, about 4 uA} 900 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=M23 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=12.9p ad=11.4p ps=75.16u pd=64.56u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=M23 l=0.13u w=60u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 750 0 0 {name=l101 sig_type=std_logic lab=leg2}
 C {lab_pin.sym} 1260 780 0 1 {name=l102 sig_type=std_logic lab=amp[2]}
 C {lab_pin.sym} 1300 810 0 0 {name=l103 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 1300 780 0 0 {name=l104 sig_type=std_logic lab=vss}
 T {wide because its source sits at vamp, up to 0.9 V with body effect, and it must pass 2 uA at 0.35 V of gate drive} 1220 830 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M24 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=24.3p ad=22.8p ps=139.72u pd=129.12u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 780 0 0 {name=M24 l=0.13u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 0 {name=l105 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 1580 780 0 1 {name=l106 sig_type=std_logic lab=amp[3]}
 C {lab_pin.sym} 1620 810 0 0 {name=l107 sig_type=std_logic lab=vamp}

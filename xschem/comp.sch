@@ -11,129 +11,97 @@ C {ipin.sym} -600 80 0 0 {name=p3 lab=clk}
 C {opin.sym} -600 120 0 0 {name=p4 lab=out}
 C {iopin.sym} -600 160 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -600 200 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=src}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {clocked tail, long so its current, not the common mode, sets the pair in weak inversion for low offset} -60 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=M2 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 0 {name=l5 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 300 0 0 1 {name=l6 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 340 30 0 0 {name=l7 sig_type=std_logic lab=src}
 C {lab_pin.sym} 340 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {input pair, 4 um2 each against mismatch offset} 260 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 0 0 0 {name=M3 l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 0 {name=l9 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 620 0 0 1 {name=l10 sig_type=std_logic lab=inm}
 C {lab_pin.sym} 660 30 0 0 {name=l11 sig_type=std_logic lab=src}
 C {lab_pin.sym} 660 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {input pair} 580 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=M4 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 0 {name=l13 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 940 0 0 1 {name=l14 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 980 30 0 0 {name=l15 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 980 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {NMOS half of the regenerative pair, longer for matching} 900 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 0 0 0 {name=M5 l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l17 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1260 0 0 1 {name=l18 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 1300 30 0 0 {name=l19 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 sig_type=std_logic lab=vss}
 T {NMOS half of the regenerative pair, longer for matching} 1220 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M6 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l22 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
 T {PMOS half of the regenerative pair, longer for matching} 1540 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 0 0 0 {name=M7 l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 0 0 1 {name=l26 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 1940 30 0 0 {name=l27 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 1940 0 0 0 {name=l28 sig_type=std_logic lab=vdd}
 T {PMOS half of the regenerative pair, longer for matching} 1860 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 0 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 0 {name=l29 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2220 0 0 1 {name=l30 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 2260 30 0 0 {name=l31 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 2260 0 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {precharge while clk is low} 2180 50 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 260 0 1 {name=l34 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 20 290 0 0 {name=l35 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 20 260 0 0 {name=l36 sig_type=std_logic lab=vdd}
 T {precharge while clk is low} -60 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l37 sig_type=std_logic lab=dm}
 C {lab_pin.sym} 300 260 0 1 {name=l38 sig_type=std_logic lab=clk}
 C {lab_pin.sym} 340 290 0 0 {name=l39 sig_type=std_logic lab=dp}
 C {lab_pin.sym} 340 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {equalises the pair drains in reset, so no charge from the last decision is left} 260 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 260 0 1 {name=l42 sig_type=std_logic lab=xm}
 C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=out}
 C {lab_pin.sym} 660 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {set device, small because its gate load on xm changes with the state of out} 580 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M11 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 1 {name=l46 sig_type=std_logic lab=xp}
 C {lab_pin.sym} 980 290 0 0 {name=l47 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {reset device, as M10} 900 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M12 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l49 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 260 0 1 {name=l50 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1300 290 0 0 {name=l51 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1300 260 0 0 {name=l52 sig_type=std_logic lab=vdd}
 T {keeper pull-up} 1220 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M13 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M13 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1580 260 0 1 {name=l54 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1620 290 0 0 {name=l55 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 260 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {keeper pull-down, long so M10 wins} 1540 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 260 0 0 {name=M14 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 0 {name=l57 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1900 260 0 1 {name=l58 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1940 290 0 0 {name=l59 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 1940 260 0 0 {name=l60 sig_type=std_logic lab=vdd}
 T {keeper pull-up} 1860 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M15 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.051p ad=0.051p ps=0.98u pd=0.98u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=M15 l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 230 0 0 {name=l61 sig_type=std_logic lab=outb}
 C {lab_pin.sym} 2220 260 0 1 {name=l62 sig_type=std_logic lab=out}
 C {lab_pin.sym} 2260 290 0 0 {name=l63 sig_type=std_logic lab=vss}

@@ -10,17 +10,13 @@ C {ipin.sym} -400 40 0 0 {name=p2 lab=inn}
 C {opin.sym} -400 80 0 0 {name=p3 lab=vpk}
 C {iopin.sym} -400 120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -400 160 0 0 {name=p5 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=1.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=src}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {follower, long L sets the 0.42-0.64 V drop} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.238p ad=0.238p ps=2.08u pd=2.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=1.5u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=src}

@@ -21,33 +21,27 @@ C {ipin.sym} -400 480 0 0 {name=p13 lab=en}
 C {ipin.sym} -400 520 0 0 {name=p14 lab=ibias}
 C {iopin.sym} -400 560 0 0 {name=p15 lab=vdd}
 C {iopin.sym} -400 600 0 0 {name=p16 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 20 30 0 0 {name=l3 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {cross-coupled pair, 2 um fingers} -60 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.16p ad=4.56p ps=33.16u pd=28.56u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MV1 l=0.3u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd rfmode=1"
-as=6p ad=6p ps=38u pd=38u}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
 T {varactor, gate on tank, sees vdd - vctrl; about 2.2 band steps over the window} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd rfmode=1"
-as=6p ad=6p ps=38u pd=38u}
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vctrl}
@@ -65,25 +59,19 @@ C {sg13g2_pr/cap_cmim.sym} 400 300 0 0 {name=CB0N model=cap_cmim w=4.15e-6 l=4.1
 C {lab_pin.sym} 400 270 0 0 {name=l21 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 330 0 0 {name=l22 sig_type=std_logic lab=bk0n}
 T {bank bit 0} 340 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MB0 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.915p ad=2.09p ps=18.62u pd=12.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MB0 l=0.13u w=11u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 0 {name=l23 sig_type=std_logic lab=bk0p}
 C {lab_pin.sym} 780 300 0 1 {name=l24 sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 820 330 0 0 {name=l25 sig_type=std_logic lab=bk0n}
 C {lab_pin.sym} 820 300 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {switch, on-branch Q about 25 at 8 GHz (estimate)} 740 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MBP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 300 0 0 {name=MBP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 0 {name=l27 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 300 0 1 {name=l28 sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1220 330 0 0 {name=l29 sig_type=std_logic lab=bk0b}
 C {lab_pin.sym} 1220 300 0 0 {name=l30 sig_type=std_logic lab=vdd}
 T {bit inverter} 1140 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MBN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MBN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 270 0 0 {name=l31 sig_type=std_logic lab=bk0b}
 C {lab_pin.sym} 1580 300 0 1 {name=l32 sig_type=std_logic lab=band[0]}
 C {lab_pin.sym} 1620 330 0 0 {name=l33 sig_type=std_logic lab=vss}
@@ -121,25 +109,19 @@ C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CB1N model=cap_cmim w=5.75e-6 l=5.7
 C {lab_pin.sym} 400 870 0 0 {name=l49 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 930 0 0 {name=l50 sig_type=std_logic lab=bk1n}
 T {bank bit 1} 340 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MB1 l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.005p ad=4.18p ps=31.14u pd=25.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 900 0 0 {name=MB1 l=0.13u w=22u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 870 0 0 {name=l51 sig_type=std_logic lab=bk1p}
 C {lab_pin.sym} 780 900 0 1 {name=l52 sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 820 930 0 0 {name=l53 sig_type=std_logic lab=bk1n}
 C {lab_pin.sym} 820 900 0 0 {name=l54 sig_type=std_logic lab=vss}
 T {switch, on-branch Q about 25 at 8 GHz (estimate)} 740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MBP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 900 0 0 {name=MBP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 870 0 0 {name=l55 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 900 0 1 {name=l56 sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1220 930 0 0 {name=l57 sig_type=std_logic lab=bk1b}
 C {lab_pin.sym} 1220 900 0 0 {name=l58 sig_type=std_logic lab=vdd}
 T {bit inverter} 1140 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 900 0 0 {name=MBN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 870 0 0 {name=l59 sig_type=std_logic lab=bk1b}
 C {lab_pin.sym} 1580 900 0 1 {name=l60 sig_type=std_logic lab=band[1]}
 C {lab_pin.sym} 1620 930 0 0 {name=l61 sig_type=std_logic lab=vss}
@@ -177,25 +159,19 @@ C {sg13g2_pr/cap_cmim.sym} 400 1500 0 0 {name=CB2N model=cap_cmim w=8.04e-6 l=8.
 C {lab_pin.sym} 400 1470 0 0 {name=l77 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 1530 0 0 {name=l78 sig_type=std_logic lab=bk2n}
 T {bank bit 2} 340 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MB2 l=0.13u w=44u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.185p ad=8.36p ps=56.18u pd=50.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MB2 l=0.13u w=44u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 0 {name=l79 sig_type=std_logic lab=bk2p}
 C {lab_pin.sym} 780 1500 0 1 {name=l80 sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 820 1530 0 0 {name=l81 sig_type=std_logic lab=bk2n}
 C {lab_pin.sym} 820 1500 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {switch, on-branch Q about 25 at 8 GHz (estimate)} 740 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MBP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1500 0 0 {name=MBP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 1500 0 1 {name=l84 sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1220 1530 0 0 {name=l85 sig_type=std_logic lab=bk2b}
 C {lab_pin.sym} 1220 1500 0 0 {name=l86 sig_type=std_logic lab=vdd}
 T {bit inverter} 1140 1550 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MBN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 0 {name=l87 sig_type=std_logic lab=bk2b}
 C {lab_pin.sym} 1580 1500 0 1 {name=l88 sig_type=std_logic lab=band[2]}
 C {lab_pin.sym} 1620 1530 0 0 {name=l89 sig_type=std_logic lab=vss}
@@ -233,25 +209,19 @@ C {sg13g2_pr/cap_cmim.sym} 400 2100 0 0 {name=CB3N model=cap_cmim w=11.29e-6 l=1
 C {lab_pin.sym} 400 2070 0 0 {name=l105 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 2130 0 0 {name=l106 sig_type=std_logic lab=bk3n}
 T {bank bit 3} 340 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MB3 l=0.13u w=88u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=17.54p ad=16.72p ps=106.3u pd=100.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MB3 l=0.13u w=88u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 0 {name=l107 sig_type=std_logic lab=bk3p}
 C {lab_pin.sym} 780 2100 0 1 {name=l108 sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 820 2130 0 0 {name=l109 sig_type=std_logic lab=bk3n}
 C {lab_pin.sym} 820 2100 0 0 {name=l110 sig_type=std_logic lab=vss}
 T {switch, on-branch Q about 25 at 8 GHz (estimate)} 740 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MBP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2100 0 0 {name=MBP3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2070 0 0 {name=l111 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 2100 0 1 {name=l112 sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1220 2130 0 0 {name=l113 sig_type=std_logic lab=bk3b}
 C {lab_pin.sym} 1220 2100 0 0 {name=l114 sig_type=std_logic lab=vdd}
 T {bit inverter} 1140 2150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=MBN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2100 0 0 {name=MBN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2070 0 0 {name=l115 sig_type=std_logic lab=bk3b}
 C {lab_pin.sym} 1580 2100 0 1 {name=l116 sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1620 2130 0 0 {name=l117 sig_type=std_logic lab=vss}
@@ -281,41 +251,31 @@ C {sg13g2_pr/cap_cpara.sym} 1600 2400 0 0 {name=Cw16 model=cparasitic C=1f spice
 C {lab_pin.sym} 1600 2370 0 0 {name=l129 sig_type=std_logic lab=band[3]}
 C {lab_pin.sym} 1600 2430 0 0 {name=l130 sig_type=std_logic lab=vss}
 T {band[3] wire} 1540 2450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MR l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.12p ad=1.52p ps=14.12u pd=9.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2700 0 0 {name=MR l=0.5u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2670 0 0 {name=l131 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 2700 0 1 {name=l132 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 2730 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2700 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {mirror diode, 100 uA in} -60 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2670 0 0 {name=l135 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 380 2700 0 1 {name=l136 sig_type=std_logic lab=en}
 C {lab_pin.sym} 420 2730 0 0 {name=l137 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 2700 0 0 {name=l138 sig_type=std_logic lab=vss}
 T {passes the mirror gate while en is high} 340 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 2700 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.34p ad=0.34p ps=2.68u pd=2.68u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2700 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2670 0 0 {name=l139 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 780 2700 0 1 {name=l140 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 820 2730 0 0 {name=l141 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2700 0 0 {name=l142 sig_type=std_logic lab=vss}
 T {grounds the tail gates while en is low} 740 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.17p ad=0.17p ps=1.68u pd=1.68u}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 2700 0 0 {name=MEP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 2670 0 0 {name=l143 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 2700 0 1 {name=l144 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1220 2730 0 0 {name=l145 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1220 2700 0 0 {name=l146 sig_type=std_logic lab=vdd}
 T {en inverter} 1140 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=MEN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=MEN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 2670 0 0 {name=l147 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1580 2700 0 1 {name=l148 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 2730 0 0 {name=l149 sig_type=std_logic lab=vss}
@@ -325,25 +285,19 @@ C {sg13g2_pr/cap_cmim.sym} 2000 2700 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6
 C {lab_pin.sym} 2000 2670 0 0 {name=l151 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2000 2730 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {600 fF, filters reference noise on the tail gates} 1940 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MT l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MT l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l153 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 3000 0 1 {name=l154 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 3030 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3000 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {fixed 1 mA tail (10x)} -60 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MT0 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=5.3p ad=3.8p ps=32.12u pd=21.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MT0 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2970 0 0 {name=l157 sig_type=std_logic lab=td0}
 C {lab_pin.sym} 380 3000 0 1 {name=l158 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 3030 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 3000 0 0 {name=l160 sig_type=std_logic lab=vss}
 T {tail bit 0, 0.25 mA} 340 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MS0 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.7p ad=0.95p ps=11.36u pd=5.76u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MS0 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 0 {name=l161 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 3000 0 1 {name=l162 sig_type=std_logic lab=tail[0]}
 C {lab_pin.sym} 820 3030 0 0 {name=l163 sig_type=std_logic lab=td0}
@@ -357,17 +311,13 @@ C {sg13g2_pr/cap_cpara.sym} 1600 3000 0 0 {name=Cw18 model=cparasitic C=1f spice
 C {lab_pin.sym} 1600 2970 0 0 {name=l167 sig_type=std_logic lab=tail[0]}
 C {lab_pin.sym} 1600 3030 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {tail[0] wire} 1540 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MT1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=9.1p ad=7.6p ps=53.64u pd=43.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MT1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2970 0 0 {name=l169 sig_type=std_logic lab=td1}
 C {lab_pin.sym} 1980 3000 0 1 {name=l170 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 3030 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3000 0 0 {name=l172 sig_type=std_logic lab=vss}
 T {tail bit 1, 0.5 mA} 1940 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MS1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=2.65p ad=1.9p ps=17.12u pd=11.52u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MS1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 0 {name=l173 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 3300 0 1 {name=l174 sig_type=std_logic lab=tail[1]}
 C {lab_pin.sym} 20 3330 0 0 {name=l175 sig_type=std_logic lab=td1}
@@ -381,17 +331,13 @@ C {sg13g2_pr/cap_cpara.sym} 800 3300 0 0 {name=Cw20 model=cparasitic C=1f spicep
 C {lab_pin.sym} 800 3270 0 0 {name=l179 sig_type=std_logic lab=tail[1]}
 C {lab_pin.sym} 800 3330 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {tail[1] wire} 740 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MT2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=16.7p ad=15.2p ps=96.68u pd=86.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MT2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3270 0 0 {name=l181 sig_type=std_logic lab=td2}
 C {lab_pin.sym} 1180 3300 0 1 {name=l182 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 3330 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 3300 0 0 {name=l184 sig_type=std_logic lab=vss}
 T {tail bit 2, 1 mA} 1140 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=MS2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=4.55p ad=3.8p ps=28.64u pd=23.04u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=MS2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3270 0 0 {name=l185 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 3300 0 1 {name=l186 sig_type=std_logic lab=tail[2]}
 C {lab_pin.sym} 1620 3330 0 0 {name=l187 sig_type=std_logic lab=td2}
@@ -405,17 +351,13 @@ C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=Cw22 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 0 3570 0 0 {name=l191 sig_type=std_logic lab=tail[2]}
 C {lab_pin.sym} 0 3630 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {tail[2] wire} -60 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=MT3 l=0.5u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=31.9p ad=30.4p ps=182.8u pd=172.2u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=MT3 l=0.5u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3570 0 0 {name=l193 sig_type=std_logic lab=td3}
 C {lab_pin.sym} 380 3600 0 1 {name=l194 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 3630 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 3600 0 0 {name=l196 sig_type=std_logic lab=vss}
 T {tail bit 3, 2 mA} 340 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=MS3 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.35p ad=7.6p ps=51.68u pd=46.08u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=MS3 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 3570 0 0 {name=l197 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 3600 0 1 {name=l198 sig_type=std_logic lab=tail[3]}
 C {lab_pin.sym} 820 3630 0 0 {name=l199 sig_type=std_logic lab=td3}
@@ -429,17 +371,13 @@ C {sg13g2_pr/cap_cpara.sym} 1600 3600 0 0 {name=Cw24 model=cparasitic C=1f spice
 C {lab_pin.sym} 1600 3570 0 0 {name=l203 sig_type=std_logic lab=tail[3]}
 C {lab_pin.sym} 1600 3630 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {tail[3] wire} 1540 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3600 0 0 {name=MT4 l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=62.3p ad=60.8p ps=354.9u pd=344.3u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3600 0 0 {name=MT4 l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 3570 0 0 {name=l205 sig_type=std_logic lab=td4}
 C {lab_pin.sym} 1980 3600 0 1 {name=l206 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 3630 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3600 0 0 {name=l208 sig_type=std_logic lab=vss}
 T {tail bit 4, 4 mA} 1940 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MS4 l=0.13u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=15.95p ad=15.2p ps=97.76u pd=92.16u}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MS4 l=0.13u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 0 {name=l209 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 3900 0 1 {name=l210 sig_type=std_logic lab=tail[4]}
 C {lab_pin.sym} 20 3930 0 0 {name=l211 sig_type=std_logic lab=td4}
