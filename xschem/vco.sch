@@ -35,16 +35,16 @@ C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair} 340 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MV1 l=0.3u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=outp}
-C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {varactor, gate on tank, sees vdd - vctrl; about 2.2 band steps over the window} 740 50 0 0 0.2 0.2 {}
+T {varactor, gate on tank, diffusions on the filtered control node vvar} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=outn}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {varactor} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=14.85e-6 l=14.85e-6 m=1 spiceprefix=X}
@@ -423,3 +423,15 @@ C {sg13g2_pr/cap_cpara.sym} 400 4500 0 0 {name=Cw34 model=cparasitic C=1f spicep
 C {lab_pin.sym} 400 4470 0 0 {name=l231 sig_type=std_logic lab=en}
 C {lab_pin.sym} 400 4530 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {en wire, local} 340 4550 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 4800 0 0 {name=RF w=6e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 4770 0 0 {name=l233 sig_type=std_logic lab=vctrl}
+C {lab_pin.sym} 0 4830 0 0 {name=l234 sig_type=std_logic lab=vvar}
+T {125 ohm, with CF and the varactors a pole near 450 MHz that keeps the varactors' 2f0 current off vctrl} -60 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=CF model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 4770 0 0 {name=l235 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 400 4830 0 0 {name=l236 sig_type=std_logic lab=vss}
+T {2.5 pF, 2f0 ripple on vvar about 10 mV peak to peak} 340 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 4800 0 0 {name=Cw35 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 4770 0 0 {name=l237 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 800 4830 0 0 {name=l238 sig_type=std_logic lab=vss}
+T {vvar wire} 740 4850 0 0 0.2 0.2 {}
