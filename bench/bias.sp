@@ -43,13 +43,15 @@ op
 let icp_ua = i(vmcp) * 1e6
 let ivco_ua = i(vmvco) * 1e6
 let icml_ua = i(vmcml) * 1e6
-let vhi_drop_v = v(vdd) - v(vhi)
-let vmid_drop_v = v(vdd) - v(vmid)
-let vlo_drop_v = v(vdd) - v(vlo)
+let vhi_v = v(vhi)
+let vmid_v = v(vmid)
+let vlo_v = v(vlo)
+let vmid_error_mv = (v(vmid) - 0.575) * 1e3
+let window_asymmetry_mv = (v(vhi) + v(vlo) - 2 * v(vmid)) * 1e3
 let vamp0_drop_v = v(vdd) - v(vamp)
 let bias_mw = (-i(vbias) - i(vmcp) - i(vmvco) - i(vmcml)) * v(vdd) * 1e3
 let bandgap_mw = -i(vbgs) * v(vddg) * 1e3
-print icp_ua ivco_ua icml_ua vhi_drop_v vmid_drop_v vlo_drop_v vamp0_drop_v bias_mw bandgap_mw
+print icp_ua ivco_ua icml_ua vhi_v vmid_v vlo_v vmid_error_mv window_asymmetry_mv vamp0_drop_v bias_mw bandgap_mw
 
 * values kept in variables, because every op starts a new plot
 set icp4 = $&icp_ua

@@ -76,11 +76,11 @@ C {lab_pin.sym} 660 290 0 0 {name=l43 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
 T {en low holds pg at vdd and stops every branch} 580 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M12 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 0 {name=l45 sig_type=std_logic lab=en}
+C {lab_pin.sym} 980 230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 1 {name=l46 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 290 0 0 {name=l47 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 980 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {weak start-up pull-up, sourced from en so a disabled cell draws nothing} 900 310 0 0 0.18 0.18 {}
+T {weak start-up pull-up from vdd, about 50 nA once vbg holds the kick low} 900 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 260 0 0 {name=M13 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l49 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1260 260 0 1 {name=l50 sig_type=std_logic lab=vbg}
@@ -90,7 +90,7 @@ T {ends the kick once vbg is up} 1220 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l53 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1580 260 0 1 {name=l54 sig_type=std_logic lab=kick}
-C {lab_pin.sym} 1620 290 0 0 {name=l55 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 290 0 0 {name=l55 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 1620 260 0 0 {name=l56 sig_type=std_logic lab=vss}
 T {kick pulls pg low while the core is off} 1540 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/pnpMPA.sym} 1920 260 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=2e-6 l=5e-6 m=1}
@@ -174,3 +174,13 @@ C {lab_pin.sym} 640 1070 0 0 {name=l107 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 960 1040 0 0 {name=Cw9 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 960 1010 0 0 {name=l108 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 960 1070 0 0 {name=l109 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 0 {name=l110 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 1260 1040 0 1 {name=l111 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1300 1070 0 0 {name=l112 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1300 1040 0 0 {name=l113 sig_type=std_logic lab=vss}
+T {en low opens the kick path, so a disabled cell draws no current} 1220 1090 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 1040 0 0 {name=Cw10 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1600 1010 0 0 {name=l114 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 1600 1070 0 0 {name=l115 sig_type=std_logic lab=vss}
+T {ks wire} 1540 1090 0 0 0.18 0.18 {}

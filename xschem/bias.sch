@@ -126,46 +126,46 @@ C {lab_pin.sym} 300 520 0 1 {name=l66 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 340 550 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 340 520 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {long sink diode in moderate inversion, because the copies see 0.35 to 0.9 V of drain} 260 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 520 0 0 {name=M17 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=vlo}
-C {lab_pin.sym} 620 520 0 1 {name=l70 sig_type=std_logic lab=nb}
-C {lab_pin.sym} 660 550 0 0 {name=l71 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 660 520 0 0 {name=l72 sig_type=std_logic lab=vss}
-T {window string sink, 6.25 uA} 580 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 520 0 0 {name=M17 l=2u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 490 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 620 520 0 1 {name=l70 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 660 550 0 0 {name=l71 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 660 520 0 0 {name=l72 sig_type=std_logic lab=vdd}
+T {4 units, 6.25 uA into the window string, so its levels are vbg times rppd ratios; 0.4 V of headroom at 1.14 V} 580 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M18 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l73 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 940 520 0 1 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 550 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 520 0 0 {name=l76 sig_type=std_logic lab=vss}
 T {amplitude string sink, 6.25 uA} 900 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=RA w=1e-6 l=280.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1280 490 0 0 {name=l77 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1280 550 0 0 {name=l78 sig_type=std_logic lab=vhi}
-T {vhi = vdd - 0.45 V} 1220 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=RB w=1e-6 l=108.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1600 490 0 0 {name=l79 sig_type=std_logic lab=vhi}
-C {lab_pin.sym} 1600 550 0 0 {name=l80 sig_type=std_logic lab=vmid}
-T {vmid = vdd - 0.625 V} 1540 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/rppd.sym} 1920 520 0 0 {name=RC w=1e-6 l=96.47e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 490 0 0 {name=l81 sig_type=std_logic lab=vmid}
-C {lab_pin.sym} 1920 550 0 0 {name=l82 sig_type=std_logic lab=vlo}
-T {vlo = vdd - 0.78 V} 1860 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=RA w=1e-6 l=103.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1280 490 0 0 {name=l77 sig_type=std_logic lab=vhi}
+C {lab_pin.sym} 1280 550 0 0 {name=l78 sig_type=std_logic lab=vmid}
+T {vhi = vmid + 0.165 V} 1220 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1600 520 0 0 {name=RB w=1e-6 l=103.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 490 0 0 {name=l79 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1600 550 0 0 {name=l80 sig_type=std_logic lab=vlo}
+T {vlo = vmid - 0.165 V} 1540 570 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 1920 520 0 0 {name=RC w=1e-6 l=256.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1920 490 0 0 {name=l81 sig_type=std_logic lab=vlo}
+C {lab_pin.sym} 1920 550 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {vlo = 0.41 V, vmid = 0.575 V at the centre of the pump's 0.35 to 0.80 V window} 1860 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2240 520 0 0 {name=RM w=1e-6 l=503e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 490 0 0 {name=l83 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2240 550 0 0 {name=l84 sig_type=std_logic lab=vamp}
 T {130 kOhm, 6.25 uA alone gives vdd - 0.80 V at code 0} 2180 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M19 l=2u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 750 0 0 {name=l85 sig_type=std_logic lab=amp[0]}
+C {lab_pin.sym} 20 750 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 780 0 1 {name=l86 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 20 810 0 0 {name=l87 sig_type=std_logic lab=vamp}
+C {lab_pin.sym} 20 810 0 0 {name=l87 sig_type=std_logic lab=leg0}
 C {lab_pin.sym} 20 780 0 0 {name=l88 sig_type=std_logic lab=vdd}
-T {leg sourced from its own code bit, so a low bit turns it off without a switch; 30 mV step, width set in simulation} -60 830 0 0 0.18 0.18 {}
+T {1 step, about 0.25 uA; 30 mV step, width set in simulation} -60 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 780 0 0 {name=M20 l=2u w=0.58u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 0 {name=l89 sig_type=std_logic lab=amp[1]}
+C {lab_pin.sym} 340 750 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 780 0 1 {name=l90 sig_type=std_logic lab=pg}
-C {lab_pin.sym} 340 810 0 0 {name=l91 sig_type=std_logic lab=vamp}
+C {lab_pin.sym} 340 810 0 0 {name=l91 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 340 780 0 0 {name=l92 sig_type=std_logic lab=vdd}
-T {2 steps, about 1 uA from amp[1]} 260 830 0 0 0.18 0.18 {}
+T {2 steps, about 0.5 uA} 260 830 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=M21 l=2u w=1.24u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 750 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 780 0 1 {name=l94 sig_type=std_logic lab=pg}
@@ -241,3 +241,23 @@ C {lab_pin.sym} 1600 1330 0 0 {name=l140 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1920 1300 0 0 {name=Cw17 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1920 1270 0 0 {name=l141 sig_type=std_logic lab=leg3}
 C {lab_pin.sym} 1920 1330 0 0 {name=l142 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1560 0 0 {name=M25 l=0.13u w=15u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1530 0 0 {name=l143 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 2220 1560 0 1 {name=l144 sig_type=std_logic lab=amp[0]}
+C {lab_pin.sym} 2260 1590 0 0 {name=l145 sig_type=std_logic lab=vamp}
+C {lab_pin.sym} 2260 1560 0 0 {name=l146 sig_type=std_logic lab=vss}
+T {as M23, for the 0.25 uA leg} 2180 1610 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=M26 l=0.13u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 0 {name=l147 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} -20 1820 0 1 {name=l148 sig_type=std_logic lab=amp[1]}
+C {lab_pin.sym} 20 1850 0 0 {name=l149 sig_type=std_logic lab=vamp}
+C {lab_pin.sym} 20 1820 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {as M23, for the 0.5 uA leg} -60 1870 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 320 1820 0 0 {name=Cw18 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 0 {name=l151 sig_type=std_logic lab=leg0}
+C {lab_pin.sym} 320 1850 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {leg0 wire} 260 1870 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=Cw19 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 0 {name=l153 sig_type=std_logic lab=leg1}
+C {lab_pin.sym} 640 1850 0 0 {name=l154 sig_type=std_logic lab=vss}
+T {leg1 wire} 580 1870 0 0 0.18 0.18 {}
