@@ -1,15 +1,17 @@
-PATIQ vco nodes: varactor-node pole
+PATIQ vco nodes: varactor-node pole, tail filter and its bypass
 * ---------------------------------------------------------------------------
-* vco_node.sp: varactor control node pole
+* vco_node.sp: varactor node pole, tail filter corner, bypass settling
 * ---------------------------------------------------------------------------
-* The VCO sits on its coil at mid band and tail code 16, not oscillating in
-* the small-signal runs. vctrl comes from an ideal source at vmid, which is
-* the stiffest the loop filter could be, so the pole is the node's own.
+* Both tank ports sit on the tank supply, so the pair is balanced and does not
+* oscillate; every figure here is of a bias network. vctrl comes from a source
+* at vmid, the stiffest the loop filter could be, so the pole is the node's own.
+.param settle_level=0 ramp=100p
 
 vtank vddt 0 {vdd}
 vsupply vdd 0 {vdd}
 vvctrl vctrl 0 dc 0.575 ac 1
-ven en 0 {vdd}
+vsettle settle 0 {settle_level * vdd}
+ven en 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vb3 b3 0 {vdd}
 vb2 b2 0 0
 vb1 b1 0 0
@@ -20,18 +22,46 @@ vt2 t2 0 0
 vt1 t1 0 0
 vt0 t0 0 0
 
-* reference current, V/R from vdd as in the tuning testbench
-xribias vdd ibias 0 rppd w=1e-6 l=27e-6 b=0
+* reference current, V/R from a source that steps up with en
+vref ref 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+xribias ref ibias 0 rppd w=1e-6 l=27e-6 b=0
+iprobe ibias 0 dc 0 ac 1u
 
-xcoil outp outn vddt coil
-xvco outp outn vctrl b3 b2 b1 b0 t4 t3 t2 t1 t0 en ibias vddt 0 vco
+xvco vddt vddt vctrl b3 b2 b1 b0 t4 t3 t2 t1 t0 en settle ibias vddt 0 vco
 
 .control
 
-* varactor node pole
-ac dec 100 1e6 1e11
+* varactor node pole, and the tail filter with settle low
+ac dec 100 1e3 1e11
 meas ac pole_hz when vdb(xvco.vvar)=-3 fall=1
 let varactor_pole_mhz = pole_hz / 1e6
-print varactor_pole_mhz
+let filter_gain = db(v(xvco.gate) / v(ibias))
+meas ac corner_hz when filter_gain=-3 fall=1
+let tail_filter_khz = corner_hz / 1e3
+print varactor_pole_mhz tail_filter_khz
+
+* bypassed filter: en and the reference step up at 0 with settle high
+alterparam settle_level=1
+reset
+tran 2n 2u 0 2n
+meas tran gate_end find v(xvco.gate) at=2u
+let gate_miss = abs(v(xvco.gate) - gate_end) - 0.01 * gate_end
+meas tran gate_s when gate_miss=0 cross=last
+meas tran bias_end find v(xvco.vgbf) at=2u
+let bias_miss = abs(v(xvco.vgbf) - bias_end) - 2e-3
+meas tran bias_s when bias_miss=0 cross=last
+let bypass_settle_us = gate_s * 1e6
+let varactor_bias_settle_us = bias_s * 1e6
+print bypass_settle_us varactor_bias_settle_us
+
+* filter in place from the start, for comparison
+alterparam settle_level=0
+reset
+tran 20n 30u 0 20n
+meas tran slow_end find v(xvco.gate) at=30u
+let slow_miss = abs(v(xvco.gate) - slow_end) - 0.01 * slow_end
+meas tran slow_s when slow_miss=0 cross=last
+let filtered_settle_us = slow_s * 1e6
+print filtered_settle_us
 .endc
 .end

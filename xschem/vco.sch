@@ -18,9 +18,10 @@ C {ipin.sym} -400 360 0 0 {name=p10 lab=tail[2]}
 C {ipin.sym} -400 400 0 0 {name=p11 lab=tail[1]}
 C {ipin.sym} -400 440 0 0 {name=p12 lab=tail[0]}
 C {ipin.sym} -400 480 0 0 {name=p13 lab=en}
-C {ipin.sym} -400 520 0 0 {name=p14 lab=ibias}
-C {iopin.sym} -400 560 0 0 {name=p15 lab=vdd}
-C {iopin.sym} -400 600 0 0 {name=p16 lab=vss}
+C {ipin.sym} -400 520 0 0 {name=p17 lab=settle}
+C {ipin.sym} -400 560 0 0 {name=p14 lab=ibias}
+C {iopin.sym} -400 600 0 0 {name=p15 lab=vdd}
+C {iopin.sym} -400 640 0 0 {name=p16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=outp}
 C {lab_pin.sym} -20 0 0 1 {name=l2 sig_type=std_logic lab=outn}
@@ -33,17 +34,17 @@ C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MV1 l=0.3u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MV1 l=0.3u w=34u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {varactor, gate on tank, diffusions on the filtered control node vvar} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=30u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X
+T {varactor, gate AC-coupled to the tank and biased from the replica, diffusions on vvar; 1.8 to 2.4 band steps over the window} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=34u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vvar}
-C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {varactor} 1140 50 0 0 0.2 0.2 {}
@@ -257,12 +258,12 @@ C {lab_pin.sym} -20 2700 0 1 {name=l132 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 2730 0 0 {name=l133 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 2700 0 0 {name=l134 sig_type=std_logic lab=vss}
 T {mirror diode, 100 uA in} -60 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=MEN l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2670 0 0 {name=l135 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 380 2700 0 1 {name=l136 sig_type=std_logic lab=en}
-C {lab_pin.sym} 420 2730 0 0 {name=l137 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 420 2730 0 0 {name=l137 sig_type=std_logic lab=gfil}
 C {lab_pin.sym} 420 2700 0 0 {name=l138 sig_type=std_logic lab=vss}
-T {passes the mirror gate while en is high} 340 2750 0 0 0.2 0.2 {}
+T {passes the mirror gate while en is high, wide so the bypassed filter settles fast} 340 2750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2700 0 0 {name=MOFF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2670 0 0 {name=l139 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 780 2700 0 1 {name=l140 sig_type=std_logic lab=enb}
@@ -281,28 +282,28 @@ C {lab_pin.sym} 1580 2700 0 1 {name=l148 sig_type=std_logic lab=en}
 C {lab_pin.sym} 1620 2730 0 0 {name=l149 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2700 0 0 {name=l150 sig_type=std_logic lab=vss}
 T {en inverter} 1540 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 2700 0 0 {name=CG model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2000 2700 0 0 {name=CG model=cap_cmim w=100e-6 l=100e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2000 2670 0 0 {name=l151 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2000 2730 0 0 {name=l152 sig_type=std_logic lab=vss}
-T {600 fF, filters reference noise on the tail gates} 1940 2750 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MT l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {15 pF, with RT and the tail gates a corner near 40 kHz} 1940 2750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3000 0 0 {name=MT l=0.5u w=80u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2970 0 0 {name=l153 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 3000 0 1 {name=l154 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 20 3030 0 0 {name=l155 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 3000 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {fixed 1 mA tail (10x)} -60 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MT0 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3000 0 0 {name=MT0 l=0.5u w=36u ng=18 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2970 0 0 {name=l157 sig_type=std_logic lab=td0}
 C {lab_pin.sym} 380 3000 0 1 {name=l158 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 3030 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 3000 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {tail bit 0, 0.25 mA} 340 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MS0 l=0.13u w=5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail bit 0, 0.45 mA DC} 340 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3000 0 0 {name=MS0 l=0.13u w=9u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2970 0 0 {name=l161 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 3000 0 1 {name=l162 sig_type=std_logic lab=tail[0]}
 C {lab_pin.sym} 820 3030 0 0 {name=l163 sig_type=std_logic lab=td0}
 C {lab_pin.sym} 820 3000 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {tail bit switch, about 35 mV drop} 740 3050 0 0 0.2 0.2 {}
+T {tail bit switch, about 30 mV drop} 740 3050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 3000 0 0 {name=Cw17 model=cparasitic C=0.5f spiceprefix=X}
 C {lab_pin.sym} 1200 2970 0 0 {name=l165 sig_type=std_logic lab=td0}
 C {lab_pin.sym} 1200 3030 0 0 {name=l166 sig_type=std_logic lab=vss}
@@ -311,18 +312,18 @@ C {sg13g2_pr/cap_cpara.sym} 1600 3000 0 0 {name=Cw18 model=cparasitic C=1f spice
 C {lab_pin.sym} 1600 2970 0 0 {name=l167 sig_type=std_logic lab=tail[0]}
 C {lab_pin.sym} 1600 3030 0 0 {name=l168 sig_type=std_logic lab=vss}
 T {tail[0] wire} 1540 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MT1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3000 0 0 {name=MT1 l=0.5u w=72u ng=36 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2970 0 0 {name=l169 sig_type=std_logic lab=td1}
 C {lab_pin.sym} 1980 3000 0 1 {name=l170 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 3030 0 0 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3000 0 0 {name=l172 sig_type=std_logic lab=vss}
-T {tail bit 1, 0.5 mA} 1940 3050 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MS1 l=0.13u w=10u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail bit 1, 0.9 mA DC} 1940 3050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3300 0 0 {name=MS1 l=0.13u w=18u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3270 0 0 {name=l173 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 3300 0 1 {name=l174 sig_type=std_logic lab=tail[1]}
 C {lab_pin.sym} 20 3330 0 0 {name=l175 sig_type=std_logic lab=td1}
 C {lab_pin.sym} 20 3300 0 0 {name=l176 sig_type=std_logic lab=vss}
-T {tail bit switch, about 35 mV drop} -60 3350 0 0 0.2 0.2 {}
+T {tail bit switch, about 30 mV drop} -60 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 3300 0 0 {name=Cw19 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 400 3270 0 0 {name=l177 sig_type=std_logic lab=td1}
 C {lab_pin.sym} 400 3330 0 0 {name=l178 sig_type=std_logic lab=vss}
@@ -331,18 +332,18 @@ C {sg13g2_pr/cap_cpara.sym} 800 3300 0 0 {name=Cw20 model=cparasitic C=1f spicep
 C {lab_pin.sym} 800 3270 0 0 {name=l179 sig_type=std_logic lab=tail[1]}
 C {lab_pin.sym} 800 3330 0 0 {name=l180 sig_type=std_logic lab=vss}
 T {tail[1] wire} 740 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MT2 l=0.5u w=80u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3300 0 0 {name=MT2 l=0.5u w=144u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 3270 0 0 {name=l181 sig_type=std_logic lab=td2}
 C {lab_pin.sym} 1180 3300 0 1 {name=l182 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 1220 3330 0 0 {name=l183 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 3300 0 0 {name=l184 sig_type=std_logic lab=vss}
-T {tail bit 2, 1 mA} 1140 3350 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=MS2 l=0.13u w=20u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail bit 2, 1.8 mA DC} 1140 3350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3300 0 0 {name=MS2 l=0.13u w=36u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 3270 0 0 {name=l185 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1580 3300 0 1 {name=l186 sig_type=std_logic lab=tail[2]}
 C {lab_pin.sym} 1620 3330 0 0 {name=l187 sig_type=std_logic lab=td2}
 C {lab_pin.sym} 1620 3300 0 0 {name=l188 sig_type=std_logic lab=vss}
-T {tail bit switch, about 35 mV drop} 1540 3350 0 0 0.2 0.2 {}
+T {tail bit switch, about 30 mV drop} 1540 3350 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2000 3300 0 0 {name=Cw21 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2000 3270 0 0 {name=l189 sig_type=std_logic lab=td2}
 C {lab_pin.sym} 2000 3330 0 0 {name=l190 sig_type=std_logic lab=vss}
@@ -351,18 +352,18 @@ C {sg13g2_pr/cap_cpara.sym} 0 3600 0 0 {name=Cw22 model=cparasitic C=1f spicepre
 C {lab_pin.sym} 0 3570 0 0 {name=l191 sig_type=std_logic lab=tail[2]}
 C {lab_pin.sym} 0 3630 0 0 {name=l192 sig_type=std_logic lab=vss}
 T {tail[2] wire} -60 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=MT3 l=0.5u w=160u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3600 0 0 {name=MT3 l=0.5u w=288u ng=144 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 3570 0 0 {name=l193 sig_type=std_logic lab=td3}
 C {lab_pin.sym} 380 3600 0 1 {name=l194 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 420 3630 0 0 {name=l195 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 3600 0 0 {name=l196 sig_type=std_logic lab=vss}
-T {tail bit 3, 2 mA} 340 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=MS3 l=0.13u w=40u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail bit 3, 3.6 mA DC} 340 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 3600 0 0 {name=MS3 l=0.13u w=72u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 3570 0 0 {name=l197 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 780 3600 0 1 {name=l198 sig_type=std_logic lab=tail[3]}
 C {lab_pin.sym} 820 3630 0 0 {name=l199 sig_type=std_logic lab=td3}
 C {lab_pin.sym} 820 3600 0 0 {name=l200 sig_type=std_logic lab=vss}
-T {tail bit switch, about 35 mV drop} 740 3650 0 0 0.2 0.2 {}
+T {tail bit switch, about 30 mV drop} 740 3650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 3600 0 0 {name=Cw23 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 1200 3570 0 0 {name=l201 sig_type=std_logic lab=td3}
 C {lab_pin.sym} 1200 3630 0 0 {name=l202 sig_type=std_logic lab=vss}
@@ -371,18 +372,18 @@ C {sg13g2_pr/cap_cpara.sym} 1600 3600 0 0 {name=Cw24 model=cparasitic C=1f spice
 C {lab_pin.sym} 1600 3570 0 0 {name=l203 sig_type=std_logic lab=tail[3]}
 C {lab_pin.sym} 1600 3630 0 0 {name=l204 sig_type=std_logic lab=vss}
 T {tail[3] wire} 1540 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3600 0 0 {name=MT4 l=0.5u w=320u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 3600 0 0 {name=MT4 l=0.5u w=576u ng=288 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 3570 0 0 {name=l205 sig_type=std_logic lab=td4}
 C {lab_pin.sym} 1980 3600 0 1 {name=l206 sig_type=std_logic lab=gate}
 C {lab_pin.sym} 2020 3630 0 0 {name=l207 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2020 3600 0 0 {name=l208 sig_type=std_logic lab=vss}
-T {tail bit 4, 4 mA} 1940 3650 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MS4 l=0.13u w=80u ng=32 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {tail bit 4, 7.2 mA DC; triode at the top codes limits code 31 to about 9 mA at slow} 1940 3650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3900 0 0 {name=MS4 l=0.13u w=144u ng=64 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3870 0 0 {name=l209 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 3900 0 1 {name=l210 sig_type=std_logic lab=tail[4]}
 C {lab_pin.sym} 20 3930 0 0 {name=l211 sig_type=std_logic lab=td4}
 C {lab_pin.sym} 20 3900 0 0 {name=l212 sig_type=std_logic lab=vss}
-T {tail bit switch, about 35 mV drop} -60 3950 0 0 0.2 0.2 {}
+T {tail bit switch, about 30 mV drop} -60 3950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 3900 0 0 {name=Cw25 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} 400 3870 0 0 {name=l213 sig_type=std_logic lab=td4}
 C {lab_pin.sym} 400 3930 0 0 {name=l214 sig_type=std_logic lab=vss}
@@ -435,3 +436,119 @@ C {sg13g2_pr/cap_cpara.sym} 800 4800 0 0 {name=Cw35 model=cparasitic C=3f spicep
 C {lab_pin.sym} 800 4770 0 0 {name=l237 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 4830 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {vvar wire} 740 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 5100 0 0 {name=CCP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 5070 0 0 {name=l239 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 0 5130 0 0 {name=l240 sig_type=std_logic lab=gp}
+T {486 fF, about six times the varactor, keeps most of its tuning} -60 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 5100 0 0 {name=CCN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 5070 0 0 {name=l241 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 400 5130 0 0 {name=l242 sig_type=std_logic lab=gn}
+T {coupling cap} 340 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 5100 0 0 {name=RBP w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 5070 0 0 {name=l243 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 800 5130 0 0 {name=l244 sig_type=std_logic lab=vgbf}
+T {2 kOhm, under 5 % of the tank loss; its noise sets a floor near -120 dBc/Hz at 1 MHz (estimate)} 740 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 5100 0 0 {name=RBN w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 5070 0 0 {name=l245 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 1200 5130 0 0 {name=l246 sig_type=std_logic lab=vgbf}
+T {gate bias} 1140 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 5100 0 0 {name=MC l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 5070 0 0 {name=l247 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 1580 5100 0 1 {name=l248 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 1620 5130 0 0 {name=l249 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 5100 0 0 {name=l250 sig_type=std_logic lab=vss}
+T {half of MR, 50 uA for the replica} 1540 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5100 0 0 {name=MPD l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5070 0 0 {name=l251 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1980 5100 0 1 {name=l252 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 2020 5130 0 0 {name=l253 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 2020 5100 0 0 {name=l254 sig_type=std_logic lab=vdd}
+T {replica mirror, weak inversion} 1940 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MPS l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5370 0 0 {name=l255 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 5400 0 1 {name=l256 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 20 5430 0 0 {name=l257 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 20 5400 0 0 {name=l258 sig_type=std_logic lab=vdd}
+T {replica source, saturated with 0.1 V left at slow} -60 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5400 0 0 {name=MREP l=0.3u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 5370 0 0 {name=l259 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 380 5400 0 1 {name=l260 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 420 5430 0 0 {name=l261 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 420 5400 0 0 {name=l262 sig_type=std_logic lab=vss}
+T {threshold replica: varactor length, source at the vmid level so its body effect matches the varactor at vmid} 340 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 5400 0 0 {name=RK w=1e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 5370 0 0 {name=l263 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 800 5430 0 0 {name=l264 sig_type=std_logic lab=vss}
+T {11.5 kOhm, 50 uA of V/R current gives 0.575 V from the bandgap} 740 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 5400 0 0 {name=RISO w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 5370 0 0 {name=l265 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 1200 5430 0 0 {name=l266 sig_type=std_logic lab=vgbf}
+T {104 kOhm, with CD a pole at 160 kHz on the replica and RK noise} 1140 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 5400 0 0 {name=CD model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 5370 0 0 {name=l267 sig_type=std_logic lab=vgbf}
+C {lab_pin.sym} 1600 5430 0 0 {name=l268 sig_type=std_logic lab=vss}
+T {9.6 pF gate bias reservoir} 1540 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5400 0 0 {name=MBY l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 5370 0 0 {name=l269 sig_type=std_logic lab=vgbf}
+C {lab_pin.sym} 1980 5400 0 1 {name=l270 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 2020 5430 0 0 {name=l271 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 2020 5400 0 0 {name=l272 sig_type=std_logic lab=vdd}
+T {bypasses RISO while settle is high, so vgbf follows the replica in under 0.2 us} 1940 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 5670 0 0 {name=l273 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 5700 0 1 {name=l274 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 20 5730 0 0 {name=l275 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 20 5700 0 0 {name=l276 sig_type=std_logic lab=vdd}
+T {settle inverter} -60 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 5700 0 0 {name=MSN l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 5670 0 0 {name=l277 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 380 5700 0 1 {name=l278 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 420 5730 0 0 {name=l279 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 5700 0 0 {name=l280 sig_type=std_logic lab=vss}
+T {settle inverter} 340 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 5700 0 0 {name=RT w=0.5e-6 l=380e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 5670 0 0 {name=l281 sig_type=std_logic lab=gfil}
+C {lab_pin.sym} 800 5730 0 0 {name=l282 sig_type=std_logic lab=gate}
+T {198 kOhm tail-gate filter resistor} 740 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 5700 0 0 {name=MSET l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 5670 0 0 {name=l283 sig_type=std_logic lab=gfil}
+C {lab_pin.sym} 1180 5700 0 1 {name=l284 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 1220 5730 0 0 {name=l285 sig_type=std_logic lab=gate}
+C {lab_pin.sym} 1220 5700 0 0 {name=l286 sig_type=std_logic lab=vss}
+T {closes across RT while settle is high, so the gates settle in under 0.6 us} 1140 5750 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 6000 0 0 {name=Cw36 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 5970 0 0 {name=l287 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 0 6030 0 0 {name=l288 sig_type=std_logic lab=vss}
+T {gp wire} -60 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 6000 0 0 {name=Cw37 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 5970 0 0 {name=l289 sig_type=std_logic lab=gn}
+C {lab_pin.sym} 400 6030 0 0 {name=l290 sig_type=std_logic lab=vss}
+T {gn wire} 340 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 6000 0 0 {name=Cw38 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 800 5970 0 0 {name=l291 sig_type=std_logic lab=vgbf}
+C {lab_pin.sym} 800 6030 0 0 {name=l292 sig_type=std_logic lab=vss}
+T {vgbf wire} 740 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 6000 0 0 {name=Cw39 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 5970 0 0 {name=l293 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 1200 6030 0 0 {name=l294 sig_type=std_logic lab=vss}
+T {vgb wire} 1140 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 6000 0 0 {name=Cw40 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1600 5970 0 0 {name=l295 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1600 6030 0 0 {name=l296 sig_type=std_logic lab=vss}
+T {rs wire} 1540 6050 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 6300 0 0 {name=Cw41 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 6270 0 0 {name=l297 sig_type=std_logic lab=rmid}
+C {lab_pin.sym} 0 6330 0 0 {name=l298 sig_type=std_logic lab=vss}
+T {rmid wire} -60 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 6300 0 0 {name=Cw42 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 6270 0 0 {name=l299 sig_type=std_logic lab=settle}
+C {lab_pin.sym} 400 6330 0 0 {name=l300 sig_type=std_logic lab=vss}
+T {settle wire} 340 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 800 6300 0 0 {name=Cw43 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 6270 0 0 {name=l301 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 800 6330 0 0 {name=l302 sig_type=std_logic lab=vss}
+T {settleb wire} 740 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1200 6300 0 0 {name=Cw44 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1200 6270 0 0 {name=l303 sig_type=std_logic lab=gfil}
+C {lab_pin.sym} 1200 6330 0 0 {name=l304 sig_type=std_logic lab=vss}
+T {gfil wire} 1140 6350 0 0 0.2 0.2 {}
