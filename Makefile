@@ -35,7 +35,7 @@ test: setup netlists
 # closed loop at typical, then its lock-transient plot
 loop: setup netlists
 	signoff sim signoff/patiq.toml loop --corner typical
-	PYTHONPATH=model python3 -m patiq.plots lock build/signoff/patiq.sim.loop doc/plots/lock_typical.png
+	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock build/signoff/patiq.sim.loop doc/plots/lock_typical.png
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from patiq.lockmeas import MeasurementError, average_power, hold_error, phase_errors, settling_time
-from patiq.spice import crossings
+from patiq.waveform import crossings
 
 PERIOD = 4e-9
 STEP = 1e-12

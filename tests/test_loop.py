@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from patiq.loop import code_sources, count_mosfets
+from patiq_bench.loop import code_sources, count_mosfets
 
 CASES = Path(__file__).parent / "cases"
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from patiq import spice, technique
+from patiq import technique, waveform
+from patiq_bench import technique as technique_runs
 
 INDUCTANCE = 1e-9
 CAPACITANCE = 400e-15
@@ -31,7 +32,7 @@ def test_capacitance_from_simulated_period():
     frequency = 1 / (2 * math.pi * math.sqrt(INDUCTANCE * CAPACITANCE))
     time = tone(frequency)
     signal = 0.4 * np.sin(2 * math.pi * frequency * time + 0.2)
-    measured = spice.frequency(time, signal, 0.0)
+    measured = waveform.frequency(time, signal, 0.0)
     assert technique.effective_capacitance(measured, INDUCTANCE) == pytest.approx(CAPACITANCE, rel=1e-4)
 
 
@@ -218,7 +219,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_probes_sit_on_the_cross_coupled_devices_only():
-    text, sources = technique.probed_cell((CASES / "technique_vco.spice").read_text())
+    text, sources = technique_runs.probed_cell((CASES / "technique_vco.spice").read_text())
     lines = text.splitlines()
     assert lines[0].split()[:3] == [".subckt", "vco_probed", "outp"]
     assert sources["gate"] == {"outp": ["vgate_xm2", "vgate_xm4"], "outn": ["vgate_xm1", "vgate_xm3"]}
@@ -232,14 +233,14 @@ def test_probes_sit_on_the_cross_coupled_devices_only():
 
 def test_probes_refuse_a_cell_without_pair():
     with pytest.raises(ValueError):
-        technique.probed_cell((CASES / "technique_nopair.spice").read_text())
+        technique_runs.probed_cell((CASES / "technique_nopair.spice").read_text())
     with pytest.raises(ValueError):
-        technique.probed_cell((CASES / "technique_vco.spice").read_text(), cell="nosuchcell")
+        technique_runs.probed_cell((CASES / "technique_vco.spice").read_text(), cell="nosuchcell")
 
 
 def test_oscillator_deck_swaps_in_the_probed_cell():
-    cell, _ = technique.probed_cell((CASES / "technique_vco.spice").read_text())
-    lines = technique._oscillator_deck(1.2, 15, cell).splitlines()
+    cell, _ = technique_runs.probed_cell((CASES / "technique_vco.spice").read_text())
+    lines = technique_runs._oscillator_deck(1.2, 15, cell).splitlines()
     assert lines[0].startswith(".subckt vco_probed ")
     assert [line for line in lines if line.startswith("xvco ")][0].endswith(" vco_probed")
     assert not any(line.startswith(".ic ") for line in lines)

@@ -7,11 +7,13 @@ import numpy as np
 import pytest
 
 from patiq import tuning
-from patiq.spice import SimulationError
+from patiq.waveform import MeasurementError
+from patiq_bench import tank
+from patiq_bench.tuning import vctrl_points
 
 VDD = 1.2
-VMID = VDD - tuning.VMID_BELOW_VDD
-POINTS = tuning.vctrl_points(VDD)
+VMID = VDD - tank.VMID_BELOW_VDD
+POINTS = vctrl_points(VDD)
 
 
 def linear_curves(top=8.5e9, step=80e6, slope=400e6, bands=16, steps=None, slopes=None):
@@ -41,7 +43,7 @@ def test_tone_ignores_the_start_up():
 
 def test_tone_dead_tank_fails():
     time = np.arange(0, 3.6e-9, 2e-12)
-    with pytest.raises(SimulationError, match="does not oscillate"):
+    with pytest.raises(MeasurementError, match="does not oscillate"):
         tuning.measure_tone(time, 0.01 * np.sin(2 * math.pi * 8e9 * time), 2e-9)
 
 
@@ -52,20 +54,20 @@ def test_tone_dead_tank_fails():
     ([], []),
 ])
 def test_tone_garbled_waveform_fails(time, signal):
-    with pytest.raises(SimulationError):
+    with pytest.raises(MeasurementError):
         tuning.measure_tone(time, signal, 1e-9)
 
 
 # ---- codes and points ----
 def test_code_sources_bit_order():
-    lines = tuning.code_sources("band", 5, 4, VDD)
+    lines = tank.code_sources("band", 5, 4, VDD)
     assert lines == ["vband0 band0 0 1.2", "vband1 band1 0 0", "vband2 band2 0 1.2", "vband3 band3 0 0"]
     with pytest.raises(ValueError):
-        tuning.code_sources("band", 16, 4, VDD)
+        tank.code_sources("band", 16, 4, VDD)
 
 
 def test_deck_port_order():
-    body = tuning.tank_body(VDD, 3, 0.5, 14, 3e-9)
+    body = tank.tank_body(VDD, 3, 0.5, 14, 3e-9)
     assert "xvco outp outn vctrl band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 en ibias vddt 0 vco" in body
 
 

@@ -3,11 +3,7 @@
 # ---------------------------------------------------------------------------
 import numpy as np
 
-from .spice import crossings
-
-
-class MeasurementError(ValueError):
-    pass
+from .waveform import MeasurementError, crossings
 
 
 def _checked(time, *signals):

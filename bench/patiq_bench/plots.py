@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # plots.py: datasheet plots from bench runs
 # ---------------------------------------------------------------------------
-"""python -m patiq.plots lock|tuning RUN_FOLDER OUT.png"""
+"""python -m patiq_bench.plots lock|tuning RUN_FOLDER OUT.png"""
 
 import sys
 from pathlib import Path

@@ -11,9 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from . import lockmeas
-from .loopgain import Loop
-from .spice import LEVELS, Session, SimulationError, crossings
+from patiq import lockmeas
+from patiq.loopgain import Loop
+from patiq.waveform import crossings
+
+from . import technique, tuning
+from .spice import LEVELS, Session, SimulationError
 
 # ---- run plan ----
 REFERENCE_HZ = 250e6
@@ -112,7 +115,6 @@ def main():
     vdd = session.vdd
     target = DIVIDE * REFERENCE_HZ
 
-    from . import technique, tuning
     tail = technique.choose_tail_code(session)
     point = tuning.operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
