@@ -1,13 +1,10 @@
 * ---------------------------------------------------------------------------
 * core.spice: PATIQ PLL core, every analog block
 * ---------------------------------------------------------------------------
-* The logic's comparators and its two divide-by-4 chains are not placed here.
-* They load fb, ref, vctrl and vpk by one TSPC or comparator input each.
-
-.subckt patiq_core ref fb vctrl out_i out_q out_ib out_qb
+.subckt patiq_core ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi
 + band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]
 + icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]
-+ osc_en pump_en preset vdd vss
++ osc_en settle pump_en preset vdd vss
 
 * reference and bias
 xbandgap vbg vdd vdd vss bandgap
@@ -15,13 +12,13 @@ xbias vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]
 + ibias_cp ibias_vco ibias_cml vmid vlo vhi vamp vdd vss bias
 
 * phase detector, pump and filter
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pump_en preset vmid vctrl ibias_cp vdd vss cp
 xlf vctrl vss lf
 
 * oscillator and tank
 xvco tankp tankn vctrl band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]
-+ osc_en ibias_vco vdd vss vco
++ osc_en settle ibias_vco vdd vss vco
 xcoil tankp tankn vdd coil
 xpeak tankp tankn vpk vdd vss peak_det
 
@@ -32,8 +29,20 @@ xout i ib q qb osc_en out_i out_q out_ib out_qb vdd vss outputs
 * feedback divider
 xfb out_i fb vdd vss div16
 
+* logic clock and count clock
+xrefdiv ref clk clkb vdd vss div4
+xfbdiv fb fbclk fbclkb vdd vss div4
+
+* comparators, evaluated on the falling edge of clk
+xcamp vpk vamp clkb amp_hi vdd vss comp
+xclo vlo vctrl clkb vctrl_lo vdd vss comp
+xchi vctrl vhi clkb vctrl_hi vdd vss comp
+
 * wire loads
 xw_vctrl vctrl vss cparasitic C=10f
 xw_fb fb vss cparasitic C=5f
 xw_ref ref vss cparasitic C=5f
+xw_vpk vpk vss cparasitic C=5f
+xw_clkb clkb vss cparasitic C=3f
+xw_fbclkb fbclkb vss cparasitic C=2f
 .ends patiq_core

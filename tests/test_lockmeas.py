@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from patiq.lockmeas import MeasurementError, average_power, hold_error, phase_errors, settling_time
+from patiq.lockmeas import MeasurementError, average_power, drift, hold_error, phase_errors, settling_time
 from patiq.waveform import crossings
 
 PERIOD = 4e-9
@@ -117,3 +117,18 @@ def test_power_window_outside_run_fails():
     time = np.linspace(0, 10e-9, 101)
     with pytest.raises(MeasurementError):
         average_power(time, -np.ones_like(time), 1.2, 5e-9, 11e-9)
+
+
+def test_drift_of_a_known_ramp_and_its_sign():
+    times = np.arange(40) * PERIOD
+    errors = 5e-12 - 0.03e-12 * np.arange(40)
+    errors[:20] = 80e-12
+    assert drift(times, errors) * PERIOD == pytest.approx(-0.03e-12, rel=1e-6)
+    assert drift(times, -errors) * PERIOD == pytest.approx(0.03e-12, rel=1e-6)
+
+
+def test_drift_needs_its_window():
+    with pytest.raises(MeasurementError):
+        drift(np.arange(10) * PERIOD, np.zeros(10))
+    with pytest.raises(MeasurementError):
+        drift(np.arange(30) * PERIOD, np.full(30, np.nan))

@@ -24,11 +24,15 @@ DIVIDE = 32
 PHASE_ERROR = 100e-12        # reference lags fb at the first counted edge
 STEP = 2.5e-12               # 50 steps of an 8 GHz cycle
 RUN = 550e-9
-FREE_RUN = 6e-9             # long enough for fb's first edge
+FREE_RUN = 6e-9              # long enough for fb's first edge
+ENABLE = 1e-9                # pump_en rises here
 HOLD_CYCLES = 20
 ICP_CODE = 4
 AMP_CODE = 8
-LEVEL_FILES = ("div16.spice", "outputs.spice", "core.spice")
+LEVEL_FILES = ("div16.spice", "div4.spice", "outputs.spice", "core.spice")
+
+# phase error is read where both edges have passed the same buffer
+REF, FB = "v(xcore.xpfd.ref_buf)", "v(xcore.xpfd.fb_buf)"
 LOAD = "xload{name} {node} vss cap_cmim w=5.77u l=5.77u"   # 50 fF of sampler input and wire
 
 
@@ -46,7 +50,9 @@ def code_sources(vdd, band, tail, icp=ICP_CODE, amp=AMP_CODE):
 
 def deck_body(vdd, band, tail, vctrl, ref_start, stop, kicks):
     """The loop: core, reference through 100 ohm with 30 ps edges, outputs loaded with 50 fF.
-    The pump is on from the start, so its enable adds no charge once the loop runs."""
+
+    pump_en rises 1 ns in, before fb's first edge, so the PFD starts reset and no node of its
+    state is forced. settle stays low, as in lock, so the tail filter is in place."""
     period = 1 / REFERENCE_HZ
     ref = (f"vref refsrc 0 pulse(0 {vdd:g} {ref_start - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
            if ref_start is not None else "vref refsrc 0 0")
@@ -55,25 +61,27 @@ def deck_body(vdd, band, tail, vctrl, ref_start, stop, kicks):
         "vss vss 0 0",
         ref,
         "rref refsrc ref 100",
-        "vpump pump_en 0 {vdd}",
+        f"vpump pump_src 0 pwl(0 0 {ENABLE:.3e} 0 {ENABLE + 50e-12:.3e} {vdd:g})",
+        "rpump pump_src pump_en 1k",
         "vosc osc_en 0 {vdd}",
+        "vsettle settle 0 0",
         "vpreset preset 0 0",
         *code_sources(vdd, band, tail),
-        "xcore ref fb vctrl out_i out_q out_ib out_qb band[3] band[2] band[1] band[0]"
-        " tail[4] tail[3] tail[2] tail[1] tail[0] icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]"
-        " osc_en pump_en preset vdd vss patiq_core",
+        "xcore ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi"
+        " band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]"
+        " icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] osc_en settle pump_en preset vdd vss patiq_core",
         *(LOAD.format(name=name, node=f"out_{name}") for name in ("i", "q", "ib", "qb")),
+        *(f"xlogic_{name} {name} vss cparasitic C=3f" for name in ("clk", "fbclk", "amp_hi", "vctrl_lo", "vctrl_hi")),
         ".ic " + " ".join([f"v(vctrl)={vctrl:.5f}", *kicks]),
         ".options method=trap rshunt=1e9",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
-        ".save v(ref) v(fb) v(vctrl) i(vdd)",
     ]
     return "\n".join(lines)
 
 
 def fb_edges(result, vdd):
     data = result.vectors
-    return crossings(data["time"], data["v(fb)"], vdd / 2)
+    return crossings(data["time"], data[FB], vdd / 2)
 
 
 def count_mosfets(paths, top="patiq_core"):
@@ -110,12 +118,18 @@ def count_mosfets(paths, top="patiq_core"):
     return count(top)
 
 
+def stage(text):
+    print(f"* loop: {text}", flush=True)
+
+
 def main():
     session = Session.from_environment(LEVEL_FILES)
     vdd = session.vdd
     target = DIVIDE * REFERENCE_HZ
 
+    stage("amplitude budget (tail code)")
     tail = technique.choose_tail_code(session)
+    stage("band and vctrl at 32 x 250 MHz")
     point = tuning.operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
     icp = pump_current(session, vctrl)
@@ -129,41 +143,55 @@ def main():
     print(f"loop_pm_deg = {loop.phase_margin():.2f}")
 
     # A noiseless deck holds a balanced tank and divider, so both get a small split.
-    # The PFD starts reset: its operating point may otherwise hold dn on until the first reference edge.
     kicks = [f"v(xcore.tankp)={vdd + 0.05:.3f}", f"v(xcore.tankn)={vdd - 0.05:.3f}",
-             f"v(xcore.i)={vdd - 0.1:.3f}", f"v(xcore.ib)={vdd - 0.4:.3f}",
-             "v(xcore.up)=0", "v(xcore.dn)=0", f"v(xcore.upb)={vdd:g}", f"v(xcore.dnb)={vdd:g}"]
+             f"v(xcore.i)={vdd - 0.1:.3f}", f"v(xcore.ib)={vdd - 0.4:.3f}"]
 
     # ---- same deck with the reference held low: where fb's first edge falls ----
     # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR.
-    ahead = session.run("loop_free", deck_body(vdd, band, tail, vctrl, None, FREE_RUN, kicks), probes=("v(fb)",))
+    stage("free run to fb's first edge")
+    ahead = session.transient("loop_free", deck_body(vdd, band, tail, vctrl, None, FREE_RUN, kicks), FREE_RUN,
+                              probes=(FB,))
     edges = fb_edges(ahead, vdd)
+    edges = edges[edges > ENABLE]
     if edges.size == 0:
         raise SimulationError("the feedback divider gave no edge in the free run")
     ref_start = edges[0] + PHASE_ERROR
 
     # ---- closed loop ----
+    stage(f"closed loop, {RUN * 1e9:.0f} ns at {STEP * 1e12:.1f} ps steps")
     begun = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = session.run("loop_closed", deck_body(vdd, band, tail, vctrl, ref_start, RUN, kicks),
-                         probes=("v(ref)", "v(fb)", "v(vctrl)", "i(vdd)"))
+    result = session.transient("loop_closed", deck_body(vdd, band, tail, vctrl, ref_start, RUN, kicks), RUN,
+                               probes=("v(ref)", "v(fb)", REF, FB, "v(vctrl)", "i(vdd)"), report=progress)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begun
     data = result.vectors
-    times, errors = lockmeas.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2)
+    times, errors = lockmeas.phase_errors(data["time"], data[REF], data[FB], vdd / 2)
+    outer_times, outer = lockmeas.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2)
     np.savetxt(session.folder / "phase_error.dat", np.column_stack([times, errors]), header="ref_edge_s error_s")
+    keep = slice(None, None, 20)
+    np.savetxt(session.folder / "loop_vctrl.dat", np.column_stack([data["time"][keep], data["v(vctrl)"][keep]]),
+               header="time_s vctrl_v")
     hold = lockmeas.hold_error(times, errors, HOLD_CYCLES)
     window = (times[-HOLD_CYCLES], data["time"][-1])
     power = lockmeas.average_power(data["time"], data["i(vdd)"], vdd, *window)
     settle = lockmeas.settling_time(times, errors, 10e-12)
+    slope = lockmeas.drift(times, errors, HOLD_CYCLES)
 
     print(f"mosfets = {count_mosfets([session.netlist, *(LEVELS / name for name in LEVEL_FILES)])}")
     print(f"sim_ns = {RUN * 1e9:.0f}")
+    print(f"steps = {data['time'].size}")
     print(f"cpu_s = {cpu:.0f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
     print(f"static_error_ps = {np.mean(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
+    print(f"drift_ps_per_cycle = {slope / REFERENCE_HZ * 1e12:.4f}")
+    print(f"input_static_error_ps = {np.mean(outer[-HOLD_CYCLES:]) * 1e12:.2f}")
     if settle is not None:
         print(f"settle_ns = {(settle - ref_start) * 1e9:.1f}")
     print(f"hold_error_ps = {hold * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+
+
+def progress(now, stop):
+    print(f"* loop: {now * 1e9:5.0f} of {stop * 1e9:.0f} ns simulated", flush=True)
 
 
 def pump_current(session, vctrl):

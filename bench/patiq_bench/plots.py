@@ -22,8 +22,8 @@ def _one(folder, name):
 
 def lock(folder, out):
     errors = np.loadtxt(_one(folder, "phase_error.dat"), ndmin=2)
-    wave = np.loadtxt(_one(folder, "loop_closed.dat"), ndmin=2)
-    time, vctrl = wave[:, 0], wave[:, 5]
+    wave = np.loadtxt(_one(folder, "loop_vctrl.dat"), ndmin=2)
+    time, vctrl = wave[:, 0], wave[:, 1]
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.2), sharex=True)
     top.plot(time * 1e9, vctrl, lw=0.6)
     top.set_ylabel("vctrl (V)")
@@ -31,7 +31,7 @@ def lock(folder, out):
     bottom.plot(errors[:, 0] * 1e9, errors[:, 1] * 1e12, ".-", ms=3, lw=0.6)
     bottom.axhline(10, color="grey", ls="--", lw=0.6)
     bottom.axhline(-10, color="grey", ls="--", lw=0.6)
-    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_ylabel("fb - ref at the PFD (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
     top.set_title("Closed loop on transistors, typical corner (schematic)")

@@ -7,6 +7,7 @@ batch mode on one thread, and reads back printed figures and written vectors."""
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -59,6 +60,58 @@ def read_vectors(path, names):
     return vectors
 
 
+def _raw_header(path):
+    """(names, offset of the data) of an ngspice binary raw file with real vectors."""
+    with open(path, "rb") as raw:
+        head = raw.read(1 << 16)
+    mark = head.find(b"Binary:\n")
+    if mark < 0:
+        raise SimulationError(f"{path.name} has no binary section")
+    text = head[:mark].decode("ascii", errors="replace")
+    if not re.search(r"(?m)^Flags:\s*real\s*$", text):
+        raise SimulationError(f"{path.name} does not hold real vectors")
+    count = re.search(r"(?m)^No\. Variables:\s*(\d+)\s*$", text)
+    listing = text.split("Variables:\n", 1)
+    if not count or len(listing) != 2:
+        raise SimulationError(f"{path.name} has no variable list")
+    names = []
+    for line in listing[1].splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0].isdigit():
+            names.append(words[1].lower())
+    if len(names) != int(count[1]) or not names or names[0] != "time":
+        raise SimulationError(f"{path.name} lists {len(names)} variables, not {count[1]} starting with time")
+    return names, mark + len("Binary:\n")
+
+
+def read_raw(path):
+    """{name: vector} of an ngspice binary raw file; a record cut short at the end is dropped."""
+    names, offset = _raw_header(path)
+    data = np.fromfile(path, dtype="<f8", offset=offset)
+    rows = data.size // len(names)
+    if rows < 2:
+        raise SimulationError(f"{path.name} holds {rows} points")
+    data = data[:rows * len(names)].reshape(rows, len(names))
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path.name} holds a value that is not a number")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def last_time(path):
+    """Time of the last whole record of a raw file that ngspice is still writing; 0 before the first."""
+    try:
+        names, offset = _raw_header(path)
+    except (OSError, SimulationError):
+        return 0.0
+    size = Path(path).stat().st_size - offset
+    record = 8 * len(names)
+    if size < record:
+        return 0.0
+    with open(path, "rb") as raw:
+        raw.seek(offset + (size // record - 1) * record)
+        return float(np.frombuffer(raw.read(8), dtype="<f8")[0])
+
+
 @dataclass
 class Session:
     """One corner: the header (models, temperature, vdd) and the cells' netlist."""
@@ -93,6 +146,41 @@ class Session:
             lines.append(f"wrdata {name}.dat " + " ".join(probes))
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+
+    def transient(self, name, body, stop, probes, report=None, every=60.0):
+        """Run one transient deck in batch mode with its vectors streamed to a raw file.
+
+        The deck holds its own .tran; probes are node or branch names for .save. While ngspice
+        runs, report(simulated_seconds, stop) is called about every `every` seconds of wall time."""
+        deck = self.folder / f"{name}.sp"
+        raw = self.folder / f"{name}.raw"
+        lines = [f"* {name}", f'.include "{self.header}"', f'.include "{self.netlist}"']
+        lines += [f'.include "{LEVELS / level}"' for level in self.levels]
+        lines += [body.strip(), ".save " + " ".join(probes), ".end", ""]
+        deck.write_text("\n".join(lines))
+        raw.unlink(missing_ok=True)
+        log = self.folder / f"{name}.log"
+        with open(log, "w") as out:
+            process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=self.folder, stdout=out,
+                                       stderr=subprocess.STDOUT)
+            while process.poll() is None:
+                try:
+                    process.wait(timeout=every)
+                except subprocess.TimeoutExpired:
+                    if report is not None and raw.is_file():
+                        report(last_time(raw), stop)
+        text = log.read_text(errors="replace")
+        found = FATAL.search(text)
+        if process.returncode != 0 or found:
+            reason = found[0].strip() if found else f"exit code {process.returncode}"
+            raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
+        vectors = read_raw(raw)
+        if vectors["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: the run ends at {vectors['time'][-1]:.4g} s, not {stop:.4g} s")
+        missing = [probe for probe in probes if probe.lower() not in vectors]
+        if missing:
+            raise SimulationError(f"{name}: the raw file holds no {', '.join(missing)}")
+        return Result(text, read_values(text), vectors)
 
     def run(self, name, body, probes=(), minutes=60, commands=()):
         """Run one deck; probes are ngspice expressions written as vectors, commands run after the analysis."""

@@ -73,3 +73,13 @@ def average_power(time, current, volts, start, stop):
     grid = np.linspace(start, stop, 4001)
     drawn = -np.interp(grid, time, current)
     return float(volts * np.trapezoid(drawn, grid) / (stop - start))
+
+
+def drift(edge_times, errors, cycles=20):
+    """Slope of the phase error over the last cycles reference edges, by a straight-line fit (s/s)."""
+    edge_times, errors = np.asarray(edge_times, float), np.asarray(errors, float)
+    if errors.size < cycles or edge_times.size != errors.size or cycles < 3:
+        raise MeasurementError(f"{errors.size} paired edges, fewer than the {cycles} a drift fit needs")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(edge_times))):
+        raise MeasurementError("a phase error or edge time is not a number")
+    return float(np.polyfit(edge_times[-cycles:], errors[-cycles:], 1)[0])
