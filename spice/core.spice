@@ -26,12 +26,12 @@ xpeak tankp tankn vpk vdd vss peak_det
 xdiv tankp tankn i ib q qb ibias_cml vdd vss cml_div2
 xout i ib q qb osc_en out_i out_q out_ib out_qb vdd vss outputs
 
-* feedback divider
-xfb out_i fb vdd vss div16
+* feedback divider; fb drives only the PFD's buffer, fbb the count chain
+xfb out_i fb fbb vdd vss div16
 
 * logic clock and count clock
 xrefdiv ref clk clkb vdd vss div4
-xfbdiv fb fbclk fbclkb vdd vss div4
+xfbdiv fbb fbclk fbclkb vdd vss div4
 
 * comparators, evaluated on the falling edge of clk
 xcamp vpk vamp clkb amp_hi vdd vss comp
@@ -41,6 +41,7 @@ xchi vctrl vhi clkb vctrl_hi vdd vss comp
 * wire loads
 xw_vctrl vctrl vss cparasitic C=10f
 xw_fb fb vss cparasitic C=5f
+xw_fbb fbb vss cparasitic C=3f
 xw_ref ref vss cparasitic C=5f
 xw_vpk vpk vss cparasitic C=5f
 xw_clkb clkb vss cparasitic C=3f
