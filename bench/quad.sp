@@ -23,7 +23,7 @@ xrbias vdd_div ibias 0 rppd w=1e-6 l=23e-6 m=1 b=0
 
 xdiv inp inn i ib q qb ibias vdd_div 0 cml_div2
 xout i ib q qb en out_i out_q out_ib out_qb vdd_out 0 outputs
-xfb  out_i fb vdd_fb 0 div16
+xfb  out_i fb fbb vdd_fb 0 div16
 
 * sampler clock loads
 xci  out_i  0 cap_cmim w=5.72e-6 l=5.72e-6 m=1
