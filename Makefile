@@ -32,10 +32,19 @@ netlist/%: build/netlist/%.spice ;
 test: setup netlists
 	python3 -m pytest -q tests
 
-# closed loop at typical, then its lock-transient plot
+# closed loop at typical, then its lock-transient plot; the bench's own lines show its
+# progress while it runs, and the plot is drawn whether or not a row is met
+LOOP_RUN := build/signoff/patiq.sim.loop
+LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
+
 loop: setup netlists
-	signoff sim signoff/patiq.toml loop --corner typical
-	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock build/signoff/patiq.sim.loop doc/plots/lock_typical.png
+	@rm -rf $(LOOP_RUN) build/loop.log
+	@echo "loop: measuring the corner, then the closed loop (about 25 minutes of CPU)"
+	@signoff sim signoff/patiq.toml loop --corner typical > build/loop.log 2>&1 & job=$$!; \
+	tail -F -s 5 --pid=$$job $(LOOP_LOG) 2>/dev/null; wait $$job; status=$$?; \
+	grep -v '^\*' build/loop.log; \
+	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock $(LOOP_RUN) doc/plots/lock_typical.png && \
+	echo "loop: plot in doc/plots/lock_typical.png"; exit $$status
 
 clean:
 	rm -rf build
