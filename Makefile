@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists setup test loop plots clean
+.PHONY: all netlists setup test loop clean
 
 all: netlists
 
