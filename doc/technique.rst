@@ -66,8 +66,12 @@ third harmonic of the gate current is larger than its in-phase fundamental, so t
 current passes through zero inside the cycle and R_IN has a pole at every code and corner run.
 ⟨R_IN⟩ is therefore the average of R_IN weighted by the carrier's power (1/⟨R_IN⟩ is the mean of
 v1²/R_IN over the mean of v1²). It draws the same power from the carrier as R_IN(t) does, and
-it equals the time average wherever R_IN is constant. The bench still attempts the time average
-and prints "pole" in its table where it is undefined.
+it equals the time average wherever R_IN is constant. Note that this average reduces exactly to
+the carrier amplitude over the in-phase fundamental of the gate current, because the higher
+in-phase harmonics draw no power from a sinusoidal carrier. The harmonics up to the ninth
+therefore change nothing in Q_T as computed, and a synthetic pair current with an in-phase third
+harmonic gives the same 714.0 Ω both ways. The bench still attempts the time average and prints
+"pole" in its table where it is undefined.
 
 The rest of the tank (coil, varactors, bank, divider and detector) is measured by power balance.
 In steady state the in-phase fundamental of the pair's whole current (drains and gates) supplies
@@ -81,7 +85,7 @@ The tank term is eq. 1 of section II with C = C_eff, the loaded Q and F = 1. The
 of the pair is an assumption and is not extracted. The tail term follows section V through the
 frequency shift. From eq. 6 and eq. 7 a relative amplitude change δA/A0 moves the frequency by
 δω/ω0 = −(K_am/pm/2Q)·δA/A0. The tail current moves the amplitude by (∂A0/∂I)·δI, with ∂A0/∂I
-from a quadratic fit of A0 against the tail current over the sweep. The single-sideband noise is
+from a quadratic through the five codes nearest in tail current, the same local fit as for C_eff. The single-sideband noise is
 half of the phase spectrum that this frequency noise gives at the offset. With A0 = R·i1 it
 reduces to the section's rule of K_am/pm² times the tank's shaping applied to the AM noise. The
 tail current noise density is an ngspice ``.noise`` run of the VCO cell at its bias, with both

@@ -62,7 +62,7 @@ def test_hold_takes_worst_of_last_twenty_in_both_orders():
     tail = [1e-12] * 19
     for errors in ([50e-12] + [8e-12] + tail, [50e-12] + tail + [-8e-12]):
         times = np.arange(len(errors)) * PERIOD
-        assert hold_error(times, errors) == pytest.approx(8e-12)
+        assert hold_error(times, errors) == pytest.approx(8e-12, rel=1e-6, abs=0)
 
 
 def test_hold_needs_twenty_cycles():
@@ -123,8 +123,8 @@ def test_drift_of_a_known_ramp_and_its_sign():
     times = np.arange(40) * PERIOD
     errors = 5e-12 - 0.03e-12 * np.arange(40)
     errors[:20] = 80e-12
-    assert drift(times, errors) * PERIOD == pytest.approx(-0.03e-12, rel=1e-6)
-    assert drift(times, -errors) * PERIOD == pytest.approx(0.03e-12, rel=1e-6)
+    assert drift(times, errors) * PERIOD == pytest.approx(-0.03e-12, rel=1e-6, abs=0)
+    assert drift(times, -errors) * PERIOD == pytest.approx(0.03e-12, rel=1e-6, abs=0)
 
 
 def test_drift_needs_its_window():

@@ -27,8 +27,8 @@ def test_vectors_by_name(tmp_path):
 
 def test_record_cut_short_is_dropped(tmp_path):
     raw = write_raw(tmp_path / "b.raw", ["time", "v(a)"], [[0, 1], [1e-9, 2], [2e-9, 3]], cut=4)
-    assert read_raw(raw)["time"][-1] == pytest.approx(1e-9)
-    assert last_time(raw) == pytest.approx(1e-9)
+    assert read_raw(raw)["time"][-1] == pytest.approx(1e-9, abs=0)
+    assert last_time(raw) == pytest.approx(1e-9, abs=0)
 
 
 def test_last_time_before_any_record(tmp_path):

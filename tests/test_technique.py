@@ -33,7 +33,7 @@ def test_capacitance_from_simulated_period():
     time = tone(frequency)
     signal = 0.4 * np.sin(2 * math.pi * frequency * time + 0.2)
     measured = waveform.frequency(time, signal, 0.0)
-    assert technique.effective_capacitance(measured, INDUCTANCE) == pytest.approx(CAPACITANCE, rel=1e-4)
+    assert technique.effective_capacitance(measured, INDUCTANCE) == pytest.approx(CAPACITANCE, rel=1e-4, abs=0)
 
 
 def test_capacitance_rejects_bad_inductance():
@@ -75,6 +75,10 @@ def test_kampm_bound_covers_the_null():
     assert bound[0] == pytest.approx(law(0.6), rel=1e-6)
     assert bound[4] == pytest.approx(law(1.6), rel=1e-6)
     assert bound[3] == pytest.approx(law(1.45), rel=1e-6)
+
+    # below the null the worst lies on the lower side, above it on the upper side
+    assert bound[1] == pytest.approx(law(0.7), rel=1e-6)
+    assert abs(law(0.7)) > abs(law(0.9))
 
 
 def test_kampm_rejects_short_or_garbled_sweep():
@@ -122,6 +126,14 @@ def test_time_average_refuses_a_pole():
     with pytest.raises(ValueError):
         technique.mean_input_resistance(time, voltage, current, 1 / 8e9, weighting="time")
     assert technique.mean_input_resistance(time, voltage, current, 1 / 8e9) == pytest.approx(714.0, rel=1e-3)
+
+
+def test_carrier_amplitude_is_absolute():
+    time, voltage, current = pair_current(8e9, 714.0)
+    amplitude, parts = technique.in_phase(time, voltage, current, 1 / 8e9)
+    assert amplitude == pytest.approx(0.8, rel=1e-3)
+    assert parts[0] == pytest.approx(0.8 / 714.0, rel=1e-3)
+    assert abs(technique.harmonics(time, voltage, 1 / 8e9)[1]) == pytest.approx(0.8, rel=1e-3)
 
 
 def test_reversed_current_is_no_load():
@@ -203,6 +215,41 @@ def test_budget_weighs_tail_noise_either_order(order):
     loud = [point(4, 3e-3, 0.6, 1e-24), point(8, 5e-3, 0.9, 1e-24), point(12, 7e-3, 1.1, 1e-14)]
     assert technique.choose(technique.budget(quiet[::order], INDUCTANCE, 27)).code == 12
     assert technique.choose(technique.budget(loud[::order], INDUCTANCE, 27)).code == 8
+
+
+def test_budget_wiring_at_known_values():
+    # A = 0.2 + 150*I and C = C0*(1 + b*A^2) are matched exactly by the local quadratics, so
+    # every term of a row can be written out by hand
+    law, temperature, density = 0.02, 27.0, 4e-22
+    currents = np.array([2e-3, 3e-3, 4e-3, 5e-3, 6e-3])
+    amplitudes = 0.2 + 150 * currents
+    capacitances = CAPACITANCE * (1 + law * amplitudes ** 2)
+    frequencies = 1 / (2 * math.pi * np.sqrt(INDUCTANCE * capacitances))
+    points = [technique.Point(code=k, current=i, frequency=f, amplitude=a, resistance=3000.0, load=400.0,
+                              density=density)
+              for k, (i, f, a) in enumerate(zip(currents, frequencies, amplitudes))]
+    found = technique.budget(points[::-1], INDUCTANCE, temperature)
+    assert [row.code for row in found] == [0, 1, 2, 3, 4]
+
+    row, a, f, c = found[2], amplitudes[2], frequencies[2], capacitances[2]
+    omega, alpha = 2 * math.pi * f, 2 * math.pi * 1e6
+    qt, qtank = 3000 / (omega * INDUCTANCE), 400 / (omega * INDUCTANCE)
+    quality = 1 / (1 / qt + 1 / qtank)
+    assert (row.qt, row.qtank, row.quality) == pytest.approx((qt, qtank, quality), rel=1e-9)
+    assert row.capacitance == pytest.approx(c, rel=1e-9, abs=0)
+    kelvin = temperature + 273.15
+    tank = 0.5 * 1.380649e-23 * kelvin / c * omega / quality * 2 / (a ** 2 / 2) / alpha ** 2
+    assert row.tank == pytest.approx(tank, rel=1e-9, abs=0)
+
+    def kampm(level, q):
+        return q * 2 * law * level ** 2 / (1 + law * level ** 2)
+
+    assert row.kampm == pytest.approx(kampm(a, quality), rel=1e-6)
+    upper = 0.5 * (amplitudes[2] + amplitudes[3])
+    assert row.bound == pytest.approx(kampm(upper, quality), rel=1e-6)
+    shift = omega * row.bound / (2 * quality)
+    tail = 0.5 * shift ** 2 * (150 / a) ** 2 * density / alpha ** 2
+    assert row.tail == pytest.approx(tail, rel=1e-6, abs=0)
 
 
 def test_budget_rejects_too_few_codes():
