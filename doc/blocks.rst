@@ -2,7 +2,7 @@
 PATIQ analog blocks, first cut
 =====================================
 
-Every block is an xschem leaf cell in ``xschem/`` with its own bench in ``bench/`` or ``model/patiq/``.
+Every block is an xschem leaf cell in ``xschem/`` with its own bench in ``bench/`` (decks, and command benches in ``bench/patiq_bench/``).
 All figures in this document come from ``signoff sim signoff/patiq.toml BENCH --corner CORNER`` on the
 schematic netlists, with junction areas and estimated wire loads, unless a row says otherwise. No block
 is drawn yet.

@@ -13,7 +13,7 @@ cross-coupled pair (section IV of the same paper). Tail noise modulates the ampl
 MOS varactors turn that modulation into phase noise through K_am/pm (section V). K_am/pm changes
 with the amplitude, so an optimum exists. The bias current is set against phase noise as in "The
 Design of 2.4-GHz CMOS LC-Tank Oscillators" (sections 4 and 5), where phase noise is simulated
-against the bias current of each topology. The tools are in ``patiq.technique`` and are run by
+against the bias current of each topology. The equations are in ``patiq.technique`` and are run by
 the command bench ``technique``.
 
 1 Method
@@ -23,7 +23,7 @@ the command bench ``technique``.
 ~~~~~~~~~~~~~~~~~~~
 
 Every extraction is made at mid band (band code 8), with vctrl = vdd − 0.625 V (the pump's
-vmid). The deck is the tuning testbench of ``patiq.tuning``: the coil with its centre tap at
+vmid). The deck is the tuning testbench of ``patiq_bench.tank``: the coil with its centre tap at
 vdd, the CML divider with 8 fF on each output, the peak detector, and 100 µA references from
 rppd resistors to vdd. The tail code is swept over the odd codes from 3 to 31. Each code is one
 transient of 8 ns with a time step of at most 1.25 ps (about 100 steps a cycle, trap
