@@ -13,7 +13,7 @@ cross-coupled pair (section IV of the same paper). Tail noise modulates the ampl
 MOS varactors turn that modulation into phase noise through K_am/pm (section V). K_am/pm changes
 with the amplitude, so an optimum exists. The bias current is set against phase noise as in "The
 Design of 2.4-GHz CMOS LC-Tank Oscillators" (sections 4 and 5), where phase noise is simulated
-against the bias current of each topology. The tools are in ``patiq.technique`` and are run by
+against the bias current of each topology. The equations are in ``patiq.technique`` and are run by
 the command bench ``technique``.
 
 1 Method
@@ -23,7 +23,7 @@ the command bench ``technique``.
 ~~~~~~~~~~~~~~~~~~~
 
 Every extraction is made at mid band (band code 8), with vctrl = vdd − 0.625 V (the pump's
-vmid). The deck is the tuning testbench of ``patiq.tuning``: the coil with its centre tap at
+vmid). The deck is the tuning testbench of ``patiq_bench.tank``: the coil with its centre tap at
 vdd, the CML divider with 8 fF on each output, the peak detector, and 100 µA references from
 rppd resistors to vdd. The tail code is swept over the odd codes from 3 to 31. Each code is one
 transient of 8 ns with a time step of at most 1.25 ps (about 100 steps a cycle, trap
@@ -66,8 +66,12 @@ third harmonic of the gate current is larger than its in-phase fundamental, so t
 current passes through zero inside the cycle and R_IN has a pole at every code and corner run.
 ⟨R_IN⟩ is therefore the average of R_IN weighted by the carrier's power (1/⟨R_IN⟩ is the mean of
 v1²/R_IN over the mean of v1²). It draws the same power from the carrier as R_IN(t) does, and
-it equals the time average wherever R_IN is constant. The bench still attempts the time average
-and prints "pole" in its table where it is undefined.
+it equals the time average wherever R_IN is constant. Note that this average reduces exactly to
+the carrier amplitude over the in-phase fundamental of the gate current, because the higher
+in-phase harmonics draw no power from a sinusoidal carrier. The harmonics up to the ninth
+therefore change nothing in Q_T as computed, and a synthetic pair current with an in-phase third
+harmonic gives the same 714.0 Ω both ways. The bench still attempts the time average and prints
+"pole" in its table where it is undefined.
 
 The rest of the tank (coil, varactors, bank, divider and detector) is measured by power balance.
 In steady state the in-phase fundamental of the pair's whole current (drains and gates) supplies
@@ -81,7 +85,7 @@ The tank term is eq. 1 of section II with C = C_eff, the loaded Q and F = 1. The
 of the pair is an assumption and is not extracted. The tail term follows section V through the
 frequency shift. From eq. 6 and eq. 7 a relative amplitude change δA/A0 moves the frequency by
 δω/ω0 = −(K_am/pm/2Q)·δA/A0. The tail current moves the amplitude by (∂A0/∂I)·δI, with ∂A0/∂I
-from a quadratic fit of A0 against the tail current over the sweep. The single-sideband noise is
+from a quadratic through the five codes nearest in tail current, the same local fit as for C_eff. The single-sideband noise is
 half of the phase spectrum that this frequency noise gives at the offset. With A0 = R·i1 it
 reduces to the section's rule of K_am/pm² times the tank's shaping applied to the AM noise. The
 tail current noise density is an ngspice ``.noise`` run of the VCO cell at its bias, with both
