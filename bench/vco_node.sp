@@ -1,6 +1,6 @@
 PATIQ vco nodes: varactor-node pole, tail filter and its bypass
 * ---------------------------------------------------------------------------
-* vco_node.sp: varactor node pole, tail filter corner, bypass settling
+* vco_node.sp: varactor node pole and noise, tail filter corner, bypass settling
 * ---------------------------------------------------------------------------
 * Both tank ports sit on the tank supply, so the pair is balanced and does not
 * oscillate; every figure here is of a bias network. vctrl comes from a source
@@ -39,6 +39,13 @@ let filter_gain = db(v(xvco.gate) / v(ibias))
 meas ac corner_hz when filter_gain=-3 fall=1
 let tail_filter_khz = corner_hz / 1e3
 print varactor_pole_mhz tail_filter_khz
+
+* noise across one varactor at 1 MHz from its bias network, with vctrl held
+noise v(xvco.gp, xvco.vvar) vvctrl dec 20 1e5 1e7
+setplot noise1
+meas noise gate_noise find onoise_spectrum at=1e6
+let varactor_noise_nv = gate_noise * 1e9
+print varactor_noise_nv
 
 * bypassed filter: en and the reference step up at 0 with settle high
 alterparam settle_level=1

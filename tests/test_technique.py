@@ -208,6 +208,21 @@ def test_choice_takes_least_total_either_order(order):
     assert technique.choose(rows((1e-12, 1e-12), (1e-12, 1e-12))[::order]).code == 3
 
 
+def capped(first, second):
+    found = rows(first, second)
+    found[1].current = 6e-3
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_choice_within_the_power_share_either_order(order):
+    # code 9 is quieter but draws 6 mA, so a 5 mA share hands the choice to code 3
+    assert technique.choose(capped((2e-12, 1e-12), (1e-12, 1e-13))[::order], 5e-3).code == 3
+    assert technique.choose(capped((2e-12, 1e-12), (1e-12, 1e-13))[::order], 6e-3).code == 9
+    with pytest.raises(ValueError, match="no code draws"):
+        technique.choose(capped((2e-12, 1e-12), (1e-12, 1e-13))[::order], 3e-3)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_budget_weighs_tail_noise_either_order(order):
     # the tank term falls with amplitude, so a loud tail at code 12 must hand the choice to code 8

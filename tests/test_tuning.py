@@ -9,11 +9,12 @@ import pytest
 from patiq import tuning
 from patiq.waveform import MeasurementError
 from patiq_bench import tank
+from patiq_bench import tuning as tuning_runs
 from patiq_bench.tuning import vctrl_points
 
 VDD = 1.2
-VMID = VDD - tank.VMID_BELOW_VDD
-POINTS = vctrl_points(VDD)
+VMID = tank.VMID
+POINTS = vctrl_points()
 
 
 def linear_curves(top=8.5e9, step=80e6, slope=400e6, bands=16, steps=None, slopes=None):
@@ -68,7 +69,14 @@ def test_code_sources_bit_order():
 
 def test_deck_port_order():
     body = tank.tank_body(VDD, 3, 0.5, 14, 3e-9)
-    assert "xvco outp outn vctrl band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 en ibias vddt 0 vco" in body
+    assert "xvco outp outn vctrl band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 en settle ibias vddt 0 vco" in body
+    assert "vsettle settle 0 0" in body
+    assert ".temp" not in body
+
+
+def test_deck_temperature_comes_last():
+    body = tank.tank_body(VDD, 3, 0.5, 14, 3e-9, temperature=-40)
+    assert body.splitlines()[-1] == ".temp -40"
 
 
 def test_vctrl_points_straddle_vmid():
@@ -154,3 +162,48 @@ def test_nearest_band_by_bisection(target, band):
 
     assert tuning.nearest_band(at, target) == band
     assert len(set(asked)) <= 6
+
+
+# ---- locked vctrl against temperature ----
+class Tone:
+    def __init__(self, frequency):
+        self.frequency = frequency
+
+
+def fake_tank(monkeypatch, slope=400e6, shift=-0.4e6, flat=False):
+    """f = 7.8 GHz + slope * (vctrl - vmid) + shift per kelvin above 27 C, less 80 MHz a band."""
+    def tone(session, band, vctrl, tail, temperature=None):
+        gain = 0.0 if flat else slope
+        return Tone(7.8e9 - 80e6 * band + gain * (vctrl - VMID) + shift * ((temperature or 27) - 27))
+    monkeypatch.setattr(tuning_runs, "tone", tone)
+
+
+def test_lock_vctrl_finds_the_known_voltage(monkeypatch):
+    fake_tank(monkeypatch)
+    target = 7.8e9 - 80e6 * 8 + 12e6
+    assert tuning_runs.lock_vctrl(None, 8, target, 9, 27) == pytest.approx(VMID + 12e6 / 400e6, abs=1e-5)
+
+
+def test_drift_has_the_sign_and_size_of_the_shift(monkeypatch):
+    # 165 K at -0.4 MHz/K is -66 MHz, which 400 MHz/V takes back with +165 mV when heated
+    fake_tank(monkeypatch)
+    drift = tuning_runs.temperature_drift(None, 9, bands=(8,))
+    assert drift[8, -40.0, 125.0] == pytest.approx(0.165, abs=1e-4)
+    assert drift[8, 125.0, -40.0] == pytest.approx(-0.165, abs=1e-4)
+
+
+def test_flat_band_fails(monkeypatch):
+    fake_tank(monkeypatch, flat=True)
+    with pytest.raises(ValueError, match="does not move"):
+        tuning_runs.lock_vctrl(None, 8, 7.2e9, 9, 125)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_drift_either_order(order):
+    drift = dict(list({(0, -40.0, 125.0): 0.021, (8, -40.0, 125.0): -0.047, (15, 125.0, -40.0): 0.039}.items())[::order])
+    assert tuning_runs.worst_drift(drift) == ((8, -40.0, 125.0), pytest.approx(0.047))
+
+
+def test_worst_drift_of_nothing_fails():
+    with pytest.raises(ValueError):
+        tuning_runs.worst_drift({})

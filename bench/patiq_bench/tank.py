@@ -2,7 +2,7 @@
 # tank.py: oscillator deck shared by the tuning and technique benches
 # ---------------------------------------------------------------------------
 WINDOW = (0.35, 0.80)
-VMID_BELOW_VDD = 0.625
+VMID = 0.575
 MAX_STEP = 2.2e-12
 
 
@@ -12,8 +12,20 @@ def code_sources(name, code, bits, vdd):
     return [f"v{name}{bit} {name}{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(bits)]
 
 
-def tank_body(vdd, band, vctrl, tail, stop):
-    """The VCO on its coil, loaded by the divider's inputs and the peak detector."""
+def bias_lines(vdd):
+    """Bandgap and bias block at pump code 4 and amplitude code 0; ibias_cp is loaded by a diode."""
+    return [
+        "xbandgap vbg vdd vdd 0 bandgap",
+        f"vicp2 icp2 0 {vdd}",
+        "xbias vbg icp2 0 0 0 0 0 0 ibias_cp ibias ibias_cml vmid vlo vhi vamp vdd 0 bias",
+        "xdiode_cp ibias_cp ibias_cp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1",
+    ]
+
+
+def tank_body(vdd, band, vctrl, tail, stop, temperature=None):
+    """The VCO on its coil, loaded by the divider's inputs and the peak detector.
+
+    settle is low, as in a count window. A temperature, when given, overrides the corner's."""
     bands = " ".join(f"band{bit}" for bit in (3, 2, 1, 0))
     tails = " ".join(f"tail{bit}" for bit in (4, 3, 2, 1, 0))
     lines = [
@@ -22,20 +34,20 @@ def tank_body(vdd, band, vctrl, tail, stop):
         f"vsupply vdd 0 {vdd}",
         f"vvctrl vctrl 0 {vctrl:.4f}",
         f"ven en 0 {vdd}",
+        "vsettle settle 0 0",
         *code_sources("band", band, 4, vdd),
         *code_sources("tail", tail, 5, vdd),
         "",
-        "* reference currents, V/R from vdd as the bias block makes them",
-        "xribias vdd ibias 0 rppd w=1e-6 l=27e-6 b=0",
-        "xrdiv vdd ibias_div 0 rppd w=1e-6 l=15e-6 b=0",
+        "* reference currents from the bandgap and the bias block",
+        *bias_lines(vdd),
         "",
         "* tank",
         "xcoil outp outn vddt coil",
-        f"xvco outp outn vctrl {bands} {tails} en ibias vddt 0 vco",
+        f"xvco outp outn vctrl {bands} {tails} en settle ibias vddt 0 vco",
         "",
         "* next stages",
         "xpeak outp outn vpk vdd 0 peak_det",
-        "xdiv outp outn i ib q qb ibias_div vdd 0 cml_div2",
+        "xdiv outp outn i ib q qb ibias_cml vdd 0 cml_div2",
         "xload_i i 0 cparasitic C=8f",
         "xload_ib ib 0 cparasitic C=8f",
         "xload_q q 0 cparasitic C=8f",
@@ -45,4 +57,6 @@ def tank_body(vdd, band, vctrl, tail, stop):
         ".options method=trap",
         f".tran {MAX_STEP:.3g} {stop:.4g} 0 {MAX_STEP:.3g}",
     ]
+    if temperature is not None:
+        lines.append(f".temp {temperature:g}")
     return "\n".join(lines)

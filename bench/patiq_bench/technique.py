@@ -17,7 +17,7 @@ from patiq.technique import (OFFSET, Point, budget, choose, decibels, harmonics,
 from patiq.tuning import LEAST_AMPLITUDE, measure_tone
 
 from . import spice
-from .tank import VMID_BELOW_VDD, code_sources, tank_body
+from .tank import VMID, bias_lines, code_sources, tank_body
 
 # ---------------------------------------------------------------------------
 # Probed copy of the oscillator cell
@@ -82,7 +82,13 @@ def probed_cell(text, cell="vco", name="vco_probed"):
 # ---------------------------------------------------------------------------
 BAND = 8
 CODES = tuple(range(3, 32, 2))
+TAIL_TOP = 31
 WORKERS = 2
+
+# Share of the power budget that the tank may draw at the chosen code. With the tail
+# filter in place the tank term falls with amplitude up to the DAC's top at every corner,
+# so the power share, not the noise alone, bounds the choice and leaves trim reserve.
+OSCILLATOR_POWER = 7e-3
 
 # Finer than the tuning bench (100 steps a cycle), because the in-phase gate current is
 # a small part of a mostly capacitive current and is read up to the ninth harmonic.
@@ -94,7 +100,7 @@ SETTLED = 0.01
 
 def _oscillator_deck(vdd, code, cell, name="vco_probed"):
     """The tuning bench's deck (coil, divider and peak detector), with the probed cell and a finer step."""
-    body = tank_body(vdd, BAND, vdd - VMID_BELOW_VDD, code, SETTLE + MEASURE)
+    body = tank_body(vdd, BAND, VMID, code, SETTLE + MEASURE)
     lines = body.splitlines()
 
     def only(start, end=""):
@@ -119,25 +125,18 @@ def _noise_deck(vdd, code):
     tails = " ".join(f"tail{bit}" for bit in (4, 3, 2, 1, 0))
     lines = [
         f"vsupply vdd 0 {vdd}",
-        f"vvctrl vctrl 0 dc {vdd - VMID_BELOW_VDD:.4f} ac 1",
+        f"vvctrl vctrl 0 dc {VMID:.4f} ac 1",
         f"ven en 0 {vdd}",
+        "vsettle settle 0 0",
         *code_sources("band", BAND, 4, vdd),
         *code_sources("tail", code, 5, vdd),
-        _bias_line(vdd),
+        *bias_lines(vdd),
         "vsense vdd top 0",
         "hsense sense 0 vsense 1",
-        f"xvco top top vctrl {bands} {tails} en ibias vdd 0 vco",
+        f"xvco top top vctrl {bands} {tails} en settle ibias vdd 0 vco",
         ".noise v(sense) vvctrl dec 10 1e5 1e7",
     ]
     return "\n".join(lines)
-
-
-def _bias_line(vdd):
-    body = tank_body(vdd, BAND, vdd - VMID_BELOW_VDD, 0, SETTLE + MEASURE)
-    found = [line for line in body.splitlines() if line.startswith("xribias ")]
-    if len(found) != 1:
-        raise ValueError("the tuning bench no longer holds one xribias line")
-    return found[0]
 
 
 def _coil_deck():
@@ -233,8 +232,8 @@ def measure(session, codes=CODES):
 
 
 def choose_tail_code(session):
-    """Tail code with the least estimated phase noise at 1 MHz, for the session's corner."""
-    return choose(measure(session)[0]).code
+    """Tail code with the least estimated phase noise at 1 MHz within the oscillator's power, at the corner."""
+    return choose(measure(session)[0], OSCILLATOR_POWER / session.vdd).code
 
 
 def _netlist_text(path, depth=0):
@@ -262,7 +261,8 @@ def main():
     except (ValueError, spice.SimulationError) as failure:
         print(f"technique: {failure}", file=sys.stderr)
         return 1
-    chosen = choose(rows)
+    chosen = choose(rows, OSCILLATOR_POWER / session.vdd)
+    quietest = choose(rows)
 
     print(f"{'code':>4} {'I_mA':>6} {'f_GHz':>7} {'A0_mV':>6} {'drift_%':>7} {'Ceff_fF':>8} {'Kampm':>8} {'bound':>8} "
           f"{'<R_IN>_k':>8} {'time_k':>8} {'Q_T':>7} {'Q_tank':>6} {'Q':>5} {'tail_pA':>7} {'tank_dBc':>8} "
@@ -291,8 +291,13 @@ def main():
         "codes_oscillating": len(rows),
         "drift_max_pct": 100 * max(abs(row.point.drift) for row in rows),
         "codes_tried": tried,
+        "tank_power_mw": chosen.current * session.vdd * 1e3,
+        "quietest_code": quietest.code,
+        "quietest_dbc": decibels(quietest.total),
         "full_scale_code": max(rows, key=lambda row: row.code).code,
+        "full_scale_ma": max(rows, key=lambda row: row.code).current * 1e3,
         "full_scale_mv": max(rows, key=lambda row: row.code).amplitude * 1e3,
+        "reserve_codes": TAIL_TOP - chosen.code,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -8,7 +8,7 @@ import numpy as np
 from patiq.tuning import BANDS, figures, locate, measure_tone, nearest_band
 
 from .spice import Session, SimulationError
-from .tank import VMID_BELOW_VDD, WINDOW, tank_body
+from .tank import VMID, WINDOW, tank_body
 from .technique import choose_tail_code
 
 # Tail code of the bench. The technique's choose_tail_code picks the code in the loop;
@@ -28,11 +28,14 @@ MEASURE = 1.6e-9
 # ---------------------------------------------------------------------------
 # One point
 # ---------------------------------------------------------------------------
-def tone(session, band, vctrl, tail=TAIL_CODE):
+def tone(session, band, vctrl, tail=TAIL_CODE, temperature=None):
     """Frequency, differential amplitude and tank supply current of one band at one vctrl."""
     stop = SETTLE + MEASURE
-    name = f"tone_b{band:02d}_t{tail:02d}_v{round(vctrl * 1000):04d}"
-    result = session.run(name, tank_body(session.vdd, band, vctrl, tail, stop), probes=("v(outp)-v(outn)", "i(vtank)"))
+    name = f"tone_b{band:02d}_t{tail:02d}_v{round(vctrl * 1e4):05d}"
+    if temperature is not None:
+        name += f"_{'m' if temperature < 0 else 'p'}{abs(round(temperature)):03d}c"
+    body = tank_body(session.vdd, band, vctrl, tail, stop, temperature)
+    result = session.run(name, body, probes=("v(outp)-v(outn)", "i(vtank)"))
     data = result.vectors
     found = measure_tone(data["time"], data["v(outp)-v(outn)"], SETTLE)
     late = data["time"] >= SETTLE
@@ -40,8 +43,7 @@ def tone(session, band, vctrl, tail=TAIL_CODE):
     return found
 
 
-def vctrl_points(vdd):
-    vmid = vdd - VMID_BELOW_VDD
+def vctrl_points(vmid=VMID):
     points = np.array([WINDOW[0], vmid - KVCO_HALF_SPAN, vmid + KVCO_HALF_SPAN, WINDOW[1]])
     if not np.all(np.diff(points) > 0):
         raise ValueError(f"vmid {vmid:.3f} V leaves no room inside the window")
@@ -52,7 +54,7 @@ def vctrl_points(vdd):
 # Simulation drivers
 # ---------------------------------------------------------------------------
 def band_curves(session, tail=TAIL_CODE, bands=range(BANDS), points=None):
-    points = vctrl_points(session.vdd) if points is None else np.asarray(points, float)
+    points = vctrl_points() if points is None else np.asarray(points, float)
     curves, amplitudes, currents = {}, [], []
     for band in bands:
         tones = [tone(session, band, float(vctrl), tail) for vctrl in points]
@@ -70,7 +72,7 @@ def operating_point(session, target, tail=TAIL_CODE, refine=4, measured=None):
     The band comes from a bisection at vmid (about five points), or from measured, the
     (points, curves) pair of an earlier band_curves run. Up to refine secant steps then
     move vctrl inside the window, and Kvco is taken across the final vctrl."""
-    vmid = session.vdd - VMID_BELOW_VDD
+    vmid = VMID
     low, high = WINDOW
     if measured is not None:
         band, vctrl = locate(*measured, target, vmid)
@@ -98,10 +100,56 @@ def operating_point(session, target, tail=TAIL_CODE, refine=4, measured=None):
     return {"band": band, "vctrl": vctrl, "kvco": local, "frequency": found.frequency, "amplitude": found.amplitude}
 
 
+# ---------------------------------------------------------------------------
+# Temperature drift of the locked vctrl
+# ---------------------------------------------------------------------------
+# The band search runs at vmid at one end of the range; the loop then holds the same
+# band and frequency while the die moves to the other end.
+TEMPERATURES = (-40.0, 125.0)
+DRIFT_BANDS = (0, 8, 15)
+
+
+def lock_vctrl(session, band, target, tail, temperature, start=VMID, steps=6):
+    """vctrl that puts one band at target, by secant steps from start (may leave the window)."""
+    vctrl, found = start, tone(session, band, start, tail, temperature).frequency
+    other = start + KVCO_HALF_SPAN
+    before = tone(session, band, other, tail, temperature).frequency
+    for _ in range(steps):
+        if abs(found - target) < 2e-5 * target:
+            return vctrl
+        if before == found:
+            raise ValueError(f"band {band} does not move with vctrl at {temperature:g} C")
+        vctrl, other, before = vctrl - (found - target) * (vctrl - other) / (found - before), vctrl, found
+        found = tone(session, band, vctrl, tail, temperature).frequency
+    if abs(found - target) > 1e-4 * target:
+        raise ValueError(f"band {band} does not reach {target / 1e9:.4f} GHz at {temperature:g} C")
+    return vctrl
+
+
+def temperature_drift(session, tail, bands=DRIFT_BANDS, ends=TEMPERATURES):
+    """{(band, calibrated, operated): vctrl change in V}, for a lock taken at vmid at either end."""
+    drift = {}
+    for band in bands:
+        for calibrated, operated in (ends, ends[::-1]):
+            target = tone(session, band, VMID, tail, calibrated).frequency
+            drift[band, calibrated, operated] = lock_vctrl(session, band, target, tail, operated) - VMID
+            print(f"* band {band:2d}: locked at vmid at {calibrated:g} C, {drift[band, calibrated, operated] * 1e3:+.1f} mV "
+                  f"at {operated:g} C", flush=True)
+    return drift
+
+
+def worst_drift(drift):
+    """Key and size of the largest vctrl change in a temperature_drift result."""
+    if not drift:
+        raise ValueError("no drift to judge")
+    worst = max(drift, key=lambda key: abs(drift[key]))
+    return worst, abs(drift[worst])
+
+
 def main():
     session = Session.from_environment()
     vdd = session.vdd
-    vmid = vdd - VMID_BELOW_VDD
+    vmid = VMID
     # the amplitude budget picks the tail code at this corner
     tail = choose_tail_code(session)
     points, curves, amplitudes, currents = band_curves(session, tail)
@@ -117,6 +165,10 @@ def main():
     print(f"vdiff_max_mv = {amplitudes.max() * 1e3:.1f}")
     print(f"tank_power_min_mw = {currents.min() * vdd * 1e3:.3f}")
     print(f"tank_power_max_mw = {currents.max() * vdd * 1e3:.3f}")
+
+    worst, size = worst_drift(temperature_drift(session, tail))
+    print(f"vctrl_drift_mv = {size * 1e3:.2f}")
+    print(f"vctrl_drift_band = {worst[0]}")
 
 
 if __name__ == "__main__":

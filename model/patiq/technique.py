@@ -328,8 +328,12 @@ def budget(points, inductance, temperature, offset=OFFSET, noise_factor=NOISE_FA
     return rows
 
 
-def choose(rows):
-    """The row with the least total noise; a tie goes to the lower code."""
+def choose(rows, most=math.inf):
+    """The row with the least total noise among those drawing at most `most` amperes; a tie
+    goes to the lower code."""
     if not rows:
         raise ValueError("no code to choose from")
-    return min(rows, key=lambda row: (row.total, row.code))
+    allowed = [row for row in rows if row.current <= most]
+    if not allowed:
+        raise ValueError(f"no code draws {most * 1e3:.3g} mA or less")
+    return min(allowed, key=lambda row: (row.total, row.code))
