@@ -41,10 +41,9 @@ let tail_filter_khz = corner_hz / 1e3
 print varactor_pole_mhz tail_filter_khz
 
 * noise across one varactor at 1 MHz from its bias network, with vctrl held
-noise v(xvco.gp, xvco.vvar) vvctrl dec 20 1e5 1e7
+noise v(xvco.gp, xvco.vvar) vvctrl lin 2 1e6 1.001e6
 setplot noise1
-meas noise gate_noise find onoise_spectrum at=1e6
-let varactor_noise_nv = gate_noise * 1e9
+let varactor_noise_nv = onoise_spectrum[0] * 1e9
 print varactor_noise_nv
 
 * bypassed filter: en and the reference step up at 0 with settle high

@@ -19,7 +19,7 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - MOSFETs
      - Instances in the loop
    * - ``vco``
-     - 32
+     - 40
      - 1
    * - ``cml_div2``
      - 13
@@ -43,10 +43,10 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 0
      - 1
    * - ``bandgap``
-     - 14
+     - 15
      - 1
    * - ``bias``
-     - 24
+     - 26
      - 1
    * - ``comp``
      - 16
@@ -56,11 +56,12 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
 ============
 
 The tank is a centre-tapped coil of 0.757 nH with Q = 10.0 at 8 GHz (``spice/coil.spice``, checked by an
-ac run of the model alone), an NMOS pair of 24/0.13 µm, two inversion-mode varactors of 30/0.3 µm with
-their gates on the tank and their diffusions on vctrl, and a binary bank of 9.37, 18.65, 37.2 and 74.1 fF.
-The tail DAC gives 1.20 mA at code 0 and 8.86 mA at code 31 (typical, DC). The tuning curves below come
-from the bench ``vco``, which runs at the tail code that the amplitude budget picks at the corner, with four
-vctrl points a band (``doc/plots/tuning_typical.png`` shows the typical run).
+ac run of the model alone), an NMOS pair of 24/0.13 µm, two inversion-mode varactors of 34/0.3 µm and a
+binary bank of 9.37, 18.65, 37.2 and 74.1 fF. Each varactor's gate is coupled to the tank through 486 fF
+and biased through 2 kΩ from vgbf, and its diffusions sit on vvar, which is vctrl through 125 Ω with
+2.5 pF to ground. The tuning curves below come from the bench ``vco``, which runs at the tail code that the
+amplitude budget picks at the corner, with four vctrl points a band, and biases the cell from the bandgap
+and the bias block.
 
 .. list-table::
    :header-rows: 1
@@ -71,32 +72,148 @@ vctrl points a band (``doc/plots/tuning_typical.png`` shows the typical run).
      - f_high_ghz
      - overlap_min_steps
      - coverage_min_steps
-     - Kvco (MHz/V)
-     - Tank power (mW)
+     - Kvco at vmid (MHz/V)
+     - vctrl_drift_mv
    * - typical
-     - 15
-     - 7.246
-     - 8.430
-     - 1.06
-     - 2.10
-     - 363 to 405
-     - 6.4 to 6.6
+     - 9
+     - 7.304
+     - 8.529
+     - 1.12
+     - 2.15
+     - 372 to 410
+     - 56.0
    * - slow
-     - 31
-     - 6.971
-     - 8.137
-     - 0.64
-     - 1.65
-     - 287 to 309
-     - 7.8 to 8.1
+     - 15
+     - 7.018
+     - 8.209
+     - 0.68
+     - 1.70
+     - 301 to 320
+     - 47.3
    * - fast
-     - 11
-     - 7.542
-     - 8.703
-     - 1.10
-     - 2.17
-     - 388 to 443
-     - 6.8 to 7.0
+     - FAST_CODE
+     - FAST_LOW
+     - FAST_HIGH
+     - FAST_OVERLAP
+     - FAST_COVERAGE
+     - FAST_KVCO
+     - FAST_DRIFT
+
+2.1 Varactor bias
+-----------------
+
+The varactors' capacitance follows their threshold, which falls by about 0.6 mV/K. A varactor biased
+straight from vctrl needed 96 to 117 mV more vctrl at 125 °C than at −40 °C to hold one band at one
+frequency (the same measurement run once on the first cut's cell, band 8, typical and slow). The gate bias therefore comes from a threshold replica. The
+replica is a copy of the varactor device (60/0.3 µm) that carries 50 µA of the bias block's V/R current,
+with its source on 11.5 kΩ of rppd. That source sits at 0.575 V, a bandgap voltage times a resistor ratio,
+so the replica sees the varactor's body bias at vmid and its gate (vgb) sits one threshold above vmid.
+vgb reaches the gates through 416 kΩ with 9.6 pF to ground (vgbf). At vctrl = vmid every varactor is
+held at the replica's gate-source voltage at every corner, temperature and supply, and vdd does not
+enter. The replica's own gate-source voltage moves by about −0.6 mV/K (operating point, typical), so vgb
+follows the varactor's threshold down when the die heats.
+
+The figure vctrl_drift_mv is the largest move of the locked vctrl over bands 0, 8 and 15 when the band
+search runs at vmid at one end of the range and the loop holds that band and frequency at the other, in
+both directions, at the corner's process and supply (bench ``vco``). The specification's window is then
+still met with about 100 mV of margin at each end after half a band step of search residue.
+
+The 2f0 current of the varactors (common mode on vvar) flows into the local 2.5 pF, and the 125 Ω keeps
+it off the loop filter. The pole that the varactor node adds to the loop is given in the following table
+(bench ``vco_node``, with vctrl from a stiff source). The same bench gives the noise across one varactor
+from its bias network at 1 MHz. Taken as fully common to both varactors it is an upper bound of
+−114 dBc/Hz of phase noise at 1 MHz (typical and slow, an estimate from ``.noise`` and Kvco).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - varactor_pole_mhz
+     - 478.8
+     - 403.6
+     - 562.0
+   * - varactor_noise_nv (nV/√Hz at 1 MHz)
+     - 7.1
+     - 7.9
+     - 6.6
+   * - varactor_bias_settle_us (vgbf within 2 mV, settle high)
+     - 0.96
+     - 1.31
+     - 0.70
+
+2.2 Tail DAC and its filter
+---------------------------
+
+The tail DAC is a fixed 80/0.5 µm leg and five binary legs of 36/0.5 µm per LSB, mirrored 10 and 4.5 times
+from the 100 µA diode, each switched by a 0.13 µm device. In oscillation it spans about 1 to 9.05 mA at the
+slow corner, 1.1 to 11.6 mA at typical and 1.2 to 13.5 mA at fast. The top codes leave the tail devices in
+triode, so the DAC is compressed there (bench ``technique``, tank supply current).
+
+The tail gates are fed through 198 kΩ of rppd with 15 pF of MIM to ground, so the bias block's noise and
+the mirror diode's are filtered above the corner. An NMOS switch across the resistor closes while settle
+is high. The logic closes it with osc_en, keeps it closed through both amplitude trims and opens it
+before each count window. The same signal closes a PMOS switch across the 416 kΩ of the varactor bias.
+The figures below are from the bench ``vco_node``, where en and the reference current step up at time
+zero.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - tail_filter_khz (settle low)
+     - 38.4
+     - 32.0
+     - 45.4
+   * - bypass_settle_us (tail gates within 1 %, settle high)
+     - 0.21
+     - 0.35
+     - 0.13
+   * - filtered_settle_us (the same with settle low)
+     - 17.7
+     - 20.8
+     - 15.0
+
+2.3 Ports
+---------
+
+The cell's ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - outp, outn
+     - inout
+     - tank, to the coil's ends
+   * - vctrl
+     - in
+     - control voltage from the loop filter
+   * - band[3:0]
+     - in
+     - bank code, band 0 highest
+   * - tail[4:0]
+     - in
+     - tail DAC code
+   * - en
+     - in
+     - tail on; low grounds the tail gates
+   * - settle
+     - in
+     - high closes the bypass of the tail and varactor bias filters
+   * - ibias
+     - in
+     - 100 µA reference current from the bias block
+   * - vdd, vss
+     - inout
+     - supply
 
 The peak detector loads the tank by about 0.5 % of its loss
 (amplitude with and without it, typical) and gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25,
@@ -222,15 +339,27 @@ The figures are from the benches ``bandgap``, ``bias`` and ``comp``.
      - 100.75, 99.82 µA
      - 89.50, 88.71 µA
      - 113.38, 112.28 µA
-   * - vdd − vmid
-     - 0.622 V
-     - 0.612 V
-     - 0.632 V
+   * - vlo, vmid, vhi
+     - 0.410, 0.575, 0.740 V
+     - 0.409, 0.574, 0.738 V
+     - 0.411, 0.576, 0.742 V
+   * - vmid_error_mv over 1.14, 1.2 and 1.26 V
+     - −0.24 to 0.08
+     - −1.47 to 0.40
+     - 1.18 to 3.17
    * - Comparator decision at 25 mV, low and high common mode
      - 2.91, 1.64 ns
      - 4.97, 2.52 ns
      - 1.59, 1.10 ns
 
-The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. The comparator's offset was
+The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. vlo, vmid and vhi come from
+6.25 µA of the same V/R current in an rppd string to ground, so each is vbg times a resistor ratio and
+none follows vdd. They must not, because the pump's window of 0.35 to 0.80 V is referred to ground, and
+the varactors are biased from a replica referred to the same bandgap level, so vdd no longer enters the
+tuning curve. vmid sits at the window's centre and vlo and vhi 165 mV either side of it at every supply
+(bench ``bias`` with ``--at vdd=1.14,1.26``). The amplitude DAC's two smallest legs are PMOS copies from vdd
+switched onto vamp by NMOS devices, as the larger legs are, so no code pin carries analog current. The
+bandgap's start-up pull-up is a weak PMOS from vdd. en only opens the kick path, so the start-up works with
+en tied to vdd and a disabled cell draws no current. The comparator's offset was
 −9.0 to +4.8 mV over 8 mismatch samples at typical, a sigma of 4.4 mV at high common mode, so the 10 mV
 target is not yet met at three sigma.

@@ -480,10 +480,10 @@ C {sg13g2_pr/rppd.sym} 800 5400 0 0 {name=RK w=1e-6 l=44e-6 model=rppd body=vss 
 C {lab_pin.sym} 800 5370 0 0 {name=l263 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 800 5430 0 0 {name=l264 sig_type=std_logic lab=vss}
 T {11.5 kOhm, 50 uA of V/R current gives 0.575 V from the bandgap} 740 5450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 5400 0 0 {name=RISO w=0.5e-6 l=200e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 5400 0 0 {name=RISO w=0.5e-6 l=800e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 5370 0 0 {name=l265 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 1200 5430 0 0 {name=l266 sig_type=std_logic lab=vgbf}
-T {104 kOhm, with CD a pole at 160 kHz on the replica and RK noise} 1140 5450 0 0 0.2 0.2 {}
+T {416 kOhm, with CD a pole at 40 kHz on the replica, mirror and RK noise} 1140 5450 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 5400 0 0 {name=CD model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 5370 0 0 {name=l267 sig_type=std_logic lab=vgbf}
 C {lab_pin.sym} 1600 5430 0 0 {name=l268 sig_type=std_logic lab=vss}
