@@ -61,7 +61,8 @@ binary bank of 9.37, 18.65, 37.2 and 74.1 fF. Each varactor's gate is coupled to
 and biased through 2 kΩ from vgbf, and its diffusions sit on vvar, which is vctrl through 125 Ω with
 2.5 pF to ground. The tuning curves below come from the bench ``vco``, which runs at the tail code that the
 amplitude budget picks at the corner, with four vctrl points a band, and biases the cell from the bandgap
-and the bias block.
+and the bias block. Kvco rises as the amplitude falls, and at the fast corner's code 5 (763 mV) it is 548
+to 597 MHz/V, above the 270 to 460 MHz/V that the loop was planned for.
 
 .. list-table::
    :header-rows: 1
@@ -91,13 +92,13 @@ and the bias block.
      - 301 to 320
      - 47.3
    * - fast
-     - FAST_CODE
-     - FAST_LOW
-     - FAST_HIGH
-     - FAST_OVERLAP
-     - FAST_COVERAGE
-     - FAST_KVCO
-     - FAST_DRIFT
+     - 5
+     - 7.604
+     - 8.887
+     - 1.87
+     - 2.96
+     - 548 to 597
+     - 45.8
 
 2.1 Varactor bias
 -----------------
@@ -148,9 +149,10 @@ from its bias network at 1 MHz. Taken as fully common to both varactors it is an
 ---------------------------
 
 The tail DAC is a fixed 80/0.5 µm leg and five binary legs of 36/0.5 µm per LSB, mirrored 10 and 4.5 times
-from the 100 µA diode, each switched by a 0.13 µm device. In oscillation it spans about 1 to 9.05 mA at the
-slow corner, 1.1 to 11.6 mA at typical and 1.2 to 13.5 mA at fast. The top codes leave the tail devices in
-triode, so the DAC is compressed there (bench ``technique``, tank supply current).
+from the 100 µA diode, each switched by a 0.13 µm device. In oscillation code 31 draws 9.05 mA at the slow
+corner, 11.59 mA at typical and 13.49 mA at fast, and code 0 about 1 mA (bench ``technique``, tank supply
+current). The top codes leave the tail devices in triode, so the DAC is compressed there. The budget
+chooses codes 9, 15 and 5 (typical, slow, fast), which leaves 16 or more codes of trim reserve.
 
 The tail gates are fed through 198 kΩ of rppd with 15 pF of MIM to ground, so the bias block's noise and
 the mirror diode's are filtered above the corner. An NMOS switch across the resistor closes while settle

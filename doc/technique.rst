@@ -22,10 +22,11 @@ the command bench ``technique``.
 1.1 Operating point
 ~~~~~~~~~~~~~~~~~~~
 
-Every extraction is made at mid band (band code 8), with vctrl = vdd − 0.625 V (the pump's
-vmid). The deck is the tuning testbench of ``patiq_bench.tank``: the coil with its centre tap at
-vdd, the CML divider with 8 fF on each output, the peak detector, and 100 µA references from
-rppd resistors to vdd. The tail code is swept over the odd codes from 3 to 31. Each code is one
+Every extraction is made at mid band (band code 8), with vctrl at the pump's vmid of 0.575 V and
+settle low. The deck is the tuning testbench of ``patiq_bench.tank``: the coil with its centre tap at
+vdd, the CML divider with 8 fF on each output, the peak detector, and the bandgap and bias block
+supplying ibias and the divider's reference. The tail code is swept over the odd codes from 3 to 31. Each
+code is one
 transient of 8 ns with a time step of at most 1.25 ps (about 100 steps a cycle, trap
 integration), started by a 200 fC current kick across the tank. The first 4 ns let the
 amplitude settle and the last 4 ns are analysed. A code whose amplitude moves by more than 1 %
@@ -93,45 +94,54 @@ tank ports tied to vdd through a sense source, so the pair is balanced and the t
 its DC operating point. The density therefore includes the bench's bias resistor and the tail
 mirror, and it is an estimate from device noise.
 
-Both terms are evaluated at 1 MHz offset, and the code with the least sum is chosen (a tie goes
-to the lower code). Every phase-noise figure below is an estimate.
+Both terms are evaluated at 1 MHz offset. The code with the least sum among those whose tank draws at
+most the oscillator's 7 mW share of the power budget is chosen (a tie goes to the lower code). With
+the tail-gate filter in place the tail term at the top codes is small, so the least sum alone lies at
+or near the DAC's top at every corner (``quietest_code``), at 9 to 13.5 mA. The power share bounds the
+choice and leaves the codes above it as trim reserve, which the row ``tail_reach`` counts. Every
+phase-noise figure below is an estimate.
 
 2 Results
 ---------
 
 The chosen operating point at each corner is given in the following table. Every figure comes
-from the command bench ``technique`` on the schematic netlists of vco, peak_det and cml_div2 at
-the corner named. The noise figures are estimates at 1 MHz offset from the tank frequency of
-band 8 at vmid, which is not the 8.0 GHz of the specification's phase-noise row.
+from the command bench ``technique`` on the schematic netlists of vco, peak_det, cml_div2, bandgap
+and bias at the corner named. The noise figures are estimates at 1 MHz offset from the tank frequency
+of band 8 at vmid, which is not the 8.0 GHz of the specification's phase-noise row.
 
 =============================  ===========  ===========  ===========
 Figure                         typical      slow         fast
 =============================  ===========  ===========  ===========
-tail_code                      15           31           11
-Tail current (mA)              5.41         7.02         5.45
-amplitude_mv (differential)    989          1140         1037
-Tank frequency (GHz)           7.744        7.450        8.048
-ceff_ff                        552.7        597.1        511.8
-kampm at the code              0.0004       −0.0034      0.064
-kampm_bound                    −0.031       −0.011       0.114
-qt                             10950        4811         8212
-Q_tank (rest of the tank)      7.33         7.22         7.29
-Loaded Q                       7.32         7.21         7.29
-Tank term (dBc/Hz)             −115.9       −116.3       −116.9
-Tail term (dBc/Hz)             −120.4       −133.5       −110.8
-Sum (dBc/Hz)                   −114.6       −116.2       −109.8
-Codes kept of 15               13           9            15
+tail_code                      9            15           5
+Tail current (mA)              4.97         6.11         3.84
+tank_power_mw                  5.96         6.96         4.84
+amplitude_mv (differential)    941          1008         763
+Tank frequency (GHz)           7.837        7.534        8.159
+ceff_ff                        539.7        583.9        498.0
+kampm at the code              0.112        0.095        0.002
+kampm_bound                    0.146        0.101        0.059
+qt                             10185        5162         30854
+Q_tank (rest of the tank)      7.48         7.30         7.49
+Loaded Q                       7.47         7.29         7.49
+Tank term (dBc/Hz)             −115.4       −115.2       −114.1
+Tail term (dBc/Hz)             −117.2       −123.4       −123.1
+Sum (dBc/Hz)                   −113.2       −114.6       −113.6
+Codes kept of 15               14           13           15
+quietest_code, its sum         31, −121.2   31, −117.8   25, −120.3
+full_scale_ma (code 31)        11.59        9.05         13.49
+reserve_codes                  22           16           26
 =============================  ===========  ===========  ===========
 
-Q_T is between 2300 and 51000 over every code and corner run, so the pair's gate loading is
-negligible against the rest of the tank, whose Q of 7.0 to 7.5 sets the loaded Q. The tank Q
-is below the coil's own Q of 10 because the varactors, the bank switches, the divider and the
-peak detector load it.
+Q_T is between 2400 and 31000 over every code and corner run, so the pair's gate loading is
+negligible against the rest of the tank, whose Q of 7.3 to 7.5 sets the loaded Q. The tank Q
+is below the coil's own Q of 10 because the varactors and their bias resistors, the bank
+switches, the divider and the peak detector load it.
 
-At the slow corner (ss, 1.14 V, 125 °C) codes 13 and below do not hold their amplitude within
-the window, and the K_am/pm null lies at the top of the DAC, so the full code is chosen. At the
-fast corner (ff, 1.26 V, −40 °C) the null falls between codes 9 and 11, and the tail term at
-the chosen code is within 1 dB of the sum. The tail term is estimated 5.9 dB below the sum at
-typical, 17.2 dB at slow and 1.0 dB at fast, against the 6 dB of the specification's stretch
-row on tail upconversion. That row is judged by the oscillator's own phase-noise bench, not by
-these figures.
+The varactors are biased from a threshold replica, which holds them near their threshold at
+vmid, where the capacitance changes most with amplitude. K_am/pm is therefore 0.1 to 0.25 over the
+middle codes at typical and slow, against about zero at the first cut's typical choice, and the tail
+term is estimated 4.0 dB below the sum at typical, 8.8 dB at slow and 9.5 dB at fast. The
+specification's stretch row on tail upconversion asks for 6 dB, so typical would miss it by these
+figures. That row is judged by the oscillator's own phase-noise bench, not by these figures. At the
+fast corner the K_am/pm null lies near code 5, the lowest code that holds its amplitude within the
+power share.

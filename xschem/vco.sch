@@ -40,7 +40,7 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {varactor, gate AC-coupled to the tank and biased from the replica, diffusions on vvar; 1.8 to 2.4 band steps over the window} 740 50 0 0 0.2 0.2 {}
+T {varactor, gate AC-coupled to the tank and biased from the replica, diffusions on vvar; 1.7 to 3.0 band steps over the window} 740 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=34u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vvar}
