@@ -36,6 +36,8 @@ module patiq_ctrl (
   localparam int WINDOW_CYCLES  = 256;
   localparam int TEST_CYCLES    = 128;
   localparam int TIMEOUT_CYCLES = 6250;   // 100 us
+  localparam int TRIP_CYCLES    = 128;    // window trip must persist
+  localparam int RELOCK_CYCLES  = 1000;   // 16 us to relock after a band step
   localparam int WATCHDOG       = 8;      // fbclk cycles
 
   localparam logic [9:0] TARGET     = 10'd256;
@@ -283,6 +285,10 @@ module patiq_ctrl (
   logic        lol_reg;
   logic        armed;
   logic        window_armed;
+  logic        relocking;
+  logic [6:0]  trip_count;
+  logic        trip;
+  logic        lose;
   logic        reset_mode;
   logic        clear_sticky;
   logic        stuck_now;
@@ -293,6 +299,13 @@ module patiq_ctrl (
   assign above_distance = above_count - TARGET;
   assign below_distance = TARGET - below_count;
   assign stuck_now      = !trim_flipped && (amp_hi == trim_first);
+
+  // A window trip acts only once it has lasted TRIP_CYCLES, so a frequency jump
+  // that slips cycles raises lol before it can step the band. A band step that
+  // does not relock within RELOCK_CYCLES is a loss of lock.
+  assign trip = window_armed && (vctrl_lo || vctrl_hi) && (trip_count == 7'(TRIP_CYCLES - 1));
+  assign lose = (armed && (lock_moved || lost_event))
+             || (relocking && timer == 13'(RELOCK_CYCLES - 1));
 
   // Nearest of the last band at or above target and the one below it; a tie
   // goes to the lower count
@@ -325,6 +338,8 @@ module patiq_ctrl (
       lol_reg      <= 1'b0;
       armed        <= 1'b0;
       window_armed <= 1'b0;
+      relocking    <= 1'b0;
+      trip_count   <= '0;
       failed       <= 1'b0;
       trim1_stuck  <= 1'b0;
       trim2_stuck  <= 1'b0;
@@ -355,12 +370,19 @@ module patiq_ctrl (
       if (access && cfg_we && cfg_addr == 4'd7) trips <= '0;
       if (lost_event) ref_lost <= 1'b1;
 
+      if (window_armed && (vctrl_lo || vctrl_hi)) begin
+        if (trip_count != 7'(TRIP_CYCLES - 1)) trip_count <= trip_count + 7'd1;
+      end else begin
+        trip_count <= '0;
+      end
+
       if (reset_mode) begin
         state        <= S_OFF;
         lock_reg     <= 1'b0;
         lol_reg      <= 1'b0;
         armed        <= 1'b0;
         window_armed <= 1'b0;
+        relocking    <= 1'b0;
         failed       <= 1'b0;
         trim1_stuck  <= 1'b0;
         trim2_stuck  <= 1'b0;
@@ -469,36 +491,41 @@ module patiq_ctrl (
               lock_reg     <= 1'b0;
               armed        <= 1'b0;
               window_armed <= 1'b0;
-            end else if (armed && (lock_moved || lost_event)) begin
+              relocking    <= 1'b0;
+            end else if (lose) begin
               lock_reg     <= 1'b0;
               lol_reg      <= 1'b1;
               armed        <= 1'b0;
               window_armed <= 1'b0;
+              relocking    <= 1'b0;
               timer        <= '0;
+              test_count   <= '0;
               if (recal) begin
                 state <= S_BIAS;
                 band  <= manual ? band_set : MID_BAND;
                 tail  <= manual ? tail_set : START_TAIL;
               end
-            end else if (window_armed && (vctrl_lo || vctrl_hi)) begin
+            end else if (trip) begin
               window_armed <= 1'b0;
               trips        <= (trips == 8'hff) ? trips : trips + 8'd1;
               if (vctrl_hi) trip_hi <= 1'b1;
               else          trip_lo <= 1'b1;
-              // a step relocks with lol disarmed; at the end of the range only the status is set
+              // at the end of the range only the status is set
               if ((vctrl_hi && band != 4'd0) || (vctrl_lo && band != 4'd15)) begin
-                band     <= vctrl_hi ? band - 4'd1 : band + 4'd1;
-                lock_reg <= 1'b0;
-                armed    <= 1'b0;
-                timer    <= '0;
+                band       <= vctrl_hi ? band - 4'd1 : band + 4'd1;
+                lock_reg   <= 1'b0;
+                armed      <= 1'b0;
+                relocking  <= 1'b1;
+                timer      <= '0;
+                test_count <= '0;
               end
             end else if (test_pass && !lock_reg) begin
               lock_reg     <= 1'b1;
               lol_reg      <= 1'b0;
               armed        <= 1'b1;
               window_armed <= 1'b1;
+              relocking    <= 1'b0;
               lock_value   <= test_ref;
-              timer        <= '0;
             end else if (!lock_reg && timer == 13'(TIMEOUT_CYCLES - 1)) begin
               state  <= S_FAILED;
               failed <= 1'b1;
