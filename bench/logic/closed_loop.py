@@ -229,8 +229,34 @@ async def lock_window(dut, checks):
         await loop.until(lambda: loop.outputs["lock"] == 1, 25 * US)
         locked = loop.first("lock", 1, after=started) is not None
         checks("lock_window", f"{100 * offset:.2f} % off {'locks' if expect else 'never locks'}", locked == expect)
+        if expect:
+            # two fbclk cycles gained at 1 % over 3.2 us: a move of exactly 2
+            moved = loop.time
+            loop.plant.free_run_hz = target_hz(fit) * 1.01
+            await loop.wait(256 / (0.01 * target_hz(fit)))
+            loop.plant.free_run_hz = target_hz(fit)
+            await loop.wait(2 * US)
+            checks("lock_window", "a move of 2 raises lol", loop.first("lol", 1, after=moved) is not None)
         await access(dut, CONTROL, TRACK)
         await stop(loop)
+
+
+@case
+async def search_tie(dut, checks):
+    """Bands at counts 257 and 255 around the target: the tie goes to the lower count."""
+    fit = fits()[0]
+    upper = nearest_band(fit)
+    counts = [257 + 2.5 * (upper - k) if k <= upper else 255 - 2.5 * (k - upper - 1) for k in range(16)]
+    curves = [[f * target_hz(fit) * count / 256 / fit.frequency(k, fit.vmid_v) for f in curve]
+              for k, (curve, count) in enumerate(zip(fit.band_frequency_hz, counts))]
+    loop = await start(dut, dataclasses.replace(fit, band_frequency_hz=curves))
+    await loop.until(lambda: loop.outputs["lock"] == 1, 45 * US)
+    trims = [t for t, o in loop.changes if o["settle"]]
+    second = [o["band"] for t, o in loop.changes if o["settle"] and t > trims[0] + 10 * US]
+    checks("search_tie", "search picks the lower count", second and second[-1] == upper + 1,
+           f"band {second[-1] if second else None}, lower count at {upper + 1}")
+    checks("search_tie", "verify keeps a band 1 count off", loop.outputs["band"] == upper + 1)
+    await stop(loop)
 
 
 # ---- modes and registers ----
