@@ -16,7 +16,7 @@ setup: build/.setup
 
 build/.setup: pyproject.toml
 	@mkdir -p $(@D)
-	python3 -m pip install -q numpy scipy matplotlib pytest
+	python3 -m pip install -q numpy scipy matplotlib pytest cocotb
 	@touch $@
 
 netlists: $(NETLISTS)

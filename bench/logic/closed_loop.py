@@ -170,6 +170,12 @@ async def frequency_jump(dut, checks):
            f"{(rose - jump) / US:.2f} us" if rose else "never")
     checks("frequency_jump", "lock low after the jump", loop.outputs["lock"] == 0)
     checks("frequency_jump", "no recalibration while the bit is clear", loop.first("preset", 1, after=jump) is None)
+    await access(dut, CONTROL, HOLD)
+    await Timer(100, unit="ns")
+    checks("frequency_jump", "hold masks lol", loop.outputs["lol"] == 0 and loop.outputs["pump_en"] == 0)
+    await access(dut, CONTROL, TRACK)
+    await Timer(100, unit="ns")
+    checks("frequency_jump", "lol back in track until a new lock", loop.outputs["lol"] == 1)
     await stop(loop)
 
 

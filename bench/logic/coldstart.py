@@ -2,7 +2,6 @@
 # coldstart.py: timed cold start of patiq_ctrl around the plant
 # ---------------------------------------------------------------------------
 import json
-import math
 import os
 
 import cocotb
@@ -24,13 +23,7 @@ async def timed_cold_start(dut):
     if locked is not None:
         await loop.wait(AFTER_LOCK_S)
 
-    # settled: the first reference cycle after which every phase error stays within 10 ps
-    history = loop.plant.history
-    settled = None
-    for time, error in zip(reversed(history["time"]), reversed(history["error"])):
-        if math.isnan(error) or abs(error) > SETTLED_S:
-            break
-        settled = time
+    settled = loop.plant.settled(SETTLED_S)
     out = loop.outputs
     result = {
         "corner": fit.corner,

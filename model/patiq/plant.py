@@ -116,6 +116,16 @@ class Plant:
             return -since / frequency
         return (FB_DIVIDE - since) / frequency
 
+    def settled(self, limit):
+        """Start of the last reference cycle from which every recorded phase error stays
+        within limit to the end of the record, or None."""
+        settled = None
+        for time, error in zip(reversed(self.history["time"]), reversed(self.history["error"])):
+            if math.isnan(error) or abs(error) > limit:
+                break
+            settled = time
+        return settled
+
     # ---- one reference cycle ----
     def step(self, codes):
         fit = self.fit
