@@ -248,21 +248,24 @@ async def lock_window(dut, checks):
 
 
 @case
-async def search_tie(dut, checks):
-    """Bands at counts 257 and 255 around the target: the tie goes to the lower count."""
+async def search_nearest(dut, checks):
+    """Adjacent bands at exact counts around the target. 257 and 255 tie, and the lower
+    count wins; 257 and 254 give 257. Neither is stepped by the verify window."""
     fit = fits()[0]
     upper = nearest_band(fit)
-    counts = [257 + 2.5 * (upper - k) if k <= upper else 255 - 2.5 * (k - upper - 1) for k in range(16)]
-    curves = [[f * target_hz(fit) * count / 256 / fit.frequency(k, fit.vmid_v) for f in curve]
-              for k, (curve, count) in enumerate(zip(fit.band_frequency_hz, counts))]
-    loop = await start(dut, dataclasses.replace(fit, band_frequency_hz=curves))
-    await loop.until(lambda: loop.outputs["lock"] == 1, 45 * US)
-    trims = [t for t, o in loop.changes if o["settle"]]
-    second = [o["band"] for t, o in loop.changes if o["settle"] and t > trims[0] + 10 * US]
-    checks("search_tie", "search picks the lower count", second and second[-1] == upper + 1,
-           f"band {second[-1] if second else None}, lower count at {upper + 1}")
-    checks("search_tie", "verify keeps a band 1 count off", loop.outputs["band"] == upper + 1)
-    await stop(loop)
+    for high, low, expect in ((257, 255, upper + 1), (257, 254, upper)):
+        name = f"search_nearest_{high}_{low}"
+        counts = [high + 2.5 * (upper - k) if k <= upper else low - 2.5 * (k - upper - 1) for k in range(16)]
+        curves = [[f * target_hz(fit) * count / 256 / fit.frequency(k, fit.vmid_v) for f in curve]
+                  for k, (curve, count) in enumerate(zip(fit.band_frequency_hz, counts))]
+        loop = await start(dut, dataclasses.replace(fit, band_frequency_hz=curves))
+        await loop.until(lambda: loop.outputs["lock"] == 1, 45 * US)
+        trims = [t for t, o in loop.changes if o["settle"]]
+        second = [o["band"] for t, o in loop.changes if o["settle"] and t > trims[0] + 10 * US]
+        checks(name, "search picks the nearest band", second and second[-1] == expect,
+               f"band {second[-1] if second else None}, expected {expect}")
+        checks(name, "verify keeps a band 1 count off", loop.outputs["band"] == expect, loop.outputs["band"])
+        await stop(loop)
 
 
 # ---- modes and registers ----

@@ -18,7 +18,7 @@ BENCH = ROOT / "bench" / "logic"
 TOP = "patiq_tb"
 TEST_FITS = [ROOT / "tests" / "cases" / f"fit_{corner}.json" for corner in ("typical", "slow", "fast")]
 CASES = ("cold_start_corners", "trim_never_flips", "outside_every_band", "reference_loss", "frequency_jump",
-         "auto_recalibration", "free_running_half_band", "lock_window", "search_tie", "modes_and_registers",
+         "auto_recalibration", "free_running_half_band", "lock_window", "search_nearest", "modes_and_registers",
          "calibrate_cold_run_hot")
 
 
