@@ -1,0 +1,325 @@
+.. ---------------------------------------------------------------------------
+.. logic.rst: patiq_ctrl datasheet
+.. ---------------------------------------------------------------------------
+
+patiq_ctrl, start-up and lock logic
+===================================
+
+``patiq_ctrl`` (``rtl/patiq_ctrl.sv``) is synthesisable SystemVerilog. It runs on clk, the
+reference divided by 4 (62.5 MHz at 250 MHz). It powers up the oscillator, trims its amplitude,
+chooses the band, enables the pump and reports lock. It also holds the register port. A second
+clock domain runs on fbclk, the feedback clock fb divided by 4, which equals clk in frequency
+when the loop is locked. That domain holds a 10-bit Gray counter of fbclk and the reference
+watchdog.
+
+rst_n clears every register asynchronously and is released into each clock domain through two
+flip-flops. The comparator outputs amp_hi, vctrl_lo and vctrl_hi are clocked by the comparator
+cells on the falling edge of clk and are read on the rising edge, so they have no synchroniser.
+phase_wide and cfg_req pass through two flip-flops, and the Gray count through two more.
+
+1 Ports
+-------
+
+The ports are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 6 70
+
+   * - Port
+     - Dir
+     - Description
+   * - clk, rst_n
+     - in
+     - logic clock (reference / 4); reset, asserted asynchronously
+   * - fbclk
+     - in
+     - fb / 4, counted in its own domain
+   * - amp_hi
+     - in
+     - amplitude comparator, high when the peak detector is above the amp target
+   * - vctrl_lo, vctrl_hi
+     - in
+     - window comparators, high when vctrl is below vlo or above vhi
+   * - phase_wide
+     - in
+     - high for at least 20 ns after an up or dn pulse wider than about 400 ps
+   * - cfg_req, cfg_we, cfg_addr[3:0], cfg_wdata[7:0]
+     - in
+     - four-phase register port; all but cfg_req are stable while cfg_req is high
+   * - cfg_ack, cfg_rdata[7:0]
+     - out
+     - handshake answer and read data, valid while cfg_ack is high
+   * - band[3:0]
+     - out
+     - capacitor bank code, band 0 is the highest frequency
+   * - tail[4:0]
+     - out
+     - tail DAC code
+   * - icp[2:0], amp[3:0]
+     - out
+     - pump current and amplitude target codes, from the registers
+   * - osc_en
+     - out
+     - oscillator and output buffers on
+   * - pump_en
+     - out
+     - pump on and PFD released; low holds the PFD reset
+   * - preset
+     - out
+     - vctrl driven to vmid
+   * - settle
+     - out
+     - tail-filter bypass closed
+   * - lock, lol
+     - out
+     - lock and loss of lock
+
+Every output except lock and lol comes straight from a flip-flop clocked by clk, so pump_en
+(with the PFD's enable) and preset change on one clk edge. lock and lol are gated by the
+watchdog, because it must act while clk is stopped.
+
+2 Cold start
+------------
+
+A cold start begins when rst_n is released, when reset mode is left, and on loss of lock with
+auto-recalibration set. Its steps and their budget are given in the following table. The budget
+is 33 µs against the 40 µs of the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 54 12 14
+
+   * - Step
+     - Action
+     - clk cycles
+     - Time (µs)
+   * - 1
+     - osc_en, preset and settle high, band 8, tail 16; bandgap and bias settle
+     - 188
+     - 3.01
+   * - 2
+     - amplitude trim, five bits of tail
+     - 150
+     - 2.40
+   * - 3
+     - band search, four windows at vmid with settle low
+     - 1056
+     - 16.90
+   * - 4
+     - second amplitude trim with settle high, then one verify window with settle low
+     - 414
+     - 6.62
+   * - 5
+     - pump_en high and preset low; the loop acquires (a budget, not a fixed wait)
+     - 125
+     - 2.00
+   * - 6
+     - lock test over 128 cycles
+     - 128
+     - 2.05
+   * - 
+     - total
+     - 2061
+     - 32.98
+
+The amplitude trim is a successive approximation from the top bit of tail. Each bit is held
+for 30 cycles, then amp_hi is read, and a bit that leaves the amplitude above the target is
+cleared. A trim whose five decisions are all equal (the comparator never flips) keeps the code
+that it ended with, sets its status bit and the sequence goes on.
+
+Each search window waits 8 cycles after a band change and then counts fbclk over 256 clk
+cycles, so the target count is 256 at any reference frequency. One count is 0.39 % and a band
+step is about 2.5 counts. The search keeps a band whose count is 256 or more, so it ends at the
+last band at or above the target. The band below it (one code higher) was measured too, and of
+the two the one nearer 256 is chosen. A tie goes to the lower count. The verify window after
+the second trim steps the band by one if its count is 258 or more, or 254 or less (more than
+1.5 counts off), and the loop then starts with that band.
+
+3 Lock and loss of lock
+-----------------------
+
+The difference counter is the synchronised fbclk count minus a free-running clk count, both
+10 bits and never cleared. It is constant in lock and moves by one count for each fbclk cycle
+slipped. The lock test takes the difference as its reference and passes when the difference
+stays within ±1 of it for 128 clk cycles. A move outside ±1 and every cycle with phase_wide
+high restart the test. phase_wide is what keeps an oscillator half a band off from reading as
+locked, because such an offset moves the counter by less than one count in 128 cycles. On a
+pass, lock rises, lol falls and the reference value is stored as the lock value.
+
+In lock, lol rises and lock falls when the difference moves by 2 or more from the lock value.
+A watchdog in the fbclk domain counts fbclk cycles with no clk toggle. After 8 it clears lock
+and raises lol at once, and it keeps them so until the clk domain has seen the loss, so the
+flags do not glitch when the reference comes back. The register port needs the reference, and
+rst_n always recovers the block.
+
+The window comparators are acted on in lock. When vctrl_lo or vctrl_hi has been high for 128
+cycles, the band is stepped once (band − 1 for vctrl_hi, band + 1 for vctrl_lo), lock falls and
+lol is disarmed while the loop relocks and takes a new lock value. The 128 cycles make sure
+that a frequency jump which slips cycles raises lol before it can step the band. A band step
+that has not relocked after 16 µs raises lol. A trip that would step past band 0 or 15 only
+sets its status bit.
+
+Every wait for lock, after the cold start, hold, a band step or a loss, ends in the failed
+state after 100 µs. The failed state holds the pump off and vctrl preset and is left through
+reset mode or rst_n. With auto-recalibration set, lol starts a cold start instead of a wait.
+
+4 Modes
+-------
+
+The mode is set by the control register. Track is normal operation. Hold turns the pump off
+and holds the PFD reset, freezes the codes, clears lock and masks lol. The filter then holds
+vctrl, which drifts with leakage. Back in track the lock test runs again and takes a new lock
+value once it passes, so the drift in hold never reads as a loss. A hold written during a cold
+start takes effect when the calibration ends. Reset turns the oscillator and the pump off,
+presets vctrl and clears lock, lol and every status bit. Leaving reset starts a cold start. With
+the manual bit set, a cold start takes band and tail from their registers at the bias step and
+goes straight to the pump after it, without trims or search.
+
+5 Registers
+-----------
+
+A write or read takes place on the third clk edge after cfg_req rises, the edge that also
+raises cfg_ack, and cfg_ack falls on the third edge after cfg_req falls. The register map is given in the following table. Unmapped addresses read 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 14 10 10 58
+
+   * - Addr
+     - Name
+     - Access
+     - Reset
+     - Bits
+   * - 0
+     - control
+     - rw
+     - 0x00
+     - [1:0] mode (0 track, 1 hold, 2 or 3 reset), [2] auto-recalibration, [3] manual codes
+   * - 1
+     - band
+     - rw
+     - 0x08
+     - read: band output; write: manual band code [3:0]
+   * - 2
+     - tail
+     - rw
+     - 0x10
+     - read: tail output; write: manual tail code [4:0]
+   * - 3
+     - icp
+     - rw
+     - 0x04
+     - [2:0] pump current code
+   * - 4
+     - amp
+     - rw
+     - 0x08
+     - [3:0] amplitude target code
+   * - 5
+     - status
+     - r, w1c
+     - 0x00
+     - [0] lock, [1] lol, [2] failed, [3] first trim never flipped, [4] second trim never flipped,
+       [5] vctrl_lo trip, [6] vctrl_hi trip, [7] reference lost; writing 1 clears bits 5 to 7
+   * - 6
+     - state
+     - r
+     - 0x00
+     - [3:0] sequencer state (0 off, 1 bias, 2 trim, 3 and 4 search, 5 second trim, 6 and 7
+       verify, 8 run, 9 hold, 10 failed)
+   * - 7
+     - trips
+     - r, w clears
+     - 0x00
+     - window trips acted on, saturating at 255
+   * - 8, 9
+     - count
+     - r
+     - 0x00
+     - last window count, [7:0] and [9:8]
+   * - 10, 11
+     - lock value
+     - r
+     - 0x00
+     - difference counter at the last lock, [7:0] and [9:8]
+
+6 Verification
+--------------
+
+The bench ``logic`` (``signoff/parts/logic.toml``) runs the reset test and the closed-loop
+bench, and prints ``failures`` and ``unknown_outputs`` for the rows logic_bench and logic_reset.
+It exits non-zero when a simulation cannot run or a case leaves no checks.
+
+The reset test (``bench/logic/reset_tb.sv``, Icarus) samples every output for x or z with rst_n
+asserted and no clock, after release with clk alone, with both clocks and a register read,
+after an asynchronous assertion between edges, and with clk stopped while fbclk runs.
+
+The closed-loop bench (``bench/logic/closed_loop.py``, cocotb on Icarus) runs the RTL around the
+behavioural plant of ``patiq.plant``. The plant steps the loop once a reference cycle: the
+tri-state PFD with its reset pulse, the pump, the filter, the varactor node's pole, the VCO from
+the fitted band curves at the varactor node's voltage, the dividers by 32 and 128, the
+comparators and the wide-pulse detector. Its cases are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Case
+     - What must hold
+   * - cold_start_corners
+     - at each corner's fit: lock within 40 µs, no lol, phase within 10 ps, vctrl inside the
+       window, band and tail next to the best codes, sequence order of the outputs
+   * - trim_never_flips
+     - tail amplitude too small for the target: tail 31, both trim bits set, lock all the same
+   * - outside_every_band
+     - oscillator above every band: search ends at band 15, no lock, failed 100 µs after the pump
+       starts, vctrl preset
+   * - reference_loss
+     - reference stopped in lock: lock falls and lol rises within 12 fbclk cycles and hold until
+       the reference returns; relock, status bit
+   * - frequency_jump
+     - reference 250 to 240 MHz: lol within 5 µs, no recalibration without the bit; hold masks lol
+   * - auto_recalibration
+     - reference 250 to 242 MHz with the bit set: lol, cold start, relock on a new band
+   * - free_running_half_band
+     - oscillator half a band off and deaf to vctrl: lol, and never locked over 30 µs
+   * - lock_window
+     - detector quiet: 1.72 % off never locks, on frequency locks, a move of exactly 2 raises lol
+   * - search_nearest
+     - bands at exact counts 257 and 255 (tie, lower count wins) and 257 and 254
+   * - modes_and_registers
+     - every register, the handshake, hold with fast droop and relock without lol, reset mode,
+       manual codes
+   * - calibrate_cold_run_hot
+     - calibration at −40 °C and a ramp to 125 °C at the fit's drift (no trip) and at 2 mV/K (a
+       trip steps the band, no lol, vctrl inside the pump's window)
+
+The logic fault (``tests/faults/logic_lock_window.patch``) widens the lock test to ±2, and the
+lock_window case catches it. The results of one run are given in the following table. The fits
+are the test fits in ``tests/cases/``, typed from the first-cut block figures, not measured fits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Time to lock after rst_n (µs)
+     - 31.66
+     - 31.15
+     - 31.63
+   * - Time to phase within 10 ps (µs)
+     - 30.02
+     - 29.16
+     - 29.79
+   * - Band, tail
+     - 4, 15
+     - 1, 18
+     - 9, 10
+
+The whole bench (105 checks, failures 0, unknown outputs 0) takes about 30 s. The function
+``cold_start(fit, folder)`` in ``patiq_bench.logic`` runs the same cold start for the model bench
+and returns both times.
