@@ -91,7 +91,7 @@ module patiq_ctrl (
   logic [3:0] idle_count;
   logic       ref_idle;
   logic       lost_req;
-  logic [1:0] lost_ack_sync;
+  logic [2:0] lost_ack_sync;
   logic       lost_ack;
   logic       lost_hold;
 
@@ -111,7 +111,8 @@ module patiq_ctrl (
     else            clk_toggle <= ~clk_toggle;
 
   // A loss toggles lost_req once. lost_hold stays up until the clk domain has
-  // answered, so lock and lol never glitch when the reference comes back.
+  // answered through three stages, so lock and lol never glitch when the
+  // reference comes back.
   always_ff @(posedge fbclk or negedge rst_fb_n)
     if (!rst_fb_n) begin
       toggle_sync   <= '0;
@@ -121,7 +122,7 @@ module patiq_ctrl (
       lost_ack_sync <= '0;
     end else begin
       toggle_sync   <= {toggle_sync[1:0], clk_toggle};
-      lost_ack_sync <= {lost_ack_sync[0], lost_ack};
+      lost_ack_sync <= {lost_ack_sync[1:0], lost_ack};
       if (toggle_sync[2] != toggle_sync[1]) begin
         idle_count <= '0;
         ref_idle   <= 1'b0;
@@ -133,7 +134,7 @@ module patiq_ctrl (
       end
     end
 
-  assign lost_hold = lost_req != lost_ack_sync[1];
+  assign lost_hold = lost_req != lost_ack_sync[2];
 
   // -------------------------------------------------------------------------
   // clk domain: crossings and difference counter
@@ -390,6 +391,9 @@ module patiq_ctrl (
         trip_hi      <= 1'b0;
         ref_lost     <= 1'b0;
         trips        <= '0;
+      end else if (lost_event && state != S_RUN && state != S_HOLD && state != S_FAILED) begin
+        // windows and trims spanning a reference loss are void: start again
+        state <= S_OFF;
       end else
         case (state)
 
@@ -550,21 +554,32 @@ module patiq_ctrl (
   // -------------------------------------------------------------------------
   // Outputs
   // -------------------------------------------------------------------------
+  logic       lock_shown;
+  logic       lol_shown;
+  logic       watched;
+
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
-      osc_en  <= 1'b0;
-      pump_en <= 1'b0;
-      preset  <= 1'b1;
-      settle  <= 1'b0;
+      osc_en     <= 1'b0;
+      pump_en    <= 1'b0;
+      preset     <= 1'b1;
+      settle     <= 1'b0;
+      lock_shown <= 1'b0;
+      lol_shown  <= 1'b0;
+      watched    <= 1'b0;
     end else begin
-      osc_en  <= state != S_OFF;
-      pump_en <= state == S_RUN;
-      preset  <= state != S_RUN && state != S_HOLD;
-      settle  <= state == S_BIAS || state == S_TRIM || state == S_TRIM2;
+      osc_en     <= state != S_OFF;
+      pump_en    <= state == S_RUN;
+      preset     <= state != S_RUN && state != S_HOLD;
+      settle     <= state == S_BIAS || state == S_TRIM || state == S_TRIM2;
+      lock_shown <= lock_reg;
+      lol_shown  <= lol_reg && state != S_HOLD;
+      watched    <= armed;
     end
 
-  // The watchdog acts without clk, so its flag gates the clk-domain flags directly
-  assign lock = lock_reg && !lost_hold;
-  assign lol  = (lol_reg && state != S_HOLD) || (lost_hold && armed);
+  // The watchdog acts without clk, so its flag gates the clk-domain flags directly.
+  // watched covers the cycle between armed falling and lol_shown rising.
+  assign lock = lock_shown && !lost_hold;
+  assign lol  = lol_shown || (lost_hold && (armed || watched));
 
 endmodule

@@ -145,7 +145,7 @@ async def reference_loss(dut, checks):
     back = loop.time
     loop.plant.reference_on = True
     checks("reference_loss", "lol holds while the reference returns",
-           not loop.ever("lol", 0, after=lost + 200 * NS, before=back + 200 * NS))
+           not loop.ever("lol", 0, after=lost + 200 * NS, before=back + 1 * US))
     await loop.until(lambda: loop.outputs["lock"] == 1, 60 * US)
     again = loop.first("lock", 1, after=back)
     checks("reference_loss", "relocks after the reference returns", again is not None, again)
@@ -154,6 +154,21 @@ async def reference_loss(dut, checks):
     checks("reference_loss", "reference-lost bit set", status & REF_LOST, f"status {status:#04x}")
     await access(dut, STATUS, REF_LOST)
     checks("reference_loss", "reference-lost bit clears on a write", not await access(dut, STATUS) & REF_LOST)
+    await stop(loop)
+
+    # a loss in the middle of the band search voids its windows
+    loop = await start(dut, fit)
+    await loop.wait(12 * US)
+    loop.plant.reference_on = False
+    await loop.wait(1 * US)
+    back = loop.time
+    loop.plant.reference_on = True
+    await loop.until(lambda: loop.outputs["lock"] == 1, 45 * US)
+    again = loop.first("lock", 1, after=back)
+    checks("reference_loss", "a loss in the search restarts the cold start",
+           loop.first("settle", 1, after=back) is not None and again is not None and again - back < LOCK_LIMIT_S)
+    checks("reference_loss", "band after the restarted search", abs(loop.outputs["band"] - nearest_band(fit)) <= 1,
+           loop.outputs["band"])
     await stop(loop)
 
 
