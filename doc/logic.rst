@@ -150,8 +150,9 @@ pass, lock rises, lol falls and the reference value is stored as the lock value.
 In lock, lol rises and lock falls when the difference moves by 2 or more from the lock value.
 A watchdog in the fbclk domain counts fbclk cycles with no clk toggle. After 8 it clears lock
 and raises lol at once, and it keeps them so until the clk domain has seen the loss, so the
-flags do not glitch when the reference comes back. The register port needs the reference, and
-rst_n always recovers the block.
+flags do not glitch when the reference comes back. A loss during a cold start voids its windows,
+and the cold start begins again at the bias step with the oscillator left on. The register port
+needs the reference, and rst_n always recovers the block.
 
 The window comparators are acted on in lock. When vctrl_lo or vctrl_hi has been high for 128
 cycles, the band is stepped once (band − 1 for vctrl_hi, band + 1 for vctrl_lo), lock falls and
@@ -277,7 +278,7 @@ comparators and the wide-pulse detector. Its cases are given in the following ta
        starts, vctrl preset
    * - reference_loss
      - reference stopped in lock: lock falls and lol rises within 12 fbclk cycles and hold until
-       the reference returns; relock, status bit
+       the reference returns; relock, status bit; a loss during the search restarts it
    * - frequency_jump
      - reference 250 to 240 MHz: lol within 5 µs, no recalibration without the bit; hold masks lol
    * - auto_recalibration
@@ -320,6 +321,6 @@ are the test fits in ``tests/cases/``, typed from the first-cut block figures, n
      - 1, 18
      - 9, 10
 
-The whole bench (105 checks, failures 0, unknown outputs 0) takes about 30 s. The function
+The whole bench (108 checks, failures 0, unknown outputs 0) takes about 30 s. The function
 ``cold_start(fit, folder)`` in ``patiq_bench.logic`` runs the same cold start for the model bench
 and returns both times.

@@ -393,7 +393,10 @@ module patiq_ctrl (
         trips        <= '0;
       end else if (lost_event && state != S_RUN && state != S_HOLD && state != S_FAILED) begin
         // windows and trims spanning a reference loss are void: start again
-        state <= S_OFF;
+        state <= S_BIAS;
+        timer <= '0;
+        band  <= manual ? band_set : MID_BAND;
+        tail  <= manual ? tail_set : START_TAIL;
       end else
         case (state)
 

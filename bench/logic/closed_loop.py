@@ -167,6 +167,7 @@ async def reference_loss(dut, checks):
     again = loop.first("lock", 1, after=back)
     checks("reference_loss", "a loss in the search restarts the cold start",
            loop.first("settle", 1, after=back) is not None and again is not None and again - back < LOCK_LIMIT_S)
+    checks("reference_loss", "oscillator kept on", not loop.ever("osc_en", 0, after=1 * US))
     checks("reference_loss", "band after the restarted search", abs(loop.outputs["band"] - nearest_band(fit)) <= 1,
            loop.outputs["band"])
     await stop(loop)
