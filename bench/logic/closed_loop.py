@@ -64,9 +64,10 @@ async def stop(loop):
 # ---- cold start at each corner ----
 @case
 async def cold_start_corners(dut, checks):
-    for fit in fits():
+    # each corner with its own phase of the fbclk divider against clk
+    for fit, phase in zip(fits(), (1, 0, 3)):
         name = f"cold_start_corners_{fit.corner}"
-        loop = await cold_start(dut, fit)
+        loop = await cold_start(dut, fit, feedback_phase=phase)
         locked = loop.first("lock", 1)
         checks(name, "lock within 40 us", locked is not None and locked - RESET_S <= LOCK_LIMIT_S,
                f"{(locked - RESET_S) / US:.2f} us" if locked else "never")
