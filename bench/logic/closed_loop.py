@@ -209,10 +209,11 @@ async def auto_recalibration(dut, checks):
     lost = loop.first("lol", 1, after=jump)
     checks("auto_recalibration", "lol after the jump", lost is not None)
     restart = loop.first("preset", 1, after=jump)
-    checks("auto_recalibration", "lol restarts the cold start", restart is not None and restart - lost < 100 * NS)
+    checks("auto_recalibration", "lol restarts the cold start",
+           None not in (lost, restart) and restart - lost < 100 * NS)
     await loop.until(lambda: loop.outputs["lock"] == 1, 45 * US)
     again = loop.first("lock", 1, after=jump)
-    checks("auto_recalibration", "relocks within 40 us", again is not None and again - lost <= LOCK_LIMIT_S,
+    checks("auto_recalibration", "relocks within 40 us", None not in (lost, again) and again - lost <= LOCK_LIMIT_S,
            f"{(again - lost) / US:.2f} us" if again else "never")
     checks("auto_recalibration", "a new band", loop.outputs["band"] > first_band,
            f"{first_band} to {loop.outputs['band']}")

@@ -63,8 +63,9 @@ def _simulate(folder, module, fits, extra=None, testcase=None):
 
 
 def cold_start(fit, folder):
-    """Cold start of the RTL around the plant at this fit: times to the lock flag and to
-    settled phase (within 10 ps and staying), from the release of rst_n."""
+    """Cold start of the RTL around the plant at this fit: times to the lock flag (lock_s)
+    and to settled phase (settled_s, within 10 ps and staying), from the release of rst_n.
+    Both are None when lock did not rise within 100 us."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"fit_{fit.corner}.json"
