@@ -74,6 +74,7 @@ def test_pump_charge_follows_the_phase(lag, sign):
     plant.free_run_hz = TARGET
     plant.phase = plant.next_fb - lag * TARGET if lag > 0 else plant.next_fb - 32 - lag * TARGET
     plant.step(Codes(**RUNNING, pump_en=True, preset=False))
+    assert plant.history["error"][-1] == pytest.approx(lag, abs=1e-15)
     v1, vctrl, _ = plant.state - FIT.vmid_v
     charge = FIT.filter_c1_f * v1 + FIT.filter_c2_f * vctrl
     assert charge == pytest.approx(sign * FIT.icp_a[4] * abs(lag), rel=0.01)

@@ -65,7 +65,8 @@ def _simulate(folder, module, fits, extra=None, testcase=None):
 def cold_start(fit, folder):
     """Cold start of the RTL around the plant at this fit: times to the lock flag (lock_s)
     and to settled phase (settled_s, within 10 ps and staying), from the release of rst_n.
-    Both are None when lock did not rise within 100 us."""
+    lock_s is None when lock did not rise within 100 us, settled_s when the phase error
+    did not stay within 10 ps to the end of the run."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"fit_{fit.corner}.json"
@@ -95,11 +96,14 @@ def reset_test(folder):
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     image = folder / "reset_tb.vvp"
-    compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
-                               str(RTL), str(BENCH / "reset_tb.sv")], capture_output=True, text=True)
-    if compile_.returncode != 0:
-        raise SimulationError(f"iverilog: {compile_.stderr.strip()}")
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    try:
+        compile_ = subprocess.run(["iverilog", "-g2012", "-o", str(image), "-s", "reset_tb",
+                                   str(RTL), str(BENCH / "reset_tb.sv")], capture_output=True, text=True)
+        if compile_.returncode != 0:
+            raise SimulationError(f"iverilog: {compile_.stderr.strip()}")
+        run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
+    except OSError as error:
+        raise SimulationError(f"reset test: {error}") from error
     (folder / "reset_tb.log").write_text(run.stdout + run.stderr)
     found = re.search(r"^unknown_outputs = (\d+)$", run.stdout, re.MULTILINE)
     if run.returncode != 0 or not found or "reset test done" not in run.stdout:

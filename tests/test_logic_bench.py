@@ -1,10 +1,12 @@
 # ---------------------------------------------------------------------------
-# test_coldstart.py: timed cold start of the RTL around the plant
+# test_logic_bench.py: timed cold start and a bench that cannot run
 # ---------------------------------------------------------------------------
 from pathlib import Path
 
+import pytest
+
 from patiq.fit import load
-from patiq_bench.logic import cold_start
+from patiq_bench.logic import SimulationError, cold_start, main, reset_test
 
 
 def test_cold_start_at_the_typical_test_fit(tmp_path):
@@ -12,3 +14,11 @@ def test_cold_start_at_the_typical_test_fit(tmp_path):
     assert 30e-6 < result["lock_s"] < 35e-6
     assert result["settled_s"] is not None and result["settled_s"] < result["lock_s"] + 2e-6
     assert result["band"] == 4 and not result["lol"]
+
+
+def test_reset_test_without_icarus_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(SimulationError):
+        reset_test(tmp_path)
+    monkeypatch.setattr("sys.argv", ["logic", "--folder", str(tmp_path / "bench")])
+    assert main() == 1
