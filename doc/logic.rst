@@ -156,9 +156,10 @@ needs the reference, and rst_n always recovers the block.
 
 The window comparators are acted on in lock. When vctrl_lo or vctrl_hi has been high for 128
 cycles, the band is stepped once (band − 1 for vctrl_hi, band + 1 for vctrl_lo), lock falls and
-lol is disarmed while the loop relocks and takes a new lock value. The 128 cycles make sure
-that a frequency jump which slips cycles raises lol before it can step the band. A band step
-that has not relocked after 16 µs raises lol. A trip that would step past band 0 or 15 only
+lol is disarmed while the loop relocks and takes a new lock value. The 128 cycles let a
+frequency jump of more than about 1.5 %, which slips cycles at once, raise lol before it can
+step the band. A band step that has not relocked after 16 µs raises lol, which covers smaller
+jumps that no band can follow. A trip that would step past band 0 or 15 only
 sets its status bit.
 
 Every wait for lock, after the cold start, hold, a band step or a loss, ends in the failed
