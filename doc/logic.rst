@@ -157,7 +157,7 @@ needs the reference, and rst_n always recovers the block.
 The window comparators are acted on in lock. When vctrl_lo or vctrl_hi has been high for 128
 cycles, the band is stepped once (band − 1 for vctrl_hi, band + 1 for vctrl_lo), lock falls and
 lol is disarmed while the loop relocks and takes a new lock value. The 128 cycles let a
-frequency jump of more than about 1.5 %, which slips cycles at once, raise lol before it can
+frequency jump of more than about 1.4 %, which slips cycles at once, raise lol before it can
 step the band. A band step that has not relocked after 16 µs raises lol, which covers smaller
 jumps that no band can follow. A trip that would step past band 0 or 15 only
 sets its status bit.
