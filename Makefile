@@ -14,7 +14,7 @@ all: netlists
 # Python packages that the model, benches and tests import
 setup: build/.setup
 
-build/.setup: pyproject.toml
+build/.setup: pyproject.toml Makefile
 	@mkdir -p $(@D)
 	python3 -m pip install -q numpy scipy matplotlib pytest cocotb
 	@touch $@
