@@ -276,7 +276,7 @@ comparators and the wide-pulse detector. Its cases are given in the following ta
      - tail amplitude too small for the target: tail 31, both trim bits set, lock all the same
    * - outside_every_band
      - oscillator above every band: search ends at band 15, no lock, failed 100 µs after the pump
-       starts, vctrl preset
+       starts, vctrl preset; only reset mode leaves the failed state
    * - reference_loss
      - reference stopped in lock: lock falls and lol rises within 12 fbclk cycles and hold until
        the reference returns; relock, status bit; a loss during the search restarts it
@@ -292,7 +292,7 @@ comparators and the wide-pulse detector. Its cases are given in the following ta
      - bands at exact counts 257 and 255 (tie, lower count wins) and 257 and 254
    * - modes_and_registers
      - every register, the handshake, hold with fast droop and relock without lol, reset mode,
-       manual codes
+       hold written during a cold start, manual codes
    * - calibrate_cold_run_hot
      - calibration at −40 °C and a ramp to 125 °C at the fit's drift (no trip) and at 2 mV/K (a
        trip steps the band, no lol, vctrl inside the pump's window)
@@ -322,6 +322,6 @@ are the test fits in ``tests/cases/``, typed from the first-cut block figures, n
      - 1, 18
      - 9, 10
 
-The whole bench (108 checks, failures 0, unknown outputs 0) takes about 30 s. The function
+The whole bench (115 checks, failures 0, unknown outputs 0) takes about 30 s. The function
 ``cold_start(fit, folder)`` in ``patiq_bench.logic`` runs the same cold start for the model bench
 and returns both times.

@@ -10,8 +10,9 @@ import cocotb
 from cocotb.triggers import Timer
 
 from harness import (AMP, BAND, CONTROL, COUNT_HI, COUNT_LO, FAILED, HOLD, ICP, LOCK_HI, LOCK_LO, LOCKED,
-                     MANUAL, RECAL, REF_LOST, RESET, RESET_S, S_FAILED, S_HOLD, S_RUN, STATE, STATUS, TAIL,
-                     TRACK, TRIM1_STUCK, TRIM2_STUCK, TRIP_HI, TRIPS, Checks, access, fits, start)
+                     MANUAL, RECAL, REF_LOST, RESET, RESET_S, S_BIAS, S_FAILED, S_HOLD, S_OFF, S_RUN, S_TRIM,
+                     STATE, STATUS, TAIL, TRACK, TRIM1_STUCK, TRIM2_STUCK, TRIP_HI, TRIPS, Checks, access, fits,
+                     start)
 
 US = 1e-6
 NS = 1e-9
@@ -125,6 +126,13 @@ async def outside_every_band(dut, checks):
     wait = (failed_at - pumped) / US if pumped and failed_at else math.inf
     checks("outside_every_band", "wait for lock ends after 100 us", 99.0 <= wait <= 101.0, f"{wait:.2f} us")
     checks("outside_every_band", "vctrl preset in the failed state", loop.outputs["preset"] == 1)
+    await access(dut, CONTROL, TRACK)
+    checks("outside_every_band", "a track write keeps the failed state", await access(dut, STATE) == S_FAILED)
+    await access(dut, CONTROL, RESET)
+    checks("outside_every_band", "reset mode leaves it", await access(dut, STATE) == S_OFF
+           and await access(dut, STATUS) == 0 and loop.outputs["osc_en"] == 0)
+    await access(dut, CONTROL, TRACK)
+    checks("outside_every_band", "track starts a cold start", await access(dut, STATE) in (S_BIAS, S_TRIM))
     await stop(loop)
 
 
@@ -308,6 +316,10 @@ async def modes_and_registers(dut, checks):
     lock_value = await access(dut, LOCK_LO) + 256 * await access(dut, LOCK_HI)
     checks(name, "lock value is 10 bits", 0 <= lock_value < 1024, lock_value)
     checks(name, "unmapped address reads 0", await access(dut, 15) == 0)
+    await access(dut, STATE, 0)
+    await access(dut, COUNT_LO, 0)
+    checks(name, "read-only registers ignore writes",
+           await access(dut, STATE) == S_RUN and await access(dut, COUNT_LO) + 256 * await access(dut, COUNT_HI) == count)
     await access(dut, ICP, 6)
     await access(dut, AMP, 5)
     await Timer(40, unit="ns")
@@ -366,6 +378,22 @@ async def modes_and_registers(dut, checks):
     await loop.until(lambda: loop.outputs["lock"] == 1, 45 * US)
     again = loop.first("lock", 1, after=restart)
     checks(name, "track after reset: cold start locks", again is not None and again - restart < LOCK_LIMIT_S)
+
+    # hold written during a cold start takes effect when the calibration ends
+    await access(dut, CONTROL, RESET)
+    restart = loop.time
+    await access(dut, CONTROL, TRACK)
+    await loop.wait(10 * US)
+    await access(dut, CONTROL, HOLD)
+    await loop.wait(25 * US)
+    checks(name, "hold in a cold start: calibration ends in hold",
+           await access(dut, STATE) == S_HOLD and loop.first("pump_en", 1, after=restart) is None
+           and loop.outputs["preset"] == 0)
+    checks(name, "hold in a cold start: band calibrated", abs(loop.outputs["band"] - nearest_band(fit)) <= 1)
+    back = loop.time
+    await access(dut, CONTROL, TRACK)
+    await loop.until(lambda: loop.outputs["lock"] == 1, 20 * US)
+    checks(name, "hold in a cold start: locks in track", loop.first("lock", 1, after=back) is not None)
 
     # manual codes skip the trims and the search
     band = loop.outputs["band"]
