@@ -25,7 +25,7 @@ DIVIDE = 32
 EDGE = 30e-12
 SOURCE_OHMS = 100
 STEP = 5e-12
-CYCLES = 16
+CYCLES = 32
 LATE = 8
 HARMONICS = 5
 KVCO_STEP = 0.02
@@ -155,7 +155,7 @@ def locked_run(session, text, band, vctrl, topo, edge, offset, name):
     period = 1 / REFERENCE_HZ
     delay = (edge - offset - EDGE / 2) % period
     stop = CYCLES * period + delay
-    probes = ("v(ref)", "v(fb)", "i(vmeter)", varactor_node(topo), "v(vctrl)")
+    probes = tuple(dict.fromkeys(("v(ref)", "v(fb)", "i(vmeter)", varactor_node(topo), "v(vctrl)")))
     data = session.run(name, deck_body(text, vdd, band, vctrl, delay, stop, topo), probes).vectors
     time = data["time"]
     late = time[-1] - LATE * period

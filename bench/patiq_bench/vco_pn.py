@@ -370,10 +370,12 @@ def phase_noise(session, band, vctrl, tail, kvco=None, temperature=None):
     sources = _sources(points, topo)
     white = {group: np.zeros(OFFSETS.size) for group in GROUPS}
     low = {group: np.zeros(OFFSETS.size) for group in GROUPS}
+    devices = {}
     for source in sources:
         part_white, part_low = phasenoise.source_terms(isf, source, OFFSETS)
         white[source.group] += part_white
         low[source.group] += part_low
+        devices[source.name] = (source.group, part_white + part_low)
     coil = phasenoise.thermal_density(admittance.real, temperature)
     white["tank"] += phasenoise.stationary_term(isf, coil, OFFSETS)
     control = np.zeros(OFFSETS.size)
@@ -392,6 +394,7 @@ def phase_noise(session, band, vctrl, tail, kvco=None, temperature=None):
         "flicker_corner_hz": phasenoise.flicker_corner(OFFSETS, sum(white.values()), sum(low.values())),
         "white": white,
         "low": low,
+        "devices": devices,
         "isf_rad_per_coulomb": isf,
         "isf_phases": phases,
         "gamma_rms": float(np.sqrt(np.mean(phasenoise.normalised_isf(isf, capacitance, start.amplitude) ** 2))),
@@ -428,8 +431,15 @@ def main():
           f"transient, sources from .noise at {PHASES} bias points")
     print(f"{'source':>9} {'1/f2_dBc':>9} {'1/f3_dBc':>9} {'sum_dBc':>8}   (1 MHz)")
     for group in GROUPS:
-        parts = [at_offset(10 * np.log10(result[kind][group] + 1e-30)) for kind in ("white", "low")]
-        print(f"{group:>9} {parts[0]:9.1f} {parts[1]:9.1f} {at_offset(result['by_source'][group]):8.1f}")
+        parts = [at_offset(result[kind][group]) for kind in ("white", "low")]
+        shown = [f"{10 * math.log10(part):9.1f}" if part > 0 else f"{'none':>9}" for part in parts]
+        print(f"{group:>9} {shown[0]} {shown[1]} {at_offset(result['by_source'][group]):8.1f}")
+    if not result["control_internal"]:
+        print("* the varactors' control node is the cell's vctrl port, held by the bench's source: no control term")
+    print("* largest devices at 1 MHz:")
+    ranked = sorted(result["devices"].items(), key=lambda item: -at_offset(item[1][1]))
+    for name, (group, terms) in ranked[:6]:
+        print(f"*   {name:<36} {group:>9} {10 * math.log10(at_offset(terms)):8.1f} dBc/Hz")
     print(f"{'offset':>12} {'total_dBc':>9}")
     for offset, value in zip(result["offsets_hz"][::5], result["total_dbc_hz"][::5]):
         print(f"{offset:12.3g} {value:9.1f}")
