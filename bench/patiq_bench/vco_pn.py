@@ -18,6 +18,7 @@ import numpy as np
 
 from patiq import phasenoise
 from patiq.technique import choose
+from patiq.tuning import measure_tone
 from patiq.waveform import MeasurementError
 
 from . import spice
@@ -46,6 +47,11 @@ FIRST_KICK = 3e-9
 
 # Bias points: the unkicked cycle before the first kick, sampled at 32 phases
 PHASES = 32
+
+# Check of the tail's mean term: frequency pushing by a DC current into the tail node
+PUSH = 100e-6
+PUSH_RUN = 8e-9
+PUSH_STEP = 1e-12
 
 
 # ---------------------------------------------------------------------------
@@ -278,6 +284,21 @@ def coil_admittance(session, frequency):
     return admittance
 
 
+def pushing(session, band, vctrl, tail, topo):
+    """df/dI for a DC current into the pair's common source, from two tones of +-PUSH."""
+    found = []
+    for current in (-PUSH, PUSH):
+        body = tank_body(session.vdd, band, vctrl, tail, PUSH_RUN)
+        node = _top_nets(body, topo)(topo.pair[0][2])
+        lines = [f".tran {PUSH_STEP:.3g} {PUSH_RUN:.4g} 0 {PUSH_STEP:.3g}" if line.startswith(".tran ") else line
+                 for line in body.splitlines()]
+        lines += ["", "* DC current into the pair's common source", f"ipush 0 {node} dc {current:.4g}"]
+        name = f"vco_pn_push_{'minus' if current < 0 else 'plus'}"
+        data = session.run(name, "\n".join(lines), ("v(outp)-v(outn)",)).vectors
+        found.append(measure_tone(data["time"], data["v(outp)-v(outn)"], PUSH_RUN / 2).frequency)
+    return (found[1] - found[0]) / (2 * PUSH)
+
+
 def kicked_run(session, band, vctrl, tail, period, charge):
     body, times = kick_deck(session.vdd, band, vctrl, tail, period, charge)
     data = session.run(f"vco_pn_kicks_b{band:02d}_t{tail:02d}", body, ("v(outp)", "v(outn)")).vectors
@@ -383,6 +404,10 @@ def phase_noise(session, band, vctrl, tail, kvco=None, temperature=None):
         control = np.mean([point[2] for point in points], axis=0)
     low["varactor"] += phasenoise.tuning_term(kvco, control, OFFSETS)
 
+    transfer = np.array([point[3]["tail"] for point in points])
+    push_isf = float(np.mean(isf * transfer)) / (2 * math.pi)
+    push_tone = pushing(session, band, vctrl, tail, topo)
+
     by_group = {group: white[group] + low[group] for group in GROUPS}
     total = sum(by_group.values())
     quiet = 1e-30
@@ -408,6 +433,8 @@ def phase_noise(session, band, vctrl, tail, kvco=None, temperature=None):
         "coil_density": coil,
         "kvco_hz_per_v": kvco,
         "control_internal": topo.control not in topo.ports,
+        "pushing_isf_hz_per_a": push_isf,
+        "pushing_tone_hz_per_a": push_tone,
     }
 
 
@@ -461,6 +488,8 @@ def main():
         "tank_vs_budget_db": isf_tank - budget_tank,
         "tail_vs_budget_db": tail - budget_tail,
         "flicker_corner_khz": result["flicker_corner_hz"] / 1e3,
+        "pushing_isf_mhz_per_ma": result["pushing_isf_hz_per_a"] / 1e9,
+        "pushing_tone_mhz_per_ma": result["pushing_tone_hz_per_a"] / 1e9,
         "gamma_rms": result["gamma_rms"],
         "gamma_dc": result["gamma_dc"],
         "kick_scatter_pct": 100 * result["kick_scatter"],
