@@ -29,7 +29,8 @@ CYCLES = 32
 LATE = 8
 HARMONICS = 5
 KVCO_STEP = 0.02
-PROBES = (-15e-12, 15e-12)
+PROBES = (-45e-12, -5e-12)
+BALANCED = 0.5e-15
 FREE_RUN = 12e-9
 WORKERS = 2
 
@@ -192,8 +193,14 @@ def measure(session):
         probes = list(pool.map(lambda item: locked_run(session, text, band, vctrl, topo, edge, item[1],
                                                        f"pump_probe_{item[0]}"), enumerate(PROBES)))
     balance = spur.balance_offset([run["offset"] for run in probes], [run["charge"] for run in probes])
-    target = balance + np.mean([probe - run["offset"] for probe, run in zip(PROBES, probes)])
-    locked = locked_run(session, text, band, vctrl, topo, edge, target, "pump_lock")
+    skew = np.mean([probe - run["offset"] for probe, run in zip(PROBES, probes)])
+    locked = locked_run(session, text, band, vctrl, topo, edge, balance + skew, "pump_lock")
+
+    # one secant step through the nearest probe where the pump's charge is not yet flat
+    if abs(locked["charge"]) > BALANCED:
+        nearest = min(probes, key=lambda run: abs(run["offset"] - locked["offset"]))
+        balance = spur.balance_offset([nearest["offset"], locked["offset"]], [nearest["charge"], locked["charge"]])
+        locked = locked_run(session, text, band, vctrl, topo, edge, balance + skew, "pump_lock_refined")
     return {"tail": tail, "band": band, "vctrl": vctrl, "kvco": kvco, "balance": balance, "probes": probes,
             "locked": locked, "internal": topo.control not in topo.ports}
 
