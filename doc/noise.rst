@@ -101,39 +101,39 @@ tail's share 6 dB below the total.
    * - Tail code, band, vctrl (V)
      - 15, 4, 0.512
      - 31, 1, 0.615
-     - FAST_POINT
+     - 11, 9, 0.688
    * - pn_1mhz_dbc (dBc/Hz)
      - −112.6
      - −111.5
-     - FAST_PN
+     - −111.2
    * - tail_margin_db (dB)
      - 2.9
      - 1.7
-     - FAST_MARGIN
+     - 1.3
    * - pair (dBc/Hz)
      - −118.6
      - −118.8
-     - FAST_PAIR
+     - −120.1
    * - tail (dBc/Hz)
      - −115.5
      - −113.2
-     - FAST_TAIL
+     - −112.6
    * - tank loss (dBc/Hz)
      - −120.0
      - −121.3
-     - FAST_TANK
+     - −121.2
    * - varactor (dBc/Hz)
      - −125.9
      - −128.4
-     - FAST_VAR
+     - −127.3
    * - loads (dBc/Hz)
      - −131.4
      - −132.8
-     - FAST_LOADS
+     - −132.6
    * - 1/f³ corner (kHz)
      - 233
      - 491
-     - FAST_CORNER
+     - 825
 
 The tail's share is almost all its 1/f³ part, and at the slow corner the largest single terms are the
 enable switch in series with the tail's gate (−115.1 dBc/Hz) and the mirror's diode (−118.4 dBc/Hz),
@@ -145,11 +145,12 @@ corner below 100 kHz is aimed at exactly this noise.
 
 The budget of the bench ``technique`` works at mid band and vmid from eq. 1 and eq. 6 of "Design Issues
 of LC Tuned Oscillators for Integrated Transceivers" (sections II and V). Its tank term, which counts the
-tank's loss and the pair through F = 1, agrees with the ISF's tank and pair together within 0.6 dB
-(−116.2 against −115.9 dBc/Hz at typical, −116.9 against −116.3 at slow). Its tail term, which counts
-only the varactors' AM-to-PM conversion, lies below the ISF's tail share by 5.0 dB at typical and 20.3 dB
-at slow. The pushing check above supports the ISF, so the budget understates the tail near the top of
-the tail DAC, and the amplitude target that it picks at the slow corner should not be read as tail-limited.
+tank's loss and the pair through F = 1, agrees with the ISF's tank and pair together within 0.7 dB
+(−116.2 against −115.9 dBc/Hz at typical, −116.9 against −116.3 at slow, −117.6 against −116.9 at
+fast). Its tail term, which counts only the varactors' AM-to-PM conversion at mid band, lies 5.0 dB
+below the ISF's tail share at typical, 20.3 dB below it at slow and 1.8 dB above it at fast. The pushing
+check supports the ISF, so at the slow corner the budget's choice of code 31, the top of the tail DAC,
+rests on a tail term that is too low.
 
 2 Reference spur (bench ``pump``)
 ---------------------------------
@@ -191,25 +192,26 @@ The figures are given in the following table. The specification's limit is −42
      - fast
    * - Lock vctrl (V), Kvco (MHz/V)
      - 0.512, 380
-     - SLOW_LOCK
-     - FAST_LOCK
+     - 0.615, 306
+     - 0.688, 411
    * - Static offset, fb behind ref (ps)
      - −23.6
-     - SLOW_OFFSET
-     - FAST_OFFSET
+     - −30.5
+     - −20.2
    * - Ripple at 250 MHz (µV peak)
      - 708
-     - SLOW_RIPPLE
-     - FAST_RIPPLE
+     - 775
+     - 327
    * - spur_dbc at 8 GHz (dBc)
      - −65.4
-     - SLOW_SPUR
-     - FAST_SPUR
+     - −66.5
+     - −71.4
    * - At the 4 GHz outputs (dBc)
      - −71.4
-     - SLOW_SPUR4
-     - FAST_SPUR4
+     - −72.5
+     - −77.5
 
 The ripple is a short spike a cycle, about 16 mV peak to peak on C2, so its first five harmonics are
-almost equal and the sideband at the reference is the largest. The static offset at typical agrees with
-the 28 ps by which fb led ref in the first closed loop on transistors.
+almost equal and the sideband at the reference is the largest. The static offsets follow those of the
+first closed loop on transistors, where fb led ref by 28.0 ps (typical), 42.4 ps (slow) and 21.3 ps
+(fast).
