@@ -211,3 +211,22 @@ def test_garbled_raw_file_fails(tmp_path):
     broken.write_text(text.split("Values:")[0])
     with pytest.raises(Exception, match="raw"):
         vco_pn.read_raw(broken)
+
+
+def test_sources_take_the_sign_of_their_own_path():
+    topo = vco_pn.topology((CASES / "vco_pn_cell.spice").read_text())
+    density = np.ones(2)
+    devices = ["n.xvco.xm1.nsg13_lv_nmos", "n.xvco.xm2.nsg13_lv_nmos", "n.xvco.xmt.nsg13_lv_nmos",
+               "n.xdiv.xm3.nsg13_lv_nmos"]
+    points = []
+    for phase in range(4):
+        signs = {"tail": -1.0 - phase, "pair_p": 2.0 + phase, "pair_n": -3.0 - phase}
+        points.append(({name: density for name in devices}, {name: density for name in devices}, None, signs))
+    found = {source.name: source for source in vco_pn._sources(points, topo)}
+    assert found[devices[0]].sign == pytest.approx([2, 3, 4, 5])
+    assert found[devices[1]].sign == pytest.approx([-3, -4, -5, -6])
+    assert found[devices[2]].sign == pytest.approx([-1, -2, -3, -4])
+    assert found[devices[3]].sign is None and found[devices[3]].group == "loads"
+    points[2][0].pop(devices[3])
+    with pytest.raises(Exception, match="different devices"):
+        vco_pn._sources(points, topo)
