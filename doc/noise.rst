@@ -79,10 +79,15 @@ holds with a source, so the control node adds no term.
 ~~~~~~~~~~
 
 The kicks give Γ_rms between 0.70 and 0.72 and a mean below 0.003, as an LC tank should, and the Fourier
-fit leaves 2 to 3 % of Γ_rms between the kicks. The tail's mean term is checked by frequency pushing:
-a DC current of ±100 µA into the tail node moves the carrier by an amount that is compared with the
-mean of Γ times the tail transfer, both printed by the bench. At the slow corner the ISF gives
-3.73 MHz/mA against 3.34 MHz/mA from the two tones.
+fit leaves 1.5 to 3.3 % of Γ_rms between the kicks. The tail's mean term is checked by frequency
+pushing. Two more tones with a DC current of ±100 µA into the tail node give df/dI, which the ISF gives
+as the mean of Γ times the tail transfer, over 2π. The two agree within 11 % at slow (3.73 against
+3.34 MHz/mA) and within 8 % at fast (7.75 against 8.36 MHz/mA). At typical the tones give −1.38 MHz/mA,
+and so do ±25 µA, where the ISF gives −4.47 MHz/mA. The amplitude there sits near the null of the
+AM-to-PM conversion, so the small pushing is sensitive to what the quasi-static bias points leave out,
+such as the tail node's capacitance. The bench therefore also prints the total and the tail margin
+with the tail's 1/f³ part rescaled to the pushing of the tones (``pn_1mhz_pushed_dbc``,
+``tail_margin_pushed_db``). The row's figures stay those of the ISF, which are the higher.
 
 1.5 Figures
 ~~~~~~~~~~~
@@ -195,19 +200,19 @@ The figures are given in the following table. The specification's limit is −42
      - 0.615, 306
      - 0.688, 411
    * - Static offset, fb behind ref (ps)
-     - −23.6
+     - −22.8
      - −30.5
      - −20.2
    * - Ripple at 250 MHz (µV peak)
-     - 708
+     - 699
      - 775
      - 327
    * - spur_dbc at 8 GHz (dBc)
-     - −65.4
+     - −65.5
      - −66.5
      - −71.4
    * - At the 4 GHz outputs (dBc)
-     - −71.4
+     - −71.5
      - −72.5
      - −77.5
 

@@ -474,9 +474,15 @@ def main():
     budget_tank, budget_tail = (10 * math.log10(chosen.tank), 10 * math.log10(chosen.tail))
     isf_tank = 10 * math.log10(10 ** (at_offset(result["by_source"]["tank"]) / 10)
                                + 10 ** (at_offset(result["by_source"]["pair"]) / 10))
+    # the tail's mean term rescaled to the pushing measured by the two tones
+    scale = (result["pushing_tone_hz_per_a"] / result["pushing_isf_hz_per_a"]) ** 2
+    tail_pushed = at_offset(result["white"]["tail"] + scale * result["low"]["tail"])
+    total_pushed = 10 ** (total / 10) - 10 ** (tail / 10) + tail_pushed
     figures = {
         "pn_1mhz_dbc": total,
         "tail_margin_db": total - tail,
+        "pn_1mhz_pushed_dbc": 10 * math.log10(total_pushed),
+        "tail_margin_pushed_db": 10 * math.log10(total_pushed / tail_pushed),
         "pn_tail_dbc": tail,
         "pn_pair_dbc": at_offset(result["by_source"]["pair"]),
         "pn_tank_dbc": at_offset(result["by_source"]["tank"]),
