@@ -87,7 +87,8 @@ and so do ±25 µA, where the ISF gives −4.47 MHz/mA. The amplitude there sits
 AM-to-PM conversion, so the small pushing is sensitive to what the quasi-static bias points leave out,
 such as the tail node's capacitance. The bench therefore also prints the total and the tail margin
 with the tail's 1/f³ part rescaled to the pushing of the tones (``pn_1mhz_pushed_dbc``,
-``tail_margin_pushed_db``). The row's figures stay those of the ISF, which are the higher.
+``tail_margin_pushed_db``). The row's figures stay those of the ISF, and the two totals differ by 0.4 to
+1.9 dB.
 
 1.5 Figures
 ~~~~~~~~~~~
@@ -139,6 +140,18 @@ tail's share 6 dB below the total.
      - 233
      - 491
      - 825
+   * - Pushing, ISF against tones (MHz/mA)
+     - −4.47, −1.38
+     - 3.73, 3.34
+     - 7.75, 8.36
+   * - pn_1mhz_pushed_dbc (dBc/Hz)
+     - −114.4
+     - −112.1
+     - −110.8
+   * - tail_margin_pushed_db (dB)
+     - 6.0
+     - 2.0
+     - 1.2
 
 The tail's share is almost all its 1/f³ part, and at the slow corner the largest single terms are the
 enable switch in series with the tail's gate (−115.1 dBc/Hz) and the mirror's diode (−118.4 dBc/Hz),
