@@ -28,7 +28,7 @@ bisection and secant steps, which also give Kvco across ±50 mV.
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 One transient carries 32 differential charge kicks from outn into outp, each a 2 ps triangle of 1 % of
-C_eff·A0 (5 to 7 fC), spaced 16 1/32 cycles apart so that they fall at phases spread over the cycle.
+C_eff·A0 (5 to 7 fC), spaced 16 and 1/32 cycles apart so that they fall at phases spread over the cycle.
 The step is a 200th of the period, with trap integration. The rising zero crossings of v(outp) − v(outn)
 are fitted as one offset for each stretch between kicks plus one cubic in the cycle count for the period
 and its slow drift. The first 8 cycles after each kick are left out while the amplitude settles, so the
@@ -68,10 +68,11 @@ connections in the cell, as given in the following table.
      - the divider's inputs and the peak detector
      - bounded by the mean of abs(Γ)
 
-White noise is taken at the carrier and enters through the rms of the effective ISF (Γ times the
+White noise is taken at the carrier, for every harmonic of it, and enters through the rms of the effective ISF (Γ times the
 noise modulating function). The excess of the low-frequency density over it enters through the mean of
-the effective ISF, which gives the 1/f³ region and its corner. Both follow sections III and IV of the
-same paper. The pair's excess largely cancels, because each device conducts on one half of a cycle
+the effective ISF, which gives the 1/f³ region and its corner. Every figure is the single-sideband noise
+in 1 Hz over the carrier, as eq. 2 of "The Design of 2.4-GHz CMOS LC-Tank Oscillators" (section 2)
+defines it. The pair's excess largely cancels, because each device conducts on one half of a cycle
 whose ISF is odd. In the present cell the varactors sit straight on the vctrl port, which the bench
 holds with a source, so the control node adds no term.
 
