@@ -1,6 +1,6 @@
-* cp: charge pump current, matching, leakage and preset
+* cp: charge pump current, matching, leakage, preset and charge in phase
 * ----------------------------------------------------------------------------
-* cp.sp: charge-pump testbench, DC sweeps and preset transient
+* cp.sp: charge-pump testbench, DC, preset, in-phase charge, replica loop
 * ----------------------------------------------------------------------------
 
 * supplies and references
@@ -23,7 +23,7 @@ ven en 0 {vdd}
 vpreset preset 0 0
 
 * pump under DC test, vctrl held by a source
-vctl vctrl 0 0.575
+vctl vctrl 0 dc 0.575 ac 1
 xpump up upb dn dnb en preset vmid vctrl ibias vdd 0 cp
 
 * preset from 0 V and from vdd, each into its own filter
@@ -34,6 +34,74 @@ xfilter_low vlow 0 lf
 xrbias_high vdd ibias_high 0 rppd w=1e-6 l=115.8e-6
 xhigh 0 vdd 0 vdd 0 preset_on vmid_high vhigh ibias_high vdd 0 cp
 xfilter_high vhigh 0 lf
+* in phase: ref and fb from identical drivers through the pfd, one set for each held vctrl
+.param period=4n edge=30p phase_start=2u
+
+vref350 ref350_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrref350 ref350_src ref350 0 rppd w=2e-6 l=1.54e-6
+xnref350 ref350_load ref350 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpref350 ref350_load ref350 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+vfb350 fb350_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrfb350 fb350_src fb350 0 rppd w=2e-6 l=1.54e-6
+xnfb350 fb350_load fb350 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpfb350 fb350_load fb350 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdet350 ref350 fb350 up350 upb350 dn350 dnb350 vdd 0 pfd
+xrbias350 vdd ibias350 0 rppd w=1e-6 l=115.8e-6
+xphase350 up350 upb350 dn350 dnb350 vdd 0 vmid vhold350 ibias350 vdd 0 cp
+vhold350 vhold350 0 0.35
+
+vref450 ref450_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrref450 ref450_src ref450 0 rppd w=2e-6 l=1.54e-6
+xnref450 ref450_load ref450 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpref450 ref450_load ref450 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+vfb450 fb450_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrfb450 fb450_src fb450 0 rppd w=2e-6 l=1.54e-6
+xnfb450 fb450_load fb450 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpfb450 fb450_load fb450 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdet450 ref450 fb450 up450 upb450 dn450 dnb450 vdd 0 pfd
+xrbias450 vdd ibias450 0 rppd w=1e-6 l=115.8e-6
+xphase450 up450 upb450 dn450 dnb450 vdd 0 vmid vhold450 ibias450 vdd 0 cp
+vhold450 vhold450 0 0.45
+
+vref575 ref575_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrref575 ref575_src ref575 0 rppd w=2e-6 l=1.54e-6
+xnref575 ref575_load ref575 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpref575 ref575_load ref575 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+vfb575 fb575_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrfb575 fb575_src fb575 0 rppd w=2e-6 l=1.54e-6
+xnfb575 fb575_load fb575 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpfb575 fb575_load fb575 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdet575 ref575 fb575 up575 upb575 dn575 dnb575 vdd 0 pfd
+xrbias575 vdd ibias575 0 rppd w=1e-6 l=115.8e-6
+xphase575 up575 upb575 dn575 dnb575 vdd 0 vmid vhold575 ibias575 vdd 0 cp
+vhold575 vhold575 0 0.575
+
+vref700 ref700_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrref700 ref700_src ref700 0 rppd w=2e-6 l=1.54e-6
+xnref700 ref700_load ref700 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpref700 ref700_load ref700 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+vfb700 fb700_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrfb700 fb700_src fb700 0 rppd w=2e-6 l=1.54e-6
+xnfb700 fb700_load fb700 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpfb700 fb700_load fb700 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdet700 ref700 fb700 up700 upb700 dn700 dnb700 vdd 0 pfd
+xrbias700 vdd ibias700 0 rppd w=1e-6 l=115.8e-6
+xphase700 up700 upb700 dn700 dnb700 vdd 0 vmid vhold700 ibias700 vdd 0 cp
+vhold700 vhold700 0 0.70
+
+vref800 ref800_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrref800 ref800_src ref800 0 rppd w=2e-6 l=1.54e-6
+xnref800 ref800_load ref800 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpref800 ref800_load ref800 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+vfb800 fb800_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
+xrfb800 fb800_src fb800 0 rppd w=2e-6 l=1.54e-6
+xnfb800 fb800_load fb800 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
+xpfb800 fb800_load fb800 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xdet800 ref800 fb800 up800 upb800 dn800 dnb800 vdd 0 pfd
+xrbias800 vdd ibias800 0 rppd w=1e-6 l=115.8e-6
+xphase800 up800 upb800 dn800 dnb800 vdd 0 vmid vhold800 ibias800 vdd 0 cp
+vhold800 vhold800 0 0.80
+
 .ic v(vlow)=0 v(xfilter_low.vzero)=0 v(vhigh)={vdd} v(xfilter_high.vzero)={vdd}
 
 .options method=trap
@@ -84,6 +152,7 @@ let icp_raw_ua = (iup[27]+idn[27])/2*1e6
 let icp_ua = icp_raw_ua*25/{$plot_op}.ibias_ua
 print icp_raw_ua
 print icp_ua
+set icp_raw = "$&icp_raw_ua"
 
 * leakage into vctrl with en low, in every switch state
 alter ven dc=0
@@ -118,5 +187,46 @@ let preset_low_mv = 1000*error_low
 let preset_high_mv = 1000*error_high
 print preset_low_mv
 print preset_high_mv
+
+* replica loop gain from the closed loop, rmid/(vctrl - rmid), worst over the window
+alter ven dc=$vsup
+alter vup dc=0
+alter vupb dc=$vsup
+alter vdn dc=0
+alter vdnb dc=$vsup
+set margin = 180
+foreach level 0.35 0.575 0.80
+  alter vctl dc=$level
+  ac dec 20 10k 10g
+  let loop = v(xpump.rmid)/(v(vctrl) - v(xpump.rmid))
+  let gain_db = db(loop)
+  let phase_deg = 180/pi*cph(loop)
+  meas ac unity_hz when gain_db=0 fall=1
+  meas ac phase_at find phase_deg at=unity_hz
+  let here = 180 + phase_at
+  print unity_hz here
+  if here < $margin
+    set margin = "$&here"
+  end
+end
+let replica_pm_deg = $margin
+print replica_pm_deg
+
+* net charge a cycle in phase over cycles 4 to 7, between mid-cycle points; the drivers start only now
+alterparam phase_start=1n
+reset
+tran 1p 31n
+set worst = 0
+foreach tag 350 450 575 700 800
+  meas tran charge_$tag integ i(vhold$tag) from=15n to=31n
+  let charge_fc_$tag = charge_$tag/4*1e15
+  print charge_fc_$tag
+  let size = abs(charge_fc_$tag)
+  if size > $worst
+    set worst = "$&size"
+  end
+end
+let charge_in_phase_ps = $worst/$icp_raw*1e3
+print charge_in_phase_ps
 .endc
 .end

@@ -37,7 +37,7 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 30
      - 1
    * - ``cp``
-     - 30
+     - 42
      - 1
    * - ``lf``
      - 0
@@ -148,8 +148,26 @@ specification's 3°.
 4 Phase detector, pump and filter
 =================================
 
-The figures are from the benches ``pfd``, ``cp`` and ``lf``. The pump's charge in phase was measured
-with the PFD, the pump and the filter alone (own deck, typical, vctrl = 0.51 V).
+The pump steers a cascoded source and a cascoded sink of 250 µA each between vctrl and a dummy node
+(vx), which a follower holds at vctrl. An always-on replica of both legs at a quarter of their width,
+with its switch replicas on, carries 62 µA. An amplifier holds the replica's midpoint (rmid) at vctrl by
+setting pbias, the gate of both sources, so the up current equals the sink current at the vctrl of the
+moment. The amplifier's output and rmid are both high-impedance nodes, so a 1 pF Miller capacitor with a
+5 kΩ series resistor from pbias to rmid compensates the loop. Each switch pair is driven by one two-stage
+chain from up or dn. The first stage, a NAND with en, drives one gate of the pair and the second stage
+drives the other gate from it, so the pair crosses within one stage. The up switch (12/0.13 µm) holds
+about 7 fC of channel charge and the dn switch (6/0.13 µm) about 5 fC (W·L·Cox·Vov, estimated), and the
+steering twin of each takes the opposite charge at the same edge.
+
+With en low the NAND stages turn both main switches off and both steering switches on, pbias is pulled
+to vdd and the sink's enable device, which sits below its cascode, opens. No enable device is in series
+with vctrl. Preset connects the follower's input to vmid and its output to vctrl. The cell has 42
+MOSFETs. Its static current, taken from the bias currents (250 µA pump, 62 µA replica, 180 µA
+follower, 4 µA amplifier and the 25 µA bias diode), is about 0.52 mA, or 0.62 mW at 1.2 V. This power
+is an estimate and was not simulated on its own.
+
+The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
+PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
 
 .. list-table::
    :header-rows: 1
@@ -158,26 +176,42 @@ with the PFD, the pump and the filter alone (own deck, typical, vctrl = 0.51 V).
      - typical
      - slow
      - fast
-   * - icp_ua (mirror gain times 25 µA)
-     - 246.1
-     - 244.6
-     - 250.1
+   * - icp_ua (scaled to 25 µA into ibias)
+     - 252.7
+     - 235.8
+     - 261.0
    * - mismatch_pct, 0.35 to 0.80 V
-     - 0.81
-     - 1.71
-     - 1.02
+     - 0.054
+     - 0.12
+     - 0.028
    * - Highest vctrl within 2 % (V)
      - 0.86
      - 0.80
      - 0.92
-   * - leak_na, en low
-     - 0.046
-     - 0.83
-     - 0.088
+   * - leak_na, en low, every switch state
+     - 0.094
+     - 0.90
+     - 0.19
    * - preset_error_mv
-     - 3.03
-     - 7.93
-     - 1.57
+     - 2.01
+     - 6.25
+     - 1.62
+   * - replica_pm_deg, worst of 0.35, 0.575, 0.80 V
+     - 88.9
+     - 87.9
+     - 91.1
+   * - Replica loop unity gain (MHz)
+     - 4.6 to 5.7
+     - 2.6 to 3.2
+     - 8.0 to 9.7
+   * - Charge a cycle in phase at 0.35, 0.45, 0.575, 0.70, 0.80 V (fC)
+     - 4.08, 1.01, −0.82, −0.50, 0.60
+     - 4.47, 2.35, 0.86, 0.92, −0.84
+     - 4.57, 0.89, −1.38, −1.31, −0.06
+   * - charge_in_phase_ps (worst charge over the bench's Icp)
+     - 14.8
+     - 20.9
+     - 13.2
    * - PFD reset pulse (ps)
      - 134
      - 188
@@ -187,8 +221,21 @@ with the PFD, the pump and the filter alone (own deck, typical, vctrl = 0.51 V).
      - 8.96 kΩ, 29.8 pF, 1.51 pF
      - 7.14 kΩ, 24.3 pF, 1.24 pF
 
-The pump figures were taken with the up-side gate drivers in place. The PFD's were taken with the PFD
-driven from pulse sources behind 200 Ω (ref) and 1 kΩ (fb).
+The replica loop's gain is taken from the closed loop as rmid/(vctrl − rmid), which assumes that the
+amplifier responds to the difference of its inputs alone. The charge in phase is measured with ref and fb
+from identical drivers (a pulse source with 30 ps edges behind 200 Ω of rppd, each node also loading an
+inverter) through the present ``pfd`` cell, with vctrl held by a source, over cycles 4 to 7 between
+mid-cycle points. It is divided by the Icp of the same run (275, 214 and 347 µA, since the bench's bias
+resistor gives 27.3, 22.6 and 33.2 µA into ibias).
+
+The row ``pump_phase_charge`` (3 ps) is not met. Above 0.45 V the charge stays within 1.4 fC at typical
+and fast (about 5 ps), but at 0.35 V every corner gives about +4.5 fC. The up main gate is one stage from
+up and the dn main gate two stages from dn, so the crossing of the two pairs depends on the driver sizes,
+and widening the series pull-down of the up NAND from 2 to 4 µm moved the charge at 0.575 V by
+about 11 fC (typical). The NMOS cascode is
+close to the edge of saturation at 0.35 V. The present PFD's complementary outputs lead its true outputs
+by about 60 ps, so the chains take up and dn alone, and upb and dnb carry only their wire load. The PFD's
+reset pulse was taken with the PFD driven from pulse sources behind 200 Ω (ref) and 1 kΩ (fb).
 
 5 Reference and bias
 ====================
