@@ -14,9 +14,9 @@ all: netlists
 # Python packages that the model, benches and tests import
 setup: build/.setup
 
-build/.setup: pyproject.toml
+build/.setup: pyproject.toml Makefile
 	@mkdir -p $(@D)
-	python3 -m pip install -q numpy scipy matplotlib pytest
+	python3 -m pip install -q numpy scipy matplotlib pytest cocotb
 	@touch $@
 
 netlists: $(NETLISTS)
