@@ -199,7 +199,8 @@ def test_noise_raw_file_and_device_totals():
     topo = vco_pn.topology((CASES / "vco_pn_cell.spice").read_text())
     assert vco_pn.group_of("n.xvco.xm1.nsg13_lv_nmos", topo) == "pair"
     assert vco_pn.group_of("n.xdiv.xm3.nsg13_lv_nmos", topo) == "loads"
-    assert vco_pn.group_of("n.xribias.nr1", topo) == "tail"
+    assert vco_pn.group_of("n.xbias.xm6.nsg13_lv_pmos", topo) == "tail"
+    assert vco_pn.group_of("n.xbandgap.xq1.npnmpa", topo) == "tail"
 
 
 def test_garbled_raw_file_fails(tmp_path):

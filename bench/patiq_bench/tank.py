@@ -12,6 +12,10 @@ def code_sources(name, code, bits, vdd):
     return [f"v{name}{bit} {name}{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(bits)]
 
 
+# instances that make the tail's reference current, for noise grouping
+BIAS_INSTANCES = ("xbandgap", "xbias", "xdiode_cp")
+
+
 def bias_lines(vdd):
     """Bandgap and bias block at pump code 4 and amplitude code 0; ibias_cp is loaded by a diode."""
     return [

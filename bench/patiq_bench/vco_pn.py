@@ -22,7 +22,7 @@ from patiq.tuning import measure_tone
 from patiq.waveform import MeasurementError
 
 from . import spice
-from .tank import WINDOW, tank_body
+from .tank import BIAS_INSTANCES, WINDOW, tank_body
 from .technique import _netlist_text, _statements
 from .technique import measure as budget_sweep
 from .tuning import KVCO_HALF_SPAN, operating_point, tone
@@ -144,7 +144,7 @@ def group_of(device, topo):
         raise ValueError(f"no instance in the noise name {device}")
     if path[0] == "xvco":
         return topo.groups.get(path[1], "tail") if len(path) > 1 else "tail"
-    if path[0] == "xribias":
+    if path[0] in BIAS_INSTANCES:
         return "tail"
     return "loads"
 
