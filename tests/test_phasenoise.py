@@ -231,3 +231,13 @@ def test_sources_take_the_sign_of_their_own_path():
     points[2][0].pop(devices[3])
     with pytest.raises(Exception, match="different devices"):
         vco_pn._sources(points, topo)
+
+
+def test_topology_with_coupled_varactor_gates():
+    topo = vco_pn.topology((CASES / "vco_pn_cell_coupled.spice").read_text())
+    assert topo.control == "vvar"
+    for name in ("xmv1", "xmv2", "xrbp", "xccn", "xmrep", "xrk", "xriso", "xrf"):
+        assert topo.groups[name] == "varactor", name
+    assert topo.groups["xcb0p"] == "tank"
+    assert topo.groups["xrb0p"] == "tank"
+    assert topo.groups["xmt"] == "tail"

@@ -91,15 +91,21 @@ def topology(text, cell="vco"):
     tank = set(ports[:2])
     elements = list(_elements(statements[heads[0] + 1:ends[0]]))
 
-    pair, varactors, control = [], [], set()
+    # a varactor's gate sits on the tank or one coupling capacitor from it
+    coupled = set(tank)
+    for name, nodes, model, line in elements:
+        if model.startswith("cap") and model != "cparasitic" and len(nodes) == 2 and tank & set(nodes):
+            coupled |= set(nodes)
+    pair, varactors, control, gates = [], [], set(), set()
     for name, nodes, model, line in elements:
         if "mos" not in model or len(nodes) < 3:
             continue
         if {nodes[0], nodes[1]} == tank:
             pair.append((name, nodes[0], nodes[2]))
-        elif "rfmode=1" in line and nodes[1] in tank:
+        elif "rfmode=1" in line and nodes[1] in coupled:
             varactors.append(name)
             control.add(nodes[0])
+            gates.add(nodes[1])
     if len(pair) != 2:
         raise ValueError(f"{cell} has {len(pair)} cross-coupled devices on its tank ports, not two")
     if len(control) != 1:
@@ -110,16 +116,26 @@ def topology(text, cell="vco"):
     bank = set()
     for name, nodes, model, line in elements:
         if model.startswith("cap") and model != "cparasitic" and tank & set(nodes):
-            bank |= set(nodes) - tank - {ports[-1]}
+            bank |= set(nodes) - tank - gates - {ports[-1]}
     for name, nodes, model, line in elements:
         if model.startswith("r") and bank & set(nodes):
             bank |= set(nodes) - {ports[-1], ports[-2]}
+
+    # the gates' bias network: through resistors, and through a device whose gate it drives
+    bias = gates - tank
+    grown = True
+    while grown:
+        before = len(bias)
+        for name, nodes, model, line in elements:
+            if (model.startswith("r") and bias & set(nodes)) or ("mos" in model and len(nodes) > 2 and nodes[1] in bias):
+                bias |= set(nodes[:3]) - set(ports)
+        grown = len(bias) > before
 
     groups = {}
     for name, nodes, model, line in elements:
         if name in [device for device, *_ in pair]:
             groups[name] = "pair"
-        elif name in varactors or (control not in ports and control in nodes):
+        elif name in varactors or (control not in ports and control in nodes) or bias & set(nodes):
             groups[name] = "varactor"
         elif bank & set(nodes) or set(nodes[:2]) == tank:
             groups[name] = "tank"
