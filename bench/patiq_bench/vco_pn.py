@@ -23,7 +23,7 @@ from patiq.waveform import MeasurementError
 
 from . import spice
 from .tank import BIAS_INSTANCES, WINDOW, tank_body
-from .technique import _netlist_text, _statements
+from .technique import OSCILLATOR_POWER, _netlist_text, _statements
 from .technique import measure as budget_sweep
 from .tuning import KVCO_HALF_SPAN, operating_point, tone
 
@@ -464,7 +464,7 @@ def at_offset(values, offset=OFFSET):
 def main():
     session = spice.Session.from_environment()
     rows, _, _ = budget_sweep(session)
-    chosen = choose(rows)
+    chosen = choose(rows, OSCILLATOR_POWER / session.vdd)
     point = operating_point(session, TARGET, chosen.code)
     result = phase_noise(session, point["band"], point["vctrl"], chosen.code, kvco=point["kvco"])
 
