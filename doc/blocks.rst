@@ -34,7 +34,7 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 2
      - 1
    * - ``pfd``
-     - 30
+     - 56
      - 1
    * - ``cp``
      - 30
@@ -178,17 +178,91 @@ with the PFD, the pump and the filter alone (own deck, typical, vctrl = 0.51 V).
      - 3.03
      - 7.93
      - 1.57
-   * - PFD reset pulse (ps)
-     - 134
-     - 188
-     - 98
    * - Filter R, C1, C2
      - 8.00 kΩ, 27.0 pF, 1.37 pF
      - 8.96 kΩ, 29.8 pF, 1.51 pF
      - 7.14 kΩ, 24.3 pF, 1.24 pF
 
-The pump figures were taken with the up-side gate drivers in place. The PFD's were taken with the PFD
-driven from pulse sources behind 200 Ω (ref) and 1 kΩ (fb).
+The pump figures were taken with the up-side gate drivers in place.
+
+4.1 Phase detector
+------------------
+
+``xschem/pfd.sch`` is the NAND-based tri-state PFD (ports ``ref fb en up upb dn dnb vdd vss``, 56
+MOSFETs). Each input passes an identical two-inverter buffer (``ref_buf``, ``fb_buf``, where the loop
+measures). The first inverter's output clocks a flip-flop of four NAND2 gates with D tied high:
+``c = !(ckb·upb)``, ``upb = !(c·b)``, ``b = !(d·c)``, ``d = !(rb·b·en)``; ``upb`` falls on the input's
+rising edge and stays low, whatever the input does, until reset, and ``b`` holds the flip-flop disarmed
+until the input has been low again. ``up`` is an inverter on ``upb``. The reset NAND4 takes ``b`` and
+``c`` of both flip-flops (both set) and drives ``rb``; en low forces ``d`` high, so both outputs are held
+low without an initial condition, and releasing en with an input high gives no pulse (the flip-flop is
+disarmed). An exhaustive search of NAND networks (fan-in up to 3, with random gate delays) found no
+flip-flop of this kind with three gates, and none with four that is clocked by the rising input itself;
+this is why the first inverter's output clocks it and why the cell needs more than 44 MOSFETs.
+
+The bench ``pfd`` (``bench/pfd.sp``) has two parts. Part 1 drives three detectors, each loaded by a
+``cp``, from pulse sources behind 100 Ω with 30 ps edges: in phase, ref 200 ps ahead and ref 200 ps
+behind. Part 2 drives nine detectors, each with its ``cp`` and vctrl held by a source, with fb from a
+``tspc_div2`` stage clocked at 500 MHz behind 100 Ω and ref from a pulse source behind 100 Ω (30 ps
+edges). A first run finds fb_buf's edge; the reference then steps from 40 ps ahead to 40 ps behind in
+10 ps steps, measured between ``ref_buf`` and ``fb_buf``. The charge is taken over the third and fourth
+reference cycles (9 to 17 ns), and the zero crossing is interpolated at vctrl 0.575, 0.40 and 0.75 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench ``pfd``, schematic)
+     - typical
+     - slow
+     - fast
+   * - reset_ps: rb low in phase, row ``pfd_reset`` (80 to 150 ps)
+     - 159.0
+     - 227.1
+     - 114.1
+   * - min_up_ps, min_dn_ps: output pulses in phase, into the pump
+     - 292.1, 290.3
+     - 415.4, 413.4
+     - 214.5, 213.2
+   * - lead_up_ps, lead_dn_ps: ref 200 ps ahead
+     - 477.4, 272.4
+     - 595.1, 389.6
+     - 404.1, 200.0
+   * - lag_up_ps, lag_dn_ps: ref 200 ps behind
+     - 264.6, 464.0
+     - 377.7, 577.0
+     - 194.2, 393.9
+   * - pfd_power_mw, in phase, pump loads (budget 0.3 mW)
+     - 0.150
+     - 0.133
+     - 0.169
+   * - en_glitch_mv: largest up or dn from en low through its release with both inputs high
+     - 78
+     - 72
+     - 102
+
+The zero-charge offset (row ``pfd_zero``) was first taken from an own deck (typical, slow and fast, the
+same netlists): ref and fb from pulse sources behind 100 Ω with 30 ps edges, each detector loaded by a
+``cp`` with vctrl held at 0.575 V, offsets −10, 0 and +10 ps at the buffered nets, charge over one whole
+late cycle. The detector's own outputs balance (the integral of up minus dn, over vdd, crosses zero) at
+−1.6, −1.8 and −1.5 ps, so the detector alone is within ±2 ps. With the pump, the charge at zero offset
+is −1.92, −2.22 and −0.73 fC, and it crosses zero at +7.8, +11.3 and +2.3 ps (fb lagging). The slope is
+0.25 fC/ps at typical, that is Icp, so the outputs now switch the pump fully. The miss is therefore the
+pump's: with balanced up and dn pulses it delivers about 2 fC more dn than up charge a cycle at 0.575 V,
+about 8 to 9 ps of Icp at typical and slow. The bench's own figures with the TSPC feedback are in
+``build/signoff/*.sim.pfd`` after ``signoff sim ... pfd``.
+
+Before the output stage was strengthened (A gate 3/2 µm, output inverters 3/1.5 µm) the outputs did not
+reach full swing in phase (up peaked at 1.01 V), the pump's charge slope was 0.88 fC/ps (3.5 times Icp)
+and the TSPC bench put the zero crossing at +11.5, +11.8 and +9.0 ps at the buffered nets (−1.0, −8.6
+and +2.7 ps at the cell's own inputs, the difference being the buffers' response to the TSPC's slower
+edge).
+
+The reset loop is three gates (``d`` rising, ``b`` falling, the NAND4 rising), and in this kit those
+three edges take 1.45 times longer at slow and 0.69 times as long at fast as at typical, a spread of 2.1
+against the 1.88 that 80 to 150 ps allows. No sizing of the three gates was found that puts both
+extremes inside the window (40 random sizings: the best loops were 132 to 140 ps at typical with 190 to
+200 ps at slow and 94 to 100 ps at fast), and a series rppd in the loop lowers the spread to about 1.6
+only by making the loop longer (190 ps at typical). The row ``pfd_reset`` therefore stays open.
 
 5 Reference and bias
 ====================

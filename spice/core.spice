@@ -15,7 +15,7 @@ xbias vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]
 + ibias_cp ibias_vco ibias_cml vmid vlo vhi vamp vdd vss bias
 
 * phase detector, pump and filter
-xpfd ref fb up upb dn dnb vdd vss pfd
+xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pump_en preset vmid vctrl ibias_cp vdd vss cp
 xlf vctrl vss lf
 

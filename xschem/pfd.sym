@@ -13,6 +13,7 @@ L 4 -60 -10 -60 130 {}
 L 4 60 -10 60 130 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=ref dir=in}
 B 5 -82.5 27.5 -77.5 32.5 {name=fb dir=in}
+B 5 -82.5 47.5 -77.5 52.5 {name=en dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=up dir=out}
 B 5 77.5 27.5 82.5 32.5 {name=upb dir=out}
 B 5 77.5 47.5 82.5 52.5 {name=dn dir=out}
@@ -23,6 +24,8 @@ L 4 -80 10 -60 10 {}
 T {ref} -55 6 0 0 0.2 0.2 {}
 L 4 -80 30 -60 30 {}
 T {fb} -55 26 0 0 0.2 0.2 {}
+L 4 -80 50 -60 50 {}
+T {en} -55 46 0 0 0.2 0.2 {}
 L 4 60 10 80 10 {}
 T {up} 55 6 0 1 0.2 0.2 {}
 L 4 60 30 80 30 {}
