@@ -240,16 +240,40 @@ reference cycles (9 to 17 ns), and the zero crossing is interpolated at vctrl 0.
      - 72
      - 102
 
-The zero-charge offset (row ``pfd_zero``) was first taken from an own deck (typical, slow and fast, the
-same netlists): ref and fb from pulse sources behind 100 Ω with 30 ps edges, each detector loaded by a
-``cp`` with vctrl held at 0.575 V, offsets −10, 0 and +10 ps at the buffered nets, charge over one whole
-late cycle. The detector's own outputs balance (the integral of up minus dn, over vdd, crosses zero) at
-−1.6, −1.8 and −1.5 ps, so the detector alone is within ±2 ps. With the pump, the charge at zero offset
-is −1.92, −2.22 and −0.73 fC, and it crosses zero at +7.8, +11.3 and +2.3 ps (fb lagging). The slope is
-0.25 fC/ps at typical, that is Icp, so the outputs now switch the pump fully. The miss is therefore the
-pump's: with balanced up and dn pulses it delivers about 2 fC more dn than up charge a cycle at 0.575 V,
-about 8 to 9 ps of Icp at typical and slow. The bench's own figures with the TSPC feedback are in
-``build/signoff/*.sim.pfd`` after ``signoff sim ... pfd``.
+The zero-charge sweep of the bench (part 2, fb from the TSPC stage, vctrl 0.575 V) is linear over
+±40 ps, so the outputs switch the pump fully:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench ``pfd``, schematic, vctrl 0.575 V)
+     - typical
+     - slow
+     - fast
+   * - zero_offset_ps: fb_buf − ref_buf at zero charge, row ``pfd_zero`` (±5 ps)
+     - +8.0
+     - +12.8
+     - +2.4
+   * - input_zero_offset_575_ps: the same at the cell's own inputs
+     - −4.5
+     - −7.7
+     - −3.9
+   * - q_575_4_fc: charge a cycle at zero offset
+     - −2.03
+     - −2.52
+     - −0.79
+   * - slope_575_fc_ps (Icp is 0.25 fC/ps)
+     - 0.254
+     - 0.198
+     - 0.327
+
+The miss is the pump's, not the detector's. An own deck (same netlists, ref and fb from pulse sources
+behind 100 Ω with 30 ps edges, each detector loaded by a ``cp`` at 0.575 V, offsets −10, 0 and +10 ps at
+the buffered nets, one whole late cycle) integrates up minus dn over vdd: the detector's outputs balance
+at −1.6, −1.8 and −1.5 ps (typical, slow, fast), while the pump's charge crosses zero at +7.8, +11.3
+and +2.3 ps in the same runs. With balanced pulses the pump delivers about 2 fC more dn than up charge a
+cycle at 0.575 V (8 to 13 ps of Icp at typical and slow). The rows at vctrl 0.40 and 0.75 V are printed
+by the same bench (``zero_offset_400_ps``, ``zero_offset_750_ps``).
 
 Before the output stage was strengthened (A gate 3/2 µm, output inverters 3/1.5 µm) the outputs did not
 reach full swing in phase (up peaked at 1.01 V), the pump's charge slope was 0.88 fC/ps (3.5 times Icp)
@@ -258,7 +282,7 @@ and +2.7 ps at the cell's own inputs, the difference being the buffers' response
 edge).
 
 The reset loop is three gates (``d`` rising, ``b`` falling, the NAND4 rising), and in this kit those
-three edges take 1.45 times longer at slow and 0.69 times as long at fast as at typical, a spread of 2.1
+three edges take 1.43 times longer at slow and 0.72 times as long at fast as at typical, a spread of 2.0
 against the 1.88 that 80 to 150 ps allows. No sizing of the three gates was found that puts both
 extremes inside the window (40 random sizings: the best loops were 132 to 140 ps at typical with 190 to
 200 ps at slow and 94 to 100 ps at fast), and a series rppd in the loop lowers the spread to about 1.6
