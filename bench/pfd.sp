@@ -185,7 +185,8 @@ meas tran w_lag_dn trig v(dn2) val=$vhs rise=1 td=8.5n targ v(dn2) val=$vhs fall
 let lag_dn_ps = w_lag_dn*1e12
 print lag_dn_ps
 * balance of the detector's own outputs in phase: mean of up minus dn over two cycles, in ps of full swing
-meas tran updn_avg avg par('v(up0)-v(dn0)') from=5n to=9n
+let updn = v(up0)-v(dn0)
+meas tran updn_avg avg updn from=5n to=9n
 let updn_balance_ps = updn_avg*4n/v(vdd)[0]*1e12
 print updn_balance_ps
 meas tran supply_pfd avg i(vsupply_pfd) from=5n to=9n
