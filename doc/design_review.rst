@@ -38,13 +38,16 @@ yet says so, and its part is listed in ``signoff/pending``.
      - serious
      - Varactor bias from a threshold replica, vctrl window comparators and a model case calibrated at one
        end of the range and run at the other.
-     - Not covered yet. The first-cut VCO biases its varactors directly from vctrl and the model is not built.
+     - Own row ``vctrl_drift`` on the bench ``vco`` (locked vctrl from −40 to 125 °C at one band and
+       frequency), the window comparators in ``spice/core.spice``, and the logic bench's case calibrated at
+       −40 °C and run at 125 °C.
    * - R4
      - Lock within ±1 count in 64 cycles passed a 1.56 % error and lol needed more than the whole range.
      - serious
      - A free-running difference counter with lock within ±1 over 128 cycles, lol on a move of 2 and a
        100 µs timeout.
-     - Not covered yet, the logic is not built.
+     - The logic bench (``bench/logic``): lock within ±1 over 128 cycles, lol on a move of exactly 2, the
+       100 µs timeout into the failed state, and the planted lock window of ±2 that the bench must catch.
    * - R5
      - No cell had a preset or enable port, so vctrl sat at 0 V through the band search.
      - serious
@@ -72,39 +75,43 @@ yet says so, and its part is listed in ``signoff/pending``.
      - With the reference gone the flags froze and the register port deadlocked.
      - serious
      - A watchdog in the fbclk domain, and rst_n always recovers the block.
-     - Not covered yet, the logic is not built.
+     - The logic bench's reference-loss case and the Icarus reset test (row ``logic_reset``).
    * - R10
      - The tail DAC reached 5.24 mA at the slow corner against about 5.8 mA that typical already needed.
      - serious
      - Tail DAC of 1 to 9 mA, and a trim that never flips keeps its last code.
-     - Own row ``tail_reach`` on the bench ``technique`` (the full-scale tail code at every corner against the
-       amplitude that the budget picks at typical).
+     - Own rows ``tail_reach`` (the full-scale tail code at every corner against the amplitude that the
+       budget picked at typical) and ``tail_reserve`` (codes left above the budget's choice) on the bench
+       ``technique``, and the logic bench's case of a trim that never flips.
    * - R11
      - Bandwidth was not defined, and crossover and −3 dB differ by 1.5 times.
      - moderate
      - Bandwidth is the closed-loop −3 dB frequency of the phase transfer.
-     - ``patiq.loopgain.Loop.bandwidth`` and its test. The model rows are not built.
+     - ``patiq.loopgain.Loop.bandwidth`` and its tests, and the rows ``bandwidth_low`` and ``bandwidth_high``
+       on the bench ``model``.
    * - R12
      - A ground-referred window and preset moved by ±60 mV against the tuning curve with the supply.
      - moderate
-     - vmid, vlo and vhi are referred to vdd.
-     - The bench ``bias`` prints vmid, vlo and vhi at each corner.
+     - vmid, vlo and vhi are referred to vdd. This was replaced by G2: the varactor now sees a level from the
+       threshold replica, so vmid, vlo and vhi come from the bandgap and sit at the window's centre at every
+       supply.
+     - Own rows ``vmid_centre`` and ``window_symmetry`` on the bench ``bias``.
    * - R13
      - The second amplitude trim moved the frequency by more than the search left.
      - moderate
      - A verify window after the second trim.
-     - Not covered yet, the logic is not built.
+     - The logic bench's cold-start cases and its nearest-band case at exact counts.
    * - R14
      - A comparator read on the edge that fires it.
      - minor
      - Comparators clocked on the falling edge of clk and read on the rising edge.
-     - ``comp`` evaluates on its own clk rising edge, which the logic will drive with the inverted clock.
-       The logic is not built.
+     - ``comp`` evaluates on its own clk rising edge, driven in ``spice/core.spice`` by the complement of the
+       logic clock, and the logic reads the comparators on the rising edge of clk.
    * - R15
      - An 8-bit search counter wraps at 256.
      - minor
      - A 10-bit Gray counter.
-     - Not covered yet, the logic is not built.
+     - ``rtl/patiq_ctrl.sv`` and the logic bench's cold starts, whose counts run past 256.
 
 2 Cases from the second review
 ==============================
@@ -128,7 +135,8 @@ covers them.
      - serious
      - The lock test restarts whenever a PFD up or dn pulse is wider than a set width, and the cold-start
        figure is timed to settled phase as well as to the flag.
-     - Not covered yet. The rule stands in the pending rows of the logic and the model.
+     - The logic bench's case of an oscillator half a band off that must never read as locked, and the
+       model bench's cold start timed to the flag and to settled phase.
    * - S2
      - At vdd = 1.14 V vmid is only 165 mV above the window's floor, and half a band step, a count error of
        one and 80 mV of drift can take the locked vctrl below 0.35 V.
@@ -141,7 +149,8 @@ covers them.
        value raises lol and a needless cold start.
      - moderate
      - Clear lock on entering hold, and on return to track keep lol disarmed until a new lock test passes.
-     - Not covered yet. The rule stands in the pending row of the logic.
+     - The logic bench's mode cases (hold clears lock and masks lol, and a new lock value is taken back
+       in track).
    * - S4
      - The quadrature bench probed the divider alone, so 0.5 ps of delay difference between the I and Q
        buffers could take the delivered phases past 3° unseen.
@@ -169,3 +178,138 @@ with the kit's mismatch in divider and buffers, and the I output also drives the
 9.83° as the worst of 20 samples at typical, almost all from the buffers, so the row ``quadrature`` stays
 open in ``signoff/pending``. The buffers need their own share of the 3° budget, which the present
 self-biased inverter chain cannot meet.
+
+4 Review of the first transistor loop
+=====================================
+
+The first closed loop on transistors locked at every corner but held fb 21 to 42 ps ahead of ref. It was
+read as netlists, benches and waveforms, and the findings below were repaired in the design. Each is kept
+with what now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The PFD was a pulse-set AOI22 latch whose set window depended on the input edge rate, so fb's 72 ps
+       TSPC edge set dn late and weakly (about 70 ps of extra up charge).
+     - serious
+     - The NAND-latch tri-state PFD with identical two-inverter buffers on ref and fb, an enable that holds
+       it reset, and equal loads on its four outputs. fb drives only the PFD's buffer, and the count chain
+       takes the last stage's complement.
+     - Own rows ``pfd_reset`` and ``pfd_zero`` on the bench ``pfd`` (fb from a real TSPC stage), and the
+       lock rows, whose phase error is read at the buffered inputs.
+   * - F2
+     - The pump had no replica bias, its switch pairs were driven with skew, and its switches injected
+       12 to 19 fC onto nodes tied to vctrl.
+     - serious
+     - A replica of both legs whose midpoint an amplifier holds at vctrl, switch pairs from one driver
+       chain each, and the enable moved off vctrl.
+     - Own rows ``pump_phase_charge``, ``pump_match``, ``pump_current``, ``pump_replica_margin`` and
+       ``preset_vmid`` on the bench ``cp``.
+   * - F3
+     - The varactors' 2f0 current went straight into the loop filter.
+     - moderate
+     - A local rppd and MIM at the varactor node.
+     - Own row ``varactor_pole`` on the bench ``vco_node``, and the pole in the model (``patiq.loopgain``).
+   * - F4
+     - The CML-to-CMOS buffer used one phase and had too little gain at the slow corner.
+     - serious
+     - A differential preamplifier with cross-coupled inverters.
+     - Not covered yet. The buffer is redesigned with the drawn divider, and ``quadrature`` and
+       ``buffer_slow`` stay in ``signoff/pending``.
+   * - F5
+     - The tail DAC had no reserve at slow, the tail gate was not filtered, and the varactors were biased
+       straight from vctrl.
+     - moderate
+     - Tail DAC to 9 mA, a tail-gate filter with a bypass switch, and a threshold replica for the varactors.
+     - Own rows ``tail_reach``, ``tail_reserve`` (bench ``technique``), ``tail_filter``,
+       ``tail_bypass_settle``, ``varactor_bias_settle`` (bench ``vco_node``) and ``vctrl_drift`` (bench
+       ``vco``), and the stretch row ``tail_upconversion`` (bench ``vco_pn``).
+   * - F6
+     - Analog current came from code pins, the bandgap's start-up from its enable, and hand-typed junction
+       perimeters were wrong.
+     - moderate
+     - No current from a code pin, a start-up from vdd, and junction geometry left to the kit's model.
+     - The cells carry no ``as``, ``ad``, ``ps`` or ``pd``. Rows ``bandgap_start`` and
+       ``bandgap_low_supply`` on the bench ``bandgap``.
+   * - F7
+     - The loop bench did not settle within its run, measured at the PFD's pins, left out the logic's
+       comparators and dividers, and overran its CPU budget.
+     - moderate
+     - Phase error at the buffered inputs with its mean and drift, the comparators and both divide-by-4
+       chains in the core, and a run length from the model's settling time.
+     - The bench ``loop`` prints ``hold_error_ps``, ``static_error_ps``, ``drift_ps_per_cycle``,
+       ``mosfets``, ``steps`` and ``cpu_s``.
+   * - F8
+     - Seven of 17 deliberate code errors in the technique passed its tests.
+     - moderate
+     - Tests at known values.
+     - ``tests/test_technique.py``: the carrier's absolute amplitude, the budget's wiring written out by hand,
+       and the K_am/pm bound on both sides of a null. Each of four planted errors (the factor 2 of the
+       harmonic amplitude, Q_T or the tank's own Q for the loaded Q, the bound on one side only, the slope
+       doubled) fails these tests. The tests also pass ``abs=0`` to ``pytest.approx`` wherever a figure is
+       in picoseconds or femtofarads, because its default absolute tolerance of 1e-12 had hidden such
+       errors.
+   * - F9
+     - The technique's document said more than its code did.
+     - minor
+     - Document what the code does.
+     - ``doc/technique.rst`` sections 1.3 and 1.4.
+   * - F10
+     - Equations and deck drivers shared one package, and two modules imported each other.
+     - minor
+     - Equations in ``model/patiq``, deck drivers in ``bench/patiq_bench``.
+     - ``patiq`` imports nothing from ``patiq_bench``, and no module of either imports a module that
+       imports it back.
+
+5 Review of the repaired plan
+=============================
+
+The repairs were reviewed once more before they were built. The five findings and what covers them are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A tail-gate filter below 100 kHz would take 8.8 µs to settle after each trim step.
+     - serious
+     - A switch across the filter resistor, closed by ``settle`` through both trims.
+     - Own row ``tail_bypass_settle`` on the bench ``vco_node``. The logic drives ``settle``, and the model's
+       cold start carries the filter's time constant.
+   * - G2
+     - At low supply the locked vctrl could leave the pump's window.
+     - serious
+     - vmid at the window's centre at every supply, and a window trip in track steps the band once.
+     - Own rows ``vmid_centre`` and ``window_symmetry`` (bench ``bias``), and the logic bench's case with a
+       2 mV/K drift that trips the window and relocks. The window's worst case stays in ``signoff/pending``
+       (``vctrl_window``).
+   * - G3
+     - A varactor pole near 100 MHz could push the fast corner over 7 MHz.
+     - serious
+     - The pole at 300 MHz or more.
+     - Own row ``varactor_pole``, and the model's bandwidth rows with the pole in the loop.
+   * - G4
+     - The repaired deck might not settle within 30 CPU minutes.
+     - serious
+     - A run length from the settling time, or the two-run form.
+     - The bench ``loop`` prints ``mosfets``, ``steps``, ``sim_ns`` and ``cpu_s``.
+   * - G5
+     - No logic output drove the PFD's enable, and a stale lock value after hold raised lol.
+     - serious
+     - The PFD's enable follows pump_en, and back in track a new lock value is taken.
+     - ``spice/core.spice`` wires ``pump_en`` to the PFD's ``en``, the loop deck starts with it low, and the
+       logic bench's mode cases.
+
