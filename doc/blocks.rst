@@ -49,8 +49,8 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 24
      - 1
    * - ``comp``
-     - 16
-     - 0 (clocked by the logic, which is not built)
+     - 14
+     - 0 (three in the core, not yet in the loop deck)
 
 2 Oscillator
 ============
@@ -98,9 +98,11 @@ vctrl points a band (``doc/plots/tuning_typical.png`` shows the typical run).
      - 388 to 443
      - 6.8 to 7.0
 
-The peak detector loads the tank by about 0.5 % of its loss
-(amplitude with and without it, typical) and gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25,
-0.40, 0.55 and 0.70 V single-ended (bench ``vco_peak``, typical).
+The peak detector gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25, 0.40, 0.55 and 0.70 V
+single-ended (bench ``vco_peak``, typical). The same bench sets the power that the detector draws from each
+swing against the power that the coil alone dissipates at that swing, the coil being the tank's largest
+loss. The worst of the four amplitudes is 0.052 % at typical, 0.049 % at slow and 0.058 % at fast, against
+the 2 % of the row ``peak_load``.
 
 3 Dividers and buffers
 ======================
@@ -139,6 +141,10 @@ The divider's clock devices act as its tails, mirrored from ibias, with the cloc
      - 0.165 mW
      - 0.145 mW
      - 0.185 mW
+
+The TSPC stage divides by exactly two at 5 GHz from a settled start and from starts with q and qb both
+low and both high, at every corner (rows ``tspc_toggle``, ``tspc_toggle_low``, ``tspc_toggle_high``), and
+its power at 4 GHz is held to 0.4 mW by the row ``tspc_power``.
 
 The buffer fails its own bench at the slow corner, driven by the divider bench's 0.3 V a side. In the loop
 deck at slow, where the tank swings 0.9 to 1.4 V, the buffers and div16 did run and the loop locked. The bench
@@ -236,6 +242,13 @@ about 11 fC (typical). The NMOS cascode is
 close to the edge of saturation at 0.35 V. The present PFD's complementary outputs lead its true outputs
 by about 60 ps, so the chains take up and dn alone, and upb and dnb carry only their wire load. The PFD's
 reset pulse was taken with the PFD driven from pulse sources behind 200 Ω (ref) and 1 kΩ (fb).
+
+The filter's R, C1 and C2 (bench ``lf``, admittance at 1 kHz and 100 MHz) follow the kit's rppd and MIM
+spreads. Because the bias block sets Icp from its own rppd, Icp·R stays at 2.0 V, and the phase-domain loop
+gain (``model/patiq/loopgain.py``, Kvco 270 to 460 MHz/V) keeps 3.6 to 6.6 MHz and at least 58° with R
+within 15 % of 8 kΩ and C1 and C2 each within 20 % of nominal, in every combination. The rows
+``filter_r``, ``filter_c1`` and ``filter_c2`` hold the filter inside that box. Taken one at a time, C1 below 15.5 pF or C2
+above 2.5 pF takes the margin under 55°.
 
 5 Reference and bias
 ====================
