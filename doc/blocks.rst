@@ -253,7 +253,7 @@ above 2.5 pF takes the margin under 55°.
 5 Reference and bias
 ====================
 
-The figures are from the benches ``bandgap``, ``bias`` and ``comp``.
+The figures are from the benches ``bandgap`` and ``bias``.
 
 .. list-table::
    :header-rows: 1
@@ -286,11 +286,86 @@ The figures are from the benches ``bandgap``, ``bias`` and ``comp``.
      - 0.622 V
      - 0.612 V
      - 0.632 V
-   * - Comparator decision at 25 mV, low and high common mode
-     - 2.91, 1.64 ns
-     - 4.97, 2.52 ns
-     - 1.59, 1.10 ns
 
-The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. The comparator's offset was
-−9.0 to +4.8 mV over 8 mismatch samples at typical, a sigma of 4.4 mV at high common mode, so the 10 mV
-target is not yet met at three sigma.
+The bias currents follow the rppd corner by about ±11 %, which holds Icp·R.
+
+6 Comparator
+============
+
+The comparator ``comp`` is an NMOS pair of 8/1 µm on a static rppd tail of about 20 kΩ, loaded by a PMOS
+latch whose two nodes are held at vdd by clocked PMOS devices while clk is low. When clk rises the reset
+lets go, the pair discharges the two nodes at rates set by its inputs, and the latch regenerates. Two NAND
+gates form an SR latch that keeps out through the reset half cycle, so out changes only when a decision
+differs from the last one. It is high when inp is above inm. The core feeds it the complement of the
+62.5 MHz logic clock, so it decides on the falling edge of the logic clock and is read on the next rising
+edge.
+
+Because the tail is static, the pair's sources stay near their level in reset, and most of the kick comes
+from the pair's gate charge as one side falls into triode. Each input passes through an rppd of about
+200 kΩ into 1 pF of MIM (200 ns). The kick charge moves between the gates and these capacitors, and only
+a small part reaches the driving node before the reset returns it. The cell has 14 MOSFETs.
+
+The offset is the mean of the two thresholds on a ramp of 0.67 mV a decision, up and then down, at three common
+modes that follow the supply (0.35, 0.575 and 0.80 V at 1.2 V). They span the window comparators'
+thresholds and the amplitude comparator's vpk and vamp. The kickback bench puts the two window comparators
+on the ``lf`` cell as in the core, with vctrl between vlo and vhi, and takes the last whole clock cycle
+after 1 µs of settling. The figures below come from the benches ``comp`` (12 mismatch samples a corner)
+and ``comp_kick``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Offset with no mismatch, low, mid and high common mode
+     - 0.00, 0.00, −0.01 mV
+     - 0.32, 0.00, −0.03 mV
+     - 0.00, 0.00, 0.01 mV
+   * - Offset, mean and three sigma, low common mode
+     - −0.01 ± 5.8 mV
+     - −0.11 ± 6.1 mV
+     - −0.14 ± 5.8 mV
+   * - Offset, mean and three sigma, mid common mode
+     - 0.14 ± 3.4 mV
+     - 0.18 ± 3.6 mV
+     - 0.14 ± 3.2 mV
+   * - Offset, mean and three sigma, high common mode
+     - 0.99 ± 6.3 mV
+     - 0.85 ± 6.4 mV
+     - 0.92 ± 5.8 mV
+   * - Peak charge drawn from vctrl in a cycle (``kick_fc``)
+     - 0.227 fC
+     - 0.154 fC
+     - 0.342 fC
+   * - Largest area of the vctrl excursion in a cycle (``kick_mvns``)
+     - 1.10 mV·ns
+     - 0.65 mV·ns
+     - 1.87 mV·ns
+   * - Net charge from vctrl over the cycle
+     - −0.0002 fC
+     - 0.0022 fC
+     - −0.0004 fC
+   * - Decision within 0.67 mV of the threshold, worst of the three common modes
+     - 6.83 ns
+     - 7.94 ns
+     - 4.48 ns
+   * - Supply power of one comparator
+     - 16.3 µW
+     - 12.6 µW
+     - 22.4 µW
+
+The kick pulse on vctrl lasts a clock half cycle at 62.5 MHz, far outside the loop's bandwidth, so the
+oscillator's phase follows its area. A sideband at the 4 GHz output is about Kvco times that area, and
+2 mV·ns at 460 MHz/V gives −61 dBc, which is the limit of the row ``comp_kick_area``. The row
+``comp_kick_charge`` holds the peak charge under 0.5 fC, below the 0.75 fC (3 ps of Icp) that the pump may
+leave in a reference cycle. The first cut of the comparator, a StrongARM with a clocked tail, drew 29.2 fC
+in a cycle, moved vctrl by 20.5 mV and gave 110 mV·ns (typical, own run with Gear integration because the
+first cut stops the trapezoidal run), which would have put a sideband near −26 dBc at the output.
+
+The input filters delay the comparator's view of its inputs by 200 ns (about 240 ns at slow, with the
+high-resistance and high-capacitance corners). On the ramp the up and down thresholds therefore differ by
+19 to 28 mV. About 13 to 20 mV of that is the filter's lag in both directions, and the remaining 5 to 8 mV
+is hysteresis from the part of the kick that stays on the filter capacitors. The logic's amplitude trim reads amp_hi 0.48 µs after each code
+change, so at slow about 14 % of a step in vpk is still on its way when the bit is decided.
