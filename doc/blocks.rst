@@ -369,3 +369,7 @@ high-resistance and high-capacitance corners). On the ramp the up and down thres
 19 to 28 mV. About 13 to 20 mV of that is the filter's lag in both directions, and the remaining 5 to 8 mV
 is hysteresis from the part of the kick that stays on the filter capacitors. The logic's amplitude trim reads amp_hi 0.48 µs after each code
 change, so at slow about 14 % of a step in vpk is still on its way when the bit is decided.
+
+Within one ramp step (0.67 mV) of the threshold the latch regenerates slowly, and at slow the decision
+comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads it. Larger overdrives
+decide sooner.
