@@ -371,5 +371,4 @@ is hysteresis from the part of the kick that stays on the filter capacitors. The
 change, so at slow about 14 % of a step in vpk is still on its way when the bit is decided.
 
 Within one ramp step (0.67 mV) of the threshold the latch regenerates slowly, and at slow the decision
-comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads it. Larger overdrives
-decide sooner.
+comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads it.
