@@ -372,3 +372,11 @@ change, so at slow about 14 % of a step in vpk is still on its way when the bit 
 
 Within one ramp step (0.67 mV) of the threshold the latch regenerates slowly, and at slow the decision
 comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads it.
+
+The benches were also run once outside the sign-off corners. With the fast process at 125 °C and 1.14 V,
+every figure stays inside its row (kick 0.30 fC and 1.64 mV·ns, decision 5.7 ns). With the slow process at
+−40 °C and 1.14 V the kickback is smaller (0.12 fC, 0.50 mV·ns), but the comparator at vdd − 0.85 V
+(0.29 V) never trips. An own run of the same deck trips at 0.38 V with a decision of 8.1 ns and not at
+0.35 or 0.36 V, which is where vlo sits at 1.14 V. The pair then runs far below its threshold and
+discharges the latch nodes too slowly, so the low window comparator needs inputs that work at the bottom
+of the window (PMOS or complementary), which is an open item.
