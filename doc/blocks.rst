@@ -49,8 +49,8 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 26
      - 1
    * - ``comp``
-     - 16
-     - 0 (clocked by the logic, which is not built)
+     - 14
+     - 0 (three in the core, not yet in the loop deck)
 
 2 Oscillator
 ============
@@ -217,9 +217,11 @@ The cell's ports are listed in the following table.
      - inout
      - supply
 
-The peak detector loads the tank by about 0.5 % of its loss
-(amplitude with and without it, typical) and gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25,
-0.40, 0.55 and 0.70 V single-ended (bench ``vco_peak``, typical).
+The peak detector gives vdd − vpk of 0.616, 0.567, 0.513 and 0.464 V for 0.25, 0.40, 0.55 and 0.70 V
+single-ended (bench ``vco_peak``, typical). The same bench sets the power that the detector draws from each
+swing against the power that the coil alone dissipates at that swing, the coil being the tank's largest
+loss. The worst of the four amplitudes is 0.052 % at typical, 0.049 % at slow and 0.058 % at fast, against
+the 2 % of the row ``peak_load``.
 
 3 Dividers and buffers
 ======================
@@ -258,6 +260,10 @@ The divider's clock devices act as its tails, mirrored from ibias, with the cloc
      - 0.165 mW
      - 0.145 mW
      - 0.185 mW
+
+The TSPC stage divides by exactly two at 5 GHz from a settled start and from starts with q and qb both
+low and both high, at every corner (rows ``tspc_toggle``, ``tspc_toggle_low``, ``tspc_toggle_high``), and
+its power at 4 GHz is held to 0.4 mW by the row ``tspc_power``.
 
 The buffer fails its own bench at the slow corner, driven by the divider bench's 0.3 V a side. In the loop
 deck at slow, where the tank swings 0.9 to 1.4 V, the buffers and div16 did run and the loop locked. The bench
@@ -455,10 +461,17 @@ extremes inside the window (40 random sizings: the best loops were 132 to 140 ps
 200 ps at slow and 94 to 100 ps at fast), and a series rppd in the loop lowers the spread to about 1.6
 only by making the loop longer (190 ps at typical). The row ``pfd_reset`` therefore stays open.
 
+The filter's R, C1 and C2 (bench ``lf``, admittance at 1 kHz and 100 MHz) follow the kit's rppd and MIM
+spreads. Because the bias block sets Icp from its own rppd, Icp·R stays at 2.0 V, and the phase-domain loop
+gain (``model/patiq/loopgain.py``, Kvco 270 to 460 MHz/V) keeps 3.6 to 6.6 MHz and at least 58° with R
+within 15 % of 8 kΩ and C1 and C2 each within 20 % of nominal, in every combination. The rows
+``filter_r``, ``filter_c1`` and ``filter_c2`` hold the filter inside that box. Taken one at a time, C1 below 15.5 pF or C2
+above 2.5 pF takes the margin under 55°.
+
 5 Reference and bias
 ====================
 
-The figures are from the benches ``bandgap``, ``bias`` and ``comp``.
+The figures are from the benches ``bandgap`` and ``bias``.
 
 .. list-table::
    :header-rows: 1
@@ -495,10 +508,6 @@ The figures are from the benches ``bandgap``, ``bias`` and ``comp``.
      - −0.24 to 0.08
      - −1.47 to 0.40
      - 1.18 to 3.17
-   * - Comparator decision at 25 mV, low and high common mode
-     - 2.91, 1.64 ns
-     - 4.97, 2.52 ns
-     - 1.59, 1.10 ns
 
 The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. vlo, vmid and vhi come from
 6.25 µA of the same V/R current in an rppd string to ground, so each is vbg times a resistor ratio and
@@ -508,6 +517,96 @@ tuning curve. vmid sits at the window's centre and vlo and vhi 165 mV either sid
 (bench ``bias`` with ``--at vdd=1.14,1.26``). The amplitude DAC's two smallest legs are PMOS copies from vdd
 switched onto vamp by NMOS devices, as the larger legs are, so no code pin carries analog current. The
 bandgap's start-up pull-up is a weak PMOS from vdd. en only opens the kick path, so the start-up works with
-en tied to vdd and a disabled cell draws no current. The comparator's offset was
-−9.0 to +4.8 mV over 8 mismatch samples at typical, a sigma of 4.4 mV at high common mode, so the 10 mV
-target is not yet met at three sigma.
+en tied to vdd and a disabled cell draws no current.
+
+6 Comparator
+============
+
+The comparator ``comp`` is an NMOS pair of 8/1 µm on a static rppd tail of about 20 kΩ, loaded by a PMOS
+latch whose two nodes are held at vdd by clocked PMOS devices while clk is low. When clk rises the reset
+lets go, the pair discharges the two nodes at rates set by its inputs, and the latch regenerates. Two NAND
+gates form an SR latch that keeps out through the reset half cycle, so out changes only when a decision
+differs from the last one. It is high when inp is above inm. The core feeds it the complement of the
+62.5 MHz logic clock, so it decides on the falling edge of the logic clock and is read on the next rising
+edge.
+
+Because the tail is static, the pair's sources stay near their level in reset, and most of the kick comes
+from the pair's gate charge as one side falls into triode. Each input passes through an rppd of about
+200 kΩ into 1 pF of MIM (200 ns). The kick charge moves between the gates and these capacitors, and only
+a small part reaches the driving node before the reset returns it. The cell has 14 MOSFETs.
+
+The offset is the mean of the two thresholds on a ramp of 0.67 mV a decision, up and then down, at three common
+modes that follow the supply (0.35, 0.575 and 0.80 V at 1.2 V). They span the window comparators'
+thresholds and the amplitude comparator's vpk and vamp. The kickback bench puts the two window comparators
+on the ``lf`` cell as in the core, with vctrl between vlo and vhi, and takes the last whole clock cycle
+after 1 µs of settling. The figures below come from the benches ``comp`` (12 mismatch samples a corner)
+and ``comp_kick``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Offset with no mismatch, low, mid and high common mode
+     - 0.00, 0.00, −0.01 mV
+     - 0.32, 0.00, −0.03 mV
+     - 0.00, 0.00, 0.01 mV
+   * - Offset, mean and three sigma, low common mode
+     - −0.01 ± 5.8 mV
+     - −0.11 ± 6.1 mV
+     - −0.14 ± 5.8 mV
+   * - Offset, mean and three sigma, mid common mode
+     - 0.14 ± 3.4 mV
+     - 0.18 ± 3.6 mV
+     - 0.14 ± 3.2 mV
+   * - Offset, mean and three sigma, high common mode
+     - 0.99 ± 6.3 mV
+     - 0.85 ± 6.4 mV
+     - 0.92 ± 5.8 mV
+   * - Peak charge drawn from vctrl in a cycle (``kick_fc``)
+     - 0.227 fC
+     - 0.154 fC
+     - 0.342 fC
+   * - Largest area of the vctrl excursion in a cycle (``kick_mvns``)
+     - 1.10 mV·ns
+     - 0.65 mV·ns
+     - 1.87 mV·ns
+   * - Net charge from vctrl over the cycle
+     - −0.0002 fC
+     - 0.0022 fC
+     - −0.0004 fC
+   * - Decision within 0.67 mV of the threshold, worst of the three common modes
+     - 6.83 ns
+     - 7.94 ns
+     - 4.48 ns
+   * - Supply power of one comparator
+     - 16.3 µW
+     - 12.6 µW
+     - 22.4 µW
+
+The kick pulse on vctrl lasts a clock half cycle at 62.5 MHz, far outside the loop's bandwidth, so the
+oscillator's phase follows its area. A sideband at the 4 GHz output is about Kvco times that area, and
+2 mV·ns at 460 MHz/V gives −61 dBc, which is the limit of the row ``comp_kick_area``. The row
+``comp_kick_charge`` holds the peak charge under 0.5 fC, below the 0.75 fC (3 ps of Icp) that the pump may
+leave in a reference cycle. The first cut of the comparator, a StrongARM with a clocked tail, drew 29.2 fC
+in a cycle, moved vctrl by 20.5 mV and gave 110 mV·ns (typical, own run with Gear integration because the
+first cut stops the trapezoidal run), which would have put a sideband near −26 dBc at the output.
+
+The input filters delay the comparator's view of its inputs by 200 ns (about 240 ns at slow, with the
+high-resistance and high-capacitance corners). On the ramp the up and down thresholds therefore differ by
+19 to 28 mV. About 13 to 20 mV of that is the filter's lag in both directions, and the remaining 5 to 8 mV
+is hysteresis from the part of the kick that stays on the filter capacitors. The logic's amplitude trim reads amp_hi 0.48 µs after each code
+change, so at slow about 14 % of a step in vpk is still on its way when the bit is decided.
+
+Within one ramp step (0.67 mV) of the threshold the latch regenerates slowly, and at slow the decision
+comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads it.
+
+The benches were also run once outside the sign-off corners. With the fast process at 125 °C and 1.14 V,
+every figure stays inside its row (kick 0.30 fC and 1.64 mV·ns, decision 5.7 ns). With the slow process at
+−40 °C and 1.14 V the kickback is smaller (0.12 fC, 0.50 mV·ns), but the comparator at vdd − 0.85 V
+(0.29 V) never trips. An own run of the same deck trips at 0.38 V with a decision of 8.1 ns and not at
+0.35 or 0.36 V, which is where vlo sits at 1.14 V. The pair then runs far below its threshold and
+discharges the latch nodes too slowly, so the low window comparator needs inputs that work at the bottom
+of the window (PMOS or complementary), which is an open item.
