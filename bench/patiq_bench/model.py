@@ -1,0 +1,498 @@
+# ---------------------------------------------------------------------------
+# model.py: block fits at the corner and the phase-domain model
+# ---------------------------------------------------------------------------
+"""Bench `model`. Measures the blocks at the corner through the signoff header and
+netlist, writes the fit, and prints the model's loop, noise and cold-start figures."""
+
+import json
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from patiq import noise, operating, response
+from patiq.loopgain import Loop
+from patiq.technique import choose
+from patiq.tuning import BANDS, locate
+from patiq.waveform import crossings
+
+from . import technique, tuning
+from .spice import Session, SimulationError
+from .tank import VMID_BELOW_VDD, code_sources, tank_body
+
+# ---- run plan ----
+REFERENCE_HZ = 250e6
+DIVIDE = 32
+POINTS = np.linspace(0.35, 0.80, 7)
+WORKERS = 2
+STEP_ERROR = -100e-12            # reference lags fb by 100 ps at the first edge
+STEP_CYCLES = 250
+SETTLE_BOUND = 1e-12
+DRIFT_KELVIN = 20.0
+
+# ---- stated estimates ----
+# The reference floor is the specification's. The dividers, the PFD's input buffers and
+# the output stage get flat floors of the same size, an estimate: TSPC and CML stages of
+# this kind sit 5 to 10 dB below it, so the budget keeps the margin.
+REFERENCE_FLOOR = -150.0         # dBc/Hz at 250 MHz
+DIVIDER_FLOOR = -150.0           # dBc/Hz at 250 MHz, feedback divider and PFD inputs
+OUTPUT_FLOOR = -150.0            # dBc/Hz at 4 GHz, quadrature divider and buffers
+TAIL_FILTER_TAU = 1.6e-6         # tail-gate filter, corner below 100 kHz
+BIAS_SETTLE = 3e-6               # bandgap and bias, from the cold-start budget
+AMPLITUDE_TAU = 20e-9            # peak detector, 5 kohm into 54 fF plus the tank's settling
+
+PUMP_FIELDS = ("up", "upb", "dn", "dnb", "en", "preset", "vmid", "vctrl", "ibias", "vdd", "vss")
+BIAS_PORTS = ("vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi "
+              "vamp vdd vss")
+
+
+# ---------------------------------------------------------------------------
+# Cell ports
+# ---------------------------------------------------------------------------
+def ports(netlist, cell):
+    """Port names of a cell, read from the corner's netlist."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
+            return [word.lower() for word in words[2:] if "=" not in word]
+    raise SimulationError(f"the netlist holds no .subckt {cell}")
+
+
+def instance(name, cell, netlist, nodes):
+    """An instance wired by port name; a port the map does not name fails the run."""
+    names = ports(netlist, cell)
+    missing = [port for port in names if port not in nodes]
+    if missing:
+        raise SimulationError(f"{cell} has ports {', '.join(missing)} that this bench does not drive")
+    return f"{name} " + " ".join(nodes[port] for port in names) + f" {cell}"
+
+
+def bits(prefix, code, width, vdd, tag):
+    return [f"v{tag}_{prefix}{bit} {tag}_{prefix}{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(width)]
+
+
+def bias_line(tag, icp, amp, vdd):
+    """A bias block with its own code sources; its VCO and CML outputs loaded by diodes."""
+    nodes = {"vbg": "vbg", "ibias_cp": f"{tag}_icp", "ibias_vco": f"{tag}_ivco", "ibias_cml": f"{tag}_icml",
+             "vmid": f"{tag}_vmid", "vlo": f"{tag}_vlo", "vhi": f"{tag}_vhi", "vamp": f"{tag}_vamp",
+             "vdd": "vdd", "vss": "0"}
+    words = []
+    for port in BIAS_PORTS.split():
+        if port in nodes:
+            words.append(nodes[port])
+        else:
+            words.append(f"{tag}_{port[:3]}{port[4]}")
+    return [
+        *bits("icp", icp, 3, vdd, tag), *bits("amp", amp, 4, vdd, tag),
+        f"x{tag}_bias " + " ".join(words) + " bias",
+        f"x{tag}_lvco {tag}_ivco {tag}_ivco 0 0 sg13_lv_nmos w=8u l=0.5u ng=4",
+        f"x{tag}_lcml {tag}_icml {tag}_icml 0 0 sg13_lv_nmos w=1u l=1u ng=1",
+    ]
+
+
+# ---------------------------------------------------------------------------
+# Bias block and pump
+# ---------------------------------------------------------------------------
+def pump_and_bias(session, vctrl):
+    """Icp (mean of up and dn) per trim code at vctrl, leakage with en low, vmid, vlo, vhi and vamp per amp code."""
+    vdd = session.vdd
+    lines = [f"vdd vdd 0 {vdd:g}", "xbandgap vbg vdd vdd 0 bandgap"]
+    for code in range(8):
+        for side in ("up", "dn"):
+            tag = f"p{code}{side}"
+            lines += bias_line(tag, code, 8, vdd)
+            drive = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}[side]
+            lines += [f"v{tag}_{name} {tag}_{name} 0 {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), drive)]
+            lines += [f"v{tag}_en {tag}_en 0 {vdd:g}", f"v{tag}_pre {tag}_pre 0 0"]
+            lines.append(instance(f"x{tag}_cp", "cp", session.netlist, _pump_nodes(tag)))
+            lines.append(f"v{tag}_hold {tag}_vctrl 0 {vctrl:.4f}")
+    # leakage: en low in each switch state
+    for state, drive in enumerate(((0, vdd, 0, vdd), (vdd, 0, 0, vdd), (0, vdd, vdd, 0), (vdd, 0, vdd, 0))):
+        tag = f"leak{state}"
+        lines += bias_line(tag, operating.DEFAULT_ICP_CODE, 8, vdd)
+        lines += [f"v{tag}_{name} {tag}_{name} 0 {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), drive)]
+        lines += [f"v{tag}_en {tag}_en 0 0", f"v{tag}_pre {tag}_pre 0 0"]
+        lines.append(instance(f"x{tag}_cp", "cp", session.netlist, _pump_nodes(tag)))
+        lines.append(f"v{tag}_hold {tag}_vctrl 0 {vctrl:.4f}")
+    for code in range(16):
+        lines += bias_line(f"a{code}", operating.DEFAULT_ICP_CODE, code, vdd)
+    lines.append(".op")
+
+    prints = [f"i(vp{code}{side}_hold)" for code in range(8) for side in ("up", "dn")]
+    prints += [f"i(vleak{state}_hold)" for state in range(4)]
+    prints += ["v(p4up_vmid)", "v(p4up_vlo)", "v(p4up_vhi)"] + [f"v(a{code}_vamp)" for code in range(16)]
+    result = session.run("model_pump", "\n".join(lines), commands=[f"print {name}" for name in prints])
+    values = {}
+    for name in prints:
+        match = re.search(rf"(?mi)^{re.escape(name)}\s*=\s*(\S+)", result.log)
+        if not match:
+            raise SimulationError(f"the pump run printed no {name}")
+        values[name] = float(match[1])
+
+    # ngspice counts a source's current from its + node through it: up reads positive, dn negative
+    icp = {}
+    for code in range(8):
+        up, dn = values[f"i(vp{code}up_hold)"], -values[f"i(vp{code}dn_hold)"]
+        if not (up > 0 and dn > 0):
+            raise SimulationError(f"trim code {code}: up {up:g} A, dn {dn:g} A")
+        icp[code] = 0.5 * (up + dn)
+    return {
+        "icp": icp,
+        "leak": max(abs(values[f"i(vleak{state}_hold)"]) for state in range(4)),
+        "vmid": values["v(p4up_vmid)"], "vlo": values["v(p4up_vlo)"], "vhi": values["v(p4up_vhi)"],
+        "vamp": [values[f"v(a{code}_vamp)"] for code in range(16)],
+    }
+
+
+def _pump_nodes(tag):
+    nodes = {name: f"{tag}_{name}" for name in ("up", "upb", "dn", "dnb", "en", "vctrl")}
+    nodes.update({"preset": f"{tag}_pre", "vmid": f"{tag}_vmid", "ibias": f"{tag}_icp", "vdd": "vdd", "vss": "0"})
+    return nodes
+
+
+def pump_noise(session, vctrl, code):
+    """Output current density of the pump (A^2/Hz) with up and dn both on, bias block included."""
+    vdd = session.vdd
+    lines = [f"vdd vdd 0 {vdd:g}", "xbandgap vbg vdd vdd 0 bandgap", *bias_line("n", code, 8, vdd)]
+    lines += [f"vn_{name} n_{name} 0 {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), (vdd, 0, vdd, 0))]
+    lines += [f"vn_en n_en 0 {vdd:g}", "vn_pre n_pre 0 0",
+              instance("xn_cp", "cp", session.netlist, _pump_nodes("n")),
+              f"vsense n_vctrl n_hold 0", f"vhold n_hold 0 dc {vctrl:.4f} ac 1", "hsense sense 0 vsense 1",
+              ".noise v(sense) vhold dec 10 1e3 1e9"]
+    vectors = session.run("model_pump_noise", "\n".join(lines), ["noise1.onoise_spectrum"]).vectors
+    spectrum = vectors["noise1.onoise_spectrum"]
+    if not np.all(np.isfinite(spectrum)) or np.any(spectrum <= 0):
+        raise SimulationError("the pump's noise spectrum holds a value that is not a positive number")
+    return vectors["time"], spectrum ** 2
+
+
+# ---------------------------------------------------------------------------
+# Filter, varactor node and PFD
+# ---------------------------------------------------------------------------
+def filter_values(session):
+    """R, C1 and C2 of the lf cell from its admittance at 1 kHz and 100 MHz."""
+    body = "\n".join(["vdrive vctrl 0 dc 0.575 ac 1", "xfilter vctrl 0 lf",
+                      ".ac lin 2 1e3 1e8"])
+    probes = ("real(-i(vdrive))", "imag(-i(vdrive))")
+    vectors = session.run("model_filter", body, probes).vectors
+    frequency = vectors["time"]
+    low = complex(vectors[probes[0]][0], vectors[probes[1]][0])
+    high = complex(vectors[probes[0]][-1], vectors[probes[1]][-1])
+    total = low.imag / (2 * math.pi * frequency[0])
+    c2 = high.imag / (2 * math.pi * frequency[-1])
+    r = 1 / high.real
+    # the C1 branch still carries 1/(w C1) at 100 MHz: correct R and C2 for it once
+    c1 = total - c2
+    branch = complex(r, -1 / (2 * math.pi * frequency[-1] * c1))
+    c2 = (high - 1 / branch).imag / (2 * math.pi * frequency[-1])
+    r = (1 / (high - 2j * math.pi * frequency[-1] * c2)).real
+    c1 = total - c2
+    if not (r > 0 and c1 > 0 and c2 > 0):
+        raise SimulationError(f"the filter reads R {r:g}, C1 {c1:g}, C2 {c2:g}")
+    return r, c1, c2
+
+
+def varactor_node(session, band, tail, vctrl):
+    """Capacitance and pole of the VCO's vctrl port, from its admittance at 1 MHz and 1 GHz.
+
+    The port is read at the oscillator's operating point with the tank on its coil; a
+    series R and C give Re(1/Y) = R and Im(1/Y) = -1/(w C)."""
+    vdd = session.vdd
+    nodes = {"outp": "tp", "outn": "tn", "vctrl": "vctrl", "en": "en", "settle": "0", "ibias": "ibias",
+             "vdd": "vdd", "vss": "0"}
+    nodes.update({f"band[{bit}]": f"band{bit}" for bit in range(4)})
+    nodes.update({f"tail[{bit}]": f"tail{bit}" for bit in range(5)})
+    ribias = [line for line in tank_body(vdd, band, vctrl, tail, 1e-9).splitlines() if line.startswith("xribias ")]
+    body = "\n".join([
+        f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
+        *code_sources("band", band, 4, vdd), *code_sources("tail", tail, 5, vdd), *ribias,
+        "xcoil tp tn vdd coil",
+        instance("xvco", "vco", session.netlist, nodes),
+        f"vdrive vctrl 0 dc {vctrl:.4f} ac 1",
+        ".ac lin 2 1e6 1e9",
+    ])
+    probes = ("real(-i(vdrive))", "imag(-i(vdrive))")
+    vectors = session.run(f"model_varactor_b{band:02d}", body, probes).vectors
+    frequency = vectors["time"]
+    impedance = [1 / complex(vectors[probes[0]][k], vectors[probes[1]][k]) for k in (0, 1)]
+    capacitance = -1 / (2 * math.pi * frequency[0] * impedance[0].imag)
+    resistance = max(impedance[1].real, 1e-3)
+    if not capacitance > 0:
+        raise SimulationError(f"the vctrl port reads {capacitance:g} F")
+    return capacitance, 1 / (2 * math.pi * resistance * capacitance)
+
+
+def pfd_reset(session, vmid):
+    """Width of the up and dn pulses with ref and fb in phase: the PFD's reset, with the pump as its load."""
+    vdd = session.vdd
+    period = 1 / REFERENCE_HZ
+    pulse = f"pulse(0 {vdd:g} 1n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})"
+    detector = {"ref": "ref", "fb": "fb", "en": "vdd", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                "vdd": "vdd", "vss": "0"}
+    pump = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "vdd", "preset": "0", "vmid": "vmid",
+            "vctrl": "vctrl", "ibias": "ibias", "vdd": "vdd", "vss": "0"}
+    body = "\n".join([
+        f"vdd vdd 0 {vdd:g}", f"vmid vmid 0 {vmid:.4f}",
+        "xrbias vdd ibias 0 rppd w=1e-6 l=115.8e-6",
+        f"vref refsrc 0 {pulse}", "rref refsrc ref 200",
+        f"vfb fbsrc 0 {pulse}", "rfb fbsrc fb 1k",
+        instance("xpfd", "pfd", session.netlist, detector),
+        instance("xcp", "cp", session.netlist, pump),
+        f"vhold vctrl 0 {vmid:.4f}",
+        ".options method=trap",
+        f".tran 2p {1e-9 + 6 * period:.4e} 0 2p",
+    ])
+    vectors = session.run("model_pfd", body, ("v(up)", "v(dn)")).vectors
+    time = vectors["time"]
+    widths = []
+    for name in ("v(up)", "v(dn)"):
+        rising = crossings(time, vectors[name], vdd / 2, True)
+        falling = crossings(time, vectors[name], vdd / 2, False)
+        late = rising[rising > 1e-9 + 3 * period]
+        for start in late:
+            after = falling[falling > start]
+            if after.size:
+                widths.append(after[0] - start)
+    if len(widths) < 4:
+        raise SimulationError(f"the PFD gave {len(widths)} pulses in phase, not four or more")
+    return float(np.mean(widths))
+
+
+def peak_transfer(session):
+    """Peak detector output against the tank's differential amplitude, driven through 100 ohm a side."""
+    vdd = session.vdd
+    amplitudes = (0.25, 0.40, 0.55, 0.70)
+    lines = [f"vdd vdd 0 {vdd:g}"]
+    for k, amplitude in enumerate(amplitudes):
+        lines += [f"vp{k} sp{k} 0 sin({vdd:g} {amplitude} 8e9)", f"vn{k} sn{k} 0 sin({vdd:g} {-amplitude} 8e9)",
+                  f"rp{k} sp{k} p{k} 100", f"rn{k} sn{k} n{k} 100", f"xpk{k} p{k} n{k} vpk{k} vdd 0 peak_det"]
+    lines += [".options method=trap", ".tran 2.5p 20n 0 2.5p"]
+    vectors = session.run("model_peak", "\n".join(lines), [f"v(vpk{k})" for k in range(len(amplitudes))]).vectors
+    late = vectors["time"] >= 15e-9
+    levels = [float(np.mean(vectors[f"v(vpk{k})"][late])) for k in range(len(amplitudes))]
+    if not np.all(np.diff(levels) > 0):
+        raise SimulationError("the peak detector's output does not rise with amplitude")
+    return 2 * np.array(amplitudes), np.array(levels)
+
+
+def vctrl_drift(session, band, tail, vctrl, slope):
+    """Locked vctrl's drift (V/K): the band's frequency at this and a warmer temperature, over Kvco."""
+    temperature = float(os.environ["SIGNOFF_TEMP"])
+    stop = tuning.SETTLE + tuning.MEASURE
+    found = []
+    for shift in (0.0, DRIFT_KELVIN):
+        body = tank_body(session.vdd, band, vctrl, tail, stop) + f"\n.temp {temperature + shift:g}"
+        vectors = session.run(f"model_drift_{int(shift):02d}", body, ("v(outp)-v(outn)",)).vectors
+        found.append(tuning.measure_tone(vectors["time"], vectors["v(outp)-v(outn)"], tuning.SETTLE).frequency)
+    return -(found[1] - found[0]) / DRIFT_KELVIN / slope
+
+
+# ---------------------------------------------------------------------------
+# Oscillator
+# ---------------------------------------------------------------------------
+def tail_amplitudes(rows):
+    """Differential amplitude for each of the 32 tail codes; codes that do not oscillate read 0."""
+    codes = np.array([row.code for row in rows])
+    amplitudes = np.array([row.amplitude for row in rows])
+    order = np.argsort(codes)
+    codes, amplitudes = codes[order], amplitudes[order]
+    every = np.arange(32)
+    table = np.interp(every, codes, amplitudes)
+    table[every < codes[0]] = 0.0
+    return [float(value) for value in table]
+
+
+def tuning_table(session, tail):
+    """Frequency of every band at each of POINTS."""
+    jobs = [(band, float(vctrl)) for band in range(BANDS) for vctrl in POINTS]
+    with ThreadPoolExecutor(WORKERS) as pool:
+        tones = list(pool.map(lambda job: tuning.tone(session, job[0], job[1], tail), jobs))
+    curves = {band: [] for band in range(BANDS)}
+    for (band, _), found in zip(jobs, tones):
+        curves[band].append(found.frequency)
+    return curves
+
+
+def oscillator_noise(session, band, vctrl, tail):
+    """The oscillator's phase-noise estimate at the lock point, from the vco_pn bench's function."""
+    from . import vco_pn
+    found = vco_pn.phase_noise(session, band, vctrl, tail)
+    offsets, total = np.asarray(found["offsets_hz"], float), np.asarray(found["total_dbc_hz"], float)
+    noise.interpolate_dbc([1e6], offsets, total)
+    return offsets, total, found
+
+
+# ---------------------------------------------------------------------------
+# Bench
+# ---------------------------------------------------------------------------
+def main():
+    session = Session.from_environment()
+    vdd = session.vdd
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    if not math.isfinite(temperature):
+        raise SimulationError("SIGNOFF_TEMP is not set: run this through signoff")
+    vmid_nominal = vdd - VMID_BELOW_VDD
+
+    # ---- oscillator: amplitude per tail code, then every band over the window ----
+    rows, _, _ = technique.measure(session)
+    tail = choose(rows).code
+    curves = tuning_table(session, tail)
+    lock_band, lock_vctrl = locate(curves, POINTS, DIVIDE * REFERENCE_HZ, vmid_nominal)
+    slope = float(operating.local_slopes(POINTS, curves[lock_band], lock_vctrl))
+
+    # ---- pump, bias, filter, varactor node, PFD, peak detector ----
+    measured = pump_and_bias(session, lock_vctrl)
+    r, c1, c2 = filter_values(session)
+    port_c, pole = varactor_node(session, lock_band, tail, lock_vctrl)
+    reset = pfd_reset(session, measured["vmid"])
+    amplitude_axis, detector_levels = peak_transfer(session)
+    drift = vctrl_drift(session, lock_band, tail, lock_vctrl, slope)
+    pump_offsets, pump_density = pump_noise(session, lock_vctrl, operating.DEFAULT_ICP_CODE)
+
+    # ---- loop at every lock point ----
+    points = operating.lock_points(curves, POINTS)
+    loops = []
+    for band, vctrl, frequency, kvco in points:
+        code = operating.icp_code(band)
+        loop = Loop(operating.pump_current(measured["icp"], code), kvco, r, c1, c2, DIVIDE, pole, port_c)
+        loops.append((band, vctrl, code, loop, loop.figures()))
+    bandwidths = [figures["bandwidth"] for *_, figures in loops]
+    margins = [figures["phase_margin"] for *_, figures in loops]
+    narrow, wide = loops[int(np.argmin(bandwidths))], loops[int(np.argmax(bandwidths))]
+    worst_margin = loops[int(np.argmin(margins))]
+    for band in sorted({entry[0] for entry in loops}):
+        mine = [entry for entry in loops if entry[0] == band]
+        print(f"* band {band:2d} icp code {mine[0][2]}: vctrl {mine[0][1]:.3f}..{mine[-1][1]:.3f} V, "
+              f"Kvco {min(l.kvco for _, _, _, l, _ in mine) / 1e6:.0f}..{max(l.kvco for _, _, _, l, _ in mine) / 1e6:.0f}"
+              f" MHz/V, bandwidth {min(f['bandwidth'] for *_, f in mine) / 1e6:.2f}.."
+              f"{max(f['bandwidth'] for *_, f in mine) / 1e6:.2f} MHz, margin {min(f['phase_margin'] for *_, f in mine):.1f} deg",
+              flush=True)
+
+    nominal = Loop(operating.pump_current(measured["icp"], operating.icp_code(lock_band)), slope, r, c1, c2, DIVIDE,
+                   pole, port_c)
+
+    # ---- steps at the nominal lock point ----
+    sampled = response.edge_errors(nominal, STEP_ERROR, STEP_CYCLES)
+    continuous = response.edge_errors_continuous(nominal, STEP_ERROR, STEP_CYCLES)
+    np.savetxt(session.folder / "model_step.dat",
+               np.column_stack([np.arange(STEP_CYCLES) / REFERENCE_HZ, sampled, continuous]),
+               header="ref_edge_s sampled_error_s continuous_error_s")
+    settle = response.settling(sampled, SETTLE_BOUND)
+    frequency_step = response.frequency_step(nominal, 1e6, np.linspace(0, 5e-6, 5001))
+    frequency_settle = response.settling(frequency_step["frequency"][::20] / DIVIDE - 1e6, 1e3, 1 / 20e-9)
+
+    # ---- spur from the pump's leakage ----
+    ripple = noise.ripple_from_charge(nominal, max(measured["leak"], 1e-15) / REFERENCE_HZ, REFERENCE_HZ)
+    spur = noise.spur_dbc(slope, ripple, REFERENCE_HZ)
+
+    # ---- fit ----
+    fit = {
+        "corner": corner,
+        "temperature_c": temperature,
+        "vdd_v": vdd,
+        "reference_hz": REFERENCE_HZ,
+        "divide": DIVIDE,
+        "vctrl_points_v": [float(v) for v in POINTS],
+        "band_frequency_hz": [[float(f) for f in curves[band]] for band in range(BANDS)],
+        "vctrl_drift_v_per_k": float(drift),
+        "tail_amplitude_v": tail_amplitudes(rows),
+        "amp_target_v": [float(np.interp(level, detector_levels, amplitude_axis)) for level in measured["vamp"]],
+        "comparator_offset_v": 0.0,
+        "icp_a": [measured["icp"][code] for code in range(8)],
+        "filter_r_ohm": r,
+        "filter_c1_f": c1,
+        "filter_c2_f": c2 + port_c,
+        "varactor_pole_hz": pole,
+        "vmid_v": measured["vmid"],
+        "vlo_v": measured["vlo"],
+        "vhi_v": measured["vhi"],
+        "tail_filter_tau_s": TAIL_FILTER_TAU,
+        "bias_settle_s": BIAS_SETTLE,
+        "amplitude_tau_s": AMPLITUDE_TAU,
+        "leak_a": measured["leak"],
+        "pfd_reset_s": reset,
+        "source": (f"generated by the model bench (patiq_bench.model) at the {corner} corner from schematic "
+                   "block runs; filter_c2_f holds the lf cell's C2 plus the VCO's vctrl port; comparator offset, "
+                   "tail filter, bias settling and amplitude time constants are stated estimates"),
+    }
+    (session.folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+
+    # ---- figures ----
+    print(f"tail_code = {tail}")
+    print(f"lock_band = {lock_band}")
+    print(f"lock_vctrl_v = {lock_vctrl:.4f}")
+    print(f"kvco_mhz_v = {slope / 1e6:.2f}")
+    print(f"icp_ua = {measured['icp'][operating.DEFAULT_ICP_CODE] * 1e6:.2f}")
+    print(f"filter_r_kohm = {r / 1e3:.4f}")
+    print(f"filter_c1_pf = {c1 * 1e12:.4f}")
+    print(f"filter_c2_pf = {c2 * 1e12:.4f}")
+    print(f"varactor_c_pf = {port_c * 1e12:.4f}")
+    print(f"varactor_pole_mhz = {pole / 1e6:.1f}")
+    print(f"pfd_reset_ps = {reset * 1e12:.1f}")
+    print(f"leak_na = {measured['leak'] * 1e9:.3f}")
+    print(f"vctrl_drift_mv_k = {drift * 1e3:.3f}")
+    print(f"lock_points = {len(loops)}")
+    print(f"bands_lockable = {len({entry[0] for entry in loops})}")
+    print(f"bw_min_mhz = {narrow[4]['bandwidth'] / 1e6:.3f}")
+    print(f"bw_min_band = {narrow[0]}")
+    print(f"bw_max_mhz = {wide[4]['bandwidth'] / 1e6:.3f}")
+    print(f"bw_max_band = {wide[0]}")
+    print(f"pm_min_deg = {worst_margin[4]['phase_margin']:.2f}")
+    print(f"pm_min_band = {worst_margin[0]}")
+    print(f"crossover_min_mhz = {min(f['crossover'] for *_, f in loops) / 1e6:.3f}")
+    print(f"crossover_max_mhz = {max(f['crossover'] for *_, f in loops) / 1e6:.3f}")
+    print(f"peaking_max_db = {max(f['peaking_db'] for *_, f in loops):.3f}")
+    print(f"step_first_ps = {sampled[1] * 1e12:.3f}")
+    print(f"step_settle_ns = {settle * 1e9:.1f}" if settle is not None else "step_settle_ns = 1e9")
+    print(f"sampled_mismatch_pct = {response.step_mismatch_pct(sampled, continuous, STEP_ERROR):.3f}")
+    if frequency_settle is not None:
+        print(f"frequency_settle_ns = {frequency_settle * 1e9:.1f}")
+    print(f"spur_leak_dbc = {spur:.1f}")
+
+    # ---- noise and jitter: the oscillator's estimate comes from the vco_pn bench's function ----
+    failed = []
+    try:
+        vco_offsets, vco_dbc, _ = oscillator_noise(session, lock_band, lock_vctrl, tail)
+    except ImportError:
+        failed.append("jitter: patiq_bench.vco_pn is missing, so the oscillator's phase noise is unknown")
+    else:
+        sources = noise.Sources(vco_offsets, vco_dbc, pump_offsets, pump_density, reset * REFERENCE_HZ,
+                                REFERENCE_FLOOR, DIVIDER_FLOOR, OUTPUT_FLOOR, temperature)
+        budgets = [(noise.jitter_budget(loop, sources, DIVIDE * REFERENCE_HZ / 2), band) for band, _, _, loop, _ in loops]
+        worst, band = max(budgets, key=lambda entry: entry[0]["total"])
+        print(f"jitter_ps = {worst['total'] * 1e12:.4f}")
+        print(f"jitter_band = {band}")
+        for name, value in worst.items():
+            if name != "total":
+                print(f"jitter_{name}_ps = {value * 1e12:.4f}")
+        print(f"vco_pn_1mhz_dbc = {float(noise.interpolate_dbc([1e6], vco_offsets, vco_dbc)[0]):.2f}")
+
+    # ---- cold start with the logic's RTL around the fitted plant ----
+    try:
+        from patiq.fit import Fit, cold_start
+    except ImportError:
+        failed.append("coldstart: patiq.fit (the fitted plant and its cold-start runner) is missing")
+    else:
+        found = cold_start(Fit(**fit), session.folder)
+        lock, settled = found["lock_s"], found["settled_s"]
+        print(f"coldstart_lock_us = {lock * 1e6:.3f}")
+        print(f"coldstart_settled_us = {settled * 1e6:.3f}")
+        print(f"coldstart_us = {max(lock, settled) * 1e6:.3f}")
+
+    for reason in failed:
+        print(f"model: {reason}", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, ValueError, KeyError) as failure:
+        print(f"model bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)
