@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists setup test loop plots clean
+.PHONY: all netlists setup test loop plots fits clean
 
 all: netlists
 
@@ -36,6 +36,16 @@ test: setup netlists
 loop: setup netlists
 	signoff sim signoff/patiq.toml loop --corner typical
 	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock build/signoff/patiq.sim.loop doc/plots/lock_typical.png
+
+# model bench at each corner; its fits feed the logic's bench
+fits: setup netlists
+	@mkdir -p model/fits
+	for corner in typical slow fast; do \
+	  signoff sim signoff/patiq.toml model --corner $$corner || exit 1; \
+	  cp build/signoff/patiq.sim.model/spec/model/$$corner/fit.json model/fits/$$corner.json || exit 1; \
+	  PYTHONPATH=model:bench python3 -m patiq_bench.plots model build/signoff/patiq.sim.model/spec/model/$$corner \
+	    doc/plots/model_$$corner.png || exit 1; \
+	done
 
 clean:
 	rm -rf build

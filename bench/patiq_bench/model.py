@@ -177,7 +177,7 @@ def pump_noise(session, vctrl, code):
 def filter_values(session):
     """R, C1 and C2 of the lf cell from its admittance at 1 kHz and 100 MHz."""
     body = "\n".join(["vdrive vctrl 0 dc 0.575 ac 1", "xfilter vctrl 0 lf",
-                      ".ac lin 2 1e3 1e8"])
+                      ".ac dec 1 1e3 1e8"])
     probes = ("real(-i(vdrive))", "imag(-i(vdrive))")
     vectors = session.run("model_filter", body, probes).vectors
     frequency = vectors["time"]
@@ -214,12 +214,12 @@ def varactor_node(session, band, tail, vctrl):
         "xcoil tp tn vdd coil",
         instance("xvco", "vco", session.netlist, nodes),
         f"vdrive vctrl 0 dc {vctrl:.4f} ac 1",
-        ".ac lin 2 1e6 1e9",
+        ".ac dec 1 1e6 1e9",
     ])
     probes = ("real(-i(vdrive))", "imag(-i(vdrive))")
     vectors = session.run(f"model_varactor_b{band:02d}", body, probes).vectors
     frequency = vectors["time"]
-    impedance = [1 / complex(vectors[probes[0]][k], vectors[probes[1]][k]) for k in (0, 1)]
+    impedance = [1 / complex(vectors[probes[0]][k], vectors[probes[1]][k]) for k in (0, -1)]
     capacitance = -1 / (2 * math.pi * frequency[0] * impedance[0].imag)
     resistance = max(impedance[1].real, 1e-3)
     if not capacitance > 0:
@@ -266,7 +266,7 @@ def pfd_reset(session, vmid):
 def peak_transfer(session):
     """Peak detector output against the tank's differential amplitude, driven through 100 ohm a side."""
     vdd = session.vdd
-    amplitudes = (0.25, 0.40, 0.55, 0.70)
+    amplitudes = (0.0, 0.1, 0.25, 0.4, 0.55, 0.7, 0.85)
     lines = [f"vdd vdd 0 {vdd:g}"]
     for k, amplitude in enumerate(amplitudes):
         lines += [f"vp{k} sp{k} 0 sin({vdd:g} {amplitude} 8e9)", f"vn{k} sn{k} 0 sin({vdd:g} {-amplitude} 8e9)",
@@ -278,6 +278,20 @@ def peak_transfer(session):
     if not np.all(np.diff(levels) > 0):
         raise SimulationError("the peak detector's output does not rise with amplitude")
     return 2 * np.array(amplitudes), np.array(levels)
+
+
+def amplitude_targets(vamp, amplitudes, levels):
+    """Tank amplitude at which the detector reaches each code's vamp: 0 where it is above vamp at rest,
+    extended by the last slope above the largest amplitude run."""
+    amplitudes, levels = np.asarray(amplitudes, float), np.asarray(levels, float)
+    slope = (amplitudes[-1] - amplitudes[-2]) / (levels[-1] - levels[-2])
+    targets = []
+    for level in vamp:
+        if level > levels[-1]:
+            targets.append(float(amplitudes[-1] + slope * (level - levels[-1])))
+        else:
+            targets.append(float(np.interp(level, levels, amplitudes)))
+    return targets
 
 
 def vctrl_drift(session, band, tail, vctrl, slope):
@@ -322,9 +336,25 @@ def oscillator_noise(session, band, vctrl, tail):
     """The oscillator's phase-noise estimate at the lock point, from the vco_pn bench's function."""
     from . import vco_pn
     found = vco_pn.phase_noise(session, band, vctrl, tail)
+    for key in ("offsets_hz", "total_dbc_hz", "carrier_hz"):
+        if key not in found:
+            raise ValueError(f"the oscillator's phase noise gives no {key}")
     offsets, total = np.asarray(found["offsets_hz"], float), np.asarray(found["total_dbc_hz"], float)
     noise.interpolate_dbc([1e6], offsets, total)
-    return offsets, total, found
+    if not 0.9 * DIVIDE * REFERENCE_HZ < float(found["carrier_hz"]) < 1.1 * DIVIDE * REFERENCE_HZ:
+        raise ValueError(f"the phase noise is taken at {found['carrier_hz']:g} Hz, not near the lock point")
+    return offsets, total
+
+
+def jitter_figures(loops, sources):
+    """Worst jitter over [(band, loop)] with its terms, at the 4 GHz output; the VCO table serves every band."""
+    budgets = [(noise.jitter_budget(loop, sources, DIVIDE * REFERENCE_HZ / noise.OUTPUT_DIVIDE), band)
+               for band, loop in loops]
+    worst, band = max(budgets, key=lambda entry: entry[0]["total"])
+    figures = {"jitter_ps": worst["total"] * 1e12, "jitter_band": band}
+    figures.update({f"jitter_{name}_ps": value * 1e12 for name, value in worst.items() if name != "total"})
+    figures["vco_pn_1mhz_dbc"] = float(noise.interpolate_dbc([1e6], sources.vco_offsets, sources.vco_dbc_hz)[0])
+    return figures
 
 
 # ---------------------------------------------------------------------------
@@ -374,6 +404,11 @@ def main():
               f"{max(f['bandwidth'] for *_, f in mine) / 1e6:.2f} MHz, margin {min(f['phase_margin'] for *_, f in mine):.1f} deg",
               flush=True)
 
+    np.savetxt(session.folder / "model_loops.dat",
+               [[band, vctrl, code, loop.kvco, loop.icp, f["bandwidth"], f["crossover"], f["phase_margin"],
+                 f["peaking_db"]] for band, vctrl, code, loop, f in loops],
+               header="band vctrl_v icp_code kvco_hz_v icp_a bandwidth_hz crossover_hz margin_deg peaking_db")
+
     nominal = Loop(operating.pump_current(measured["icp"], operating.icp_code(lock_band)), slope, r, c1, c2, DIVIDE,
                    pole, port_c)
 
@@ -402,7 +437,7 @@ def main():
         "band_frequency_hz": [[float(f) for f in curves[band]] for band in range(BANDS)],
         "vctrl_drift_v_per_k": float(drift),
         "tail_amplitude_v": tail_amplitudes(rows),
-        "amp_target_v": [float(np.interp(level, detector_levels, amplitude_axis)) for level in measured["vamp"]],
+        "amp_target_v": amplitude_targets(measured["vamp"], amplitude_axis, detector_levels),
         "comparator_offset_v": 0.0,
         "icp_a": [measured["icp"][code] for code in range(8)],
         "filter_r_ohm": r,
@@ -419,7 +454,8 @@ def main():
         "pfd_reset_s": reset,
         "source": (f"generated by the model bench (patiq_bench.model) at the {corner} corner from schematic "
                    "block runs; filter_c2_f holds the lf cell's C2 plus the VCO's vctrl port; comparator offset, "
-                   "tail filter, bias settling and amplitude time constants are stated estimates"),
+                   "tail filter, bias settling and amplitude time constants are stated estimates; amplitude targets above "
+                   "1.7 V are extended from the detector's last slope"),
     }
     (session.folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
 
@@ -458,20 +494,14 @@ def main():
     # ---- noise and jitter: the oscillator's estimate comes from the vco_pn bench's function ----
     failed = []
     try:
-        vco_offsets, vco_dbc, _ = oscillator_noise(session, lock_band, lock_vctrl, tail)
+        vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail)
     except ImportError:
         failed.append("jitter: patiq_bench.vco_pn is missing, so the oscillator's phase noise is unknown")
     else:
         sources = noise.Sources(vco_offsets, vco_dbc, pump_offsets, pump_density, reset * REFERENCE_HZ,
                                 REFERENCE_FLOOR, DIVIDER_FLOOR, OUTPUT_FLOOR, temperature)
-        budgets = [(noise.jitter_budget(loop, sources, DIVIDE * REFERENCE_HZ / 2), band) for band, _, _, loop, _ in loops]
-        worst, band = max(budgets, key=lambda entry: entry[0]["total"])
-        print(f"jitter_ps = {worst['total'] * 1e12:.4f}")
-        print(f"jitter_band = {band}")
-        for name, value in worst.items():
-            if name != "total":
-                print(f"jitter_{name}_ps = {value * 1e12:.4f}")
-        print(f"vco_pn_1mhz_dbc = {float(noise.interpolate_dbc([1e6], vco_offsets, vco_dbc)[0]):.2f}")
+        for name, value in jitter_figures([(band, loop) for band, _, _, loop, _ in loops], sources).items():
+            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # ---- cold start with the logic's RTL around the fitted plant ----
     try:

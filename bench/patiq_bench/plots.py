@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # plots.py: datasheet plots from bench runs
 # ---------------------------------------------------------------------------
-"""python -m patiq_bench.plots lock|tuning RUN_FOLDER OUT.png"""
+"""python -m patiq_bench.plots lock|tuning|model RUN_FOLDER OUT.png"""
 
 import sys
 from pathlib import Path
@@ -53,7 +53,33 @@ def tuning(folder, out):
     figure.savefig(out, dpi=90)
 
 
-PLOTS = {"lock": lock, "tuning": tuning}
+def model(folder, out):
+    loops = np.loadtxt(_one(folder, "model_loops.dat"), ndmin=2)
+    steps = np.loadtxt(_one(folder, "model_step.dat"), ndmin=2)
+    corner = Path(folder).name
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.4))
+    for band in np.unique(loops[:, 0]):
+        mine = loops[loops[:, 0] == band]
+        top.plot(mine[:, 1], mine[:, 5] / 1e6, "-", lw=1.0,
+                 label=f"band {int(band)}, icp {int(mine[0, 2])}")
+    top.axhspan(3.5, 7.0, color="grey", alpha=0.12)
+    top.set_xlabel("locked vctrl (V)")
+    top.set_ylabel("bandwidth (MHz)")
+    top.set_title(f"Closed-loop bandwidth, every lock point, {corner} (model)")
+    top.legend(fontsize=7, ncol=2)
+    top.grid(alpha=0.3)
+    bottom.plot(steps[:, 0] * 1e9, steps[:, 1] * 1e12, ".", ms=3, label="sampled")
+    bottom.plot(steps[:, 0] * 1e9, steps[:, 2] * 1e12, "-", lw=0.8, label="continuous")
+    bottom.set_xlabel("time (ns)")
+    bottom.set_ylabel("fb - ref (ps)")
+    bottom.set_title(f"100 ps phase step at the nominal lock point, {corner} (model)")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=90)
+
+
+PLOTS = {"lock": lock, "tuning": tuning, "model": model}
 
 if __name__ == "__main__":
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:

@@ -1,0 +1,91 @@
+# ---------------------------------------------------------------------------
+# test_model_bench.py: model bench helpers, without a simulator
+# ---------------------------------------------------------------------------
+import sys
+import types
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from patiq import noise
+from patiq.loopgain import Loop
+from patiq_bench import model
+from patiq_bench.spice import SimulationError
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_ports_follow_continuation_lines():
+    assert model.ports(CASES / "model_ports.spice", "vco")[-4:] == ["settle", "ibias", "vdd", "vss"]
+
+
+def test_instance_wires_by_name_in_port_order():
+    nodes = {"ref": "r", "fb": "f", "en": "vdd", "up": "u", "upb": "ub", "dn": "d", "dnb": "db", "vdd": "vdd",
+             "vss": "0", "spare": "x"}
+    assert model.instance("xp", "pfd", CASES / "model_ports.spice", nodes) == "xp r f vdd u ub d db vdd 0 pfd"
+
+
+def test_an_undriven_port_fails():
+    with pytest.raises(SimulationError, match="nokit_port"):
+        model.instance("xo", "odd", CASES / "model_ports.spice", {"a": "1", "b": "2"})
+    with pytest.raises(SimulationError):
+        model.ports(CASES / "model_ports.spice", "nokit_cell")
+
+
+class Row:
+    def __init__(self, code, amplitude):
+        self.code, self.amplitude = code, amplitude
+
+
+def test_tail_amplitudes_fill_every_code():
+    table = model.tail_amplitudes([Row(9, 0.9), Row(7, 0.7)])
+    assert len(table) == 32
+    assert table[6] == 0 and table[7] == pytest.approx(0.7) and table[8] == pytest.approx(0.8)
+    assert table[31] == pytest.approx(0.9)
+
+
+def fake_vco_pn(monkeypatch, table):
+    module = types.ModuleType("patiq_bench.vco_pn")
+    module.phase_noise = lambda session, band, vctrl, tail: table
+    monkeypatch.setitem(sys.modules, "patiq_bench.vco_pn", module)
+
+
+def test_known_oscillator_table_gives_known_jitter(monkeypatch):
+    # a flat -130 dBc/Hz at 8 GHz is -136 dBc/Hz at 4 GHz wherever the loop no longer acts
+    fake_vco_pn(monkeypatch, {"offsets_hz": [1e3, 1e9], "total_dbc_hz": [-130.0, -130.0], "by_source": {},
+                              "carrier_hz": 8e9})
+    offsets, table = model.oscillator_noise(None, 5, 0.55, 15)
+    quiet = np.array([1e3, 1e9])
+    sources = noise.Sources(offsets, table, quiet, np.array([1e-40, 1e-40]), 0.04, -250.0, -250.0, -250.0)
+    found = model.jitter_figures([(5, Loop(250e-6, 360e6, varactor_pole=318e6))], sources)
+    shaped = noise.density(-136.02) * (100e6 - 10e6)
+    assert found["jitter_vco_ps"] == pytest.approx(np.sqrt(shaped) / (2 * np.pi * 4e9) * 1e12, rel=0.1)
+    assert found["vco_pn_1mhz_dbc"] == pytest.approx(-130.0)
+
+
+def test_worst_band_is_picked_in_either_order(monkeypatch):
+    # an oscillator falling 20 dB a decade: the narrower loop lets more of it through
+    sources = noise.Sources(np.array([1e5, 1e7]), np.array([-90.0, -130.0]), np.array([1e3, 1e9]),
+                            np.array([1e-40, 1e-40]), 0.04, -250.0, -250.0, -250.0)
+    wide, narrow = Loop(250e-6, 460e6), Loop(250e-6, 270e6)
+    assert model.jitter_figures([(1, wide), (2, narrow)], sources)["jitter_band"] == 2
+    assert model.jitter_figures([(2, narrow), (1, wide)], sources)["jitter_band"] == 2
+
+
+def test_garbled_oscillator_table_fails(monkeypatch):
+    fake_vco_pn(monkeypatch, {"offsets_hz": [1e6, 1e5], "total_dbc_hz": [-120.0, -110.0], "carrier_hz": 8e9})
+    with pytest.raises(ValueError):
+        model.oscillator_noise(None, 5, 0.55, 15)
+    fake_vco_pn(monkeypatch, {"offsets_hz": [1e5, 1e6], "total_dbc_hz": [-110.0, -120.0]})
+    with pytest.raises(ValueError):
+        model.oscillator_noise(None, 5, 0.55, 15)
+    fake_vco_pn(monkeypatch, {"offsets_hz": [1e5, 1e6], "total_dbc_hz": [-110.0, -120.0], "carrier_hz": 4e9})
+    with pytest.raises(ValueError):
+        model.oscillator_noise(None, 5, 0.55, 15)
+
+
+def test_amplitude_targets_invert_the_detector():
+    amplitudes, levels = [0.0, 0.5, 1.0], [0.55, 0.60, 0.70]
+    found = model.amplitude_targets([0.50, 0.58, 0.65, 0.80], amplitudes, levels)
+    assert found == pytest.approx([0.0, 0.3, 0.75, 1.5])

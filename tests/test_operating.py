@@ -1,0 +1,68 @@
+# ---------------------------------------------------------------------------
+# test_operating.py: lock points of every band and the pump trim
+# ---------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from patiq import operating
+
+POINTS = np.linspace(0.35, 0.80, 4)
+
+
+def straight(start, slope):
+    return list(start + slope * (POINTS - 0.35))
+
+
+def test_slopes_are_placed_between_points():
+    frequencies = [7.0e9, 7.1e9, 7.3e9, 7.4e9]
+    points = [0.3, 0.4, 0.5, 0.6]
+    assert operating.local_slopes(points, frequencies, 0.35) == pytest.approx(1e9)
+    assert operating.local_slopes(points, frequencies, 0.45) == pytest.approx(2e9)
+    assert operating.local_slopes(points, frequencies, 0.40) == pytest.approx(1.5e9)
+    assert operating.local_slopes(points, frequencies, 0.60) == pytest.approx(1e9)
+
+
+def test_only_bands_that_hold_the_range_inside_the_window():
+    # 400 MHz/V over 0.45 V spans 180 MHz; 7.68 to 8.0 GHz is held by bands starting 7.50 to 8.0 GHz
+    curves = {0: straight(8.05e9, 400e6), 1: straight(7.90e9, 400e6), 2: straight(7.55e9, 400e6),
+              3: straight(7.40e9, 400e6)}
+    found = operating.lock_points(curves, POINTS)
+    assert sorted({band for band, *_ in found}) == [1, 2]
+    band1 = [vctrl for band, vctrl, *_ in found if band == 1]
+    band2 = [vctrl for band, vctrl, *_ in found if band == 2]
+    assert band1[0] == pytest.approx(0.35, abs=1e-3) and band1[-1] == pytest.approx(0.60, abs=1e-3)
+    assert band2[0] == pytest.approx(0.675, abs=1e-3) and band2[-1] == pytest.approx(0.80, abs=1e-3)
+    assert all(kvco == pytest.approx(400e6) for *_, kvco in found)
+    assert all(7.68e9 - 1e6 <= frequency <= 8.0e9 + 1e6 for _, _, frequency, _ in found)
+
+
+def test_a_falling_band_fails():
+    curves = {0: straight(8.0e9, -400e6), 1: straight(7.8e9, 400e6)}
+    with pytest.raises(ValueError):
+        operating.lock_points(curves, POINTS)
+
+
+def test_no_band_in_range_fails():
+    curves = {0: straight(9.0e9, 400e6), 1: straight(8.8e9, 400e6)}
+    with pytest.raises(ValueError):
+        operating.lock_points(curves, POINTS)
+
+
+def test_points_short_of_the_window_fail():
+    curves = {0: [7.8e9, 7.9e9], 1: [7.7e9, 7.8e9]}
+    with pytest.raises(ValueError):
+        operating.lock_points(curves, [0.4, 0.7])
+
+
+def test_trim_code_defaults_and_checks():
+    assert operating.icp_code(7) == operating.DEFAULT_ICP_CODE
+    assert operating.icp_code(3, {3: 6}) == 6
+    for band in (-1, 16, 2.5):
+        with pytest.raises(ValueError):
+            operating.icp_code(band)
+    with pytest.raises(ValueError):
+        operating.icp_code(3, {3: 9})
+    with pytest.raises(ValueError):
+        operating.pump_current({4: 250e-6}, 5)
+    with pytest.raises(ValueError):
+        operating.pump_current({4: float("nan")}, 4)
