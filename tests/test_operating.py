@@ -54,9 +54,10 @@ def test_points_short_of_the_window_fail():
         operating.lock_points(curves, [0.4, 0.7])
 
 
-def test_trim_code_defaults_and_checks():
-    assert operating.icp_code(7) == operating.DEFAULT_ICP_CODE
+def test_trim_code_follows_the_table_and_checks():
+    assert operating.icp_code(7, {}) == operating.DEFAULT_ICP_CODE
     assert operating.icp_code(3, {3: 6}) == 6
+    assert [operating.icp_code(band) for band in range(16)] == [operating.ICP_TABLE[band] for band in range(16)]
     for band in (-1, 16, 2.5):
         with pytest.raises(ValueError):
             operating.icp_code(band)
@@ -66,3 +67,16 @@ def test_trim_code_defaults_and_checks():
         operating.pump_current({4: 250e-6}, 5)
     with pytest.raises(ValueError):
         operating.pump_current({4: float("nan")}, 4)
+
+
+def test_trim_table_centres_each_band_in_log_terms():
+    # bandwidth (code + 1) x kvco MHz: band 1 spanning 1.0 to 1.5 sits best at code 3 (4.0 to 6.0 MHz),
+    # band 2 at 2.0 to 2.1 at code 1 (4.0 to 4.2 MHz)
+    def bandwidth(code, kvco):
+        return 1e6 * (code + 1) * kvco
+    points = [(1, 0.4, 7.8e9, 1.0), (1, 0.7, 7.9e9, 1.5), (2, 0.5, 7.8e9, 2.0), (2, 0.6, 7.9e9, 2.1)]
+    assert operating.trim_table([(points, bandwidth)]) == {1: 3, 2: 1}
+    # the worst corner decides: a second corner at 2.5 pulls band 1 down to code 2
+    wide = [(1, 0.4, 7.8e9, 2.5)]
+    assert operating.trim_table([(points, bandwidth), (wide, bandwidth)])[1] == 2
+    assert operating.trim_table([(wide, bandwidth), (points, bandwidth)])[1] == 2

@@ -45,7 +45,7 @@ TAIL_FILTER_TAU = 1.6e-6         # tail-gate filter, corner below 100 kHz
 BIAS_SETTLE = 3e-6               # bandgap and bias, from the cold-start budget
 AMPLITUDE_TAU = 20e-9            # peak detector, 5 kohm into 54 fF plus the tank's settling
 
-PUMP_FIELDS = ("up", "upb", "dn", "dnb", "en", "preset", "vmid", "vctrl", "ibias", "vdd", "vss")
+SILENT = (np.array([1e3, 1e9]), np.array([-300.0, -300.0]))
 BIAS_PORTS = ("vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi "
               "vamp vdd vss")
 
@@ -360,6 +360,15 @@ def jitter_figures(loops, sources):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+def extremes(loops):
+    """Entries of least and greatest bandwidth and of least margin."""
+    if not loops:
+        raise ValueError("no lock point to judge")
+    bandwidths = [figures["bandwidth"] for *_, figures in loops]
+    margins = [figures["phase_margin"] for *_, figures in loops]
+    return loops[int(np.argmin(bandwidths))], loops[int(np.argmax(bandwidths))], loops[int(np.argmin(margins))]
+
+
 def main():
     session = Session.from_environment()
     vdd = session.vdd
@@ -383,7 +392,7 @@ def main():
     reset = pfd_reset(session, measured["vmid"])
     amplitude_axis, detector_levels = peak_transfer(session)
     drift = vctrl_drift(session, lock_band, tail, lock_vctrl, slope)
-    pump_offsets, pump_density = pump_noise(session, lock_vctrl, operating.DEFAULT_ICP_CODE)
+    pump_offsets, pump_density = pump_noise(session, lock_vctrl, operating.icp_code(lock_band))
 
     # ---- loop at every lock point ----
     points = operating.lock_points(curves, POINTS)
@@ -392,10 +401,8 @@ def main():
         code = operating.icp_code(band)
         loop = Loop(operating.pump_current(measured["icp"], code), kvco, r, c1, c2, DIVIDE, pole, port_c)
         loops.append((band, vctrl, code, loop, loop.figures()))
-    bandwidths = [figures["bandwidth"] for *_, figures in loops]
-    margins = [figures["phase_margin"] for *_, figures in loops]
-    narrow, wide = loops[int(np.argmin(bandwidths))], loops[int(np.argmax(bandwidths))]
-    worst_margin = loops[int(np.argmin(margins))]
+    narrow, wide, worst_margin = extremes(loops)
+    track = [entry for entry in loops if measured["vlo"] <= entry[1] <= measured["vhi"]]
     for band in sorted({entry[0] for entry in loops}):
         mine = [entry for entry in loops if entry[0] == band]
         print(f"* band {band:2d} icp code {mine[0][2]}: vctrl {mine[0][1]:.3f}..{mine[-1][1]:.3f} V, "
@@ -464,7 +471,8 @@ def main():
     print(f"lock_band = {lock_band}")
     print(f"lock_vctrl_v = {lock_vctrl:.4f}")
     print(f"kvco_mhz_v = {slope / 1e6:.2f}")
-    print(f"icp_ua = {measured['icp'][operating.DEFAULT_ICP_CODE] * 1e6:.2f}")
+    print(f"icp_code = {operating.icp_code(lock_band)}")
+    print(f"icp_ua = {measured['icp'][operating.icp_code(lock_band)] * 1e6:.2f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
@@ -481,6 +489,11 @@ def main():
     print(f"bw_max_band = {wide[0]}")
     print(f"pm_min_deg = {worst_margin[4]['phase_margin']:.2f}")
     print(f"pm_min_band = {worst_margin[0]}")
+    narrow_track, wide_track, margin_track = extremes(track)
+    print(f"bw_min_track_mhz = {narrow_track[4]['bandwidth'] / 1e6:.3f}")
+    print(f"bw_max_track_mhz = {wide_track[4]['bandwidth'] / 1e6:.3f}")
+    print(f"pm_min_track_deg = {margin_track[4]['phase_margin']:.2f}")
+    print(f"bw_min_vctrl_v = {narrow[1]:.3f}")
     print(f"crossover_min_mhz = {min(f['crossover'] for *_, f in loops) / 1e6:.3f}")
     print(f"crossover_max_mhz = {max(f['crossover'] for *_, f in loops) / 1e6:.3f}")
     print(f"peaking_max_db = {max(f['peaking_db'] for *_, f in loops):.3f}")
@@ -497,11 +510,16 @@ def main():
         vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail)
     except ImportError:
         failed.append("jitter: patiq_bench.vco_pn is missing, so the oscillator's phase noise is unknown")
-    else:
-        sources = noise.Sources(vco_offsets, vco_dbc, pump_offsets, pump_density, reset * REFERENCE_HZ,
-                                REFERENCE_FLOOR, DIVIDER_FLOOR, OUTPUT_FLOOR, temperature)
-        for name, value in jitter_figures([(band, loop) for band, _, _, loop, _ in loops], sources).items():
-            print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+        vco_offsets, vco_dbc = None, None
+    sources = noise.Sources(*(SILENT if vco_offsets is None else (vco_offsets, vco_dbc)), pump_offsets, pump_density,
+                            reset * REFERENCE_HZ, REFERENCE_FLOOR, DIVIDER_FLOOR, OUTPUT_FLOOR, temperature)
+    found = jitter_figures([(band, loop) for band, _, _, loop, _ in loops], sources)
+    if vco_offsets is None:
+        # the other terms stand without the oscillator's, so the total is left out
+        found = {name: value for name, value in found.items() if name not in ("jitter_ps", "jitter_vco_ps",
+                                                                                  "vco_pn_1mhz_dbc")}
+    for name, value in found.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # ---- cold start with the logic's RTL around the fitted plant ----
     try:

@@ -12,11 +12,18 @@ DIVIDE = 32
 WINDOW = (0.35, 0.80)
 POINTS_PER_BAND = 24
 
+BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
+
 # ---- pump trim ----
-# The trim code is a function of the band code alone: the logic reads the band that the
-# search chose and sets icp from this table. Every band keeps the plan's code 4 (Icp
-# 250 uA) unless its Kvco takes the loop out of the bandwidth window at a corner.
+# The logic sets icp from the band code that the search chose, by this table. The band
+# code carries the corner (the bank's spread moves the chosen bands by about four codes
+# from slow to fast), so no other calibration figure is needed. The table is trim_table()
+# of the three corners' fits over the lock points between vlo and vhi, where the window
+# comparators keep the loop in track; bands 0 and 15, which no corner chooses, copy their
+# neighbours. The bias and pump are measured at the default code.
 DEFAULT_ICP_CODE = 4
+ICP_TABLE = {0: 7, 1: 7, 2: 7, 3: 7, 4: 6, 5: 5, 6: 4, 7: 5,
+             8: 5, 9: 3, 10: 3, 11: 4, 12: 4, 13: 4, 14: 2, 15: 2}
 
 
 def local_slopes(points, frequencies, at):
@@ -60,10 +67,26 @@ def icp_code(band, table=None):
     """Pump trim code for a band: table maps band codes to codes, others take the default."""
     if not (isinstance(band, (int, np.integer)) and 0 <= band < 16):
         raise ValueError(f"band {band!r} is not a code from 0 to 15")
-    code = (table or {}).get(int(band), DEFAULT_ICP_CODE)
+    code = (ICP_TABLE if table is None else table).get(int(band), DEFAULT_ICP_CODE)
     if not 0 <= code < 8:
         raise ValueError(f"trim code {code} for band {band} is outside 0 to 7")
     return code
+
+
+def trim_table(cases, window=BANDWIDTH_WINDOW, codes=range(8)):
+    """{band: code} that centres each band's bandwidth in the window, in log terms.
+
+    cases holds, for each corner, (lock points, bandwidth(icp_code, kvco)); a band's code is
+    the one whose worst point over every corner lies furthest inside the window."""
+    bands = sorted({band for points, _ in cases for band, *_ in points})
+    table = {}
+    for band in bands:
+        def margin(code):
+            found = [bandwidth(code, kvco) for points, bandwidth in cases
+                     for mine, _, _, kvco in points if mine == band]
+            return min(math.log(min(found) / window[0]), math.log(window[1] / max(found)))
+        table[band] = max(codes, key=margin)
+    return table
 
 
 def pump_current(codes_to_amps, code):
