@@ -37,12 +37,14 @@ loop: setup netlists
 	signoff sim signoff/patiq.toml loop --corner typical
 	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock build/signoff/patiq.sim.loop doc/plots/lock_typical.png
 
-# model bench at each corner; its fits feed the logic's bench
+# model bench at each corner; its fits feed the logic's bench. A missed row does not
+# stop the copy, but a run that wrote no fit does, since every run empties its folder.
 fits: setup netlists
 	@mkdir -p model/fits
 	for corner in typical slow fast; do \
-	  signoff sim signoff/patiq.toml model --corner $$corner || exit 1; \
+	  signoff sim signoff/patiq.toml model --corner $$corner; \
 	  cp build/signoff/patiq.sim.model/spec/model/$$corner/fit.json model/fits/$$corner.json || exit 1; \
+	  cp build/signoff/patiq.sim.model/spec/model/$$corner/command.log build/model_$$corner.log || exit 1; \
 	  PYTHONPATH=model:bench python3 -m patiq_bench.plots model build/signoff/patiq.sim.model/spec/model/$$corner \
 	    doc/plots/model_$$corner.png || exit 1; \
 	done
