@@ -107,7 +107,45 @@ A test recomputes the table from ``model/fits`` and fails when the fits no longe
 4 Loop figures
 ==============
 
-FIGURES_LOOP
+The loop figures at each corner are given in the following table. Every figure comes from the
+command bench ``model`` on the schematic netlists at the corner named (``signoff sim
+signoff/patiq.toml model --corner CORNER``), with the trim of section 3, and is a model figure.
+The lock point named nominal is the band and vctrl that hold 8.0 GHz nearest vmid.
+
+==============================  ==========  ==========  ==========
+Figure (model)                  typical     slow        fast
+==============================  ==========  ==========  ==========
+Bands that can lock             4 to 10     1 to 5      8 to 14
+bw_min_mhz                      3.604       4.030       2.115
+bw_max_mhz                      5.933       4.883       5.915
+pm_min_deg                      62.31       62.94       51.90
+bw_min_track_mhz                4.268       4.165       4.177
+bw_max_track_mhz                5.933       4.883       5.915
+pm_min_track_deg                62.40       62.94       61.72
+Crossover (MHz)                 2.42..3.81  2.66..3.15  1.41..3.88
+peaking_max_db                  1.78        1.42        3.16
+Nominal band, vctrl (V)         4, 0.511    1, 0.615    9, 0.687
+Kvco at nominal (MHz/V)         375.0       305.2       410.2
+Icp at nominal (µA, code)       277.9 (6)   249.4 (7)   270.6 (3)
+R (kΩ)                          7.999       8.963       7.142
+C1 (pF)                         27.04       29.75       24.33
+C2 (pF)                         1.373       1.510       1.236
+vctrl port (pF)                 0.285       0.237       0.281
+Varactor pole (GHz)             19.4        19.0        20.3
+PFD reset (ps)                  170.1       233.3       126.6
+Pump leakage (nA)               0.012       0.261       0.056
+vctrl drift (mV/K)              0.743       0.455       0.486
+==============================  ==========  ==========  ==========
+
+At the fast corner the Kvco of bands 8 to 12 falls to 124 to 150 MHz/V below about 0.40 V, where
+the varactors leave their steep region. The bandwidth there is 2.1 to 2.6 MHz and the margin 51.9
+to 55.7°, so the rows bandwidth_low and phase_margin are missed at fast over the pump's whole
+window. No trim code can mend it, because the trim spans 1.55 to 1 in Icp against the 3.3 to 1 of
+Kvco. Between vlo and vhi every corner lies within 4.17 to 5.93 MHz and above 61.7°. The oscillator
+in these runs has no resistor at its varactor node yet, so its vctrl port reads a pole near 19 GHz.
+A varactor node of 200 Ω and 2.5 pF would hang 2.5 pF on vctrl below its pole, nearly three times
+C2, and would take the margin to 47 to 51° (model, plan values of Icp, R, C1 and C2). The capacitor
+behind that resistor must therefore be counted in C2 and taken out of the filter's own C2.
 
 5 Noise and jitter
 ==================
@@ -146,7 +184,22 @@ The sources are given in the following table.
      - −150 dBc/Hz at 4 GHz (stated estimate)
      - none
 
-FIGURES_NOISE
+The jitter terms at each corner are given in the following table, for the band and vctrl whose
+total is worst, from the same runs. The oscillator's own term and the total need the oscillator's
+phase-noise estimate, which those runs did not have, so they are not given.
+
+==============================  ==========  ==========  ==========
+Term (model, ps rms)            typical     slow        fast
+==============================  ==========  ==========  ==========
+Pump and bias                   0.552       0.653       0.324
+Filter resistor                 0.058       0.060       0.050
+Reference                       0.074       0.068       0.076
+Feedback divider, PFD inputs    0.074       0.068       0.076
+Quadrature divider, buffers     0.018       0.018       0.018
+==============================  ==========  ==========  ==========
+
+The pump's term follows the PFD's reset, because the pump's noise reaches vctrl only while up and
+dn are both on.
 
 6 Steps and the sampled-data check
 ==================================
@@ -164,7 +217,20 @@ of two such records as a share of the step. The bench prints the sampled model a
 continuous one after a 100 ps step (``sampled_mismatch_pct``), the first correction and the settling
 time to 1 ps.
 
-FIGURES_STEP
+The step figures at the nominal lock point are given in the following table, from the same runs.
+
+====================================  ==========  ==========  ==========
+Figure (model)                        typical     slow        fast
+====================================  ==========  ==========  ==========
+Error at the second edge (ps)         −97.3       −98.1       −97.0
+Settling of 100 ps to 1 ps (ns)       616         760         524
+sampled_mismatch_pct                  3.65        3.01        3.63
+1 MHz reference step, to 1 kHz (ns)   1020        1240        800
+spur_leak_dbc                         −169.4      −144.7      −154.3
+====================================  ==========  ==========  ==========
+
+The continuous model agrees with the sampled one within 3.7 % of the step, so the continuous
+figures hold at these bandwidths, about a fiftieth of the reference.
 
 7 Reference spur
 ================
@@ -182,4 +248,4 @@ The cold start runs the logic's RTL in Icarus around the fitted plant, from ``pa
 prints the time to the lock flag, the time to settled phase and the later of the two as
 ``coldstart_us``.
 
-FIGURES_COLD
+The runs above had no ``patiq.fit``, so they give no cold-start figure.

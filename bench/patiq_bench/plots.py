@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 """python -m patiq_bench.plots lock|tuning|model RUN_FOLDER OUT.png"""
 
+import json
 import sys
 from pathlib import Path
 
@@ -63,7 +64,10 @@ def model(folder, out):
         top.plot(mine[:, 1], mine[:, 5] / 1e6, "-", lw=1.0,
                  label=f"band {int(band)}, icp {int(mine[0, 2])}")
     top.axhspan(3.5, 7.0, color="grey", alpha=0.12)
-    top.set_xlabel("locked vctrl (V)")
+    fit = json.loads(_one(folder, "fit.json").read_text())
+    for name in ("vlo_v", "vhi_v"):
+        top.axvline(fit[name], color="grey", ls="--", lw=0.6)
+    top.set_xlabel("locked vctrl (V), vlo and vhi dashed")
     top.set_ylabel("bandwidth (MHz)")
     top.set_title(f"Closed-loop bandwidth, every lock point, {corner} (model)")
     top.legend(fontsize=7, ncol=2)
