@@ -27,8 +27,8 @@ names the run that made it.
 =====================
 
 Bandwidth is the closed-loop −3 dB frequency of H, taken above the peaking. The crossover is the
-frequency where |G| = 1 and the phase margin is 180° plus the phase of G there. Peaking is the
-largest |H| in dB. These figures are computed at every lock point of every band that the search can
+frequency where the magnitude of G is 1 and the phase margin is 180° plus the phase of G there. Peaking is the
+largest magnitude of H in dB. These figures are computed at every lock point of every band that the search can
 choose (section 3). A lock point is a band and a vctrl inside the pump's window of 0.35 to 0.80 V
 where that band holds 32 times a reference of 240 to 250 MHz. Kvco at each point is the local slope
 of the measured tuning curve, the segment slopes being placed at the centres of their segments and
@@ -237,7 +237,7 @@ figures hold at these bandwidths, about a fiftieth of the reference.
 
 A sinusoidal ripple of peak A on the varactor node frequency-modulates the oscillator with index
 β = Kvco·A/fref, which halves at the 4 GHz output, and each sideband lies at 20·log10(β/2). A charge
-q delivered once a reference cycle gives a fundamental of 2·q·fref·|Z·P| at fref. The bench takes q
+q delivered once a reference cycle gives a fundamental of 2·q·fref times the magnitude of Z·P at fref. The bench takes q
 from the pump's leakage over one period (``spur_leak_dbc``). The specification's spur row is judged
 by the pump bench, not by this estimate.
 

@@ -103,3 +103,12 @@ def test_bad_inputs_fail():
         response.step_mismatch_pct([1.0, float("nan")], [1.0, 2.0], 1.0)
     with pytest.raises(ValueError):
         response.step_mismatch_pct([1.0, 2.0], [1.0, 2.0], 0.0)
+
+
+def test_settled_after_on_a_time_axis():
+    times = np.array([0.0, 1.0, 2.0, 3.0])
+    assert response.settled_after(times, [3.0, -2.0, 0.5, 0.1], 1.0) == 2.0
+    assert response.settled_after(times, [0.1, 0.2, 0.1, 0.1], 1.0) == 0.0
+    assert response.settled_after(times, [0.1, 0.2, 0.1, 5.0], 1.0) is None
+    with pytest.raises(ValueError):
+        response.settled_after(times, [0.1, 0.2], 1.0)

@@ -369,6 +369,17 @@ def extremes(loops):
     return loops[int(np.argmin(bandwidths))], loops[int(np.argmax(bandwidths))], loops[int(np.argmin(margins))]
 
 
+def band_summary(mine):
+    """One comment line for the lock points of one band."""
+    band, code = mine[0][0], mine[0][2]
+    kvco = [loop.kvco / 1e6 for _, _, _, loop, _ in mine]
+    bandwidth = [figures["bandwidth"] / 1e6 for *_, figures in mine]
+    margin = min(figures["phase_margin"] for *_, figures in mine)
+    return (f"* band {band:2d} icp code {code}: vctrl {mine[0][1]:.3f}..{mine[-1][1]:.3f} V, "
+            f"Kvco {min(kvco):.0f}..{max(kvco):.0f} MHz/V, bandwidth {min(bandwidth):.2f}..{max(bandwidth):.2f} MHz, "
+            f"margin {margin:.1f} deg")
+
+
 def main():
     session = Session.from_environment()
     vdd = session.vdd
@@ -404,12 +415,7 @@ def main():
     narrow, wide, worst_margin = extremes(loops)
     track = [entry for entry in loops if measured["vlo"] <= entry[1] <= measured["vhi"]]
     for band in sorted({entry[0] for entry in loops}):
-        mine = [entry for entry in loops if entry[0] == band]
-        print(f"* band {band:2d} icp code {mine[0][2]}: vctrl {mine[0][1]:.3f}..{mine[-1][1]:.3f} V, "
-              f"Kvco {min(l.kvco for _, _, _, l, _ in mine) / 1e6:.0f}..{max(l.kvco for _, _, _, l, _ in mine) / 1e6:.0f}"
-              f" MHz/V, bandwidth {min(f['bandwidth'] for *_, f in mine) / 1e6:.2f}.."
-              f"{max(f['bandwidth'] for *_, f in mine) / 1e6:.2f} MHz, margin {min(f['phase_margin'] for *_, f in mine):.1f} deg",
-              flush=True)
+        print(band_summary([entry for entry in loops if entry[0] == band]), flush=True)
 
     np.savetxt(session.folder / "model_loops.dat",
                [[band, vctrl, code, loop.kvco, loop.icp, f["bandwidth"], f["crossover"], f["phase_margin"],
@@ -426,8 +432,9 @@ def main():
                np.column_stack([np.arange(STEP_CYCLES) / REFERENCE_HZ, sampled, continuous]),
                header="ref_edge_s sampled_error_s continuous_error_s")
     settle = response.settling(sampled, SETTLE_BOUND)
-    frequency_step = response.frequency_step(nominal, 1e6, np.linspace(0, 5e-6, 5001))
-    frequency_settle = response.settling(frequency_step["frequency"][::20] / DIVIDE - 1e6, 1e3, 1 / 20e-9)
+    times = np.linspace(0, 5e-6, 5001)
+    frequency_step = response.frequency_step(nominal, 1e6, times)
+    frequency_settle = response.settled_after(times, frequency_step["frequency"] / DIVIDE - 1e6, 1e3)
 
     # ---- spur from the pump's leakage ----
     ripple = noise.ripple_from_charge(nominal, max(measured["leak"], 1e-15) / REFERENCE_HZ, REFERENCE_HZ)

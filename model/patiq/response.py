@@ -169,12 +169,20 @@ def step_mismatch_pct(measured, model, step):
     return float(100 * np.max(np.abs(measured - model)) / abs(step))
 
 
-def settling(errors, bound, reference=REFERENCE_HZ):
-    """Time of the first edge after which every |error| stays within bound, or None."""
-    errors = np.asarray(errors, float)
-    outside = np.nonzero(np.abs(errors) > bound)[0]
+def settled_after(times, values, bound):
+    """First time after which every |value| stays within bound, or None."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times.shape != values.shape or times.size < 2:
+        raise ValueError("times and values must be equal vectors of two points or more")
+    outside = np.nonzero(np.abs(values) > bound)[0]
     if outside.size == 0:
-        return 0.0
-    if outside[-1] + 1 >= errors.size:
+        return float(times[0])
+    if outside[-1] + 1 >= values.size:
         return None
-    return (outside[-1] + 1) / reference
+    return float(times[outside[-1] + 1])
+
+
+def settling(errors, bound, reference=REFERENCE_HZ):
+    """Time of the first reference edge after which every |error| stays within bound, or None."""
+    errors = np.asarray(errors, float)
+    return settled_after(np.arange(errors.size) / reference, errors, bound)
