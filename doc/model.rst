@@ -27,16 +27,19 @@ names the run that made it.
 =====================
 
 Bandwidth is the closed-loop −3 dB frequency of H, taken above the peaking. The crossover is the
-frequency where the magnitude of G is 1 and the phase margin is 180° plus the phase of G there. Peaking is the
-largest magnitude of H in dB. These figures are computed at every lock point of every band that the search can
-choose (section 3). A lock point is a band and a vctrl inside the pump's window of 0.35 to 0.80 V
-where that band holds 32 times a reference of 240 to 250 MHz. Kvco at each point is the local slope
-of the measured tuning curve, the segment slopes being placed at the centres of their segments and
-interpolated linearly between them. The bench prints the least and greatest bandwidth and the least
-margin over the whole window (``bw_min_mhz``, ``bw_max_mhz``, ``pm_min_deg``), which the specification's
-rows judge. It prints the same figures over the lock points between vlo and vhi
-(``bw_min_track_mhz``, ``bw_max_track_mhz``, ``pm_min_track_deg``) beside them, because in track the
-window comparators step the band when vctrl leaves that range.
+frequency where the magnitude of G is 1 and the phase margin is 180° plus the phase of G there.
+Peaking is the largest magnitude of H in dB. These figures are computed at every lock point of every
+band that the search can choose (section 3). A lock point is a band and a vctrl inside the pump's
+window of 0.35 to 0.80 V where that band holds 32 times a reference of 240 to 250 MHz. Kvco at each
+point is the local slope of the measured tuning curve, the segment slopes being placed at the
+centres of their segments and interpolated linearly between them. The bench prints the least and
+greatest bandwidth and the least margin over the whole window (``bw_min_mhz``, ``bw_max_mhz``,
+``pm_min_deg``), which the specification's rows judge. It prints the same figures over the lock
+points between vlo and vhi (``bw_min_track_mhz``, ``bw_max_track_mhz``, ``pm_min_track_deg``) beside
+them, because in track the window comparators step the band when vctrl leaves that range. A band
+calibrated at one end of the temperature range and run at the other moves its locked vctrl by the
+drift over 165 K (75 to 123 mV from the fits of section 4), and every vctrl of the window is judged
+at each corner, so that case is inside the sweep.
 
 2 Block fits
 ============
@@ -106,6 +109,12 @@ A test recomputes the table from ``model/fits`` and fails when the fits no longe
 
 4 Loop figures
 ==============
+
+The bandwidth at every lock point, with vlo and vhi marked, and the 100 ps phase step at the
+nominal lock point are plotted for each corner in ``doc/plots/model_CORNER.png``, which ``make fits``
+draws from the runs below.
+
+.. image:: plots/model_typical.png
 
 The loop figures at each corner are given in the following table. Every figure comes from the
 command bench ``model`` on the schematic netlists at the corner named (``signoff sim
@@ -225,7 +234,7 @@ Figure (model)                        typical     slow        fast
 Error at the second edge (ps)         −97.3       −98.1       −97.0
 Settling of 100 ps to 1 ps (ns)       616         760         524
 sampled_mismatch_pct                  3.65        3.01        3.63
-1 MHz reference step, to 1 kHz (ns)   1020        1240        800
+1 MHz reference step, to 1 kHz (ns)   1003        1237        788
 spur_leak_dbc                         −169.4      −144.7      −154.3
 ====================================  ==========  ==========  ==========
 
@@ -235,11 +244,11 @@ figures hold at these bandwidths, about a fiftieth of the reference.
 7 Reference spur
 ================
 
-A sinusoidal ripple of peak A on the varactor node frequency-modulates the oscillator with index
-β = Kvco·A/fref, which halves at the 4 GHz output, and each sideband lies at 20·log10(β/2). A charge
-q delivered once a reference cycle gives a fundamental of 2·q·fref times the magnitude of Z·P at fref. The bench takes q
-from the pump's leakage over one period (``spur_leak_dbc``). The specification's spur row is judged
-by the pump bench, not by this estimate.
+A sinusoidal ripple of peak A on the varactor node frequency-modulates the oscillator with index β =
+Kvco·A/fref, which halves at the 4 GHz output, and each sideband lies at 20·log10(β/2). A charge q
+delivered once a reference cycle gives a fundamental of 2·q·fref times the magnitude of Z·P at fref.
+The bench takes q from the pump's leakage over one period (``spur_leak_dbc``). The specification's
+spur row is judged by the pump bench, not by this estimate.
 
 8 Cold start
 ============
