@@ -47,7 +47,7 @@ def test_tail_amplitudes_fill_every_code():
 
 def fake_vco_pn(monkeypatch, table):
     module = types.ModuleType("patiq_bench.vco_pn")
-    module.phase_noise = lambda session, band, vctrl, tail: table
+    module.phase_noise = lambda session, band, vctrl, tail, kvco=None: table
     monkeypatch.setitem(sys.modules, "patiq_bench.vco_pn", module)
 
 
@@ -55,7 +55,7 @@ def test_known_oscillator_table_gives_known_jitter(monkeypatch):
     # a flat -130 dBc/Hz at 8 GHz is -136 dBc/Hz at 4 GHz wherever the loop no longer acts
     fake_vco_pn(monkeypatch, {"offsets_hz": [1e3, 1e9], "total_dbc_hz": [-130.0, -130.0], "by_source": {},
                               "carrier_hz": 8e9})
-    offsets, table = model.oscillator_noise(None, 5, 0.55, 15)
+    offsets, table = model.oscillator_noise(None, 5, 0.55, 15, 360e6)
     quiet = np.array([1e3, 1e9])
     sources = noise.Sources(offsets, table, quiet, np.array([1e-40, 1e-40]), 0.04, -250.0, -250.0, -250.0)
     found = model.jitter_figures([(5, Loop(250e-6, 360e6, varactor_pole=318e6))], sources)
@@ -76,13 +76,13 @@ def test_worst_band_is_picked_in_either_order(monkeypatch):
 def test_garbled_oscillator_table_fails(monkeypatch):
     fake_vco_pn(monkeypatch, {"offsets_hz": [1e6, 1e5], "total_dbc_hz": [-120.0, -110.0], "carrier_hz": 8e9})
     with pytest.raises(ValueError):
-        model.oscillator_noise(None, 5, 0.55, 15)
+        model.oscillator_noise(None, 5, 0.55, 15, 360e6)
     fake_vco_pn(monkeypatch, {"offsets_hz": [1e5, 1e6], "total_dbc_hz": [-110.0, -120.0]})
     with pytest.raises(ValueError):
-        model.oscillator_noise(None, 5, 0.55, 15)
+        model.oscillator_noise(None, 5, 0.55, 15, 360e6)
     fake_vco_pn(monkeypatch, {"offsets_hz": [1e5, 1e6], "total_dbc_hz": [-110.0, -120.0], "carrier_hz": 4e9})
     with pytest.raises(ValueError):
-        model.oscillator_noise(None, 5, 0.55, 15)
+        model.oscillator_noise(None, 5, 0.55, 15, 360e6)
 
 
 def test_amplitude_targets_invert_the_detector():

@@ -332,10 +332,10 @@ def tuning_table(session, tail):
     return curves
 
 
-def oscillator_noise(session, band, vctrl, tail):
+def oscillator_noise(session, band, vctrl, tail, kvco):
     """The oscillator's phase-noise estimate at the lock point, from the vco_pn bench's function."""
     from . import vco_pn
-    found = vco_pn.phase_noise(session, band, vctrl, tail)
+    found = vco_pn.phase_noise(session, band, vctrl, tail, kvco=kvco)
     for key in ("offsets_hz", "total_dbc_hz", "carrier_hz"):
         if key not in found:
             raise ValueError(f"the oscillator's phase noise gives no {key}")
@@ -514,7 +514,7 @@ def main():
     # ---- noise and jitter: the oscillator's estimate comes from the vco_pn bench's function ----
     failed = []
     try:
-        vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail)
+        vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail, slope)
     except ImportError:
         failed.append("jitter: patiq_bench.vco_pn is missing, so the oscillator's phase noise is unknown")
         vco_offsets, vco_dbc = None, None
@@ -530,15 +530,22 @@ def main():
 
     # ---- cold start with the logic's RTL around the fitted plant ----
     try:
-        from patiq.fit import Fit, cold_start
+        from patiq.fit import Fit
+
+        from .logic import cold_start
     except ImportError:
-        failed.append("coldstart: patiq.fit (the fitted plant and its cold-start runner) is missing")
+        failed.append("coldstart: the fitted plant (patiq.fit) or its cold-start runner (patiq_bench.logic) is missing")
     else:
-        found = cold_start(Fit(**fit), session.folder)
-        lock, settled = found["lock_s"], found["settled_s"]
-        print(f"coldstart_lock_us = {lock * 1e6:.3f}")
-        print(f"coldstart_settled_us = {settled * 1e6:.3f}")
-        print(f"coldstart_us = {max(lock, settled) * 1e6:.3f}")
+        found = cold_start(Fit(**fit), session.folder / "coldstart")
+        lock, settled = found.get("lock_s"), found.get("settled_s")
+        if lock is not None:
+            print(f"coldstart_lock_us = {lock * 1e6:.3f}")
+        if settled is not None:
+            print(f"coldstart_settled_us = {settled * 1e6:.3f}")
+        if lock is None or settled is None:
+            failed.append(f"coldstart: no {'lock flag' if lock is None else 'settled phase'} within the run")
+        else:
+            print(f"coldstart_us = {max(lock, settled) * 1e6:.3f}")
 
     for reason in failed:
         print(f"model: {reason}", file=sys.stderr)
@@ -548,6 +555,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (SimulationError, ValueError, KeyError) as failure:
+    except (RuntimeError, ValueError, KeyError) as failure:
         print(f"model bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
