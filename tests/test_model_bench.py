@@ -89,3 +89,10 @@ def test_amplitude_targets_invert_the_detector():
     amplitudes, levels = [0.0, 0.5, 1.0], [0.55, 0.60, 0.70]
     found = model.amplitude_targets([0.50, 0.58, 0.65, 0.80], amplitudes, levels)
     assert found == pytest.approx([0.0, 0.3, 0.75, 1.5])
+
+
+def test_reference_block_is_read_from_the_tuning_deck():
+    body = "* supplies\nvdd vdd 0 1.2\n\n* reference currents, from vdd\nxr1 vdd ibias 0 rppd\nxr2 vdd x 0 rppd\n\n* tank\n"
+    assert model.reference_lines(body) == ["xr1 vdd ibias 0 rppd", "xr2 vdd x 0 rppd"]
+    with pytest.raises(SimulationError):
+        model.reference_lines("* supplies\nvdd vdd 0 1.2\n")

@@ -22,7 +22,8 @@ from patiq.waveform import crossings
 
 from . import technique, tuning
 from .spice import Session, SimulationError
-from .tank import VMID_BELOW_VDD, code_sources, tank_body
+from . import tank
+from .tank import code_sources, tank_body
 
 # ---- run plan ----
 REFERENCE_HZ = 250e6
@@ -197,6 +198,32 @@ def filter_values(session):
     return r, c1, c2
 
 
+def reference_lines(body):
+    """The block of the tuning deck that makes the oscillator's reference current."""
+    lines = body.splitlines()
+    heads = [index for index, line in enumerate(lines) if line.startswith("* reference currents")]
+    if len(heads) != 1:
+        raise SimulationError("the tuning deck holds no single block of reference currents")
+    block = []
+    for line in lines[heads[0] + 1:]:
+        if not line.strip():
+            break
+        block.append(line)
+    return block
+
+
+# The oscillator's benches give vmid either as a constant or as a drop below vdd, and the
+# budget's choice either with or without the oscillator's power share; both forms are read.
+def nominal_vmid(vdd):
+    return tank.VMID if hasattr(tank, "VMID") else vdd - tank.VMID_BELOW_VDD
+
+
+def tail_choice(rows, vdd):
+    if hasattr(technique, "OSCILLATOR_POWER"):
+        return choose(rows, technique.OSCILLATOR_POWER / vdd).code
+    return choose(rows).code
+
+
 def varactor_node(session, band, tail, vctrl):
     """Capacitance and pole of the VCO's vctrl port, from its admittance at 1 MHz and 1 GHz.
 
@@ -207,10 +234,10 @@ def varactor_node(session, band, tail, vctrl):
              "vdd": "vdd", "vss": "0"}
     nodes.update({f"band[{bit}]": f"band{bit}" for bit in range(4)})
     nodes.update({f"tail[{bit}]": f"tail{bit}" for bit in range(5)})
-    ribias = [line for line in tank_body(vdd, band, vctrl, tail, 1e-9).splitlines() if line.startswith("xribias ")]
+    references = reference_lines(tank_body(vdd, band, vctrl, tail, 1e-9))
     body = "\n".join([
         f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-        *code_sources("band", band, 4, vdd), *code_sources("tail", tail, 5, vdd), *ribias,
+        *code_sources("band", band, 4, vdd), *code_sources("tail", tail, 5, vdd), *references,
         "xcoil tp tn vdd coil",
         instance("xvco", "vco", session.netlist, nodes),
         f"vdrive vctrl 0 dc {vctrl:.4f} ac 1",
@@ -387,11 +414,11 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise SimulationError("SIGNOFF_TEMP is not set: run this through signoff")
-    vmid_nominal = vdd - VMID_BELOW_VDD
+    vmid_nominal = nominal_vmid(vdd)
 
     # ---- oscillator: amplitude per tail code, then every band over the window ----
     rows, _, _ = technique.measure(session)
-    tail = choose(rows).code
+    tail = tail_choice(rows, vdd)
     curves = tuning_table(session, tail)
     lock_band, lock_vctrl = locate(curves, POINTS, DIVIDE * REFERENCE_HZ, vmid_nominal)
     slope = float(operating.local_slopes(POINTS, curves[lock_band], lock_vctrl))
