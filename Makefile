@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists setup test loop clean
+.PHONY: all netlists setup test loop fits clean
 
 all: netlists
 
@@ -45,6 +45,18 @@ loop: setup netlists
 	grep -v '^\*' build/loop.log; \
 	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock $(LOOP_RUN) doc/plots/lock_typical.png && \
 	echo "loop: plot in doc/plots/lock_typical.png"; exit $$status
+
+# model bench at each corner; its fits feed the logic's bench. A missed row does not
+# stop the copy, but a run that wrote no fit does, since every run empties its folder.
+fits: setup netlists
+	@mkdir -p model/fits
+	for corner in typical slow fast; do \
+	  signoff sim signoff/patiq.toml model --corner $$corner; \
+	  cp build/signoff/patiq.sim.model/spec/model/$$corner/fit.json model/fits/$$corner.json || exit 1; \
+	  cp build/signoff/patiq.sim.model/spec/model/$$corner/command.log build/model_$$corner.log || exit 1; \
+	  PYTHONPATH=model:bench python3 -m patiq_bench.plots model build/signoff/patiq.sim.model/spec/model/$$corner \
+	    doc/plots/model_$$corner.png || exit 1; \
+	done
 
 clean:
 	rm -rf build
