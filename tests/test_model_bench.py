@@ -48,7 +48,7 @@ def test_tail_amplitudes_fill_every_code():
 def fake_vco_pn(monkeypatch, table):
     module = types.ModuleType("patiq_bench.vco_pn")
     module.phase_noise = lambda session, band, vctrl, tail, kvco=None: table
-    monkeypatch.setitem(sys.modules, "patiq_bench.vco_pn", module)
+    monkeypatch.setattr(model, "vco_pn", module)
 
 
 def test_known_oscillator_table_gives_known_jitter(monkeypatch):

@@ -20,9 +20,11 @@ from patiq.technique import choose
 from patiq.tuning import BANDS, locate
 from patiq.waveform import crossings
 
-from . import technique, tuning
+from patiq.fit import Fit
+
+from . import tank, technique, tuning, vco_pn
+from .logic import cold_start
 from .spice import Session, SimulationError
-from . import tank
 from .tank import code_sources, tank_body
 
 # ---- run plan ----
@@ -46,7 +48,6 @@ TAIL_FILTER_TAU = 1.6e-6         # tail-gate filter, corner below 100 kHz
 BIAS_SETTLE = 3e-6               # bandgap and bias, from the cold-start budget
 AMPLITUDE_TAU = 20e-9            # peak detector, 5 kohm into 54 fF plus the tank's settling
 
-SILENT = (np.array([1e3, 1e9]), np.array([-300.0, -300.0]))
 BIAS_PORTS = ("vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi "
               "vamp vdd vss")
 
@@ -361,7 +362,6 @@ def tuning_table(session, tail):
 
 def oscillator_noise(session, band, vctrl, tail, kvco):
     """The oscillator's phase-noise estimate at the lock point, from the vco_pn bench's function."""
-    from . import vco_pn
     found = vco_pn.phase_noise(session, band, vctrl, tail, kvco=kvco)
     for key in ("offsets_hz", "total_dbc_hz", "carrier_hz"):
         if key not in found:
@@ -540,39 +540,24 @@ def main():
 
     # ---- noise and jitter: the oscillator's estimate comes from the vco_pn bench's function ----
     failed = []
-    try:
-        vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail, slope)
-    except ImportError:
-        failed.append("jitter: patiq_bench.vco_pn is missing, so the oscillator's phase noise is unknown")
-        vco_offsets, vco_dbc = None, None
-    sources = noise.Sources(*(SILENT if vco_offsets is None else (vco_offsets, vco_dbc)), pump_offsets, pump_density,
-                            reset * REFERENCE_HZ, REFERENCE_FLOOR, DIVIDER_FLOOR, OUTPUT_FLOOR, temperature)
+    vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail, slope)
+    sources = noise.Sources(vco_offsets, vco_dbc, pump_offsets, pump_density, reset * REFERENCE_HZ, REFERENCE_FLOOR,
+                            DIVIDER_FLOOR, OUTPUT_FLOOR, temperature)
     found = jitter_figures([(band, loop) for band, _, _, loop, _ in loops], sources)
-    if vco_offsets is None:
-        # the other terms stand without the oscillator's, so the total is left out
-        found = {name: value for name, value in found.items() if name not in ("jitter_ps", "jitter_vco_ps",
-                                                                                  "vco_pn_1mhz_dbc")}
     for name, value in found.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # ---- cold start with the logic's RTL around the fitted plant ----
-    try:
-        from patiq.fit import Fit
-
-        from .logic import cold_start
-    except ImportError:
-        failed.append("coldstart: the fitted plant (patiq.fit) or its cold-start runner (patiq_bench.logic) is missing")
+    found = cold_start(Fit(**fit), session.folder / "coldstart")
+    lock, settled = found.get("lock_s"), found.get("settled_s")
+    if lock is not None:
+        print(f"coldstart_lock_us = {lock * 1e6:.3f}")
+    if settled is not None:
+        print(f"coldstart_settled_us = {settled * 1e6:.3f}")
+    if lock is None or settled is None:
+        failed.append(f"coldstart: no {'lock flag' if lock is None else 'settled phase'} within the run")
     else:
-        found = cold_start(Fit(**fit), session.folder / "coldstart")
-        lock, settled = found.get("lock_s"), found.get("settled_s")
-        if lock is not None:
-            print(f"coldstart_lock_us = {lock * 1e6:.3f}")
-        if settled is not None:
-            print(f"coldstart_settled_us = {settled * 1e6:.3f}")
-        if lock is None or settled is None:
-            failed.append(f"coldstart: no {'lock flag' if lock is None else 'settled phase'} within the run")
-        else:
-            print(f"coldstart_us = {max(lock, settled) * 1e6:.3f}")
+        print(f"coldstart_us = {max(lock, settled) * 1e6:.3f}")
 
     for reason in failed:
         print(f"model: {reason}", file=sys.stderr)
