@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_model_bench.py: model bench helpers, without a simulator
 # ---------------------------------------------------------------------------
-import sys
 import types
 from pathlib import Path
 
