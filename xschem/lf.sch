@@ -27,10 +27,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=C1D model=cap_cmim w=67.05e-6 l=67.05
 C {lab_pin.sym} 0 230 0 1 {name=l9 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 0 290 0 1 {name=l10 sig_type=std_logic lab=vss}
 T {a quarter of C1 at 1.5 fF/um2} 100 220 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=C2 model=cap_cmim w=29.95e-6 l=29.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 420 260 0 0 {name=C2 model=cap_cmim w=15.28e-6 l=15.28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 230 0 1 {name=l11 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 420 290 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {shunt C2, 1.35 pF} 520 220 0 0 0.2 0.2 {}
+T {shunt C2, 0.35 pF: with the varactor node's 1.0 pF the 1.35 pF of the loop budget} 520 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 840 260 0 0 {name=Cw_vctrl model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 840 230 0 1 {name=l13 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 840 290 0 1 {name=l14 sig_type=std_logic lab=vss}

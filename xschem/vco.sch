@@ -424,14 +424,14 @@ C {sg13g2_pr/cap_cpara.sym} 400 4500 0 0 {name=Cw34 model=cparasitic C=1f spicep
 C {lab_pin.sym} 400 4470 0 0 {name=l231 sig_type=std_logic lab=en}
 C {lab_pin.sym} 400 4530 0 0 {name=l232 sig_type=std_logic lab=vss}
 T {en wire, local} 340 4550 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 4800 0 0 {name=RF w=6e-6 l=2.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 4800 0 0 {name=RF w=2e-6 l=2.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 4770 0 0 {name=l233 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 4830 0 0 {name=l234 sig_type=std_logic lab=vvar}
-T {125 ohm, with CF and the varactors a pole near 450 MHz that keeps the varactors' 2f0 current off vctrl} -60 4850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=CF model=cap_cmim w=40.8e-6 l=40.8e-6 m=1 spiceprefix=X}
+T {330 ohm, with CF a pole near 420 MHz that keeps the varactors' 2f0 current off vctrl} -60 4850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 4800 0 0 {name=CF model=cap_cmim w=25.8e-6 l=25.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 4770 0 0 {name=l235 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 400 4830 0 0 {name=l236 sig_type=std_logic lab=vss}
-T {2.5 pF, 2f0 ripple on vvar about 10 mV peak to peak} 340 4850 0 0 0.2 0.2 {}
+T {1.0 pF; it hangs on vctrl below the pole, so it takes 1 pF of the filter's C2} 340 4850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 4800 0 0 {name=Cw35 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 800 4770 0 0 {name=l237 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 4830 0 0 {name=l238 sig_type=std_logic lab=vss}
