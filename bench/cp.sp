@@ -21,6 +21,7 @@ vdn dn 0 0
 vdnb dnb 0 {vdd}
 ven en 0 {vdd}
 vpreset preset 0 0
+ven_pfd en_pfd 0 pwl(0 0 0.5n 0 0.53n {vdd})
 
 * pump under DC test, vctrl held by a source
 vctl vctrl 0 dc 0.575 ac 1
@@ -45,7 +46,7 @@ vfb350 fb350_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {pe
 xrfb350 fb350_src fb350 0 rppd w=2e-6 l=1.54e-6
 xnfb350 fb350_load fb350 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xpfb350 fb350_load fb350 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdet350 ref350 fb350 up350 upb350 dn350 dnb350 vdd 0 pfd
+xdet350 ref350 fb350 en_pfd up350 upb350 dn350 dnb350 vdd 0 pfd
 xrbias350 vdd ibias350 0 rppd w=1e-6 l=115.8e-6
 xphase350 up350 upb350 dn350 dnb350 vdd 0 vmid vhold350 ibias350 vdd 0 cp
 vhold350 vhold350 0 0.35
@@ -58,7 +59,7 @@ vfb450 fb450_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {pe
 xrfb450 fb450_src fb450 0 rppd w=2e-6 l=1.54e-6
 xnfb450 fb450_load fb450 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xpfb450 fb450_load fb450 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdet450 ref450 fb450 up450 upb450 dn450 dnb450 vdd 0 pfd
+xdet450 ref450 fb450 en_pfd up450 upb450 dn450 dnb450 vdd 0 pfd
 xrbias450 vdd ibias450 0 rppd w=1e-6 l=115.8e-6
 xphase450 up450 upb450 dn450 dnb450 vdd 0 vmid vhold450 ibias450 vdd 0 cp
 vhold450 vhold450 0 0.45
@@ -71,7 +72,7 @@ vfb575 fb575_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {pe
 xrfb575 fb575_src fb575 0 rppd w=2e-6 l=1.54e-6
 xnfb575 fb575_load fb575 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xpfb575 fb575_load fb575 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdet575 ref575 fb575 up575 upb575 dn575 dnb575 vdd 0 pfd
+xdet575 ref575 fb575 en_pfd up575 upb575 dn575 dnb575 vdd 0 pfd
 xrbias575 vdd ibias575 0 rppd w=1e-6 l=115.8e-6
 xphase575 up575 upb575 dn575 dnb575 vdd 0 vmid vhold575 ibias575 vdd 0 cp
 vhold575 vhold575 0 0.575
@@ -84,7 +85,7 @@ vfb700 fb700_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {pe
 xrfb700 fb700_src fb700 0 rppd w=2e-6 l=1.54e-6
 xnfb700 fb700_load fb700 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xpfb700 fb700_load fb700 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdet700 ref700 fb700 up700 upb700 dn700 dnb700 vdd 0 pfd
+xdet700 ref700 fb700 en_pfd up700 upb700 dn700 dnb700 vdd 0 pfd
 xrbias700 vdd ibias700 0 rppd w=1e-6 l=115.8e-6
 xphase700 up700 upb700 dn700 dnb700 vdd 0 vmid vhold700 ibias700 vdd 0 cp
 vhold700 vhold700 0 0.70
@@ -97,7 +98,7 @@ vfb800 fb800_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {pe
 xrfb800 fb800_src fb800 0 rppd w=2e-6 l=1.54e-6
 xnfb800 fb800_load fb800 0 0 sg13_lv_nmos w=1u l=0.13u ng=1
 xpfb800 fb800_load fb800 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
-xdet800 ref800 fb800 up800 upb800 dn800 dnb800 vdd 0 pfd
+xdet800 ref800 fb800 en_pfd up800 upb800 dn800 dnb800 vdd 0 pfd
 xrbias800 vdd ibias800 0 rppd w=1e-6 l=115.8e-6
 xphase800 up800 upb800 dn800 dnb800 vdd 0 vmid vhold800 ibias800 vdd 0 cp
 vhold800 vhold800 0 0.80
