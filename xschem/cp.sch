@@ -212,25 +212,25 @@ C {lab_pin.sym} 1280 1330 0 1 {name=l126 sig_type=std_logic lab=vx}
 C {lab_pin.sym} 1240 1300 0 0 {name=l127 sig_type=std_logic lab=preset}
 C {lab_pin.sym} 1280 1300 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {20 um: low resistance while the follower drives the filter} 1360 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=MPGA l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=MPGA l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1270 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1700 1330 0 1 {name=l130 sig_type=std_logic lab=up_main}
 C {lab_pin.sym} 1660 1300 0 0 {name=l131 sig_type=std_logic lab=up}
 C {lab_pin.sym} 1700 1300 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {up stage, NAND with en to the main gate} 1780 1260 0 0 0.2 0.2 {}
+T {up stage, NAND with en to the main gate; pull-up 3 um for a sharp turn-off} 1780 1260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1300 0 0 {name=MPGE l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1270 0 1 {name=l133 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 2120 1330 0 1 {name=l134 sig_type=std_logic lab=up_main}
 C {lab_pin.sym} 2080 1300 0 0 {name=l135 sig_type=std_logic lab=en}
 C {lab_pin.sym} 2120 1300 0 1 {name=l136 sig_type=std_logic lab=vdd}
 T {en low: main switch off, the leg steers to vx} 2200 1260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNGA l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNGA l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 1 {name=l137 sig_type=std_logic lab=up_main}
 C {lab_pin.sym} 20 1590 0 1 {name=l138 sig_type=std_logic lab=upn}
 C {lab_pin.sym} -20 1560 0 0 {name=l139 sig_type=std_logic lab=up}
 C {lab_pin.sym} 20 1560 0 1 {name=l140 sig_type=std_logic lab=vss}
-T {series pull-down, width sets the main gate's fall} 100 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=MNGE l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {series pull-down 6 um: sharp main-gate edges keep the charge flat over vctrl} 100 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1560 0 0 {name=MNGE l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1530 0 1 {name=l141 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 440 1590 0 1 {name=l142 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 400 1560 0 0 {name=l143 sig_type=std_logic lab=en}
@@ -248,40 +248,40 @@ C {lab_pin.sym} 1280 1590 0 1 {name=l150 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1240 1560 0 0 {name=l151 sig_type=std_logic lab=up_main}
 C {lab_pin.sym} 1280 1560 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {second inverter, pull-down} 1360 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1560 0 0 {name=MPGC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1560 0 0 {name=MPGC l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1530 0 1 {name=l153 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1700 1590 0 1 {name=l154 sig_type=std_logic lab=dn_steer}
-C {lab_pin.sym} 1660 1560 0 0 {name=l155 sig_type=std_logic lab=dn}
+C {lab_pin.sym} 1700 1590 0 1 {name=l154 sig_type=std_logic lab=dnp}
+C {lab_pin.sym} 1660 1560 0 0 {name=l155 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 1700 1560 0 1 {name=l156 sig_type=std_logic lab=vdd}
-T {dn stage, NAND with en to the steering gate} 1780 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1560 0 0 {name=MPGF l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1530 0 1 {name=l157 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 2120 1590 0 1 {name=l158 sig_type=std_logic lab=dn_steer}
-C {lab_pin.sym} 2080 1560 0 0 {name=l159 sig_type=std_logic lab=en}
+T {dn stage, NOR of dnb and enb to the main gate: one stage from the latch, like up_main} 1780 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 1560 0 0 {name=MPGF l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1530 0 1 {name=l157 sig_type=std_logic lab=dnp}
+C {lab_pin.sym} 2120 1590 0 1 {name=l158 sig_type=std_logic lab=dn_main}
+C {lab_pin.sym} 2080 1560 0 0 {name=l159 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2120 1560 0 1 {name=l160 sig_type=std_logic lab=vdd}
-T {en low: steering switch on, main switch off} 2200 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNGC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1790 0 1 {name=l161 sig_type=std_logic lab=dn_steer}
-C {lab_pin.sym} 20 1850 0 1 {name=l162 sig_type=std_logic lab=dnn}
-C {lab_pin.sym} -20 1820 0 0 {name=l163 sig_type=std_logic lab=dn}
+T {series pull-up, 8 um each: a rise as sharp as the up NAND fall} 2200 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNGC l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1790 0 1 {name=l161 sig_type=std_logic lab=dn_main}
+C {lab_pin.sym} 20 1850 0 1 {name=l162 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 1820 0 0 {name=l163 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 20 1820 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {series pull-down} 100 1780 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=MNGF l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 440 1790 0 1 {name=l165 sig_type=std_logic lab=dnn}
+T {pull-down 0.75 um: its slower fall trims the dn pulse to the up pulse} 100 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=MNGF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 1790 0 1 {name=l165 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 440 1850 0 1 {name=l166 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 400 1820 0 0 {name=l167 sig_type=std_logic lab=en}
+C {lab_pin.sym} 400 1820 0 0 {name=l167 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 440 1820 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {series pull-down, en} 520 1780 0 0 0.2 0.2 {}
+T {en low: main switch off, the leg steers to vx} 520 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 1820 0 0 {name=MPGD l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 1790 0 1 {name=l169 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 860 1850 0 1 {name=l170 sig_type=std_logic lab=dn_main}
-C {lab_pin.sym} 820 1820 0 0 {name=l171 sig_type=std_logic lab=dn_steer}
+C {lab_pin.sym} 860 1850 0 1 {name=l170 sig_type=std_logic lab=dn_steer}
+C {lab_pin.sym} 820 1820 0 0 {name=l171 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 860 1820 0 1 {name=l172 sig_type=std_logic lab=vdd}
-T {second inverter: the main gate follows the steering gate} 940 1780 0 0 0.2 0.2 {}
+T {second inverter: the steering gate follows the main gate} 940 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 1820 0 0 {name=MNGD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1280 1790 0 1 {name=l173 sig_type=std_logic lab=dn_main}
+C {lab_pin.sym} 1280 1790 0 1 {name=l173 sig_type=std_logic lab=dn_steer}
 C {lab_pin.sym} 1280 1850 0 1 {name=l174 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1240 1820 0 0 {name=l175 sig_type=std_logic lab=dn_steer}
+C {lab_pin.sym} 1240 1820 0 0 {name=l175 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 1280 1820 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {second inverter, pull-down} 1360 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1680 1820 0 0 {name=Cw_ibias model=cparasitic C=5f spiceprefix=X}
@@ -374,8 +374,8 @@ C {lab_pin.sym} 840 3150 0 1 {name=l234 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1260 3120 0 0 {name=Cw_upn model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1260 3090 0 1 {name=l235 sig_type=std_logic lab=upn}
 C {lab_pin.sym} 1260 3150 0 1 {name=l236 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 3120 0 0 {name=Cw_dnn model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1680 3090 0 1 {name=l237 sig_type=std_logic lab=dnn}
+C {sg13g2_pr/cap_cpara.sym} 1680 3120 0 0 {name=Cw_dnp model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1680 3090 0 1 {name=l237 sig_type=std_logic lab=dnp}
 C {lab_pin.sym} 1680 3150 0 1 {name=l238 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 3120 0 0 {name=Cw_en model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 2100 3090 0 1 {name=l239 sig_type=std_logic lab=en}
@@ -386,3 +386,17 @@ C {lab_pin.sym} 0 3410 0 1 {name=l242 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 420 3380 0 0 {name=Cw_vmid model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 420 3350 0 1 {name=l243 sig_type=std_logic lab=vmid}
 C {lab_pin.sym} 420 3410 0 1 {name=l244 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3380 0 0 {name=MPEN l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3350 0 1 {name=l245 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 3410 0 1 {name=l246 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 820 3380 0 0 {name=l247 sig_type=std_logic lab=en}
+C {lab_pin.sym} 860 3380 0 1 {name=l248 sig_type=std_logic lab=vdd}
+T {enb for the dn NOR, static} 940 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3380 0 0 {name=MNEN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3350 0 1 {name=l249 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1280 3410 0 1 {name=l250 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 3380 0 0 {name=l251 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1280 3380 0 1 {name=l252 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1680 3380 0 0 {name=Cw_enb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1680 3350 0 1 {name=l253 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 1680 3410 0 1 {name=l254 sig_type=std_logic lab=vss}
