@@ -37,7 +37,7 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 56
      - 1
    * - ``cp``
-     - 42
+     - 44
      - 1
    * - ``lf``
      - 0
@@ -272,15 +272,19 @@ The pump steers a cascoded source and a cascoded sink of 250 µA each between vc
 with its switch replicas on, carries 62 µA. An amplifier holds the replica's midpoint (rmid) at vctrl by
 setting pbias, the gate of both sources, so the up current equals the sink current at the vctrl of the
 moment. The amplifier's output and rmid are both high-impedance nodes, so a 1 pF Miller capacitor with a
-5 kΩ series resistor from pbias to rmid compensates the loop. Each switch pair is driven by one two-stage
-chain from up or dn. The first stage, a NAND with en, drives one gate of the pair and the second stage
-drives the other gate from it, so the pair crosses within one stage. The up switch (12/0.13 µm) holds
-about 7 fC of channel charge and the dn switch (6/0.13 µm) about 5 fC (W·L·Cox·Vov, estimated), and the
-steering twin of each takes the opposite charge at the same edge.
+5 kΩ series resistor from pbias to rmid compensates the loop. The source's pair is driven from ``up``
+and the sink's pair from ``dnb``, one pump stage each. A NAND of up and en drives the up main gate (up_main), and a NOR of dnb and enb drives
+the dn main gate (dn_main). Each steering gate is an inverter on its main gate, so both pairs turn on
+make-before-break and the timing of each pulse is set by its main gate alone. The main-gate drivers
+are sized for sharp edges (NAND pull-down 6 µm in series, pull-up 3 µm, NOR pull-up 8 µm in series),
+because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.75 µm) trims
+the dn pulse to the up pulse. The up switch (12/0.13 µm) holds about 7 fC of channel charge and the
+dn switch (6/0.13 µm) about 5 fC (W·L·Cox·Vov, estimated), and the steering twin of each takes the
+opposite charge at the same edge.
 
-With en low the NAND stages turn both main switches off and both steering switches on, pbias is pulled
-to vdd and the sink's enable device, which sits below its cascode, opens. No enable device is in series
-with vctrl. Preset connects the follower's input to vmid and its output to vctrl. The cell has 42
+With en low the NAND and NOR stages turn both main switches off and both steering switches on, pbias
+is pulled to vdd and the sink's enable device, which sits below its cascode, opens. No enable device is in series
+with vctrl. Preset connects the follower's input to vmid and its output to vctrl. The cell has 44
 MOSFETs. Its static current, taken from the bias currents (250 µA pump, 62 µA replica, 180 µA
 follower, 4 µA amplifier and the 25 µA bias diode), is about 0.52 mA, or 0.62 mW at 1.2 V. This power
 is an estimate and was not simulated on its own.
@@ -324,13 +328,13 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
      - 2.6 to 3.2
      - 8.0 to 9.7
    * - Charge a cycle in phase at 0.35, 0.45, 0.575, 0.70, 0.80 V (fC)
-     - 4.08, 1.01, −0.82, −0.50, 0.60
-     - 4.47, 2.35, 0.86, 0.92, −0.84
-     - 4.57, 0.89, −1.38, −1.31, −0.06
+     - 0.47, −0.19, 0.73, 1.08, 0.93
+     - 0.27, 0.25, 0.51, 0.03, −2.86
+     - 1.32, −0.71, 0.43, 1.44, 1.81
    * - charge_in_phase_ps (worst charge over the bench's Icp)
-     - 14.8
-     - 20.9
-     - 13.2
+     - 3.93
+     - 13.4
+     - 5.23
    * - Filter R, C1, C2
      - 8.00 kΩ, 27.0 pF, 1.37 pF
      - 8.96 kΩ, 29.8 pF, 1.51 pF
@@ -341,16 +345,24 @@ amplifier responds to the difference of its inputs alone. The charge in phase is
 from identical drivers (a pulse source with 30 ps edges behind 200 Ω of rppd, each node also loading an
 inverter) through the present ``pfd`` cell, with vctrl held by a source, over cycles 4 to 7 between
 mid-cycle points. It is divided by the Icp of the same run (275, 214 and 347 µA, since the bench's bias
-resistor gives 27.3, 22.6 and 33.2 µA into ibias).
+resistor gives 27.3, 22.6 and 33.2 µA into ibias). Each detector's en rises at 0.5 ns, before the
+first input edge. The bench takes 5.3 to 5.7 CPU minutes a corner.
 
-The row ``pump_phase_charge`` (3 ps) is not met. Above 0.45 V the charge stays within 1.4 fC at typical
-and fast (about 5 ps), but at 0.35 V every corner gives about +4.5 fC. The up main gate is one stage from
-up and the dn main gate two stages from dn, so the crossing of the two pairs depends on the driver sizes,
-and widening the series pull-down of the up NAND from 2 to 4 µm moved the charge at 0.575 V by
-about 11 fC (typical). The NMOS cascode is
-close to the edge of saturation at 0.35 V. The present PFD's complementary outputs lead its true outputs
-by about 60 ps, so the chains take up and dn alone, and upb and dnb carry only their wire load. The PFD's
-reset pulse was taken with the PFD driven from pulse sources behind 200 Ω (ref) and 1 kΩ (fb).
+The row ``pump_phase_charge`` (3 ps) is not met. The charge is within 1.1 fC at typical and 1.8 fC at
+fast over the whole window, but at slow it falls to −2.9 fC at 0.80 V, where the supply is 1.14 V and
+the dn switch has little gate drive left above vctrl. Part of the remaining charge is deliberate. With
+ref and fb from identical drivers the pump gives about +0.5 to +0.8 fC at 0.575 V, which cancels the
+detector's response to the slower TSPC edge in the row ``pfd_zero`` (section 4.1). A pump that met
+this row at 0.575 V would move the zero of ``pfd_zero`` by about 3 ps.
+
+In the earlier driver arrangement the up main gate was one stage from up and the dn main gate two
+stages from dn, behind the dn steering gate. The sink therefore turned on break-before-make, and the
+charge at 0.575 V moved by about 11 fC when one series pull-down of the up NAND was widened from 2 to
+4 µm (typical). With the weak main-gate drivers of that arrangement the charge also varied by about
+3 fC across the window at typical. Sharp main-gate edges bring that variation to 0.5 fC at typical in
+side decks of one detector and pump at 0.35, 0.575 and 0.80 V (the bench's five points spread 1.3 fC). The trim remains steep, since the
+NOR pull-down at 0.7, 0.75 and 0.8 µm gives −0.2, +0.8 and +1.7 fC at 0.575 V (typical, same side
+decks).
 
 4.1 Phase detector
 ------------------
@@ -369,11 +381,13 @@ this is why the first inverter's output clocks it and why the cell needs more th
 
 The bench ``pfd`` (``bench/pfd.sp``) has two parts. Part 1 drives three detectors, each loaded by a
 ``cp``, from pulse sources behind 100 Ω with 30 ps edges: in phase, ref 200 ps ahead and ref 200 ps
-behind. Part 2 drives nine detectors, each with its ``cp`` and vctrl held by a source, with fb from a
-``tspc_div2`` stage clocked at 500 MHz behind 100 Ω and ref from a pulse source behind 100 Ω (30 ps
-edges). A first run finds fb_buf's edge; the reference then steps from 40 ps ahead to 40 ps behind in
-10 ps steps, measured between ``ref_buf`` and ``fb_buf``. The charge is taken over the third and fourth
-reference cycles (9 to 17 ns), and the zero crossing is interpolated at vctrl 0.575, 0.40 and 0.75 V.
+behind. Part 2 drives three detectors, each with its ``cp`` and vctrl held at 0.575 V by a source, with
+fb from a ``tspc_div2`` stage clocked at 500 MHz behind 100 Ω and ref from a pulse source behind 100 Ω
+(30 ps edges). A first run finds fb_buf's edge, and a second run places ref 20 ps ahead, level and
+20 ps behind, measured between ``ref_buf`` and ``fb_buf``. The charge is taken over the third and
+fourth reference cycles (9 to 17 ns), and a least-squares line through the three points gives the zero
+crossing. The bench takes 4.3 to 4.6 CPU minutes a corner. The charge in phase at other vctrl is the
+pump bench's.
 
 .. list-table::
    :header-rows: 1
@@ -383,32 +397,41 @@ reference cycles (9 to 17 ns), and the zero crossing is interpolated at vctrl 0.
      - slow
      - fast
    * - reset_ps: rb low in phase, row ``pfd_reset`` (80 to 150 ps)
-     - 159.0
-     - 227.1
-     - 114.1
+     - 159.1
+     - 227.2
+     - 114.2
    * - min_up_ps, min_dn_ps: output pulses in phase, into the pump
-     - 292.1, 290.3
-     - 415.4, 413.4
-     - 214.5, 213.2
+     - 291.1, 290.6
+     - 414.2, 413.2
+     - 214.5, 213.6
    * - lead_up_ps, lead_dn_ps: ref 200 ps ahead
-     - 477.4, 272.4
-     - 595.1, 389.6
-     - 404.1, 200.0
+     - 475.7, 272.3
+     - 592.9, 388.8
+     - 403.6, 200.2
    * - lag_up_ps, lag_dn_ps: ref 200 ps behind
-     - 264.6, 464.0
-     - 377.7, 577.0
-     - 194.2, 393.9
+     - 264.5, 464.9
+     - 377.6, 577.6
+     - 194.8, 394.8
+   * - updn_balance_ps: up minus dn in phase, over vdd
+     - −1.75
+     - −1.95
+     - −0.35
    * - pfd_power_mw, in phase, pump loads (budget 0.3 mW)
-     - 0.150
-     - 0.133
-     - 0.169
-   * - en_glitch_mv: largest up or dn from en low through its release with both inputs high
-     - 78
-     - 72
-     - 102
+     - 0.140
+     - 0.125
+     - 0.158
+   * - en_glitch_mv: largest up or dn from 0 to 4.9 ns, en low until 2.5 ns
+     - 381
+     - 333
+     - 464
 
-The zero-charge sweep of the bench (part 2, fb from the TSPC stage, vctrl 0.575 V) is linear over
-±40 ps, so the outputs switch the pump fully:
+The largest en_glitch_mv value falls at 1.2 ns, when both inputs rise while en is still low, and not at
+the release of en. While en is low ``d`` is high, so the input's rising edge sets ``c`` one gate
+before ``b`` falls, and ``upb`` dips for that gate delay. The pump of the bench has en high
+throughout. The figure is a maximum over the whole interval, so it does not show the output after the
+release of en on its own.
+
+The zero-charge sweep (part 2, fb from the TSPC stage, vctrl 0.575 V) is linear over ±20 ps:
 
 .. list-table::
    :header-rows: 1
@@ -418,29 +441,32 @@ The zero-charge sweep of the bench (part 2, fb from the TSPC stage, vctrl 0.575 
      - slow
      - fast
    * - zero_offset_ps: fb_buf − ref_buf at zero charge, row ``pfd_zero`` (±5 ps)
-     - +8.0
-     - +12.8
-     - +2.4
-   * - input_zero_offset_575_ps: the same at the cell's own inputs
-     - −4.5
-     - −7.7
-     - −3.9
-   * - q_575_4_fc: charge a cycle at zero offset
-     - −2.03
-     - −2.52
-     - −0.79
-   * - slope_575_fc_ps (Icp is 0.25 fC/ps)
-     - 0.254
-     - 0.198
-     - 0.327
+     - −1.39
+     - −1.02
+     - −0.74
+   * - input_zero_offset_ps: the same at the cell's own inputs
+     - −13.9
+     - −21.4
+     - −7.0
+   * - q_1_fc: charge a cycle at zero offset
+     - 0.38
+     - 0.21
+     - 0.24
+   * - slope_fc_ps (Icp is 0.25 fC/ps)
+     - 0.278
+     - 0.211
+     - 0.353
+   * - fit_residual_fc: largest distance of a point from the line
+     - 0.008
+     - 0.002
+     - 0.019
 
-The miss is the pump's, not the detector's. An own deck (same netlists, ref and fb from pulse sources
-behind 100 Ω with 30 ps edges, each detector loaded by a ``cp`` at 0.575 V, offsets −10, 0 and +10 ps at
-the buffered nets, one whole late cycle) integrates up minus dn over vdd: the detector's outputs balance
-at −1.6, −1.8 and −1.5 ps (typical, slow, fast), while the pump's charge crosses zero at +7.8, +11.3
-and +2.3 ps in the same runs. With balanced pulses the pump delivers about 2 fC more dn than up charge a
-cycle at 0.575 V (8 to 13 ps of Icp at typical and slow). The rows at vctrl 0.40 and 0.75 V are printed
-by the same bench (``zero_offset_400_ps``, ``zero_offset_750_ps``).
+The zero at the buffered nets and the zero at the cell's inputs differ by 12.5 ps at typical because
+fb arrives from the TSPC stage with a slower edge than ref. The flip-flops are clocked by the first
+inverter's output, and the second inverter, whose output is ``fb_buf``, turns the slower edge into a
+later crossing. The pump is trimmed for this. With ref and fb from identical drivers the pump gives
+about +0.8 fC a cycle at 0.575 V (table of section 4), which is the charge that cancels the buffers'
+share at the TSPC edge.
 
 Before the output stage was strengthened (A gate 3/2 µm, output inverters 3/1.5 µm) the outputs did not
 reach full swing in phase (up peaked at 1.01 V), the pump's charge slope was 0.88 fC/ps (3.5 times Icp)
