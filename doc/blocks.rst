@@ -362,7 +362,9 @@ charge at 0.575 V moved by about 11 fC when one series pull-down of the up NAND 
 3 fC across the window at typical. Sharp main-gate edges bring that variation to 0.5 fC at typical in
 side decks of one detector and pump at 0.35, 0.575 and 0.80 V (the bench's five points spread 1.3 fC). The trim remains steep, since the
 NOR pull-down at 0.7, 0.75 and 0.8 µm gives −0.2, +0.8 and +1.7 fC at 0.575 V (typical, same side
-decks).
+decks). Wider up switches and their twins lift the slow corner at 0.80 V (16 µm with a 4/2 µm up
+steering inverter gives −0.9 fC there) but raise typical at 0.80 V to +2.6 fC in the same side decks,
+so they were not taken.
 
 4.1 Phase detector
 ------------------
