@@ -53,7 +53,7 @@ C {lab_pin.sym} 2080 0 0 0 {name=l23 sig_type=std_logic lab=dn_steer}
 C {lab_pin.sym} 2120 0 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {steering twin of MNSW} 2200 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPS l=0.5u w=160u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 230 0 1 {name=l25 sig_type=std_logic lab=xps}
 C {lab_pin.sym} 20 290 0 1 {name=l26 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -20 260 0 0 {name=l27 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 260 0 1 {name=l28 sig_type=std_logic lab=vdd}
@@ -77,7 +77,7 @@ C {lab_pin.sym} 1240 260 0 0 {name=l39 sig_type=std_logic lab=up_steer}
 C {lab_pin.sym} 1280 260 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {steering twin of MPSW} 1360 220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MPSR l=0.5u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 1 {name=l41 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1700 230 0 1 {name=l41 sig_type=std_logic lab=rxps}
 C {lab_pin.sym} 1700 290 0 1 {name=l42 sig_type=std_logic lab=rxp}
 C {lab_pin.sym} 1660 260 0 0 {name=l43 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1700 260 0 1 {name=l44 sig_type=std_logic lab=vdd}
@@ -109,9 +109,9 @@ T {replica cascode, 1/4 of MNC} 940 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 520 0 0 {name=MNER l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 490 0 1 {name=l61 sig_type=std_logic lab=rxe}
 C {lab_pin.sym} 1280 550 0 1 {name=l62 sig_type=std_logic lab=rxn}
-C {lab_pin.sym} 1240 520 0 0 {name=l63 sig_type=std_logic lab=en}
+C {lab_pin.sym} 1240 520 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 520 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {replica enable, one finger of MNE} 1360 480 0 0 0.2 0.2 {}
+T {one finger of MNE, held on: the replica loop keeps regulating while the pump is off} 1360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNSR l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 1 {name=l65 sig_type=std_logic lab=rxn}
 C {lab_pin.sym} 1700 550 0 1 {name=l66 sig_type=std_logic lab=vss}
@@ -156,12 +156,6 @@ C {sg13g2_pr/cap_cmim.sym} 2100 780 0 0 {name=CC model=cap_cmim w=26e-6 l=26e-6 
 C {lab_pin.sym} 2100 750 0 1 {name=l91 sig_type=std_logic lab=zc}
 C {lab_pin.sym} 2100 810 0 1 {name=l92 sig_type=std_logic lab=rmid}
 T {Miller capacitor, 1 pF: pbias and rmid are both high impedance} 2200 740 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1040 0 0 {name=MPU l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l93 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 20 1070 0 1 {name=l94 sig_type=std_logic lab=pbias}
-C {lab_pin.sym} -20 1040 0 0 {name=l95 sig_type=std_logic lab=en}
-C {lab_pin.sym} 20 1040 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {en low: pbias to vdd, sources off} 100 1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1040 0 0 {name=MA1 l=2u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1010 0 1 {name=l97 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 440 1070 0 1 {name=l98 sig_type=std_logic lab=tail}
@@ -400,3 +394,27 @@ C {lab_pin.sym} 1280 3380 0 1 {name=l252 sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1680 3380 0 0 {name=Cw_enb model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1680 3350 0 1 {name=l253 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 1680 3410 0 1 {name=l254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MPE l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 3670 0 1 {name=l300 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 3730 0 1 {name=l301 sig_type=std_logic lab=xps}
+C {lab_pin.sym} -20 3700 0 0 {name=l302 sig_type=std_logic lab=enb}
+C {lab_pin.sym} 20 3700 0 1 {name=l303 sig_type=std_logic lab=vdd}
+T {source enable above MPS, 8 mV at Icp; en low opens the source leg while pbias stays regulated} 100 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 3700 0 0 {name=MPER l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 3670 0 1 {name=l304 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 440 3730 0 1 {name=l305 sig_type=std_logic lab=rxps}
+C {lab_pin.sym} 400 3700 0 0 {name=l306 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 440 3700 0 1 {name=l307 sig_type=std_logic lab=vdd}
+T {replica twin of MPE, 1/4, always on} 520 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 3700 0 0 {name=CVM model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1680 3670 0 1 {name=l316 sig_type=std_logic lab=vmid}
+C {lab_pin.sym} 1680 3730 0 1 {name=l317 sig_type=std_logic lab=vss}
+T {2 pF on vmid: the cascode gates' switching kicks would otherwise move the bias string's vmid} 1780 3660 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 3960 0 0 {name=Cw_xps model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 3930 0 1 {name=l318 sig_type=std_logic lab=xps}
+C {lab_pin.sym} 0 3990 0 1 {name=l319 sig_type=std_logic lab=vss}
+T {wire estimate} 100 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 420 3960 0 0 {name=Cw_rxps model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 420 3930 0 1 {name=l320 sig_type=std_logic lab=rxps}
+C {lab_pin.sym} 420 3990 0 1 {name=l321 sig_type=std_logic lab=vss}
+T {wire estimate} 520 3920 0 0 0.2 0.2 {}
