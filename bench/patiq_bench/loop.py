@@ -11,11 +11,12 @@ from pathlib import Path
 
 import numpy as np
 
-from patiq import lockmeas
+from patiq import lockmeas, operating, response
 from patiq.loopgain import Loop
 from patiq.waveform import crossings
 
 from . import technique, tuning
+from .model import filter_values, pump_and_bias, varactor_node
 from .spice import LEVELS, Session, SimulationError
 
 # ---- run plan ----
@@ -23,11 +24,11 @@ REFERENCE_HZ = 250e6
 DIVIDE = 32
 PHASE_ERROR = 100e-12        # reference lags fb at the first counted edge
 STEP = 2.5e-12               # 50 steps of an 8 GHz cycle
-RUN = 550e-9
+SETTLE_BOUND = 2e-12         # the model's error within 2 % of the step, then the hold window
+LONGEST_RUN = 550e-9
 FREE_RUN = 6e-9              # long enough for fb's first edge
 ENABLE = 1e-9                # pump_en rises here
 HOLD_CYCLES = 20
-ICP_CODE = 4
 AMP_CODE = 8
 LEVEL_FILES = ("div16.spice", "div4.spice", "outputs.spice", "core.spice")
 
@@ -40,7 +41,7 @@ def bits(code, width):
     return [(code >> k) & 1 for k in reversed(range(width))]
 
 
-def code_sources(vdd, band, tail, icp=ICP_CODE, amp=AMP_CODE):
+def code_sources(vdd, band, tail, icp, amp=AMP_CODE):
     lines = []
     for name, code, width in (("band", band, 4), ("tail", tail, 5), ("icp", icp, 3), ("amp", amp, 4)):
         for index, bit in zip(reversed(range(width)), bits(code, width)):
@@ -48,7 +49,7 @@ def code_sources(vdd, band, tail, icp=ICP_CODE, amp=AMP_CODE):
     return lines
 
 
-def deck_body(vdd, band, tail, vctrl, ref_start, stop, kicks):
+def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
     """The loop: core, reference through 100 ohm with 30 ps edges, outputs loaded with 50 fF.
 
     pump_en rises 1 ns in, before fb's first edge, so the PFD starts reset and no node of its
@@ -66,7 +67,7 @@ def deck_body(vdd, band, tail, vctrl, ref_start, stop, kicks):
         "vosc osc_en 0 {vdd}",
         "vsettle settle 0 0",
         "vpreset preset 0 0",
-        *code_sources(vdd, band, tail),
+        *code_sources(vdd, band, tail, icp),
         "xcore ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi"
         " band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]"
         " icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] osc_en settle pump_en preset vdd vss patiq_core",
@@ -132,15 +133,30 @@ def main():
     stage("band and vctrl at 32 x 250 MHz")
     point = tuning.operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
-    icp = pump_current(session, vctrl)
-    loop = Loop(icp, kvco)
+    stage("pump, filter and varactor node at the lock point")
+    code = operating.icp_code(band)
+    icp = pump_and_bias(session, vctrl)["icp"][code]
+    r, c1, c2 = filter_values(session)
+    port_c, pole = varactor_node(session, band, tail, vctrl)
+    loop = Loop(icp, kvco, r, c1, c2, DIVIDE, pole, port_c)
+
+    # the run lasts until the model has settled, then the hold window
+    cycles = int(LONGEST_RUN * REFERENCE_HZ)
+    predicted = response.edge_errors(loop, -PHASE_ERROR, cycles)
+    settled = response.settling(predicted, SETTLE_BOUND)
+    if settled is None:
+        raise SimulationError(f"the model does not settle within {LONGEST_RUN * 1e9:.0f} ns")
+    run = np.ceil((FREE_RUN + settled + HOLD_CYCLES / REFERENCE_HZ) / 10e-9) * 10e-9
+
     print(f"tail_code = {tail}")
     print(f"band_code = {band}")
+    print(f"icp_code = {code}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {icp * 1e6:.2f}")
     print(f"loop_bw_mhz = {loop.bandwidth() / 1e6:.3f}")
     print(f"loop_pm_deg = {loop.phase_margin():.2f}")
+    print(f"model_settle_ns = {settled * 1e9:.1f}")
 
     # A noiseless deck holds a balanced tank and divider, so both get a small split.
     kicks = [f"v(xcore.tankp)={vdd + 0.05:.3f}", f"v(xcore.tankn)={vdd - 0.05:.3f}",
@@ -149,7 +165,7 @@ def main():
     # ---- same deck with the reference held low: where fb's first edge falls ----
     # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR.
     stage("free run to fb's first edge")
-    ahead = session.transient("loop_free", deck_body(vdd, band, tail, vctrl, None, FREE_RUN, kicks), FREE_RUN,
+    ahead = session.transient("loop_free", deck_body(vdd, band, tail, code, vctrl, None, FREE_RUN, kicks), FREE_RUN,
                               probes=(FB,))
     edges = fb_edges(ahead, vdd)
     edges = edges[edges > ENABLE]
@@ -158,9 +174,9 @@ def main():
     ref_start = edges[0] + PHASE_ERROR
 
     # ---- closed loop ----
-    stage(f"closed loop, {RUN * 1e9:.0f} ns at {STEP * 1e12:.1f} ps steps")
+    stage(f"closed loop, {run * 1e9:.0f} ns at {STEP * 1e12:.1f} ps steps")
     begun = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = session.transient("loop_closed", deck_body(vdd, band, tail, vctrl, ref_start, RUN, kicks), RUN,
+    result = session.transient("loop_closed", deck_body(vdd, band, tail, code, vctrl, ref_start, run, kicks), run,
                                probes=("v(ref)", "v(fb)", REF, FB, "v(vctrl)", "i(vdd)"), report=progress)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begun
     data = result.vectors
@@ -176,50 +192,30 @@ def main():
     settle = lockmeas.settling_time(times, errors, 10e-12)
     slope = lockmeas.drift(times, errors, HOLD_CYCLES)
 
+    # model against transistors: the same step about the static error, edge by edge
+    static = float(np.mean(errors[-HOLD_CYCLES:]))
+    step = float(errors[0] - static)
+    model = response.edge_errors(loop, step, errors.size) + static
+    np.savetxt(session.folder / "step_model.dat", np.column_stack([times, errors, model]),
+               header="ref_edge_s transistor_error_s model_error_s")
+
     print(f"mosfets = {count_mosfets([session.netlist, *(LEVELS / name for name in LEVEL_FILES)])}")
-    print(f"sim_ns = {RUN * 1e9:.0f}")
+    print(f"sim_ns = {run * 1e9:.0f}")
     print(f"steps = {data['time'].size}")
     print(f"cpu_s = {cpu:.0f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
-    print(f"static_error_ps = {np.mean(errors[-HOLD_CYCLES:]) * 1e12:.2f}")
+    print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"drift_ps_per_cycle = {slope / REFERENCE_HZ * 1e12:.4f}")
     print(f"input_static_error_ps = {np.mean(outer[-HOLD_CYCLES:]) * 1e12:.2f}")
     if settle is not None:
         print(f"settle_ns = {(settle - ref_start) * 1e9:.1f}")
     print(f"hold_error_ps = {hold * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
+    print(f"step_mismatch_pct = {response.step_mismatch_pct(errors, model, step):.2f}")
 
 
 def progress(now, stop):
     print(f"* loop: {now * 1e9:5.0f} of {stop * 1e9:.0f} ns simulated", flush=True)
-
-
-def pump_current(session, vctrl):
-    """Icp through the bias block: up held on, vctrl held at its lock value, current into vctrl."""
-    vdd = session.vdd
-    body = "\n".join([
-        "vdd vdd 0 {vdd}",
-        "vss vss 0 0",
-        *[line for line in code_sources(vdd, 0, 0) if line.startswith(("vicp", "vamp"))],
-        "xbandgap vbg vdd vdd vss bandgap",
-        "xbias vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi vamp vdd vss bias",
-        "xvco_load ibias_vco ibias_vco vss vss sg13_lv_nmos w=8u l=0.5u ng=4 m=1",
-        "xcml_load ibias_cml ibias_cml vss vss sg13_lv_nmos w=1u l=1u ng=1 m=1",
-        f"vup up 0 {vdd:g}", "vupb upb 0 0", "vdn dn 0 0", f"vdnb dnb 0 {vdd:g}",
-        f"ven en 0 {vdd:g}", "vpre preset 0 0",
-        "xcp up upb dn dnb en preset vmid vctrl ibias_cp vdd vss cp",
-        f"vhold vctrl 0 {vctrl:.4f}",
-        ".op",
-    ])
-    result = session.run("pump_current", body, commands=("print i(vhold)",))
-    match = re.search(r"(?m)^i\(vhold\)\s*=\s*(\S+)", result.log)
-    if not match:
-        raise SimulationError("the pump current run printed no i(vhold)")
-    # ngspice counts a source's current from its + node through it, so the up current reads positive
-    current = float(match[1])
-    if not current > 0:
-        raise SimulationError(f"the pump sources {current:g} A with up on")
-    return current
 
 
 if __name__ == "__main__":

@@ -11,11 +11,11 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from patiq import spur
+from patiq import operating, spur
 from patiq.waveform import MeasurementError, crossings
 
 from . import spice
-from .loop import AMP_CODE, ICP_CODE, code_sources
+from .loop import AMP_CODE, code_sources
 from .technique import _netlist_text, _statements, choose_tail_code
 from .tuning import operating_point, tone
 from .vco_pn import topology
@@ -90,7 +90,7 @@ def deck_body(text, vdd, band, vctrl, ref_delay, stop, topo):
         "vss vss 0 0",
         f"von on 0 {vdd:g}",
         "voff off 0 0",
-        *code_sources(vdd, band, 0, ICP_CODE, AMP_CODE),
+        *code_sources(vdd, band, 0, operating.icp_code(band), AMP_CODE),
         "",
         "* bias",
         instance(text, "bandgap", "xbandgap", {"vbg": "vbg", "en": "vdd", **vss}),
