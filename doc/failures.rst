@@ -38,6 +38,34 @@ its fix. Figures come from schematic runs at the named corner.
    * - The technique bench hung ngspice at the fast corner, code 3.
      - The probe sources in series with the pair together with an initial condition across the coil.
      - A 200 fC current kick across the tank replaces the initial condition there.
+   * - The threshold replica could not sit at the first cut's varactor bias.
+     - The first cut held the varactors about 0.625 V above vctrl at vmid. With vmid fixed at 0.575 V a
+       replica would need a 1.18 to 1.2 V output, which no current source delivers at 1.14 V.
+     - The replica runs at its own weak-inversion bias (vgb 0.91 to 0.98 V), and the varactors were
+       widened to 34 µm and AC-coupled through 486 fF to keep the band coverage.
+   * - The tail filter moved the budget's choice to the DAC's top code at every corner.
+     - With the tail gates filtered the tail term fell 10 dB or more below the tank term, so the least
+       sum fell with amplitude up to the top code.
+     - The choice is bounded by the oscillator's 7 mW power share, which leaves 16 or more codes of trim
+       reserve (row tail_reserve).
+   * - The ISF from 32 kicks scattered by 18 % of Γ_rms (typical).
+     - One period was fitted to the whole run, but the carrier drifts by about 1e-5 over 70 ns as the
+       tail settles, which moves the phase as much as a kick does.
+     - One offset per stretch between kicks plus a cubic in the cycle count for period and drift. The
+       scatter fell to 1.5 to 3.3 %.
+   * - Tail upconversion only 1.3 to 2.9 dB below the total at 1 MHz (first-cut oscillator).
+     - The flicker of the enable switch and the mirror diode reached every tail device through a gate RC
+       with a corner near 10 MHz.
+     - The tail-gate filter below 100 kHz. On the repaired oscillator the bench gives 7.05 dB at slow.
+   * - The budget's tail term read 20 dB low at slow.
+     - It counts only the varactors' K_am/pm at mid band, while frequency pushing at the 8 GHz point is
+       3.3 MHz/mA.
+     - None in the budget. The oscillator's phase-noise bench (vco_pn) gives the figure for the row.
+   * - The phase margin fell to 45 to 47° with the 125 Ω and 2.5 pF varactor node (model bench).
+     - The node's capacitor hangs on vctrl below its pole, nearly three times C2, so C1/C2 fell to about
+       7.
+     - The node is 330 Ω and 1.0 pF (pole 370 to 470 MHz over the corners) and the filter's own C2 is
+       0.35 pF, so the two make up the 1.35 pF of the loop budget.
 
 2 Dividers and output buffers
 =============================
@@ -114,6 +142,64 @@ its fix. Figures come from schematic runs at the named corner.
      - Each up-side gate now has its own inverter, and a copy of the enable device sits in the steering
        path. The charge in phase fell to −0.6 fC (about 2 ps). At vctrl = 0.38 V it is still +4.3 fC
        (about 17 ps).
+   * - The replica-biased pump's amplifier pinned pbias at 0.03 V.
+     - The PMOS cascode, with its gate at vmid, has at most vdd − vmid of gate drive, and at W/L 80 it
+       carried a few µA.
+     - Cascode at W/L 640 (L 0.25 µm).
+   * - Icp was 81 % of its target.
+     - At L 0.25 to 0.5 µm the NMOS cascode needs 0.43 V of gate drive, leaving the sink 0.13 V.
+     - A 1 µm-long cascode, a wider sink and a bias diode of 7.1 µm.
+   * - Up and dn were 2.7 % apart at slow, 0.80 V.
+     - The amplifier could not pull pbias below its own tail node, the source sat in triode at 0.08 V,
+       and the switch replicas had narrower fingers.
+     - Source W/L 320, cascode W/L 640 and a quarter-size replica with equal fingers (0.12 %).
+   * - Leakage was 20 to 45 nA at slow with en low and up high.
+     - The short-channel PMOS cascode leaked through the closed up switch.
+     - en acts through the switch drivers and holds the main switches open (0.9 nA).
+   * - Preset missed vmid by 13 mV at slow.
+     - The follower's 90 µA tail gave too much output resistance in series with the filter's R·C1.
+     - A 180 µA tail, a 48/2 µm mirror and a 20 µm preset switch (6.2 mV).
+   * - The in-phase charge was 47 ps worth of Icp at first.
+     - upb led up by 60 ps, so both PMOS switches were off at the crossing, and the 0.2 V jump of the
+       source node went into vctrl.
+     - One driver chain per switch pair, and cascodes with smaller drains.
+   * - A net named gnd was silently tied to ground.
+     - ngspice treats gnd as node 0.
+     - Renamed dn_steer.
+   * - The NAND-latch PFD needed 56 MOSFETs against 44.
+     - A search of NAND networks found no resettable flip-flop with D tied high in three gates, and with
+       four gates only one that is clocked by the inverted input.
+     - The first inverter of each input buffer clocks the flip-flop. The count is over the plan's budget
+       and is recorded.
+   * - The PFD's reset pulse is 159, 227 and 114 ps (typical, slow, fast) against 80 to 150 ps.
+     - The three-gate reset loop spreads 2.0 times from fast to slow, while the window allows 1.88.
+       Forty sizings were tried, and a series rppd cuts the spread to 1.6 only by making the loop 190 ps
+       long.
+     - Open (row pfd_reset pending). A delay that spreads less than gate delay is needed in the loop.
+   * - Before the PFD's output stage was strengthened its outputs did not reach full swing in phase.
+     - Weak output inverters left up at 1.01 V in phase, so the pump's charge slope was 3.5 times Icp.
+     - Output inverters of 3/1.5 µm and a 3/2 µm gate ahead of them.
+   * - The pump bench stopped with Too few parameters for subcircuit type pfd.
+     - The PFD gained an en port and the bench's detectors kept eight connections.
+     - Each detector takes en from a source that rises before the first input edge.
+   * - The zero-charge offset was +8.0, +12.8 and +2.4 ps and the charge in phase 14.8, 20.9 and 13.2 ps
+       worth of Icp.
+     - The dn main gate sat two stages from dn, so the sink turned on break-before-make and the balance
+       rested on driver sizes (11 fC for one 2 to 4 µm change), and weak main-gate drivers let each
+       crossing follow vctrl.
+     - A NOR of dnb and enb drives the dn main gate, an inverter after each main gate drives its
+       steering gate, the main-gate drivers are sharp, and the NOR's pull-down trims the balance.
+   * - The PFD bench took about 30 CPU minutes a corner.
+     - Nine detectors with pumps were run at three vctrl.
+     - Three offsets with a least-squares line at vctrl 0.575 V (4.3 to 4.6 CPU minutes).
+   * - The closed loop on the repaired cells drifted away instead of locking at typical and fast (vctrl
+       from 0.64 to 0.15 V in 300 ns).
+     - With en low the pump pulled pbias to vdd and opened the replica's sink, so after en rose its
+       amplifier (3.5 µA into about 2 pF) slewed pbias for hundreds of ns and the source leg delivered
+       too little. The cascode gates' kicks also took the bias string's vmid down to 0.39 V.
+     - The replica runs whatever en does, en opens the source leg above the source device (with a
+       replica twin), and 2 pF holds vmid at the cascode gates. The in-phase balance moved by about −2.5
+       fC, and the dn drive's pull-down was widened from 0.75 to 0.95 µm to trim it back.
 
 4 Reference and bias
 ====================
@@ -147,6 +233,14 @@ its fix. Figures come from schematic runs at the named corner.
    * - Comparator offset sigma of 13 mV at high common mode.
      - A strong tail let the input pair run at high overdrive.
      - A long tail, giving 4.4 mV sigma (8 samples).
+   * - The comparator's offset sigma was 4.4 mV at high common mode (8 samples, typical).
+     - Its 4 µm² input pair alone gave about 2.8 mV of sigma, and short latch devices added their own.
+     - An 8 µm² pair on a static tail, which builds a difference on the latch nodes before the latch
+       engages. The worst mean ± 3σ is 0.85 ± 6.4 mV (slow, 12 samples).
+   * - The comparator took 29.2 fC from vctrl on each evaluation (110 mV·ns, a sideband near −26 dBc).
+     - Its clocked tail dragged the pair's common source toward ground, and that coupled through the
+       gate capacitance. The first loop deck left the comparators out, so no loop run showed it.
+     - A static tail and a 200 ns rppd and MIM filter at each input (0.23 fC and 1.1 mV·ns at typical).
 
 5 Loop bench
 ============
@@ -179,3 +273,42 @@ its fix. Figures come from schematic runs at the named corner.
      - fb edges before the first reference edge had left dn set.
      - The pump runs from time zero and the first reference edge is placed 100 ps after fb's first edge,
        found from the same deck with the reference held low.
+
+6 Logic
+=======
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - A 4 % reference jump in lock never raised lol.
+     - vctrl crossed vlo within about 100 ns, the window trip stepped the band and disarmed lol, and the
+       loop then waited out the 100 µs timeout.
+     - A window trip acts only after 128 clk cycles, so a jump that slips cycles raises lol first. A
+       band step that has not relocked within 16 µs raises lol.
+   * - Lock came back at once after a band step.
+     - The lock test was not restarted when a trip stepped the band. With a free-running oscillator the
+       band ran from 4 to 0 in 128 ns.
+     - Every band step and every loss restarts the 128-cycle lock test.
+
+7 Loop model and tests
+======================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Bandwidth 3.47 MHz at typical, band 7, vctrl 0.35 V, pump code 4.
+     - Kvco falls to 242 MHz/V at the window's floor.
+     - The pump trim follows the band code (patiq.operating).
+   * - Tests of the technique passed with the tank term using the tank's own Q for the loaded Q.
+     - pytest.approx adds an absolute tolerance of 1e-12 by default, which is larger than any figure in
+       picoseconds or femtofarads or any noise ratio.
+     - abs=0 wherever a tested figure is that small. Each of four planted errors in the budget now fails
+       a test.
