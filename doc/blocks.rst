@@ -37,7 +37,7 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 56
      - 1
    * - ``cp``
-     - 44
+     - 45
      - 1
    * - ``lf``
      - 0
@@ -283,17 +283,20 @@ and the sink's pair from ``dnb``, one pump stage each. A NAND of up and en drive
 the dn main gate (dn_main). Each steering gate is an inverter on its main gate, so both pairs turn on
 make-before-break and the timing of each pulse is set by its main gate alone. The main-gate drivers
 are sized for sharp edges (NAND pull-down 6 µm in series, pull-up 3 µm, NOR pull-up 8 µm in series),
-because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.75 µm) trims
+because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.85 µm) trims
 the dn pulse to the up pulse. The up switch (12/0.13 µm) holds about 7 fC of channel charge and the
 dn switch (6/0.13 µm) about 5 fC (W·L·Cox·Vov, estimated), and the steering twin of each takes the
 opposite charge at the same edge.
 
-With en low the NAND and NOR stages turn both main switches off and both steering switches on, pbias
-is pulled to vdd and the sink's enable device, which sits below its cascode, opens. No enable device is in series
-with vctrl. Preset connects the follower's input to vmid and its output to vctrl. The cell has 44
-MOSFETs. Its static current, taken from the bias currents (250 µA pump, 62 µA replica, 180 µA
-follower, 4 µA amplifier and the 25 µA bias diode), is about 0.52 mA, or 0.62 mW at 1.2 V. This power
-is an estimate and was not simulated on its own.
+With en low the NAND and NOR stages turn both main switches off and both steering switches on, a PMOS
+switch above the source device (MPE) opens the source leg, and the sink's enable device, which sits
+below its cascode, opens. No enable device is in series with vctrl. The replica and its amplifier keep
+running with en low (its own twins of the two enable devices are held on), so pbias is already at its
+value when the pump is enabled. A 2 pF MIM on vmid holds the cascode gates against their switching
+kicks, because the bias block's vmid comes from a resistor string. Preset connects the follower's
+input to vmid and its output to vctrl. The cell has 45 MOSFETs. Its static current, taken from the bias
+currents (250 µA pump, 62 µA replica, 180 µA follower, 4 µA amplifier and the 25 µA bias diode), is
+about 0.52 mA, or 0.62 mW at 1.2 V. This power is an estimate and was not simulated on its own.
 
 The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
 PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).

@@ -199,7 +199,7 @@ its fix. Figures come from schematic runs at the named corner.
        too little. The cascode gates' kicks also took the bias string's vmid down to 0.39 V.
      - The replica runs whatever en does, en opens the source leg above the source device (with a
        replica twin), and 2 pF holds vmid at the cascode gates. The in-phase balance moved by about −2.5
-       fC, and the dn drive's pull-down was widened from 0.75 to 0.95 µm to trim it back.
+       fC, and the dn drive's pull-down was widened from 0.75 to 0.85 µm to trim it back (0.95 µm overshot to −4.3 ps at typical).
 
 4 Reference and bias
 ====================
