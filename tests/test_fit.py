@@ -70,3 +70,12 @@ def test_direct_construction_is_validated():
     data["amp_target_v"] = data["amp_target_v"][:8]
     with pytest.raises(FitError):
         Fit(**data)
+
+
+def test_zero_target_reads_high_and_a_negative_one_fails():
+    data = json.loads(TYPICAL.read_text())
+    data["amp_target_v"] = [0.0] + data["amp_target_v"][1:]
+    Fit(**data)
+    data["amp_target_v"] = [-0.1] + data["amp_target_v"][1:]
+    with pytest.raises(FitError):
+        Fit(**data)

@@ -114,8 +114,9 @@ def validate(fit):
 
     if min(_numbers("tail_amplitude_v", fit.tail_amplitude_v, TAIL_CODES)) < 0:
         raise FitError("tail_amplitude_v must not be negative")
-    if min(_numbers("amp_target_v", fit.amp_target_v, AMP_CODES)) <= 0:
-        raise FitError("amp_target_v must be positive")
+    # a target of 0 V is an amp code below the detector's floor: the comparator always reads high
+    if min(_numbers("amp_target_v", fit.amp_target_v, AMP_CODES)) < 0:
+        raise FitError("amp_target_v must not be negative")
     if min(_numbers("icp_a", fit.icp_a, ICP_CODES)) <= 0:
         raise FitError("icp_a must be positive")
     if not fit.vlo_v < fit.vmid_v < fit.vhi_v < fit.vdd_v:
