@@ -28,6 +28,7 @@ SETTLE_BOUND = 5e-12         # the model's error within 5 % of the step, then th
 LONGEST_RUN = 600e-9
 FREE_RUN = 6e-9              # long enough for fb's first edge
 ENABLE = 1e-9                # pump_en rises here
+PROBE = 0.2e-9               # a reference pulse before ENABLE times the reference's path
 HOLD_CYCLES = 20
 AMP_CODE = 8
 LEVEL_FILES = ("div16.spice", "div4.spice", "outputs.spice", "core.spice")
@@ -53,14 +54,17 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
     """The loop: core, reference through 100 ohm with 30 ps edges, outputs loaded with 50 fF.
 
     pump_en rises 1 ns in, before fb's first edge, so the PFD starts reset and no node of its
-    state is forced. settle stays low, as in lock, so the tail filter is in place."""
+    state is forced. One reference pulse at PROBE, while the PFD is still held reset, times the
+    reference's path to ref_buf. settle stays low, as in lock, so the tail filter is in place."""
     period = 1 / REFERENCE_HZ
-    ref = (f"vref refsrc 0 pulse(0 {vdd:g} {ref_start - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
-           if ref_start is not None else "vref refsrc 0 0")
+    ref = (f"vref refsrc probe pulse(0 {vdd:g} {ref_start - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
+           if ref_start is not None else "vref refsrc probe 0")
     lines = [
         "vdd vdd 0 {vdd}",
         "vss vss 0 0",
         ref,
+        f"vprobe probe 0 pwl(0 0 {PROBE - 15e-12:.4e} 0 {PROBE + 15e-12:.4e} {vdd:g} {PROBE + 385e-12:.4e} {vdd:g}"
+        f" {PROBE + 415e-12:.4e} 0)",
         "rref refsrc ref 100",
         f"vpump pump_src 0 pwl(0 0 {ENABLE:.3e} 0 {ENABLE + 50e-12:.3e} {vdd:g})",
         "rpump pump_src pump_en 1k",
@@ -163,15 +167,19 @@ def main():
              f"v(xcore.i)={vdd - 0.1:.3f}", f"v(xcore.ib)={vdd - 0.4:.3f}"]
 
     # ---- same deck with the reference held low: where fb's first edge falls ----
-    # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR.
+    # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR at
+    # the PFD's buffered inputs.
     stage("free run to fb's first edge")
     ahead = session.transient("loop_free", deck_body(vdd, band, tail, code, vctrl, None, FREE_RUN, kicks), FREE_RUN,
-                              probes=(FB,))
+                              probes=(FB, REF))
     edges = fb_edges(ahead, vdd)
     edges = edges[edges > ENABLE]
-    if edges.size == 0:
-        raise SimulationError("the feedback divider gave no edge in the free run")
-    ref_start = edges[0] + PHASE_ERROR
+    probe = crossings(ahead.vectors["time"], ahead.vectors[REF], vdd / 2)
+    if edges.size == 0 or probe.size == 0:
+        raise SimulationError("the free run gave no feedback edge after the enable or no probe edge at ref_buf")
+    path = probe[0] - PROBE
+    ref_start = edges[0] + PHASE_ERROR - path
+    print(f"reference_path_ps = {path * 1e12:.1f}")
 
     # ---- closed loop ----
     stage(f"closed loop, {run * 1e9:.0f} ns at {STEP * 1e12:.1f} ps steps")
