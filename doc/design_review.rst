@@ -162,22 +162,22 @@ covers them.
 3 Status of the second review's cases
 =====================================
 
-The cases were checked against the first-cut blocks as follows.
+The cases were checked against the blocks as follows.
 
-S1 and S3 concern the logic, which is not built. Their rules are written into the pending row of the
-logic, and the cold-start rule into the pending row of the model.
+S1 and S3 are covered by the logic bench, which runs an oscillator half a band off that must never read as
+locked, and every mode change with hold clearing lock and masking lol. The model bench times its cold start
+to the lock flag and to settled phase.
 
-S2 holds for the first cut. At the slow corner the bias block puts vmid at 0.528 V (bench ``bias``), and
-the least band covers 1.65 steps over the 0.45 V window (bench ``vco``), so half a step is about 136 mV of
-vctrl. One count of 0.39 % is about 107 mV at the measured 287 MHz/V, and the plan allows 80 mV of drift.
-The worst case reaches about 0.2 V, below the 0.35 V floor. The first cut has no threshold
-replica and no recentred varactor, so the case stays open in ``signoff/pending`` (row ``vctrl_window``).
+S2 is reduced but not closed. The repaired oscillator biases its varactors from a threshold replica, so the
+locked vctrl moves 46 to 56 mV over temperature (bench ``vco``), and vmid sits at the window's centre at
+every supply (bench ``bias``). At the slow corner's band 0, half a band step (130 mV), a one-count read
+(99 mV) and the drift still reach 0.30 V, below the 0.35 V floor, so the margin rests on the verify window
+and the window comparators' relock, and the case stays in ``signoff/pending`` (``vctrl_window``).
 
-S4 holds. The bench ``quad`` now measures between rising edges at the four loaded ``cml2cmos`` outputs,
-with the kit's mismatch in divider and buffers, and the I output also drives the feedback divider. It gives
+S4 holds. The bench ``quad`` measures between rising edges at the four loaded ``cml2cmos`` outputs, with
+the kit's mismatch in divider and buffers, and the I output also drives the feedback divider. It gives
 9.83° as the worst of 20 samples at typical, almost all from the buffers, so the row ``quadrature`` stays
-open in ``signoff/pending``. The buffers need their own share of the 3° budget, which the present
-self-biased inverter chain cannot meet.
+open in ``signoff/pending`` until the buffer is redesigned.
 
 4 Review of the first transistor loop
 =====================================
