@@ -188,8 +188,11 @@ def main():
                                probes=("v(ref)", "v(fb)", REF, FB, "v(vctrl)", "i(vdd)"), report=progress)
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begun
     data = result.vectors
-    times, errors = lockmeas.phase_errors(data["time"], data[REF], data[FB], vdd / 2)
-    outer_times, outer = lockmeas.phase_errors(data["time"], data["v(ref)"], data["v(fb)"], vdd / 2)
+    # the probe pulse before the enable is no reference cycle
+    counted = data["time"] >= ref_start - 0.5 / REFERENCE_HZ
+    times, errors = lockmeas.phase_errors(data["time"][counted], data[REF][counted], data[FB][counted], vdd / 2)
+    outer_times, outer = lockmeas.phase_errors(data["time"][counted], data["v(ref)"][counted],
+                                               data["v(fb)"][counted], vdd / 2)
     np.savetxt(session.folder / "phase_error.dat", np.column_stack([times, errors]), header="ref_edge_s error_s")
     keep = slice(None, None, 20)
     np.savetxt(session.folder / "loop_vctrl.dat", np.column_stack([data["time"][keep], data["v(vctrl)"][keep]]),
