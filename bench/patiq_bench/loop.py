@@ -189,7 +189,7 @@ def main():
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begun
     data = result.vectors
     # the probe pulse before the enable is no reference cycle
-    counted = data["time"] >= ref_start - 0.5 / REFERENCE_HZ
+    counted = data["time"] >= ENABLE
     times, errors = lockmeas.phase_errors(data["time"][counted], data[REF][counted], data[FB][counted], vdd / 2)
     outer_times, outer = lockmeas.phase_errors(data["time"][counted], data["v(ref)"][counted],
                                                data["v(fb)"][counted], vdd / 2)
