@@ -7,102 +7,133 @@ lanes of a multi-lane serial link. The oscillator's tail current is set by ampli
 a budget of tank noise against tail noise upconverted through AM-to-PM conversion picks the amplitude at
 each corner.
 
-This is the first cut. Every analog block is a transistor-level schematic with junction areas and
-estimated wire loads. The closed loop on transistors acquires from a 100 ps phase error and locks at every
-corner, but it holds a static phase error of 21 to 42 ps, so the lock rows are not met yet. The logic, the
-phase-domain model, the phase-noise and spur benches and the drawn divider are not built yet. Every open
-item is listed in `signoff/pending`.
+Every analog block is a transistor-level schematic with estimated wire loads, and the kit's model computes
+every junction from the device geometry. The logic `patiq_ctrl` is synthesisable SystemVerilog with a
+self-checking bench around a behavioural plant, and the phase-domain model gives bandwidth, margin, jitter,
+spur, step responses and the cold start. The closed loop on transistors acquires from a 100 ps phase error and holds lock within 7.6 ps at typical and 9.6 ps at fast; at slow it is still 13.2 ps off at the end of its run, so the row on every corner is open, as are the model's bandwidth at slow and fast and its agreement with the transistors. The drawn divider, the logic's flow and the
+CML-to-CMOS buffer's redesign are not done yet. Every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
 
 ```
  ref ─┬─► pfd ─up/dn─► cp ─► lf ─ vctrl ─► vco + coil ─► cml_div2 ─ I Q Ib Qb ─► 4 x cml2cmos ─► I Q Ib Qb
-      │    ▲            ▲ preset, vmid       ▲ band, tail, en                      │ I
+      │    ▲ en         ▲ preset, vmid       ▲ band, tail, en, settle             │ I
       │    └─ fb 250 MHz ◄── tspc_div2 x 4 (÷16) ◄────────────────────────────────┘
-      │                  fb ─► tspc_div2 x 2 (÷4) ─► fbclk ─────────────┐
-      └─► tspc_div2 x 2 (÷4) ─► clk 62.5 MHz ─────────────────────────► patiq_ctrl (not built)
+      │                  fbb ─► tspc_div2 x 2 (÷4) ─► fbclk ────────────┐
+      └─► tspc_div2 x 2 (÷4) ─► clk 62.5 MHz ─────────────────────────► patiq_ctrl
                  tank ─► peak_det ─► comp (amplitude) ─────────────────►
                 vctrl ─► comp x 2 (window) ────────────────────────────►
    bandgap ─► bias ─► Icp, tail and CML references, vmid, vlo, vhi, vamp
 ```
 
-The core (`spice/core.spice`) holds every block up to the outputs and the feedback divider. The two
-divide-by-4 chains and the three comparators belong to the logic's interface and are not in the loop deck.
+The core (`spice/core.spice`) holds every analog block: the outputs, the feedback divider, the two
+divide-by-4 chains and the three comparators. fb drives only the PFD's input buffer, and the fbclk chain
+takes the last feedback stage's complement. The PFD's enable and the pump's enable are both `pump_en`.
+The oscillator gained the port `settle` (the tail filter's bypass, driven by the logic), which the plan's
+port list does not name; the reason is the tail filter's settling time in the cold start (design review
+G1).
 
 ## 2 Results
 
-The main figures are given in the following table, each with the bench and corner that made it. Every
-run is `signoff run signoff/patiq.toml` or `signoff sim` of that bench. "Schematic" means transistor-level
-netlists with junction areas and estimated wire loads, and nothing here comes from an extracted layout. An
-estimate is computed from simulated sensitivities and device noise, never from a noiseless transient.
+The main figures are given in the following table, each with the bench and corner that made it. Every run
+is `signoff sim signoff/patiq.toml BENCH --corner CORNER` on the committed design. "Schematic" means
+transistor-level netlists with estimated wire loads, "model" the phase-domain model on block figures
+measured in the same run, and nothing here comes from an extracted layout. Phase noise and jitter are
+estimates from simulated sensitivities and device noise, never from a noiseless transient.
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Closed loop, worst \|fb − ref\| over the last 20 reference cycles | 27.97 ps (missed, open) | at most 10 ps | bench `loop`, typical | schematic |
-| Closed loop at fast and slow | 21.30 and 42.44 ps (missed, open) | at most 10 ps | bench `loop`, fast and slow | schematic |
-| Static phase error at the end of the run (fb leading) | −28.0 ps | | bench `loop`, typical | schematic |
-| Power in lock, outputs loaded, logic not included | 16.28 mW | at most 36 mW | bench `loop`, typical | schematic |
-| Loop deck | 243 MOSFETs, 550 ns at 2.5 ps, 34.5 min of CPU | 280, 550 ns, about 20 min | bench `loop`, typical | |
-| Lock point: band, vctrl, Kvco, Icp | 4, 0.5115 V, 378 MHz/V, 249 µA | | bench `loop`, typical | schematic |
-| Loop bandwidth and phase margin from that Kvco and Icp | 5.28 MHz, 65.4° | 3.5 to 7 MHz, 55° | bench `loop`, typical (`patiq.loopgain`) | model on schematic figures |
-| VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.246 to 8.430 GHz | covers 7.68 to 8.0 GHz | bench `vco`, typical | schematic |
-| VCO range at slow and fast | 6.971 to 8.137 GHz, 7.542 to 8.703 GHz | covers 7.68 to 8.0 GHz | bench `vco`, slow and fast | schematic |
-| Least overlap of adjacent bands (typical, slow, fast) | 1.06, 0.64, 1.10 steps | at least 0.25 | bench `vco` | schematic |
-| Amplitude choice at typical | tail code 15 (5.41 mA), 989 mV differential peak | | bench `technique`, typical | schematic |
-| Tank and tail terms at 1 MHz from 7.74 GHz, at that code | −115.9 and −120.4 dBc/Hz | | bench `technique`, typical | estimate |
-| Amplitude choice at slow and fast | tail code 31 (7.02 mA), 1140 mV; code 11 (5.45 mA), 1037 mV | | bench `technique`, slow and fast | schematic |
-| Quadrature error, worst of 20 mismatch samples | 9.83° | at most 3° | bench `quad`, typical | schematic (open) |
+| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles, typical | 7.59 ps | at most 10 ps | bench `loop`, typical | schematic |
+| Same at slow and fast | 13.19 ps (missed, open), 9.57 ps | at most 10 ps | bench `loop`, slow and fast | schematic |
+| Mean error and drift over the hold window, typical, slow, fast | 3.6, 8.3, 6.2 ps; −0.17, −0.18, −0.09 ps a cycle | | bench `loop` | schematic |
+| Power in lock, outputs loaded, logic not included, typical | 16.04 mW | at most 36 mW | bench `loop`, typical | schematic |
+| Loop deck, typical, slow, fast | 377 MOSFETs; 460, 520, 350 ns; 185,490, 209,630, 141,090 steps; 22.1, 25.6, 17.8 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
+| Lock point, typical: band, vctrl, Kvco, pump code and Icp | 6, 0.634 V, 368 MHz/V, 4, 257.7 µA | | bench `loop`, typical | schematic |
+| Model against transistors on the 100 ps step, typical, slow, fast | 21.2 (missed), 11.3, 29.1 (missed) % | at most 20 % | bench `loop` | model and schematic |
+| VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.304 to 8.529, 7.018 to 8.209, 7.604 to 8.887 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
+| Least overlap of adjacent bands, typical, slow, fast | 1.12, 0.68, 1.87 steps | at least 0.25 | bench `vco` | schematic |
+| Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 56.0, 47.3, 45.8 mV | at most 80 mV | bench `vco` | schematic |
+| Varactor-node pole, slow and fast | 370, 472 MHz | at least 300 MHz | bench `vco_node` | schematic |
+| Amplitude choice, typical, slow, fast | code 9 (4.97 mA, 941 mV), code 15 (6.11 mA, 1008 mV), code 5 (3.84 mA, 763 mV) | | bench `technique` | schematic |
+| Oscillator phase noise at 1 MHz from 8.0 GHz, slow | −114.1 dBc/Hz | at most −102 | bench `vco_pn`, slow | estimate |
+| Tail share below the total at 1 MHz, slow | 7.05 dB | stretch: at least 6 | bench `vco_pn`, slow | estimate |
+| Reference spur at 8 GHz, typical, slow, fast | −82.3, −91.5, −83.2 dBc | at most −42 | bench `pump` | schematic |
+| PFD zero-charge offset at the buffered inputs, typical, slow, fast | +0.84, +0.86, +1.60 ps | within ±5 ps | bench `pfd` | schematic |
+| PFD reset pulse, typical, slow, fast | 159, 227, 114 ps (missed, open) | 80 to 150 ps | bench `pfd` | schematic |
+| Pump current, typical, slow, fast | 252.7, 235.8, 261.0 µA | 225 to 275 | bench `cp` | schematic |
+| Pump charge in phase over the window, worst, typical, slow, fast | 4.39, 16.3, 5.22 ps of Icp (missed, open) | at most 3 ps | bench `cp` | schematic |
+| Loop bandwidth over every lockable band, least and greatest, typical | 3.915, 6.464 MHz | 3.5 to 7 MHz | bench `model`, typical | model |
+| Same at slow and fast | 3.331 (missed), 5.528 MHz; 4.925, 8.624 (missed) MHz | 3.5 to 7 MHz | bench `model` | model |
+| Least phase margin, typical, slow, fast | 62.98, 62.83, 60.79° | at least 55° | bench `model` | model |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz, typical | 0.370 ps | at most 1.5 ps | bench `model`, typical | estimate (model) |
+| Cold start to lock, typical and fast | 31.2, 31.7 µs (slow: no lock flag, open) | at most 40 µs | bench `model` | model with the logic's RTL |
+| Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.85 ± 6.4 mV | within ±10 mV | bench `comp`, slow | schematic |
+| Logic bench failed checks, reset test unknown outputs | 0 of 115, 0 | 0, 0 | bench `logic` | RTL around the plant |
 
 The lock transient of the typical run is plotted in `doc/plots/lock_typical.png` (bench `loop`, typical,
-schematic), and the tuning curves in `doc/plots/tuning_typical.png` (bench `vco`, typical, schematic).
-
-The loop runs at the tail code that the amplitude budget picks for its corner (`patiq.technique`), with the
-band and vctrl that put the VCO at 32 × 250 MHz and the Kvco and Icp measured there. The power figure holds
-every transistor supply of the core over the hold window with the four outputs loaded. The logic's power is
-not in it yet, because the logic is not built.
+schematic), and the tuning curves in `doc/plots/tuning_typical.png` (bench `vco`, typical, schematic, first
+cut). The power figure holds every transistor supply of the core over the hold window with the four outputs
+loaded. The logic's power is not in it, because the logic has not been through the flow.
 
 ## 3 Getting started
 
-The project needs the tools of this machine: ngspice 45, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 with NumPy, SciPy and matplotlib, and `signoff`, the project's sign-off command. In a fresh
-clone, these two commands set everything up and run it:
+The project needs the tools of this machine: ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3.11 with NumPy, SciPy, matplotlib, pytest and cocotb, and `signoff`, the project's
+sign-off command. In a fresh clone, these two commands set everything up and run it:
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics and runs the closed loop at the typical corner (about 40 minutes), then writes the lock transient to `doc/plots/lock_typical.png` |
+| `make loop` | installs the Python packages, netlists the schematics and runs the closed loop at the typical corner (about 30 minutes), printing its stage and simulated time while it runs, then prints its figures and writes the lock transient to `doc/plots/lock_typical.png` |
 | `make test` | installs the Python packages, netlists the schematics and runs the unit tests |
 
-CI runs `.ci/run`, which calls `make test` and then `signoff run` on every configuration in `signoff/`.
-Only a last line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is
-`SIGNOFF OPEN`.
+`make fits` runs the model bench at the three corners and writes `model/fits/CORNER.json`. CI runs
+`.ci/run`, which calls `make test` and then `signoff run` on every configuration in `signoff/`. Only a last
+line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 ## 4 Verification
 
 `signoff/patiq.toml` (kind models) lists the leaf cells and includes the specification's limits
-(`signoff/patiq.limits.toml`) and the benches and rows of each block under `signoff/parts/`. The benches
-and the rows of the project's own are given in the following table.
+(`signoff/patiq.limits.toml`) and the benches, rows and faults of each block under `signoff/parts/`. The
+command benches are scripts in `bench/patiq_bench/` on the equations of `model/patiq/`. The benches and
+the rows of the project's own are given in the following table.
 
 | Bench | Source | Figures | Own rows |
 |---|---|---|---|
-| `loop` | `model/patiq/loop.py` | hold_error_ps, power_mw, mosfets, sim_ns, cpu_s, loop_bw_mhz, loop_pm_deg | |
-| `vco` | `model/patiq/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, Kvco per band | band_coverage |
-| `technique` | `model/patiq/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt, noise by source, full_scale_mv | tail_reach |
-| `quad` | `bench/quad.sp` | error_deg | |
-| `cp` | `bench/cp.sp` | icp_ua, mismatch_pct, leak_na, preset_error_mv | preset_vmid, pump_match, pump_current |
-| `bandgap` | `bench/bandgap.sp` | vbg_v, start_us | bandgap_low_supply, bandgap_start |
-| `pfd`, `lf`, `bias`, `comp`, `div2`, `buffer`, `tspc`, `vco_peak` | `bench/` | block figures (`doc/blocks.rst`) | |
+| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, power_mw, step_mismatch_pct, mosfets, steps, sim_ns, cpu_s | |
+| `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms | |
+| `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
+| `technique` | `bench/patiq_bench/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt, noise by source, full_scale_mv, reserve_codes | tail_reach, tail_reserve |
+| `vco_pn` | `bench/patiq_bench/vco_pn.py` | pn_1mhz_dbc, tail_margin_db, terms by source | |
+| `pump` | `bench/patiq_bench/pump.py` | spur_dbc, static_offset_ps, kvco_mhz_per_v | |
+| `logic` | `bench/patiq_bench/logic.py` | failures, unknown_outputs | |
+| `pfd` | `bench/pfd.sp` | reset_ps, zero_offset_ps, pulse widths | pfd_reset, pfd_zero |
+| `cp` | `bench/cp.sp` | icp_ua, mismatch_pct, leak_na, preset_error_mv, replica_pm_deg, charge_in_phase_ps | preset_vmid, pump_match, pump_current, pump_replica_margin, pump_phase_charge |
+| `vco_node` | `bench/vco_node.sp` | varactor-node pole, tail filter corner and settling | varactor_pole, tail_filter, tail_bypass_settle, varactor_bias_settle |
+| `bandgap`, `bias` | `bench/bandgap.sp`, `bench/bias.sp` | vbg_v, start_us, vmid, vlo, vhi | bandgap_low_supply, bandgap_start, vmid_centre, window_symmetry |
+| `comp`, `comp_kick` | `bench/comp.sp`, `bench/comp_kick.sp` | offset at three common modes, kickback on vctrl | offset and kickback rows |
+| `lf`, `tspc`, `vco_peak` | `bench/` | filter R, C1, C2; toggling at 5 GHz; detector load | filter_r, filter_c1, filter_c2, tspc rows, peak_load |
+| `quad`, `div2`, `buffer` | `bench/` | error_deg, divider and buffer figures | |
 
-The loop bench first measures what the loop needs at its corner, then runs the whole transistor deck for
-550 ns at 2.5 ps steps from those codes, with vctrl preset and the first reference edge 100 ps behind the
-feedback divider's first edge. `hold_error_ps` is the worst |fb − ref| at the PFD's inputs over the last 20
-reference cycles. The reference enters through 100 Ω with 30 ps edges, and each output carries a 50 fF
-cap_cmim. The transient is noiseless, so its phase error is a settling figure, not random jitter.
+The loop bench measures what the loop needs at its corner with the model bench's functions (tail code,
+band and vctrl at 32 × 250 MHz, pump trim and current, filter, varactor node), takes its run length from the
+sampled-data model's settling to within 5 ps plus the 20-cycle hold window, then runs the whole transistor
+deck at 2.5 ps steps. The deck starts with pump_en low, which holds the PFD reset, and releases it at 1 ns.
+One reference pulse before the release times the reference's path to the PFD's buffer, and the first
+counted reference edge is then placed 100 ps behind fb's first edge at the PFD's buffered inputs.
+`hold_error_ps` is the worst |fb − ref| at the buffered inputs over the last 20 reference cycles, printed
+with its mean and drift. The reference enters through 100 Ω with 30 ps edges, and each output carries a
+50 fF cap_cmim. The transient is noiseless, so its phase error is a settling figure, not random jitter.
+Two faults are planted by patches in `tests/faults/`: the pump's reference mirror at half width (row
+`bandwidth_low`) and a lock window of ±2 in the logic (row `logic_bench`).
 
 ## 5 Documents
 
 | Document | Contents |
 |---|---|
-| `doc/blocks.rst` | first-cut figures of every block |
+| `doc/blocks.rst` | figures of every block |
 | `doc/technique.rst` | the amplitude budget, C_eff, K_am/pm and Q_T |
-| `doc/design_review.rst` | the plan's review findings and what covers each |
+| `doc/noise.rst` | the oscillator's phase noise by the impulse sensitivity function, and the spur |
+| `doc/model.rst` | the phase-domain model and its figures |
+| `doc/logic.rst` | the logic's ports, registers and cold-start sequence |
+| `doc/design_review.rst` | the reviews' findings and what covers each |
 | `doc/failures.rst` | design failures met, with cause and fix |
