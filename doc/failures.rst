@@ -267,12 +267,23 @@ its fix. Figures come from schematic runs at the named corner.
        80 %) against the reference's 18 ps, so the PFD's trigger points and its reset overlap differ. A
        pulse-source fb with 120 ps edges into the same PFD, pump and filter moves the zero-charge point
        by only about 7 ps (fb leading), so the edge rate explains part of the offset.
-     - Open. A buffered, sharpened fb into the PFD and a pump check with the real divider's edges are the
-       next steps.
+     - The NAND-latch PFD with identical input buffers and the replica-biased pump (sections 3 and 4 of
+       the design review), and the phase error read at the PFD's buffered inputs.
    * - Enabling the pump just after the first reference edge moved vctrl by 80 mV.
      - fb edges before the first reference edge had left dn set.
      - The pump runs from time zero and the first reference edge is placed 100 ps after fb's first edge,
        found from the same deck with the reference held low.
+   * - The loop bench's model comparison read 102 % at typical and fast.
+     - The reference probe pulse before the enable was paired with fb's first edge within half a period,
+       so the first counted error was 1981 ps.
+     - Only reference edges after the enable are counted.
+   * - Second closed-loop attempt on the repaired cells (typical, slow, fast): hold_error_ps 10.7, 17.6
+       and 12.0 ps.
+     - The first reference edge was placed 100 ps behind fb at the sources, which is 144 to 180 ps at
+       the PFD's buffered inputs after the reference's path, and the settling tail (time constant about
+       155 ns) is longer than the model's.
+     - A probe pulse times the reference's path and the first error is 100 ps at the buffered inputs.
+       The third run gives 7.59, 13.19 and 9.57 ps, so typical and fast are met and slow is open.
 
 6 Logic
 =======
