@@ -50,13 +50,13 @@ estimates from simulated sensitivities and device noise, never from a noiseless 
 | Loop deck, typical, slow, fast | 377 MOSFETs; 460, 520, 350 ns; 185,490, 209,630, 141,090 steps; 22.1, 25.6, 17.8 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
 | Lock point, typical: band, vctrl, Kvco, pump code and Icp | 6, 0.634 V, 368 MHz/V, 4, 257.7 µA | | bench `loop`, typical | schematic |
 | Model against transistors on the 100 ps step, typical, slow, fast | 21.2 (missed), 11.3, 29.1 (missed) % | at most 20 % | bench `loop` | model and schematic |
-| VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.304 to 8.529, 7.018 to 8.209, 7.604 to 8.887 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
+| VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.305 to 8.529, 7.018 to 8.209, 7.604 to 8.888 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
 | Least overlap of adjacent bands, typical, slow, fast | 1.12, 0.68, 1.87 steps | at least 0.25 | bench `vco` | schematic |
-| Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 56.0, 47.3, 45.8 mV | at most 80 mV | bench `vco` | schematic |
-| Varactor-node pole, slow and fast | 370, 472 MHz | at least 300 MHz | bench `vco_node` | schematic |
+| Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 56.9, 48.3, 46.6 mV | at most 80 mV | bench `vco` | schematic |
+| Varactor-node pole, typical, slow, fast | 425, 370, 472 MHz | at least 300 MHz | bench `vco_node` | schematic |
 | Amplitude choice, typical, slow, fast | code 9 (4.97 mA, 941 mV), code 15 (6.11 mA, 1008 mV), code 5 (3.84 mA, 763 mV) | | bench `technique` | schematic |
-| Oscillator phase noise at 1 MHz from 8.0 GHz, slow | −114.1 dBc/Hz | at most −102 | bench `vco_pn`, slow | estimate |
-| Tail share below the total at 1 MHz, slow | 7.05 dB | stretch: at least 6 | bench `vco_pn`, slow | estimate |
+| Oscillator phase noise at 1 MHz from 8.0 GHz, slow | −113.9 dBc/Hz | at most −102 | bench `vco_pn`, slow | estimate |
+| Tail share below the total at 1 MHz, slow | 7.64 dB | stretch: at least 6 | bench `vco_pn`, slow | estimate |
 | Reference spur at 8 GHz, typical, slow, fast | −82.3, −91.5, −83.2 dBc | at most −42 | bench `pump` | schematic |
 | PFD zero-charge offset at the buffered inputs, typical, slow, fast | +0.84, +0.86, +1.60 ps | within ±5 ps | bench `pfd` | schematic |
 | PFD reset pulse, typical, slow, fast | 159, 227, 114 ps (missed, open) | 80 to 150 ps | bench `pfd` | schematic |
