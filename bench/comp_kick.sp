@@ -21,7 +21,11 @@ vhi vhi 0 {vhi_set}
 vhold hold 0 {vctrl_set}
 rhold hold vctrl 10meg
 xfilter vctrl 0 lf
-.ic v(vctrl)={vctrl_set} v(xfilter.vzero)={vctrl_set}
+
+* the oscillator's varactor node as it hangs on vctrl: 330 ohm and 1.0 pF
+xvar_r vctrl vvar 0 rppd w=2e-6 l=2.2e-6
+xvar_c vvar 0 cap_cmim w=25.8e-6 l=25.8e-6
+.ic v(vctrl)={vctrl_set} v(xfilter.vzero)={vctrl_set} v(vvar)={vctrl_set}
 
 * the filter's charge into each comparator through an ammeter
 vlo_sense vctrl vctrl_lo 0

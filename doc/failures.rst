@@ -241,6 +241,10 @@ its fix. Figures come from schematic runs at the named corner.
      - Its clocked tail dragged the pair's common source toward ground, and that coupled through the
        gate capacitance. The first loop deck left the comparators out, so no loop run showed it.
      - A static tail and a 200 ns rppd and MIM filter at each input (0.23 fC and 1.1 mV·ns at typical).
+   * - The kickback row read 4.25 mV·ns at fast once the filter's C2 fell to 0.35 pF.
+     - The kickback bench loaded vctrl with the lf cell alone, while 1.0 pF of the loop's C2 now sits at
+       the oscillator's varactor node behind 330 Ω.
+     - The bench hangs that node's rppd and MIM on vctrl, as the core does (1.12, 0.68 and 1.89 mV·ns).
 
 5 Loop bench
 ============
