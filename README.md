@@ -123,8 +123,10 @@ counted reference edge is then placed 100 ps behind fb's first edge at the PFD's
 `hold_error_ps` is the worst |fb − ref| at the buffered inputs over the last 20 reference cycles, printed
 with its mean and drift. The reference enters through 100 Ω with 30 ps edges, and each output carries a
 50 fF cap_cmim. The transient is noiseless, so its phase error is a settling figure, not random jitter.
-Two faults are planted by patches in `tests/faults/`: the pump's reference mirror at half width (row
-`bandwidth_low`) and a lock window of ±2 in the logic (row `logic_bench`).
+Two faults are planted by patches in `tests/faults/`: a lock window of ±2 in the logic, which the row
+`logic_bench` catches, and the pump's reference mirror at half width, aimed at the row `bandwidth_low`.
+That row already misses at slow without the fault, so the second fault catches nothing yet and is listed
+in `signoff/pending`.
 
 ## 5 Documents
 
