@@ -327,3 +327,19 @@ its fix. Figures come from schematic runs at the named corner.
        picoseconds or femtofarads or any noise ratio.
      - abs=0 wherever a tested figure is that small. Each of four planted errors in the budget now fails
        a test.
+   * - Bandwidth 3.331 MHz at slow (band 6) and 8.624 MHz at fast (band 11) with the trim table of the
+       first oscillator (model bench on the schematic, pending rows bandwidth_low and bandwidth_high,
+       attempt 1).
+     - The trim table was fitted before the oscillator repairs raised Kvco at the fast corner to about
+       575 MHz/V.
+     - Attempt 2 below.
+   * - Attempt 2 at bandwidth_low and bandwidth_high: the model bench rerun at typical, slow and fast on
+       the repaired cells (``signoff sim`` of the model bench, schematic), and trim_table() of patiq.operating
+       applied to the three new fits over every lock point from 0.35 to 0.80 V. The best table it finds
+       still gives 3.41 MHz at typical and 7.19 MHz at fast (model, on those fits); over the points
+       between vlo and vhi only, it gives 3.24 MHz at typical. Neither table nor the new fits is
+       committed, since both miss.
+     - Within one band Kvco changes by more than the window's ratio of 2 from 0.35 to 0.80 V, so no
+       single pump code per band holds 3.5 to 7 MHz over the whole lock range of that band.
+     - Not fixed yet. A pump code that follows vctrl as well as the band (the window comparators
+       already tell the logic where vctrl is), or a flatter varactor, is the next attempt.
