@@ -190,8 +190,48 @@ def test_topology_refuses_a_cell_without_a_pair():
         vco_pn.topology((CASES / "technique_nopair.spice").read_text())
 
 
-def test_noise_raw_file_and_device_totals():
-    vectors = vco_pn.read_raw(CASES / "noise_plot.raw")
+# A two-point ASCII noise plot in ngspice's raw form, typed here; the tests write it to a file.
+NOISE_PLOT = """Title: * vco_pn_bias_00
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 7
+No. Points: 2
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	voltage-density
+	2	onoise_n.xvco.xm1.nsg13_lv_nmos	voltage-density
+	3	onoise_n.xvco.xm1.nsg13_lv_nmos_flicker	voltage-density
+	4	onoise_n.xvco.xm1.nsg13_lv_nmos_body 1/f noise	voltage-density
+	5	onoise_r.xvco.xc1.r1	voltage-density
+	6	onoise_r.xvco.xc1.r1_thermal	voltage-density
+Values:
+ 0	1.000000e+04
+	3.0e-11
+	2.0e-11
+	1.9e-11
+	1.0e-12
+	1.0e-13
+	1.0e-13
+
+ 1	1.000000e+08
+	3.0e-11
+	1.0e-12
+	1.0e-14
+	1.0e-15
+	1.0e-13
+	1.0e-13
+
+"""
+
+
+def noise_plot(folder):
+    path = folder / "noise_plot.raw"
+    path.write_text(NOISE_PLOT)
+    return path
+
+
+def test_noise_raw_file_and_device_totals(tmp_path):
+    vectors = vco_pn.read_raw(noise_plot(tmp_path))
     assert vectors["frequency"] == pytest.approx([1e4, 1e8])
     found = vco_pn.device_densities(vectors)
     assert sorted(found) == ["n.xvco.xm1.nsg13_lv_nmos", "r.xvco.xc1.r1"]
@@ -204,7 +244,7 @@ def test_noise_raw_file_and_device_totals():
 
 
 def test_garbled_raw_file_fails(tmp_path):
-    text = (CASES / "noise_plot.raw").read_text()
+    text = NOISE_PLOT
     broken = tmp_path / "broken.raw"
     broken.write_text(text.replace("No. Points: 2", "No. Points: 3"))
     with pytest.raises(Exception, match="numbers"):
