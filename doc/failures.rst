@@ -308,6 +308,14 @@ its fix. Figures come from schematic runs at the named corner.
      - The lock test was not restarted when a trip stepped the band. With a free-running oscillator the
        band ran from 4 to 0 in 128 ns.
      - Every band step and every loss restarts the 128-cycle lock test.
+   * - At the slow corner's fit the cold start ended with no lock flag, with the loop locked in band 2
+       at 0.642 V (model bench, slow, logic RTL around the fitted plant).
+     - The up and dn pulses with ref and fb in phase are 414 ps wide at slow (215 ps at fast), so a
+       normal lock already outlasted the wide-pulse detector's 400 ps and restarted the lock test every
+       cycle.
+     - The detector's set width is 700 ps, above the slow corner's in-phase pulse with margin. A
+       free-running oscillator half a band off still crosses it within about 40 cycles. The cold start
+       then locks at 31.2 µs at slow (the same fit, model).
 
 7 Loop model and tests
 ======================

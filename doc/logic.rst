@@ -43,7 +43,7 @@ The ports are listed in the following table.
      - window comparators, high when vctrl is below vlo or above vhi
    * - phase_wide
      - in
-     - high for at least 20 ns after an up or dn pulse wider than about 400 ps
+     - high for at least 20 ns after an up or dn pulse wider than about 700 ps
    * - cfg_req, cfg_we, cfg_addr[3:0], cfg_wdata[7:0]
      - in
      - four-phase register port; all but cfg_req are stable while cfg_req is high

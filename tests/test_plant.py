@@ -80,7 +80,7 @@ def test_pump_charge_follows_the_phase(lag, sign):
     assert charge == pytest.approx(sign * FIT.icp_a[4] * abs(lag), rel=0.01)
 
 
-@pytest.mark.parametrize("lag, wide", [(500e-12, True), (100e-12, False), (-500e-12, True)])
+@pytest.mark.parametrize("lag, wide", [(900e-12, True), (100e-12, False), (-900e-12, True)])
 def test_wide_pulse_detector(lag, wide):
     plant = started()
     plant.free_run_hz = TARGET

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 import numpy as np
 
 # ---- detector and comparator timing ----
-PHASE_WIDE_S = 400e-12         # up or dn pulse width that sets phase_wide
+PHASE_WIDE_S = 700e-12         # up or dn pulse width that sets phase_wide
 PHASE_WIDE_HOLD_S = 20e-9      # phase_wide stays high this long after the pulse
 COMPARATOR_DELAY_S = 3e-9      # decision after the falling clk edge
 FB_DIVIDE = 32
