@@ -61,8 +61,11 @@ binary bank of 9.37, 18.65, 37.2 and 74.1 fF. Each varactor's gate is coupled to
 and biased through 2 kΩ from vgbf, and its diffusions sit on vvar, which is vctrl through 125 Ω with
 2.5 pF to ground. The tuning curves below come from the bench ``vco``, which runs at the tail code that the
 amplitude budget picks at the corner, with four vctrl points a band, and biases the cell from the bandgap
-and the bias block. Kvco rises as the amplitude falls, and at the fast corner's code 5 (763 mV) it is 548
-to 597 MHz/V, above the 270 to 460 MHz/V that the loop was planned for.
+and the bias block. The overlap of two adjacent codes is the span of frequency that both reach over the
+pump's window, in units of the distance between their frequencies at vmid. That distance is taken whichever
+way the code moves the frequency, so the bench still gives its figures for a bank wired out of order. Kvco
+rises as the amplitude falls, and at the fast corner's code 5 (763 mV) it is 548 to 597 MHz/V, above the
+270 to 460 MHz/V that the loop was planned for.
 
 .. list-table::
    :header-rows: 1

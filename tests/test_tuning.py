@@ -118,10 +118,37 @@ def test_least_coverage_at_either_end(weak):
     assert result["coverage_min_steps"] == pytest.approx(200e6 * 0.45 / 80e6)
 
 
-def test_bank_out_of_order_fails():
+def test_bank_bits_swapped_read_as_gaps():
+    # bits 1 and 2 wired to each other's switch: code 2 takes 4 units, code 4 takes 2
+    units = [(code & 1) + 4 * (code >> 1 & 1) + 2 * (code >> 2 & 1) + 8 * (code >> 3 & 1) for code in range(16)]
+    curves = {code: list(8.5e9 - 80e6 * unit + 400e6 * (POINTS - VMID)) for code, unit in enumerate(units)}
+    result = tuning.figures(curves, POINTS, VMID)
+    assert result["overlap_min_steps"] == pytest.approx((180e6 - 240e6) / 240e6)
+    assert result["overlap_min_band"] == 1
+    assert result["coverage_min_steps"] == pytest.approx(180e6 / 160e6)
+    assert result["step_min_mhz"] == pytest.approx(-240.0)
+
+
+def test_reversed_pair_keeps_its_neighbours_apart():
     curves = linear_curves()
     curves[4], curves[5] = curves[5], curves[4]
-    with pytest.raises(ValueError, match="band 5"):
+    result = tuning.figures(curves, POINTS, VMID)
+    assert result["overlap_min_band"] == 3
+    assert result["overlap_min_steps"] == pytest.approx((180e6 - 160e6) / 160e6)
+
+
+@pytest.mark.parametrize("centres", [(8.24e9, 8.0e9), (8.0e9, 8.24e9)])
+def test_gap_between_two_codes_in_either_order(centres):
+    curves = {band: list(centre + 400e6 * (POINTS - VMID)) for band, centre in enumerate(centres)}
+    result = tuning.figures(curves, POINTS, VMID)
+    assert result["overlap_min_steps"] == pytest.approx((180e6 - 240e6) / 240e6)
+    assert result["coverage_min_steps"] == pytest.approx(180e6 / 240e6)
+
+
+def test_equal_adjacent_bands_fail():
+    curves = linear_curves()
+    curves[6] = list(curves[5])
+    with pytest.raises(ValueError, match="band 6 lies on band 5"):
         tuning.figures(curves, POINTS, VMID)
 
 

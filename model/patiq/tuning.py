@@ -72,13 +72,9 @@ def kvco(points, frequencies, vmid):
 
 
 def band_steps(centres):
-    """Spacing of each band to the next code at vmid; every code must lower the frequency."""
+    """Spacing of each band to the next code at vmid, negative where a code raises the frequency."""
     centres = np.asarray(centres, float)
-    steps = centres[:-1] - centres[1:]
-    if np.any(steps <= 0):
-        worst = int(np.argmin(steps))
-        raise ValueError(f"band {worst + 1} does not lie below band {worst}")
-    return steps
+    return centres[:-1] - centres[1:]
 
 
 def figures(curves, points, vmid):
@@ -87,12 +83,22 @@ def figures(curves, points, vmid):
     table = curves_array(curves, points)
     steps = band_steps([np.interp(vmid, points, row) for row in table])
 
-    # coverage against the mean of a band's two spacings, overlap against the spacing it spans
+    # Coverage is against the mean of a band's two spacings, overlap against the spacing it spans.
+    # Spacings are distances, so a bank wired out of order is judged by its rows instead of
+    # stopping the bench.
+    spacing = np.abs(steps)
+    if np.any(spacing == 0):
+        same = int(np.argmin(spacing))
+        raise ValueError(f"band {same + 1} lies on band {same}")
     local = np.empty(table.shape[0])
-    local[0], local[-1] = steps[0], steps[-1]
-    local[1:-1] = 0.5 * (steps[:-1] + steps[1:])
+    local[0], local[-1] = spacing[0], spacing[-1]
+    local[1:-1] = 0.5 * (spacing[:-1] + spacing[1:])
     coverage = np.ptp(table, axis=1) / local
-    overlap = (table[1:].max(axis=1) - table[:-1].min(axis=1)) / steps
+
+    # span shared by adjacent codes
+    common = np.minimum(table[1:].max(axis=1), table[:-1].max(axis=1)) \
+        - np.maximum(table[1:].min(axis=1), table[:-1].min(axis=1))
+    overlap = common / spacing
 
     slopes = [kvco(points, row, vmid) for row in table]
     return {
