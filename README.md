@@ -123,10 +123,11 @@ counted reference edge is then placed 100 ps behind fb's first edge at the PFD's
 `hold_error_ps` is the worst |fb − ref| at the buffered inputs over the last 20 reference cycles, printed
 with its mean and drift. The reference enters through 100 Ω with 30 ps edges, and each output carries a
 50 fF cap_cmim. The transient is noiseless, so its phase error is a settling figure, not random jitter.
-Two faults are planted by patches in `tests/faults/`: a lock window of ±2 in the logic, which the row
-`logic_bench` catches, and the pump's reference mirror at half width, aimed at the row `bandwidth_low`.
-That row already misses at slow without the fault, so the second fault catches nothing yet and is listed
-in `signoff/pending`.
+Three faults are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
+row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
+`band_overlap` (−0.28 steps at typical, against 1.12 without the fault). The pump's reference mirror at
+half width is aimed at the row `bandwidth_low`. That row already misses at slow without the fault, so this
+fault catches nothing yet and is listed in `signoff/pending`.
 
 ## 5 Documents
 
