@@ -40,7 +40,7 @@ meas ac corner_hz when filter_gain=-3 fall=1
 let tail_filter_khz = corner_hz / 1e3
 print varactor_pole_mhz tail_filter_khz
 
-* noise across one varactor at 1 MHz from its bias network, with vctrl held
+* noise across one low-half varactor at 1 MHz from its bias network, with vctrl held
 noise v(xvco.gp, xvco.vvar) vvctrl lin 2 1e6 1.001e6
 setplot noise1
 let varactor_noise_nv = onoise_spectrum[0] * 1e9
@@ -53,11 +53,14 @@ tran 2n 2u 0 2n
 meas tran gate_end find v(xvco.gate) at=2u
 let gate_miss = abs(v(xvco.gate) - gate_end) - 0.01 * gate_end
 meas tran gate_s when gate_miss=0 cross=last
-meas tran bias_end find v(xvco.vgbf) at=2u
-let bias_miss = abs(v(xvco.vgbf) - bias_end) - 2e-3
-meas tran bias_s when bias_miss=0 cross=last
+meas tran low_end find v(xvco.vgbfl) at=2u
+let low_miss = abs(v(xvco.vgbfl) - low_end) - 2e-3
+meas tran low_s when low_miss=0 cross=last
+meas tran high_end find v(xvco.vgbfh) at=2u
+let high_miss = abs(v(xvco.vgbfh) - high_end) - 2e-3
+meas tran high_s when high_miss=0 cross=last
 let bypass_settle_us = gate_s * 1e6
-let varactor_bias_settle_us = bias_s * 1e6
+let varactor_bias_settle_us = max(low_s, high_s) * 1e6
 print bypass_settle_us varactor_bias_settle_us
 
 * filter in place from the start, for comparison

@@ -56,16 +56,16 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
 ============
 
 The tank is a centre-tapped coil of 0.757 nH with Q = 10.0 at 8 GHz (``spice/coil.spice``, checked by an
-ac run of the model alone), an NMOS pair of 24/0.13 µm, two inversion-mode varactors of 34/0.3 µm and a
-binary bank of 9.37, 18.65, 37.2 and 74.1 fF. Each varactor's gate is coupled to the tank through 486 fF
-and biased through 2 kΩ from vgbf, and its diffusions sit on vvar, which is vctrl through 125 Ω with
-2.5 pF to ground. The tuning curves below come from the bench ``vco``, which runs at the tail code that the
+ac run of the model alone), an NMOS pair of 24/0.13 µm, four inversion-mode varactors of 18/0.3 µm (two a side) and a
+binary bank of 9.37, 18.65, 37.2 and 74.1 fF. Each varactor's gate is coupled to the tank through 243 fF
+and biased through 4 kΩ, one varactor a side from the low bias (vgbfl) and the other from the high bias
+(vgbfh), and the diffusions sit on vvar, which is vctrl through 330 Ω with 1.0 pF to ground. The tuning curves below come from the bench ``vco``, which runs at the tail code that the
 amplitude budget picks at the corner, with four vctrl points a band, and biases the cell from the bandgap
 and the bias block. The overlap of two adjacent codes is the span of frequency that both reach over the
 pump's window, in units of the distance between their frequencies at vmid. That distance is taken whichever
 way the code moves the frequency, so the bench still gives its figures for a bank wired out of order. Kvco
-rises as the amplitude falls, and at the fast corner's code 5 (763 mV) it is 548 to 597 MHz/V, above the
-270 to 460 MHz/V that the loop was planned for.
+rises as the amplitude falls, and at the fast corner's code 5 it is 486 to 570 MHz/V at vmid. The
+figures below come from the split varactor bias of section 2.1 (bench ``vco``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -79,29 +79,29 @@ rises as the amplitude falls, and at the fast corner's code 5 (763 mV) it is 548
      - Kvco at vmid (MHz/V)
      - vctrl_drift_mv
    * - typical
-     - 9
-     - 7.304
-     - 8.529
-     - 1.12
-     - 2.15
-     - 372 to 410
-     - 56.0
+     - 7
+     - 7.285
+     - 8.522
+     - 1.32
+     - 2.40
+     - 414 to 477
+     - 74.4
    * - slow
      - 15
-     - 7.018
-     - 8.209
-     - 0.68
-     - 1.70
-     - 301 to 320
-     - 47.3
+     - 7.005
+     - 8.181
+     - 0.69
+     - 1.72
+     - 289 to 324
+     - 63.0
    * - fast
      - 5
-     - 7.604
-     - 8.887
-     - 1.87
-     - 2.96
-     - 548 to 597
-     - 45.8
+     - 7.595
+     - 8.847
+     - 1.69
+     - 2.80
+     - 486 to 570
+     - 64.1
 
 2.1 Varactor bias
 -----------------
@@ -110,23 +110,28 @@ The varactors' capacitance follows their threshold, which falls by about 0.6 mV/
 straight from vctrl needed 96 to 117 mV more vctrl at 125 °C than at −40 °C to hold one band at one
 frequency (the same measurement run once on the first cut's cell, band 8, typical and slow). The gate bias therefore comes from a threshold replica. The
 replica is a copy of the varactor device (60/0.3 µm) that carries 50 µA of the bias block's V/R current,
-with its source on 11.5 kΩ of rppd. That source sits at 0.575 V, a bandgap voltage times a resistor ratio,
-so the replica sees the varactor's body bias at vmid and its gate (vgb) sits one threshold above vmid.
-vgb reaches the gates through 416 kΩ with 9.6 pF to ground (vgbf). At vctrl = vmid every varactor is
-held at the replica's gate-source voltage at every corner, temperature and supply, and vdd does not
-enter. The replica's own gate-source voltage moves by about −0.6 mV/K (operating point, typical), so vgb
+with its source on 9.6 kΩ of rppd at 0.48 V, a bandgap voltage times a resistor ratio. Its gate is the
+low tap (vgb), and 4.8 kΩ above it carry the same current to the high tap (vgbh), 0.24 V higher over the
+resistor spread. Each tap reaches its varactors through 832 kΩ with 4.8 pF to ground. vdd does not enter.
+
+The two halves are biased apart so that their capacitance steps fall at different vctrl and their slopes
+add to a flatter Kvco over the pump's window. With one bias the step was narrow at the fast corner, where
+the amplitude budget picks a small swing, and Kvco fell from 574 MHz/V at 0.53 V to about 230 MHz/V at
+0.35 V, more than the bandwidth window's ratio of 2 inside one band. The split brings this to 313 to 515
+MHz/V over every lock point at fast (model bench, schematic). The high tap leaves the replica's PMOS
+source 0.12 V of headroom at slow and 1.14 V, which limits how far apart the taps can go. The replica's own gate-source voltage moves by about −0.6 mV/K (operating point, typical), so vgb
 follows the varactor's threshold down when the die heats.
 
 The figure vctrl_drift_mv is the largest move of the locked vctrl over bands 0, 8 and 15 when the band
 search runs at vmid at one end of the range and the loop holds that band and frequency at the other, in
 both directions, at the corner's process and supply (bench ``vco``). The specification's window is then
-still met with about 100 mV of margin at each end after half a band step of search residue.
+still met with about 70 mV of margin at each end after half a band step of search residue (slow, the narrowest).
 
-The 2f0 current of the varactors (common mode on vvar) flows into the local 2.5 pF, and the 125 Ω keeps
+The 2f0 current of the varactors (common mode on vvar) flows into the local 1.0 pF, and the 330 Ω keeps
 it off the loop filter. The pole that the varactor node adds to the loop is given in the following table
-(bench ``vco_node``, with vctrl from a stiff source). The same bench gives the noise across one varactor
-from its bias network at 1 MHz. Taken as fully common to both varactors it is an upper bound of
-−114 dBc/Hz of phase noise at 1 MHz (typical and slow, an estimate from ``.noise`` and Kvco).
+(bench ``vco_node``, with vctrl from a stiff source). The same bench gives the noise across one low-half varactor
+from its bias network at 1 MHz. The oscillator's phase-noise estimate (bench ``vco_pn``) carries the
+bias network's noise with the varactors, and gives −122.0 dBc/Hz at 1 MHz for that group at slow.
 
 .. list-table::
    :header-rows: 1
@@ -136,17 +141,17 @@ from its bias network at 1 MHz. Taken as fully common to both varactors it is an
      - slow
      - fast
    * - varactor_pole_mhz
-     - 478.8
-     - 403.6
-     - 562.0
+     - 418.8
+     - 359.6
+     - 491.1
    * - varactor_noise_nv (nV/√Hz at 1 MHz)
-     - 7.1
+     - 9.0
+     - 10.5
      - 7.9
-     - 6.6
-   * - varactor_bias_settle_us (vgbf within 2 mV, settle high)
-     - 0.96
-     - 1.31
-     - 0.70
+   * - varactor_bias_settle_us (both taps within 2 mV, settle high)
+     - 0.75
+     - 1.06
+     - 0.52
 
 2.2 Tail DAC and its filter
 ---------------------------

@@ -44,6 +44,13 @@ module patiq_ctrl (
   localparam logic [3:0] MID_BAND   = 4'd8;
   localparam logic [4:0] START_TAIL = 5'd16;
 
+  // pump trim from the calibrated tail code
+  localparam logic [4:0] TAIL_STEP_LOW  = 5'd6;
+  localparam logic [4:0] TAIL_STEP_HIGH = 5'd11;
+  localparam logic [2:0] ICP_LOW        = 3'd1;
+  localparam logic [2:0] ICP_MID        = 3'd4;
+  localparam logic [2:0] ICP_HIGH       = 3'd7;
+
   typedef enum logic [3:0] {
     S_OFF     = 4'd0,
     S_BIAS    = 4'd1,
@@ -205,6 +212,7 @@ module patiq_ctrl (
   logic       manual;
   logic [3:0] band_set;
   logic [4:0] tail_set;
+  logic [2:0] icp_set;
   logic [7:0] trips;
   logic [9:0] window_count;
   logic       failed;
@@ -221,6 +229,13 @@ module patiq_ctrl (
 
   assign access = req_sync[1] && !req_sync[2];
   assign status = {ref_lost, trip_hi, trip_lo, trim2_stuck, trim1_stuck, failed, lol, lock};
+
+  // a slow corner trims to a high tail code and has the least Kvco, so it takes the most Icp
+  always_comb
+    if (manual)                      icp = icp_set;
+    else if (tail >= TAIL_STEP_HIGH) icp = ICP_HIGH;
+    else if (tail >= TAIL_STEP_LOW)  icp = ICP_MID;
+    else                             icp = ICP_LOW;
 
   always_comb
     case (cfg_addr)
@@ -248,7 +263,7 @@ module patiq_ctrl (
       manual    <= 1'b0;
       band_set  <= MID_BAND;
       tail_set  <= START_TAIL;
-      icp       <= 3'd4;
+      icp_set   <= 3'd4;
       amp       <= 4'd8;
     end else begin
       cfg_ack <= req_sync[1];
@@ -258,7 +273,7 @@ module patiq_ctrl (
           4'd0: {manual, recal, mode} <= cfg_wdata[3:0];
           4'd1: band_set <= cfg_wdata[3:0];
           4'd2: tail_set <= cfg_wdata[4:0];
-          4'd3: icp      <= cfg_wdata[2:0];
+          4'd3: icp_set  <= cfg_wdata[2:0];
           4'd4: amp      <= cfg_wdata[3:0];
           default: ;
         endcase

@@ -34,30 +34,35 @@ def test_fit_holds_every_field(corner):
     assert fit["vlo_v"] < fit["vmid_v"] < fit["vhi_v"]
 
 
+def corner_case(fit):
+    curves = {band: fit["band_frequency_hz"][band] for band in range(16)}
+    points = operating.lock_points(curves, fit["vctrl_points_v"])
+    tail = operating.calibrated_tail(fit["tail_amplitude_v"], fit["amp_target_v"][operating.DEFAULT_AMP_CODE])
+    return tail, points
+
+
+def loop(fit, code, kvco):
+    return Loop(fit["icp_a"][code], kvco, fit["filter_r_ohm"], fit["filter_c1_f"], fit["filter_c2_f"], fit["divide"],
+                fit["varactor_pole_hz"])
+
+
 def test_trim_table_matches_the_fits():
     cases = []
     for corner in CORNERS:
         fit = load(corner)
-        curves = {band: fit["band_frequency_hz"][band] for band in range(16)}
-        points = [entry for entry in operating.lock_points(curves, fit["vctrl_points_v"])
-                  if fit["vlo_v"] <= entry[1] <= fit["vhi_v"]]
-
-        def bandwidth(code, kvco, fit=fit):
-            return Loop(fit["icp_a"][code], kvco, fit["filter_r_ohm"], fit["filter_c1_f"], fit["filter_c2_f"],
-                        fit["divide"], fit["varactor_pole_hz"]).bandwidth()
-        cases.append((points, bandwidth))
+        tail, points = corner_case(fit)
+        cases.append((tail, points, lambda code, kvco, fit=fit: loop(fit, code, kvco).bandwidth()))
     derived = operating.trim_table(cases)
-    assert {band: operating.ICP_TABLE[band] for band in derived} == derived
+    assert derived == {group: operating.ICP_BY_STEP[group] for group in derived}
+    assert sorted(derived) == [0, 1, 2]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
-def test_trimmed_loop_inside_the_window_in_track(corner):
+def test_trimmed_loop_inside_the_window(corner):
     fit = load(corner)
-    curves = {band: fit["band_frequency_hz"][band] for band in range(16)}
-    for band, vctrl, _, kvco in operating.lock_points(curves, fit["vctrl_points_v"]):
-        if not fit["vlo_v"] <= vctrl <= fit["vhi_v"]:
-            continue
-        loop = Loop(fit["icp_a"][operating.icp_code(band)], kvco, fit["filter_r_ohm"], fit["filter_c1_f"],
-                    fit["filter_c2_f"], fit["divide"], fit["varactor_pole_hz"])
-        assert 3.5e6 <= loop.bandwidth() <= 7e6 and loop.phase_margin() >= 55, (band, vctrl)
-        assert math.isfinite(loop.peaking_db())
+    tail, points = corner_case(fit)
+    code = operating.icp_code(tail)
+    for band, vctrl, _, kvco in points:
+        found = loop(fit, code, kvco)
+        assert 3.5e6 <= found.bandwidth() <= 7e6 and found.phase_margin() >= 55, (band, vctrl)
+        assert math.isfinite(found.peaking_db())

@@ -1,6 +1,9 @@
 # ---------------------------------------------------------------------------
 # test_operating.py: lock points of every band and the pump trim
 # ---------------------------------------------------------------------------
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -54,29 +57,47 @@ def test_points_short_of_the_window_fail():
         operating.lock_points(curves, [0.4, 0.7])
 
 
-def test_trim_code_follows_the_table_and_checks():
-    assert operating.icp_code(7, {}) == operating.DEFAULT_ICP_CODE
-    assert operating.icp_code(3, {3: 6}) == 6
-    assert [operating.icp_code(band) for band in range(16)] == [operating.ICP_TABLE[band] for band in range(16)]
-    for band in (-1, 16, 2.5):
+def test_trim_code_follows_the_tail_steps_and_checks():
+    assert [operating.icp_code(tail, (6, 11), (2, 4, 7)) for tail in (0, 5, 6, 10, 11, 31)] == [2, 2, 4, 4, 7, 7]
+    assert operating.icp_code(4) == operating.ICP_BY_STEP[0]
+    assert operating.icp_code(20) == operating.ICP_BY_STEP[-1]
+    for tail in (-1, 32, 2.5):
         with pytest.raises(ValueError):
-            operating.icp_code(band)
+            operating.icp_code(tail)
     with pytest.raises(ValueError):
-        operating.icp_code(3, {3: 9})
+        operating.icp_code(3, (6,), (9, 4))
     with pytest.raises(ValueError):
         operating.pump_current({4: 250e-6}, 5)
     with pytest.raises(ValueError):
         operating.pump_current({4: float("nan")}, 4)
 
 
-def test_trim_table_centres_each_band_in_log_terms():
-    # bandwidth (code + 1) x kvco MHz: band 1 spanning 1.0 to 1.5 sits best at code 3 (4.0 to 6.0 MHz),
-    # band 2 at 2.0 to 2.1 at code 1 (4.0 to 4.2 MHz)
+def test_calibrated_tail_is_the_least_code_that_reaches():
+    amplitudes = [0.0, 0.0, 0.55, 0.67, 0.80, 0.90]
+    assert operating.calibrated_tail(amplitudes, 0.60) == 3
+    assert operating.calibrated_tail(amplitudes, 0.80) == 4
+    assert operating.calibrated_tail(amplitudes, 0.10) == 2
+    with pytest.raises(ValueError):
+        operating.calibrated_tail(amplitudes, 1.0)
+
+
+def test_trim_table_centres_each_group_in_log_terms():
+    # bandwidth (code + 1) x kvco MHz: a group spanning 1.0 to 1.5 sits best at code 3 (4.0 to 6.0 MHz),
+    # one at 2.0 to 2.1 at code 1 (4.0 to 4.2 MHz)
     def bandwidth(code, kvco):
         return 1e6 * (code + 1) * kvco
-    points = [(1, 0.4, 7.8e9, 1.0), (1, 0.7, 7.9e9, 1.5), (2, 0.5, 7.8e9, 2.0), (2, 0.6, 7.9e9, 2.1)]
-    assert operating.trim_table([(points, bandwidth)]) == {1: 3, 2: 1}
-    # the worst corner decides: a second corner at 2.5 pulls band 1 down to code 2
+    low = [(1, 0.4, 7.8e9, 1.0), (1, 0.7, 7.9e9, 1.5)]
+    high = [(2, 0.5, 7.8e9, 2.0), (2, 0.6, 7.9e9, 2.1)]
+    assert operating.trim_table([(3, low, bandwidth), (15, high, bandwidth)]) == {0: 3, 2: 1}
+    # the worst corner in a group decides: a second corner at 2.5 pulls the group down to code 2
     wide = [(1, 0.4, 7.8e9, 2.5)]
-    assert operating.trim_table([(points, bandwidth), (wide, bandwidth)])[1] == 2
-    assert operating.trim_table([(wide, bandwidth), (points, bandwidth)])[1] == 2
+    assert operating.trim_table([(3, low, bandwidth), (4, wide, bandwidth)]) == {0: 2}
+    assert operating.trim_table([(4, wide, bandwidth), (3, low, bandwidth)]) == {0: 2}
+
+
+def test_logic_takes_the_same_trim_steps():
+    text = (Path(__file__).resolve().parents[1] / "rtl" / "patiq_ctrl.sv").read_text()
+    found = {name: int(value) for name, value in
+             re.findall(r"localparam logic \[\d:0\] (TAIL_STEP_\w+|ICP_\w+)\s*=\s*\d+'d(\d+);", text)}
+    assert (found["TAIL_STEP_LOW"], found["TAIL_STEP_HIGH"]) == operating.TAIL_STEPS
+    assert (found["ICP_LOW"], found["ICP_MID"], found["ICP_HIGH"]) == operating.ICP_BY_STEP

@@ -34,20 +34,20 @@ C {lab_pin.sym} 380 0 0 1 {name=l6 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 420 30 0 0 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 420 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {pair} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MV1 l=0.3u w=34u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MV1 l=0.3u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 780 0 0 1 {name=l10 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 820 30 0 0 {name=l11 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 820 0 0 0 {name=l12 sig_type=std_logic lab=vss}
-T {varactor, gate AC-coupled to the tank and biased from the replica, diffusions on vvar; 1.7 to 3.0 band steps over the window} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=34u ng=17 m=1 model=sg13_lv_nmos spiceprefix=X
+T {low half of the varactor, gate AC-coupled to the tank and biased 0.12 V under the replica, diffusions on vvar} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MV2 l=0.3u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1180 0 0 1 {name=l14 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 1220 0 0 0 {name=l16 sig_type=std_logic lab=vss}
-T {varactor} 1140 50 0 0 0.2 0.2 {}
+T {low half} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 0 0 0 {name=C1 model=cap_cmim w=14.85e-6 l=14.85e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l17 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1600 30 0 0 {name=l18 sig_type=std_logic lab=outn}
@@ -436,64 +436,64 @@ C {sg13g2_pr/cap_cpara.sym} 800 4800 0 0 {name=Cw35 model=cparasitic C=3f spicep
 C {lab_pin.sym} 800 4770 0 0 {name=l237 sig_type=std_logic lab=vvar}
 C {lab_pin.sym} 800 4830 0 0 {name=l238 sig_type=std_logic lab=vss}
 T {vvar wire} 740 4850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 5100 0 0 {name=CCP model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 5100 0 0 {name=CCP model=cap_cmim w=12.7e-6 l=12.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 5070 0 0 {name=l239 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 0 5130 0 0 {name=l240 sig_type=std_logic lab=gp}
-T {486 fF, about six times the varactor, keeps most of its tuning} -60 5150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 5100 0 0 {name=CCN model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+T {243 fF, about six times its half varactor, keeps most of its tuning} -60 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 5100 0 0 {name=CCN model=cap_cmim w=12.7e-6 l=12.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 5070 0 0 {name=l241 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 5130 0 0 {name=l242 sig_type=std_logic lab=gn}
 T {coupling cap} 340 5150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 5100 0 0 {name=RBP w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 5100 0 0 {name=RBP w=0.5e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 5070 0 0 {name=l243 sig_type=std_logic lab=gp}
-C {lab_pin.sym} 800 5130 0 0 {name=l244 sig_type=std_logic lab=vgbf}
-T {2 kOhm, under 5 % of the tank loss; its noise sets a floor near -120 dBc/Hz at 1 MHz (estimate)} 740 5150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 5100 0 0 {name=RBN w=0.5e-6 l=3.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 5130 0 0 {name=l244 sig_type=std_logic lab=vgbfl}
+T {4 kOhm a half, the pair in parallel under 5 % of the tank loss} 740 5150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 5100 0 0 {name=RBN w=0.5e-6 l=7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 5070 0 0 {name=l245 sig_type=std_logic lab=gn}
-C {lab_pin.sym} 1200 5130 0 0 {name=l246 sig_type=std_logic lab=vgbf}
-T {gate bias} 1140 5150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 5130 0 0 {name=l246 sig_type=std_logic lab=vgbfl}
+T {low gate bias} 1140 5150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 5100 0 0 {name=MC l=0.5u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 5070 0 0 {name=l247 sig_type=std_logic lab=rmid}
 C {lab_pin.sym} 1580 5100 0 1 {name=l248 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 1620 5130 0 0 {name=l249 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 5100 0 0 {name=l250 sig_type=std_logic lab=vss}
 T {half of MR, 50 uA for the replica} 1540 5150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5100 0 0 {name=MPD l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5100 0 0 {name=MPD l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 5070 0 0 {name=l251 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1980 5100 0 1 {name=l252 sig_type=std_logic lab=rmid}
 C {lab_pin.sym} 2020 5130 0 0 {name=l253 sig_type=std_logic lab=rmid}
 C {lab_pin.sym} 2020 5100 0 0 {name=l254 sig_type=std_logic lab=vdd}
 T {replica mirror, weak inversion} 1940 5150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MPS l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 5400 0 0 {name=MPS l=0.5u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5370 0 0 {name=l255 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 5400 0 1 {name=l256 sig_type=std_logic lab=rmid}
-C {lab_pin.sym} 20 5430 0 0 {name=l257 sig_type=std_logic lab=vgb}
+C {lab_pin.sym} 20 5430 0 0 {name=l257 sig_type=std_logic lab=vgbh}
 C {lab_pin.sym} 20 5400 0 0 {name=l258 sig_type=std_logic lab=vdd}
-T {replica source, saturated with 0.1 V left at slow} -60 5450 0 0 0.2 0.2 {}
+T {replica source, 40 um so it stays saturated with 0.11 V left under the high tap at slow} -60 5450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 5400 0 0 {name=MREP l=0.3u w=60u ng=30 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 5370 0 0 {name=l259 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 380 5400 0 1 {name=l260 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 420 5430 0 0 {name=l261 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 420 5400 0 0 {name=l262 sig_type=std_logic lab=vss}
-T {threshold replica: varactor length, source at the vmid level so its body effect matches the varactor at vmid} 340 5450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 5400 0 0 {name=RK w=1e-6 l=44e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {threshold replica at the varactor length; its gate is the low tap} 340 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 5400 0 0 {name=RK w=1e-6 l=36.7e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 5370 0 0 {name=l263 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 800 5430 0 0 {name=l264 sig_type=std_logic lab=vss}
-T {11.5 kOhm, 50 uA of V/R current gives 0.575 V from the bandgap} 740 5450 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 5400 0 0 {name=RISO w=0.5e-6 l=800e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {9.6 kOhm, 50 uA of V/R current puts the source at 0.48 V, so the two taps straddle a threshold over vmid} 740 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1200 5400 0 0 {name=RISO w=0.5e-6 l=1600e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 5370 0 0 {name=l265 sig_type=std_logic lab=vgb}
-C {lab_pin.sym} 1200 5430 0 0 {name=l266 sig_type=std_logic lab=vgbf}
-T {416 kOhm, with CD a pole at 40 kHz on the replica, mirror and RK noise} 1140 5450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 5400 0 0 {name=CD model=cap_cmim w=80e-6 l=80e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1600 5370 0 0 {name=l267 sig_type=std_logic lab=vgbf}
+C {lab_pin.sym} 1200 5430 0 0 {name=l266 sig_type=std_logic lab=vgbfl}
+T {832 kOhm, with CD a pole at 40 kHz on the replica, mirror and RK noise} 1140 5450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 5400 0 0 {name=CD model=cap_cmim w=56.6e-6 l=56.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 5370 0 0 {name=l267 sig_type=std_logic lab=vgbfl}
 C {lab_pin.sym} 1600 5430 0 0 {name=l268 sig_type=std_logic lab=vss}
-T {9.6 pF gate bias reservoir} 1540 5450 0 0 0.2 0.2 {}
+T {4.8 pF low gate bias reservoir} 1540 5450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 5400 0 0 {name=MBY l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 5370 0 0 {name=l269 sig_type=std_logic lab=vgbf}
+C {lab_pin.sym} 2020 5370 0 0 {name=l269 sig_type=std_logic lab=vgbfl}
 C {lab_pin.sym} 1980 5400 0 1 {name=l270 sig_type=std_logic lab=settleb}
 C {lab_pin.sym} 2020 5430 0 0 {name=l271 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 2020 5400 0 0 {name=l272 sig_type=std_logic lab=vdd}
-T {bypasses RISO while settle is high, so vgbf follows the replica in under 0.2 us} 1940 5450 0 0 0.2 0.2 {}
+T {bypasses RISO while settle is high, so vgbfl follows the replica in under 0.2 us} 1940 5450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 5700 0 0 {name=MSP l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 5670 0 0 {name=l273 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 5700 0 1 {name=l274 sig_type=std_logic lab=settle}
@@ -525,9 +525,9 @@ C {lab_pin.sym} 400 5970 0 0 {name=l289 sig_type=std_logic lab=gn}
 C {lab_pin.sym} 400 6030 0 0 {name=l290 sig_type=std_logic lab=vss}
 T {gn wire} 340 6050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 6000 0 0 {name=Cw38 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 5970 0 0 {name=l291 sig_type=std_logic lab=vgbf}
+C {lab_pin.sym} 800 5970 0 0 {name=l291 sig_type=std_logic lab=vgbfl}
 C {lab_pin.sym} 800 6030 0 0 {name=l292 sig_type=std_logic lab=vss}
-T {vgbf wire} 740 6050 0 0 0.2 0.2 {}
+T {vgbfl wire} 740 6050 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1200 6000 0 0 {name=Cw39 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 1200 5970 0 0 {name=l293 sig_type=std_logic lab=vgb}
 C {lab_pin.sym} 1200 6030 0 0 {name=l294 sig_type=std_logic lab=vss}
@@ -552,3 +552,67 @@ C {sg13g2_pr/cap_cpara.sym} 1200 6300 0 0 {name=Cw44 model=cparasitic C=2f spice
 C {lab_pin.sym} 1200 6270 0 0 {name=l303 sig_type=std_logic lab=gfil}
 C {lab_pin.sym} 1200 6330 0 0 {name=l304 sig_type=std_logic lab=vss}
 T {gfil wire} 1140 6350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 6600 0 0 {name=MV1H l=0.3u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
+C {lab_pin.sym} 20 6570 0 0 {name=l100001 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} -20 6600 0 1 {name=l100002 sig_type=std_logic lab=gph}
+C {lab_pin.sym} 20 6630 0 0 {name=l100003 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 20 6600 0 0 {name=l100004 sig_type=std_logic lab=vss}
+T {high half, biased 0.12 V over the replica, so the two halves' slopes add to a flatter Kvco} -60 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 6600 0 0 {name=MV2H l=0.3u w=18u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m rfmode=1"}
+C {lab_pin.sym} 420 6570 0 0 {name=l100005 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 380 6600 0 1 {name=l100006 sig_type=std_logic lab=gnh}
+C {lab_pin.sym} 420 6630 0 0 {name=l100007 sig_type=std_logic lab=vvar}
+C {lab_pin.sym} 420 6600 0 0 {name=l100008 sig_type=std_logic lab=vss}
+T {high half} 340 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 6600 0 0 {name=CCPH model=cap_cmim w=12.7e-6 l=12.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 6570 0 0 {name=l100009 sig_type=std_logic lab=outp}
+C {lab_pin.sym} 800 6630 0 0 {name=l100010 sig_type=std_logic lab=gph}
+T {coupling cap} 740 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 6600 0 0 {name=CCNH model=cap_cmim w=12.7e-6 l=12.7e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 6570 0 0 {name=l100011 sig_type=std_logic lab=outn}
+C {lab_pin.sym} 1200 6630 0 0 {name=l100012 sig_type=std_logic lab=gnh}
+T {coupling cap} 1140 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 6600 0 0 {name=RBPH w=0.5e-6 l=7e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 6570 0 0 {name=l100013 sig_type=std_logic lab=gph}
+C {lab_pin.sym} 1600 6630 0 0 {name=l100014 sig_type=std_logic lab=vgbfh}
+T {4 kOhm high gate bias} 1540 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 6600 0 0 {name=RBNH w=0.5e-6 l=7e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 2000 6570 0 0 {name=l100015 sig_type=std_logic lab=gnh}
+C {lab_pin.sym} 2000 6630 0 0 {name=l100016 sig_type=std_logic lab=vgbfh}
+T {4 kOhm high gate bias} 1940 6650 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 6900 0 0 {name=RA w=1e-6 l=18.4e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 6870 0 0 {name=l100017 sig_type=std_logic lab=vgbh}
+C {lab_pin.sym} 0 6930 0 0 {name=l100018 sig_type=std_logic lab=vgb}
+T {4.8 kOhm, 50 uA sets the 0.24 V between the taps over the resistor spread} -60 6950 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 400 6900 0 0 {name=RISOH w=0.5e-6 l=1600e-6 model=rppd body=vss b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 400 6870 0 0 {name=l100019 sig_type=std_logic lab=vgbh}
+C {lab_pin.sym} 400 6930 0 0 {name=l100020 sig_type=std_logic lab=vgbfh}
+T {832 kOhm, 40 kHz with CDH} 340 6950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 6900 0 0 {name=CDH model=cap_cmim w=56.6e-6 l=56.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 800 6870 0 0 {name=l100021 sig_type=std_logic lab=vgbfh}
+C {lab_pin.sym} 800 6930 0 0 {name=l100022 sig_type=std_logic lab=vss}
+T {4.8 pF high gate bias reservoir} 740 6950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 6900 0 0 {name=MBYH l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 6870 0 0 {name=l100023 sig_type=std_logic lab=vgbfh}
+C {lab_pin.sym} 1180 6900 0 1 {name=l100024 sig_type=std_logic lab=settleb}
+C {lab_pin.sym} 1220 6930 0 0 {name=l100025 sig_type=std_logic lab=vgbh}
+C {lab_pin.sym} 1220 6900 0 0 {name=l100026 sig_type=std_logic lab=vdd}
+T {bypasses RISOH while settle is high} 1140 6950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1600 6900 0 0 {name=Cw45 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1600 6870 0 0 {name=l100027 sig_type=std_logic lab=gph}
+C {lab_pin.sym} 1600 6930 0 0 {name=l100028 sig_type=std_logic lab=vss}
+T {gph wire} 1540 6950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2000 6900 0 0 {name=Cw46 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2000 6870 0 0 {name=l100029 sig_type=std_logic lab=gnh}
+C {lab_pin.sym} 2000 6930 0 0 {name=l100030 sig_type=std_logic lab=vss}
+T {gnh wire} 1940 6950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 0 7200 0 0 {name=Cw47 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 7170 0 0 {name=l100031 sig_type=std_logic lab=vgbfh}
+C {lab_pin.sym} 0 7230 0 0 {name=l100032 sig_type=std_logic lab=vss}
+T {vgbfh wire} -60 7250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 400 7200 0 0 {name=Cw48 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 400 7170 0 0 {name=l100033 sig_type=std_logic lab=vgbh}
+C {lab_pin.sym} 400 7230 0 0 {name=l100034 sig_type=std_logic lab=vss}
+T {vgbh wire} 340 7250 0 0 0.2 0.2 {}

@@ -99,7 +99,9 @@ async def cold_start_corners(dut, checks):
 @case
 async def trim_never_flips(dut, checks):
     fit = fits()[0]
-    weak = dataclasses.replace(fit, tail_amplitude_v=[0.6 * a for a in fit.tail_amplitude_v])
+    # every code short of the lowest amplitude target, so no trim bit ever flips
+    scale = 0.9 * min(target for target in fit.amp_target_v if target > 0) / max(fit.tail_amplitude_v)
+    weak = dataclasses.replace(fit, tail_amplitude_v=[scale * a for a in fit.tail_amplitude_v])
     loop = await cold_start(dut, weak)
     checks("trim_never_flips", "locks with the last code", loop.outputs["lock"] == 1)
     checks("trim_never_flips", "tail kept at full scale", loop.outputs["tail"] == 31, loop.outputs["tail"])
@@ -307,7 +309,8 @@ async def modes_and_registers(dut, checks):
     checks(name, "control reads track", await access(dut, CONTROL) == TRACK)
     checks(name, "band reads the output", await access(dut, BAND) == out["band"])
     checks(name, "tail reads the output", await access(dut, TAIL) == out["tail"])
-    checks(name, "icp reads 4 after reset", await access(dut, ICP) == 4 == out["icp"])
+    expected = 7 if out["tail"] >= 11 else 4 if out["tail"] >= 6 else 1
+    checks(name, "icp follows the tail code", await access(dut, ICP) == expected == out["icp"], out["tail"])
     checks(name, "amp reads 8 after reset", await access(dut, AMP) == 8 == out["amp"])
     checks(name, "state reads run", await access(dut, STATE) == S_RUN)
     checks(name, "no window trips", await access(dut, TRIPS) == 0)
@@ -323,8 +326,12 @@ async def modes_and_registers(dut, checks):
     await access(dut, ICP, 6)
     await access(dut, AMP, 5)
     await Timer(40, unit="ns")
-    checks(name, "icp written", await access(dut, ICP) == 6 == loop.outputs["icp"])
+    checks(name, "icp keeps the tail's code outside manual", await access(dut, ICP) == expected == loop.outputs["icp"])
     checks(name, "amp written", await access(dut, AMP) == 5 == loop.outputs["amp"])
+    await access(dut, CONTROL, TRACK | MANUAL)
+    await Timer(40, unit="ns")
+    checks(name, "icp written in manual", await access(dut, ICP) == 6 == loop.outputs["icp"])
+    await access(dut, CONTROL, TRACK)
     await access(dut, ICP, 4)
     await access(dut, AMP, 8)
 
@@ -347,6 +354,7 @@ async def modes_and_registers(dut, checks):
     await access(dut, CONTROL, TRACK | RECAL)
     codes = (loop.outputs["band"], loop.outputs["tail"])
     held_at = loop.time
+    held_vctrl = loop.plant.vctrl
     loop.plant.leak_a = -20e-9
     await access(dut, CONTROL, HOLD | RECAL)
     await loop.wait(24 * US)
@@ -354,7 +362,8 @@ async def modes_and_registers(dut, checks):
     checks(name, "hold: lock cleared", loop.outputs["lock"] == 0 and loop.first("lock", 0, after=held_at))
     checks(name, "hold: lol masked", not loop.ever("lol", 1, after=held_at))
     checks(name, "hold: codes frozen", (loop.outputs["band"], loop.outputs["tail"]) == codes)
-    checks(name, "hold: vctrl drifted", loop.plant.vctrl < fit.vmid_v - 0.005, f"{loop.plant.vctrl:.4f} V")
+    checks(name, "hold: vctrl drifted", loop.plant.vctrl < held_vctrl - 0.005,
+           f"{held_vctrl:.4f} to {loop.plant.vctrl:.4f} V")
     checks(name, "hold: state reads hold", await access(dut, STATE) == S_HOLD)
     loop.plant.leak_a = fit.leak_a
     back = loop.time

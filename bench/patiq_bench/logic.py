@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "patiq_ctrl.sv"
 BENCH = ROOT / "bench" / "logic"
 TOP = "patiq_tb"
-TEST_FITS = [ROOT / "tests" / "cases" / f"fit_{corner}.json" for corner in ("typical", "slow", "fast")]
+FITS = [ROOT / "model" / "fits" / f"{corner}.json" for corner in ("typical", "slow", "fast")]
 CASES = ("cold_start_corners", "trim_never_flips", "outside_every_band", "reference_loss", "frequency_jump",
          "auto_recalibration", "free_running_half_band", "lock_window", "search_nearest", "modes_and_registers",
          "calibrate_cold_run_hot")
@@ -115,7 +115,7 @@ def reset_test(folder):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logic")))
-    parser.add_argument("--fits", nargs="+", default=[str(f) for f in TEST_FITS])
+    parser.add_argument("--fits", nargs="+", default=[str(f) for f in FITS])
     args = parser.parse_args()
     folder = Path(args.folder).resolve()
     try:

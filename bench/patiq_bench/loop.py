@@ -138,7 +138,7 @@ def main():
     point = tuning.operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
     stage("pump, filter and varactor node at the lock point")
-    code = operating.icp_code(band)
+    code = operating.icp_code(tail)
     icp = pump_and_bias(session, vctrl)["icp"][code]
     r, c1, c2 = filter_values(session)
     port_c, pole = varactor_node(session, band, tail, vctrl)

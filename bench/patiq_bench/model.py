@@ -30,7 +30,7 @@ from .tank import code_sources, tank_body
 # ---- run plan ----
 REFERENCE_HZ = 250e6
 DIVIDE = 32
-POINTS = np.linspace(0.35, 0.80, 7)
+POINTS = np.linspace(0.35, 0.80, 10)
 WORKERS = 2
 STEP_ERROR = -100e-12            # reference lags fb by 100 ps at the first edge
 STEP_CYCLES = 250
@@ -430,13 +430,15 @@ def main():
     reset = pfd_reset(session, measured["vmid"])
     amplitude_axis, detector_levels = peak_transfer(session)
     drift = vctrl_drift(session, lock_band, tail, lock_vctrl, slope)
-    pump_offsets, pump_density = pump_noise(session, lock_vctrl, operating.icp_code(lock_band))
+    targets = amplitude_targets(measured["vamp"], amplitude_axis, detector_levels)
+    calibrated = operating.calibrated_tail(tail_amplitudes(rows), targets[operating.DEFAULT_AMP_CODE])
+    code = operating.icp_code(calibrated)
+    pump_offsets, pump_density = pump_noise(session, lock_vctrl, code)
 
     # ---- loop at every lock point ----
     points = operating.lock_points(curves, POINTS)
     loops = []
     for band, vctrl, frequency, kvco in points:
-        code = operating.icp_code(band)
         loop = Loop(operating.pump_current(measured["icp"], code), kvco, r, c1, c2, DIVIDE, pole, port_c)
         loops.append((band, vctrl, code, loop, loop.figures()))
     narrow, wide, worst_margin = extremes(loops)
@@ -449,7 +451,7 @@ def main():
                  f["peaking_db"]] for band, vctrl, code, loop, f in loops],
                header="band vctrl_v icp_code kvco_hz_v icp_a bandwidth_hz crossover_hz margin_deg peaking_db")
 
-    nominal = Loop(operating.pump_current(measured["icp"], operating.icp_code(lock_band)), slope, r, c1, c2, DIVIDE,
+    nominal = Loop(operating.pump_current(measured["icp"], code), slope, r, c1, c2, DIVIDE,
                    pole, port_c)
 
     # ---- steps at the nominal lock point ----
@@ -478,7 +480,7 @@ def main():
         "band_frequency_hz": [[float(f) for f in curves[band]] for band in range(BANDS)],
         "vctrl_drift_v_per_k": float(drift),
         "tail_amplitude_v": tail_amplitudes(rows),
-        "amp_target_v": amplitude_targets(measured["vamp"], amplitude_axis, detector_levels),
+        "amp_target_v": targets,
         "comparator_offset_v": 0.0,
         "icp_a": [measured["icp"][code] for code in range(8)],
         "filter_r_ohm": r,
@@ -505,8 +507,9 @@ def main():
     print(f"lock_band = {lock_band}")
     print(f"lock_vctrl_v = {lock_vctrl:.4f}")
     print(f"kvco_mhz_v = {slope / 1e6:.2f}")
-    print(f"icp_code = {operating.icp_code(lock_band)}")
-    print(f"icp_ua = {measured['icp'][operating.icp_code(lock_band)] * 1e6:.2f}")
+    print(f"calibrated_tail_code = {calibrated}")
+    print(f"icp_code = {code}")
+    print(f"icp_ua = {measured['icp'][code] * 1e6:.2f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")

@@ -186,12 +186,14 @@ class Session:
         """Run one deck; probes are ngspice expressions written as vectors, commands run after the analysis."""
         deck = self.folder / f"{name}.sp"
         deck.write_text(self.deck(name, body, probes, commands))
+        # ngspice's notes go to stderr unbuffered and can split a printed value in a shared log
         log = self.folder / f"{name}.log"
-        with open(log, "w") as out:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=subprocess.STDOUT,
+        notes = self.folder / f"{name}.err"
+        with open(log, "w") as out, open(notes, "w") as err:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=err,
                                   timeout=minutes * 60)
         text = log.read_text(errors="replace")
-        found = FATAL.search(text)
+        found = FATAL.search(text) or FATAL.search(notes.read_text(errors="replace"))
         if done.returncode != 0 or found:
             reason = found[0].strip() if found else f"exit code {done.returncode}"
             raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")

@@ -15,15 +15,16 @@ POINTS_PER_BAND = 24
 BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 
 # ---- pump trim ----
-# The logic sets icp from the band code that the search chose, by this table. The band
-# code carries the corner (the bank's spread moves the chosen bands by about four codes
-# from slow to fast), so no other calibration figure is needed. The table is trim_table()
-# of the three corners' fits over the lock points between vlo and vhi, where the window
-# comparators keep the loop in track; bands 0 and 15, which no corner chooses, copy their
-# neighbours. The bias and pump are measured at the default code.
+# The logic sets icp from the tail code that the amplitude trim settled on. The tail code
+# carries the corner (a slow corner needs more tail current for the same swing, and its
+# varactors give less Kvco). With the split varactor bias, Kvco at one vctrl changes by
+# about 10 % over the bands that one corner can choose, so the band code needs no part in
+# it. A tail code at or above a step takes the next trim code. The steps and codes are
+# trim_table() of the three corners' fits in model/fits.
+DEFAULT_AMP_CODE = 8
 DEFAULT_ICP_CODE = 4
-ICP_TABLE = {0: 7, 1: 7, 2: 7, 3: 7, 4: 6, 5: 5, 6: 4, 7: 5,
-             8: 5, 9: 3, 10: 3, 11: 4, 12: 4, 13: 4, 14: 2, 15: 2}
+TAIL_STEPS = (6, 11)
+ICP_BY_STEP = (1, 4, 7)
 
 
 def local_slopes(points, frequencies, at):
@@ -63,29 +64,40 @@ def lock_points(curves, points, reference_range=REFERENCE_RANGE, divide=DIVIDE, 
     return found
 
 
-def icp_code(band, table=None):
-    """Pump trim code for a band: table maps band codes to codes, others take the default."""
-    if not (isinstance(band, (int, np.integer)) and 0 <= band < 16):
-        raise ValueError(f"band {band!r} is not a code from 0 to 15")
-    code = (ICP_TABLE if table is None else table).get(int(band), DEFAULT_ICP_CODE)
+def calibrated_tail(tail_amplitudes, target):
+    """Least tail code whose swing reaches target: the code the amplitude trim settles on."""
+    for code, amplitude in enumerate(tail_amplitudes):
+        if amplitude >= target:
+            return code
+    raise ValueError(f"no tail code reaches {target:.3f} V")
+
+
+def tail_group(tail, steps=TAIL_STEPS):
+    if not (isinstance(tail, (int, np.integer)) and 0 <= tail < 32):
+        raise ValueError(f"tail {tail!r} is not a code from 0 to 31")
+    return sum(int(tail) >= step for step in steps)
+
+
+def icp_code(tail, steps=TAIL_STEPS, codes=ICP_BY_STEP):
+    """Pump trim code for the calibrated tail code."""
+    code = codes[tail_group(tail, steps)]
     if not 0 <= code < 8:
-        raise ValueError(f"trim code {code} for band {band} is outside 0 to 7")
+        raise ValueError(f"trim code {code} for tail {tail} is outside 0 to 7")
     return code
 
 
-def trim_table(cases, window=BANDWIDTH_WINDOW, codes=range(8)):
-    """{band: code} that centres each band's bandwidth in the window, in log terms.
+def trim_table(cases, window=BANDWIDTH_WINDOW, codes=range(8), steps=TAIL_STEPS):
+    """Trim code for each tail group that centres its bandwidth in the window, in log terms.
 
-    cases holds, for each corner, (lock points, bandwidth(icp_code, kvco)); a band's code is
-    the one whose worst point over every corner lies furthest inside the window."""
-    bands = sorted({band for points, _ in cases for band, *_ in points})
+    cases holds, for each corner, (tail code, lock points, bandwidth(icp_code, kvco)); the
+    code of a group is the one whose worst point over its corners lies furthest inside."""
     table = {}
-    for band in bands:
+    for group in sorted({tail_group(tail, steps) for tail, _, _ in cases}):
         def margin(code):
-            found = [bandwidth(code, kvco) for points, bandwidth in cases
-                     for mine, _, _, kvco in points if mine == band]
+            found = [bandwidth(code, kvco) for tail, points, bandwidth in cases if tail_group(tail, steps) == group
+                     for _, _, _, kvco in points]
             return min(math.log(min(found) / window[0]), math.log(window[1] / max(found)))
-        table[band] = max(codes, key=margin)
+        table[group] = max(codes, key=margin)
     return table
 
 
