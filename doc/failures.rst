@@ -349,5 +349,20 @@ its fix. Figures come from schematic runs at the named corner.
        committed, since both miss.
      - Within one band Kvco changes by more than the window's ratio of 2 from 0.35 to 0.80 V, so no
        single pump code per band holds 3.5 to 7 MHz over the whole lock range of that band.
-     - Not fixed yet. A pump code that follows vctrl as well as the band (the window comparators
-       already tell the logic where vctrl is), or a flatter varactor, is the next attempt.
+     - Attempt 3 below.
+   * - Attempt 3: a dense vctrl sweep (0.15 to 1.0 V in 50 mV steps, one band a corner, the technique's
+       tail code, schematic) showed why. Kvco peaks at 0.46 V at typical and 0.53 V at fast, and at fast,
+       where the small swing leaves the varactors' capacitance step narrow, it falls from 574 MHz/V to
+       about 230 MHz/V at 0.35 V. The seven-point tuning table of the model bench had hidden half of this.
+       Across corners the same band code also sees Kvco differ by up to 2.1 times.
+     - A narrow capacitance step and a trim keyed to the band code, which several corners share.
+     - The varactors are split into halves biased 0.24 V apart (section 2.1 of the blocks document), the
+       model bench samples ten vctrl points, and the pump trim follows the calibrated tail code (codes
+       1, 4 and 7 below tail 6, from 6 and from 11). The model bench gives 3.623 to 6.942 MHz at typical,
+       3.509 to 5.426 at slow and 3.955 to 6.387 at fast. The margins at typical's top and slow's bottom
+       are under 1 %.
+   * - The model bench stopped at typical with no value for tail_transfer from one of the oscillator's
+       bias-point decks.
+     - ngspice wrote a gmin-stepping note to stderr in the middle of the printed value, and both streams
+       shared one log.
+     - The deck runner writes stderr to its own file and looks for fatal messages in both.

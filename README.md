@@ -50,23 +50,23 @@ estimates from simulated sensitivities and device noise, never from a noiseless 
 | Loop deck, typical, slow, fast | 377 MOSFETs; 460, 520, 350 ns; 185,490, 209,630, 141,090 steps; 22.1, 25.6, 17.8 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
 | Lock point, typical: band, vctrl, Kvco, pump code and Icp | 6, 0.634 V, 368 MHz/V, 4, 257.7 µA | | bench `loop`, typical | schematic |
 | Model against transistors on the 100 ps step, typical, slow, fast | 21.2 (missed), 11.3, 29.1 (missed) % | at most 20 % | bench `loop` | model and schematic |
-| VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.305 to 8.529, 7.018 to 8.209, 7.604 to 8.888 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
-| Least overlap of adjacent bands, typical, slow, fast | 1.12, 0.68, 1.87 steps | at least 0.25 | bench `vco` | schematic |
-| Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 56.9, 48.3, 46.6 mV | at most 80 mV | bench `vco` | schematic |
-| Varactor-node pole, typical, slow, fast | 425, 370, 472 MHz | at least 300 MHz | bench `vco_node` | schematic |
+| VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.285 to 8.522, 7.005 to 8.181, 7.595 to 8.847 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
+| Least overlap of adjacent bands, typical, slow, fast | 1.32, 0.69, 1.69 steps | at least 0.25 | bench `vco` | schematic |
+| Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 74.4, 63.0, 64.1 mV | at most 80 mV | bench `vco` | schematic |
+| Varactor-node pole, typical, slow, fast | 419, 360, 491 MHz | at least 300 MHz | bench `vco_node` | schematic |
 | Amplitude choice, typical, slow, fast | code 9 (4.97 mA, 941 mV), code 15 (6.11 mA, 1008 mV), code 5 (3.84 mA, 763 mV) | | bench `technique` | schematic |
-| Oscillator phase noise at 1 MHz from 8.0 GHz, slow | −113.9 dBc/Hz | at most −102 | bench `vco_pn`, slow | estimate |
-| Tail share below the total at 1 MHz, slow | 7.64 dB | stretch: at least 6 | bench `vco_pn`, slow | estimate |
+| Oscillator phase noise at 1 MHz from 8.0 GHz, slow | −114.3 dBc/Hz | at most −102 | bench `vco_pn`, slow | estimate |
+| Tail share below the total at 1 MHz, slow | 11.17 dB | stretch: at least 6 | bench `vco_pn`, slow | estimate |
 | Reference spur at 8 GHz, typical, slow, fast | −82.3, −91.5, −83.2 dBc | at most −42 | bench `pump` | schematic |
 | PFD zero-charge offset at the buffered inputs, typical, slow, fast | +0.84, +0.86, +1.60 ps | within ±5 ps | bench `pfd` | schematic |
 | PFD reset pulse, typical, slow, fast | 159, 227, 114 ps (missed, open) | 80 to 150 ps | bench `pfd` | schematic |
 | Pump current, typical, slow, fast | 252.7, 235.8, 261.0 µA | 225 to 275 | bench `cp` | schematic |
 | Pump charge in phase over the window, worst, typical, slow, fast | 4.39, 16.3, 5.22 ps of Icp (missed, open) | at most 3 ps | bench `cp` | schematic |
-| Loop bandwidth over every lockable band, least and greatest, typical | 3.915, 6.464 MHz | 3.5 to 7 MHz | bench `model`, typical | model |
-| Same at slow and fast | 3.331 (missed), 5.528 MHz; 4.925, 8.624 (missed) MHz | 3.5 to 7 MHz | bench `model` | model |
-| Least phase margin, typical, slow, fast | 62.98, 62.83, 60.79° | at least 55° | bench `model` | model |
-| Random jitter, 10 kHz to 100 MHz at 4 GHz, typical | 0.370 ps | at most 1.5 ps | bench `model`, typical | estimate (model) |
-| Cold start to lock, typical and fast | 31.2, 31.7 µs (slow: no lock flag, open) | at most 40 µs | bench `model` | model with the logic's RTL |
+| Loop bandwidth over every lockable band, least and greatest, typical | 3.623, 6.942 MHz | 3.5 to 7 MHz | bench `model`, typical | model |
+| Same at slow and fast | 3.509, 5.426 MHz; 3.955, 6.387 MHz | 3.5 to 7 MHz | bench `model` | model |
+| Least phase margin, typical, slow, fast | 61.47, 61.99, 61.39° | at least 55° | bench `model` | model |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz, typical | 0.378 ps | at most 1.5 ps | bench `model`, typical | estimate (model) |
+| Cold start to lock, typical, slow, fast | 31.8, 31.0, 31.0 µs | at most 40 µs | bench `model` | model with the logic's RTL |
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.85 ± 6.4 mV | within ±10 mV | bench `comp`, slow | schematic |
 | Logic bench failed checks, reset test unknown outputs | 0 of 115, 0 | 0, 0 | bench `logic` | RTL around the plant |
 
@@ -125,9 +125,9 @@ with its mean and drift. The reference enters through 100 Ω with 30 ps edges, a
 50 fF cap_cmim. The transient is noiseless, so its phase error is a settling figure, not random jitter.
 Three faults are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
 row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
-`band_overlap` (−0.28 steps at typical, against 1.12 without the fault). The pump's reference mirror at
-half width is aimed at the row `bandwidth_low`. That row already misses at slow without the fault, so this
-fault catches nothing yet and is listed in `signoff/pending`.
+`band_overlap` (−0.20 steps at typical, against 1.32 without the fault). The pump's reference mirror at
+half width is aimed at the row `bandwidth_low` of the model bench, which is 3.509 MHz at slow without the
+fault.
 
 ## 5 Documents
 
