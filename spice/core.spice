@@ -31,7 +31,17 @@ xfb out_i fb fbb vdd vss div16
 
 * logic clock and count clock
 xrefdiv ref clk clkb vdd vss div4
-xfbdiv fbb fbclk fbclkb vdd vss div4
+xfbdiv fbb_drive fbclk fbclkb vdd vss div4
+
+* count clock buffer
+* The count chain's first stage loads fbb differently in its two states, which moved fb's edge by
+* 4 ps every other cycle. Two inverters give the last feedback stage the same load every cycle.
+* least size, so fbb carries about 1.5 fF of gate
+xmfbn1 fbb_inv fbb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+xmfbp1 fbb_inv fbb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+* twice the first, for the count chain's 7 um of clock gate
+xmfbn2 fbb_drive fbb_inv vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmfbp2 fbb_drive fbb_inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * comparators, evaluated on the falling edge of clk
 xcamp vpk vamp clkb amp_hi vdd vss comp
@@ -46,4 +56,6 @@ xw_ref ref vss cparasitic C=5f
 xw_vpk vpk vss cparasitic C=5f
 xw_clkb clkb vss cparasitic C=3f
 xw_fbclkb fbclkb vss cparasitic C=2f
+xw_fbb_inv fbb_inv vss cparasitic C=1f
+xw_fbb_drive fbb_drive vss cparasitic C=2f
 .ends patiq_core
