@@ -288,6 +288,18 @@ its fix. Figures come from schematic runs at the named corner.
        155 ns) is longer than the model's.
      - A probe pulse times the reference's path and the first error is 100 ps at the buffered inputs.
        The third run gives 7.59, 13.19 and 9.57 ps, so typical and fast are met and slow is open.
+   * - Third closed-loop attempt at slow (row ``lock_corners``, attempt 3): hold_error_ps 13.19 ps, mean
+       8.3 ps (bench ``loop``, slow, schematic).
+     - fb's edge moved by about 4 ps every other reference cycle, which the loop cannot remove. The count
+       chain's first TSPC stage, clocked from fbb, loads the last feedback stage differently in its two
+       states. In the fast run fb's period alternated between 3995.9 and 4003.8 ps, and div16 with the
+       count chain alone on a clean 4 GHz clock gives 3996.0 and 4004.0 ps (fast). The settling tail is
+       the loop's own. The model's slowest closed-loop pole is 161, 205 and 139 ns at typical, slow and
+       fast, close to R·C1 (216, 267 and 174 ns).
+     - Two least-size inverters between fbb and the count chain (core), after which the divider deck
+       gives 4000.00 ps every cycle. The loop bench gives 9.94 ps at slow (mean 8.62 ps, drift −0.131 ps
+       a cycle, 0.27 ps of alternation left), 5.04 ps at typical and 7.74 ps at fast, so the row is met
+       at every corner.
 
 6 Logic
 =======
@@ -343,3 +355,21 @@ its fix. Figures come from schematic runs at the named corner.
        single pump code per band holds 3.5 to 7 MHz over the whole lock range of that band.
      - Not fixed yet. A pump code that follows vctrl as well as the band (the window comparators
        already tell the logic where vctrl is), or a flatter varactor, is the next attempt.
+   * - Model against transistors on the 100 ps step (row ``model_agreement``, attempt 2): 21.2, 11.3 and
+       29.1 % at typical, slow and fast (bench ``loop``, schematic against model).
+     - The worst difference lies in the first ten cycles, not in the tail. At fast, cycle 4, the
+       transistors read −40.8 ps and the model −69.9 ps. When en rises, the sink leg pulls at once, but
+       the source enable's node rises and kicks pbias up by about 120 mV through the source device's
+       gate. The source leg stalls and the sink drags vx from 0.633 to 0.42 V, and the first reset pulses
+       then join sinkn and sourcep at vx's level to vctrl. With ref and fb in phase (PFD, pump and bias,
+       vctrl held at 0.640 V, slow) the pump moves −34.6 fC in the first two cycles and +49 fC over the
+       next 38, while vx overshoots vctrl by 22 mV, against −0.51 fC a cycle once settled. vmid falls by
+       20 mV at the enable and recovers over about 200 ns, and the charge does not follow it. Fed into
+       the sampled model, the enable's charge moves the slow corner's hold figure by only 0.1 ps. fb's
+       alternation (section 5) added about 2 ps at every edge.
+     - The count-chain buffer of section 5 gives 16.07 % at typical, 4.79 % at slow and 26.11 %
+       at fast, so fast is still open.
+       The enable transient is not fixed. Holding both legs on removes it in the short deck, but moves
+       the in-phase charge at slow to +3.1 fC. During a preset from 0 V the replica would then hold the
+       source off while the sink's 250 µA flows from vx, more than the follower's 180 µA tail, so it was
+       not taken (reasoned, not simulated).

@@ -10,7 +10,7 @@ each corner.
 Every analog block is a transistor-level schematic with estimated wire loads, and the kit's model computes
 every junction from the device geometry. The logic `patiq_ctrl` is synthesisable SystemVerilog with a
 self-checking bench around a behavioural plant, and the phase-domain model gives bandwidth, margin, jitter,
-spur, step responses and the cold start. The closed loop on transistors acquires from a 100 ps phase error and holds lock within 7.6 ps at typical and 9.6 ps at fast; at slow it is still 13.2 ps off at the end of its run, so the row on every corner is open, as are the model's bandwidth at slow and fast and its agreement with the transistors. The drawn divider, the logic's flow and the
+spur, step responses and the cold start. The closed loop on transistors acquires from a 100 ps phase error and holds lock within 5.0, 9.9 and 7.7 ps at typical, slow and fast. The model's bandwidth at slow and fast and its agreement with the transistors at fast are still open. The drawn divider, the logic's flow and the
 CML-to-CMOS buffer's redesign are not done yet. Every open item is listed in `signoff/pending`.
 
 ## 1 Block diagram
@@ -28,7 +28,7 @@ CML-to-CMOS buffer's redesign are not done yet. Every open item is listed in `si
 
 The core (`spice/core.spice`) holds every analog block: the outputs, the feedback divider, the two
 divide-by-4 chains and the three comparators. fb drives only the PFD's input buffer, and the fbclk chain
-takes the last feedback stage's complement. The PFD's enable and the pump's enable are both `pump_en`.
+takes the last feedback stage's complement through two inverters, so that stage sees the same load every cycle. The PFD's enable and the pump's enable are both `pump_en`.
 The oscillator gained the port `settle` (the tail filter's bypass, driven by the logic), which the plan's
 port list does not name; the reason is the tail filter's settling time in the cold start (design review
 G1).
@@ -43,13 +43,13 @@ estimates from simulated sensitivities and device noise, never from a noiseless 
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles, typical | 7.59 ps | at most 10 ps | bench `loop`, typical | schematic |
-| Same at slow and fast | 13.19 ps (missed, open), 9.57 ps | at most 10 ps | bench `loop`, slow and fast | schematic |
-| Mean error and drift over the hold window, typical, slow, fast | 3.6, 8.3, 6.2 ps; −0.17, −0.18, −0.09 ps a cycle | | bench `loop` | schematic |
+| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles, typical | 5.04 ps | at most 10 ps | bench `loop`, typical | schematic |
+| Same at slow and fast | 9.94 ps, 7.74 ps | at most 10 ps | bench `loop`, slow and fast | schematic |
+| Mean error and drift over the hold window, typical, slow, fast | 3.70, 8.62, 6.25 ps; −0.130, −0.131, −0.128 ps a cycle | | bench `loop` | schematic |
 | Power in lock, outputs loaded, logic not included, typical | 16.04 mW | at most 36 mW | bench `loop`, typical | schematic |
-| Loop deck, typical, slow, fast | 377 MOSFETs; 460, 520, 350 ns; 185,490, 209,630, 141,090 steps; 22.1, 25.6, 17.8 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
+| Loop deck, typical, slow, fast | 381 MOSFETs; 460, 520, 350 ns; 185,420, 209,673, 141,090 steps; 19.8, 23.0, 15.8 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
 | Lock point, typical: band, vctrl, Kvco, pump code and Icp | 6, 0.634 V, 368 MHz/V, 4, 257.7 µA | | bench `loop`, typical | schematic |
-| Model against transistors on the 100 ps step, typical, slow, fast | 21.2 (missed), 11.3, 29.1 (missed) % | at most 20 % | bench `loop` | model and schematic |
+| Model against transistors on the 100 ps step, typical, slow, fast | 16.07, 4.79, 26.11 (missed, open) % | at most 20 % | bench `loop` | model and schematic |
 | VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.305 to 8.529, 7.018 to 8.209, 7.604 to 8.888 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
 | Least overlap of adjacent bands, typical, slow, fast | 1.12, 0.68, 1.87 steps | at least 0.25 | bench `vco` | schematic |
 | Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 56.9, 48.3, 46.6 mV | at most 80 mV | bench `vco` | schematic |
