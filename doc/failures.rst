@@ -176,6 +176,21 @@ its fix. Figures come from schematic runs at the named corner.
        Forty sizings were tried, and a series rppd cuts the spread to 1.6 only by making the loop 190 ps
        long.
      - Open (row pfd_reset pending). A delay that spreads less than gate delay is needed in the loop.
+   * - Second attempt at the reset pulse: no sizing and no rppd delay put it inside 80 to 150 ps at
+       both fast and slow, so the cell was left at 159, 227 and 114 ps (pfd bench, schematic, typical,
+       slow and fast).
+     - A fan-out-of-4 inverter takes 69, 92 and 131 ps at fast, typical and slow, a spread of 1.9. The
+       loop's three NAND stages (rb to du to bu to rb) alone take at least 72 ps at fast and 141 ps at
+       slow when du is re-armed within 0.7 ns, so the window is full at slow before any delay is added.
+       An rppd into MOS gate capacitance spreads only 1.1 to 1.2, but it adds to that loop. On a copy
+       of the bench's in-phase detector with its pump (schematic, fast and slow), latch sizing alone gave
+       78 and 152 ps, an rppd before the latches' rb inputs 93 and 167 ps, an rppd in the bu and bd
+       pull-ups of the reset NAND 144 and 226 ps, and an rppd load in place of those pull-ups 164 and
+       247 ps. One sizing read 96 and 135 ps only because du was still falling when the next edge came
+       (re-arm 2.2 ns at slow), and was rejected.
+     - Open (row pfd_reset pending). The first stage needs a pull-up current that does not fall at slow,
+       such as one that rises with temperature from the bias block, which needs a new port on bias and
+       pfd.
    * - Before the PFD's output stage was strengthened its outputs did not reach full swing in phase.
      - Weak output inverters left up at 1.01 V in phase, so the pump's charge slope was 3.5 times Icp.
      - Output inverters of 3/1.5 µm and a 3/2 µm gate ahead of them.
