@@ -176,7 +176,7 @@ its fix. Figures come from schematic runs at the named corner.
        Forty sizings were tried, and a series rppd cuts the spread to 1.6 only by making the loop 190 ps
        long.
      - Open (row pfd_reset pending). A delay that spreads less than gate delay is needed in the loop.
-   * - Second attempt at the reset pulse: no sizing and no rppd delay put it inside 80 to 150 ps at
+   * - Third attempt at the reset pulse: no sizing and no rppd delay put it inside 80 to 150 ps at
        both fast and slow, so the cell was left at 159, 227 and 114 ps (pfd bench, schematic, typical,
        slow and fast).
      - A fan-out-of-4 inverter takes 69, 92 and 131 ps at fast, typical and slow, a spread of 1.9. The
