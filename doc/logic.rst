@@ -56,9 +56,12 @@ The ports are listed in the following table.
    * - tail[4:0]
      - out
      - tail DAC code
-   * - icp[2:0], amp[3:0]
+   * - icp[2:0]
      - out
-     - pump current and amplitude target codes, from the registers
+     - pump current code, from the tail code (section 4) or in manual from its register
+   * - amp[3:0]
+     - out
+     - amplitude target code, from its register
    * - osc_en
      - out
      - oscillator and output buffers on
@@ -178,6 +181,23 @@ presets vctrl and clears lock, lol and every status bit. Leaving reset starts a 
 the manual bit set, a cold start takes band and tail from their registers at the bias step and
 goes straight to the pump after it, without trims or search.
 
+The pump current follows the tail code that the amplitude trim settled on. A slow corner needs a
+high tail code for the same swing and gives the least Kvco, so it takes the most current. The codes
+are given in the following table, which is the model's trim table (patiq.operating) and is checked
+against it by a test. With the manual bit set, icp comes from its register instead.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tail code
+     - icp code
+   * - 0 to 5
+     - 1
+   * - 6 to 10
+     - 4
+   * - 11 to 31
+     - 7
+
 5 Registers
 -----------
 
@@ -212,7 +232,7 @@ raises cfg_ack, and cfg_ack falls on the third edge after cfg_req falls. The reg
      - icp
      - rw
      - 0x04
-     - [2:0] pump current code
+     - read: icp output; write: manual pump current code [2:0]
    * - 4
      - amp
      - rw
