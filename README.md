@@ -54,7 +54,7 @@ estimates from simulated sensitivities and device noise, never from a noiseless 
 | Least overlap of adjacent bands, typical, slow, fast | 1.32, 0.69, 1.69 steps | at least 0.25 | bench `vco` | schematic |
 | Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 74.4, 63.0, 64.1 mV | at most 80 mV | bench `vco` | schematic |
 | Varactor-node pole, typical, slow, fast | 419, 360, 491 MHz | at least 300 MHz | bench `vco_node` | schematic |
-| Amplitude choice, typical, slow, fast | code 9 (4.97 mA, 941 mV), code 15 (6.11 mA, 1008 mV), code 5 (3.84 mA, 763 mV) | | bench `technique` | schematic |
+| Amplitude choice, typical, slow, fast | code 7 (4.11 mA, 800 mV), code 15 (6.12 mA, 1038 mV), code 5 (3.84 mA, 801 mV) | | bench `technique` | schematic |
 | Oscillator phase noise at 1 MHz from 8.0 GHz, slow | −114.3 dBc/Hz | at most −102 | bench `vco_pn`, slow | estimate |
 | Tail share below the total at 1 MHz, slow | 11.17 dB | stretch: at least 6 | bench `vco_pn`, slow | estimate |
 | Reference spur at 8 GHz, typical, slow, fast | −82.3, −91.5, −83.2 dBc | at most −42 | bench `pump` | schematic |
