@@ -165,7 +165,7 @@ chooses codes 9, 15 and 5 (typical, slow, fast), which leaves 16 or more codes o
 The tail gates are fed through 198 kΩ of rppd with 15 pF of MIM to ground, so the bias block's noise and
 the mirror diode's are filtered above the corner. An NMOS switch across the resistor closes while settle
 is high. The logic closes it with osc_en, keeps it closed through both amplitude trims and opens it
-before each count window. The same signal closes a PMOS switch across the 416 kΩ of the varactor bias.
+before each count window. The same signal closes a PMOS switch across each 832 kΩ of the varactor bias.
 The figures below are from the bench ``vco_node``, where en and the reference current step up at time
 zero.
 

@@ -313,3 +313,61 @@ given in the following table.
      - ``spice/core.spice`` wires ``pump_en`` to the PFD's ``en``, the loop deck starts with it low, and the
        logic bench's mode cases.
 
+
+6 Review of the split varactor and the pump trim
+================================================
+
+The varactors were split into two halves biased 0.24 V apart, and the pump trim was made to follow
+the calibrated tail code (tail 0 to 5 gives icp 1, 6 to 10 gives 4, 11 to 31 gives 7). This change
+was checked against the requirements alone by working concrete cases through it, with the model's
+loop on the committed fits and the benches' own functions run at crossing corners (schematic). Kvco at
+the crossing corners, the PFD's in-phase pulse at slow and −40 °C, phase noise of the two bias
+networks and the range at the crossings were not checked. The findings are given in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - The tail code tracks temperature and supply as much as process. Slow process calibrated at
+       −40 °C and 1.26 V settles on tail 10 and icp 4, and at the slow fit that gives 3.13 MHz. Typical
+       calibrated at 125 °C and 1.14 V settles on tail 12 and icp 7, giving 8.02 MHz at the typical fit.
+       Fast calibrated at 125 °C and 1.14 V gets icp 4, giving 7.76 MHz at the fast fit.
+     - serious
+     - Open. Typical and slow each hold the window at one code only, so no table on the tail code can
+       serve. The code needs a measure of Kvco itself (a count at two vctrl levels in the verify
+       window), and the loop needs more slack.
+     - ``signoff/pending`` (``pump_trim_kvco``). The model bench judges the three corners only.
+   * - H2
+     - The amp register moves the calibrated tail and with it the pump code. At typical, amp 10 gives
+       icp 7 and 8.02 MHz, amp 6 gives icp 1 and 3.04 MHz.
+     - serious
+     - Open, with the same fix as H1.
+     - ``signoff/pending`` (``pump_trim_kvco``).
+   * - H3
+     - A trim that ends stuck leaves the tail at 31 or 0 and so picks icp 7 or 1 (5.54 to 9.09 MHz at the
+       fast fit with 7, 2.69 to 4.09 MHz at the slow fit with 1).
+     - moderate
+     - Open, with the same fix as H1.
+     - ``signoff/pending`` (``pump_trim_kvco``).
+   * - H4
+     - At slow, −40 °C and 1.14 V the replica's mirror PMOS keeps 95 mV, its current falls to 41.8 µA and
+       the tap spacing to 200 mV. The low tap moves about 0.42 V/V with supply, so ±5 % of supply drift
+       after calibration moves the locked vctrl by about ±25 mV.
+     - moderate
+     - Open. The spacing can be taken below the replica's gate rather than above it, which frees the
+       mirror's headroom.
+     - ``signoff/pending`` (``vctrl_window``).
+   * - H5
+     - The blocks document gave 416 kΩ for the bias filter, and the bench ``vco_node`` measures the noise
+       of the low half's network only.
+     - minor
+     - The document is corrected. The high half's noise is carried by the oscillator's phase-noise
+       estimate.
+     - Bench ``vco_pn`` (the varactor group).

@@ -315,6 +315,12 @@ its fix. Figures come from schematic runs at the named corner.
        gives 4000.00 ps every cycle. The loop bench gives 9.94 ps at slow (mean 8.62 ps, drift −0.131 ps
        a cycle, 0.27 ps of alternation left), 5.04 ps at typical and 7.74 ps at fast, so the row is met
        at every corner.
+   * - After the varactor split the loop bench's free run at slow found no operating point: gmin and
+       source stepping failed and ngspice's transient operating point ran for over 27 CPU minutes.
+     - The initial conditions split the divider's outputs to vdd − 0.1 and vdd − 0.4 V, 0.19 V above
+       and 0.11 V below its 0.85 V common mode at slow. With the tank's split alone the operating point
+       is found at once.
+     - The divider's split is vdd − 0.2 and vdd − 0.3 V (0.94 and 0.84 V at slow).
 
 6 Logic
 =======

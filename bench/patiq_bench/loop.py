@@ -162,9 +162,11 @@ def main():
     print(f"loop_pm_deg = {loop.phase_margin():.2f}")
     print(f"model_settle_ns = {settled * 1e9:.1f}")
 
-    # A noiseless deck holds a balanced tank and divider, so both get a small split.
+    # A noiseless deck holds a balanced tank and divider, so both get a small split. The
+    # divider's split stays near its common mode (0.85 V at slow): a wider one left ngspice
+    # with no operating point at slow.
     kicks = [f"v(xcore.tankp)={vdd + 0.05:.3f}", f"v(xcore.tankn)={vdd - 0.05:.3f}",
-             f"v(xcore.i)={vdd - 0.1:.3f}", f"v(xcore.ib)={vdd - 0.4:.3f}"]
+             f"v(xcore.i)={vdd - 0.2:.3f}", f"v(xcore.ib)={vdd - 0.3:.3f}"]
 
     # ---- same deck with the reference held low: where fb's first edge falls ----
     # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR at

@@ -15,9 +15,10 @@ POINTS_PER_BAND = 24
 BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 
 # ---- pump trim ----
-# The logic sets icp from the tail code that the amplitude trim settled on. The tail code
-# carries the corner (a slow corner needs more tail current for the same swing, and its
-# varactors give less Kvco). With the split varactor bias, Kvco at one vctrl changes by
+# The logic sets icp from the tail code that the amplitude trim settled on. At the three
+# sign-off corners the tail code carries the corner (a slow corner needs more tail current
+# for the same swing, and its varactors give less Kvco). It also follows temperature, supply
+# and the amp register, so at crossings it can pick the wrong code (design review, H1). With the split varactor bias, Kvco at one vctrl changes by
 # about 10 % over the bands that one corner can choose, so the band code needs no part in
 # it. A tail code at or above a step takes the next trim code. The steps and codes are
 # trim_table() of the three corners' fits in model/fits.
