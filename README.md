@@ -43,13 +43,13 @@ estimates from simulated sensitivities and device noise, never from a noiseless 
 
 | Figure | Value | Limit | Run | Source |
 |---|---|---|---|---|
-| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles, typical | 5.04 ps | at most 10 ps | bench `loop`, typical | schematic |
-| Same at slow and fast | 9.94 ps, 7.74 ps | at most 10 ps | bench `loop`, slow and fast | schematic |
-| Mean error and drift over the hold window, typical, slow, fast | 3.70, 8.62, 6.25 ps; −0.130, −0.131, −0.128 ps a cycle | | bench `loop` | schematic |
-| Power in lock, outputs loaded, logic not included, typical | 16.04 mW | at most 36 mW | bench `loop`, typical | schematic |
-| Loop deck, typical, slow, fast | 381 MOSFETs; 460, 520, 350 ns; 185,420, 209,673, 141,090 steps; 19.8, 23.0, 15.8 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
-| Lock point, typical: band, vctrl, Kvco, pump code and Icp | 6, 0.634 V, 368 MHz/V, 4, 257.7 µA | | bench `loop`, typical | schematic |
-| Model against transistors on the 100 ps step, typical, slow, fast | 16.07, 4.79, 26.11 (missed, open) % | at most 20 % | bench `loop` | model and schematic |
+| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles, typical | 6.16 ps | at most 10 ps | bench `loop`, typical | schematic |
+| Same at slow and fast | 2.32 ps, 1.11 ps | at most 10 ps | bench `loop`, slow and fast | schematic |
+| Mean error and drift over the hold window, typical, slow, fast | 5.35, −1.49, 0.06 ps; −0.067, +0.068, −0.087 ps a cycle | | bench `loop` | schematic |
+| Power in lock, outputs loaded, logic not included, typical | 14.93 mW | at most 36 mW | bench `loop`, typical | schematic |
+| Loop deck, typical, slow, fast | 384 MOSFETs; 400, 480, 400 ns; 161,240, 193,560, 161,250 steps; 17.8, 20.8, 19.2 CPU minutes | 30 CPU minutes a corner | bench `loop` | |
+| Lock point, typical: band, vctrl, Kvco, pump code and Icp | 5, 0.501 V, 472 MHz/V, 4, 257.3 µA | | bench `loop`, typical | schematic |
+| Model against transistors on the 100 ps step, typical, slow, fast | 31.4, 179.0, 27.3 % (missed, open) | at most 20 % | bench `loop` | model and schematic |
 | VCO range over vctrl 0.35 to 0.80 V, 16 bands, typical, slow, fast | 7.285 to 8.522, 7.005 to 8.181, 7.595 to 8.847 GHz | covers 7.68 to 8.0 GHz | bench `vco` | schematic |
 | Least overlap of adjacent bands, typical, slow, fast | 1.32, 0.69, 1.69 steps | at least 0.25 | bench `vco` | schematic |
 | Locked-vctrl drift from −40 to 125 °C, typical, slow, fast | 74.4, 63.0, 64.1 mV | at most 80 mV | bench `vco` | schematic |
