@@ -89,6 +89,9 @@ sign-off command. In a fresh clone, these two commands set everything up and run
 `make fits` runs the model bench at the three corners and writes `model/fits/CORNER.json`. CI runs
 `.ci/run`, which calls `make test` and then `signoff run` on every configuration in `signoff/`. Only a last
 line of `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`.
+A whole `.ci/run` on a clean clone with an empty HOME took 61 minutes of wall time and 349 CPU minutes
+on an 8-core machine, of which the faults took 22 minutes. That is over the 30 minutes that CI aims at and
+inside its 120-minute limit.
 
 ## 4 Verification
 
