@@ -349,6 +349,13 @@ its fix. Figures come from schematic runs at the named corner.
      - The detector's set width is 700 ps, above the slow corner's in-phase pulse with margin. A
        free-running oscillator half a band off still crosses it within about 40 cycles. The cold start
        then locks at 31.2 µs at slow (the same fit, model).
+   * - Moved onto the measured fits, the logic bench failed three checks: the trim flipped in the case
+       where it must never flip, and the hold case saw no drift.
+     - Both cases were written for the test fits. Amplitudes scaled by 0.6 still reached the lowest
+       target, and the hold case looked for vctrl below vmid where the measured typical fit locks at
+       0.65 V.
+     - The never-flips case scales every code below the lowest target, and the hold case compares with
+       vctrl at the moment hold is written.
 
 7 Loop model and tests
 ======================

@@ -8,6 +8,7 @@ import os
 
 import cocotb
 from cocotb.triggers import Timer
+from patiq import operating
 
 from harness import (AMP, BAND, CONTROL, COUNT_HI, COUNT_LO, FAILED, HOLD, ICP, LOCK_HI, LOCK_LO, LOCKED,
                      MANUAL, RECAL, REF_LOST, RESET, RESET_S, S_BIAS, S_FAILED, S_HOLD, S_OFF, S_RUN, S_TRIM,
@@ -309,7 +310,7 @@ async def modes_and_registers(dut, checks):
     checks(name, "control reads track", await access(dut, CONTROL) == TRACK)
     checks(name, "band reads the output", await access(dut, BAND) == out["band"])
     checks(name, "tail reads the output", await access(dut, TAIL) == out["tail"])
-    expected = 7 if out["tail"] >= 11 else 4 if out["tail"] >= 6 else 1
+    expected = operating.icp_code(out["tail"])
     checks(name, "icp follows the tail code", await access(dut, ICP) == expected == out["icp"], out["tail"])
     checks(name, "amp reads 8 after reset", await access(dut, AMP) == 8 == out["amp"])
     checks(name, "state reads run", await access(dut, STATE) == S_RUN)

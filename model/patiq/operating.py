@@ -18,10 +18,11 @@ BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 # The logic sets icp from the tail code that the amplitude trim settled on. At the three
 # sign-off corners the tail code carries the corner (a slow corner needs more tail current
 # for the same swing, and its varactors give less Kvco). It also follows temperature, supply
-# and the amp register, so at crossings it can pick the wrong code (design review, H1). With the split varactor bias, Kvco at one vctrl changes by
-# about 10 % over the bands that one corner can choose, so the band code needs no part in
-# it. A tail code at or above a step takes the next trim code. The steps and codes are
-# trim_table() of the three corners' fits in model/fits.
+# and the amp register, so at crossings it can pick the wrong code (design review, H1).
+# With the split varactor bias, Kvco at one vctrl changes by about 10 % over the bands that
+# one corner can choose, so the band code needs no part in it. A tail code at or above a
+# step takes the next trim code. The steps and codes are trim_table() of the three corners'
+# fits in model/fits.
 DEFAULT_AMP_CODE = 8
 DEFAULT_ICP_CODE = 4
 TAIL_STEPS = (6, 11)
