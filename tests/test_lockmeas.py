@@ -4,6 +4,7 @@
 import numpy as np
 import pytest
 
+from patiq import lockmeas
 from patiq.lockmeas import MeasurementError, average_power, drift, hold_error, phase_errors, settling_time
 from patiq.waveform import crossings
 
@@ -132,3 +133,56 @@ def test_drift_needs_its_window():
         drift(np.arange(10) * PERIOD, np.zeros(10))
     with pytest.raises(MeasurementError):
         drift(np.arange(30) * PERIOD, np.full(30, np.nan))
+
+
+# ---------------------------------------------------------------------------
+# Step response by superposition
+# ---------------------------------------------------------------------------
+def pair(count=60, shift=100e-12):
+    """A known step response and a start-up transient common to both runs."""
+    k = np.arange(count)
+    step = -100e-12 * np.exp(-k / 12.0) * np.cos(k / 9.0)
+    common = 178e-12 * (k == 0) + 40e-12 * np.exp(-k / 3.0) - 2e-12
+    phased_times = 10e-9 + k * PERIOD
+    return phased_times + shift, step + common, phased_times, common, step
+
+
+def test_common_transient_cancels():
+    stepped_times, stepped, phased_times, phased, step = pair()
+    found = lockmeas.step_response(stepped_times, stepped, phased_times, phased, 60, PERIOD)
+    assert np.allclose(found, step, atol=1e-18)
+    # swapping the runs turns the step over
+    found = lockmeas.step_response(phased_times + 100e-12, phased, phased_times, stepped, 60, PERIOD)
+    assert np.allclose(found, -step, atol=1e-18)
+
+
+def test_unequal_records_fail():
+    stepped_times, stepped, phased_times, phased, _ = pair()
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.step_response(stepped_times[:-1], stepped[:-1], phased_times, phased, 60, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.step_response(stepped_times, stepped, phased_times[:-1], phased[:-1], 60, PERIOD)
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.step_response(stepped_times, stepped, phased_times, phased, 61, PERIOD)
+
+
+def test_missing_edge_fails():
+    stepped_times, stepped, phased_times, phased, _ = pair(61)
+    # one edge dropped from the middle, and the last dropped from the other, so the counts agree
+    gap = np.delete(np.arange(61), 30)
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.step_response(stepped_times[gap], stepped[gap], phased_times[:60], phased[:60], 60, PERIOD)
+
+
+def test_records_a_cycle_apart_fail():
+    stepped_times, stepped, phased_times, phased, _ = pair(61)
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.step_response(stepped_times[1:], stepped[1:], phased_times[:60], phased[:60], 60, PERIOD)
+
+
+def test_garbled_record_fails():
+    stepped_times, stepped, phased_times, phased, _ = pair()
+    stepped = stepped.copy()
+    stepped[7] = np.nan
+    with pytest.raises(lockmeas.MeasurementError):
+        lockmeas.step_response(stepped_times, stepped, phased_times, phased, 60, PERIOD)

@@ -103,3 +103,39 @@ def test_bad_inputs_fail():
         Loop(250e-6, 360e6, varactor_c=1e-12)
     with pytest.raises(ValueError):
         Loop(250e-6, 360e6, varactor_pole=3e8, varactor_c=-1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Comparators' branch
+# ---------------------------------------------------------------------------
+def test_branch_enters_polynomials_and_network_alike():
+    loop = Loop(250e-6, 400e6, varactor_pole=318e6, varactor_c=1e-12, branch_r=98e3, branch_c=2e-12)
+    numerator, denominator = loop.open_loop_polynomials()
+    frequency = np.array([1e5, 8e5, 3e6, 40e6, 500e6])
+    s = 2j * np.pi * frequency
+    assert np.allclose(np.polyval(numerator, s) / np.polyval(denominator, s), loop.open_loop(frequency), rtol=1e-9)
+    # hand value of the shunt network at 1 MHz
+    w = 2 * np.pi * 1e6
+    admittance = (1j * w * 1.35e-12 + 1j * w * 27e-12 / (1 + 1j * w * 8e3 * 27e-12)
+                  + 1j * w * 1e-12 / (1 + 1j * w / (2 * np.pi * 318e6))
+                  + 1j * w * 2e-12 / (1 + 1j * w * 98e3 * 2e-12))
+    assert loop.impedance(1j * w) == pytest.approx(1 / admittance, rel=1e-9)
+
+
+def test_branch_limits():
+    bare = Loop(250e-6, 360e6)
+    # far above every loop frequency the branch is a capacitance on vctrl; a very large R removes it
+    stiff = Loop(250e-6, 360e6, branch_r=1.0, branch_c=2e-12)
+    folded = Loop(250e-6, 360e6, c2=1.35e-12 + 2e-12)
+    light = Loop(250e-6, 360e6, branch_r=1e12, branch_c=2e-12)
+    assert stiff.bandwidth() == pytest.approx(folded.bandwidth(), rel=1e-3)
+    assert light.bandwidth() == pytest.approx(bare.bandwidth(), rel=1e-3)
+    # the review's branch, 98 kohm and 2 pF, takes 5 to 10 % of the bandwidth
+    loaded = Loop(250e-6, 360e6, branch_r=98e3, branch_c=2e-12)
+    assert 0.90 < loaded.bandwidth() / bare.bandwidth() < 0.95
+
+
+def test_branch_bad_inputs_fail():
+    for r, c in ((98e3, 0.0), (0.0, 2e-12), (-1.0, 2e-12), (98e3, float("nan")), (float("inf"), 2e-12)):
+        with pytest.raises(ValueError):
+            Loop(250e-6, 360e6, branch_r=r, branch_c=c)

@@ -112,3 +112,45 @@ def test_settled_after_on_a_time_axis():
     assert response.settled_after(times, [0.1, 0.2, 0.1, 5.0], 1.0) is None
     with pytest.raises(ValueError):
         response.settled_after(times, [0.1, 0.2], 1.0)
+
+
+def test_sampled_agrees_with_continuous_with_the_branch():
+    loop = Loop(ICP, 100e6, varactor_pole=318e6, varactor_c=1e-12, branch_r=98e3, branch_c=2e-12)
+    sampled = response.edge_errors(loop, -100e-12, 300)
+    continuous = response.edge_errors_continuous(loop, -100e-12, 300)
+    assert response.step_mismatch_pct(sampled, continuous, 100e-12) < 3
+    # the branch slows the step against the same loop without it
+    bare = response.edge_errors(Loop(ICP, 100e6, varactor_pole=318e6, varactor_c=1e-12), -100e-12, 300)
+    assert response.step_mismatch_pct(sampled, bare, 100e-12) > 0.5
+
+
+def test_branch_state_holds_the_charge():
+    # a 100 ps up pulse leaves 25 fC on C2 at once; the branch's capacitor has taken none yet
+    loop = Loop(ICP, KVCO, branch_r=98e3, branch_c=2e-12)
+    machine = response.Sampled(loop)
+    state = machine.advance(np.zeros(4), 100e-12, ICP)
+    assert state[1] == pytest.approx(25e-15 / 1.35e-12, rel=0.02)
+    assert abs(state[2]) < 1e-3 * state[1]
+    # long after, C1, C2 and the branch share it
+    state = machine.advance(state, 20e-6, 0.0)
+    assert state[2] == pytest.approx(25e-15 / (27e-12 + 1.35e-12 + 2e-12), rel=0.02)
+
+
+def test_residual_fit_finds_a_known_gain_and_lag():
+    loop = Loop(ICP, KVCO, varactor_pole=318e6, varactor_c=1e-12, branch_r=98e3, branch_c=2e-12)
+    measured = response.edge_errors(response.with_residual(loop, 0.83, 4.3e-9), -100e-12, 80)
+    found = response.fit_residual(loop, measured)
+    assert found["gain"] == pytest.approx(0.83, abs=0.01)
+    assert found["lag"] == pytest.approx(4.3e-9, abs=0.3e-9)
+    assert found["mismatch_pct"] < 0.5
+    # the loop itself needs neither
+    found = response.fit_residual(loop, response.edge_errors(loop, 100e-12, 80))
+    assert found["gain"] == pytest.approx(1.0, abs=0.01) and found["lag"] < 0.3e-9
+
+
+def test_residual_fit_of_garbled_input_fails():
+    loop = Loop(ICP, KVCO)
+    with pytest.raises(ValueError):
+        response.fit_residual(loop, [-100e-12, np.nan, -50e-12, -20e-12])
+    with pytest.raises(ValueError):
+        response.fit_residual(loop, [-100e-12, -50e-12])

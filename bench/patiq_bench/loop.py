@@ -7,15 +7,17 @@ transistor deck from preset codes and vctrl with a reference phase error."""
 import re
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from patiq import lockmeas, operating, response
+from patiq import lockmeas, operating, pumpgain, response
 from patiq.loopgain import Loop
 from patiq.waveform import crossings
 
 from . import technique, tuning
+from .gain import pump_gain, vctrl_load
 from .model import filter_values, pump_and_bias, varactor_node
 from .spice import LEVELS, Session, SimulationError
 
@@ -131,26 +133,34 @@ def main():
     session = Session.from_environment(LEVEL_FILES)
     vdd = session.vdd
     target = DIVIDE * REFERENCE_HZ
+    period = 1 / REFERENCE_HZ
 
     stage("amplitude budget (tail code)")
     tail = technique.choose_tail_code(session)
     stage("band and vctrl at 32 x 250 MHz")
     point = tuning.operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
-    stage("pump, filter and varactor node at the lock point")
+    stage("pump gain, filter, varactor node and vctrl's load at the lock point")
     code = operating.icp_code(tail)
-    icp = pump_and_bias(session, vctrl)["icp"][code]
+    measured = pump_and_bias(session, vctrl)
+    icp = measured["icp"][code]
+    levels = (operating.WINDOW[0], measured["vlo"], measured["vmid"], measured["vhi"], operating.WINDOW[1])
+    gains = [found[1] for found in pump_gain(session, code, band, tail, levels)]
+    (branch_r, branch_c), (shunt_c, _) = vctrl_load(session, code, vctrl, measured["vlo"], measured["vhi"])
     r, c1, c2 = filter_values(session)
     port_c, pole = varactor_node(session, band, tail, vctrl)
-    loop = Loop(icp, kvco, r, c1, c2, DIVIDE, pole, port_c)
+    gain = float(pumpgain.at(levels, gains, vctrl))
+    loop = Loop(gain, kvco, r, c1, c2 + shunt_c, DIVIDE, pole, port_c, branch_r, branch_c)
 
-    # the run lasts until the model has settled, then the hold window
+    # Both runs count the same number of reference edges from their own first one: the
+    # in-phase run to the model's settling, the lock run on through the hold window.
     cycles = int(LONGEST_RUN * REFERENCE_HZ)
     predicted = response.edge_errors(loop, -PHASE_ERROR, cycles)
     settled = response.settling(predicted, SETTLE_BOUND)
     if settled is None:
         raise SimulationError(f"the model does not settle within {LONGEST_RUN * 1e9:.0f} ns")
-    run = np.ceil((FREE_RUN + settled + HOLD_CYCLES / REFERENCE_HZ) / 10e-9) * 10e-9
+    step_edges = int(np.ceil(settled * REFERENCE_HZ))
+    lock_edges = step_edges + HOLD_CYCLES
 
     print(f"tail_code = {tail}")
     print(f"band_code = {band}")
@@ -158,9 +168,13 @@ def main():
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
     print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"gain_ua = {gain * 1e6:.2f}")
+    print(f"branch_r_kohm = {branch_r / 1e3:.2f}")
+    print(f"branch_c_pf = {branch_c * 1e12:.4f}")
     print(f"loop_bw_mhz = {loop.bandwidth() / 1e6:.3f}")
     print(f"loop_pm_deg = {loop.phase_margin():.2f}")
     print(f"model_settle_ns = {settled * 1e9:.1f}")
+    print(f"step_edges = {step_edges}")
 
     # A noiseless deck holds a balanced tank and divider, so both get a small split. The
     # divider's split stays near its common mode (0.85 V at slow): a wider one left ngspice
@@ -169,8 +183,8 @@ def main():
              f"v(xcore.i)={vdd - 0.2:.3f}", f"v(xcore.ib)={vdd - 0.3:.3f}"]
 
     # ---- same deck with the reference held low: where fb's first edge falls ----
-    # The two runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR at
-    # the PFD's buffered inputs.
+    # The runs are alike up to the first reference edge, which then lags fb by PHASE_ERROR
+    # in the lock run and meets it in the in-phase run, at the PFD's buffered inputs.
     stage("free run to fb's first edge")
     ahead = session.transient("loop_free", deck_body(vdd, band, tail, code, vctrl, None, FREE_RUN, kicks), FREE_RUN,
                               probes=(FB, REF))
@@ -180,19 +194,36 @@ def main():
     if edges.size == 0 or probe.size == 0:
         raise SimulationError("the free run gave no feedback edge after the enable or no probe edge at ref_buf")
     path = probe[0] - PROBE
-    ref_start = edges[0] + PHASE_ERROR - path
     print(f"reference_path_ps = {path * 1e12:.1f}")
 
-    # ---- closed loop ----
-    stage(f"closed loop, {run * 1e9:.0f} ns at {STEP * 1e12:.1f} ps steps")
+    # ---- the pair: lock run and in-phase run side by side ----
+    runs = {"loop_closed": (edges[0] + PHASE_ERROR - path, lock_edges),
+            "loop_phase": (edges[0] - path, step_edges)}
+
+    def closed(name):
+        start, count = runs[name]
+        stop = start + (count + 0.5) * period
+        probes = ("v(ref)", "v(fb)", REF, FB, "v(vctrl)", "i(vdd)") if name == "loop_closed" else (REF, FB)
+        return session.transient(name, deck_body(vdd, band, tail, code, vctrl, start, stop, kicks), stop,
+                                 probes=probes, report=lambda now, end: progress(name, now, end))
+
+    stage(f"lock and in-phase runs, {lock_edges} and {step_edges} reference edges at {STEP * 1e12:.1f} ps steps")
     begun = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    result = session.transient("loop_closed", deck_body(vdd, band, tail, code, vctrl, ref_start, run, kicks), run,
-                               probes=("v(ref)", "v(fb)", REF, FB, "v(vctrl)", "i(vdd)"), report=progress)
+    with ThreadPoolExecutor(2) as pool:
+        results = dict(zip(runs, pool.map(closed, runs)))
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - begun
-    data = result.vectors
+
     # the probe pulse before the enable is no reference cycle
+    records = {}
+    for name, result in results.items():
+        data = result.vectors
+        counted = data["time"] >= ENABLE
+        records[name] = lockmeas.phase_errors(data["time"][counted], data[REF][counted], data[FB][counted], vdd / 2)
+        if records[name][0].size != runs[name][1] + 1:
+            raise SimulationError(f"{name} holds {records[name][0].size} reference edges, not {runs[name][1] + 1}")
+    data = results["loop_closed"].vectors
     counted = data["time"] >= ENABLE
-    times, errors = lockmeas.phase_errors(data["time"][counted], data[REF][counted], data[FB][counted], vdd / 2)
+    times, errors = records["loop_closed"]
     outer_times, outer = lockmeas.phase_errors(data["time"][counted], data["v(ref)"][counted],
                                                data["v(fb)"][counted], vdd / 2)
     np.savetxt(session.folder / "phase_error.dat", np.column_stack([times, errors]), header="ref_edge_s error_s")
@@ -204,31 +235,39 @@ def main():
     power = lockmeas.average_power(data["time"], data["i(vdd)"], vdd, *window)
     settle = lockmeas.settling_time(times, errors, 10e-12)
     slope = lockmeas.drift(times, errors, HOLD_CYCLES)
-
-    # model against transistors: the same step about the static error, edge by edge
     static = float(np.mean(errors[-HOLD_CYCLES:]))
-    step = float(errors[0] - static)
-    model = response.edge_errors(loop, step, errors.size) + static
-    np.savetxt(session.folder / "step_model.dat", np.column_stack([times, errors, model]),
-               header="ref_edge_s transistor_error_s model_error_s")
+
+    # model against transistors: the pair's difference is the step response
+    count = step_edges + 1
+    phase_times, phase_errors = records["loop_phase"]
+    measured_step = lockmeas.step_response(times[:count], errors[:count], phase_times, phase_errors, count, period)
+    model = response.edge_errors(loop, float(measured_step[0]), count)
+    np.savetxt(session.folder / "step_model.dat",
+               np.column_stack([times[:count], errors[:count], phase_errors, measured_step, model]),
+               header="ref_edge_s lock_error_s in_phase_error_s step_response_s model_error_s")
+    residual = response.fit_residual(loop, measured_step)
 
     print(f"mosfets = {count_mosfets([session.netlist, *(LEVELS / name for name in LEVEL_FILES)])}")
-    print(f"sim_ns = {run * 1e9:.0f}")
-    print(f"steps = {data['time'].size}")
+    for name, result in results.items():
+        print(f"{name}_ns = {result.vectors['time'][-1] * 1e9:.1f}")
+        print(f"{name}_steps = {result.vectors['time'].size}")
     print(f"cpu_s = {cpu:.0f}")
     print(f"first_error_ps = {errors[0] * 1e12:.2f}")
+    print(f"in_phase_first_error_ps = {phase_errors[0] * 1e12:.2f}")
     print(f"static_error_ps = {static * 1e12:.2f}")
     print(f"drift_ps_per_cycle = {slope / REFERENCE_HZ * 1e12:.4f}")
     print(f"input_static_error_ps = {np.mean(outer[-HOLD_CYCLES:]) * 1e12:.2f}")
     if settle is not None:
-        print(f"settle_ns = {(settle - ref_start) * 1e9:.1f}")
+        print(f"settle_ns = {(settle - runs['loop_closed'][0]) * 1e9:.1f}")
     print(f"hold_error_ps = {hold * 1e12:.3f}")
     print(f"power_mw = {power * 1e3:.3f}")
-    print(f"step_mismatch_pct = {response.step_mismatch_pct(errors, model, step):.2f}")
+    print(f"residual_gain = {residual['gain']:.4f}")
+    print(f"residual_lag_ns = {residual['lag'] * 1e9:.3f}")
+    print(f"step_mismatch_pct = {response.step_mismatch_pct(measured_step, model, float(measured_step[0])):.2f}")
 
 
-def progress(now, stop):
-    print(f"* loop: {now * 1e9:5.0f} of {stop * 1e9:.0f} ns simulated", flush=True)
+def progress(name, now, stop):
+    print(f"* loop: {name} {now * 1e9:5.0f} of {stop * 1e9:.0f} ns simulated", flush=True)
 
 
 if __name__ == "__main__":

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from patiq import noise, operating, response
+from patiq import noise, operating, pumpgain, response
 from patiq.loopgain import Loop
 from patiq.technique import choose
 from patiq.tuning import BANDS, locate
@@ -23,6 +23,7 @@ from patiq.waveform import crossings
 from patiq.fit import Fit
 
 from . import tank, technique, tuning, vco_pn
+from .gain import pump_gain, vctrl_load
 from .logic import cold_start
 from .spice import Session, SimulationError
 from .tank import code_sources, tank_body
@@ -435,11 +436,20 @@ def main():
     code = operating.icp_code(calibrated)
     pump_offsets, pump_density = pump_noise(session, lock_vctrl, code)
 
+    # ---- effective pump gain and the rest of vctrl's load ----
+    levels = (operating.WINDOW[0], measured["vlo"], measured["vmid"], measured["vhi"], operating.WINDOW[1])
+    gains = [found[1] for found in pump_gain(session, code, lock_band, tail, levels)]
+    (branch_r, branch_c), (shunt_c, shunt_g) = vctrl_load(session, code, lock_vctrl, measured["vlo"], measured["vhi"])
+
+    def model_loop(vctrl, kvco):
+        return Loop(float(pumpgain.at(levels, gains, vctrl)), kvco, r, c1, c2 + shunt_c, DIVIDE, pole, port_c,
+                    branch_r, branch_c)
+
     # ---- loop at every lock point ----
     points = operating.lock_points(curves, POINTS)
     loops = []
     for band, vctrl, frequency, kvco in points:
-        loop = Loop(operating.pump_current(measured["icp"], code), kvco, r, c1, c2, DIVIDE, pole, port_c)
+        loop = model_loop(vctrl, kvco)
         loops.append((band, vctrl, code, loop, loop.figures()))
     narrow, wide, worst_margin = extremes(loops)
     track = [entry for entry in loops if measured["vlo"] <= entry[1] <= measured["vhi"]]
@@ -451,8 +461,7 @@ def main():
                  f["peaking_db"]] for band, vctrl, code, loop, f in loops],
                header="band vctrl_v icp_code kvco_hz_v icp_a bandwidth_hz crossover_hz margin_deg peaking_db")
 
-    nominal = Loop(operating.pump_current(measured["icp"], code), slope, r, c1, c2, DIVIDE,
-                   pole, port_c)
+    nominal = model_loop(lock_vctrl, slope)
 
     # ---- steps at the nominal lock point ----
     sampled = response.edge_errors(nominal, STEP_ERROR, STEP_CYCLES)
@@ -510,6 +519,14 @@ def main():
     print(f"calibrated_tail_code = {calibrated}")
     print(f"icp_code = {code}")
     print(f"icp_ua = {measured['icp'][code] * 1e6:.2f}")
+    for name, value in zip(("floor", "vlo", "vmid", "vhi", "ceiling"), gains):
+        print(f"gain_{name}_ua = {value * 1e6:.2f}")
+    print(f"gain_ratio = {gains[2] / operating.pump_current(measured['icp'], code):.4f}")
+    print(f"branch_r_kohm = {branch_r / 1e3:.2f}")
+    print(f"branch_c_pf = {branch_c * 1e12:.4f}")
+    print(f"branch_pole_mhz = {1 / (2 * math.pi * branch_r * branch_c) / 1e6:.4f}")
+    print(f"shunt_c_ff = {shunt_c * 1e15:.2f}")
+    print(f"shunt_g_us = {shunt_g * 1e6:.4f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")

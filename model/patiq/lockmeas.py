@@ -83,3 +83,27 @@ def drift(edge_times, errors, cycles=20):
     if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(edge_times))):
         raise MeasurementError("a phase error or edge time is not a number")
     return float(np.polyfit(edge_times[-cycles:], errors[-cycles:], 1)[0])
+
+
+def step_response(stepped_times, stepped, phased_times, phased, count, period):
+    """Edge-by-edge difference of two runs alike but for the initial error, over count edges.
+
+    Each record must hold exactly count reference edges, one period apart, and the two must sit
+    a constant shift apart, so that pairing by index pairs the same cycle of both runs."""
+    records = []
+    for times, errors in ((stepped_times, stepped), (phased_times, phased)):
+        times, errors = np.asarray(times, float), np.asarray(errors, float)
+        if times.ndim != 1 or times.shape != errors.shape:
+            raise MeasurementError("a record's edge times and errors differ in length")
+        if times.size != count:
+            raise MeasurementError(f"a record holds {times.size} reference edges, not the {count} planned")
+        if not (np.all(np.isfinite(times)) and np.all(np.isfinite(errors))):
+            raise MeasurementError("an edge time or error is not a number")
+        if count < 2 or not np.allclose(np.diff(times), period, rtol=0.05, atol=0):
+            raise MeasurementError("a record's reference edges are not one period apart: an edge is missing")
+        records.append((times, errors))
+    (stepped_times, stepped), (phased_times, phased) = records
+    shift = stepped_times - phased_times
+    if np.ptp(shift) > 0.02 * period or abs(shift[0]) > 0.5 * period:
+        raise MeasurementError("the two records' edges do not pair cycle by cycle")
+    return stepped - phased

@@ -1,13 +1,14 @@
 # ---------------------------------------------------------------------------
 # loopgain.py: charge-pump loop gain, bandwidth and margin
 # ---------------------------------------------------------------------------
-"""Third-order type-II loop with the varactor node's pole: PFD and pump Icp/2pi, filter
+"""Type-II loop with the varactor node's pole: PFD and pump Icp/2pi, filter
 Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)) with Cs = C1 C2 / (C1 + C2), varactor node
 1 / (1 + s Rv Cv), VCO 2 pi Kvco / s, divider 1/N.
 
 With varactor_c = 0 the varactor node is an unloaded pole. With varactor_c > 0 its
 capacitance hangs on vctrl through Rv = 1 / (2 pi varactor_pole varactor_c), and the
-filter's admittance becomes s C2 + s C1 / (1 + s R C1) + s Cv / (1 + s Rv Cv)."""
+filter's admittance becomes s C2 + s C1 / (1 + s R C1) + s Cv / (1 + s Rv Cv). A branch
+of Rb in series with Cb (the window comparators' input filters) adds s Cb / (1 + s Rb Cb)."""
 
 import math
 from dataclasses import dataclass
@@ -28,6 +29,8 @@ class Loop:
     n: int = 32
     varactor_pole: float = math.inf  # Hz
     varactor_c: float = 0.0          # F
+    branch_r: float = 0.0            # ohm
+    branch_c: float = 0.0            # F
 
     def __post_init__(self):
         for name in ("icp", "kvco", "r", "c1", "c2", "n", "varactor_pole"):
@@ -41,6 +44,12 @@ class Loop:
             raise ValueError(f"varactor_c = {self.varactor_c!r} must be zero or a positive number")
         if self.varactor_c > 0 and math.isinf(self.varactor_pole):
             raise ValueError("a loaded varactor node needs a finite pole")
+        for name in ("branch_r", "branch_c"):
+            value = getattr(self, name)
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value >= 0):
+                raise ValueError(f"{name} = {value!r} must be zero or a positive number")
+        if (self.branch_r > 0) != (self.branch_c > 0):
+            raise ValueError("a branch needs both its R and its C")
 
     # -----------------------------------------------------------------------
     # Polynomials in s, highest power first
@@ -54,18 +63,33 @@ class Loop:
         return 0.0 if math.isinf(self.varactor_pole) else 1 / (2 * math.pi * self.varactor_pole)
 
     @property
+    def tau_branch(self):
+        return self.branch_r * self.branch_c
+
+    @property
     def gain(self):
         """K of G(s) = K (1 + s R C1) / (s^2 D(s)), with Icp/2pi times 2 pi Kvco over N."""
         return self.icp * self.kvco / self.n
 
     def _d(self):
-        """D(s) = C2 (1 + s R C1)(1 + s Tv) + C1 (1 + s Tv) + Cv (1 + s R C1)."""
+        """D(s) = [C2 (1 + s R C1)(1 + s Tv) + C1 (1 + s Tv) + Cv (1 + s R C1)] (1 + s Tb)
+        + Cb (1 + s R C1)(1 + s Tv)."""
         zero, varactor = np.array([self.tau_zero, 1.0]), np.array([self.tau_varactor, 1.0])
         total = np.polyadd(self.c2 * np.polymul(zero, varactor), np.polyadd(self.c1 * varactor, self.varactor_c * zero))
+        if self.branch_c > 0:
+            total = np.polyadd(np.polymul(total, [self.tau_branch, 1.0]),
+                               self.branch_c * np.polymul(zero, varactor))
         return np.trim_zeros(total, "f")
 
+    def _n(self):
+        """(1 + s R C1)(1 + s Tb)"""
+        numerator = np.array([self.tau_zero, 1.0])
+        if self.branch_c > 0:
+            numerator = np.polymul(numerator, [self.tau_branch, 1.0])
+        return numerator
+
     def open_loop_polynomials(self):
-        numerator = self.gain * np.array([self.tau_zero, 1.0])
+        numerator = self.gain * self._n()
         denominator = np.polymul(self._d(), [1.0, 0.0, 0.0])
         return numerator, denominator
 
@@ -88,6 +112,8 @@ class Loop:
         admittance = s * self.c2 + s * self.c1 / (1 + s * self.tau_zero)
         if self.varactor_c > 0:
             admittance = admittance + s * self.varactor_c / (1 + s * self.tau_varactor)
+        if self.branch_c > 0:
+            admittance = admittance + s * self.branch_c / (1 + s * self.tau_branch)
         return 1 / admittance
 
     def varactor(self, s):

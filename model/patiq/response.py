@@ -4,11 +4,13 @@
 """Phase error is the feedback edge minus the reference edge, in seconds (positive: fb
 lags), as the transistor loop's measurement reads it."""
 
+import dataclasses
 import math
 
 import numpy as np
 from scipy import signal
 from scipy.linalg import expm
+from scipy.optimize import least_squares
 
 REFERENCE_HZ = 250e6
 
@@ -68,27 +70,37 @@ def edge_errors_continuous(loop, initial, cycles, reference=REFERENCE_HZ):
 # Sampled-data model
 # ---------------------------------------------------------------------------
 def state_space(loop, reference=REFERENCE_HZ):
-    """A, B of the filter, varactor node and feedback timing, driven by the pump current.
+    """A, B of the filter, varactor node, comparators' branch and feedback timing, driven by the pump current.
 
-    States: C1 voltage, vctrl, varactor node (when its pole is finite), and theta, the
-    feedback's advance in seconds (fb edge k falls where t + theta = k T)."""
+    States: C1 voltage, vctrl, varactor node (when its pole is finite), the branch's
+    capacitor (when it has one), and theta, the feedback's advance in seconds (fb edge k
+    falls where t + theta = k T)."""
     speed = loop.kvco / (loop.n * reference)
-    if math.isinf(loop.varactor_pole):
-        a = np.array([[-1 / (loop.r * loop.c1), 1 / (loop.r * loop.c1), 0],
-                      [1 / (loop.r * loop.c2), -1 / (loop.r * loop.c2), 0],
-                      [0, speed, 0]])
-        return a, np.array([0, 1 / loop.c2, 0])
-    tau = loop.tau_varactor
-    a = np.zeros((4, 4))
+    varactor = not math.isinf(loop.varactor_pole)
+    branch = loop.branch_c > 0
+    size = 3 + varactor + branch
+    a = np.zeros((size, size))
     a[0, :2] = -1 / (loop.r * loop.c1), 1 / (loop.r * loop.c1)
     a[1, :2] = 1 / (loop.r * loop.c2), -1 / (loop.r * loop.c2)
-    if loop.varactor_c > 0:
-        resistor = tau / loop.varactor_c
-        a[1, 1] -= 1 / (resistor * loop.c2)
-        a[1, 2] = 1 / (resistor * loop.c2)
-    a[2, 1:3] = 1 / tau, -1 / tau
-    a[3, 2] = speed
-    return a, np.array([0, 1 / loop.c2, 0, 0])
+    # the oscillator follows the varactor node, or vctrl when the node has no pole
+    tuned = 1
+    if varactor:
+        tau = loop.tau_varactor
+        if loop.varactor_c > 0:
+            resistor = tau / loop.varactor_c
+            a[1, 1] -= 1 / (resistor * loop.c2)
+            a[1, 2] = 1 / (resistor * loop.c2)
+        a[2, 1], a[2, 2] = 1 / tau, -1 / tau
+        tuned = 2
+    if branch:
+        node = 2 + varactor
+        a[1, 1] -= 1 / (loop.branch_r * loop.c2)
+        a[1, node] = 1 / (loop.branch_r * loop.c2)
+        a[node, 1], a[node, node] = 1 / loop.tau_branch, -1 / loop.tau_branch
+    a[-1, tuned] = speed
+    b = np.zeros(size)
+    b[1] = 1 / loop.c2
+    return a, b
 
 
 class Sampled:
@@ -167,6 +179,27 @@ def step_mismatch_pct(measured, model, step):
     if not (math.isfinite(step) and step != 0):
         raise ValueError(f"the step {step!r} must be a nonzero number of seconds")
     return float(100 * np.max(np.abs(measured - model)) / abs(step))
+
+
+def with_residual(loop, gain, lag):
+    """The loop with its Icp scaled by gain and lag seconds more on the varactor node's pole."""
+    return dataclasses.replace(loop, icp=loop.icp * gain, varactor_pole=1 / (2 * math.pi * (loop.tau_varactor + lag)))
+
+
+def fit_residual(loop, measured, reference=REFERENCE_HZ):
+    """Gain factor and extra lag that fit the sampled model to a measured step response, by least squares."""
+    measured = np.asarray(measured, float)
+    if measured.ndim != 1 or measured.size < 4 or not np.all(np.isfinite(measured)):
+        raise ValueError("the measured step must be a vector of four edges or more")
+    step = _error(float(measured[0]))
+
+    def misfit(values):
+        return (edge_errors(with_residual(loop, values[0], values[1] * 1e-9), step, measured.size, reference)
+                - measured) / abs(step)
+
+    found = least_squares(misfit, [1.0, 0.5], bounds=([0.2, 0.0], [5.0, 50.0]), x_scale=[0.1, 1.0])
+    return {"gain": float(found.x[0]), "lag": float(found.x[1] * 1e-9),
+            "mismatch_pct": float(100 * np.max(np.abs(found.fun)))}
 
 
 def settled_after(times, values, bound):
