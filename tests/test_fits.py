@@ -5,6 +5,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from patiq import operating
@@ -15,7 +16,8 @@ CORNERS = ("typical", "slow", "fast")
 FIELDS = ("corner", "temperature_c", "vdd_v", "reference_hz", "divide", "vctrl_points_v", "band_frequency_hz",
           "vctrl_drift_v_per_k", "tail_amplitude_v", "amp_target_v", "comparator_offset_v", "icp_a", "filter_r_ohm",
           "filter_c1_f", "filter_c2_f", "varactor_pole_hz", "vmid_v", "vlo_v", "vhi_v", "tail_filter_tau_s",
-          "bias_settle_s", "amplitude_tau_s", "leak_a", "pfd_reset_s", "source")
+          "bias_settle_s", "amplitude_tau_s", "leak_a", "pfd_reset_s", "pump_gain_v", "pump_gain_ratio", "branch_r_ohm",
+          "branch_c_f", "source")
 
 
 def load(corner):
@@ -41,9 +43,11 @@ def corner_case(fit):
     return tail, points
 
 
-def loop(fit, code, kvco):
-    return Loop(fit["icp_a"][code], kvco, fit["filter_r_ohm"], fit["filter_c1_f"], fit["filter_c2_f"], fit["divide"],
-                fit["varactor_pole_hz"])
+def loop(fit, code, vctrl, kvco):
+    """The fit's loop on the effective pump gain; the varactor node's capacitance stays folded into C2."""
+    icp = fit["icp_a"][code] * float(np.interp(vctrl, fit["pump_gain_v"], fit["pump_gain_ratio"]))
+    return Loop(icp, kvco, fit["filter_r_ohm"], fit["filter_c1_f"], fit["filter_c2_f"], fit["divide"],
+                fit["varactor_pole_hz"], branch_r=fit["branch_r_ohm"], branch_c=fit["branch_c_f"])
 
 
 def test_trim_table_matches_the_fits():
@@ -51,7 +55,7 @@ def test_trim_table_matches_the_fits():
     for corner in CORNERS:
         fit = load(corner)
         tail, points = corner_case(fit)
-        cases.append((tail, points, lambda code, kvco, fit=fit: loop(fit, code, kvco).bandwidth()))
+        cases.append((tail, points, lambda code, vctrl, kvco, fit=fit: loop(fit, code, vctrl, kvco).bandwidth()))
     derived = operating.trim_table(cases)
     assert derived == {group: operating.ICP_BY_STEP[group] for group in derived}
     assert sorted(derived) == [0, 1, 2]
@@ -63,6 +67,6 @@ def test_trimmed_loop_inside_the_window(corner):
     tail, points = corner_case(fit)
     code = operating.icp_code(tail)
     for band, vctrl, _, kvco in points:
-        found = loop(fit, code, kvco)
+        found = loop(fit, code, vctrl, kvco)
         assert 3.5e6 <= found.bandwidth() <= 7e6 and found.phase_margin() >= 55, (band, vctrl)
         assert math.isfinite(found.peaking_db())

@@ -84,7 +84,7 @@ def test_calibrated_tail_is_the_least_code_that_reaches():
 def test_trim_table_centres_each_group_in_log_terms():
     # bandwidth (code + 1) x kvco MHz: a group spanning 1.0 to 1.5 sits best at code 3 (4.0 to 6.0 MHz),
     # one at 2.0 to 2.1 at code 1 (4.0 to 4.2 MHz)
-    def bandwidth(code, kvco):
+    def bandwidth(code, vctrl, kvco):
         return 1e6 * (code + 1) * kvco
     low = [(1, 0.4, 7.8e9, 1.0), (1, 0.7, 7.9e9, 1.5)]
     high = [(2, 0.5, 7.8e9, 2.0), (2, 0.6, 7.9e9, 2.1)]
@@ -93,6 +93,14 @@ def test_trim_table_centres_each_group_in_log_terms():
     wide = [(1, 0.4, 7.8e9, 2.5)]
     assert operating.trim_table([(3, low, bandwidth), (4, wide, bandwidth)]) == {0: 2}
     assert operating.trim_table([(4, wide, bandwidth), (3, low, bandwidth)]) == {0: 2}
+
+
+def test_trim_table_reads_the_gain_at_each_vctrl():
+    # a gain that falls by a quarter above 0.65 V leaves code 3 at 3.0 MHz, and code 5 (4.5 to 6.0 MHz) sits best
+    def bandwidth(code, vctrl, kvco):
+        return 1e6 * (code + 1) * kvco * (0.5 if vctrl > 0.65 else 1.0)
+    low = [(1, 0.4, 7.8e9, 1.0), (1, 0.7, 7.9e9, 1.5)]
+    assert operating.trim_table([(3, low, bandwidth)]) == {0: 5}
 
 
 def test_logic_takes_the_same_trim_steps():

@@ -45,6 +45,10 @@ class Fit:
     amplitude_tau_s: float
     leak_a: float
     pfd_reset_s: float
+    pump_gain_v: list             # vctrl levels of the charge sweep
+    pump_gain_ratio: list         # PFD and pump gain over the DC current at each level
+    branch_r_ohm: float           # window comparators' input filters on vctrl
+    branch_c_f: float
     source: str
 
     def __post_init__(self):
@@ -62,13 +66,26 @@ class Fit:
         share = (vctrl - points[upper - 1]) / (points[upper] - points[upper - 1])
         return curve[upper - 1] + share * (curve[upper] - curve[upper - 1])
 
+    def pump_gain(self, code, vctrl):
+        """Effective Icp of a trim code at vctrl: its DC current times the ratio, clamped at the ends."""
+        levels, ratios = self.pump_gain_v, self.pump_gain_ratio
+        if vctrl <= levels[0]:
+            ratio = ratios[0]
+        elif vctrl >= levels[-1]:
+            ratio = ratios[-1]
+        else:
+            upper = next(k for k, v in enumerate(levels) if v >= vctrl)
+            share = (vctrl - levels[upper - 1]) / (levels[upper] - levels[upper - 1])
+            ratio = ratios[upper - 1] + share * (ratios[upper] - ratios[upper - 1])
+        return self.icp_a[code] * ratio
+
     def save(self, path):
         Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
 
 
 # ---- validation ----
 POSITIVE = ("reference_hz", "vdd_v", "filter_r_ohm", "filter_c1_f", "filter_c2_f", "varactor_pole_hz",
-            "tail_filter_tau_s", "bias_settle_s", "amplitude_tau_s", "pfd_reset_s")
+            "tail_filter_tau_s", "bias_settle_s", "amplitude_tau_s", "pfd_reset_s", "branch_r_ohm", "branch_c_f")
 REAL = ("temperature_c", "vctrl_drift_v_per_k", "comparator_offset_v", "leak_a", "vmid_v", "vlo_v", "vhi_v")
 
 
@@ -119,6 +136,12 @@ def validate(fit):
         raise FitError("amp_target_v must not be negative")
     if min(_numbers("icp_a", fit.icp_a, ICP_CODES)) <= 0:
         raise FitError("icp_a must be positive")
+    levels = _numbers("pump_gain_v", fit.pump_gain_v)
+    ratios = _numbers("pump_gain_ratio", fit.pump_gain_ratio, len(levels))
+    if len(levels) < 2 or any(b <= a for a, b in zip(levels, levels[1:])):
+        raise FitError("pump_gain_v must rise strictly and hold two levels or more")
+    if not all(0 < ratio <= 1.5 for ratio in ratios):
+        raise FitError("pump_gain_ratio must lie above 0 and at most 1.5")
     if not fit.vlo_v < fit.vmid_v < fit.vhi_v < fit.vdd_v:
         raise FitError("vlo_v < vmid_v < vhi_v < vdd_v must hold")
 

@@ -21,12 +21,14 @@ BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 # and the amp register, so at crossings it can pick the wrong code (design review, H1).
 # With the split varactor bias, Kvco at one vctrl changes by about 10 % over the bands that
 # one corner can choose, so the band code needs no part in it. A tail code at or above a
-# step takes the next trim code. The steps and codes are trim_table() of the three corners'
-# fits in model/fits.
+# step takes the next trim code. The codes centre the bandwidth on the PFD and pump's
+# effective gain, which is 83 to 92 % of the DC current and falls toward both ends of the
+# window. At typical the lock points span 1.99 of the window's 2.0, so the typical code
+# and the filter's R together leave well under 1 % either way.
 DEFAULT_AMP_CODE = 8
 DEFAULT_ICP_CODE = 4
 TAIL_STEPS = (6, 11)
-ICP_BY_STEP = (1, 4, 7)
+ICP_BY_STEP = (0, 3, 7)
 
 
 def local_slopes(points, frequencies, at):
@@ -91,13 +93,13 @@ def icp_code(tail, steps=TAIL_STEPS, codes=ICP_BY_STEP):
 def trim_table(cases, window=BANDWIDTH_WINDOW, codes=range(8), steps=TAIL_STEPS):
     """Trim code for each tail group that centres its bandwidth in the window, in log terms.
 
-    cases holds, for each corner, (tail code, lock points, bandwidth(icp_code, kvco)); the
-    code of a group is the one whose worst point over its corners lies furthest inside."""
+    cases holds, for each corner, (tail code, lock points, bandwidth(icp_code, vctrl, kvco));
+    the code of a group is the one whose worst point over its corners lies furthest inside."""
     table = {}
     for group in sorted({tail_group(tail, steps) for tail, _, _ in cases}):
         def margin(code):
-            found = [bandwidth(code, kvco) for tail, points, bandwidth in cases if tail_group(tail, steps) == group
-                     for _, _, _, kvco in points]
+            found = [bandwidth(code, vctrl, kvco) for tail, points, bandwidth in cases
+                     if tail_group(tail, steps) == group for _, vctrl, _, kvco in points]
             return min(math.log(min(found) / window[0]), math.log(window[1] / max(found)))
         table[group] = max(codes, key=margin)
     return table

@@ -173,7 +173,7 @@ class Plant:
         if codes.preset:
             self.state = np.full(3, fit.vmid_v)
         else:
-            icp = fit.icp_a[codes.icp]
+            icp = fit.pump_gain(codes.icp, self.vctrl)
             for duration, sign in segments:
                 self.state = self.filter.advance(self.state, sign * icp + self.leak_a, duration)
             self.state = np.clip(self.state, 0.0, fit.vdd_v)

@@ -72,8 +72,10 @@ def main():
             icp_a=[icp4 * (0.6 + 0.1 * k) for k in range(8)], filter_r_ohm=r, filter_c1_f=c1, filter_c2_f=c2,
             varactor_pole_hz=318e6, vmid_v=0.575, vlo_v=0.42, vhi_v=0.75, tail_filter_tau_s=tail_tau,
             bias_settle_s=bias, amplitude_tau_s=amp_tau, leak_a=-leak, pfd_reset_s=reset,
+            pump_gain_v=[0.35, 0.575, 0.80], pump_gain_ratio=[1.0, 1.0, 1.0], branch_r_ohm=98e3, branch_c_f=2e-12,
             source="test fit typed from the first-cut figures (README, analog blocks document) and the "
-                   "architecture's budgets; not a measured fit",
+                   "architecture's budgets; not a measured fit. The pump's gain is its DC current, and the "
+                   "comparators' branch is the design review's 98 kohm and 2 pF",
         )
         fit.save(here / f"fit_{corner}.json")
 
