@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from patiq.fit import load
-from patiq_bench.logic import SimulationError, cold_start, main, reset_test
+from patiq_bench.blocks import cold_start
+from patiq_bench.logic import SimulationError, main, reset_test
 
 
 def test_cold_start_at_the_typical_test_fit(tmp_path):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from patiq_bench.loop import code_sources, count_mosfets
+from patiq_bench.blocks import core_codes
+from patiq_bench.loop import count_mosfets
 
 CASES = Path(__file__).parent / "cases"
 
@@ -15,12 +16,12 @@ def levels(lines, name):
 
 
 def test_band_code_sets_its_own_bits():
-    found = levels(code_sources(1.2, band=4, tail=17, icp=4), "band")
+    found = levels(core_codes(1.2, band=4, tail=17, icp=4), "band")
     assert found == {"band[3]": 0, "band[2]": 1.2, "band[1]": 0, "band[0]": 0}
 
 
 def test_tail_code_msb_and_lsb():
-    found = levels(code_sources(1.2, band=0, tail=17, icp=4), "tail")
+    found = levels(core_codes(1.2, band=0, tail=17, icp=4), "tail")
     assert found == {"tail[4]": 1.2, "tail[3]": 0, "tail[2]": 0, "tail[1]": 0, "tail[0]": 1.2}
 
 

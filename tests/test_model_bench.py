@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_model_bench.py: model bench helpers, without a simulator
 # ---------------------------------------------------------------------------
-import types
 from pathlib import Path
 
 import numpy as np
@@ -9,27 +8,30 @@ import pytest
 
 from patiq import noise
 from patiq.loopgain import Loop
-from patiq_bench import model
+from patiq_bench import blocks, model
 from patiq_bench.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 
 
+PORTS = blocks.netlist_text(CASES / "model_ports.spice")
+
+
 def test_ports_follow_continuation_lines():
-    assert model.ports(CASES / "model_ports.spice", "vco")[-4:] == ["settle", "ibias", "vdd", "vss"]
+    assert blocks.ports(PORTS, "vco")[-4:] == ["settle", "ibias", "vdd", "vss"]
 
 
 def test_instance_wires_by_name_in_port_order():
     nodes = {"ref": "r", "fb": "f", "en": "vdd", "up": "u", "upb": "ub", "dn": "d", "dnb": "db", "vdd": "vdd",
              "vss": "0", "spare": "x"}
-    assert model.instance("xp", "pfd", CASES / "model_ports.spice", nodes) == "xp r f vdd u ub d db vdd 0 pfd"
+    assert blocks.instance(PORTS, "pfd", "xp", nodes) == "xp r f vdd u ub d db vdd 0 pfd"
 
 
 def test_an_undriven_port_fails():
-    with pytest.raises(SimulationError, match="nokit_port"):
-        model.instance("xo", "odd", CASES / "model_ports.spice", {"a": "1", "b": "2"})
-    with pytest.raises(SimulationError):
-        model.ports(CASES / "model_ports.spice", "nokit_cell")
+    with pytest.raises(ValueError, match="nokit_port"):
+        blocks.instance(PORTS, "odd", "xo", {"a": "1", "b": "2"})
+    with pytest.raises(ValueError):
+        blocks.ports(PORTS, "nokit_cell")
 
 
 class Row:
@@ -45,9 +47,7 @@ def test_tail_amplitudes_fill_every_code():
 
 
 def fake_vco_pn(monkeypatch, table):
-    module = types.ModuleType("patiq_bench.vco_pn")
-    module.phase_noise = lambda session, band, vctrl, tail, kvco=None: table
-    monkeypatch.setattr(model, "vco_pn", module)
+    monkeypatch.setattr(model, "phase_noise", lambda session, band, vctrl, tail, kvco=None: table)
 
 
 def test_known_oscillator_table_gives_known_jitter(monkeypatch):
@@ -92,6 +92,6 @@ def test_amplitude_targets_invert_the_detector():
 
 def test_reference_block_is_read_from_the_tuning_deck():
     body = "* supplies\nvdd vdd 0 1.2\n\n* reference currents, from vdd\nxr1 vdd ibias 0 rppd\nxr2 vdd x 0 rppd\n\n* tank\n"
-    assert model.reference_lines(body) == ["xr1 vdd ibias 0 rppd", "xr2 vdd x 0 rppd"]
+    assert blocks.reference_lines(body) == ["xr1 vdd ibias 0 rppd", "xr2 vdd x 0 rppd"]
     with pytest.raises(SimulationError):
-        model.reference_lines("* supplies\nvdd vdd 0 1.2\n")
+        blocks.reference_lines("* supplies\nvdd vdd 0 1.2\n")

@@ -9,7 +9,7 @@ import pytest
 
 from patiq import phasenoise
 from patiq.waveform import MeasurementError
-from patiq_bench import vco_pn
+from patiq_bench import blocks
 
 CASES = Path(__file__).parent / "cases"
 FREQUENCY = 8e9
@@ -169,7 +169,7 @@ def test_source_terms_refuse_bad_input():
 # Bench helpers: topology of the cell and ngspice's noise plot
 # ---------------------------------------------------------------------------
 def test_topology_of_the_oscillator_cell():
-    topo = vco_pn.topology((CASES / "vco_pn_cell.spice").read_text())
+    topo = blocks.topology((CASES / "vco_pn_cell.spice").read_text())
     assert [device for device, *_ in topo.pair] == ["xm1", "xm2"]
     assert topo.pair[0][1:] == ("outp", "tail")
     assert topo.control == "vctrl" and topo.control in topo.ports
@@ -180,14 +180,14 @@ def test_topology_of_the_oscillator_cell():
 
 
 def test_topology_with_a_local_rc_at_the_varactors():
-    topo = vco_pn.topology((CASES / "vco_pn_cell_rc.spice").read_text())
+    topo = blocks.topology((CASES / "vco_pn_cell_rc.spice").read_text())
     assert topo.control == "vvar" and topo.control not in topo.ports
     assert topo.groups["xrv"] == "varactor" and topo.groups["xcv"] == "varactor"
 
 
 def test_topology_refuses_a_cell_without_a_pair():
     with pytest.raises(ValueError):
-        vco_pn.topology((CASES / "technique_nopair.spice").read_text())
+        blocks.topology((CASES / "technique_nopair.spice").read_text())
 
 
 # A two-point ASCII noise plot in ngspice's raw form, typed here; the tests write it to a file.
@@ -231,16 +231,16 @@ def noise_plot(folder):
 
 
 def test_noise_raw_file_and_device_totals(tmp_path):
-    vectors = vco_pn.read_raw(noise_plot(tmp_path))
+    vectors = blocks.read_ascii_raw(noise_plot(tmp_path))
     assert vectors["frequency"] == pytest.approx([1e4, 1e8])
-    found = vco_pn.device_densities(vectors)
+    found = blocks.device_densities(vectors)
     assert sorted(found) == ["n.xvco.xm1.nsg13_lv_nmos", "r.xvco.xc1.r1"]
     assert found["n.xvco.xm1.nsg13_lv_nmos"] == pytest.approx([4e-22, 1e-24])
-    topo = vco_pn.topology((CASES / "vco_pn_cell.spice").read_text())
-    assert vco_pn.group_of("n.xvco.xm1.nsg13_lv_nmos", topo) == "pair"
-    assert vco_pn.group_of("n.xdiv.xm3.nsg13_lv_nmos", topo) == "loads"
-    assert vco_pn.group_of("n.xbias.xm6.nsg13_lv_pmos", topo) == "tail"
-    assert vco_pn.group_of("n.xbandgap.xq1.npnmpa", topo) == "tail"
+    topo = blocks.topology((CASES / "vco_pn_cell.spice").read_text())
+    assert blocks.group_of("n.xvco.xm1.nsg13_lv_nmos", topo) == "pair"
+    assert blocks.group_of("n.xdiv.xm3.nsg13_lv_nmos", topo) == "loads"
+    assert blocks.group_of("n.xbias.xm6.nsg13_lv_pmos", topo) == "tail"
+    assert blocks.group_of("n.xbandgap.xq1.npnmpa", topo) == "tail"
 
 
 def test_garbled_raw_file_fails(tmp_path):
@@ -248,14 +248,14 @@ def test_garbled_raw_file_fails(tmp_path):
     broken = tmp_path / "broken.raw"
     broken.write_text(text.replace("No. Points: 2", "No. Points: 3"))
     with pytest.raises(Exception, match="numbers"):
-        vco_pn.read_raw(broken)
+        blocks.read_ascii_raw(broken)
     broken.write_text(text.split("Values:")[0])
     with pytest.raises(Exception, match="raw"):
-        vco_pn.read_raw(broken)
+        blocks.read_ascii_raw(broken)
 
 
 def test_sources_take_the_sign_of_their_own_path():
-    topo = vco_pn.topology((CASES / "vco_pn_cell.spice").read_text())
+    topo = blocks.topology((CASES / "vco_pn_cell.spice").read_text())
     density = np.ones(2)
     devices = ["n.xvco.xm1.nsg13_lv_nmos", "n.xvco.xm2.nsg13_lv_nmos", "n.xvco.xmt.nsg13_lv_nmos",
                "n.xdiv.xm3.nsg13_lv_nmos"]
@@ -263,18 +263,18 @@ def test_sources_take_the_sign_of_their_own_path():
     for phase in range(4):
         signs = {"tail": -1.0 - phase, "pair_p": 2.0 + phase, "pair_n": -3.0 - phase}
         points.append(({name: density for name in devices}, {name: density for name in devices}, None, signs))
-    found = {source.name: source for source in vco_pn._sources(points, topo)}
+    found = {source.name: source for source in blocks.noise_sources(points, topo)}
     assert found[devices[0]].sign == pytest.approx([2, 3, 4, 5])
     assert found[devices[1]].sign == pytest.approx([-3, -4, -5, -6])
     assert found[devices[2]].sign == pytest.approx([-1, -2, -3, -4])
     assert found[devices[3]].sign is None and found[devices[3]].group == "loads"
     points[2][0].pop(devices[3])
     with pytest.raises(Exception, match="different devices"):
-        vco_pn._sources(points, topo)
+        blocks.noise_sources(points, topo)
 
 
 def test_topology_with_coupled_varactor_gates():
-    topo = vco_pn.topology((CASES / "vco_pn_cell_coupled.spice").read_text())
+    topo = blocks.topology((CASES / "vco_pn_cell_coupled.spice").read_text())
     assert topo.control == "vvar"
     for name in ("xmv1", "xmv2", "xrbp", "xccn", "xmrep", "xrk", "xriso", "xrf"):
         assert topo.groups[name] == "varactor", name

@@ -9,7 +9,7 @@ import pytest
 
 from patiq import spur
 from patiq.waveform import MeasurementError
-from patiq_bench import pump
+from patiq_bench import blocks
 
 CASES = Path(__file__).parent / "cases"
 REFERENCE = 250e6
@@ -101,14 +101,14 @@ def test_balance_refuses_a_pump_that_does_not_respond():
 def test_instance_follows_the_port_list():
     text = ".subckt pfd ref fb en up upb dn dnb vdd vss\n.ends\n"
     nets = {"ref": "r", "fb": "f", "en": "on", "up": "u", "upb": "ub", "dn": "d", "dnb": "db", "vdd": "vdd", "vss": "vss"}
-    assert pump.instance(text, "pfd", "xpfd", nets) == "xpfd r f on u ub d db vdd vss pfd"
+    assert blocks.instance(text, "pfd", "xpfd", nets) == "xpfd r f on u ub d db vdd vss pfd"
     old = ".subckt pfd ref fb up upb dn dnb vdd vss\n.ends\n"
-    assert pump.instance(old, "pfd", "xpfd", nets) == "xpfd r f u ub d db vdd vss pfd"
+    assert blocks.instance(old, "pfd", "xpfd", nets) == "xpfd r f u ub d db vdd vss pfd"
     with pytest.raises(ValueError, match="en"):
-        pump.instance(text, "pfd", "xpfd", {key: value for key, value in nets.items() if key != "en"})
+        blocks.instance(text, "pfd", "xpfd", {key: value for key, value in nets.items() if key != "en"})
 
 
 def test_internal_nodes_of_the_filter():
     text = (CASES / "vco_pn_cell_rc.spice").read_text()
-    assert "vvar" in pump.internal_nodes(text, "vco")
-    assert "vctrl" not in pump.internal_nodes(text, "vco")
+    assert "vvar" in blocks.internal_nodes(text, "vco")
+    assert "vctrl" not in blocks.internal_nodes(text, "vco")

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from patiq import technique, waveform
-from patiq_bench import technique as technique_runs
+from patiq_bench import blocks
 
 INDUCTANCE = 1e-9
 CAPACITANCE = 400e-15
@@ -281,7 +281,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def test_probes_sit_on_the_cross_coupled_devices_only():
-    text, sources = technique_runs.probed_cell((CASES / "technique_vco.spice").read_text())
+    text, sources = blocks.probed_cell((CASES / "technique_vco.spice").read_text())
     lines = text.splitlines()
     assert lines[0].split()[:3] == [".subckt", "vco_probed", "outp"]
     assert sources["gate"] == {"outp": ["vgate_xm2", "vgate_xm4"], "outn": ["vgate_xm1", "vgate_xm3"]}
@@ -295,14 +295,14 @@ def test_probes_sit_on_the_cross_coupled_devices_only():
 
 def test_probes_refuse_a_cell_without_pair():
     with pytest.raises(ValueError):
-        technique_runs.probed_cell((CASES / "technique_nopair.spice").read_text())
+        blocks.probed_cell((CASES / "technique_nopair.spice").read_text())
     with pytest.raises(ValueError):
-        technique_runs.probed_cell((CASES / "technique_vco.spice").read_text(), cell="nosuchcell")
+        blocks.probed_cell((CASES / "technique_vco.spice").read_text(), cell="nosuchcell")
 
 
 def test_oscillator_deck_swaps_in_the_probed_cell():
-    cell, _ = technique_runs.probed_cell((CASES / "technique_vco.spice").read_text())
-    lines = technique_runs._oscillator_deck(1.2, 15, cell).splitlines()
+    cell, _ = blocks.probed_cell((CASES / "technique_vco.spice").read_text())
+    lines = blocks.oscillator_deck(1.2, 15, cell).splitlines()
     assert lines[0].startswith(".subckt vco_probed ")
     assert [line for line in lines if line.startswith("xvco ")][0].endswith(" vco_probed")
     assert not any(line.startswith(".ic ") for line in lines)

@@ -8,12 +8,12 @@ import pytest
 
 from patiq import tuning
 from patiq.waveform import MeasurementError
-from patiq_bench import tank
+from patiq_bench import blocks
 from patiq_bench import tuning as tuning_runs
 from patiq_bench.tuning import vctrl_points
 
 VDD = 1.2
-VMID = tank.VMID
+VMID = blocks.VMID
 POINTS = vctrl_points()
 
 
@@ -61,21 +61,21 @@ def test_tone_garbled_waveform_fails(time, signal):
 
 # ---- codes and points ----
 def test_code_sources_bit_order():
-    lines = tank.code_sources("band", 5, 4, VDD)
+    lines = blocks.code_sources("band", 5, 4, VDD)
     assert lines == ["vband0 band0 0 1.2", "vband1 band1 0 0", "vband2 band2 0 1.2", "vband3 band3 0 0"]
     with pytest.raises(ValueError):
-        tank.code_sources("band", 16, 4, VDD)
+        blocks.code_sources("band", 16, 4, VDD)
 
 
 def test_deck_port_order():
-    body = tank.tank_body(VDD, 3, 0.5, 14, 3e-9)
+    body = blocks.tank_body(VDD, 3, 0.5, 14, 3e-9)
     assert "xvco outp outn vctrl band3 band2 band1 band0 tail4 tail3 tail2 tail1 tail0 en settle ibias vddt 0 vco" in body
     assert "vsettle settle 0 0" in body
     assert ".temp" not in body
 
 
 def test_deck_temperature_comes_last():
-    body = tank.tank_body(VDD, 3, 0.5, 14, 3e-9, temperature=-40)
+    body = blocks.tank_body(VDD, 3, 0.5, 14, 3e-9, temperature=-40)
     assert body.splitlines()[-1] == ".temp -40"
 
 

@@ -15,13 +15,11 @@ from patiq import lockmeas, operating, response
 from patiq.loopgain import Loop
 from patiq.waveform import crossings
 
-from . import technique, tuning
-from .model import filter_values, pump_and_bias, varactor_node
+from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, filter_values, operating_point,
+                     pump_and_bias, varactor_node)
 from .spice import LEVELS, Session, SimulationError
 
 # ---- run plan ----
-REFERENCE_HZ = 250e6
-DIVIDE = 32
 PHASE_ERROR = 100e-12        # reference lags fb at the first counted edge
 STEP = 2.5e-12               # 50 steps of an 8 GHz cycle
 SETTLE_BOUND = 5e-12         # the model's error within 5 % of the step, then the hold window
@@ -30,24 +28,11 @@ FREE_RUN = 6e-9              # long enough for fb's first edge
 ENABLE = 1e-9                # pump_en rises here
 PROBE = 0.2e-9               # a reference pulse before ENABLE times the reference's path
 HOLD_CYCLES = 20
-AMP_CODE = 8
 LEVEL_FILES = ("div16.spice", "div4.spice", "outputs.spice", "core.spice")
 
 # phase error is read where both edges have passed the same buffer
 REF, FB = "v(xcore.xpfd.ref_buf)", "v(xcore.xpfd.fb_buf)"
 LOAD = "xload{name} {node} vss cap_cmim w=5.77u l=5.77u"   # 50 fF of sampler input and wire
-
-
-def bits(code, width):
-    return [(code >> k) & 1 for k in reversed(range(width))]
-
-
-def code_sources(vdd, band, tail, icp, amp=AMP_CODE):
-    lines = []
-    for name, code, width in (("band", band, 4), ("tail", tail, 5), ("icp", icp, 3), ("amp", amp, 4)):
-        for index, bit in zip(reversed(range(width)), bits(code, width)):
-            lines.append(f"v{name}{index} {name}[{index}] 0 {vdd * bit:g}")
-    return lines
 
 
 def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
@@ -71,7 +56,7 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
         "vosc osc_en 0 {vdd}",
         "vsettle settle 0 0",
         "vpreset preset 0 0",
-        *code_sources(vdd, band, tail, icp),
+        *core_codes(vdd, band, tail, icp),
         "xcore ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi"
         " band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]"
         " icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] osc_en settle pump_en preset vdd vss patiq_core",
@@ -133,9 +118,9 @@ def main():
     target = DIVIDE * REFERENCE_HZ
 
     stage("amplitude budget (tail code)")
-    tail = technique.choose_tail_code(session)
+    tail = choose_tail_code(session)
     stage("band and vctrl at 32 x 250 MHz")
-    point = tuning.operating_point(session, target, tail)
+    point = operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
     stage("pump, filter and varactor node at the lock point")
     code = operating.icp_code(tail)
@@ -157,7 +142,7 @@ def main():
     print(f"icp_code = {code}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"pump_current_ua = {icp * 1e6:.2f}")
     print(f"loop_bw_mhz = {loop.bandwidth() / 1e6:.3f}")
     print(f"loop_pm_deg = {loop.phase_margin():.2f}")
     print(f"model_settle_ns = {settled * 1e9:.1f}")

@@ -7,29 +7,22 @@ netlist, writes the fit, and prints the model's loop, noise and cold-start figur
 import json
 import math
 import os
-import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
 from patiq import noise, operating, response
-from patiq.loopgain import Loop
-from patiq.technique import choose
-from patiq.tuning import BANDS, locate
-from patiq.waveform import crossings
-
 from patiq.fit import Fit
+from patiq.loopgain import Loop
+from patiq.tuning import BANDS, locate, measure_tone
 
-from . import tank, technique, tuning, vco_pn
-from .logic import cold_start
+from .blocks import (DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, bias_line, chosen_row, cold_start,
+                     filter_values, instance, netlist_text, pfd_reset, phase_noise, pump_and_bias, pump_nodes,
+                     tail_budget, tank_body, tone, varactor_node)
 from .spice import Session, SimulationError
-from .tank import code_sources, tank_body
 
 # ---- run plan ----
-REFERENCE_HZ = 250e6
-DIVIDE = 32
 POINTS = np.linspace(0.35, 0.80, 10)
 WORKERS = 2
 STEP_ERROR = -100e-12            # reference lags fb by 100 ps at the first edge
@@ -48,122 +41,17 @@ TAIL_FILTER_TAU = 1.6e-6         # tail-gate filter, corner below 100 kHz
 BIAS_SETTLE = 3e-6               # bandgap and bias, from the cold-start budget
 AMPLITUDE_TAU = 20e-9            # peak detector, 5 kohm into 54 fF plus the tank's settling
 
-BIAS_PORTS = ("vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi "
-              "vamp vdd vss")
-
 
 # ---------------------------------------------------------------------------
-# Cell ports
+# Pump noise, peak detector and drift
 # ---------------------------------------------------------------------------
-def ports(netlist, cell):
-    """Port names of a cell, read from the corner's netlist."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return [word.lower() for word in words[2:] if "=" not in word]
-    raise SimulationError(f"the netlist holds no .subckt {cell}")
-
-
-def instance(name, cell, netlist, nodes):
-    """An instance wired by port name; a port the map does not name fails the run."""
-    names = ports(netlist, cell)
-    missing = [port for port in names if port not in nodes]
-    if missing:
-        raise SimulationError(f"{cell} has ports {', '.join(missing)} that this bench does not drive")
-    return f"{name} " + " ".join(nodes[port] for port in names) + f" {cell}"
-
-
-def bits(prefix, code, width, vdd, tag):
-    return [f"v{tag}_{prefix}{bit} {tag}_{prefix}{bit} 0 {vdd if code >> bit & 1 else 0:g}" for bit in range(width)]
-
-
-def bias_line(tag, icp, amp, vdd):
-    """A bias block with its own code sources; its VCO and CML outputs loaded by diodes."""
-    nodes = {"vbg": "vbg", "ibias_cp": f"{tag}_icp", "ibias_vco": f"{tag}_ivco", "ibias_cml": f"{tag}_icml",
-             "vmid": f"{tag}_vmid", "vlo": f"{tag}_vlo", "vhi": f"{tag}_vhi", "vamp": f"{tag}_vamp",
-             "vdd": "vdd", "vss": "0"}
-    words = []
-    for port in BIAS_PORTS.split():
-        if port in nodes:
-            words.append(nodes[port])
-        else:
-            words.append(f"{tag}_{port[:3]}{port[4]}")
-    return [
-        *bits("icp", icp, 3, vdd, tag), *bits("amp", amp, 4, vdd, tag),
-        f"x{tag}_bias " + " ".join(words) + " bias",
-        f"x{tag}_lvco {tag}_ivco {tag}_ivco 0 0 sg13_lv_nmos w=8u l=0.5u ng=4",
-        f"x{tag}_lcml {tag}_icml {tag}_icml 0 0 sg13_lv_nmos w=1u l=1u ng=1",
-    ]
-
-
-# ---------------------------------------------------------------------------
-# Bias block and pump
-# ---------------------------------------------------------------------------
-def pump_and_bias(session, vctrl):
-    """Icp (mean of up and dn) per trim code at vctrl, leakage with en low, vmid, vlo, vhi and vamp per amp code."""
-    vdd = session.vdd
-    lines = [f"vdd vdd 0 {vdd:g}", "xbandgap vbg vdd vdd 0 bandgap"]
-    for code in range(8):
-        for side in ("up", "dn"):
-            tag = f"p{code}{side}"
-            lines += bias_line(tag, code, 8, vdd)
-            drive = {"up": (vdd, 0, 0, vdd), "dn": (0, vdd, vdd, 0)}[side]
-            lines += [f"v{tag}_{name} {tag}_{name} 0 {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), drive)]
-            lines += [f"v{tag}_en {tag}_en 0 {vdd:g}", f"v{tag}_pre {tag}_pre 0 0"]
-            lines.append(instance(f"x{tag}_cp", "cp", session.netlist, _pump_nodes(tag)))
-            lines.append(f"v{tag}_hold {tag}_vctrl 0 {vctrl:.4f}")
-    # leakage: en low in each switch state
-    for state, drive in enumerate(((0, vdd, 0, vdd), (vdd, 0, 0, vdd), (0, vdd, vdd, 0), (vdd, 0, vdd, 0))):
-        tag = f"leak{state}"
-        lines += bias_line(tag, operating.DEFAULT_ICP_CODE, 8, vdd)
-        lines += [f"v{tag}_{name} {tag}_{name} 0 {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), drive)]
-        lines += [f"v{tag}_en {tag}_en 0 0", f"v{tag}_pre {tag}_pre 0 0"]
-        lines.append(instance(f"x{tag}_cp", "cp", session.netlist, _pump_nodes(tag)))
-        lines.append(f"v{tag}_hold {tag}_vctrl 0 {vctrl:.4f}")
-    for code in range(16):
-        lines += bias_line(f"a{code}", operating.DEFAULT_ICP_CODE, code, vdd)
-    lines.append(".op")
-
-    prints = [f"i(vp{code}{side}_hold)" for code in range(8) for side in ("up", "dn")]
-    prints += [f"i(vleak{state}_hold)" for state in range(4)]
-    prints += ["v(p4up_vmid)", "v(p4up_vlo)", "v(p4up_vhi)"] + [f"v(a{code}_vamp)" for code in range(16)]
-    result = session.run("model_pump", "\n".join(lines), commands=[f"print {name}" for name in prints])
-    values = {}
-    for name in prints:
-        match = re.search(rf"(?mi)^{re.escape(name)}\s*=\s*(\S+)", result.log)
-        if not match:
-            raise SimulationError(f"the pump run printed no {name}")
-        values[name] = float(match[1])
-
-    # ngspice counts a source's current from its + node through it: up reads positive, dn negative
-    icp = {}
-    for code in range(8):
-        up, dn = values[f"i(vp{code}up_hold)"], -values[f"i(vp{code}dn_hold)"]
-        if not (up > 0 and dn > 0):
-            raise SimulationError(f"trim code {code}: up {up:g} A, dn {dn:g} A")
-        icp[code] = 0.5 * (up + dn)
-    return {
-        "icp": icp,
-        "leak": max(abs(values[f"i(vleak{state}_hold)"]) for state in range(4)),
-        "vmid": values["v(p4up_vmid)"], "vlo": values["v(p4up_vlo)"], "vhi": values["v(p4up_vhi)"],
-        "vamp": [values[f"v(a{code}_vamp)"] for code in range(16)],
-    }
-
-
-def _pump_nodes(tag):
-    nodes = {name: f"{tag}_{name}" for name in ("up", "upb", "dn", "dnb", "en", "vctrl")}
-    nodes.update({"preset": f"{tag}_pre", "vmid": f"{tag}_vmid", "ibias": f"{tag}_icp", "vdd": "vdd", "vss": "0"})
-    return nodes
-
-
 def pump_noise(session, vctrl, code):
     """Output current density of the pump (A^2/Hz) with up and dn both on, bias block included."""
     vdd = session.vdd
     lines = [f"vdd vdd 0 {vdd:g}", "xbandgap vbg vdd vdd 0 bandgap", *bias_line("n", code, 8, vdd)]
     lines += [f"vn_{name} n_{name} 0 {level:g}" for name, level in zip(("up", "upb", "dn", "dnb"), (vdd, 0, vdd, 0))]
     lines += [f"vn_en n_en 0 {vdd:g}", "vn_pre n_pre 0 0",
-              instance("xn_cp", "cp", session.netlist, _pump_nodes("n")),
+              instance(netlist_text(session.netlist), "cp", "xn_cp", pump_nodes("n")),
               f"vsense n_vctrl n_hold 0", f"vhold n_hold 0 dc {vctrl:.4f} ac 1", "hsense sense 0 vsense 1",
               ".noise v(sense) vhold dec 10 1e3 1e9"]
     vectors = session.run("model_pump_noise", "\n".join(lines), ["noise1.onoise_spectrum"]).vectors
@@ -171,124 +59,6 @@ def pump_noise(session, vctrl, code):
     if not np.all(np.isfinite(spectrum)) or np.any(spectrum <= 0):
         raise SimulationError("the pump's noise spectrum holds a value that is not a positive number")
     return vectors["time"], spectrum ** 2
-
-
-# ---------------------------------------------------------------------------
-# Filter, varactor node and PFD
-# ---------------------------------------------------------------------------
-def filter_values(session):
-    """R, C1 and C2 of the lf cell from its admittance at 1 kHz and 100 MHz."""
-    body = "\n".join(["vdrive vctrl 0 dc 0.575 ac 1", "xfilter vctrl 0 lf",
-                      ".ac dec 1 1e3 1e8"])
-    probes = ("real(-i(vdrive))", "imag(-i(vdrive))")
-    vectors = session.run("model_filter", body, probes).vectors
-    frequency = vectors["time"]
-    low = complex(vectors[probes[0]][0], vectors[probes[1]][0])
-    high = complex(vectors[probes[0]][-1], vectors[probes[1]][-1])
-    total = low.imag / (2 * math.pi * frequency[0])
-    c2 = high.imag / (2 * math.pi * frequency[-1])
-    r = 1 / high.real
-    # the C1 branch still carries 1/(w C1) at 100 MHz: correct R and C2 for it once
-    c1 = total - c2
-    branch = complex(r, -1 / (2 * math.pi * frequency[-1] * c1))
-    c2 = (high - 1 / branch).imag / (2 * math.pi * frequency[-1])
-    r = (1 / (high - 2j * math.pi * frequency[-1] * c2)).real
-    c1 = total - c2
-    if not (r > 0 and c1 > 0 and c2 > 0):
-        raise SimulationError(f"the filter reads R {r:g}, C1 {c1:g}, C2 {c2:g}")
-    return r, c1, c2
-
-
-def reference_lines(body):
-    """The block of the tuning deck that makes the oscillator's reference current."""
-    lines = body.splitlines()
-    heads = [index for index, line in enumerate(lines) if line.startswith("* reference currents")]
-    if len(heads) != 1:
-        raise SimulationError("the tuning deck holds no single block of reference currents")
-    block = []
-    for line in lines[heads[0] + 1:]:
-        if not line.strip():
-            break
-        block.append(line)
-    return block
-
-
-# The oscillator's benches give vmid either as a constant or as a drop below vdd, and the
-# budget's choice either with or without the oscillator's power share; both forms are read.
-def nominal_vmid(vdd):
-    return tank.VMID if hasattr(tank, "VMID") else vdd - tank.VMID_BELOW_VDD
-
-
-def tail_choice(rows, vdd):
-    if hasattr(technique, "OSCILLATOR_POWER"):
-        return choose(rows, technique.OSCILLATOR_POWER / vdd).code
-    return choose(rows).code
-
-
-def varactor_node(session, band, tail, vctrl):
-    """Capacitance and pole of the VCO's vctrl port, from its admittance at 1 MHz and 1 GHz.
-
-    The port is read at the oscillator's operating point with the tank on its coil; a
-    series R and C give Re(1/Y) = R and Im(1/Y) = -1/(w C)."""
-    vdd = session.vdd
-    nodes = {"outp": "tp", "outn": "tn", "vctrl": "vctrl", "en": "en", "settle": "0", "ibias": "ibias",
-             "vdd": "vdd", "vss": "0"}
-    nodes.update({f"band[{bit}]": f"band{bit}" for bit in range(4)})
-    nodes.update({f"tail[{bit}]": f"tail{bit}" for bit in range(5)})
-    references = reference_lines(tank_body(vdd, band, vctrl, tail, 1e-9))
-    body = "\n".join([
-        f"vdd vdd 0 {vdd:g}", f"ven en 0 {vdd:g}",
-        *code_sources("band", band, 4, vdd), *code_sources("tail", tail, 5, vdd), *references,
-        "xcoil tp tn vdd coil",
-        instance("xvco", "vco", session.netlist, nodes),
-        f"vdrive vctrl 0 dc {vctrl:.4f} ac 1",
-        ".ac dec 1 1e6 1e9",
-    ])
-    probes = ("real(-i(vdrive))", "imag(-i(vdrive))")
-    vectors = session.run(f"model_varactor_b{band:02d}", body, probes).vectors
-    frequency = vectors["time"]
-    impedance = [1 / complex(vectors[probes[0]][k], vectors[probes[1]][k]) for k in (0, -1)]
-    capacitance = -1 / (2 * math.pi * frequency[0] * impedance[0].imag)
-    resistance = max(impedance[1].real, 1e-3)
-    if not capacitance > 0:
-        raise SimulationError(f"the vctrl port reads {capacitance:g} F")
-    return capacitance, 1 / (2 * math.pi * resistance * capacitance)
-
-
-def pfd_reset(session, vmid):
-    """Width of the up and dn pulses with ref and fb in phase: the PFD's reset, with the pump as its load."""
-    vdd = session.vdd
-    period = 1 / REFERENCE_HZ
-    pulse = f"pulse(0 {vdd:g} 1n 30p 30p {period / 2 - 30e-12:.4e} {period:.4e})"
-    detector = {"ref": "ref", "fb": "fb", "en": "vdd", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
-                "vdd": "vdd", "vss": "0"}
-    pump = {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "vdd", "preset": "0", "vmid": "vmid",
-            "vctrl": "vctrl", "ibias": "ibias", "vdd": "vdd", "vss": "0"}
-    body = "\n".join([
-        f"vdd vdd 0 {vdd:g}", f"vmid vmid 0 {vmid:.4f}",
-        "xrbias vdd ibias 0 rppd w=1e-6 l=115.8e-6",
-        f"vref refsrc 0 {pulse}", "rref refsrc ref 200",
-        f"vfb fbsrc 0 {pulse}", "rfb fbsrc fb 1k",
-        instance("xpfd", "pfd", session.netlist, detector),
-        instance("xcp", "cp", session.netlist, pump),
-        f"vhold vctrl 0 {vmid:.4f}",
-        ".options method=trap",
-        f".tran 2p {1e-9 + 6 * period:.4e} 0 2p",
-    ])
-    vectors = session.run("model_pfd", body, ("v(up)", "v(dn)")).vectors
-    time = vectors["time"]
-    widths = []
-    for name in ("v(up)", "v(dn)"):
-        rising = crossings(time, vectors[name], vdd / 2, True)
-        falling = crossings(time, vectors[name], vdd / 2, False)
-        late = rising[rising > 1e-9 + 3 * period]
-        for start in late:
-            after = falling[falling > start]
-            if after.size:
-                widths.append(after[0] - start)
-    if len(widths) < 4:
-        raise SimulationError(f"the PFD gave {len(widths)} pulses in phase, not four or more")
-    return float(np.mean(widths))
 
 
 def peak_transfer(session):
@@ -325,12 +95,12 @@ def amplitude_targets(vamp, amplitudes, levels):
 def vctrl_drift(session, band, tail, vctrl, slope):
     """Locked vctrl's drift (V/K): the band's frequency at this and a warmer temperature, over Kvco."""
     temperature = float(os.environ["SIGNOFF_TEMP"])
-    stop = tuning.SETTLE + tuning.MEASURE
+    stop = TONE_SETTLE + TONE_MEASURE
     found = []
     for shift in (0.0, DRIFT_KELVIN):
         body = tank_body(session.vdd, band, vctrl, tail, stop) + f"\n.temp {temperature + shift:g}"
         vectors = session.run(f"model_drift_{int(shift):02d}", body, ("v(outp)-v(outn)",)).vectors
-        found.append(tuning.measure_tone(vectors["time"], vectors["v(outp)-v(outn)"], tuning.SETTLE).frequency)
+        found.append(measure_tone(vectors["time"], vectors["v(outp)-v(outn)"], TONE_SETTLE).frequency)
     return -(found[1] - found[0]) / DRIFT_KELVIN / slope
 
 
@@ -353,7 +123,7 @@ def tuning_table(session, tail):
     """Frequency of every band at each of POINTS."""
     jobs = [(band, float(vctrl)) for band in range(BANDS) for vctrl in POINTS]
     with ThreadPoolExecutor(WORKERS) as pool:
-        tones = list(pool.map(lambda job: tuning.tone(session, job[0], job[1], tail), jobs))
+        tones = list(pool.map(lambda job: tone(session, job[0], job[1], tail), jobs))
     curves = {band: [] for band in range(BANDS)}
     for (band, _), found in zip(jobs, tones):
         curves[band].append(found.frequency)
@@ -361,8 +131,8 @@ def tuning_table(session, tail):
 
 
 def oscillator_noise(session, band, vctrl, tail, kvco):
-    """The oscillator's phase-noise estimate at the lock point, from the vco_pn bench's function."""
-    found = vco_pn.phase_noise(session, band, vctrl, tail, kvco=kvco)
+    """The oscillator's phase-noise estimate at the lock point, as the vco_pn bench takes it."""
+    found = phase_noise(session, band, vctrl, tail, kvco=kvco)
     for key in ("offsets_hz", "total_dbc_hz", "carrier_hz"):
         if key not in found:
             raise ValueError(f"the oscillator's phase noise gives no {key}")
@@ -414,13 +184,12 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     if not math.isfinite(temperature):
         raise SimulationError("SIGNOFF_TEMP is not set: run this through signoff")
-    vmid_nominal = nominal_vmid(vdd)
 
     # ---- oscillator: amplitude per tail code, then every band over the window ----
-    rows, _, _ = technique.measure(session)
-    tail = tail_choice(rows, vdd)
+    rows, _, _ = tail_budget(session)
+    tail = chosen_row(rows, vdd).code
     curves = tuning_table(session, tail)
-    lock_band, lock_vctrl = locate(curves, POINTS, DIVIDE * REFERENCE_HZ, vmid_nominal)
+    lock_band, lock_vctrl = locate(curves, POINTS, DIVIDE * REFERENCE_HZ, VMID)
     slope = float(operating.local_slopes(POINTS, curves[lock_band], lock_vctrl))
 
     # ---- pump, bias, filter, varactor node, PFD, peak detector ----
@@ -509,12 +278,12 @@ def main():
     print(f"kvco_mhz_v = {slope / 1e6:.2f}")
     print(f"calibrated_tail_code = {calibrated}")
     print(f"icp_code = {code}")
-    print(f"icp_ua = {measured['icp'][code] * 1e6:.2f}")
+    print(f"pump_current_ua = {measured['icp'][code] * 1e6:.2f}")
     print(f"filter_r_kohm = {r / 1e3:.4f}")
     print(f"filter_c1_pf = {c1 * 1e12:.4f}")
     print(f"filter_c2_pf = {c2 * 1e12:.4f}")
     print(f"varactor_c_pf = {port_c * 1e12:.4f}")
-    print(f"varactor_pole_mhz = {pole / 1e6:.1f}")
+    print(f"varactor_port_pole_mhz = {pole / 1e6:.1f}")
     print(f"pfd_reset_ps = {reset * 1e12:.1f}")
     print(f"leak_na = {measured['leak'] * 1e9:.3f}")
     print(f"vctrl_drift_mv_k = {drift * 1e3:.3f}")
@@ -541,7 +310,7 @@ def main():
         print(f"frequency_settle_ns = {frequency_settle * 1e9:.1f}")
     print(f"spur_leak_dbc = {spur:.1f}")
 
-    # ---- noise and jitter: the oscillator's estimate comes from the vco_pn bench's function ----
+    # ---- noise and jitter: the oscillator's estimate as in the vco_pn bench ----
     failed = []
     vco_offsets, vco_dbc = oscillator_noise(session, lock_band, lock_vctrl, tail, slope)
     sources = noise.Sources(vco_offsets, vco_dbc, pump_offsets, pump_density, reset * REFERENCE_HZ, REFERENCE_FLOOR,

@@ -15,13 +15,9 @@ from patiq import operating, spur
 from patiq.waveform import MeasurementError, crossings
 
 from . import spice
-from .loop import AMP_CODE, code_sources
-from .technique import _netlist_text, _statements, choose_tail_code
-from .tuning import operating_point, tone
-from .vco_pn import topology
+from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, instance, internal_nodes, netlist_text,
+                     operating_point, tone, topology)
 
-REFERENCE_HZ = 250e6
-DIVIDE = 32
 EDGE = 30e-12
 SOURCE_OHMS = 100
 STEP = 5e-12
@@ -33,41 +29,6 @@ PROBES = (-45e-12, -5e-12)
 BALANCED = 0.5e-15
 FREE_RUN = 12e-9
 WORKERS = 2
-
-
-# ---------------------------------------------------------------------------
-# Instances by port name
-# ---------------------------------------------------------------------------
-def ports_of(text, cell):
-    heads = [line.split() for line in _statements(text) if line.lower().split()[:2] == [".subckt", cell]]
-    if len(heads) != 1:
-        raise ValueError(f"the netlist holds {len(heads)} definitions of {cell}, not one")
-    return [token.lower() for token in heads[0][2:] if "=" not in token]
-
-
-def internal_nodes(text, cell):
-    """Nodes of a cell that are not its ports (for .ic)."""
-    statements = _statements(text)
-    start = next(index for index, line in enumerate(statements) if line.lower().split()[:2] == [".subckt", cell])
-    ports = set(ports_of(text, cell))
-    nodes = set()
-    for line in statements[start + 1:]:
-        if line.lower().startswith(".ends"):
-            break
-        tokens = line.split()
-        plain = [index for index, token in enumerate(tokens) if "=" not in token]
-        if tokens and tokens[0][0] in "xXrRcC" and len(plain) >= 3:
-            nodes |= {token.lower() for token in tokens[1:plain[-1]]}
-    return sorted(nodes - ports - {"0"})
-
-
-def instance(text, cell, name, nets):
-    """An instance line with each port wired by name; a port missing from nets is an error."""
-    ports = ports_of(text, cell)
-    missing = [port for port in ports if port not in nets]
-    if missing:
-        raise ValueError(f"{cell} has ports {', '.join(missing)} that the pump bench does not wire")
-    return " ".join([name, *(nets[port] for port in ports), cell])
 
 
 # ---------------------------------------------------------------------------
@@ -90,7 +51,7 @@ def deck_body(text, vdd, band, vctrl, ref_delay, stop, topo):
         "vss vss 0 0",
         f"von on 0 {vdd:g}",
         "voff off 0 0",
-        *code_sources(vdd, band, 0, operating.icp_code(band), AMP_CODE),
+        *core_codes(vdd, band, 0, operating.icp_code(band)),
         "",
         "* bias",
         instance(text, "bandgap", "xbandgap", {"vbg": "vbg", "en": "vdd", **vss}),
@@ -132,7 +93,7 @@ def deck_body(text, vdd, band, vctrl, ref_delay, stop, topo):
     return "\n".join(lines)
 
 
-def varactor_node(topo):
+def varactor_probe(topo):
     return "v(vctrl)" if topo.control in topo.ports else f"v(xvco.{topo.control})"
 
 
@@ -156,7 +117,7 @@ def locked_run(session, text, band, vctrl, topo, edge, offset, name):
     period = 1 / REFERENCE_HZ
     delay = (edge - offset - EDGE / 2) % period
     stop = CYCLES * period + delay
-    probes = tuple(dict.fromkeys(("v(ref)", "v(fb)", "i(vmeter)", varactor_node(topo), "v(vctrl)")))
+    probes = tuple(dict.fromkeys(("v(ref)", "v(fb)", "i(vmeter)", varactor_probe(topo), "v(vctrl)")))
     data = session.run(name, deck_body(text, vdd, band, vctrl, delay, stop, topo), probes).vectors
     time = data["time"]
     late = time[-1] - LATE * period
@@ -171,14 +132,14 @@ def locked_run(session, text, band, vctrl, topo, edge, offset, name):
     return {
         "offset": float(np.mean(pairs)),
         "charge": spur.charge_per_cycle(time, data["i(vmeter)"], period, LATE),
-        "tones": spur.ripple_tones(time, data[varactor_node(topo)], period, LATE, HARMONICS),
+        "tones": spur.ripple_tones(time, data[varactor_probe(topo)], period, LATE, HARMONICS),
         "tones_vctrl": spur.ripple_tones(time, data["v(vctrl)"], period, LATE, HARMONICS),
         "drift": float(np.polyfit(time[time > late], data["v(vctrl)"][time > late], 1)[0] * period),
     }
 
 
 def measure(session):
-    text = _netlist_text(session.netlist)
+    text = netlist_text(session.netlist)
     topo = topology(text)
     tail = choose_tail_code(session)
     point = operating_point(session, DIVIDE * REFERENCE_HZ, tail)

@@ -7,7 +7,6 @@ batch mode on one thread, and reads back printed figures and written vectors."""
 import os
 import re
 import subprocess
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
