@@ -32,19 +32,24 @@ netlist/%: build/netlist/%.spice ;
 test: setup netlists
 	python3 -m pytest -q tests
 
-# closed loop at typical, then its lock-transient plot; the bench's own lines show its
-# progress while it runs, and the plot is drawn whether or not a row is met
+# Closed loop at typical, then its lock-transient plot and the rows that miss. signoff runs
+# in the background, where the shell ignores Ctrl-C for it, so the trap passes SIGTERM on;
+# signoff then stops the bench's process group with its ngspice runs.
 LOOP_RUN := build/signoff/patiq.sim.loop
 LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
 
 loop: setup netlists
 	@rm -rf $(LOOP_RUN) build/loop.log
 	@echo "loop: measuring the corner, then the closed loop (about 25 minutes of CPU)"
-	@signoff sim signoff/patiq.toml loop --corner typical > build/loop.log 2>&1 & job=$$!; \
-	tail -F -s 5 --pid=$$job $(LOOP_LOG) 2>/dev/null; wait $$job; status=$$?; \
+	@trap 'kill -TERM $$job 2>/dev/null; wait $$job; echo "loop: stopped"; exit 130' INT TERM HUP; \
+	signoff sim signoff/patiq.toml loop --corner typical > build/loop.log 2>&1 & job=$$!; \
+	tail -F -s 5 --pid=$$job $(LOOP_LOG) 2>/dev/null; wait $$job; \
+	trap - INT TERM HUP; \
 	grep -v '^\*' build/loop.log; \
+	plotted=0; \
 	PYTHONPATH=model:bench python3 -m patiq_bench.plots lock $(LOOP_RUN) doc/plots/lock_typical.png && \
-	echo "loop: plot in doc/plots/lock_typical.png"; exit $$status
+	  echo "loop: plot in doc/plots/lock_typical.png" || plotted=1; \
+	PYTHONPATH=model:bench python3 -m patiq_bench.verdict build/loop.log && exit $$plotted
 
 # model bench at each corner; its fits feed the logic's bench. A missed row does not
 # stop the copy, but a run that wrote no fit does, since every run empties its folder.
