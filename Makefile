@@ -7,9 +7,17 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists setup test loop fits clean
+.PHONY: all help netlists setup test loop fits clean
 
 all: netlists
+
+help:
+	@echo "make setup      install the Python packages that the model, benches and tests import"
+	@echo "make netlists   netlist every xschem cell into build/netlist (needed before any signoff sim)"
+	@echo "make test       setup, netlists and the unit tests (the command CI calls)"
+	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
+	@echo "make fits       model bench at the three corners, writing model/fits and the model plots"
+	@echo "make clean      remove build/"
 
 # Python packages that the model, benches and tests import
 setup: build/.setup
