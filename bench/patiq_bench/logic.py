@@ -11,8 +11,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+from patiq.fit import load
+
 from .blocks import LOGIC_BENCH, RTL, simulate_logic
-from .spice import ROOT, SimulationError
+from .spice import ROOT, SimulationError, command
 
 FITS = [ROOT / "model" / "fits" / f"{corner}.json" for corner in ("typical", "slow", "fast")]
 CASES = ("cold_start_corners", "trim_never_flips", "outside_every_band", "reference_loss", "frequency_jump",
@@ -60,10 +62,12 @@ def main():
     args = parser.parse_args()
     folder = Path(args.folder).resolve()
     try:
+        for path in args.fits:
+            load(path)
         unknown = reset_test(folder / "reset")
         checks = closed_loop(folder / "closed_loop", args.fits)
-    except SimulationError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
+    except (SimulationError, ValueError) as error:
+        print(f"logic: {' '.join(str(error).split())}", file=sys.stderr)
         return 1
     failed = [c for c in checks if not c["passed"]]
     for check in failed:
@@ -75,4 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    command("logic", main)

@@ -6,7 +6,6 @@ transistor deck from preset codes and vctrl with a reference phase error."""
 
 import re
 import resource
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -17,7 +16,7 @@ from patiq.waveform import crossings
 
 from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, filter_values, operating_point,
                      pump_and_bias, varactor_node)
-from .spice import LEVELS, Session, SimulationError
+from .spice import LEVELS, Session, SimulationError, command
 
 # ---- run plan ----
 PHASE_ERROR = 100e-12        # reference lags fb at the first counted edge
@@ -217,8 +216,4 @@ def progress(now, stop):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, lockmeas.MeasurementError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("loop", main)

@@ -20,7 +20,7 @@ from patiq.tuning import BANDS, locate, measure_tone
 from .blocks import (DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, bias_line, chosen_row, cold_start,
                      filter_values, instance, netlist_text, pfd_reset, phase_noise, pump_and_bias, pump_nodes,
                      tail_budget, tank_body, tone, varactor_node)
-from .spice import Session, SimulationError
+from .spice import Session, SimulationError, command
 
 # ---- run plan ----
 POINTS = np.linspace(0.35, 0.80, 10)
@@ -337,8 +337,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (RuntimeError, ValueError, KeyError) as failure:
-        print(f"model bench failed: {failure}", file=sys.stderr)
-        sys.exit(1)
+    command("model", main)

@@ -6,7 +6,6 @@ and fb from a TSPC stage, at the loop's static offset from the pump's own balanc
 Kvco comes from the tank deck at the lock vctrl in the same bench run."""
 
 import math
-import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -206,8 +205,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as failure:
-        print(f"pump: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("pump", main)

@@ -6,7 +6,9 @@ batch mode on one thread, and reads back printed figures and written vectors."""
 
 import os
 import re
+import shutil
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -131,6 +133,8 @@ class Session:
         for path in (header, netlist):
             if not path.is_file():
                 raise SimulationError(f"{path} is missing")
+        if shutil.which("ngspice") is None:
+            raise SimulationError("ngspice is not on PATH")
         return cls(header, netlist, folder, tuple(levels))
 
     @property
@@ -200,3 +204,13 @@ class Session:
         if probes:
             result.vectors = read_vectors(self.folder / f"{name}.dat", list(probes))
         return result
+
+
+def command(name, main):
+    """Run a bench's main and exit with its code; a run that cannot go on is one line on stderr and code 1."""
+    try:
+        code = main()
+    except (RuntimeError, ValueError, KeyError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"{name}: {' '.join(str(error).split())}", file=sys.stderr)
+        code = 1
+    sys.exit(code or 0)

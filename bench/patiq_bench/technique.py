@@ -5,7 +5,6 @@
 probes in a copy of the cell, and picks the amplitude with the budget of patiq.technique."""
 
 import math
-import sys
 
 from patiq.technique import choose, decibels
 
@@ -20,11 +19,7 @@ TAIL_TOP = 31
 # ---------------------------------------------------------------------------
 def main():
     session = spice.Session.from_environment()
-    try:
-        rows, inductance, tried = tail_budget(session)
-    except (ValueError, spice.SimulationError) as failure:
-        print(f"technique: {failure}", file=sys.stderr)
-        return 1
+    rows, inductance, tried = tail_budget(session)
     chosen = chosen_row(rows, session.vdd)
     quietest = choose(rows)
 
@@ -69,4 +64,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    spice.command("technique", main)

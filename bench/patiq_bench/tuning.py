@@ -1,14 +1,12 @@
 # ---------------------------------------------------------------------------
 # tuning.py: tuning bench, every band over the pump's window
 # ---------------------------------------------------------------------------
-import sys
-
 import numpy as np
 
 from patiq.tuning import BANDS, figures
 
 from .blocks import KVCO_HALF_SPAN, VMID, WINDOW, choose_tail_code, tone
-from .spice import Session, SimulationError
+from .spice import Session, command
 
 # Tail code of the bench. choose_tail_code picks the code in the loop; the bench holds
 # one code at every corner so that its curves compare.
@@ -112,8 +110,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, ValueError) as failure:
-        print(f"tuning: {failure}", file=sys.stderr)
-        sys.exit(1)
+    command("tuning", main)

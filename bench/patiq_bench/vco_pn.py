@@ -7,7 +7,6 @@ combined by the method of "A General Theory of Phase Noise in Electrical Oscilla
 Every figure is an estimate (schematic)."""
 
 import math
-import sys
 
 from . import spice
 from .blocks import GROUPS, PHASES, at_offset, chosen_row, operating_point, phase_noise, tail_budget
@@ -86,8 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (spice.SimulationError, ValueError) as failure:
-        print(f"vco_pn: {failure}", file=sys.stderr)
-        sys.exit(1)
+    spice.command("vco_pn", main)
