@@ -34,7 +34,7 @@ its fix. Figures come from schematic runs at the named corner.
      - ⟨R_IN⟩ is weighted by the carrier's power, which keeps the dissipated power.
    * - The tail term of the budget read −162 dBc/Hz.
      - K_am/pm passes through zero near 1 V of amplitude, and the typical code sat on that zero.
-     - The tail term takes the largest |K_am/pm| within one code on either side.
+     - The tail term takes the K_am/pm of largest magnitude within one code on either side.
    * - The technique bench hung ngspice at the fast corner, code 3.
      - The probe sources in series with the pair together with an initial condition across the coil.
      - A 200 fC current kick across the tank replaces the initial condition there.
