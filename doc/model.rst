@@ -20,8 +20,8 @@ Z(s) = (1 + s·R·C1)/(s·(C1 + C2)·(1 + s·R·Cs)), Cs = C1·C2/(C1 + C2), fol
 P(s) = 1/(1 + s·Tv). The closed-loop phase transfer from reference to output is H = G/(1 + G) and
 the phase error is E = 1/(1 + G). The code is in ``model/patiq/`` (``loopgain``, ``noise``,
 ``response``, ``operating``), and the command bench ``model`` (``bench/patiq_bench/model.py``) measures
-the blocks and prints the figures. Every figure in this document is labelled model, and each table
-names the run that made it.
+the blocks and prints the figures. The model's figures of the committed design are given once, in
+the results table of the README with the run that made each, and this document names the rows there.
 
 1 Figures of the loop
 =====================
@@ -38,7 +38,7 @@ greatest bandwidth and the least margin over the whole window (``bw_min_mhz``, `
 points between vlo and vhi (``bw_min_track_mhz``, ``bw_max_track_mhz``, ``pm_min_track_deg``) beside
 them, because in track the window comparators step the band when vctrl leaves that range. A band
 calibrated at one end of the temperature range and run at the other moves its locked vctrl by the
-drift over 165 K (75 to 123 mV from the fits of section 4), and every vctrl of the window is judged
+drift over 165 K (``vctrl_drift_v_per_k`` of the fits), and every vctrl of the window is judged
 at each corner, so that case is inside the sweep.
 
 2 Block fits
@@ -56,11 +56,11 @@ runs that give them are listed in the following table.
    * - Field
      - Run
    * - ``band_frequency_hz``
-     - Every band at seven vctrl points from 0.35 to 0.80 V, one transient each with the tuning
-       testbench of ``patiq_bench.tuning`` at the tail code that the amplitude budget picks.
+     - Every band at ten vctrl points from 0.35 to 0.80 V, one transient each with the tone deck of
+       ``patiq_bench.blocks`` at the tail code that the amplitude budget picks.
    * - ``tail_amplitude_v``
-     - The technique's sweep of the odd tail codes at band 8 (``patiq_bench.technique``), interpolated
-       to every code. Codes below the lowest code that holds its amplitude read 0.
+     - The amplitude budget's sweep of the odd tail codes at band 8 (``tail_budget`` in
+       ``patiq_bench.blocks``), interpolated to every code. Codes below the lowest code that holds its amplitude read 0.
    * - ``icp_a``
      - The bandgap, the bias block and the pump at each trim code, vctrl held at the nominal lock
        point, mean of the up and dn currents (one operating point).
@@ -92,69 +92,39 @@ runs that give them are listed in the following table.
 3 Lock points and the pump trim
 ===============================
 
-The Kvco of a band falls at the low end of the window, where the varactors leave their steep
-region. The logic therefore sets the pump trim from the band code that the search chose. The band
-code carries the corner, because the bank's spread moves the chosen bands by about four codes from
-slow to fast, so no other calibration figure is used. For each band the code is the one whose worst
-lock point between vlo and vhi, over the three corners' fits, lies furthest inside 3.5 to 7 MHz in
-log terms (``operating.trim_table``). Bands 0 and 15, which no corner chooses, copy their
-neighbours. The rule is given in the following table and is ``operating.ICP_TABLE``.
+The logic sets the pump trim from the tail code that the amplitude trim settled on. At the three
+sign-off corners the tail code carries the corner, because a slow corner needs more tail current for
+the same swing and its varactors give less Kvco. With the split varactor bias, Kvco at one vctrl
+changes little over the bands that one corner can choose, so the band code takes no part. The rule is
+given in the following table and is ``operating.icp_code``.
 
-====================  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
-band                  0   1   2   3   4   5   6   7   8   9   10  11  12  13  14  15
-icp code              7   7   7   7   6   5   4   5   5   3   3   4   4   4   2   2
-====================  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==  ==
+================  ========  ========  ========
+tail code         0 to 5    6 to 10   11 to 31
+icp code          1         4         7
+================  ========  ========  ========
 
-A test recomputes the table from ``model/fits`` and fails when the fits no longer give it.
+The steps and codes are ``operating.trim_table`` of the three corners' fits in ``model/fits``. For
+each group of tail codes it takes the code whose worst lock point between vlo and vhi lies furthest
+inside 3.5 to 7 MHz in log terms. A test recomputes the table from the fits and fails when the fits
+no longer give it. The tail code also follows temperature, supply and the amp register, so at the
+crossings the rule can pick the wrong code (``pump_trim_kvco`` in ``signoff/pending``).
 
 4 Loop figures
 ==============
 
 The bandwidth at every lock point, with vlo and vhi marked, and the 100 ps phase step at the
 nominal lock point are plotted for each corner in ``doc/plots/model_CORNER.png``, which ``make fits``
-draws from the runs below.
+draws from the model bench's runs on the split varactor (schematic netlists, model figures).
 
 .. image:: plots/model_typical.png
 
-The loop figures at each corner are given in the following table. Every figure comes from the
-command bench ``model`` on the schematic netlists at the corner named (``signoff sim
-signoff/patiq.toml model --corner CORNER``), with the trim of section 3, and is a model figure.
-The lock point named nominal is the band and vctrl that hold 8.0 GHz nearest vmid.
-
-==============================  ==========  ==========  ==========
-Figure (model)                  typical     slow        fast
-==============================  ==========  ==========  ==========
-Bands that can lock             4 to 10     1 to 5      8 to 14
-bw_min_mhz                      3.604       4.030       2.115
-bw_max_mhz                      5.933       4.883       5.915
-pm_min_deg                      62.31       62.94       51.90
-bw_min_track_mhz                4.268       4.165       4.177
-bw_max_track_mhz                5.933       4.883       5.915
-pm_min_track_deg                62.40       62.94       61.72
-Crossover (MHz)                 2.42..3.81  2.66..3.15  1.41..3.88
-peaking_max_db                  1.78        1.42        3.16
-Nominal band, vctrl (V)         4, 0.511    1, 0.615    9, 0.687
-Kvco at nominal (MHz/V)         375.0       305.2       410.2
-Icp at nominal (µA, code)       277.9 (6)   249.4 (7)   270.6 (3)
-R (kΩ)                          7.999       8.963       7.142
-C1 (pF)                         27.04       29.75       24.33
-C2 (pF)                         1.373       1.510       1.236
-vctrl port (pF)                 0.285       0.237       0.281
-Varactor pole (GHz)             19.4        19.0        20.3
-PFD reset (ps)                  170.1       233.3       126.6
-Pump leakage (nA)               0.012       0.261       0.056
-vctrl drift (mV/K)              0.743       0.455       0.486
-==============================  ==========  ==========  ==========
-
-At the fast corner the Kvco of bands 8 to 12 falls to 124 to 150 MHz/V below about 0.40 V, where
-the varactors leave their steep region. The bandwidth there is 2.1 to 2.6 MHz and the margin 51.9
-to 55.7°, so the rows bandwidth_low and phase_margin are missed at fast over the pump's whole
-window. No trim code can mend it, because the trim spans 1.55 to 1 in Icp against the 3.3 to 1 of
-Kvco. Between vlo and vhi every corner lies within 4.17 to 5.93 MHz and above 61.7°. The oscillator
-in these runs has no resistor at its varactor node yet, so its vctrl port reads a pole near 19 GHz.
-A varactor node of 200 Ω and 2.5 pF would hang 2.5 pF on vctrl below its pole, nearly three times
-C2, and would take the margin to 47 to 51° (model, plan values of Icp, R, C1 and C2). The capacitor
-behind that resistor must therefore be counted in C2 and taken out of the filter's own C2.
+The least and greatest bandwidth and the least phase margin at each corner are the README's rows
+"Loop bandwidth over every lockable band, least", "Loop bandwidth over every lockable band,
+greatest" and "Least phase margin" (bench ``model``, ``signoff sim signoff/patiq.toml model --corner
+CORNER``). The bench also prints the bands that can lock, the track figures, the crossover, the
+peaking, the nominal lock point (the band and vctrl that hold 8.0 GHz nearest vmid) and the block
+values, and writes the block values to ``fit.json``. Those are read from the run and the fits and are
+not restated here.
 
 5 Noise and jitter
 ==================
@@ -173,7 +143,7 @@ The sources are given in the following table.
      - Origin
      - Shaping at the output
    * - Oscillator
-     - ``phase_noise()`` of the oscillator's phase-noise bench (impulse sensitivity and ``.noise``),
+     - ``phase_noise()`` of ``patiq_bench.blocks`` (impulse sensitivity and ``.noise``),
        at the nominal lock point, used for every band
      - E(f), then 1/2
    * - Pump and bias
@@ -193,27 +163,11 @@ The sources are given in the following table.
      - −150 dBc/Hz at 4 GHz (stated estimate)
      - none
 
-The jitter terms at each corner are given in the following table, for the band and vctrl whose
-total is worst. The terms come from the runs of section 4. The oscillator's term, its phase noise
-and the total need ``phase_noise()`` of the oscillator's phase-noise bench, which this bench imports
-from ``patiq_bench.vco_pn``. Those three rows come from the same bench run once with that function in
-place (schematic, the oscillator's cell as in section 4).
-
-==============================  ==========  ==========  ==========
-Term (model, ps rms)            typical     slow        fast
-==============================  ==========  ==========  ==========
-Oscillator                      0.048       0.054       0.051
-Pump and bias                   0.552       0.653       0.324
-Filter resistor                 0.058       0.060       0.050
-Reference                       0.074       0.068       0.076
-Feedback divider, PFD inputs    0.074       0.068       0.076
-Quadrature divider, buffers     0.018       0.018       0.018
-jitter_ps (total)               0.567       0.665       0.349
-Oscillator at 1 MHz (dBc/Hz)    −112.5      −111.5      −111.2
-==============================  ==========  ==========  ==========
-
-The pump's term follows the PFD's reset, because the pump's noise reaches vctrl only while up and
-dn are both on.
+The bench prints the jitter terms (``jitter_NAME_ps``) for the band and vctrl whose total is worst,
+and the oscillator's phase noise at 1 MHz (``vco_pn_1mhz_dbc``). The oscillator's table comes from
+``phase_noise()`` in ``patiq_bench.blocks``, the function that the bench ``vco_pn`` also runs. The
+total at typical is the README's row "Random jitter, 10 kHz to 100 MHz at 4 GHz". The pump's term
+follows the PFD's reset, because the pump's noise reaches vctrl only while up and dn are both on.
 
 6 Steps and the sampled-data check
 ==================================
@@ -231,20 +185,10 @@ of two such records as a share of the step. The bench prints the sampled model a
 continuous one after a 100 ps step (``sampled_mismatch_pct``), the first correction and the settling
 time to 1 ps.
 
-The step figures at the nominal lock point are given in the following table, from the same runs.
-
-====================================  ==========  ==========  ==========
-Figure (model)                        typical     slow        fast
-====================================  ==========  ==========  ==========
-Error at the second edge (ps)         −97.3       −98.1       −97.0
-Settling of 100 ps to 1 ps (ns)       616         760         524
-sampled_mismatch_pct                  3.65        3.01        3.63
-1 MHz reference step, to 1 kHz (ns)   1003        1237        788
-spur_leak_dbc                         −169.4      −144.7      −154.3
-====================================  ==========  ==========  ==========
-
-The continuous model agrees with the sampled one within 3.7 % of the step, so the continuous
-figures hold at these bandwidths, about a fiftieth of the reference.
+The bench prints these step figures at the nominal lock point as ``step_first_ps``,
+``step_settle_ns``, ``sampled_mismatch_pct`` and ``frequency_settle_ns`` (the 1 MHz reference step,
+to 1 kHz). The continuous figures hold as long as ``sampled_mismatch_pct`` stays small, which it does
+at bandwidths near a fiftieth of the reference.
 
 7 Reference spur
 ================
@@ -262,16 +206,5 @@ The cold start runs the logic's RTL in Icarus around the fitted plant, from ``pa
 prints the time to the lock flag, the time to settled phase and the later of the two as
 ``coldstart_us``.
 
-The cold start needs ``patiq.fit`` and the runner in ``patiq_bench.logic``. The figures in the
-following table come from the same bench run once with both in place, the logic's pump trim left at
-its reset code. The fit's validation then rejected the amplitude targets of 0 V (codes whose vamp lies
-below the peak detector's output at rest), so that run accepted targets of 0 V.
-
-==============================  ==========  ==========  ==========
-Figure (model)                  typical     slow        fast
-==============================  ==========  ==========  ==========
-Lock flag (µs)                  31.79       31.22       32.14
-Settled within 10 ps (µs)       30.31       29.50       30.58
-coldstart_us                    31.79       31.22       32.14
-Band chosen                     4           1           9
-==============================  ==========  ==========  ==========
+The cold start needs ``patiq.fit`` and the runner ``cold_start`` in ``patiq_bench.blocks``. The
+time to lock at each corner is the README's row "Cold start to lock".
