@@ -23,7 +23,7 @@ the command bench ``technique``.
 ~~~~~~~~~~~~~~~~~~~
 
 Every extraction is made at mid band (band code 8), with vctrl at the pump's vmid of 0.575 V and
-settle low. The deck is the tuning testbench of ``patiq_bench.tank``: the coil with its centre tap at
+settle low. The deck is the tone deck of ``patiq_bench.blocks``: the coil with its centre tap at
 vdd, the CML divider with 8 fF on each output, the peak detector, and the bandgap and bias block
 supplying ibias and the divider's reference. The tail code is swept over the odd codes from 3 to 31. Each
 code is one
@@ -97,51 +97,30 @@ mirror, and it is an estimate from device noise.
 Both terms are evaluated at 1 MHz offset. The code with the least sum among those whose tank draws at
 most the oscillator's 7 mW share of the power budget is chosen (a tie goes to the lower code). With
 the tail-gate filter in place the tail term at the top codes is small, so the least sum alone lies at
-or near the DAC's top at every corner (``quietest_code``), at 9 to 13.5 mA. The power share bounds the
+or near the DAC's top at every corner (``quietest_code``). The power share bounds the
 choice and leaves the codes above it as trim reserve, which the row ``tail_reach`` counts. Every
 phase-noise figure below is an estimate.
 
 2 Results
 ---------
 
-The chosen operating point at each corner is given in the following table. Every figure comes
-from the command bench ``technique`` on the schematic netlists of vco, peak_det, cml_div2, bandgap
-and bias at the corner named. The noise figures are estimates at 1 MHz offset from the tank frequency
-of band 8 at vmid, which is not the 8.0 GHz of the specification's phase-noise row.
+The chosen code, its tail current and its differential amplitude at each corner are the README's rows
+"Tail code chosen by the amplitude budget", "Tail current at the chosen code" and "Differential
+amplitude at the chosen code" (bench ``technique``, schematic netlists of vco, peak_det, cml_div2,
+bandgap and bias). The bench prints a table of every code kept and the figures of the chosen one
+(``ceff_ff``, ``kampm``, ``kampm_bound``, ``qt``, ``q_tank``, ``q_loaded``, ``pn_tank_dbc``,
+``pn_tail_dbc``, ``pn_total_dbc``), which are read from the run and not restated here. Its noise
+figures are estimates at 1 MHz offset from the tank frequency of band 8 at vmid, which is not the
+8.0 GHz of the specification's phase-noise row.
 
-=============================  ===========  ===========  ===========
-Figure                         typical      slow         fast
-=============================  ===========  ===========  ===========
-tail_code                      9            15           5
-Tail current (mA)              4.97         6.11         3.84
-tank_power_mw                  5.96         6.96         4.84
-amplitude_mv (differential)    941          1008         763
-Tank frequency (GHz)           7.837        7.534        8.159
-ceff_ff                        539.7        583.9        498.0
-kampm at the code              0.112        0.095        0.002
-kampm_bound                    0.146        0.101        0.059
-qt                             10185        5162         30854
-Q_tank (rest of the tank)      7.48         7.30         7.49
-Loaded Q                       7.47         7.29         7.49
-Tank term (dBc/Hz)             −115.4       −115.2       −114.1
-Tail term (dBc/Hz)             −117.2       −123.4       −123.1
-Sum (dBc/Hz)                   −113.2       −114.6       −113.6
-Codes kept of 15               14           13           15
-quietest_code, its sum         31, −121.2   31, −117.8   25, −120.3
-full_scale_ma (code 31)        11.59        9.05         13.49
-reserve_codes                  22           16           26
-=============================  ===========  ===========  ===========
+The rows ``tail_reach`` and ``tail_reserve`` judge the amplitude at the DAC's top code against the
+chosen one and the codes left above the choice. They are the README's rows "Amplitude at the highest
+tail code" and "Tail codes above the chosen one".
 
-Q_T is between 2400 and 31000 over every code and corner run, so the pair's gate loading is
-negligible against the rest of the tank, whose Q of 7.3 to 7.5 sets the loaded Q. The tank Q
-is below the coil's own Q of 10 because the varactors and their bias resistors, the bank
-switches, the divider and the peak detector load it.
-
-The varactors are biased from a threshold replica, which holds them near their threshold at
-vmid, where the capacitance changes most with amplitude. K_am/pm is therefore 0.1 to 0.25 over the
-middle codes at typical and slow, against about zero at the first cut's typical choice, and the tail
-term is estimated 4.0 dB below the sum at typical, 8.8 dB at slow and 9.5 dB at fast. The
-specification's stretch row on tail upconversion asks for 6 dB, so typical would miss it by these
-figures. That row is judged by the oscillator's own phase-noise bench, not by these figures. At the
-fast corner the K_am/pm null lies near code 5, the lowest code that holds its amplitude within the
-power share.
+In the typical run on the committed design Q_T is more than three orders of magnitude above the Q of
+the rest of the tank, so the pair's gate loading is negligible and the rest of the tank sets the
+loaded Q. The rest of the tank's Q lies below the coil's own, because the varactors and their bias
+resistors, the bank switches, the divider and the peak detector load it. The budget's tail term counts
+only the varactors' AM-to-PM conversion at mid band, and the specification's stretch row on tail
+upconversion is judged by the oscillator's own phase-noise bench (README row "Tail share below the
+total at 1 MHz"), not by the budget.

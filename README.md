@@ -126,6 +126,8 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Tail code chosen by the amplitude budget | 7 | 15 | 5 | | | `technique` | schematic |
 | Tail current at the chosen code | 4.11 | 6.12 | 3.84 | | mA | `technique` | schematic |
 | Differential amplitude at the chosen code | 800 | 1038 | 801 | | mV | `technique` | schematic |
+| Amplitude at the highest tail code | 1878.2 | – | – | ≥ 989 (own row) | mV | `technique` | schematic |
+| Tail codes above the chosen one | 24 | – | – | ≥ 1 (own row) | codes | `technique` | schematic |
 | Oscillator phase noise at 1 MHz from 8.0 GHz | – | −114.3 | – | ≤ −102 | dBc/Hz | `vco_pn` | estimate |
 | Tail share below the total at 1 MHz | – | 11.17 | – | stretch: ≥ 6 | dB | `vco_pn` | estimate |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 9.83 | – | – | ≤ 3 | ° | `quad` | schematic |
