@@ -371,3 +371,146 @@ table.
      - The document is corrected. The high half's noise is carried by the oscillator's phase-noise
        estimate.
      - Bench ``vco_pn`` (the varactor group).
+
+7 Review of the split-varactor loop
+===================================
+
+The design with the split varactor, the tail-keyed pump trim and lock met at every corner was read and
+run as a clean-clone CI run, a fresh clone's ``make loop`` and ``make test``, the cells' netlists, two
+short one-corner decks on the PFD and pump, and one slow-corner loop run with a reference step applied
+after settling ("PATIQ design reviews", section 4). The findings K1 to K10 came from that reading. P1 to
+P5 came from working cases on the plan for K1 to K3, on the committed fits and short one-device decks,
+and K11 from a trial of the logic through the stock flow. No requirement was eased. The findings are
+given in the following table with what covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 24 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - The agreement figure measured start-up, not the loop. At slow the divider's first output made a
+       first feedback period 178 ps long, which is the whole 179 % miss, and a run started in phase
+       shows the same kick with no step. At typical and fast the first cycles are the pump's enable
+       transient (K3).
+     - serious
+     - Two runs alike except for the 100 ps initial error (the lock run and one started in phase), on
+       two cores. The step response is their edge-by-edge difference, compared with the sampled
+       model's edges, so start-up and enable transients cancel.
+     - Bench ``loop`` (two-run superposition, row ``model_agreement``), with tests in ``tests/`` of a
+       synthetic pair whose common transient must cancel and of records that do not match.
+   * - K2
+     - The transistor loop had less gain and one more lag than the model. After a 100 ps step at slow
+       the transistors trailed the model by 13 to 17 % of the step, and a fit needed 0.83 of the
+       model's Icp·Kvco and one more pole. Kvco inside the loop matched the tuning bench, so the
+       shortfall lay in the PFD and pump.
+     - serious
+     - The model takes the PFD and pump's effective gain from a block bench (charge a reference cycle
+       against phase error at the lock vctrl, slope by least squares) and vctrl's whole capacitance
+       from the core. The bandwidth and margin rows use the same gain.
+     - The PFD-pump effective-gain bench and the model bench's bandwidth and margin rows.
+   * - K3
+     - Enabling the pump kicked the oscillator. Within two cycles of pump_en rising, vctrl's mean fell
+       by 33 to 76 mV, 30 to 50 MHz of oscillator, and every return from hold to track did the same.
+     - serious
+     - The pump's sources keep running while en is low, their current steered into the dummy branch
+       held at vctrl, and en releases only the PFD and the steering.
+     - Own row ``pump_enable_kick`` (vctrl's move across the enable at most 5 mV at every corner), and
+       a hold to track case in the logic bench whose plant carries the measured kick.
+   * - K4
+     - The tail-keyed pump trim leaves the bandwidth window at the crossings: calibrated at one end of
+       temperature or supply, or with amp 6 or 10, the model gives 3.04 to 8.02 MHz on the committed
+       fits (H1 to H3).
+     - serious
+     - A measure of Kvco itself, or a band-keyed table with a process measure that does not follow
+       temperature.
+     - Kept for after the specification stands. ``signoff/pending`` (``pump_trim_kvco``).
+   * - K5
+     - The PFD's reset loop is four slow gates long, and gate delay spreads too far over the corners
+       for any sizing to fit 80 to 150 ps.
+     - moderate
+     - A wider reset stack and pull-downs, and the rest of the width as a delay set by a
+       bias-referenced current into a MIM, which spreads only as R and C do.
+     - Kept for after the specification stands. ``signoff/pending`` (``pfd_reset``, third attempt).
+   * - K6
+     - At the top of the window at slow the pump's up cascode keeps 0.06 to 0.15 V and enters triode
+       at every edge.
+     - moderate
+     - Wider up switches and source, less drain area on the cascode nodes, and the shorter PFD pulse
+       of K5.
+     - Kept for after the specification stands. ``signoff/pending`` (``pump_phase_charge``, third
+       attempt).
+   * - K7
+     - The CMOS output buffer is single-ended at minimum length, and the kit's length variation alone
+       cannot be widened away from the quadrature error.
+     - serious
+     - One differential converter a pair with cross-coupled inverters, input devices at 0.25 µm and the
+       first predriver at 0.2 µm or more.
+     - The quadrature path. ``signoff/pending`` (``quadrature``, ``buffer_slow``).
+   * - K8
+     - The tank's swing stresses thin-oxide devices. At the slow corner's amplitude an off bank switch
+       sees about 1.9 to 2.2 V from drain to gate, and the amplitude budget has no stress bound.
+     - moderate
+     - The budget prints the peak gate-drain and drain-source voltage of every tank device and caps
+       the amplitude at the kit's rating, or the bank switches move to a device rated for the swing.
+     - Kept for after the specification stands.
+   * - K9
+     - ``make loop`` ended with exit 2 because a pending row missed, and Ctrl-C left ngspice running.
+     - minor
+     - Exit 0 once the figures and the plot are out, naming every row that misses and whether it is
+       pending. No process outlives make.
+     - ``make loop`` and ``patiq_bench.verdict`` with ``tests/test_verdict.py``. Ctrl-C was tried on a
+       short bench in place of the loop, and no signoff, ngspice or tail process remained.
+   * - K10
+     - The same figure differed between documents: the README's opening paragraph against its table,
+       and the model, technique and noise documents from before the split varactor.
+     - minor
+     - Each figure stated once, in the README's results table with its run, and the documents point
+       there.
+     - The README's results table. ``doc/model.rst``, ``doc/technique.rst`` and ``doc/noise.rst`` name
+       its rows.
+   * - K11
+     - ``lock`` and ``lol`` are combinational from the fbclk-domain loss flag, so they can change at any
+       moment relative to clk.
+     - moderate
+     - Register both flags in the clk domain behind a synchroniser, with the logic bench's cases met.
+     - The flow. ``signoff/pending`` (``flow``, ``logic_route``, ``logic_slack``).
+   * - P1
+     - A truthful pump gain breaks a met row. With the effective gain of K2 and the slow fits, the least
+       bandwidth at slow falls to 2.93 to 3.11 MHz.
+     - serious
+     - The loop's gain is budgeted on the effective gain, and the pump trim's codes or R are re-centred
+       so that the bandwidth rows stay met. The gain bench runs at vlo, vmid and vhi.
+     - The PFD-pump effective-gain bench and the rows ``bandwidth_low`` and ``bandwidth_high``.
+   * - P2
+     - The window comparators load vctrl through 98 kΩ in series with 2 pF, a pole at 0.81 MHz between
+       the filter's zero and the crossover. Leaving it out moves the bandwidth by 7.5 to 8 %.
+     - serious
+     - The model carries the branch as an R and a C fitted from vctrl's admittance at two frequencies,
+       and the comparators' input pole moves at least a decade from the crossover.
+     - The comparators' RC branch in the model (``patiq.loopgain``) and the model bench's bandwidth and
+       margin rows.
+   * - P3
+     - The converter's delay budget of K7 holds for NMOS only. The final stage's PMOS alone moves the
+       rising edge 0.55 to 0.61 ps, about 1.1 to 1.2° of I-to-Q skew.
+     - serious
+     - Every PMOS in the edge path at 0.2 µm or more, the converter's delay spread bounded from measured
+       sensitivities, the CML preamplifier kept, and a 20-sample mismatch run of one converter at slow.
+     - The quadrature path. ``signoff/pending`` (``quadrature``).
+   * - P4
+     - With one stop time the two agreement runs of K1 can end with an edge of one that has no partner
+       in the other, and the bench would fail for no design reason.
+     - moderate
+     - A fixed number of reference edges, each run stopped at its own first edge plus that many periods
+       and a half, and edges paired by index.
+     - Bench ``loop``, with tests in ``tests/`` of the pairing by index.
+   * - P5
+     - A second loop run per corner takes CI from 349 to about 407 CPU minutes, past its aim.
+     - moderate
+     - The in-phase run stops at the model's settling, each corner's pair runs on two cores, and the
+       README states the whole CI's wall and CPU time against its 30-minute aim.
+     - Bench ``loop`` (the in-phase run's length) and the README's CI rows.
