@@ -343,5 +343,5 @@ are the test fits in ``tests/cases/``, typed from the first-cut block figures, n
      - 9, 10
 
 The whole bench (115 checks, failures 0, unknown outputs 0) takes about 30 s. The function
-``cold_start(fit, folder)`` in ``patiq_bench.logic`` runs the same cold start for the model bench
+``cold_start(fit, folder)`` in ``patiq_bench.blocks`` runs the same cold start for the model bench
 and returns both times.
