@@ -41,8 +41,8 @@ test: setup netlists
 	python3 -m pytest -q tests
 
 # Closed loop at typical, then its lock-transient plot and the rows that miss. signoff runs
-# in the background, where the shell ignores Ctrl-C for it, so the trap passes SIGTERM on;
-# signoff then stops the bench's process group with its ngspice runs.
+# in the background, where the shell makes it ignore Ctrl-C, so the trap sends it SIGTERM.
+# signoff then stops the bench's process group and its ngspice runs.
 LOOP_RUN := build/signoff/patiq.sim.loop
 LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
 
