@@ -1,9 +1,9 @@
 # PATIQ
 
 PATIQ is an integer-N LC charge-pump PLL for the IHP SG13G2 PDK. It clocks the receive lanes of a
-multi-lane serial link with quadrature phases I, Q, Ib and Qb, taken from a CML quadrature divider behind an LC
-oscillator. The analog core `patiq_core` holds the oscillator with its band bank and tail DAC, the PFD,
-charge pump and loop filter, the dividers, the peak detector and the window comparators. The
+multi-lane serial link with quadrature phases I, Q, Ib and Qb, taken from a CML quadrature divider behind
+an LC oscillator. The analog core `patiq_core` holds the oscillator with its band bank and tail DAC, the
+PFD, charge pump and loop filter, the dividers, the peak detector and the window comparators. The
 synthesisable controller `patiq_ctrl` runs the start-up sequence, the band search, the amplitude trim,
 lock detection and the register port. The oscillator's tail current is set by amplitude-optimal tank
 biasing, in which a budget of tank noise against tail noise upconverted through AM-to-PM conversion picks
