@@ -142,7 +142,7 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.378 | – | – | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
 | Cold start to lock | 31.8 | 31.0 | 31.0 | ≤ 40 | µs | `model` | model with the logic's RTL |
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | – | 0.85 ± 6.4 | – | within ±10 (own row) | mV | `comp` | schematic |
-| Logic bench, failed checks of 115 | 0 | – | – | 0 | | `logic` | RTL around the plant |
+| Logic bench, failed checks of 116 | 0 | – | – | 0 | | `logic` | RTL around the plant |
 | Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
 | Whole CI (`.ci/run`), wall time, from the previous design's run | 61 | – | – | aim 30 | min | CI | 8-core machine |
 | Whole CI (`.ci/run`), CPU time, from the previous design's run | 349 | – | – | | min | CI | 8-core machine |
