@@ -73,3 +73,18 @@ def test_a_fits_file_that_is_missing_fails_the_logic_bench(tmp_path):
     done = bench("logic", {}, "--folder", str(tmp_path / "run"), "--fits", str(tmp_path / "none.json"))
     assert done.returncode != 0
     assert one_line(done), done.stderr
+
+
+def test_garbled_lock_data_fail_the_plot(tmp_path):
+    (tmp_path / "phase_error.dat").write_text("# ref_edge_s error_s\n1e-9 nokit\n")
+    (tmp_path / "loop_vctrl.dat").write_text("# time_s vctrl_v\n0 0.5\n1e-9 0.5\n")
+    done = bench("plots", {}, "lock", str(tmp_path), str(tmp_path / "lock.png"))
+    assert done.returncode != 0
+    assert one_line(done), done.stderr
+    assert not (tmp_path / "lock.png").exists()
+
+
+def test_a_run_without_lock_data_fails_the_plot(tmp_path):
+    done = bench("plots", {}, "lock", str(tmp_path), str(tmp_path / "lock.png"))
+    assert done.returncode != 0
+    assert one_line(done), done.stderr

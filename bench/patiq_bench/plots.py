@@ -13,6 +13,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+from .spice import command  # noqa: E402
+
 
 def _one(folder, name):
     found = sorted(Path(folder).rglob(name))
@@ -85,8 +87,13 @@ def model(folder, out):
 
 PLOTS = {"lock": lock, "tuning": tuning, "model": model}
 
-if __name__ == "__main__":
+
+def main():
     if len(sys.argv) != 4 or sys.argv[1] not in PLOTS:
         raise SystemExit(__doc__)
     Path(sys.argv[3]).parent.mkdir(parents=True, exist_ok=True)
     PLOTS[sys.argv[1]](sys.argv[2], sys.argv[3])
+
+
+if __name__ == "__main__":
+    command("plots", main)
