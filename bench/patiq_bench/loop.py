@@ -6,24 +6,20 @@ transistor deck from preset codes and vctrl with a reference phase error."""
 
 import re
 import resource
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from patiq import lockmeas, operating, pumpgain, response
+from patiq import lockmeas, operating, response
 from patiq.loopgain import Loop
 from patiq.waveform import crossings
 
-from . import technique, tuning
-from .gain import pump_gain, vctrl_load
-from .model import filter_values, pump_and_bias, varactor_node
-from .spice import LEVELS, Session, SimulationError
+from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, filter_values, operating_point,
+                     pump_and_bias, pump_gain, varactor_node, vctrl_load)
+from .spice import LEVELS, Session, SimulationError, command
 
 # ---- run plan ----
-REFERENCE_HZ = 250e6
-DIVIDE = 32
 PHASE_ERROR = 100e-12        # reference lags fb at the first counted edge
 STEP = 2.5e-12               # 50 steps of an 8 GHz cycle
 SETTLE_BOUND = 5e-12         # the model's error within 5 % of the step, then the hold window
@@ -32,24 +28,11 @@ FREE_RUN = 6e-9              # long enough for fb's first edge
 ENABLE = 1e-9                # pump_en rises here
 PROBE = 0.2e-9               # a reference pulse before ENABLE times the reference's path
 HOLD_CYCLES = 20
-AMP_CODE = 8
 LEVEL_FILES = ("div16.spice", "div4.spice", "outputs.spice", "core.spice")
 
 # phase error is read where both edges have passed the same buffer
 REF, FB = "v(xcore.xpfd.ref_buf)", "v(xcore.xpfd.fb_buf)"
 LOAD = "xload{name} {node} vss cap_cmim w=5.77u l=5.77u"   # 50 fF of sampler input and wire
-
-
-def bits(code, width):
-    return [(code >> k) & 1 for k in reversed(range(width))]
-
-
-def code_sources(vdd, band, tail, icp, amp=AMP_CODE):
-    lines = []
-    for name, code, width in (("band", band, 4), ("tail", tail, 5), ("icp", icp, 3), ("amp", amp, 4)):
-        for index, bit in zip(reversed(range(width)), bits(code, width)):
-            lines.append(f"v{name}{index} {name}[{index}] 0 {vdd * bit:g}")
-    return lines
 
 
 def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
@@ -73,7 +56,7 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
         "vosc osc_en 0 {vdd}",
         "vsettle settle 0 0",
         "vpreset preset 0 0",
-        *code_sources(vdd, band, tail, icp),
+        *core_codes(vdd, band, tail, icp),
         "xcore ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi"
         " band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]"
         " icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] osc_en settle pump_en preset vdd vss patiq_core",
@@ -136,20 +119,18 @@ def main():
     period = 1 / REFERENCE_HZ
 
     stage("amplitude budget (tail code)")
-    tail = technique.choose_tail_code(session)
+    tail = choose_tail_code(session)
     stage("band and vctrl at 32 x 250 MHz")
-    point = tuning.operating_point(session, target, tail)
+    point = operating_point(session, target, tail)
     band, vctrl, kvco = point["band"], point["vctrl"], point["kvco"]
     stage("pump gain, filter, varactor node and vctrl's load at the lock point")
     code = operating.icp_code(tail)
     measured = pump_and_bias(session, vctrl)
     icp = measured["icp"][code]
-    levels = (operating.WINDOW[0], measured["vlo"], measured["vmid"], measured["vhi"], operating.WINDOW[1])
-    gains = [found[1] for found in pump_gain(session, code, band, tail, levels)]
+    (_, gain, _, _), = pump_gain(session, code, band, tail, [vctrl])
     (branch_r, branch_c), (shunt_c, _) = vctrl_load(session, code, vctrl, measured["vlo"], measured["vhi"])
     r, c1, c2 = filter_values(session)
     port_c, pole = varactor_node(session, band, tail, vctrl)
-    gain = float(pumpgain.at(levels, gains, vctrl))
     loop = Loop(gain, kvco, r, c1, c2 + shunt_c, DIVIDE, pole, port_c, branch_r, branch_c)
 
     # Both runs count the same number of reference edges from their own first one: the
@@ -167,7 +148,7 @@ def main():
     print(f"icp_code = {code}")
     print(f"vctrl_lock_v = {vctrl:.4f}")
     print(f"kvco_mhz_v = {kvco / 1e6:.2f}")
-    print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"pump_current_ua = {icp * 1e6:.2f}")
     print(f"gain_ua = {gain * 1e6:.2f}")
     print(f"branch_r_kohm = {branch_r / 1e3:.2f}")
     print(f"branch_c_pf = {branch_c * 1e12:.4f}")
@@ -271,8 +252,4 @@ def progress(name, now, stop):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (SimulationError, lockmeas.MeasurementError, ValueError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    command("loop", main)
