@@ -55,7 +55,7 @@ C {lab_pin.sym} 1620 -30 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1580 0 0 1 {name=l20 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1620 30 0 0 {name=l21 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1620 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {master, 8 units of 1.5625 uA (unit finger 2u/2u); the 669 um2 of PMOS gate on pg set the dominant pole} 1540 50 0 0 0.18 0.18 {}
+T {master, 8 units of 1.5625 uA (unit finger 2u/2u); the 679 um2 of PMOS gate on pg set the dominant pole} 1540 50 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1920 0 0 0 {name=RREF w=1e-6 l=185.45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 -30 0 0 {name=l23 sig_type=std_logic lab=f}
 C {lab_pin.sym} 1920 30 0 0 {name=l24 sig_type=std_logic lab=vss}
@@ -84,18 +84,18 @@ C {lab_pin.sym} 620 260 0 1 {name=l38 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {1 unit, 1.5625 uA trim step} 580 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=4.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 1 {name=l42 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {2 units} 900 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.45 units, sets code 3 (typical) on the pump's effective gain} 900 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 260 0 1 {name=l46 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1300 290 0 0 {name=l47 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1300 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {6 units, so codes 0 to 3 give 16 to 19 units and codes 4 to 7 give 22 to 25} 1220 310 0 0 0.18 0.18 {}
+T {10 units: code 7 (slow) needs 29.45 units, because the pump's current compresses above 250 uA at slow} 1220 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l49 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1580 260 0 1 {name=l50 sig_type=std_logic lab=icp[0]}

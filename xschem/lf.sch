@@ -7,10 +7,10 @@ E {}
 T {lf.sch: second-order loop filter, rppd and MIM} 0 -260 0 0 0.5 0.5 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vctrl}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=31.33e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1 w=1e-6 l=31.61e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 sig_type=std_logic lab=vctrl}
 C {lab_pin.sym} 0 30 0 1 {name=l2 sig_type=std_logic lab=vzero}
-T {series R, 8.12 kohm, set with the pump trim on the effective gain} 100 -40 0 0 0.2 0.2 {}
+T {series R, 8.19 kohm, 9.18 kohm at the high-resistance corner} 100 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 0 0 0 {name=C1A model=cap_cmim w=67.05e-6 l=67.05e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l3 sig_type=std_logic lab=vzero}
 C {lab_pin.sym} 420 30 0 1 {name=l4 sig_type=std_logic lab=vss}

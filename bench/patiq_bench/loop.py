@@ -2,7 +2,8 @@
 # loop.py: closed loop on transistors from preset codes
 # ---------------------------------------------------------------------------
 """Bench `loop`. Measures what the loop needs at the corner, then runs the whole
-transistor deck from preset codes and vctrl with a reference phase error."""
+transistor deck from preset codes and vctrl twice side by side, once with a reference
+phase error and once in phase, and compares their difference with the model's step."""
 
 import re
 import resource
