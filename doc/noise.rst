@@ -114,8 +114,8 @@ conversion at mid band. The bench ``vco_pn`` prints both against the ISF's terms
 2.1 Deck
 ~~~~~~~~
 
-The bandgap and bias block set Icp. The trim code is ``operating.icp_code`` of the lock band, although
-that rule now takes the calibrated tail code, so the bench's code can differ from the loop's. The reference comes from a source with 30 ps edges
+The bandgap and bias block set Icp. The trim code is ``operating.icp_code`` of the budget's tail code,
+as in the loop bench. The reference comes from a source with 30 ps edges
 behind 100 Ω, and fb from a ``tspc_div2`` stage clocked at 500 MHz by a like source, so fb reaches the
 PFD with the edge of a real divider stage. The PFD, pump and filter are on transistors, with a 0 V meter
 in the pump's output, and the oscillator cell loads vctrl with its varactors while held off (en low, its

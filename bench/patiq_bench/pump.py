@@ -33,7 +33,7 @@ WORKERS = 2
 # ---------------------------------------------------------------------------
 # Deck
 # ---------------------------------------------------------------------------
-def deck_body(text, vdd, band, vctrl, ref_delay, stop, topo):
+def deck_body(text, vdd, band, icp, vctrl, ref_delay, stop, topo):
     """Bias, drivers, PFD, pump, filter and the oscillator's varactor load, held off."""
     period = 1 / REFERENCE_HZ
     vss = {"vdd": "vdd", "vss": "vss"}
@@ -50,7 +50,7 @@ def deck_body(text, vdd, band, vctrl, ref_delay, stop, topo):
         "vss vss 0 0",
         f"von on 0 {vdd:g}",
         "voff off 0 0",
-        *core_codes(vdd, band, 0, operating.icp_code(band)),
+        *core_codes(vdd, band, 0, icp),
         "",
         "* bias",
         instance(text, "bandgap", "xbandgap", {"vbg": "vbg", "en": "vdd", **vss}),
@@ -99,10 +99,10 @@ def varactor_probe(topo):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def feedback_edge(session, text, band, vctrl, topo):
+def feedback_edge(session, text, band, icp, vctrl, topo):
     """A rising fb crossing at the PFD's input, from a run with ref held low."""
     vdd = session.vdd
-    data = session.run("pump_free", deck_body(text, vdd, band, vctrl, None, FREE_RUN, topo), ("v(fb)",)).vectors
+    data = session.run("pump_free", deck_body(text, vdd, band, icp, vctrl, None, FREE_RUN, topo), ("v(fb)",)).vectors
     edges = crossings(data["time"], data["v(fb)"], vdd / 2)
     edges = edges[edges > 2 / REFERENCE_HZ]
     if edges.size == 0:
@@ -110,14 +110,14 @@ def feedback_edge(session, text, band, vctrl, topo):
     return float(edges[0] % (1 / REFERENCE_HZ))
 
 
-def locked_run(session, text, band, vctrl, topo, edge, offset, name):
+def locked_run(session, text, band, icp, vctrl, topo, edge, offset, name):
     """One run with fb lagging ref by offset: measured offset, net charge a cycle, ripple tones."""
     vdd = session.vdd
     period = 1 / REFERENCE_HZ
     delay = (edge - offset - EDGE / 2) % period
     stop = CYCLES * period + delay
     probes = tuple(dict.fromkeys(("v(ref)", "v(fb)", "i(vmeter)", varactor_probe(topo), "v(vctrl)")))
-    data = session.run(name, deck_body(text, vdd, band, vctrl, delay, stop, topo), probes).vectors
+    data = session.run(name, deck_body(text, vdd, band, icp, vctrl, delay, stop, topo), probes).vectors
     time = data["time"]
     late = time[-1] - LATE * period
     ref_edges = crossings(time, data["v(ref)"], vdd / 2)
@@ -143,25 +143,26 @@ def measure(session):
     tail = choose_tail_code(session)
     point = operating_point(session, DIVIDE * REFERENCE_HZ, tail)
     band, vctrl = point["band"], point["vctrl"]
+    icp = operating.icp_code(tail)
 
     # Kvco across the lock vctrl, from the tank deck
     below, above = vctrl - KVCO_STEP, vctrl + KVCO_STEP
     kvco = (tone(session, band, above, tail).frequency - tone(session, band, below, tail).frequency) / (above - below)
 
-    edge = feedback_edge(session, text, band, vctrl, topo)
+    edge = feedback_edge(session, text, band, icp, vctrl, topo)
     with ThreadPoolExecutor(WORKERS) as pool:
-        probes = list(pool.map(lambda item: locked_run(session, text, band, vctrl, topo, edge, item[1],
+        probes = list(pool.map(lambda item: locked_run(session, text, band, icp, vctrl, topo, edge, item[1],
                                                        f"pump_probe_{item[0]}"), enumerate(PROBES)))
     balance = spur.balance_offset([run["offset"] for run in probes], [run["charge"] for run in probes])
     skew = np.mean([probe - run["offset"] for probe, run in zip(PROBES, probes)])
-    locked = locked_run(session, text, band, vctrl, topo, edge, balance + skew, "pump_lock")
+    locked = locked_run(session, text, band, icp, vctrl, topo, edge, balance + skew, "pump_lock")
 
     # one secant step through the nearest probe where the pump's charge is not yet flat
     if abs(locked["charge"]) > BALANCED:
         nearest = min(probes, key=lambda run: abs(run["offset"] - locked["offset"]))
         balance = spur.balance_offset([nearest["offset"], locked["offset"]], [nearest["charge"], locked["charge"]])
-        locked = locked_run(session, text, band, vctrl, topo, edge, balance + skew, "pump_lock_refined")
-    return {"tail": tail, "band": band, "vctrl": vctrl, "kvco": kvco, "balance": balance, "probes": probes,
+        locked = locked_run(session, text, band, icp, vctrl, topo, edge, balance + skew, "pump_lock_refined")
+    return {"tail": tail, "band": band, "icp": icp, "vctrl": vctrl, "kvco": kvco, "balance": balance, "probes": probes,
             "locked": locked, "internal": topo.control not in topo.ports}
 
 
@@ -198,6 +199,7 @@ def main():
         "vctrl_lock_v": found["vctrl"],
         "band": found["band"],
         "tail_code": found["tail"],
+        "icp_code": found["icp"],
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
