@@ -37,7 +37,7 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 56
      - 1
    * - ``cp``
-     - 45
+     - 49
      - 1
    * - ``lf``
      - 0
@@ -291,20 +291,31 @@ and the sink's pair from ``dnb``, one pump stage each. A NAND of up and en drive
 the dn main gate (dn_main). Each steering gate is an inverter on its main gate, so both pairs turn on
 make-before-break and the timing of each pulse is set by its main gate alone. The main-gate drivers
 are sized for sharp edges (NAND pull-down 6 µm in series, pull-up 3 µm, NOR pull-up 8 µm in series),
-because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.85 µm) trims
+because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.72 µm) trims
 the dn pulse to the up pulse. The up switch (12/0.13 µm) holds about 7 fC of channel charge and the
 dn switch (6/0.13 µm) about 5 fC (W·L·Cox·Vov, estimated), and the steering twin of each takes the
 opposite charge at the same edge.
 
-With en low the NAND and NOR stages turn both main switches off and both steering switches on, a PMOS
-switch above the source device (MPE) opens the source leg, and the sink's enable device, which sits
-below its cascode, opens. No enable device is in series with vctrl. The replica and its amplifier keep
-running with en low (its own twins of the two enable devices are held on), so pbias is already at its
-value when the pump is enabled. A 2 pF MIM on vmid holds the cascode gates against their switching
-kicks, because the bias block's vmid comes from a resistor string. Preset connects the follower's
-input to vmid and its output to vctrl. The cell has 45 MOSFETs. Its static current, taken from the bias
-currents (250 µA pump, 62 µA replica, 180 µA follower, 4 µA amplifier and the 25 µA bias diode), is
-about 0.52 mA, or 0.62 mW at 1.2 V. This power is an estimate and was not simulated on its own.
+With en low the NAND and NOR stages turn both main switches off and both steering switches on, so both
+legs keep running into vx. The source and sink therefore never stop in track or hold, and enabling
+the pump moves no charge. pbias sees no step, and sinkn and sourcep already sit at vx, which the
+follower holds at vctrl. No enable device is in series with vctrl. Preset stops the legs instead. A PMOS
+switch above the source device (MPE) and the sink's device below its cascode (MNE) are switched by
+preset through a local two-inverter buffer (presetb, preset_gate). Preset must stop them, because from
+vctrl at 0 V the replica amplifier turns the source off while the sink still draws 250 µA from vx, and
+the follower's 180 µA tail cannot lift vctrl. The replica and its amplifier keep running in preset (its
+own twins of MPE and MNE are held on), so pbias is at its value when preset falls. A 2 pF MIM on vmid
+holds the cascode gates against their switching kicks, because the bias block's vmid comes from a
+resistor string. Preset connects the follower's input to vmid and its output to vctrl. The cell has 49
+MOSFETs. Its static current, taken from the bias currents (250 µA pump, 62 µA replica, 180 µA
+follower, 4 µA amplifier and the 25 µA bias diode), is about 0.52 mA, or 0.62 mW at 1.2 V, in track
+and in hold alike. This power is an estimate and was not simulated on its own.
+
+MPE's gate is driven by a 1/0.5 µm inverter, as it was when the gate was enb. When MPE first moved to a
+hard gate the charge in phase at 0.575 V rose by 2.5 fC a cycle (typical), because MPE's switching had
+coupled into enb, which also drives the NOR's series pull-up and its pull-down. The NOR's pull-down was
+re-trimmed from 0.85 to 0.72 µm for that (0.60, 0.70 and 0.85 µm gave −3.10, −0.52 and +2.30 fC in a
+side deck of one detector and pump at 0.575 V, typical).
 
 The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
 PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
@@ -321,9 +332,9 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
      - 235.8
      - 261.0
    * - mismatch_pct, 0.35 to 0.80 V
-     - 0.054
-     - 0.12
-     - 0.028
+     - 0.067
+     - 0.17
+     - 0.033
    * - Highest vctrl within 2 % (V)
      - 0.86
      - 0.80
@@ -333,25 +344,25 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
      - 0.90
      - 0.19
    * - preset_error_mv
-     - 2.01
-     - 6.25
-     - 1.62
+     - 1.98
+     - 6.17
+     - 1.61
    * - replica_pm_deg, worst of 0.35, 0.575, 0.80 V
-     - 88.9
      - 87.9
-     - 91.1
+     - 87.2
+     - 90.5
    * - Replica loop unity gain (MHz)
-     - 4.6 to 5.7
-     - 2.6 to 3.2
-     - 8.0 to 9.7
+     - 4.5 to 5.6
+     - 2.5 to 3.2
+     - 8.0 to 9.6
    * - Charge a cycle in phase at 0.35, 0.45, 0.575, 0.70, 0.80 V (fC)
-     - 0.47, −0.19, 0.73, 1.08, 0.93
-     - 0.27, 0.25, 0.51, 0.03, −2.86
-     - 1.32, −0.71, 0.43, 1.44, 1.81
+     - −0.38, −1.08, −0.11, 0.28, 0.16
+     - −0.38, −0.42, −0.14, −0.56, −3.44
+     - 0.51, −1.60, −0.39, 0.65, 1.03
    * - charge_in_phase_ps (worst charge over the bench's Icp)
-     - 3.93
-     - 13.4
-     - 5.23
+     - 3.91
+     - 16.1
+     - 4.61
    * - Filter R, C1, C2
      - 8.00 kΩ, 27.0 pF, 1.37 pF
      - 8.96 kΩ, 29.8 pF, 1.51 pF
@@ -365,8 +376,8 @@ mid-cycle points. It is divided by the Icp of the same run (275, 214 and 347 µA
 resistor gives 27.3, 22.6 and 33.2 µA into ibias). Each detector's en rises at 0.5 ns, before the
 first input edge. The bench takes 5.3 to 5.7 CPU minutes a corner.
 
-The row ``pump_phase_charge`` (3 ps) is not met. The charge is within 1.1 fC at typical and 1.8 fC at
-fast over the whole window, but at slow it falls to −2.9 fC at 0.80 V, where the supply is 1.14 V and
+The row ``pump_phase_charge`` (3 ps) is not met. The charge is within 1.1 fC at typical and 1.6 fC at
+fast over the whole window, but at slow it falls to −3.4 fC at 0.80 V, where the supply is 1.14 V and
 the dn switch has little gate drive left above vctrl. Part of the remaining charge is deliberate. With
 ref and fb from identical drivers the pump gives about +0.5 to +0.8 fC at 0.575 V, which cancels the
 detector's response to the slower TSPC edge in the row ``pfd_zero`` (section 4.1). A pump that met
@@ -382,6 +393,45 @@ NOR pull-down at 0.7, 0.75 and 0.8 µm gives −0.2, +0.8 and +1.7 fC at 0.575 V
 decks). Wider up switches and their twins lift the slow corner at 0.80 V (16 µm with a 4/2 µm up
 steering inverter gives −0.9 fC there) but raise typical at 0.80 V to +2.6 fC in the same side decks,
 so they were not taken.
+
+The pump's enable is measured by the bench ``enable_kick`` (``bench/enable_kick.sp``). Three detector
+and pump sets, each driving its own ``lf`` and the oscillator's varactor node (330 Ω of rppd and 1.0 pF of
+MIM, as in ``vco``), start with vctrl at 0.40, 0.575 and 0.75 V and preset low. ref and fb are in phase,
+each from a pulse source through 100 Ω with 30 ps edges, and pump_en comes through 1 kΩ with 50 ps
+edges. pump_en rises at 39 ns, falls at 79 ns and rises again at 119 ns, each time half a reference
+cycle after a ref edge. A move is the mean of vctrl over the second whole reference cycle after the
+rise less its mean over the cycle before. The row ``pump_enable_kick`` (at most 5 mV) takes the worst
+of both rises and all three levels. The results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - kick_mv, worst move (row at most 5 mV)
+     - 0.94
+     - 0.82
+     - 1.21
+   * - First enable at 0.40, 0.575, 0.75 V (mV)
+     - −0.71, +0.12, +0.59
+     - +0.34, +0.62, −0.06
+     - −1.18, −0.43, +0.71
+   * - Return from the 40 ns hold at 0.40, 0.575, 0.75 V (mV)
+     - −0.94, −0.10, +0.22
+     - −0.40, +0.01, −0.82
+     - −1.21, −0.40, +0.66
+   * - release_mv, preset falling as pump_en rises, vctrl at vmid
+     - −47.7
+     - −43.5
+     - −48.7
+
+The same bench on the cell before this change read −55.6, −39.8 and −29.9 mV on the first enable at
+0.40, 0.575 and 0.75 V (typical). What remains is the in-phase charge of each cycle, which sets a
+mean of about R·Q/T across the filter's resistor. The last row is printed beside the row and does not
+gate. It is the cold start's release, when preset falls on the same clock edge as pump_en rises and
+both legs start at once. The loop then acquires from a vctrl about 45 mV below vmid.
 
 4.1 Phase detector
 ------------------

@@ -215,6 +215,23 @@ its fix. Figures come from schematic runs at the named corner.
      - The replica runs whatever en does, en opens the source leg above the source device (with a
        replica twin), and 2 pF holds vmid at the cascode gates. The in-phase balance moved by about −2.5
        fC, and the dn drive's pull-down was widened from 0.75 to 0.85 µm to trim it back (0.95 µm overshot to −4.3 ps at typical).
+   * - Enabling the pump moved vctrl's mean per cycle by −56, −40 and −30 mV at 0.40, 0.575 and 0.75 V
+       within two cycles, ref and fb in phase (bench ``enable_kick``, typical, cell before the change).
+     - en low switched both current legs off. At the enable the source's node kicked pbias and the sink
+       dragged vx below vctrl, and the first reset pulses joined both legs' nodes to vctrl.
+     - The legs run whatever en does and are steered into vx while en is low. en now gates only the
+       main switches and the PFD's reset.
+   * - With both legs held on, the preset from vctrl at 0 V ended 449 mV from vmid after 1 µs (bench
+       ``cp``, typical).
+     - At vctrl near 0 V the replica amplifier turns the source off, while the sink still draws 250 µA
+       from vx, more than the follower's 180 µA tail can supply.
+     - Preset switches both legs off through a local two-inverter buffer (1.98 mV at typical).
+   * - With both legs held on, the charge in phase at 0.575 V rose from −0.24 to +2.3 fC a cycle and
+       charge_in_phase_ps from 4.39 to 9.61 ps (bench ``cp``, typical).
+     - MPE's switching had coupled into enb, its old gate, which also drives the dn NOR's series pull-up
+       and pull-down, and the NOR's 0.85 µm pull-down had been trimmed with that coupling in place.
+     - MPE keeps a 1/0.5 µm inverter on its gate, and the NOR's pull-down was re-trimmed to 0.72 µm
+       (−0.11 fC at 0.575 V and 3.91 ps at typical).
 
 4 Reference and bias
 ====================

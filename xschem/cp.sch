@@ -31,9 +31,9 @@ T {sink 80/1 um in 20 fingers: 250 uA} 520 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=MNE l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 860 -30 0 1 {name=l9 sig_type=std_logic lab=xe}
 C {lab_pin.sym} 860 30 0 1 {name=l10 sig_type=std_logic lab=xn}
-C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=en}
+C {lab_pin.sym} 820 0 0 0 {name=l11 sig_type=std_logic lab=presetb}
 C {lab_pin.sym} 860 0 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {enable below the cascode, away from vctrl} 940 -40 0 0 0.2 0.2 {}
+T {on unless preset: the sink runs while en is low, steered into vx} 940 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 0 0 0 {name=MNC l=1u w=80u ng=20 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1280 -30 0 1 {name=l13 sig_type=std_logic lab=sinkn}
 C {lab_pin.sym} 1280 30 0 1 {name=l14 sig_type=std_logic lab=xe}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1280 490 0 1 {name=l61 sig_type=std_logic lab=rxe}
 C {lab_pin.sym} 1280 550 0 1 {name=l62 sig_type=std_logic lab=rxn}
 C {lab_pin.sym} 1240 520 0 0 {name=l63 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1280 520 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {one finger of MNE, held on: the replica loop keeps regulating while the pump is off} 1360 480 0 0 0.2 0.2 {}
+T {one finger of MNE, held on like it} 1360 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNSR l=1u w=20u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 490 0 1 {name=l65 sig_type=std_logic lab=rxn}
 C {lab_pin.sym} 1700 550 0 1 {name=l66 sig_type=std_logic lab=vss}
@@ -254,12 +254,12 @@ C {lab_pin.sym} 2120 1590 0 1 {name=l158 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 2080 1560 0 0 {name=l159 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2120 1560 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {series pull-up, 8 um each: a rise as sharp as the up NAND fall} 2200 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNGC l=0.13u w=0.85u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNGC l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l161 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 20 1850 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1820 0 0 {name=l163 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 20 1820 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {pull-down 0.85 um: its fall trims the dn pulse to the up pulse} 100 1780 0 0 0.2 0.2 {}
+T {pull-down 0.72 um: its fall trims the dn pulse to the up pulse} 100 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=MNGF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1790 0 1 {name=l165 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 440 1850 0 1 {name=l166 sig_type=std_logic lab=vss}
@@ -397,9 +397,9 @@ C {lab_pin.sym} 1680 3410 0 1 {name=l254 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 3700 0 0 {name=MPE l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 3670 0 1 {name=l300 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 20 3730 0 1 {name=l301 sig_type=std_logic lab=xps}
-C {lab_pin.sym} -20 3700 0 0 {name=l302 sig_type=std_logic lab=enb}
+C {lab_pin.sym} -20 3700 0 0 {name=l302 sig_type=std_logic lab=preset_gate}
 C {lab_pin.sym} 20 3700 0 1 {name=l303 sig_type=std_logic lab=vdd}
-T {source enable above MPS, 8 mV at Icp; en low opens the source leg while pbias stays regulated} 100 3660 0 0 0.2 0.2 {}
+T {on unless preset: the source runs while en is low, steered into vx, so pbias sees no step at the enable} 100 3660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 3700 0 0 {name=MPER l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 3670 0 1 {name=l304 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 440 3730 0 1 {name=l305 sig_type=std_logic lab=rxps}
@@ -418,3 +418,31 @@ C {sg13g2_pr/cap_cpara.sym} 420 3960 0 0 {name=Cw_rxps model=cparasitic C=1f spi
 C {lab_pin.sym} 420 3930 0 1 {name=l320 sig_type=std_logic lab=rxps}
 C {lab_pin.sym} 420 3990 0 1 {name=l321 sig_type=std_logic lab=vss}
 T {wire estimate} 520 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 3960 0 0 {name=MPPR l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 3930 0 1 {name=l322 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 860 3990 0 1 {name=l323 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 820 3960 0 0 {name=l324 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 860 3960 0 1 {name=l325 sig_type=std_logic lab=vdd}
+T {presetb for the sink: the legs stop in preset, because from vctrl at 0 V the replica turns the source off and the follower cannot outrun the sink} 940 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 3960 0 0 {name=MNPR l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1280 3930 0 1 {name=l326 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1280 3990 0 1 {name=l327 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1240 3960 0 0 {name=l328 sig_type=std_logic lab=preset}
+C {lab_pin.sym} 1280 3960 0 1 {name=l329 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1680 3960 0 0 {name=Cw_presetb model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1680 3930 0 1 {name=l330 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 1680 3990 0 1 {name=l331 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 3960 0 0 {name=MPPG l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 3930 0 1 {name=l332 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 3990 0 1 {name=l333 sig_type=std_logic lab=preset_gate}
+C {lab_pin.sym} 2080 3960 0 0 {name=l334 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 2120 3960 0 1 {name=l335 sig_type=std_logic lab=vdd}
+T {MPE's gate from a 0.5 um pull-down as enb was: the in-phase charge was trimmed with that gate's bounce} 2200 3920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 4220 0 0 {name=MNPG l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 4190 0 1 {name=l336 sig_type=std_logic lab=preset_gate}
+C {lab_pin.sym} 20 4250 0 1 {name=l337 sig_type=std_logic lab=vss}
+C {lab_pin.sym} -20 4220 0 0 {name=l338 sig_type=std_logic lab=presetb}
+C {lab_pin.sym} 20 4220 0 1 {name=l339 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 420 4220 0 0 {name=Cw_preset_gate model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 420 4190 0 1 {name=l340 sig_type=std_logic lab=preset_gate}
+C {lab_pin.sym} 420 4250 0 1 {name=l341 sig_type=std_logic lab=vss}
