@@ -1,0 +1,244 @@
+# ---------------------------------------------------------------------------
+# crossings.py: short benches at the corner crossings
+# ---------------------------------------------------------------------------
+import argparse
+import csv
+import datetime
+import json
+import re
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+CONFIG = "crossings/crossings.toml"
+OUT = Path("build/crossings")
+DOC = Path("doc/blocks.rst")
+BEGIN = ".. crossings table begin"
+END = ".. crossings table end"
+
+CROSSINGS = ["slow_cold", "fast_hot", "fast_wcs", "slow_bcs"]
+
+# shortest bench of each block, roughly shortest first
+BENCHES = [
+    "bandgap", "bias", "lf", "vco_node", "tspc", "div2", "buffer",
+    "comp_kick", "comp", "vco_peak", "cp", "technique", "pfd",
+]
+
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)\s*$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<rest>.*)$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+class CrossingError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Running
+# ---------------------------------------------------------------------------
+
+def git(*args):
+    return subprocess.run(["git", *args], capture_output=True, text=True, check=True).stdout.strip()
+
+
+def run_one(bench, crossing):
+    folder = OUT / bench / crossing
+    log = OUT / bench / f"{crossing}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--out", str(folder),
+               "-j", "1", "--samples", "0"]
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
+    with open(log, "w") as stream:
+        status = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT).returncode
+    wall = time.monotonic() - start
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", "xschem", "bench", "spice"))
+    record = {
+        "bench": bench,
+        "crossing": crossing,
+        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M"),
+        "exit": status,
+        "wall_s": round(wall, 1),
+        "cpu_s": round(cpu, 1),
+        "commit": git("rev-parse", "--short", "HEAD"),
+        "schematic": git("log", "-1", "--format=%h", "--", "xschem") + ("+" if dirty else ""),
+        "command": " ".join(command),
+    }
+    (OUT / bench / f"{crossing}.json").write_text(json.dumps(record, indent=1) + "\n")
+    return record
+
+
+# ---------------------------------------------------------------------------
+# Reading a run
+# ---------------------------------------------------------------------------
+
+def parse_log(text):
+    figures, rows = {}, []
+    for line in text.splitlines():
+        match = ROW.match(line)
+        if match:
+            value = match["value"]
+            if not re.fullmatch(NUMBER, value):
+                raise CrossingError(f"row {match['row']}: no number in {line!r}")
+            where = match["rest"].rsplit(" at ", 1)
+            unit = where[0].split(" (")[0].strip()
+            rows.append({
+                "row": match["row"],
+                "met": match["status"].startswith("met"),
+                "status": match["status"],
+                "value": float(value),
+                "unit": unit,
+                "where": where[1].strip() if len(where) == 2 else "",
+            })
+            continue
+        match = FIGURES.match(line)
+        if match:
+            for pair in match["pairs"].split(", "):
+                name, value = pair.split("=", 1)
+                if not re.fullmatch(NUMBER, value):
+                    raise CrossingError(f"figure {name}: no number in {line!r}")
+                figures.setdefault(match["where"].strip(), {})[name] = float(value)
+    return figures, rows
+
+
+def read_run(record_path):
+    record_path = Path(record_path)
+    try:
+        record = json.loads(record_path.read_text())
+    except (OSError, ValueError) as error:
+        raise CrossingError(f"{record_path}: {error}") from error
+    for key in ("bench", "crossing", "date", "exit", "cpu_s", "schematic"):
+        if key not in record:
+            raise CrossingError(f"{record_path}: no {key}")
+
+    log = record_path.with_suffix(".log")
+    try:
+        figures, rows = parse_log(log.read_text())
+    except OSError as error:
+        raise CrossingError(f"{log}: {error}") from error
+
+    problems = []
+    if record["exit"] != 0:
+        problems.append(f"signoff sim exit {record['exit']}")
+    if not figures:
+        problems.append("no figure printed")
+    missed = [row["row"] for row in rows if not row["met"]]
+    if missed:
+        problems.append("missed " + ", ".join(missed))
+    record.update(figures=figures, rows=rows, problems=problems)
+    return record
+
+
+# ---------------------------------------------------------------------------
+# Table
+# ---------------------------------------------------------------------------
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def describe(run):
+    if run["rows"]:
+        parts = []
+        for row in run["rows"]:
+            where = run["crossing"]
+            extra = row["where"].replace(where, "").strip()
+            label = f"{row['row']} ({extra})" if extra else row["row"]
+            mark = "" if row["met"] else " (missed)"
+            parts.append(f"{label} {number(row['value'])} {row['unit']}{mark}".replace("  ", " "))
+        return "; ".join(parts)
+    values = run["figures"].get(run["crossing"], {})
+    if not values and run["figures"]:
+        values = next(iter(run["figures"].values()))
+    return "; ".join(f"{name} {number(value)}" for name, value in values.items())
+
+
+def result(run):
+    if run["problems"]:
+        return "fails: " + "; ".join(run["problems"])
+    return "rows met" if run["rows"] else "figures only"
+
+
+def table(runs):
+    lines = [
+        BEGIN,
+        "",
+        ".. This table is generated by bench/patiq_bench/crossings.py from the runs in",
+        "   build/crossings. Do not edit it by hand.",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "   :widths: 10 10 48 14 18",
+        "",
+        "   * - Bench",
+        "     - Crossing",
+        "     - Rows, or figures where the bench has none",
+        "     - Result",
+        "     - Run (UTC, schematic, CPU)",
+    ]
+    for run in runs:
+        lines += [
+            f"   * - ``{run['bench']}``",
+            f"     - {run['crossing']}",
+            f"     - {describe(run) or 'none'}",
+            f"     - {result(run)}",
+            f"     - {run['date']}, {run['schematic']}, {run['cpu_s'] / 60:.1f} min",
+        ]
+    lines += ["", END]
+    return "\n".join(lines)
+
+
+def write_table(document, runs):
+    text = document.read_text()
+    if text.count(BEGIN) != 1 or text.count(END) != 1:
+        raise CrossingError(f"{document}: needs one '{BEGIN}' and one '{END}'")
+    head, rest = text.split(BEGIN)
+    _, tail = rest.split(END)
+    document.write_text(head + table(runs) + tail)
+
+
+def collect(folder, benches, crossings):
+    runs = []
+    for bench in benches:
+        for crossing in crossings:
+            path = Path(folder) / bench / f"{crossing}.json"
+            if path.exists() or (Path(folder) / bench).exists():
+                runs.append(read_run(path))
+    return runs
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="crossings")
+    parser.add_argument("action", choices=["run", "table"])
+    parser.add_argument("--bench", action="append", help="bench to run (default every one)")
+    parser.add_argument("--crossing", action="append", help="crossing to run (default every one)")
+    args = parser.parse_args(argv)
+    benches = args.bench or BENCHES
+    crossings = args.crossing or CROSSINGS
+
+    if args.action == "run":
+        for bench in benches:
+            for crossing in crossings:
+                record = run_one(bench, crossing)
+                print(f"{bench} {crossing}: exit {record['exit']}, {record['cpu_s']} s CPU", flush=True)
+        return 0
+
+    runs = collect(OUT, BENCHES + [b for b in benches if b not in BENCHES], CROSSINGS)
+    write_table(DOC, runs)
+    failed = [f"{run['bench']} {run['crossing']}" for run in runs if run["problems"]]
+    print(f"{len(runs)} runs written to {DOC}, {len(failed)} failing: {', '.join(failed)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
