@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists setup test loop fits clean
+.PHONY: all netlists setup test loop fits crossings clean
 
 all: netlists
 
@@ -57,6 +57,13 @@ fits: setup netlists
 	  PYTHONPATH=model:bench python3 -m patiq_bench.plots model build/signoff/patiq.sim.model/spec/model/$$corner \
 	    doc/plots/model_$$corner.png || exit 1; \
 	done
+
+# each block's short bench at the four corner crossings of crossings/crossings.toml, one
+# simulation at a time, then the generated table in doc/blocks.rst. Never part of CI.
+# BENCHES="cp pfd" reruns some benches and keeps the others' last runs.
+crossings: setup netlists
+	PYTHONPATH=model:bench python3 -m patiq_bench.crossings run $(foreach bench,$(BENCHES),--bench $(bench))
+	PYTHONPATH=model:bench python3 -m patiq_bench.crossings table
 
 clean:
 	rm -rf build

@@ -26,8 +26,16 @@ BENCHES = [
     "comp_kick", "comp", "vco_peak", "cp", "technique", "pfd",
 ]
 
+# figures shown for a bench whose rows are left out or that has none
+SHOWN = {
+    "comp": ["offset_lo_mv", "offset_mid_mv", "offset_hi_mv", "decision_ns"],
+    "div2": ["ratio_7g0", "ratio_8g0", "ratio_8g8", "fb_mhz", "div_ma", "swing_v"],
+    "buffer": ["duty_i_pct", "duty_q_pct", "swing_v", "delay_ps"],
+}
+
 FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)\s*$")
-ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<value>\S+) (?P<rest>.*)$")
+MESSAGE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:=]+): (?P<text>.*)$")
+ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -58,7 +66,7 @@ def run_one(bench, crossing):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", "xschem", "bench", "spice"))
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", "xschem"))
     record = {
         "bench": bench,
         "crossing": crossing,
@@ -79,22 +87,23 @@ def run_one(bench, crossing):
 # ---------------------------------------------------------------------------
 
 def parse_log(text):
-    figures, rows = {}, []
+    figures, rows, messages = {}, [], []
     for line in text.splitlines():
         match = ROW.match(line)
         if match:
-            value = match["value"]
+            value, _, rest = match["rest"].partition(" ")
+            rest = rest.split(";")[0]
+            unit, _, where = rest.rpartition(" at ")
+            met = match["status"].startswith("met")
             if not re.fullmatch(NUMBER, value):
-                raise CrossingError(f"row {match['row']}: no number in {line!r}")
-            where = match["rest"].rsplit(" at ", 1)
-            unit = where[0].split(" (")[0].strip()
+                value, met = None, False
             rows.append({
                 "row": match["row"],
-                "met": match["status"].startswith("met"),
+                "met": met,
                 "status": match["status"],
-                "value": float(value),
-                "unit": unit,
-                "where": where[1].strip() if len(where) == 2 else "",
+                "value": None if value is None else float(value),
+                "unit": unit.split(" (")[0].strip(),
+                "where": where.strip(),
             })
             continue
         match = FIGURES.match(line)
@@ -104,7 +113,11 @@ def parse_log(text):
                 if not re.fullmatch(NUMBER, value):
                     raise CrossingError(f"figure {name}: no number in {line!r}")
                 figures.setdefault(match["where"].strip(), {})[name] = float(value)
-    return figures, rows
+            continue
+        match = MESSAGE.match(line)
+        if match:
+            messages.append(match["text"].split("; see ")[0])
+    return figures, rows, messages
 
 
 def read_run(record_path):
@@ -119,13 +132,14 @@ def read_run(record_path):
 
     log = record_path.with_suffix(".log")
     try:
-        figures, rows = parse_log(log.read_text())
+        figures, rows, messages = parse_log(log.read_text())
     except OSError as error:
         raise CrossingError(f"{log}: {error}") from error
 
     problems = []
     if record["exit"] != 0:
         problems.append(f"signoff sim exit {record['exit']}")
+    problems += messages
     if not figures:
         problems.append("no figure printed")
     missed = [row["row"] for row in rows if not row["met"]]
@@ -156,7 +170,8 @@ def describe(run):
     values = run["figures"].get(run["crossing"], {})
     if not values and run["figures"]:
         values = next(iter(run["figures"].values()))
-    return "; ".join(f"{name} {number(value)}" for name, value in values.items())
+    names = [name for name in SHOWN.get(run["bench"], values) if name in values]
+    return "; ".join(f"{name} {number(values[name])}" for name in names)
 
 
 def result(run):
