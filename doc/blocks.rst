@@ -649,3 +649,75 @@ every figure stays inside its row (kick 0.30 fC and 1.64 mV·ns, decision 5.7 ns
 0.35 or 0.36 V, which is where vlo sits at 1.14 V. The pair then runs far below its threshold and
 discharges the latch nodes too slowly, so the low window comparator needs inputs that work at the bottom
 of the window (PMOS or complementary), which is an open item.
+
+7 Corner crossings
+==================
+
+The sign-off corners pair slow devices with heat and low supply, and fast devices with cold and high
+supply, and the kit's rppd, MIM and bipolar spreads go with the devices. Each block's shortest bench is
+also run once at four crossings of those ranges, outside CI. The crossings are corners of the
+configuration ``crossings/crossings.toml``, which includes ``signoff/patiq.toml`` and so uses the
+sign-off's own benches, cells and rows. Each crossing changes one side of a sign-off corner, as given in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Devices
+     - Supply
+     - Temperature
+     - rppd and MIM
+     - HBT
+     - Differs from
+   * - slow_cold
+     - ss
+     - 1.26 V
+     - −40 °C
+     - wcs
+     - wcs
+     - slow, in supply and temperature
+   * - fast_hot
+     - ff
+     - 1.14 V
+     - 125 °C
+     - bcs
+     - bcs
+     - fast, in supply and temperature
+   * - fast_wcs
+     - ff
+     - 1.26 V
+     - −40 °C
+     - wcs
+     - bcs
+     - fast, in rppd and MIM
+   * - slow_bcs
+     - ss
+     - 1.14 V
+     - 125 °C
+     - bcs
+     - wcs
+     - slow, in rppd and MIM
+
+The passive crossings keep the supply and temperature of the sign-off corner whose devices they share, so
+that the passives are the only change from it. The bipolar spread follows the devices in every crossing.
+The header of each generated deck (``run.sp`` in the run folder) carries the crossing's process, rppd,
+MIM and HBT libraries, supply and temperature.
+
+``make crossings`` runs every bench once at each crossing with ``signoff sim crossings/crossings.toml
+BENCH --corner CROSSING --samples 0 -j 1`` and then writes the table of section 7.1. A row with its own
+``at`` keeps it (``bandgap_low_supply`` at 1.08 V, the bias rows at 1.14, 1.2 and 1.26 V), with the
+crossing's devices, passives and temperature. ``--samples 0`` leaves out the comparator's mismatch rows,
+so ``comp`` shows its offsets and decision time without mismatch and no comparator row is judged there.
+``BENCHES="cp pfd"`` reruns some benches and keeps the last runs of the others.
+
+7.1 Results
+-----------
+
+The following table is written by ``python3 -m patiq_bench.crossings table`` from the runs in
+``build/crossings``. A run that exits non-zero or prints no figure is shown as a failure. The run column
+gives the date of the run, the last commit of ``xschem/`` at that time (marked + when the schematics had
+uncommitted changes) and the CPU time.
+
+.. crossings table begin
+.. crossings table end

@@ -110,10 +110,11 @@ def test_missing_log_fails(tmp_path):
         crossings.read_run(tmp_path / "slow_cold.json")
 
 
-def test_bench_folder_without_record_fails(tmp_path):
-    (tmp_path / "bias" / "slow_cold").mkdir(parents=True)
+def test_bench_not_run_fails(tmp_path):
+    shutil.copytree(CASES / "bias", tmp_path / "bias")
+    assert len(crossings.collect(tmp_path, ["bias"], ["slow_cold", "fast_hot"])) == 2
     with pytest.raises(CrossingError):
-        crossings.collect(tmp_path, ["bias"], ["slow_cold"])
+        crossings.collect(tmp_path, ["bias", "lf"], ["slow_cold", "fast_hot"])
 
 
 # ---------------------------------------------------------------------------

@@ -219,13 +219,7 @@ def write_table(document, runs):
 
 
 def collect(folder, benches, crossings):
-    runs = []
-    for bench in benches:
-        for crossing in crossings:
-            path = Path(folder) / bench / f"{crossing}.json"
-            if path.exists() or (Path(folder) / bench).exists():
-                runs.append(read_run(path))
-    return runs
+    return [read_run(Path(folder) / bench / f"{crossing}.json") for bench in benches for crossing in crossings]
 
 
 # ---------------------------------------------------------------------------
@@ -248,7 +242,7 @@ def main(argv=None):
                 print(f"{bench} {crossing}: exit {record['exit']}, {record['cpu_s']} s CPU", flush=True)
         return 0
 
-    runs = collect(OUT, BENCHES + [b for b in benches if b not in BENCHES], CROSSINGS)
+    runs = collect(OUT, BENCHES, CROSSINGS)
     write_table(DOC, runs)
     failed = [f"{run['bench']} {run['crossing']}" for run in runs if run["problems"]]
     print(f"{len(runs)} runs written to {DOC}, {len(failed)} failing: {', '.join(failed)}")
