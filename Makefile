@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all help netlists setup test loop fits clean
+.PHONY: all help netlists setup test loop fits crossings clean
 
 all: netlists
 
@@ -17,6 +17,7 @@ help:
 	@echo "make test       setup, netlists and the unit tests (the command CI calls)"
 	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
 	@echo "make fits       model bench at the three corners, writing model/fits and the model plots"
+	@echo "make crossings  each block's short bench at the four corner crossings, table in doc/blocks.rst"
 	@echo "make clean      remove build/"
 
 # Python packages that the model, benches and tests import
@@ -70,6 +71,13 @@ fits: setup netlists
 	  PYTHONPATH=model:bench python3 -m patiq_bench.plots model build/signoff/patiq.sim.model/spec/model/$$corner \
 	    doc/plots/model_$$corner.png || exit 1; \
 	done
+
+# each block's short bench at the four corner crossings of crossings/crossings.toml, one
+# simulation at a time, then the generated table in doc/blocks.rst. Never part of CI.
+# BENCHES="cp pfd" reruns some benches and keeps the others' last runs.
+crossings: setup netlists
+	PYTHONPATH=model:bench python3 -m patiq_bench.crossings run $(foreach bench,$(BENCHES),--bench $(bench))
+	PYTHONPATH=model:bench python3 -m patiq_bench.crossings table
 
 clean:
 	rm -rf build
