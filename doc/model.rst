@@ -7,21 +7,27 @@ PATIQ phase-domain model
 =====================================
 
 The loop is modelled in the phase domain from blocks measured at each corner. The PFD and pump give
-Icp/2π, the filter and the varactor node give the impedance Z(s)·P(s) from pump current to varactor
-voltage, the oscillator gives 2π·Kvco/s and the feedback divider 1/N with N = 32. The open loop is
+Icp/2π, where Icp is their effective gain (section 3), not the pump's DC current. The filter, the
+varactor node and the rest of vctrl's load give the impedance Z(s)·P(s) from pump current to
+varactor voltage, the oscillator gives 2π·Kvco/s and the feedback divider 1/N with N = 32. The open
+loop is
 
-    G(s) = Icp·Kvco/N · (1 + s·R·C1) / (s²·D(s)),
+    G(s) = Icp·Kvco/N · (1 + s·R·C1)·(1 + s·Tb) / (s²·D(s)),
 
-    D(s) = C2·(1 + s·R·C1)·(1 + s·Tv) + C1·(1 + s·Tv) + Cv·(1 + s·R·C1),
+    D(s) = [C2·(1 + s·R·C1)·(1 + s·Tv) + C1·(1 + s·Tv) + Cv·(1 + s·R·C1)]·(1 + s·Tb)
+           + Cb·(1 + s·R·C1)·(1 + s·Tv),
 
 where Tv = Rv·Cv is the time constant of the local rppd and MIM at the varactor control node and Cv
-the capacitance that hangs on vctrl behind Rv. With Cv = 0 the filter reduces to
+the capacitance that hangs on vctrl behind Rv. Rb and Cb (Tb = Rb·Cb) are the two window
+comparators' input filters seen from vctrl, a series branch and not a capacitance. C2 holds the lf
+cell's shunt capacitor, the pump's output and the wire. With Cv = Cb = 0 the filter reduces to
 Z(s) = (1 + s·R·C1)/(s·(C1 + C2)·(1 + s·R·Cs)), Cs = C1·C2/(C1 + C2), followed by the pole
 P(s) = 1/(1 + s·Tv). The closed-loop phase transfer from reference to output is H = G/(1 + G) and
 the phase error is E = 1/(1 + G). The code is in ``model/patiq/`` (``loopgain``, ``noise``,
-``response``, ``operating``), and the command bench ``model`` (``bench/patiq_bench/model.py``) measures
-the blocks and prints the figures. The model's figures of the committed design are given once, in
-the results table of the README with the run that made each, and this document names the rows there.
+``response``, ``operating``, ``pumpgain``), and the command bench ``model``
+(``bench/patiq_bench/model.py``) measures the blocks and prints the figures. The model's figures of
+the committed design are given once, in the results table of the README with the run that made each,
+and this document names the rows there.
 
 1 Figures of the loop
 =====================
@@ -64,6 +70,12 @@ runs that give them are listed in the following table.
    * - ``icp_a``
      - The bandgap, the bias block and the pump at each trim code, vctrl held at the nominal lock
        point, mean of the up and dn currents (one operating point).
+   * - ``pump_gain_v``, ``pump_gain_ratio``
+     - The charge sweep of section 3 at 0.35 V, vlo, vmid, vhi and 0.80 V at the corner's trim code,
+       each gain over that code's DC current. The plant applies the ratio to every code.
+   * - ``branch_r_ohm``, ``branch_c_f``
+     - The two window comparators driven at vctrl alone (clock held low), series C from the
+       admittance at 30 kHz and series R from the admittance at 3 MHz.
    * - ``leak_a``
      - The same run with en low, worst of the four switch states.
    * - ``vmid_v``, ``vlo_v``, ``vhi_v``
@@ -75,7 +87,8 @@ runs that give them are listed in the following table.
        detector's output at rest read 0.
    * - ``filter_r_ohm``, ``filter_c1_f``, ``filter_c2_f``
      - The lf cell's admittance at 1 kHz and 100 MHz. ``filter_c2_f`` also holds the capacitance of
-       the VCO's vctrl port, so that a plant with an unloaded pole sees the whole shunt capacitance.
+       the VCO's vctrl port and of the pump's output and wire (the pump with en high and both switches
+       off, at 300 kHz), so that a plant with an unloaded pole sees the whole shunt capacitance.
    * - ``varactor_pole_hz``
      - The VCO's vctrl port at the lock point, with the tank on its coil, from its admittance at
        1 MHz and 1 GHz (series R and C).
@@ -89,8 +102,22 @@ runs that give them are listed in the following table.
      - Stated: 0 V, 1.6 µs (a tail-filter corner below 100 kHz), 3 µs (the cold-start budget's
        bias step) and 20 ns.
 
-3 Lock points and the pump trim
-===============================
+3 Pump gain and the pump trim
+=============================
+
+The model's Icp is what the PFD and pump deliver per unit phase error in the loop. The gain sweep
+(``pump_gain`` in ``patiq_bench.blocks``) places the bandgap, the bias block, the PFD and the pump on
+vctrl's load in the core (the lf cell, the VCO's port with the oscillator off, both window
+comparators and the wire). ref and fb come from sources through 100 Ω with 30 ps edges, pump_en rises
+at 1 ns and 30 reference cycles in phase let the pump settle. Then twelve cycles carry phase errors of
+±25, ±50 and ±100 ps, each error twice, in an order that reads the same both ways, so that a drift
+linear in time cancels. Each is followed by a cycle in phase. The charge of each counted cycle is the
+pump's output current integrated over one period, and the gain is the least-squares slope of charge
+against error (``pumpgain.gain``). One transient at each of 0.35 V, vlo, vmid, vhi and 0.80 V gives
+the gain across the window, and each lock point takes it by linear interpolation in vctrl. The
+effective gain is 83 to 93 % of the DC current and falls toward both ends of the window. At the
+window's ends a straight line through vlo and vmid would miss it by 7 % (typical, 0.35 V), which is
+why the ends are measured.
 
 The logic sets the pump trim from the tail code that the amplitude trim settled on. At the three
 sign-off corners the tail code carries the corner, because a slow corner needs more tail current for
@@ -100,14 +127,31 @@ given in the following table and is ``operating.icp_code``.
 
 ================  ========  ========  ========
 tail code         0 to 5    6 to 10   11 to 31
-icp code          1         4         7
+icp code          0         3         7
 ================  ========  ========  ========
 
-The steps and codes are ``operating.trim_table`` of the three corners' fits in ``model/fits``. For
-each group of tail codes it takes the code whose worst lock point between vlo and vhi lies furthest
-inside 3.5 to 7 MHz in log terms. A test recomputes the table from the fits and fails when the fits
-no longer give it. The tail code also follows temperature, supply and the amp register, so at the
+The bias block's pump reference is a base of 16 units of 1.5625 µA with trim weights of 1, 2.45
+and 10 units, so codes 0, 3 and 7 give 16, 19.45 and 29.45 units. The pump's current compresses
+above about 250 µA at slow, which is why the top weight is large. The lf cell's R is 8.19 kΩ. At
+typical the lock points span Kvco from 245 to 472 MHz/V and the gain falls 5 % from vmid to 0.80 V,
+so the bandwidth spreads over 1.97 of the window's ratio of 2. The weight of 2.45 units and R
+together set the typical corner inside the window by under 1 % at either end. A test recomputes the
+table from the fits with ``operating.trim_table`` on the effective gain and fails when the fits no
+longer give it. The tail code also follows temperature, supply and the amp register, so at the
 crossings the rule can pick the wrong code (``pump_trim_kvco`` in ``signoff/pending``).
+
+The comparators' branch stays in the loop. Its pole lies at 0.65 to 0.99 MHz, between the filter's
+zero and the crossover, and takes about 7 % of the bandwidth, which the trim covers. Moving it a
+decade away was not done, because the same cell serves the amplitude comparator: a pole a decade
+below the crossover (time constant of 0.7 µs or more) leaves most of a step in vpk unseen when the
+amplitude trim reads amp_hi 0.48 µs after each code change, and a pole a decade above it (4 ns or
+less) passes the kick that the row ``comp_kick_charge`` bounds (0.34 fC at fast through the 200 ns
+filter, against 0.5 fC).
+
+The bench ``gain`` (``bench/patiq_bench/gain.py``) runs the sweep once, at the nominal lock point of
+the budget's tail code, and prints the model's bandwidth there (``bw_lock_mhz``, row
+``lock_bandwidth``). It is the shortest bench that computes the loop's bandwidth, and the pump
+mirror fault runs on it.
 
 4 Loop figures
 ==============
@@ -189,6 +233,20 @@ The bench prints these step figures at the nominal lock point as ``step_first_ps
 ``step_settle_ns``, ``sampled_mismatch_pct`` and ``frequency_settle_ns`` (the 1 MHz reference step,
 to 1 kHz). The continuous figures hold as long as ``sampled_mismatch_pct`` stays small, which it does
 at bandwidths near a fiftieth of the reference.
+
+The loop bench compares the sampled model with the transistors by superposition. It runs the whole
+transistor deck twice on two cores, alike in every respect except that the first reference edge lags
+fb by 100 ps at the PFD's buffered inputs in the lock run and meets it in the in-phase run. The number
+of reference edges is fixed before either run from the model's settling to 5 ps (K), and each run
+stops K + ½ periods after its own first edge. The lock run goes on for the 20-cycle hold window,
+which gives ``hold_error_ps`` and ``power_mw``. The step response is the edge-by-edge difference of
+the two records, paired by index (``lockmeas.step_response``, which fails on records of unequal length
+or with a missing edge), so the divider's first period and the pump's enable cancel.
+``step_mismatch_pct`` is the worst difference between that response and ``response.edge_errors`` for
+the same initial error, as a share of the step, over the whole record. The model at the lock point
+uses the gain sweep at that vctrl and vctrl's whole load. The bench also fits a gain factor and an
+extra lag on the varactor node's pole that bring the model onto the measured response
+(``response.fit_residual``) and prints them as ``residual_gain`` and ``residual_lag_ns``.
 
 7 Reference spur
 ================
