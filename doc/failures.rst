@@ -441,3 +441,36 @@ its fix. Figures come from schematic runs at the named corner.
        the in-phase charge at slow to +3.1 fC. During a preset from 0 V the replica would then hold the
        source off while the sink's 250 µA flows from vx, more than the follower's 180 µA tail, so it was
        not taken (reasoned, not simulated).
+   * - The truthful pump gain broke the bandwidth rows. With the PFD and pump's effective gain (a
+       charge sweep, 0.83 to 0.93 of the DC current) and the window comparators' input filters on
+       vctrl (93.6 kΩ and 2.13 pF at typical), the committed fits gave 2.96 to 5.83 MHz at typical and
+       2.88 to 4.43 MHz at slow against 3.5 to 7 MHz (model, offline on the fits of the split varactor
+       with the measured gain ratios).
+     - The model took the pump's DC current and left out the comparators' series branch. The gain
+       falls toward both ends of the window, and at typical the lock points' Kvco spans 245 to
+       472 MHz/V, so the spread of the bandwidth grew from 1.92 to 1.97 of the window's 2.0.
+     - The bias block's pump reference became a base of 16 units with weights of 1, 2.45 and 10 units,
+       the trim codes 0, 3 and 7, and the filter's R 8.19 kΩ. The pump's current compresses above
+       about 250 µA at slow (code 7 at 25 units gave 289 µA, not 328), which set the top weight.
+       The model bench then gives 3.517 to 6.929 MHz at typical and 3.701 to 5.590 MHz at slow (bench
+       ``model``, schematic blocks, model).
+   * - A straight line through the gain at vlo and vmid put the gain at 0.35 V 7 % too high (228
+       against 211.7 µA at typical, code 4).
+     - The pump's gain falls faster below vlo than between vlo and vmid.
+     - The sweep runs at 0.35 V, vlo, vmid, vhi and 0.80 V, and the lock points interpolate between
+       them. Between vlo and vmid it still reads 2 % low at 0.50 V (273 against 278.5 µA at typical,
+       loop bench's own sweep at its lock point), which puts that point's bandwidth at 7.06 MHz in the
+       loop bench's model against 6.93 MHz in the model bench. This is open (``pump_gain_levels``).
+   * - The comparators' input pole was to move a decade away from the crossover.
+     - The comparator cell also serves the amplitude comparator. A pole below 0.23 MHz (a decade
+       under the least crossover, 2.3 MHz) needs 0.7 µs or more, and the amplitude trim reads amp_hi
+       0.48 µs after each code change. A pole above 43 MHz needs 4 ns or less and lets through the
+       kick that now reaches 0.34 fC of the 0.5 fC allowed at fast through 200 ns.
+     - Not moved. The model carries the branch as its R and C instead, and the trim covers the 7 %
+       of bandwidth it takes. The comparator needs its own filter per use, or a kick-free input
+       stage, before its pole can move.
+   * - With the quiet pump enable the loop deck's operating point failed its gmin and source
+       stepping, and ngspice sat in its transient operating point for over ten minutes (typical).
+     - The pump's steering node vx and its follower's input start free while vctrl is held.
+     - The deck's initial conditions hold vx and the follower's input at vctrl as well. The
+       operating point then converges by dynamic gmin stepping in 4 s.

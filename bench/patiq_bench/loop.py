@@ -40,7 +40,8 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
     """The loop: core, reference through 100 ohm with 30 ps edges, outputs loaded with 50 fF.
 
     pump_en rises 1 ns in, before fb's first edge, so the PFD starts reset and no node of its
-    state is forced. One reference pulse at PROBE, while the PFD is still held reset, times the
+    state is forced. The pump's steering node and its follower's input start at vctrl: with
+    vctrl alone held, the operating point fails its gmin and source stepping. One reference pulse at PROBE, while the PFD is still held reset, times the
     reference's path to ref_buf. settle stays low, as in lock, so the tail filter is in place."""
     period = 1 / REFERENCE_HZ
     ref = (f"vref refsrc probe pulse(0 {vdd:g} {ref_start - 15e-12:.6e} 30p 30p {period / 2 - 30e-12:.6e} {period:.6e})"
@@ -63,7 +64,8 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
         " icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] osc_en settle pump_en preset vdd vss patiq_core",
         *(LOAD.format(name=name, node=f"out_{name}") for name in ("i", "q", "ib", "qb")),
         *(f"xlogic_{name} {name} vss cparasitic C=3f" for name in ("clk", "fbclk", "amp_hi", "vctrl_lo", "vctrl_hi")),
-        ".ic " + " ".join([f"v(vctrl)={vctrl:.5f}", *kicks]),
+        ".ic " + " ".join([f"v(vctrl)={vctrl:.5f}", f"v(xcore.xcp.vx)={vctrl:.5f}", f"v(xcore.xcp.vin)={vctrl:.5f}",
+                           *kicks]),
         ".options method=trap rshunt=1e9",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
     ]
