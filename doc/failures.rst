@@ -442,7 +442,7 @@ its fix. Figures come from schematic runs at the named corner.
        source off while the sink's 250 µA flows from vx, more than the follower's 180 µA tail, so it was
        not taken (reasoned, not simulated).
    * - The truthful pump gain broke the bandwidth rows. With the PFD and pump's effective gain (a
-       charge sweep, 0.83 to 0.93 of the DC current) and the window comparators' input filters on
+       charge sweep, 0.83 to 0.93 of the DC current at the sweep's first codes) and the window comparators' input filters on
        vctrl (93.6 kΩ and 2.13 pF at typical), the committed fits gave 2.96 to 5.83 MHz at typical and
        2.88 to 4.43 MHz at slow against 3.5 to 7 MHz (model, offline on the fits of the split varactor
        with the measured gain ratios).

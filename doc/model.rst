@@ -115,9 +115,28 @@ linear in time cancels. Each is followed by a cycle in phase. The charge of each
 pump's output current integrated over one period, and the gain is the least-squares slope of charge
 against error (``pumpgain.gain``). One transient at each of 0.35 V, vlo, vmid, vhi and 0.80 V gives
 the gain across the window, and each lock point takes it by linear interpolation in vctrl. The
-effective gain is 83 to 93 % of the DC current and falls toward both ends of the window. At the
-window's ends a straight line through vlo and vmid would miss it by 7 % (typical, 0.35 V), which is
-why the ends are measured.
+effective gain is 89 to 93 % of the DC current at vmid and falls to 76 to 81 % at 0.35 V (model
+bench at the three corners, schematic blocks). At the window's ends a straight line through vlo and
+vmid would miss it by 7 % (typical, 0.35 V), which is why the ends are measured.
+
+The figures of the sweep and of vctrl's load at each corner are given in the following table (bench
+``model``, trim codes 3, 7 and 0, schematic blocks). The fast run predates the quiet pump enable
+and the last 0.9 % of R.
+
+=========================  ========  ========  ========
+Figure                     typical   slow      fast
+=========================  ========  ========  ========
+DC current, µA             303.7     311.5     295.3
+gain at 0.35 V, µA         244.3     235.7     238.2
+gain at vlo, µA            267.3     262.1     260.8
+gain at vmid, µA           277.6     290.9     262.9
+gain at vhi, µA            267.5     282.8     253.8
+gain at 0.80 V, µA         263.2     274.5     249.1
+branch Rb, kΩ              93.6      105.2     83.2
+branch Cb, pF              2.13      2.33      1.92
+branch pole, MHz           0.80      0.65      0.99
+pump output and wire, fF   322       461       248
+=========================  ========  ========  ========
 
 The logic sets the pump trim from the tail code that the amplitude trim settled on. At the three
 sign-off corners the tail code carries the corner, because a slow corner needs more tail current for

@@ -22,7 +22,7 @@ BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 # With the split varactor bias, Kvco at one vctrl changes by about 10 % over the bands that
 # one corner can choose, so the band code needs no part in it. A tail code at or above a
 # step takes the next trim code. The codes centre the bandwidth on the PFD and pump's
-# effective gain, which is 83 to 92 % of the DC current and falls toward both ends of the
+# effective gain, which is 76 to 93 % of the DC current and falls toward both ends of the
 # window. At typical the lock points span 1.99 of the window's 2.0, so the typical code
 # and the filter's R together leave well under 1 % either way.
 DEFAULT_AMP_CODE = 8
