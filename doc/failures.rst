@@ -474,3 +474,14 @@ its fix. Figures come from schematic runs at the named corner.
      - The pump's steering node vx and its follower's input start free while vctrl is held.
      - The deck's initial conditions hold vx and the follower's input at vctrl as well. The
        operating point then converges by dynamic gmin stepping in 4 s.
+   * - Model against transistors on the 100 ps step (row ``model_agreement``, attempt 2 with the split
+       varactor): 31.4, 179.0 and 27.3 % at typical, slow and fast (bench ``loop``).
+     - One run was compared with the model, so the figure held the start-up. At slow the divider's
+       first period after its start was 178 ps long, and at typical and fast the pump's enable moved
+       vctrl in the first cycles. The model also took the pump's DC current and left out the
+       comparators' branch.
+     - The bench runs the lock run and an in-phase run side by side and compares their edge-by-edge
+       difference with the model on the effective gain and vctrl's whole load. It gives 2.64 % at
+       typical and 2.50 % at slow (bench ``loop``, schematic against model). A gain factor and an
+       extra lag fitted to the residual are 1.054 and 1.04 ns at typical, 1.024 and 2.01 ns at slow.
+       The fast corner was not run on this design.
