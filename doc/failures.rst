@@ -452,8 +452,8 @@ its fix. Figures come from schematic runs at the named corner.
      - The bias block's pump reference became a base of 16 units with weights of 1, 2.45 and 10 units,
        the trim codes 0, 3 and 7, and the filter's R 8.19 kΩ. The pump's current compresses above
        about 250 µA at slow (code 7 at 25 units gave 289 µA, not 328), which set the top weight.
-       The model bench then gives 3.517 to 6.929 MHz at typical and 3.701 to 5.590 MHz at slow (bench
-       ``model``, schematic blocks, model).
+       The model bench then gives 3.517 to 6.929 MHz at typical, 3.701 to 5.590 MHz at slow and 3.800
+       to 6.498 MHz at fast (bench ``model``, schematic blocks, model).
    * - A straight line through the gain at vlo and vmid put the gain at 0.35 V 7 % too high (228
        against 211.7 µA at typical, code 4).
      - The pump's gain falls faster below vlo than between vlo and vmid.
