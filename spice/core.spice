@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * core.spice: PATIQ PLL core, every analog block
 * ---------------------------------------------------------------------------
-.subckt patiq_core ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi
+.subckt patiq_core ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi phase_wide
 + band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]
 + icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]
 + osc_en settle pump_en preset vdd vss
@@ -14,6 +14,7 @@ xbias vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0]
 * phase detector, pump and filter
 xpfd ref fb pump_en up upb dn dnb vdd vss pfd
 xcp up upb dn dnb pump_en preset vmid vctrl ibias_cp vdd vss cp
+xwide upb dnb phase_wide vdd vss phase_wide
 xlf vctrl vss lf
 
 * oscillator and tank
@@ -50,6 +51,7 @@ xchi vctrl vhi clkb vctrl_hi vdd vss comp
 
 * wire loads
 xw_vctrl vctrl vss cparasitic C=10f
+xw_phase_wide phase_wide vss cparasitic C=5f
 xw_fb fb vss cparasitic C=5f
 xw_fbb fbb vss cparasitic C=3f
 xw_ref ref vss cparasitic C=5f

@@ -56,7 +56,7 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
         "vsettle settle 0 0",
         "vpreset preset 0 0",
         *core_codes(vdd, band, tail, icp),
-        "xcore ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi"
+        "xcore ref fb clk fbclk vctrl out_i out_q out_ib out_qb amp_hi vctrl_lo vctrl_hi phase_wide"
         " band[3] band[2] band[1] band[0] tail[4] tail[3] tail[2] tail[1] tail[0]"
         " icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] osc_en settle pump_en preset vdd vss patiq_core",
         *(LOAD.format(name=name, node=f"out_{name}") for name in ("i", "q", "ib", "qb")),
