@@ -424,3 +424,43 @@ its fix. Figures come from schematic runs at the named corner.
        the in-phase charge at slow to +3.1 fC. During a preset from 0 V the replica would then hold the
        source off while the sink's 250 µA flows from vx, more than the follower's 180 µA tail, so it was
        not taken (reasoned, not simulated).
+
+8 Corner crossings
+==================
+
+The failures below were met when each block's shortest bench was run once at the crossings of section 7
+of the blocks document (``make crossings``, schematic, before the pump's quiet enable).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - vmid sat 5.86 to 8.27 mV above 0.575 V at fast_hot (ff, 125 °C, 1.14 to 1.26 V) against the 5 mV
+       of the row ``vmid_centre`` (bench ``bias``).
+     - vbg reads 0.6048 V there against 0.5992 V at typical, and vmid is vbg times a resistor ratio. The
+       supply adds about 2.4 mV through the string's PMOS source.
+     - Listed (``vmid_fast_hot``). vmid spans −2.2 to +8.3 mV over the corners and crossings, which is
+       wider than the row allows, so the bandgap's spread must shrink first.
+   * - pump_current read 221.4 µA at slow_bcs against 225 µA (bench ``cp``).
+     - The bench's bias resistor at bcs gives 26.96 µA, and at ss, 125 °C and 1.14 V the pump's mirror
+       compresses to a ratio of 8.86. The bench scales Icp linearly to 25 µA.
+     - Listed (``pump_current_slow_bcs``). The cell belongs to the pump's own work.
+   * - pump_phase_charge was missed at every crossing, worst 21.99 ps at fast_hot (bench ``cp``).
+     - At 1.14 V and 125 °C the dn switch has little gate drive above vctrl 0.80 V, as at slow.
+     - Listed (``pump_charge_crossings``) beside the open row.
+   * - The pfd bench stopped at slow_cold with no operating point (gmin and source stepping failed, every
+       node NaN).
+     - The deck holds three TSPC stages and has no ``rshunt``, unlike every other deck that holds them.
+       At ss and −40 °C the floating dynamic nodes leak too little to give the matrix a DC path.
+     - See section 8.1.
+   * - The technique bench stopped at slow_cold with ⟨R_IN⟩ = −2.87 MΩ at tail code 9.
+     - The gates' in-phase loss passes through zero between codes 7 (+7.5 MΩ) and 11 (+2.3 MΩ), about
+       1e-4 of the tank's loss, and the budget refuses a negative value. The figures were computed
+       again from the run's own waveforms with the model's function.
+     - Listed (``technique_slow_cold``). The oscillator runs at every code from 5 to 31.
+   * - div2 and buffer printed no figure at slow_bcs.
+     - cml2cmos has too little gain at 4 GHz at ss, 125 °C and 1.14 V, as at slow.
+     - Listed (``buffer_slow_bcs``) with ``buffer_slow``. The cell is to be redesigned.

@@ -34,8 +34,8 @@ def test_missed_row_is_a_failure_with_its_worst_value():
     row, = rows_of(crossings.table([run]))
     assert row == ("``bias`` | fast_hot | vmid_centre (vdd=1.26) 8.272 mV (missed); "
                    "window_symmetry (vdd=1.26) 8.87e-05 mV | "
-                   "fails: signoff sim exit 1; missed vmid_centre | "
-                   "2026-12-23 00:49, 71976af, 0.1 min")
+                   "fails: missed vmid_centre | "
+                   "2026-12-23 00:49, 71976af, 8 s")
 
 
 def test_rows_met():
@@ -52,7 +52,7 @@ def test_figures_in_the_chosen_order_where_no_row_ran():
     row, = rows_of(crossings.table([run]))
     assert row == ("``comp`` | slow_cold | offset_lo_mv 0.001365; offset_mid_mv 0.00988; "
                    "offset_hi_mv -0.004945; decision_ns 7.705 | figures only | "
-                   "2026-12-23 00:47, 71976af, 0.7 min")
+                   "2026-12-23 00:47, 71976af, 44 s")
 
 
 def test_order_follows_the_runs():
@@ -69,8 +69,16 @@ def test_order_follows_the_runs():
 def test_crash_shows_as_failure_with_its_message():
     run = crossings.read_run(CASES / "div2" / "slow_bcs.json")
     row, = rows_of(crossings.table([run]))
-    assert ("| none | fails: signoff sim exit 1; the measure fb1, fb2 found nothing, and other "
+    assert ("| none | fails: the measure fb1, fb2 found nothing, and other "
             "figures rest on it; no figure printed |") in row
+
+
+def test_exit_alone_shows_as_failure(tmp_path):
+    record = json.loads((CASES / "bias" / "slow_cold.json").read_text())
+    record["exit"] = 2
+    (tmp_path / "slow_cold.json").write_text(json.dumps(record))
+    shutil.copy(CASES / "bias" / "slow_cold.log", tmp_path / "slow_cold.log")
+    assert crossings.read_run(tmp_path / "slow_cold.json")["problems"] == ["signoff sim exit 2"]
 
 
 def test_silent_bench_shows_as_failure():
@@ -83,9 +91,22 @@ def test_row_without_number_is_missed():
     assert rows[0]["value"] is None and not rows[0]["met"]
 
 
+def test_repeated_figure_keeps_its_range():
+    figures, rows, messages = crossings.parse_log("cp slow_cold: icp_ua=241.55, unity_hz=3.2481e+06..5.2162e+06\n")
+    assert figures["slow_cold"] == {"icp_ua": 241.55, "unity_hz": (3.2481e6, 5.2162e6)}
+    assert crossings.number(figures["slow_cold"]["unity_hz"]) == "3.248e+06..5.216e+06"
+
+
+def test_long_line_cut_short_keeps_its_figures():
+    figures, rows, messages = crossings.parse_log("pfd fast_hot: reset_ps=134.53, ir0=1.2564e-08 and 26 more\n")
+    assert figures["fast_hot"] == {"reset_ps": 134.53, "ir0": 1.2564e-08} and messages == []
+
+
 def test_garbled_figure_fails():
     with pytest.raises(CrossingError):
         crossings.parse_log("bandgap slow_cold: vbg_v=0.59728, start_us=nan\n")
+    with pytest.raises(CrossingError):
+        crossings.parse_log("cp slow_cold: unity_hz=3.2e6..\n")
 
 
 def test_garbled_record_fails(tmp_path):

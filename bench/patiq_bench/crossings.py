@@ -33,7 +33,8 @@ SHOWN = {
     "buffer": ["duty_i_pct", "duty_q_pct", "swing_v", "delay_ps"],
 }
 
-FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)\s*$")
+# signoff cuts a long line short with "and N more"
+FIGURES = re.compile(r"^(?P<bench>\w+) (?P<where>[^:]+): (?P<pairs>\w+=\S+(?:, \w+=\S+)*)(?: and \d+ more)?\s*$")
 MESSAGE = re.compile(r"^(?P<bench>\w+) (?P<where>[^:=]+): (?P<text>.*)$")
 ROW = re.compile(r"^row (?P<row>\w+), (?P<status>[^:]+): (?P<rest>.*)$")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -86,6 +87,14 @@ def run_one(bench, crossing):
 # Reading a run
 # ---------------------------------------------------------------------------
 
+def figure(name, value, line):
+    # a value printed several times in one run comes as its range, least..greatest
+    ends = value.split("..")
+    if len(ends) > 2 or not all(re.fullmatch(NUMBER, end) for end in ends):
+        raise CrossingError(f"figure {name}: no number in {line!r}")
+    return tuple(float(end) for end in ends) if len(ends) == 2 else float(value)
+
+
 def parse_log(text):
     figures, rows, messages = {}, [], []
     for line in text.splitlines():
@@ -110,9 +119,7 @@ def parse_log(text):
         if match:
             for pair in match["pairs"].split(", "):
                 name, value = pair.split("=", 1)
-                if not re.fullmatch(NUMBER, value):
-                    raise CrossingError(f"figure {name}: no number in {line!r}")
-                figures.setdefault(match["where"].strip(), {})[name] = float(value)
+                figures.setdefault(match["where"].strip(), {})[name] = figure(name, value, line)
             continue
         match = MESSAGE.match(line)
         if match:
@@ -136,15 +143,14 @@ def read_run(record_path):
     except OSError as error:
         raise CrossingError(f"{log}: {error}") from error
 
-    problems = []
-    if record["exit"] != 0:
-        problems.append(f"signoff sim exit {record['exit']}")
-    problems += messages
+    problems = list(messages)
     if not figures:
         problems.append("no figure printed")
     missed = [row["row"] for row in rows if not row["met"]]
     if missed:
         problems.append("missed " + ", ".join(missed))
+    if record["exit"] != 0 and not problems:
+        problems.append(f"signoff sim exit {record['exit']}")
     record.update(figures=figures, rows=rows, problems=problems)
     return record
 
@@ -154,6 +160,8 @@ def read_run(record_path):
 # ---------------------------------------------------------------------------
 
 def number(value):
+    if isinstance(value, tuple):
+        return "..".join(f"{end:.4g}" for end in value)
     return f"{value:.4g}"
 
 
@@ -172,6 +180,10 @@ def describe(run):
         values = next(iter(run["figures"].values()))
     names = [name for name in SHOWN.get(run["bench"], values) if name in values]
     return "; ".join(f"{name} {number(values[name])}" for name in names)
+
+
+def cpu_time(seconds):
+    return f"{seconds:.0f} s" if seconds < 60 else f"{seconds / 60:.1f} min"
 
 
 def result(run):
@@ -203,7 +215,7 @@ def table(runs):
             f"     - {run['crossing']}",
             f"     - {describe(run) or 'none'}",
             f"     - {result(run)}",
-            f"     - {run['date']}, {run['schematic']}, {run['cpu_s'] / 60:.1f} min",
+            f"     - {run['date']}, {run['schematic']}, {cpu_time(run['cpu_s'])}",
         ]
     lines += ["", END]
     return "\n".join(lines)
