@@ -73,7 +73,9 @@ xzbias2 vdd zibias2 0 rppd w=1e-6 l=115.8e-6
 xzpump2 zup2 zupb2 zdn2 zdnb2 vdd preset vmid zvctrl2 zibias2 vdd 0 cp
 vzhold2 zvctrl2 0 {vc}
 
-.options method=trap
+* rshunt gives the floating TSPC nodes a DC path; without it the operating
+* point fails at ss and -40 C
+.options rshunt=1e9 method=trap
 .control
 * first run: where fb_buf's edge falls (ref at tb = 0)
 tran 1p 10n
