@@ -56,7 +56,7 @@ meas tran fire_width_up trig v(up_up) val=$vhs rise=$index_s targ v(up_up) val=$
 meas tran silent_width_up trig v(up_up) val=$vhs rise=$before_s targ v(up_up) val=$vhs fall=$before_s
 meas tran phase_width_up trig v(up_up) val=$vhs rise=1 targ v(up_up) val=$vhs fall=1
 meas tran last_up when v(up_up)=$vhs fall=45
-meas tran release_up when v(wide_up)=$vhs fall=1
+meas tran release_up when v(wide_up)=$vhs fall=LAST
 let fire_up_ps = 1e12*fire_width_up
 let silent_up_ps = 1e12*silent_width_up
 let inphase_up_ps = 1e12*phase_width_up
@@ -72,7 +72,7 @@ meas tran fire_width_dn trig v(dn_dn) val=$vhs rise=$index_s targ v(dn_dn) val=$
 meas tran silent_width_dn trig v(dn_dn) val=$vhs rise=$before_s targ v(dn_dn) val=$vhs fall=$before_s
 meas tran phase_width_dn trig v(dn_dn) val=$vhs rise=1 targ v(dn_dn) val=$vhs fall=1
 meas tran last_dn when v(dn_dn)=$vhs fall=45
-meas tran release_dn when v(wide_dn)=$vhs fall=1
+meas tran release_dn when v(wide_dn)=$vhs fall=LAST
 let fire_dn_ps = 1e12*fire_width_dn
 let silent_dn_ps = 1e12*silent_width_dn
 let inphase_dn_ps = 1e12*phase_width_dn

@@ -36,6 +36,9 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
    * - ``pfd``
      - 56
      - 1
+   * - ``phase_wide``
+     - 11
+     - 1
    * - ``cp``
      - 49
      - 1
@@ -556,6 +559,63 @@ gain (``model/patiq/loopgain.py``, Kvco 270 to 460 MHz/V) keeps 3.6 to 6.6 MHz a
 within 15 % of 8 kΩ and C1 and C2 each within 20 % of nominal, in every combination. The rows
 ``filter_r``, ``filter_c1`` and ``filter_c2`` hold the filter inside that box. Taken one at a time, C1 below 15.5 pF or C2
 above 2.5 pF takes the margin under 55°.
+
+4.2 Wide-pulse detector
+-----------------------
+
+``xschem/phase_wide.sch`` (ports ``upb dnb phase_wide vdd vss``, 11 MOSFETs) raises ``phase_wide``
+when an up or dn pulse outlasts a set width, and holds it high long enough for the logic's clk to see
+it. It takes ``upb`` and ``dnb``, the two latch outputs of the PFD, so both sides get the same extra
+load. While either is low, a 4 µm PMOS connects the node ``ramp`` (50 fF of MIM) to vdd through
+R1 (rppd 0.5/9.5 µm, about 5 kΩ), and between pulses a series NMOS pair clears it. An inverter senses
+``ramp`` near vdd/2, so the firing width follows R1·C1 and the inverter's trip as a fraction of vdd,
+not a chain of gate delays. Its output turns on a 4 µm PMOS that charges ``hold`` (0.2 pF), which
+bleeds to ground through R2 (rppd 0.5/365 µm, about 190 kΩ). Two inverters drive ``phase_wide``
+from ``hold``. A pulse just over the width can give a flag of a few ns only, because C2 is then only
+part charged. The next wider pulse gives the full hold.
+
+The bench ``phase_wide`` (``bench/phase_wide.sp``) drives two PFDs, each loaded by its pump at 0.575 V
+and by a detector, from pulse sources through 100 Ω with 30 ps edges. In the up set fb's period is
+20 ps longer than ref's, so the up pulse grows by 20 ps a cycle from in phase, and the dn set does the
+same with ref slow. Both stop after 45 cycles. fire_ps is the width (at vdd/2 on up or dn) of the
+pulse during which ``phase_wide`` first rises, silent_ps the width of the pulse before it, and
+inphase_ps the first pulse of the run. The results are given in the following table, with the worse
+side in each row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - fire_ps, up and dn (row at most 900 ps)
+     - 635, 664
+     - 813, 855
+     - 503, 534
+   * - silent_ps, up and dn
+     - 615, 644
+     - 792, 835
+     - 483, 514
+   * - inphase_ps
+     - 291
+     - 413
+     - 214
+   * - margin_ps, silent_ps less inphase_ps (row at least 150 ps)
+     - 324
+     - 379
+     - 269
+   * - hold_ns after the last pulse (row at least 18 ns)
+     - 29.2
+     - 35.7
+     - 23.5
+
+The firing width spreads 1.6 times from fast to slow, against 1.49 for R1·C1 alone, because the kit's
+rppd and MIM both move ±10 % with the corner and the sense inverter's trip and the switches follow the
+transistors. The dn side fires 30 to 40 ps later than the up side, and the cause was not traced. With R1 at 11 µm the slow corner fired
+at 927 ps (dn), over the row. The logic samples ``phase_wide`` through two flip-flops on clk, so any
+hold over one clk cycle of 16 ns is seen. The plant of the logic bench models the detector at 700 ps
+with a 20 ns hold.
 
 5 Reference and bias
 ====================

@@ -232,6 +232,20 @@ its fix. Figures come from schematic runs at the named corner.
        and pull-down, and the NOR's 0.85 µm pull-down had been trimmed with that coupling in place.
      - MPE keeps a 1/0.5 µm inverter on its gate, and the NOR's pull-down was re-trimmed to 0.72 µm
        (−0.11 fC at 0.575 V and 3.91 ps at typical).
+   * - The wide-pulse detector fired at 927 ps on the dn side at slow, over the row's 900 ps (bench
+       ``phase_wide``, R1 11 µm).
+     - Sized from a side deck that drove ``upb`` straight from a source, where the sense inverter
+       tripped 653 ps into the pulse at typical. Behind the PFD, measured on up and dn, the same cell
+       fired at 696 and 732 ps (up, dn) at typical and 885 and 927 ps at slow.
+     - R1 shortened to 9.5 µm (855 ps at slow, 534 ps at fast).
+   * - The bench ``phase_wide`` stopped with a time step too small at 33 ns (vhold_dn's branch), with
+       a 4 ps step limit.
+     - Not traced. The same deck ran with a 1 ps first step and no step limit.
+     - The bench runs ``.tran 1p 230n``.
+   * - The detector's hold read −93.5 ns on the dn side at typical.
+     - A pulse just over the width part-charged C2 and gave a flag of 2 ns, and the bench took
+       phase_wide's first fall as the release.
+     - The bench takes the last fall.
 
 4 Reference and bias
 ====================

@@ -43,7 +43,8 @@ The ports are listed in the following table.
      - window comparators, high when vctrl is below vlo or above vhi
    * - phase_wide
      - in
-     - high for at least 20 ns after an up or dn pulse wider than about 700 ps
+     - from the cell ``phase_wide``: high for 23 to 36 ns after an up or dn pulse wider than 534 to
+       855 ps, by corner (the plant uses 700 ps and 20 ns)
    * - cfg_req, cfg_we, cfg_addr[3:0], cfg_wdata[7:0]
      - in
      - four-phase register port; all but cfg_req are stable while cfg_req is high
@@ -174,7 +175,9 @@ reset mode or rst_n. With auto-recalibration set, lol starts a cold start instea
 
 The mode is set by the control register. Track is normal operation. Hold turns the pump off
 and holds the PFD reset, freezes the codes, clears lock and masks lol. The filter then holds
-vctrl, which drifts with leakage. Back in track the lock test runs again and takes a new lock
+vctrl, which drifts with leakage. The pump's current legs keep running in hold, steered into its
+dummy branch, so the return to track moves vctrl by at most 1.21 mV (bench ``enable_kick``, worst
+of three corners, schematic). Back in track the lock test runs again and takes a new lock
 value once it passes, so the drift in hold never reads as a loss. A hold written during a cold
 start takes effect when the calibration ends. Reset turns the oscillator and the pump off,
 presets vctrl and clears lock, lol and every status bit. Leaving reset starts a cold start. With
@@ -281,7 +284,9 @@ The closed-loop bench (``bench/logic/closed_loop.py``, cocotb on Icarus) runs th
 behavioural plant of ``patiq.plant``. The plant steps the loop once a reference cycle: the
 tri-state PFD with its reset pulse, the pump, the filter, the varactor node's pole, the VCO from
 the fitted band curves at the varactor node's voltage, the dividers by 32 and 128, the
-comparators and the wide-pulse detector. Its cases are given in the following table.
+comparators and the wide-pulse detector. Each rise of pump_en moves the filter's voltages by the pump's measured
+enable kick, −1.21 mV with preset already low and −48.7 mV when preset falls with it (the worst of
+the bench ``enable_kick`` over three corners, schematic). Its cases are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -313,6 +318,10 @@ comparators and the wide-pulse detector. Its cases are given in the following ta
    * - modes_and_registers
      - every register, the handshake, hold with fast droop and relock without lol, reset mode,
        hold written during a cold start, manual codes
+   * - hold_then_track
+     - at each corner's fit: 5 µs of hold after lock with auto-recalibration set, then track, with
+       the pump's enable kick in the plant: relock, no lol, no cold start, codes kept, phase within
+       10 ps
    * - calibrate_cold_run_hot
      - calibration at −40 °C and a ramp to 125 °C at the fit's drift (no trip) and at 2 mV/K (a
        trip steps the band, no lol, vctrl inside the pump's window)
@@ -342,6 +351,6 @@ are the test fits in ``tests/cases/``, typed from the first-cut block figures, n
      - 1, 18
      - 9, 10
 
-The whole bench (115 checks, failures 0, unknown outputs 0) takes about 30 s. The function
+The whole bench (134 checks, failures 0, unknown outputs 0) takes about 21 s. The function
 ``cold_start(fit, folder)`` in ``patiq_bench.blocks`` runs the same cold start for the model bench
 and returns both times.

@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_plant.py: behavioural plant around the logic
 # ---------------------------------------------------------------------------
+import dataclasses
 import math
 from pathlib import Path
 
@@ -119,3 +120,25 @@ def test_settled_time_from_the_record():
     assert plant.settled(20e-12) == pytest.approx(2 * 4e-9)
     plant.history["error"][-1] = -10.5e-12
     assert plant.settled(10e-12) is None
+
+
+def test_enable_moves_vctrl_by_the_measured_kick():
+    from patiq.plant import ENABLE_KICK_V, RELEASE_KICK_V
+    # no edges reach the detector, so only the kick moves vctrl
+    plant = started()
+    plant.reference_on = False
+    held = Codes(band=4, tail=15, osc_en=False, preset=False)
+    plant.state = np.full(3, 0.5)
+    plant.step(held)
+    before = plant.vctrl
+    plant.step(dataclasses.replace(held, pump_en=True))
+    assert plant.vctrl - before == pytest.approx(ENABLE_KICK_V, rel=0.05)
+    plant.step(dataclasses.replace(held, pump_en=True))
+    assert plant.vctrl - before == pytest.approx(ENABLE_KICK_V, rel=0.05)
+
+    plant = started()
+    plant.reference_on = False
+    plant.step(dataclasses.replace(held, preset=True))
+    plant.step(dataclasses.replace(held, pump_en=True))
+    assert plant.vctrl - FIT.vmid_v == pytest.approx(RELEASE_KICK_V, rel=0.05)
+    assert RELEASE_KICK_V < 20 * ENABLE_KICK_V < 0

@@ -423,6 +423,36 @@ async def modes_and_registers(dut, checks):
 
 # ---- temperature after calibration ----
 # The second drift is large enough that the window must trip wherever the band lands.
+# ---- hold and back to track, the pump's enable kick in the plant ----
+@case
+async def hold_then_track(dut, checks):
+    for fit in fits():
+        name = f"hold_then_track_{fit.corner}"
+        loop = await cold_start(dut, fit)
+        await loop.wait(4 * US)
+        codes = (loop.outputs["band"], loop.outputs["tail"])
+        await access(dut, CONTROL, TRACK | RECAL)
+        held_at = loop.time
+        await access(dut, CONTROL, HOLD | RECAL)
+        await loop.wait(5 * US)
+        checks(name, "hold: pump off and lock cleared", loop.outputs["pump_en"] == 0 and loop.outputs["lock"] == 0)
+        back = loop.time
+        await access(dut, CONTROL, TRACK | RECAL)
+        await loop.until(lambda: loop.outputs["lock"] == 1, 20 * US)
+        again = loop.first("lock", 1, after=back)
+        checks(name, "relocks in track", again is not None,
+               f"{(again - back) / US:.2f} us" if again else "never")
+        await loop.wait(4 * US)
+        checks(name, "no lol", not loop.ever("lol", 1, after=held_at))
+        checks(name, "no cold start", loop.first("preset", 1, after=held_at) is None
+               and loop.first("settle", 1, after=held_at) is None)
+        checks(name, "codes kept", (loop.outputs["band"], loop.outputs["tail"]) == codes)
+        checks(name, "phase settled within 10 ps", settled(loop, 1 * US) < SETTLED_PS,
+               f"{settled(loop, 1 * US):.2f} ps")
+        await access(dut, CONTROL, TRACK)
+        await stop(loop)
+
+
 @case
 async def calibrate_cold_run_hot(dut, checks):
     fit = fits()[0]

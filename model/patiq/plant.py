@@ -19,6 +19,12 @@ FB_DIVIDE = 32
 FBCLK_DIVIDE = 128
 CLOCK_DIVIDE = 4
 
+# ---- pump enable ----
+# Worst moves of vctrl's cycle mean measured by the bench enable_kick over three corners: pump_en
+# rising with the legs already running, and preset falling as pump_en rises (the cold start).
+ENABLE_KICK_V = -1.21e-3
+RELEASE_KICK_V = -48.7e-3
+
 
 @dataclass
 class Codes:
@@ -79,6 +85,8 @@ class Plant:
         self.up = False
         self.dn = False
         self.pulse_start = 0.0
+        self.pumping = False
+        self.presetting = False
         self.wide = False
         self.wide_until = -1.0
         self.history = {"time": [], "error": [], "vctrl": [], "frequency": []}
@@ -170,6 +178,10 @@ class Plant:
         self.widen(pulses, start, end, events)
 
         # filter, or vctrl held at vmid
+        if codes.pump_en and not self.pumping:
+            self.state = self.state + (RELEASE_KICK_V if self.presetting else ENABLE_KICK_V)
+        self.pumping = codes.pump_en
+        self.presetting = codes.preset
         if codes.preset:
             self.state = np.full(3, fit.vmid_v)
         else:
