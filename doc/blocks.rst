@@ -1078,7 +1078,7 @@ given in the failures document, section 8.
      - ``pump_current_slow_bcs``
    * - ``cp``
      - every crossing
-     - pump_phase_charge 5.33 to 21.99 ps
+     - pump_phase_charge 5.43 to 21.50 ps
      - ``pump_charge_crossings``
    * - ``pfd``
      - slow_bcs

@@ -446,7 +446,8 @@ its fix. Figures come from schematic runs at the named corner.
 ==================
 
 The failures below were met when each block's shortest bench was run once at the crossings of section 7
-of the blocks document (``make crossings``, schematic, before the pump's quiet enable).
+of the blocks document (``make crossings``, schematic). The first sweep ran before the pump's quiet
+enable, and the pump's benches were run again after it.
 
 .. list-table::
    :header-rows: 1
@@ -465,7 +466,8 @@ of the blocks document (``make crossings``, schematic, before the pump's quiet e
      - The bench's bias resistor at bcs gives 26.96 µA, and at ss, 125 °C and 1.14 V the pump's mirror
        compresses to a ratio of 8.86. The bench scales Icp linearly to 25 µA.
      - Listed (``pump_current_slow_bcs``). The cell belongs to the pump's own work.
-   * - pump_phase_charge was missed at every crossing, worst 21.99 ps at fast_hot (bench ``cp``).
+   * - pump_phase_charge was missed at every crossing, worst 21.99 ps at fast_hot (bench ``cp``), and
+       21.50 ps with the quiet enable.
      - At 1.14 V and 125 °C the dn switch has little gate drive above vctrl 0.80 V, as at slow.
      - Listed (``pump_charge_crossings``) beside the open row.
    * - The pfd bench stopped at slow_cold with no operating point (gmin and source stepping failed, every

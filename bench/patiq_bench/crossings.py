@@ -59,6 +59,11 @@ def run_one(bench, crossing):
     command = ["signoff", "sim", CONFIG, bench, "--corner", crossing, "--out", str(folder),
                "-j", "1", "--samples", "0"]
 
+    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", "xschem"))
+    commit = git("rev-parse", "--short", "HEAD")
+    schematic = git("log", "-1", "--format=%h", "--", "xschem") + ("+" if dirty else "")
+    date = datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M")
+
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(log, "w") as stream:
@@ -67,16 +72,15 @@ def run_one(bench, crossing):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
 
-    dirty = bool(git("status", "--porcelain", "--untracked-files=no", "--", "xschem"))
     record = {
         "bench": bench,
         "crossing": crossing,
-        "date": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M"),
+        "date": date,
         "exit": status,
         "wall_s": round(wall, 1),
         "cpu_s": round(cpu, 1),
-        "commit": git("rev-parse", "--short", "HEAD"),
-        "schematic": git("log", "-1", "--format=%h", "--", "xschem") + ("+" if dirty else ""),
+        "commit": commit,
+        "schematic": schematic,
         "command": " ".join(command),
     }
     (OUT / bench / f"{crossing}.json").write_text(json.dumps(record, indent=1) + "\n")
