@@ -507,7 +507,8 @@ enable, and the pump's benches were run again after it.
        node NaN).
      - The deck holds three TSPC stages and has no ``rshunt``, unlike every other deck that holds them.
        At ss and −40 °C the floating dynamic nodes leak too little to give the matrix a DC path.
-     - See section 8.1.
+     - ``.options rshunt=1e9`` in the pfd deck, as in the other decks that hold TSPC stages. The bench
+       then runs at slow_cold (pfd_zero −2.39 ps, pfd_reset 173.3 ps, which is open at slow as well).
    * - The technique bench stopped at slow_cold with ⟨R_IN⟩ = −2.87 MΩ at tail code 9.
      - The gates' in-phase loss passes through zero between codes 7 (+7.5 MΩ) and 11 (+2.3 MΩ), about
        1e-4 of the tank's loss, and the budget refuses a negative value. The figures were computed

@@ -131,11 +131,18 @@ def test_missing_log_fails(tmp_path):
         crossings.read_run(tmp_path / "slow_cold.json")
 
 
-def test_bench_not_run_fails(tmp_path):
+def test_bench_not_run_shows_as_failure(tmp_path):
     shutil.copytree(CASES / "bias", tmp_path / "bias")
-    assert len(crossings.collect(tmp_path, ["bias"], ["slow_cold", "fast_hot"])) == 2
+    runs = crossings.collect(tmp_path, ["bias", "lf"], ["slow_cold", "fast_hot"])
+    assert [run["problems"] for run in runs[2:]] == [["not run"], ["not run"]]
+    assert rows_of(crossings.table(runs[2:3])) == ["``lf`` | slow_cold | none | fails: not run | none"]
+
+
+def test_log_without_record_fails(tmp_path):
+    (tmp_path / "lf").mkdir()
+    shutil.copy(CASES / "bias" / "slow_cold.log", tmp_path / "lf" / "slow_cold.log")
     with pytest.raises(CrossingError):
-        crossings.collect(tmp_path, ["bias", "lf"], ["slow_cold", "fast_hot"])
+        crossings.collect(tmp_path, ["lf"], ["slow_cold"])
 
 
 # ---------------------------------------------------------------------------

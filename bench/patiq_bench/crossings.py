@@ -23,7 +23,7 @@ CROSSINGS = ["slow_cold", "fast_hot", "fast_wcs", "slow_bcs"]
 # shortest bench of each block, roughly shortest first
 BENCHES = [
     "bandgap", "bias", "lf", "vco_node", "tspc", "div2", "buffer",
-    "comp_kick", "comp", "vco_peak", "cp", "enable_kick", "technique", "pfd",
+    "comp_kick", "comp", "vco_peak", "cp", "enable_kick", "technique", "pfd", "phase_wide",
 ]
 
 # figures shown for a bench whose rows are left out or that has none
@@ -186,6 +186,12 @@ def describe(run):
     return "; ".join(f"{name} {number(values[name])}" for name in names)
 
 
+def run_column(run):
+    if run["exit"] is None:
+        return "none"
+    return f"{run['date']}, {run['schematic']}, {cpu_time(run['cpu_s'])}"
+
+
 def cpu_time(seconds):
     return f"{seconds:.0f} s" if seconds < 60 else f"{seconds / 60:.1f} min"
 
@@ -219,7 +225,7 @@ def table(runs):
             f"     - {run['crossing']}",
             f"     - {describe(run) or 'none'}",
             f"     - {result(run)}",
-            f"     - {run['date']}, {run['schematic']}, {cpu_time(run['cpu_s'])}",
+            f"     - {run_column(run)}",
         ]
     lines += ["", END]
     return "\n".join(lines)
@@ -234,8 +240,21 @@ def write_table(document, runs):
     document.write_text(head + table(runs) + tail)
 
 
+def not_run(bench, crossing):
+    return {"bench": bench, "crossing": crossing, "date": "not run", "exit": None, "cpu_s": 0.0,
+            "schematic": "", "figures": {}, "rows": [], "problems": ["not run"]}
+
+
 def collect(folder, benches, crossings):
-    return [read_run(Path(folder) / bench / f"{crossing}.json") for bench in benches for crossing in crossings]
+    runs = []
+    for bench in benches:
+        for crossing in crossings:
+            record = Path(folder) / bench / f"{crossing}.json"
+            if not record.exists() and not record.with_suffix(".log").exists():
+                runs.append(not_run(bench, crossing))
+            else:
+                runs.append(read_run(record))
+    return runs
 
 
 # ---------------------------------------------------------------------------
