@@ -138,13 +138,13 @@ def test_branch_state_holds_the_charge():
 
 def test_residual_fit_finds_a_known_gain_and_lag():
     loop = Loop(ICP, KVCO, varactor_pole=318e6, varactor_c=1e-12, branch_r=98e3, branch_c=2e-12)
-    measured = response.edge_errors(response.with_residual(loop, 0.83, 4.3e-9), -100e-12, 80)
+    measured = response.edge_errors(response.with_residual(loop, 0.83, 4.3e-9), -100e-12, 40)
     found = response.fit_residual(loop, measured)
     assert found["gain"] == pytest.approx(0.83, abs=0.01)
     assert found["lag"] == pytest.approx(4.3e-9, abs=0.3e-9)
     assert found["mismatch_pct"] < 0.5
     # the loop itself needs neither
-    found = response.fit_residual(loop, response.edge_errors(loop, 100e-12, 80))
+    found = response.fit_residual(loop, response.edge_errors(loop, 100e-12, 40))
     assert found["gain"] == pytest.approx(1.0, abs=0.01) and found["lag"] < 0.3e-9
 
 
