@@ -401,8 +401,9 @@ given in the following table with what covers each.
      - Two runs alike except for the 100 ps initial error (the lock run and one started in phase), on
        two cores. The step response is their edge-by-edge difference, compared with the sampled
        model's edges, so start-up and enable transients cancel.
-     - Bench ``loop`` (two-run superposition, row ``model_agreement``), with tests in ``tests/`` of a
-       synthetic pair whose common transient must cancel and of records that do not match.
+     - Bench ``loop`` (two-run superposition, row ``model_agreement``), with the tests
+       ``test_common_transient_cancels``, ``test_unequal_records_fail`` and ``test_missing_edge_fails``
+       of ``patiq.lockmeas``.
    * - K2
      - The transistor loop had less gain and one more lag than the model. After a 100 ps step at slow
        the transistors trailed the model by 13 to 17 % of the step, and a fit needed 0.83 of the
@@ -412,7 +413,9 @@ given in the following table with what covers each.
      - The model takes the PFD and pump's effective gain from a block bench (charge a reference cycle
        against phase error at the lock vctrl, slope by least squares) and vctrl's whole capacitance
        from the core. The bandwidth and margin rows use the same gain.
-     - The PFD-pump effective-gain bench and the model bench's bandwidth and margin rows.
+     - ``blocks.pump_gain`` (a charge sweep at five vctrl levels, used by the benches ``model``,
+       ``loop`` and ``gain``) with the tests of ``patiq.pumpgain`` (a known line, a swapped sign,
+       garbled input), and the model bench's bandwidth and margin rows.
    * - K3
      - Enabling the pump kicked the oscillator. Within two cycles of pump_en rising, vctrl's mean fell
        by 33 to 76 mV, 30 to 50 MHz of oscillator, and every return from hold to track did the same.
@@ -485,15 +488,18 @@ given in the following table with what covers each.
      - serious
      - The loop's gain is budgeted on the effective gain, and the pump trim's codes or R are re-centred
        so that the bandwidth rows stay met. The gain bench runs at vlo, vmid and vhi.
-     - The PFD-pump effective-gain bench and the rows ``bandwidth_low`` and ``bandwidth_high``.
+     - The pump trim on the effective gain (codes 0, 3 and 7, filter R 8.19 kΩ), the rows
+       ``bandwidth_low`` and ``bandwidth_high`` of bench ``model`` and ``lock_bandwidth`` of bench
+       ``gain``. The gain between the sweep's levels is open (``pump_gain_levels``).
    * - P2
      - The window comparators load vctrl through 98 kΩ in series with 2 pF, a pole at 0.81 MHz between
        the filter's zero and the crossover. Leaving it out moves the bandwidth by 7.5 to 8 %.
      - serious
      - The model carries the branch as an R and a C fitted from vctrl's admittance at two frequencies,
        and the comparators' input pole moves at least a decade from the crossover.
-     - The comparators' RC branch in the model (``patiq.loopgain``) and the model bench's bandwidth and
-       margin rows.
+     - The comparators' RC branch in the model (``patiq.loopgain``, fitted by ``blocks.vctrl_load``)
+       and the model bench's bandwidth and margin rows. The pole has not moved, because the cell also
+       serves the amplitude comparator (``comp_input_pole`` in ``signoff/pending``).
    * - P3
      - The converter's delay budget of K7 holds for NMOS only. The final stage's PMOS alone moves the
        rising edge 0.55 to 0.61 ps, about 1.1 to 1.2° of I-to-Q skew.
@@ -507,7 +513,8 @@ given in the following table with what covers each.
      - moderate
      - A fixed number of reference edges, each run stopped at its own first edge plus that many periods
        and a half, and edges paired by index.
-     - Bench ``loop``, with tests in ``tests/`` of the pairing by index.
+     - Bench ``loop``, with the tests ``test_records_a_cycle_apart_fail`` and
+       ``test_unequal_records_fail`` of the pairing by index.
    * - P5
      - A second loop run per corner takes CI from 349 to about 407 CPU minutes, past its aim.
      - moderate

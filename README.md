@@ -49,6 +49,7 @@ The pins of the analog core (`spice/core.spice`) are given in the following tabl
 | out_i, out_q, out_ib, out_qb | out | quadrature outputs to the samplers |
 | amp_hi | out | amplitude comparator, high when the peak detector is above the amp target |
 | vctrl_lo, vctrl_hi | out | window comparators, high when vctrl is below vlo or above vhi |
+| phase_wide | out | wide-pulse detector beside the PFD, high for at least one logic clock after an up or dn pulse wider than its set width |
 | band[3:0] | in | capacitor bank code, band 0 is the highest frequency |
 | tail[4:0] | in | tail DAC code |
 | icp[2:0] | in | pump current code |
@@ -67,7 +68,7 @@ sequence are described in `doc/logic.rst`.
 | clk, rst_n | in | logic clock from the core; reset, asserted asynchronously |
 | fbclk | in | count clock from the core, counted in its own domain |
 | amp_hi, vctrl_lo, vctrl_hi | in | comparator outputs of the core |
-| phase_wide | in | high after an up or dn pulse wider than about 700 ps |
+| phase_wide | in | wide-pulse detector of the core, which restarts the lock test |
 | cfg_req, cfg_we, cfg_addr[3:0], cfg_wdata[7:0] | in | four-phase register port |
 | cfg_ack, cfg_rdata[7:0] | out | handshake answer and read data |
 | band[3:0], tail[4:0], icp[2:0], amp[3:0] | out | codes to the core |
@@ -131,18 +132,22 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Oscillator phase noise at 1 MHz from 8.0 GHz | – | −114.3 | – | ≤ −102 | dBc/Hz | `vco_pn` | estimate |
 | Tail share below the total at 1 MHz | – | 11.17 | – | stretch: ≥ 6 | dB | `vco_pn` | estimate |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 9.83 | – | – | ≤ 3 | ° | `quad` | schematic |
-| Reference spur at 8 GHz | −82.3 | −91.5 | −83.2 | ≤ −42 | dBc | `pump` | schematic |
-| PFD zero-charge offset at the buffered inputs | +0.84 | +0.86 | +1.60 | within ±5 (own row) | ps | `pfd` | schematic |
+| Reference spur at 8 GHz | −73.0 | −66.7 | −91.6 | ≤ −42 | dBc | `pump` | schematic |
+| PFD zero-charge offset at the buffered inputs | +0.45 | +0.50 | +1.00 | within ±5 (own row) | ps | `pfd` | schematic |
 | PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
 | Pump current | 252.7 | 235.8 | 261.0 | 225 to 275 (own row) | µA | `cp` | schematic |
-| Pump charge in phase over the window, worst, in ps of Icp (pending) | 4.39 | 16.3 | 5.22 | ≤ 3 (own row) | ps | `cp` | schematic |
-| Loop bandwidth over every lockable band, least | 3.623 | 3.509 | 3.955 | ≥ 3.5 | MHz | `model` | model |
-| Loop bandwidth over every lockable band, greatest | 6.942 | 5.426 | 6.387 | ≤ 7 | MHz | `model` | model |
-| Least phase margin | 61.47 | 61.99 | 61.39 | ≥ 55 | ° | `model` | model |
-| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.378 | – | – | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
-| Cold start to lock | 31.8 | 31.0 | 31.0 | ≤ 40 | µs | `model` | model with the logic's RTL |
+| vctrl's move across the pump's enable, PFD inputs in phase | 0.94 | 0.82 | 1.21 | ≤ 5 (own row) | mV | `enable_kick` | schematic |
+| Wide-pulse detector, narrowest pulse that fires it | 664 | 855 | 534 | ≤ 900 (own row) | ps | `phase_wide` | schematic |
+| Wide-pulse detector, margin of its width over the in-phase pulse | 324 | 379 | 269 | ≥ 150 (own row) | ps | `phase_wide` | schematic |
+| Wide-pulse detector, hold of its output after a wide pulse | 29.2 | 35.7 | 23.5 | ≥ 18 (own row) | ns | `phase_wide` | schematic |
+| Pump charge in phase over the window, worst, in ps of Icp (pending) | 3.91 | 16.13 | 4.61 | ≤ 3 (own row) | ps | `cp` | schematic |
+| Loop bandwidth over every lockable band, least | 3.517 | 3.701 | 3.800 | ≥ 3.5 | MHz | `model` | model |
+| Loop bandwidth over every lockable band, greatest | 6.929 | 5.590 | 6.498 | ≤ 7 | MHz | `model` | model |
+| Least phase margin | 59.69 | 59.17 | 60.39 | ≥ 55 | ° | `model` | model |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | – | – | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
+| Cold start to lock | 31.76 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | – | 0.85 ± 6.4 | – | within ±10 (own row) | mV | `comp` | schematic |
-| Logic bench, failed checks of 116 | 0 | – | – | 0 | | `logic` | RTL around the plant |
+| Logic bench, failed checks of 134 | 0 | – | – | 0 | | `logic` | RTL around the plant |
 | Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
 | Whole CI (`.ci/run`), wall time, from the previous design's run | 61 | – | – | aim 30 | min | CI | 8-core machine |
 | Whole CI (`.ci/run`), CPU time, from the previous design's run | 349 | – | – | | min | CI | 8-core machine |
@@ -186,14 +191,17 @@ own rows are given in the following table.
 
 | Bench | Source | Figures | Own rows |
 |---|---|---|---|
-| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, power_mw, step_mismatch_pct, mosfets, steps, sim_ns, cpu_s | |
+| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, power_mw, step_mismatch_pct, residual_gain, residual_lag_ns, mosfets, cpu_s | |
 | `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms | |
+| `gain` | `bench/patiq_bench/gain.py` | effective pump gain and bandwidth at the nominal lock point | lock_bandwidth |
 | `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
 | `technique` | `bench/patiq_bench/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt, noise by source, full_scale_mv, reserve_codes | tail_reach, tail_reserve |
 | `vco_pn` | `bench/patiq_bench/vco_pn.py` | pn_1mhz_dbc, tail_margin_db, terms by source | |
 | `pump` | `bench/patiq_bench/pump.py` | spur_dbc, static_offset_ps, kvco_mhz_per_v | |
 | `logic` | `bench/patiq_bench/logic.py` | failures, unknown_outputs | |
 | `pfd` | `bench/pfd.sp` | reset_ps, zero_offset_ps, pulse widths | pfd_reset, pfd_zero |
+| `enable_kick` | `bench/enable_kick.sp` | vctrl's move across the pump's enable | pump_enable_kick |
+| `phase_wide` | `bench/phase_wide.sp` | firing width, margin and hold of the wide-pulse detector | phase_wide_fire, phase_wide_silent, phase_wide_hold |
 | `cp` | `bench/cp.sp` | icp_ua, mismatch_pct, leak_na, preset_error_mv, replica_pm_deg, charge_in_phase_ps | preset_vmid, pump_match, pump_current, pump_replica_margin, pump_phase_charge |
 | `vco_node` | `bench/vco_node.sp` | varactor_pole_mhz, tail filter corner and settling | varactor_pole, tail_filter, tail_bypass_settle, varactor_bias_settle |
 | `bandgap`, `bias` | `bench/bandgap.sp`, `bench/bias.sp` | vbg_v, start_us, vmid, vlo, vhi | bandgap_low_supply, bandgap_start, vmid_centre, window_symmetry |
@@ -202,18 +210,30 @@ own rows are given in the following table.
 | `quad`, `div2`, `buffer` | `bench/` | error_deg, divider and buffer figures | |
 
 The loop bench measures what the loop needs at its corner (tail code, band and vctrl at 32 × 250 MHz,
-pump trim and current, filter, varactor node), takes its run length from the sampled-data model's
-settling to within 5 ps plus the 20-cycle hold window, then runs the whole transistor deck at 2.5 ps
-steps. The deck starts with pump_en low, which holds the PFD reset, and releases it at 1 ns. One
-reference pulse before the release times the reference's path to the PFD's buffer, and the first counted
-reference edge is then placed 100 ps behind fb's first edge at the PFD's buffered inputs. The reference
-enters through 100 Ω with 30 ps edges, and each output carries a 50 fF cap_cmim. The transient is
-noiseless, so its phase error is a settling figure, not random jitter.
+pump trim, the PFD and pump's effective gain at the lock point, filter, varactor node and vctrl's whole
+load), then runs two transistor decks side by side, alike in every respect except the initial error. The
+lock run starts with the first counted reference edge 100 ps behind fb's first edge at the PFD's buffered
+inputs and lasts until the sampled-data model has settled to within 5 ps, plus the 20-cycle hold window.
+It gives the lock, hold and power figures. The in-phase run starts with no error and stops at the model's
+settling. Both runs stop after a count of reference edges fixed in advance, and their edges are paired by
+index. The step response is the two runs' edge-by-edge difference, so the divider's start-up and the
+pump's enable are common to both and cancel. `step_mismatch_pct` is the worst difference between that
+response and the sampled model's, as a share of the step, and the bench also prints the gain factor and
+extra lag that fit the model to it. Both decks run at 2.5 ps steps, start with pump_en low, which holds
+the PFD reset, and release it at 1 ns. The reference enters through 100 Ω with 30 ps edges, and each
+output carries a 50 fF cap_cmim. The transients are noiseless, so their phase error is a settling figure,
+not random jitter.
+
+The model's pump gain is the charge that the PFD and pump deliver per unit phase error, from one
+transient a vctrl level that steps through −100 to +100 ps of error (`blocks.pump_gain`), at 0.35 V, vlo,
+vmid, vhi and 0.80 V. The window comparators' input filters load vctrl as a series R and C, which the
+model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
 Three faults are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
 row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
 `band_overlap` (−0.20 steps at typical with the fault). The pump's reference mirror at half width is
-aimed at the row `bandwidth_low` of the model bench.
+aimed at the own row `lock_bandwidth` of the bench `gain`, the shortest bench that computes the model's
+bandwidth (3.445 MHz at fast with the fault, against 3.5 MHz).
 
 ## 7 Documents
 
