@@ -19,6 +19,8 @@ rfb0 fb0_src fb0 100
 xdet0 ref0 fb0 en up0 upb0 dn0 dnb0 vdd_pfd 0 pfd
 xrbias0 vdd ibias0 0 rppd w=1e-6 l=115.8e-6
 xpump0 up0 upb0 dn0 dnb0 vdd preset vmid vctrl0 ibias0 vdd 0 cp
+xwide0 upb0 dnb0 wide0 vdd 0 phase_wide
+cwide0 wide0 0 5f
 vhold0 vctrl0 0 0.575
 vref1 ref1_src 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
 rref1 ref1_src ref1 100
@@ -27,6 +29,8 @@ rfb1 fb1_src fb1 100
 xdet1 ref1 fb1 en up1 upb1 dn1 dnb1 vdd 0 pfd
 xrbias1 vdd ibias1 0 rppd w=1e-6 l=115.8e-6
 xpump1 up1 upb1 dn1 dnb1 vdd preset vmid vctrl1 ibias1 vdd 0 cp
+xwide1 upb1 dnb1 wide1 vdd 0 phase_wide
+cwide1 wide1 0 5f
 vhold1 vctrl1 0 0.575
 vref2 ref2_src 0 pulse(0 {vdd} 1.2n {edge} {edge} {period/2-edge} {period})
 rref2 ref2_src ref2 100
@@ -35,6 +39,8 @@ rfb2 fb2_src fb2 100
 xdet2 ref2 fb2 en up2 upb2 dn2 dnb2 vdd 0 pfd
 xrbias2 vdd ibias2 0 rppd w=1e-6 l=115.8e-6
 xpump2 up2 upb2 dn2 dnb2 vdd preset vmid vctrl2 ibias2 vdd 0 cp
+xwide2 upb2 dnb2 wide2 vdd 0 phase_wide
+cwide2 wide2 0 5f
 vhold2 vctrl2 0 0.575
 
 * ---- part 2: fb from a TSPC stage, ref at -20, 0 and +20 ps ----
@@ -49,6 +55,8 @@ czr0 zref0 0 5f
 xz0 zref0 zfb0 en zup0 zupb0 zdn0 zdnb0 vdd 0 pfd
 xzbias0 vdd zibias0 0 rppd w=1e-6 l=115.8e-6
 xzpump0 zup0 zupb0 zdn0 zdnb0 vdd preset vmid zvctrl0 zibias0 vdd 0 cp
+xzwide0 zupb0 zdnb0 zwide0 vdd 0 phase_wide
+czwide0 zwide0 0 5f
 vzhold0 zvctrl0 0 {vc}
 vclk1 clk1_src 0 pulse(0 {vdd} 0.5n 25p 25p {1n-25p} 2n)
 rclk1 clk1_src clk1 100
@@ -60,6 +68,8 @@ czr1 zref1 0 5f
 xz1 zref1 zfb1 en zup1 zupb1 zdn1 zdnb1 vdd 0 pfd
 xzbias1 vdd zibias1 0 rppd w=1e-6 l=115.8e-6
 xzpump1 zup1 zupb1 zdn1 zdnb1 vdd preset vmid zvctrl1 zibias1 vdd 0 cp
+xzwide1 zupb1 zdnb1 zwide1 vdd 0 phase_wide
+czwide1 zwide1 0 5f
 vzhold1 zvctrl1 0 {vc}
 vclk2 clk2_src 0 pulse(0 {vdd} 0.5n 25p 25p {1n-25p} 2n)
 rclk2 clk2_src clk2 100
@@ -71,6 +81,8 @@ czr2 zref2 0 5f
 xz2 zref2 zfb2 en zup2 zupb2 zdn2 zdnb2 vdd 0 pfd
 xzbias2 vdd zibias2 0 rppd w=1e-6 l=115.8e-6
 xzpump2 zup2 zupb2 zdn2 zdnb2 vdd preset vmid zvctrl2 zibias2 vdd 0 cp
+xzwide2 zupb2 zdnb2 zwide2 vdd 0 phase_wide
+czwide2 zwide2 0 5f
 vzhold2 zvctrl2 0 {vc}
 
 * rshunt gives the floating TSPC nodes a DC path; without it the operating

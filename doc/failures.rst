@@ -495,10 +495,11 @@ its fix. Figures come from schematic runs at the named corner.
        vctrl in the first cycles. The model also took the pump's DC current and left out the
        comparators' branch.
      - The bench runs the lock run and an in-phase run side by side and compares their edge-by-edge
-       difference with the model on the effective gain and vctrl's whole load. It gives 2.64 % at
-       typical and 2.50 % at slow (bench ``loop``, schematic against model). A gain factor and an
-       extra lag fitted to the residual are 1.054 and 1.04 ns at typical, 1.024 and 2.01 ns at slow.
-       The fast corner was not run on this design.
+       difference with the model on the effective gain and vctrl's whole load. On the design with the
+       quiet enable and the wide-pulse detector it gives 2.29, 2.75 and 5.27 % at typical, slow and
+       fast (bench ``loop``, schematic against model, all three corners in one run). A gain factor and
+       an extra lag fitted to the residual are 1.047 and 1.02 ns at typical, 1.028 and 2.08 ns at
+       slow, 1.109 and 1.83 ns at fast.
 
 8 Corner crossings
 ==================

@@ -2,7 +2,6 @@
 # crossings.py: short benches at the corner crossings
 # ---------------------------------------------------------------------------
 import argparse
-import csv
 import datetime
 import json
 import re

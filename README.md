@@ -11,9 +11,9 @@ the amplitude at each corner.
 
 Every analog block is a transistor-level schematic with estimated wire loads, and the kit's model computes
 every junction from the device geometry. Nothing has been laid out or extracted yet. The closed loop on
-transistors locks at every corner. The model's agreement with the transistors, the PFD's reset pulse, the
-pump's charge in phase and the quadrature error are still missed, and the drawn divider, the logic's flow
-and the CML-to-CMOS buffer's redesign are not done. Every open item is listed with its reason in
+transistors locks at every corner, and the phase-domain model follows its response to a phase step
+there. The PFD's reset pulse, the pump's charge in phase and the quadrature error are still missed, and
+the drawn divider, the logic's flow and the CML-to-CMOS buffer's redesign are not done. Every open item is listed with its reason in
 `signoff/pending`.
 
 ## 1 Block diagram
@@ -108,18 +108,24 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles | 6.16 | 2.32 | 1.11 | ≤ 10 | ps | `loop` | schematic |
-| Mean error over the hold window | 5.35 | −1.49 | 0.06 | | ps | `loop` | schematic |
-| Drift over the hold window | −0.067 | +0.068 | −0.087 | | ps a cycle | `loop` | schematic |
-| Model against transistors on the 100 ps step (pending) | 31.4 | 179.0 | 27.3 | ≤ 20 | % | `loop` | model and schematic |
-| Power in lock, outputs loaded, logic not included | 14.93 | – | – | ≤ 36 | mW | `loop` | schematic |
-| Loop deck, simulated time | 400 | 480 | 400 | | ns | `loop` | schematic |
-| Loop deck, time steps | 161,240 | 193,560 | 161,250 | | | `loop` | schematic |
-| Loop deck, CPU time | 17.8 | 20.8 | 19.2 | 30 a corner | min | `loop` | schematic |
-| Lock point: band, pump code | 5, 4 | – | – | | | `loop` | schematic |
-| Lock point: vctrl | 0.501 | – | – | | V | `loop` | schematic |
-| Lock point: Kvco | 472 | – | – | | MHz/V | `loop` | schematic |
-| Lock point: pump current | 257.3 | – | – | | µA | `loop` | schematic |
+| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles | 9.46 | 4.77 | 5.02 | ≤ 10 | ps | `loop` | schematic |
+| Mean error over the hold window | 8.74 | 4.19 | 4.12 | | ps | `loop` | schematic |
+| Drift over the hold window | −0.059 | +0.049 | −0.071 | | ps a cycle | `loop` | schematic |
+| Model against transistors on the 100 ps step, worst edge | 2.29 | 2.75 | 5.27 | ≤ 20 | % | `loop` | model and schematic |
+| Residual of that step fitted in the model's structure: share of the model's gain | 1.047 | 1.028 | 1.109 | | | `loop` | model and schematic |
+| Residual of that step fitted in the model's structure: extra lag | 1.02 | 2.08 | 1.83 | | ns | `loop` | model and schematic |
+| Power in lock, outputs loaded, logic not included | 15.05 | 14.68 | 16.97 | ≤ 36 | mW | `loop` | schematic |
+| Loop decks, simulated time, lock run and in-phase run | 384, 304 | 459, 379 | 392, 312 | | ns | `loop` | schematic |
+| Loop decks, time steps, lock run and in-phase run | 154,739, 122,459 | 185,189, 152,957 | 157,922, 125,636 | | | `loop` | schematic |
+| Loop decks, ngspice analysis time, lock run and in-phase run | 27.0, 20.9 | 29.5, 26.4 | 26.7, 22.5 | lock run 30 a corner | min | `loop` | schematic |
+| Loop bench, CPU time of both decks and the corner's measurements | 47.5 | 55.7 | 49.0 | | min | `loop` | schematic |
+| Lock point: band, pump code | 5, 3 | 1, 7 | 10, 0 | | | `loop` | schematic |
+| Lock point: vctrl | 0.501 | 0.471 | 0.588 | | V | `loop` | schematic |
+| Lock point: Kvco | 472 | 339 | 510 | | MHz/V | `loop` | schematic |
+| Lock point: pump's DC current, up leg | 303.7 | 311.5 | 295.3 | | µA | `loop` | schematic |
+| Lock point: effective PFD-pump gain, slope of charge against phase error | 278.5 | 280.1 | 261.4 | | µA | `loop` | schematic |
+| Lock point: comparators' branch on vctrl, R and C | 93.6, 2.13 | 105.2, 2.33 | 83.2, 1.92 | | kΩ, pF | `loop` | schematic |
+| Lock point: phase margin in the model (its bandwidth is the row of `gain`) | 59.5 | 59.0 | 61.6 | | ° | `loop` | model |
 | VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.285 to 8.522 | 7.005 to 8.181 | 7.595 to 8.847 | covers 7.68 to 8.0 | GHz | `vco` | schematic |
 | Least overlap of adjacent bands | 1.32 | 0.69 | 1.69 | ≥ 0.25 | steps | `vco` | schematic |
 | Locked-vctrl drift from −40 to 125 °C | 74.4 | 63.0 | 64.1 | ≤ 80 (own row) | mV | `vco` | schematic |
@@ -133,7 +139,7 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Tail share below the total at 1 MHz | – | 11.17 | – | stretch: ≥ 6 | dB | `vco_pn` | estimate |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 9.83 | – | – | ≤ 3 | ° | `quad` | schematic |
 | Reference spur at 8 GHz | −73.0 | −66.7 | −91.6 | ≤ −42 | dBc | `pump` | schematic |
-| PFD zero-charge offset at the buffered inputs | +0.45 | +0.50 | +1.00 | within ±5 (own row) | ps | `pfd` | schematic |
+| PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +2.71 | +3.66 | +2.67 | within ±5 (own row) | ps | `pfd` | schematic |
 | PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
 | Pump current | 252.7 | 235.8 | 261.0 | 225 to 275 (own row) | µA | `cp` | schematic |
 | vctrl's move across the pump's enable, PFD inputs in phase | 0.94 | 0.82 | 1.21 | ≤ 5 (own row) | mV | `enable_kick` | schematic |
@@ -143,6 +149,7 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Pump charge in phase over the window, worst, in ps of Icp (pending) | 3.91 | 16.13 | 4.61 | ≤ 3 (own row) | ps | `cp` | schematic |
 | Loop bandwidth over every lockable band, least | 3.517 | 3.701 | 3.800 | ≥ 3.5 | MHz | `model` | model |
 | Loop bandwidth over every lockable band, greatest | 6.929 | 5.590 | 6.498 | ≤ 7 | MHz | `model` | model |
+| Loop bandwidth at the nominal lock point, effective gain and vctrl's whole load | 7.064 | 5.713 | 6.433 | ≥ 3.5 (own row) | MHz | `gain` | model on schematic blocks |
 | Least phase margin | 59.69 | 59.17 | 60.39 | ≥ 55 | ° | `model` | model |
 | Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | – | – | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
 | Cold start to lock | 31.76 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
@@ -152,7 +159,7 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Whole CI (`.ci/run`), wall time, from the previous design's run | 61 | – | – | aim 30 | min | CI | 8-core machine |
 | Whole CI (`.ci/run`), CPU time, from the previous design's run | 349 | – | – | | min | CI | 8-core machine |
 
-The loop deck holds 384 MOSFETs. The power figure holds every transistor supply of the core over the hold
+The loop deck holds 399 MOSFETs. The power figure holds every transistor supply of the core over the hold
 window with the four outputs loaded. The logic's power is not in it, because the logic has not been
 through the flow. The CI figures were taken on a clean clone with an empty HOME before the split varactor,
 and the faults took 22 minutes of that run. The wall time is over the 30 minutes that CI aims at and
