@@ -49,6 +49,8 @@ xpfb350 fb350_load fb350 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdet350 ref350 fb350 en_pfd up350 upb350 dn350 dnb350 vdd 0 pfd
 xrbias350 vdd ibias350 0 rppd w=1e-6 l=115.8e-6
 xphase350 up350 upb350 dn350 dnb350 vdd 0 vmid vhold350 ibias350 vdd 0 cp
+xwide_350 upb350 dnb350 wide_350 vdd 0 phase_wide
+cwide_350 wide_350 0 5f
 vhold350 vhold350 0 0.35
 
 vref450 ref450_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
@@ -62,6 +64,8 @@ xpfb450 fb450_load fb450 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdet450 ref450 fb450 en_pfd up450 upb450 dn450 dnb450 vdd 0 pfd
 xrbias450 vdd ibias450 0 rppd w=1e-6 l=115.8e-6
 xphase450 up450 upb450 dn450 dnb450 vdd 0 vmid vhold450 ibias450 vdd 0 cp
+xwide_450 upb450 dnb450 wide_450 vdd 0 phase_wide
+cwide_450 wide_450 0 5f
 vhold450 vhold450 0 0.45
 
 vref575 ref575_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
@@ -75,6 +79,8 @@ xpfb575 fb575_load fb575 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdet575 ref575 fb575 en_pfd up575 upb575 dn575 dnb575 vdd 0 pfd
 xrbias575 vdd ibias575 0 rppd w=1e-6 l=115.8e-6
 xphase575 up575 upb575 dn575 dnb575 vdd 0 vmid vhold575 ibias575 vdd 0 cp
+xwide_575 upb575 dnb575 wide_575 vdd 0 phase_wide
+cwide_575 wide_575 0 5f
 vhold575 vhold575 0 0.575
 
 vref700 ref700_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
@@ -88,6 +94,8 @@ xpfb700 fb700_load fb700 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdet700 ref700 fb700 en_pfd up700 upb700 dn700 dnb700 vdd 0 pfd
 xrbias700 vdd ibias700 0 rppd w=1e-6 l=115.8e-6
 xphase700 up700 upb700 dn700 dnb700 vdd 0 vmid vhold700 ibias700 vdd 0 cp
+xwide_700 upb700 dnb700 wide_700 vdd 0 phase_wide
+cwide_700 wide_700 0 5f
 vhold700 vhold700 0 0.70
 
 vref800 ref800_src 0 pulse(0 {vdd} {phase_start} {edge} {edge} {period/2-edge} {period})
@@ -101,6 +109,8 @@ xpfb800 fb800_load fb800 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xdet800 ref800 fb800 en_pfd up800 upb800 dn800 dnb800 vdd 0 pfd
 xrbias800 vdd ibias800 0 rppd w=1e-6 l=115.8e-6
 xphase800 up800 upb800 dn800 dnb800 vdd 0 vmid vhold800 ibias800 vdd 0 cp
+xwide_800 upb800 dnb800 wide_800 vdd 0 phase_wide
+cwide_800 wide_800 0 5f
 vhold800 vhold800 0 0.80
 
 .ic v(vlow)=0 v(xfilter_low.vzero)=0 v(vhigh)={vdd} v(xfilter_high.vzero)={vdd}

@@ -31,6 +31,8 @@ rfb_lo fb_lo_src fb_lo 100
 xdet_lo ref_lo fb_lo en up_lo upb_lo dn_lo dnb_lo vdd 0 pfd
 xrbias_lo vdd ibias_lo 0 rppd w=1e-6 l=115.8e-6
 xpump_lo up_lo upb_lo dn_lo dnb_lo en preset vmid vctrl_lo ibias_lo vdd 0 cp
+xwide_lo upb_lo dnb_lo wide_lo vdd 0 phase_wide
+cwide_lo wide_lo 0 5f
 xfilter_lo vctrl_lo 0 lf
 xvar_r_lo vctrl_lo vvar_lo 0 rppd w=2e-6 l=2.2e-6
 xvar_c_lo vvar_lo 0 cap_cmim w=25.8e-6 l=25.8e-6
@@ -44,6 +46,8 @@ rfb_mid fb_mid_src fb_mid 100
 xdet_mid ref_mid fb_mid en up_mid upb_mid dn_mid dnb_mid vdd 0 pfd
 xrbias_mid vdd ibias_mid 0 rppd w=1e-6 l=115.8e-6
 xpump_mid up_mid upb_mid dn_mid dnb_mid en preset vmid vctrl_mid ibias_mid vdd 0 cp
+xwide_mid upb_mid dnb_mid wide_mid vdd 0 phase_wide
+cwide_mid wide_mid 0 5f
 xfilter_mid vctrl_mid 0 lf
 xvar_r_mid vctrl_mid vvar_mid 0 rppd w=2e-6 l=2.2e-6
 xvar_c_mid vvar_mid 0 cap_cmim w=25.8e-6 l=25.8e-6
@@ -57,6 +61,8 @@ rfb_hi fb_hi_src fb_hi 100
 xdet_hi ref_hi fb_hi en up_hi upb_hi dn_hi dnb_hi vdd 0 pfd
 xrbias_hi vdd ibias_hi 0 rppd w=1e-6 l=115.8e-6
 xpump_hi up_hi upb_hi dn_hi dnb_hi en preset vmid vctrl_hi ibias_hi vdd 0 cp
+xwide_hi upb_hi dnb_hi wide_hi vdd 0 phase_wide
+cwide_hi wide_hi 0 5f
 xfilter_hi vctrl_hi 0 lf
 xvar_r_hi vctrl_hi vvar_hi 0 rppd w=2e-6 l=2.2e-6
 xvar_c_hi vvar_hi 0 cap_cmim w=25.8e-6 l=25.8e-6
@@ -72,6 +78,8 @@ rfb_rel fb_rel_src fb_rel 100
 xdet_rel ref_rel fb_rel en up_rel upb_rel dn_rel dnb_rel vdd 0 pfd
 xrbias_rel vdd ibias_rel 0 rppd w=1e-6 l=115.8e-6
 xpump_rel up_rel upb_rel dn_rel dnb_rel en preset_rel vmid vctrl_rel ibias_rel vdd 0 cp
+xwide_rel upb_rel dnb_rel wide_rel vdd 0 phase_wide
+cwide_rel wide_rel 0 5f
 xfilter_rel vctrl_rel 0 lf
 xvar_r_rel vctrl_rel vvar_rel 0 rppd w=2e-6 l=2.2e-6
 xvar_c_rel vvar_rel 0 cap_cmim w=25.8e-6 l=25.8e-6

@@ -254,12 +254,12 @@ C {lab_pin.sym} 2120 1590 0 1 {name=l158 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 2080 1560 0 0 {name=l159 sig_type=std_logic lab=enb}
 C {lab_pin.sym} 2120 1560 0 1 {name=l160 sig_type=std_logic lab=vdd}
 T {series pull-up, 8 um each: a rise as sharp as the up NAND fall} 2200 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNGC l=0.13u w=0.72u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1820 0 0 {name=MNGC l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1790 0 1 {name=l161 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 20 1850 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -20 1820 0 0 {name=l163 sig_type=std_logic lab=dnb}
 C {lab_pin.sym} 20 1820 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {pull-down 0.72 um: its fall trims the dn pulse to the up pulse} 100 1780 0 0 0.2 0.2 {}
+T {pull-down 0.75 um: its fall trims the dn pulse to the up pulse, with the wide-pulse detector on upb and dnb} 100 1780 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1820 0 0 {name=MNGF l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 1790 0 1 {name=l165 sig_type=std_logic lab=dn_main}
 C {lab_pin.sym} 440 1850 0 1 {name=l166 sig_type=std_logic lab=vss}

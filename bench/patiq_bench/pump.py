@@ -71,6 +71,8 @@ def deck_body(text, vdd, band, icp, vctrl, ref_delay, stop, topo):
                                       "dnb": "dnb", **vss}),
         instance(text, "cp", "xcp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "on",
                                     "preset": "off", "vmid": "vmid", "vctrl": "cpout", "ibias": "ibias_cp", **vss}),
+        instance(text, "phase_wide", "xwide", {"upb": "upb", "dnb": "dnb", "phase_wide": "wide", **vss}),
+        "xw_wide wide vss cparasitic C=5f",
         "vmeter cpout vctrl 0",
         instance(text, "lf", "xlf", {"vctrl": "vctrl", **vss}),
         "",

@@ -139,7 +139,7 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Tail share below the total at 1 MHz | – | 11.17 | – | stretch: ≥ 6 | dB | `vco_pn` | estimate |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 9.83 | – | – | ≤ 3 | ° | `quad` | schematic |
 | Reference spur at 8 GHz | −73.0 | −66.7 | −91.6 | ≤ −42 | dBc | `pump` | schematic |
-| PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +2.71 | +3.66 | +2.67 | within ±5 (own row) | ps | `pfd` | schematic |
+| PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
 | PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
 | Pump current | 252.7 | 235.8 | 261.0 | 225 to 275 (own row) | µA | `cp` | schematic |
 | vctrl's move across the pump's enable, PFD inputs in phase | 0.94 | 0.82 | 1.21 | ≤ 5 (own row) | mV | `enable_kick` | schematic |
