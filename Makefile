@@ -49,7 +49,7 @@ LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
 
 loop: setup netlists
 	@rm -rf $(LOOP_RUN) build/loop.log
-	@echo "loop: measuring the corner, then the closed loop (about 25 minutes of CPU)"
+	@echo "loop: measuring the corner, then the lock and in-phase runs on two cores (about 50 minutes of CPU)"
 	@trap 'kill -TERM $$job 2>/dev/null; wait $$job; echo "loop: stopped"; exit 130' INT TERM HUP; \
 	signoff sim signoff/patiq.toml loop --corner typical > build/loop.log 2>&1 & job=$$!; \
 	tail -F -s 5 --pid=$$job $(LOOP_LOG) 2>/dev/null; wait $$job; \

@@ -294,8 +294,8 @@ and the sink's pair from ``dnb``, one pump stage each. A NAND of up and en drive
 the dn main gate (dn_main). Each steering gate is an inverter on its main gate, so both pairs turn on
 make-before-break and the timing of each pulse is set by its main gate alone. The main-gate drivers
 are sized for sharp edges (NAND pull-down 6 µm in series, pull-up 3 µm, NOR pull-up 8 µm in series),
-because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.72 µm) trims
-the dn pulse to the up pulse. The up switch (12/0.13 µm) holds about 7 fC of channel charge and the
+because slow edges let the crossing of each switch follow vctrl. The NOR's pull-down (0.75 µm) trims
+the dn pulse to the up pulse, with the wide-pulse detector's gates on upb and dnb. The up switch (12/0.13 µm) holds about 7 fC of channel charge and the
 dn switch (6/0.13 µm) about 5 fC (W·L·Cox·Vov, estimated), and the steering twin of each takes the
 opposite charge at the same edge.
 
@@ -318,7 +318,9 @@ MPE's gate is driven by a 1/0.5 µm inverter, as it was when the gate was enb. W
 hard gate the charge in phase at 0.575 V rose by 2.5 fC a cycle (typical), because MPE's switching had
 coupled into enb, which also drives the NOR's series pull-up and its pull-down. The NOR's pull-down was
 re-trimmed from 0.85 to 0.72 µm for that (0.60, 0.70 and 0.85 µm gave −3.10, −0.52 and +2.30 fC in a
-side deck of one detector and pump at 0.575 V, typical).
+side deck of one detector and pump at 0.575 V, typical). The wide-pulse detector then added about 5 µm
+of gate to each of upb and dnb, which delays both pulses alike and moved ``pfd_zero`` by +2.3 to
++3.4 ps, so the pull-down was re-trimmed to 0.75 µm (section 3 of the failures document).
 
 The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
 PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
@@ -347,9 +349,9 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
      - 0.90
      - 0.19
    * - preset_error_mv
-     - 1.98
-     - 6.17
-     - 1.61
+     - 2.07
+     - 6.34
+     - 1.65
    * - replica_pm_deg, worst of 0.35, 0.575, 0.80 V
      - 87.9
      - 87.2
@@ -359,28 +361,28 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
      - 2.5 to 3.2
      - 8.0 to 9.6
    * - Charge a cycle in phase at 0.35, 0.45, 0.575, 0.70, 0.80 V (fC)
-     - −0.38, −1.08, −0.11, 0.28, 0.16
-     - −0.38, −0.42, −0.14, −0.56, −3.44
-     - 0.51, −1.60, −0.39, 0.65, 1.03
+     - −0.35, −1.06, −0.05, 0.38, 0.28
+     - −0.28, −0.30, +0.01, −0.39, −3.26
+     - 0.51, −1.61, −0.37, 0.72, 1.13
    * - charge_in_phase_ps (worst charge over the bench's Icp)
-     - 3.91
-     - 16.1
-     - 4.61
+     - 3.84
+     - 15.2
+     - 4.65
    * - Filter R, C1, C2
-     - 8.00 kΩ, 27.0 pF, 1.37 pF
-     - 8.96 kΩ, 29.8 pF, 1.51 pF
-     - 7.14 kΩ, 24.3 pF, 1.24 pF
+     - 8.19 kΩ, 27.0 pF, 0.376 pF
+     - 9.18 kΩ, 29.7 pF, 0.413 pF
+     - 7.31 kΩ, 24.3 pF, 0.340 pF
 
 The replica loop's gain is taken from the closed loop as rmid/(vctrl − rmid), which assumes that the
 amplifier responds to the difference of its inputs alone. The charge in phase is measured with ref and fb
 from identical drivers (a pulse source with 30 ps edges behind 200 Ω of rppd, each node also loading an
-inverter) through the present ``pfd`` cell, with vctrl held by a source, over cycles 4 to 7 between
+inverter) through the present ``pfd`` cell with the wide-pulse detector on its outputs, with vctrl held by a source, over cycles 4 to 7 between
 mid-cycle points. It is divided by the Icp of the same run (275, 214 and 347 µA, since the bench's bias
 resistor gives 27.3, 22.6 and 33.2 µA into ibias). Each detector's en rises at 0.5 ns, before the
 first input edge. The bench takes 5.3 to 5.7 CPU minutes a corner.
 
 The row ``pump_phase_charge`` (3 ps) is not met. The charge is within 1.1 fC at typical and 1.6 fC at
-fast over the whole window, but at slow it falls to −3.4 fC at 0.80 V, where the supply is 1.14 V and
+fast over the whole window, but at slow it falls to −3.3 fC at 0.80 V, where the supply is 1.14 V and
 the dn switch has little gate drive left above vctrl. Part of the remaining charge is deliberate. With
 ref and fb from identical drivers the pump gives about +0.5 to +0.8 fC at 0.575 V, which cancels the
 detector's response to the slower TSPC edge in the row ``pfd_zero`` (section 4.1). A pump that met
@@ -404,7 +406,9 @@ each from a pulse source through 100 Ω with 30 ps edges, and pump_en comes thro
 edges. pump_en rises at 39 ns, falls at 79 ns and rises again at 119 ns, each time half a reference
 cycle after a ref edge. A move is the mean of vctrl over the second whole reference cycle after the
 rise less its mean over the cycle before. The row ``pump_enable_kick`` (at most 5 mV) takes the worst
-of both rises and all three levels. The results are given in the following table.
+of both rises and all three levels. Each PFD carries the wide-pulse detector on its outputs, as in the
+core. The results are given in the following table (bench ``enable_kick``, schematic, dn pull-down at
+0.75 µm).
 
 .. list-table::
    :header-rows: 1
@@ -414,21 +418,21 @@ of both rises and all three levels. The results are given in the following table
      - slow
      - fast
    * - kick_mv, worst move (row at most 5 mV)
-     - 0.94
-     - 0.82
-     - 1.21
+     - 0.92
+     - 0.71
+     - 1.20
    * - First enable at 0.40, 0.575, 0.75 V (mV)
-     - −0.71, +0.12, +0.59
-     - +0.34, +0.62, −0.06
-     - −1.18, −0.43, +0.71
+     - −0.70, +0.16, +0.67
+     - +0.41, +0.71, +0.05
+     - −1.18, −0.41, +0.78
    * - Return from the 40 ns hold at 0.40, 0.575, 0.75 V (mV)
-     - −0.94, −0.10, +0.22
-     - −0.40, +0.01, −0.82
-     - −1.21, −0.40, +0.66
+     - −0.92, −0.06, +0.29
+     - −0.33, +0.09, −0.71
+     - −1.20, −0.38, +0.73
    * - release_mv, preset falling as pump_en rises, vctrl at vmid
-     - −47.7
+     - −47.9
      - −43.5
-     - −48.7
+     - −49.0
 
 The same bench on the cell before this change read −55.6, −39.8 and −29.9 mV on the first enable at
 0.40, 0.575 and 0.75 V (typical). What remains is the in-phase charge of each cycle, which sets a
@@ -821,8 +825,9 @@ crossing's devices, passives and temperature. ``--samples 0`` leaves out the com
 so ``comp`` shows its offsets and decision time without mismatch and no comparator row is judged there.
 ``BENCHES="cp pfd"`` reruns some benches and keeps the last runs of the others. The oscillator's bench
 is ``technique`` (3.1 to 3.4 CPU minutes a crossing), because the bench ``vco`` runs the whole tuning
-search and is given 20 minutes a corner. The whole sweep took 64 CPU minutes, of which ``cp``, ``pfd``
-and ``technique`` took 53. Note that ``technique`` runs two simulations at once.
+search and is given 20 minutes a corner. The whole sweep took 128 CPU minutes, of which ``phase_wide``
+took 50, ``cp`` 26, ``pfd`` 21, ``technique`` 12 and ``enable_kick`` 11. Note that ``technique`` runs two
+simulations at once.
 
 7.1 Results
 -----------
@@ -832,12 +837,11 @@ The following table is written by ``python3 -m patiq_bench.crossings table`` fro
 gives the date of the run, the last commit of ``xschem/`` at that time (marked + when the schematics had
 uncommitted changes) and the CPU time.
 
-The first sweep ran on the design before the pump's quiet enable. ``cp``, ``enable_kick`` and ``pfd``
-were run again after it. ``bandgap``, ``bias``, ``lf`` and ``comp_kick`` were run again after the pump
-trim's new bias legs and the filter's 8.19 kΩ. ``cp`` and ``enable_kick`` were not, so they hold the
-8.0 kΩ filter. ``technique`` was not either, since the change added width only to the pump's legs of the bias
-block. The new ``phase_wide`` bench takes about 10 CPU minutes a crossing and was run at slow_cold and
-fast_hot only, so the table shows its other two crossings as not run.
+The whole sweep was run again on the design with the quiet enable, the wide-pulse detector and the
+re-centred pump trim (schematic commit fa42106). ``cp``, ``pfd`` and ``enable_kick`` were then run once
+more after their benches gained the detector on the PFD's outputs and the dn gate's pull-down went to
+0.75 µm (schematic commit 1d44624). ``phase_wide`` was not, since that change reaches its deck only
+through the pump's dn gate.
 
 .. crossings table begin
 
@@ -857,270 +861,312 @@ fast_hot only, so the table shows its other two crossings as not run.
      - slow_cold
      - bandgap_low_supply (vdd=1.08) 0.5986 V; bandgap_start 1.003 us
      - rows met
-     - 2026-12-23 00:48, 71976af, 5 s
+     - 2026-12-23 04:33, fa42106, 3 s
    * - ``bandgap``
      - fast_hot
      - bandgap_low_supply (vdd=1.08) 0.6042 V; bandgap_start 1.006 us
      - rows met
-     - 2026-12-23 00:48, 71976af, 4 s
+     - 2026-12-23 04:33, fa42106, 3 s
    * - ``bandgap``
      - fast_wcs
-     - bandgap_low_supply (vdd=1.08) 0.6048 V; bandgap_start 1.002 us
+     - bandgap_low_supply (vdd=1.08) 0.6048 V; bandgap_start 1.003 us
      - rows met
-     - 2026-12-23 00:48, 71976af, 5 s
+     - 2026-12-23 04:33, fa42106, 3 s
    * - ``bandgap``
      - slow_bcs
-     - bandgap_low_supply (vdd=1.08) 0.6003 V; bandgap_start 1.006 us
+     - bandgap_low_supply (vdd=1.08) 0.6003 V; bandgap_start 1.005 us
      - rows met
-     - 2026-12-23 00:48, 71976af, 3 s
+     - 2026-12-23 04:33, fa42106, 3 s
    * - ``bias``
      - slow_cold
      - vmid_centre (vdd=1.26) -2.216 mV; window_symmetry (vdd=1.14) 8.601e-05 mV
      - rows met
-     - 2026-12-23 00:49, 71976af, 12 s
+     - 2026-12-23 04:33, fa42106, 10 s
    * - ``bias``
      - fast_hot
-     - vmid_centre (vdd=1.26) 8.272 mV (missed); window_symmetry (vdd=1.26) 8.87e-05 mV
+     - vmid_centre (vdd=1.26) 8.269 mV (missed); window_symmetry (vdd=1.26) 8.87e-05 mV
      - fails: missed vmid_centre
-     - 2026-12-23 00:49, 71976af, 8 s
+     - 2026-12-23 04:34, fa42106, 9 s
    * - ``bias``
      - fast_wcs
-     - vmid_centre (vdd=1.14) 1.401 mV; window_symmetry (vdd=1.14) 8.663e-05 mV
+     - vmid_centre (vdd=1.14) 1.4 mV; window_symmetry (vdd=1.14) 8.663e-05 mV
      - rows met
-     - 2026-12-23 00:49, 71976af, 10 s
+     - 2026-12-23 04:34, fa42106, 13 s
    * - ``bias``
      - slow_bcs
-     - vmid_centre (vdd=1.26) 2.673 mV; window_symmetry (vdd=1.26) 8.701e-05 mV
+     - vmid_centre (vdd=1.26) 2.672 mV; window_symmetry (vdd=1.26) 8.701e-05 mV
      - rows met
-     - 2026-12-23 00:49, 71976af, 8 s
+     - 2026-12-23 04:34, fa42106, 8 s
    * - ``lf``
      - slow_cold
-     - filter_r 8.715 kOhm; filter_c1 29.73 pF; filter_c2 0.4129 pF
+     - filter_r 8.922 kOhm; filter_c1 29.73 pF; filter_c2 0.4129 pF
      - rows met
-     - 2026-12-23 00:49, 71976af, 1 s
+     - 2026-12-23 04:34, fa42106, 1 s
    * - ``lf``
      - fast_hot
-     - filter_r 7.348 kOhm; filter_c1 24.35 pF; filter_c2 0.3399 pF
+     - filter_r 7.523 kOhm; filter_c1 24.35 pF; filter_c2 0.3399 pF
      - rows met
-     - 2026-12-23 00:49, 71976af, 1 s
+     - 2026-12-23 04:34, fa42106, 1 s
    * - ``lf``
      - fast_wcs
-     - filter_r 8.715 kOhm; filter_c1 29.73 pF; filter_c2 0.4129 pF
+     - filter_r 8.922 kOhm; filter_c1 29.73 pF; filter_c2 0.4129 pF
      - rows met
-     - 2026-12-23 00:49, 71976af, 1 s
+     - 2026-12-23 04:34, fa42106, 1 s
    * - ``lf``
      - slow_bcs
-     - filter_r 7.348 kOhm; filter_c1 24.35 pF; filter_c2 0.3399 pF
+     - filter_r 7.523 kOhm; filter_c1 24.35 pF; filter_c2 0.3399 pF
      - rows met
-     - 2026-12-23 00:49, 71976af, 1 s
+     - 2026-12-23 04:34, fa42106, 1 s
    * - ``vco_node``
      - slow_cold
      - varactor_pole 355.6 MHz; tail_filter 33.11 kHz; tail_bypass_settle 0.2811 us; varactor_bias_settle 0.9442 us
      - rows met
-     - 2026-12-23 00:49, 71976af, 3 s
+     - 2026-12-23 04:34, fa42106, 3 s
    * - ``vco_node``
      - fast_hot
      - varactor_pole 495.6 MHz; tail_filter 43.54 kHz; tail_bypass_settle 0.1847 us; varactor_bias_settle 0.5931 us
      - rows met
-     - 2026-12-23 00:49, 71976af, 3 s
+     - 2026-12-23 04:34, fa42106, 3 s
    * - ``vco_node``
      - fast_wcs
      - varactor_pole 347.2 MHz; tail_filter 32.53 kHz; tail_bypass_settle 0.1645 us; varactor_bias_settle 0.711 us
      - rows met
-     - 2026-12-23 00:49, 71976af, 4 s
+     - 2026-12-23 04:34, fa42106, 4 s
    * - ``vco_node``
      - slow_bcs
      - varactor_pole 516.3 MHz; tail_filter 44.32 kHz; tail_bypass_settle 0.3228 us; varactor_bias_settle 0.7906 us
      - rows met
-     - 2026-12-23 00:49, 71976af, 3 s
+     - 2026-12-23 04:34, fa42106, 3 s
    * - ``tspc``
      - slow_cold
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1807 mW
      - rows met
-     - 2026-12-23 00:50, 71976af, 26 s
+     - 2026-12-23 04:34, fa42106, 22 s
    * - ``tspc``
      - fast_hot
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1516 mW
      - rows met
-     - 2026-12-23 00:50, 71976af+, 28 s
+     - 2026-12-23 04:35, fa42106, 21 s
    * - ``tspc``
      - fast_wcs
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1876 mW
      - rows met
-     - 2026-12-23 00:51, 71976af+, 20 s
+     - 2026-12-23 04:35, fa42106, 21 s
    * - ``tspc``
      - slow_bcs
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1432 mW
      - rows met
-     - 2026-12-23 00:51, 71976af+, 19 s
+     - 2026-12-23 04:35, fa42106, 20 s
    * - ``div2``
      - slow_cold
      - ratio_7g0 2; ratio_8g0 2; ratio_8g8 2; fb_mhz 249.9; div_ma 2.872; swing_v 0.5187
      - figures only
-     - 2026-12-23 00:51, 71976af+, 17 s
+     - 2026-12-23 04:36, fa42106, 17 s
    * - ``div2``
      - fast_hot
      - ratio_7g0 1.999; ratio_8g0 1.999; ratio_8g8 1.999; fb_mhz 250; div_ma 3.085; swing_v 0.3397
      - figures only
-     - 2026-12-23 00:51, 71976af+, 18 s
+     - 2026-12-23 04:36, fa42106, 18 s
    * - ``div2``
      - fast_wcs
      - ratio_7g0 2; ratio_8g0 2; ratio_8g8 1.999; fb_mhz 250; div_ma 3.443; swing_v 0.5833
      - figures only
-     - 2026-12-23 00:52, 71976af+, 21 s
+     - 2026-12-23 04:36, fa42106, 16 s
    * - ``div2``
      - slow_bcs
      - none
      - fails: the measure fb1, fb2 found nothing, and other figures rest on it; no figure printed
-     - 2026-12-23 00:52, 71976af+, 19 s
+     - 2026-12-23 04:37, fa42106, 16 s
    * - ``buffer``
      - slow_cold
      - duty_i_pct 52.66; duty_q_pct 53.32; swing_v 1.336; delay_ps 147.9
      - figures only
-     - 2026-12-23 00:52, 71976af+, 8 s
+     - 2026-12-23 04:37, fa42106, 7 s
    * - ``buffer``
      - fast_hot
      - duty_i_pct 51.62; duty_q_pct 51.58; swing_v 1.188; delay_ps 120.7
      - figures only
-     - 2026-12-23 00:52, 71976af+, 7 s
+     - 2026-12-23 04:37, fa42106, 8 s
    * - ``buffer``
      - fast_wcs
      - duty_i_pct 51.24; duty_q_pct 49.65; swing_v 1.34; delay_ps 103.1
      - figures only
-     - 2026-12-23 00:52, 71976af+, 7 s
+     - 2026-12-23 04:37, fa42106, 8 s
    * - ``buffer``
      - slow_bcs
      - none
      - fails: the measure ri1, fi1, ri2, rq1, fq1 and 3 more found nothing, and other figures rest on it; no figure printed
-     - 2026-12-23 00:53, 71976af+, 7 s
+     - 2026-12-23 04:37, fa42106, 7 s
    * - ``comp_kick``
      - slow_cold
-     - comp_kick_charge 0.1793 fC; comp_kick_area 0.8025 mV ns
+     - comp_kick_charge 0.1794 fC; comp_kick_area 0.8025 mV ns
      - rows met
-     - 2026-12-23 00:54, 71976af, 1.6 min
+     - 2026-12-23 04:37, fa42106, 23 s
    * - ``comp_kick``
      - fast_hot
-     - comp_kick_charge 0.3011 fC; comp_kick_area 1.655 mV ns
+     - comp_kick_charge 0.3011 fC; comp_kick_area 1.658 mV ns
      - rows met
-     - 2026-12-23 00:55, 71976af, 34 s
+     - 2026-12-23 04:38, fa42106, 23 s
    * - ``comp_kick``
      - fast_wcs
-     - comp_kick_charge 0.2161 fC; comp_kick_area 0.9931 mV ns
+     - comp_kick_charge 0.2161 fC; comp_kick_area 0.9933 mV ns
      - rows met
-     - 2026-12-23 00:55, 71976af, 23 s
+     - 2026-12-23 04:38, fa42106, 23 s
    * - ``comp_kick``
      - slow_bcs
-     - comp_kick_charge 0.2452 fC; comp_kick_area 1.325 mV ns
+     - comp_kick_charge 0.2452 fC; comp_kick_area 1.327 mV ns
      - rows met
-     - 2026-12-23 00:57, 71976af+, 1.4 min
+     - 2026-12-23 04:38, fa42106, 26 s
    * - ``comp``
      - slow_cold
      - offset_lo_mv 0.001365; offset_mid_mv 0.00988; offset_hi_mv -0.004945; decision_ns 7.705
      - figures only
-     - 2026-12-23 00:57, 71976af+, 40 s
+     - 2026-12-23 04:39, fa42106, 49 s
    * - ``comp``
      - fast_hot
      - offset_lo_mv -8.75e-05; offset_mid_mv -0.000985; offset_hi_mv -0.003955; decision_ns 5.678
      - figures only
-     - 2026-12-23 00:58, 71976af+, 51 s
+     - 2026-12-23 04:40, fa42106, 38 s
    * - ``comp``
      - fast_wcs
      - offset_lo_mv 0.3209; offset_mid_mv 0.3158; offset_hi_mv 0.005815; decision_ns 5.788
      - figures only
-     - 2026-12-23 00:59, 71976af+, 37 s
+     - 2026-12-23 04:40, fa42106, 38 s
    * - ``comp``
      - slow_bcs
      - offset_lo_mv -0.001535; offset_mid_mv -0.0064; offset_hi_mv -0.706; decision_ns 7.866
      - figures only
-     - 2026-12-23 00:59, 71976af+, 42 s
+     - 2026-12-23 04:41, fa42106, 38 s
    * - ``vco_peak``
      - slow_cold
      - peak_load 0.03275 %
      - rows met
-     - 2026-12-23 00:59, 71976af+, 2 s
+     - 2026-12-23 04:42, fa42106, 3 s
    * - ``vco_peak``
      - fast_hot
      - peak_load 0.06671 %
      - rows met
-     - 2026-12-23 00:59, 71976af+, 2 s
+     - 2026-12-23 04:42, fa42106, 3 s
    * - ``vco_peak``
      - fast_wcs
      - peak_load 0.05037 %
      - rows met
-     - 2026-12-23 00:59, 71976af+, 2 s
+     - 2026-12-23 04:42, fa42106, 3 s
    * - ``vco_peak``
      - slow_bcs
      - peak_load 0.05392 %
      - rows met
-     - 2026-12-23 01:00, 71976af+, 3 s
+     - 2026-12-23 04:42, fa42106, 3 s
    * - ``cp``
      - slow_cold
-     - preset_vmid 3.54 mV; pump_match 0.01932 %; pump_current 241.6 uA; pump_phase_charge 8.723 ps (missed); pump_replica_margin 88.85 deg
+     - preset_vmid 3.676 mV; pump_match 0.01932 %; pump_current 241.6 uA; pump_phase_charge 8.877 ps (missed); pump_replica_margin 88.85 deg
      - fails: missed pump_phase_charge
-     - 2026-12-23 01:06, 71976af, 6.6 min
+     - 2026-12-23 05:01, 1d44624, 5.9 min
    * - ``cp``
      - fast_hot
-     - preset_vmid 1.123 mV; pump_match 0.1835 %; pump_current 258.6 uA; pump_phase_charge 21.99 ps (missed); pump_replica_margin 87.82 deg
+     - preset_vmid 1.187 mV; pump_match 0.1835 %; pump_current 258.6 uA; pump_phase_charge 21.1 ps (missed); pump_replica_margin 87.82 deg
      - fails: missed pump_phase_charge
-     - 2026-12-23 01:13, 71976af, 6.6 min
+     - 2026-12-23 05:07, 1d44624, 6.2 min
    * - ``cp``
      - fast_wcs
-     - preset_vmid 3.961 mV; pump_match 0.02892 %; pump_current 264 uA; pump_phase_charge 5.333 ps (missed); pump_replica_margin 93.67 deg
+     - preset_vmid 4.066 mV; pump_match 0.02892 %; pump_current 264 uA; pump_phase_charge 5.855 ps (missed); pump_replica_margin 93.67 deg
      - fails: missed pump_phase_charge
-     - 2026-12-23 01:18, 71976af, 5.4 min
+     - 2026-12-23 05:14, 1d44624, 6.2 min
    * - ``cp``
      - slow_bcs
-     - preset_vmid 4.014 mV; pump_match 0.249 %; pump_current 221.4 uA (missed); pump_phase_charge 20.63 ps (missed); pump_replica_margin 83.3 deg
+     - preset_vmid 4.094 mV; pump_match 0.249 %; pump_current 221.4 uA (missed); pump_phase_charge 19.17 ps (missed); pump_replica_margin 83.3 deg
      - fails: missed pump_current, pump_phase_charge
-     - 2026-12-23 01:24, 71976af, 5.8 min
+     - 2026-12-23 05:21, 1d44624, 7.3 min
+   * - ``enable_kick``
+     - slow_cold
+     - pump_enable_kick 1.393 mV
+     - rows met
+     - 2026-12-23 05:01, 1d44624, 2.5 min
+   * - ``enable_kick``
+     - fast_hot
+     - pump_enable_kick 1.691 mV
+     - rows met
+     - 2026-12-23 05:03, 1d44624, 2.4 min
+   * - ``enable_kick``
+     - fast_wcs
+     - pump_enable_kick 1.183 mV
+     - rows met
+     - 2026-12-23 05:06, 1d44624, 2.7 min
+   * - ``enable_kick``
+     - slow_bcs
+     - pump_enable_kick 1.411 mV
+     - rows met
+     - 2026-12-23 05:09, 1d44624, 3.0 min
    * - ``technique``
      - slow_cold
-     - tail_reach (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868829.919539889) 1 of 1 runs gave no value: (missed); tail_reserve (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868829.919539889) 1 of 1 runs gave no value: (missed)
-     - fails: the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868829.919539889; no figure printed; missed tail_reach, tail_reserve
-     - 2026-12-23 01:27, 71976af, 3.4 min
+     - tail_reach (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974) 1 of 1 runs gave no value: (missed); tail_reserve (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974) 1 of 1 runs gave no value: (missed)
+     - fails: the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974; no figure printed; missed tail_reach, tail_reserve
+     - 2026-12-23 04:33, fa42106, 3.1 min
    * - ``technique``
      - fast_hot
      - tail_reach 1696 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-23 01:31, 71976af, 3.3 min
+     - 2026-12-23 04:35, fa42106, 3.0 min
    * - ``technique``
      - fast_wcs
      - tail_reach 1846 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-23 01:34, 71976af, 3.3 min
+     - 2026-12-23 04:36, fa42106, 3.1 min
    * - ``technique``
      - slow_bcs
      - tail_reach 1663 mV; tail_reserve 20 codes
      - rows met
-     - 2026-12-23 01:37, 71976af, 3.1 min
+     - 2026-12-23 04:38, fa42106, 3.3 min
    * - ``pfd``
      - slow_cold
-     - pfd_reset (, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 27 more) 1 of 1 runs gave no value: (missed); pfd_zero (, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 27 more) 1 of 1 runs gave no value: (missed)
-     - fails: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 27 more; no figure printed; missed pfd_reset, pfd_zero
-     - 2026-12-23 01:38, 71976af, 32 s
+     - pfd_reset 173.4 ps (missed); pfd_zero -2.794 ps
+     - fails: missed pfd_reset
+     - 2026-12-23 05:01, 1d44624, 5.1 min
    * - ``pfd``
      - fast_hot
-     - pfd_reset 134.5 ps; pfd_zero 1.727 ps
+     - pfd_reset 134.4 ps; pfd_zero 0.8062 ps
      - rows met
-     - 2026-12-23 01:43, 71976af, 5.4 min
+     - 2026-12-23 05:06, 1d44624, 5.4 min
    * - ``pfd``
      - fast_wcs
-     - pfd_reset 115.1 ps; pfd_zero 0.3508 ps
+     - pfd_reset 115.1 ps; pfd_zero -0.08693 ps
      - rows met
-     - 2026-12-23 01:48, 71976af, 4.8 min
+     - 2026-12-23 05:12, 1d44624, 5.2 min
    * - ``pfd``
      - slow_bcs
-     - pfd_reset 225.2 ps (missed); pfd_zero 2.415 ps
+     - pfd_reset 225.3 ps (missed); pfd_zero 1.418 ps
      - fails: missed pfd_reset
-     - 2026-12-23 01:53, 71976af, 4.8 min
+     - 2026-12-23 05:18, 1d44624, 5.5 min
+   * - ``phase_wide``
+     - slow_cold
+     - phase_wide_fire 837.9 ps; phase_wide_silent 482.4 ps; phase_wide_hold 35.28 ns
+     - rows met
+     - 2026-12-23 03:49, fa42106, 13.6 min
+   * - ``phase_wide``
+     - fast_hot
+     - phase_wide_fire 527 ps; phase_wide_silent 207.1 ps; phase_wide_hold 23.86 ns
+     - rows met
+     - 2026-12-23 04:03, fa42106, 12.9 min
+   * - ``phase_wide``
+     - fast_wcs
+     - phase_wide_fire 696.4 ps; phase_wide_silent 429 ps; phase_wide_hold 33.87 ns
+     - rows met
+     - 2026-12-23 04:15, fa42106, 12.0 min
+   * - ``phase_wide``
+     - slow_bcs
+     - phase_wide_fire 651.2 ps; phase_wide_silent 198.9 ps; phase_wide_hold 24.93 ns
+     - rows met
+     - 2026-12-23 04:27, fa42106, 11.1 min
 
 .. crossings table end
 
 7.2 Findings
 ------------
 
-The filter, the oscillator's nodes and peak detector, the TSPC stage, the comparator's kickback and the
-bandgap meet their rows at every crossing. The comparator decides at every crossing (5.7 to 7.9 ns), and
+The filter, the oscillator's nodes and peak detector, the TSPC stage, the comparator's kickback, the
+pump's enable kick (1.18 to 1.69 mV), the wide-pulse detector and the bandgap meet their rows at every
+crossing. The detector's margin over the in-phase pulse is least at slow_bcs (199 ps) and fast_hot
+(207 ps), both at 1.14 V and 125 °C, against 150 ps. The comparator decides at every crossing (5.7 to 7.9 ns), and
 at slow_cold its low common mode is 0.41 V, above the 0.38 V where it stops at 1.14 V. The divider and
 buffer run at every crossing but slow_bcs, where neither bench finds an edge. The oscillator reaches its
 amplitude with 20 or more codes of reserve wherever the technique bench finishes.
@@ -1146,11 +1192,11 @@ point, and now carries ``rshunt`` as the other decks with TSPC stages do.
      - ``pump_current_slow_bcs``
    * - ``cp``
      - every crossing
-     - pump_phase_charge 5.43 to 21.50 ps
+     - pump_phase_charge 5.85 to 21.10 ps
      - ``pump_charge_crossings``
    * - ``pfd``
      - slow_cold, slow_bcs
-     - pfd_reset 173.3 and 225.2 ps, as at slow
+     - pfd_reset 173.4 and 225.3 ps, as at slow
      - ``pfd_reset_crossings``
    * - ``technique``
      - slow_cold

@@ -246,6 +246,18 @@ its fix. Figures come from schematic runs at the named corner.
      - A pulse just over the width part-charged C2 and gave a flag of 2 ns, and the bench took
        phase_wide's first fall as the release.
      - The bench takes the last fall.
+   * - With the wide-pulse detector in the core the loop's static error at typical rose from 6.5 to
+       8.74 ps and its hold figure from 7.17 to 9.46 ps, against 10 ps (bench ``loop``, typical,
+       schematic). The PFD's zero-charge offset, once measured with the detector on upb and dnb, read
+       +2.71, +3.66 and +2.67 ps at typical, slow and fast (bench ``pfd``).
+     - The detector's 5 µm of gate on each of upb and dnb delays the start of both pulses alike, and
+       the pump's balance depends on the pulses' width. The benches that drove the pump from the PFD
+       had left the detector out.
+     - Every bench that drives the pump from the PFD (``pfd``, ``cp``, ``enable_kick``, the gain
+       sweep, the PFD reset of the model and the spur deck) carries the detector and its wire, and
+       the dn gate's pull-down was re-trimmed from 0.72 to 0.75 µm: +0.39, +0.22 and +1.01 ps
+       (bench ``pfd``). The slope there is about −66 ps a µm (−9.14 ps at 0.9 µm, −18.33 ps at
+       1.1 µm, typical).
 
 4 Reference and bias
 ====================
@@ -466,8 +478,9 @@ its fix. Figures come from schematic runs at the named corner.
      - The bias block's pump reference became a base of 16 units with weights of 1, 2.45 and 10 units,
        the trim codes 0, 3 and 7, and the filter's R 8.19 kΩ. The pump's current compresses above
        about 250 µA at slow (code 7 at 25 units gave 289 µA, not 328), which set the top weight.
-       The model bench then gives 3.517 to 6.929 MHz at typical, 3.701 to 5.590 MHz at slow and 3.800
-       to 6.498 MHz at fast (bench ``model``, schematic blocks, model).
+       The model bench then gave 3.517 to 6.929 MHz at typical, 3.701 to 5.590 MHz at slow and 3.800
+       to 6.498 MHz at fast (bench ``model``, schematic blocks, model), and 3.511 to 6.920, 3.684 to
+       5.575 and 3.801 to 6.503 MHz once the gain sweep carried the wide-pulse detector.
    * - A straight line through the gain at vlo and vmid put the gain at 0.35 V 7 % too high (228
        against 211.7 µA at typical, code 4).
      - The pump's gain falls faster below vlo than between vlo and vmid.
@@ -488,6 +501,14 @@ its fix. Figures come from schematic runs at the named corner.
      - The pump's steering node vx and its follower's input start free while vctrl is held.
      - The deck's initial conditions hold vx and the follower's input at vctrl as well. The
        operating point then converges by dynamic gmin stepping in 4 s.
+   * - With the dn gate's pull-down at 0.75 µm the loop deck's operating point failed again: the
+       direct iteration, both gmin steppings and source stepping failed, and the transient operating
+       point ran for over 30 minutes (typical, free run).
+     - Not traced further. The same deck with the pull-down at 0.72 µm converged by source stepping
+       in 14 s, so the decks sat at the edge of ngspice's stepping.
+     - The loop decks set ``noopiter``, which goes straight to dynamic gmin stepping. The free, lock
+       and in-phase decks then converge at all three corners in seconds (operating point and 50 ps of
+       transient, each deck alone).
    * - Model against transistors on the 100 ps step (row ``model_agreement``, attempt 2 with the split
        varactor): 31.4, 179.0 and 27.3 % at typical, slow and fast (bench ``loop``).
      - One run was compared with the model, so the figure held the start-up. At slow the divider's
@@ -525,8 +546,9 @@ enable, and the pump's benches were run again after it.
      - The bench's bias resistor at bcs gives 26.96 µA, and at ss, 125 °C and 1.14 V the pump's mirror
        compresses to a ratio of 8.86. The bench scales Icp linearly to 25 µA.
      - Listed (``pump_current_slow_bcs``). The cell belongs to the pump's own work.
-   * - pump_phase_charge was missed at every crossing, worst 21.99 ps at fast_hot (bench ``cp``), and
-       21.50 ps with the quiet enable.
+   * - pump_phase_charge was missed at every crossing, worst 21.99 ps at fast_hot (bench ``cp``),
+       21.50 ps with the quiet enable, and 21.10 ps with the detector on the PFD and the dn pull-down
+       at 0.75 µm.
      - At 1.14 V and 125 °C the dn switch has little gate drive above vctrl 0.80 V, as at slow.
      - Listed (``pump_charge_crossings``) beside the open row.
    * - The pfd bench stopped at slow_cold with no operating point (gmin and source stepping failed, every
@@ -534,7 +556,8 @@ enable, and the pump's benches were run again after it.
      - The deck holds three TSPC stages and has no ``rshunt``, unlike every other deck that holds them.
        At ss and −40 °C the floating dynamic nodes leak too little to give the matrix a DC path.
      - ``.options rshunt=1e9`` in the pfd deck, as in the other decks that hold TSPC stages. The bench
-       then runs at slow_cold (pfd_zero −2.39 ps, pfd_reset 173.3 ps, which is open at slow as well).
+       then runs at slow_cold (pfd_zero −2.79 ps with the detector on the PFD's outputs, pfd_reset
+       173.4 ps, which is open at slow as well).
    * - The technique bench stopped at slow_cold with ⟨R_IN⟩ = −2.87 MΩ at tail code 9.
      - The gates' in-phase loss passes through zero between codes 7 (+7.5 MΩ) and 11 (+2.3 MΩ), about
        1e-4 of the tank's loss, and the budget refuses a negative value. The figures were computed

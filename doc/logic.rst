@@ -176,7 +176,7 @@ reset mode or rst_n. With auto-recalibration set, lol starts a cold start instea
 The mode is set by the control register. Track is normal operation. Hold turns the pump off
 and holds the PFD reset, freezes the codes, clears lock and masks lol. The filter then holds
 vctrl, which drifts with leakage. The pump's current legs keep running in hold, steered into its
-dummy branch, so the return to track moves vctrl by at most 1.21 mV (bench ``enable_kick``, worst
+dummy branch, so the return to track moves vctrl by at most 1.20 mV (bench ``enable_kick``, worst
 of three corners, schematic). Back in track the lock test runs again and takes a new lock
 value once it passes, so the drift in hold never reads as a loss. A hold written during a cold
 start takes effect when the calibration ends. Reset turns the oscillator and the pump off,
@@ -285,7 +285,7 @@ behavioural plant of ``patiq.plant``. The plant steps the loop once a reference 
 tri-state PFD with its reset pulse, the pump, the filter, the varactor node's pole, the VCO from
 the fitted band curves at the varactor node's voltage, the dividers by 32 and 128, the
 comparators and the wide-pulse detector. Each rise of pump_en moves the filter's voltages by the pump's measured
-enable kick, −1.21 mV with preset already low and −48.7 mV when preset falls with it (the worst of
+enable kick, −1.20 mV with preset already low and −49.0 mV when preset falls with it (the worst of
 the bench ``enable_kick`` over three corners, schematic). Its cases are given in the following table.
 
 .. list-table::

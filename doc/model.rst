@@ -120,17 +120,17 @@ bench at the three corners, schematic blocks). At the window's ends a straight l
 vmid would miss it by 7 % (typical, 0.35 V), which is why the ends are measured.
 
 The figures of the sweep and of vctrl's load at each corner are given in the following table (bench
-``model``, trim codes 3, 7 and 0, schematic blocks).
+``model``, trim codes 3, 7 and 0, schematic blocks, the wide-pulse detector on the PFD's outputs).
 
 =========================  ========  ========  ========
 Figure                     typical   slow      fast
 =========================  ========  ========  ========
 DC current, µA             303.7     311.5     295.3
-gain at 0.35 V, µA         244.3     235.7     237.7
-gain at vlo, µA            267.3     262.1     259.2
-gain at vmid, µA           277.6     290.9     261.6
-gain at vhi, µA            267.5     282.8     253.0
-gain at 0.80 V, µA         263.2     274.5     248.7
+gain at 0.35 V, µA         244.1     235.4     237.8
+gain at vlo, µA            266.9     261.6     259.4
+gain at vmid, µA           277.2     290.0     261.8
+gain at vhi, µA            267.0     281.7     253.1
+gain at 0.80 V, µA         262.6     273.2     248.6
 branch Rb, kΩ              93.6      105.2     83.2
 branch Cb, pF              2.13      2.33      1.92
 branch pole, MHz           0.80      0.65      0.99

@@ -66,7 +66,10 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks):
         *(f"xlogic_{name} {name} vss cparasitic C=3f" for name in ("clk", "fbclk", "amp_hi", "vctrl_lo", "vctrl_hi")),
         ".ic " + " ".join([f"v(vctrl)={vctrl:.5f}", f"v(xcore.xcp.vx)={vctrl:.5f}", f"v(xcore.xcp.vin)={vctrl:.5f}",
                            *kicks]),
-        ".options method=trap rshunt=1e9",
+        # noopiter: straight to dynamic gmin stepping. The first direct iteration and then source
+        # stepping failed with the dn gate's pull-down at 0.75 um, and the transient operating point
+        # ran for over half an hour; with noopiter all three decks converge at every corner in seconds
+        ".options method=trap rshunt=1e9 noopiter",
         f".tran {STEP:.3e} {stop:.6e} 0 {STEP:.3e}",
     ]
     return "\n".join(lines)

@@ -22,8 +22,8 @@ CLOCK_DIVIDE = 4
 # ---- pump enable ----
 # Worst moves of vctrl's cycle mean measured by the bench enable_kick over three corners: pump_en
 # rising with the legs already running, and preset falling as pump_en rises (the cold start).
-ENABLE_KICK_V = -1.21e-3
-RELEASE_KICK_V = -48.7e-3
+ENABLE_KICK_V = -1.20e-3
+RELEASE_KICK_V = -49.0e-3
 
 
 @dataclass

@@ -138,21 +138,21 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Oscillator phase noise at 1 MHz from 8.0 GHz | – | −114.3 | – | ≤ −102 | dBc/Hz | `vco_pn` | estimate |
 | Tail share below the total at 1 MHz | – | 11.17 | – | stretch: ≥ 6 | dB | `vco_pn` | estimate |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 9.83 | – | – | ≤ 3 | ° | `quad` | schematic |
-| Reference spur at 8 GHz | −73.0 | −66.7 | −91.6 | ≤ −42 | dBc | `pump` | schematic |
+| Reference spur at 8 GHz | −74.4 | −67.8 | −92.1 | ≤ −42 | dBc | `pump` | schematic |
 | PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
 | PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
 | Pump current | 252.7 | 235.8 | 261.0 | 225 to 275 (own row) | µA | `cp` | schematic |
-| vctrl's move across the pump's enable, PFD inputs in phase | 0.94 | 0.82 | 1.21 | ≤ 5 (own row) | mV | `enable_kick` | schematic |
+| vctrl's move across the pump's enable, PFD inputs in phase | 0.92 | 0.71 | 1.20 | ≤ 5 (own row) | mV | `enable_kick` | schematic |
 | Wide-pulse detector, narrowest pulse that fires it | 664 | 855 | 534 | ≤ 900 (own row) | ps | `phase_wide` | schematic |
 | Wide-pulse detector, margin of its width over the in-phase pulse | 324 | 379 | 269 | ≥ 150 (own row) | ps | `phase_wide` | schematic |
 | Wide-pulse detector, hold of its output after a wide pulse | 29.2 | 35.7 | 23.5 | ≥ 18 (own row) | ns | `phase_wide` | schematic |
-| Pump charge in phase over the window, worst, in ps of Icp (pending) | 3.91 | 16.13 | 4.61 | ≤ 3 (own row) | ps | `cp` | schematic |
-| Loop bandwidth over every lockable band, least | 3.517 | 3.701 | 3.800 | ≥ 3.5 | MHz | `model` | model |
-| Loop bandwidth over every lockable band, greatest | 6.929 | 5.590 | 6.498 | ≤ 7 | MHz | `model` | model |
-| Loop bandwidth at the nominal lock point, effective gain and vctrl's whole load | 7.064 | 5.713 | 6.433 | ≥ 3.5 (own row) | MHz | `gain` | model on schematic blocks |
-| Least phase margin | 59.69 | 59.17 | 60.39 | ≥ 55 | ° | `model` | model |
-| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | – | – | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
-| Cold start to lock | 31.76 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
+| Pump charge in phase over the window, worst, in ps of Icp (pending) | 3.84 | 15.25 | 4.65 | ≤ 3 (own row) | ps | `cp` | schematic |
+| Loop bandwidth over every lockable band, least | 3.511 | 3.684 | 3.801 | ≥ 3.5 | MHz | `model` | model |
+| Loop bandwidth over every lockable band, greatest | 6.920 | 5.575 | 6.503 | ≤ 7 | MHz | `model` | model |
+| Loop bandwidth at the nominal lock point, effective gain and vctrl's whole load | 7.054 | 5.701 | 6.438 | ≥ 3.5 (own row) | MHz | `gain` | model on schematic blocks |
+| Least phase margin | 59.70 | 59.19 | 60.39 | ≥ 55 | ° | `model` | model |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | 0.479 | 0.344 | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
+| Cold start to lock | 31.74 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | – | 0.85 ± 6.4 | – | within ±10 (own row) | mV | `comp` | schematic |
 | Logic bench, failed checks of 134 | 0 | – | – | 0 | | `logic` | RTL around the plant |
 | Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
