@@ -278,7 +278,8 @@ its power at 4 GHz is held to 0.4 mW by the row ``tspc_power``.
 
 The buffer fails its own bench at the slow corner, driven by the divider bench's 0.3 V a side. In the loop
 deck at slow, where the tank swings 0.9 to 1.4 V, the buffers and div16 did run and the loop locked. The bench
-``quad`` gives 0.94° with no mismatch and 9.83° as the worst of 20 mismatch samples at typical, against the
+``quad`` gives 0.94° with no mismatch and 8.54° as the worst of 20 mismatch samples at typical (CI run of
+commit eefc7e5; an earlier run gave 9.83°), against the
 specification's 3°.
 
 4 Phase detector, pump and filter

@@ -257,7 +257,8 @@ its fix. Figures come from schematic runs at the named corner.
        sweep, the PFD reset of the model and the spur deck) carries the detector and its wire, and
        the dn gate's pull-down was re-trimmed from 0.72 to 0.75 µm: +0.39, +0.22 and +1.01 ps
        (bench ``pfd``). The slope there is about −66 ps a µm (−9.14 ps at 0.9 µm, −18.33 ps at
-       1.1 µm, typical).
+       1.1 µm, typical). The loop's hold figure is then 7.07, 0.92 and 3.27 ps at typical, slow and
+       fast (bench ``loop`` in the CI run of commit eefc7e5).
 
 4 Reference and bias
 ====================
@@ -520,7 +521,8 @@ its fix. Figures come from schematic runs at the named corner.
        quiet enable and the wide-pulse detector it gives 2.29, 2.75 and 5.27 % at typical, slow and
        fast (bench ``loop``, schematic against model, all three corners in one run). A gain factor and
        an extra lag fitted to the residual are 1.047 and 1.02 ns at typical, 1.028 and 2.08 ns at
-       slow, 1.109 and 1.83 ns at fast.
+       slow, 1.109 and 1.83 ns at fast. With the dn pull-down at 0.75 µm the CI run gives 2.31, 2.81
+       and 5.18 %.
 
 8 Corner crossings
 ==================

@@ -98,9 +98,9 @@ Every figure is judged at three corners, listed in the following table.
 
 ## 4 Results
 
-The results are given in the following table, one figure a row. Each comes from
-`signoff sim signoff/patiq.toml BENCH --corner CORNER` on the committed design unless its row says
-otherwise. "Schematic" means transistor-level netlists with estimated wire loads, and "model" the
+The results are given in the following table, one figure a row. Each comes from the `signoff run` of
+one clean-clone CI run (`.ci/run` on commit eefc7e5, the design as committed here), which runs the same
+benches as `signoff sim signoff/patiq.toml BENCH --corner CORNER`, unless its row says otherwise. "Schematic" means transistor-level netlists with estimated wire loads, and "model" the
 phase-domain model on block figures measured in the same run. Nothing here comes from an extracted
 layout. Phase noise and jitter are estimates from simulated sensitivities and device noise, never from a
 noiseless transient. A dash marks a corner at which the figure was not run or its row does not apply.
@@ -108,36 +108,35 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
-| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles | 9.46 | 4.77 | 5.02 | ≤ 10 | ps | `loop` | schematic |
-| Mean error over the hold window | 8.74 | 4.19 | 4.12 | | ps | `loop` | schematic |
-| Drift over the hold window | −0.059 | +0.049 | −0.071 | | ps a cycle | `loop` | schematic |
-| Model against transistors on the 100 ps step, worst edge | 2.29 | 2.75 | 5.27 | ≤ 20 | % | `loop` | model and schematic |
-| Residual of that step fitted in the model's structure: share of the model's gain | 1.047 | 1.028 | 1.109 | | | `loop` | model and schematic |
-| Residual of that step fitted in the model's structure: extra lag | 1.02 | 2.08 | 1.83 | | ns | `loop` | model and schematic |
-| Power in lock, outputs loaded, logic not included | 15.05 | 14.68 | 16.97 | ≤ 36 | mW | `loop` | schematic |
+| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles | 7.07 | 0.92 | 3.27 | ≤ 10 | ps | `loop` | schematic |
+| Mean error over the hold window | 6.36 | 0.43 | 2.41 | | ps | `loop` | schematic |
+| Drift over the hold window | −0.058 | +0.043 | −0.070 | | ps a cycle | `loop` | schematic |
+| Model against transistors on the 100 ps step, worst edge | 2.31 | 2.81 | 5.18 | ≤ 20 | % | `loop` | model and schematic |
+| Residual of that step fitted in the model's structure: share of the model's gain | 1.047 | 1.030 | 1.106 | | | `loop` | model and schematic |
+| Residual of that step fitted in the model's structure: extra lag | 1.01 | 2.09 | 1.84 | | ns | `loop` | model and schematic |
+| Power in lock, outputs loaded, logic not included | 15.04 | 14.68 | 16.97 | ≤ 36 | mW | `loop` | schematic |
 | Loop decks, simulated time, lock run and in-phase run | 384, 304 | 459, 379 | 392, 312 | | ns | `loop` | schematic |
-| Loop decks, time steps, lock run and in-phase run | 154,739, 122,459 | 185,189, 152,957 | 157,922, 125,636 | | | `loop` | schematic |
-| Loop decks, ngspice analysis time, lock run and in-phase run | 27.0, 20.9 | 29.5, 26.4 | 26.7, 22.5 | lock run 30 a corner | min | `loop` | schematic |
-| Loop bench, CPU time of both decks and the corner's measurements | 47.5 | 55.7 | 49.0 | | min | `loop` | schematic |
+| Loop decks, time steps, lock run and in-phase run | 154,739, 122,459 | 185,222, 152,960 | 157,922, 125,636 | | | `loop` | schematic |
+| Loop decks, CPU time of the lock and in-phase runs together | 36.9 | 43.9 | 38.6 | | min | `loop` | schematic |
 | Lock point: band, pump code | 5, 3 | 1, 7 | 10, 0 | | | `loop` | schematic |
 | Lock point: vctrl | 0.501 | 0.471 | 0.588 | | V | `loop` | schematic |
 | Lock point: Kvco | 472 | 339 | 510 | | MHz/V | `loop` | schematic |
 | Lock point: pump's DC current, up leg | 303.7 | 311.5 | 295.3 | | µA | `loop` | schematic |
-| Lock point: effective PFD-pump gain, slope of charge against phase error | 278.5 | 280.1 | 261.4 | | µA | `loop` | schematic |
+| Lock point: effective PFD-pump gain, slope of charge against phase error | 278.1 | 279.5 | 261.6 | | µA | `loop` | schematic |
 | Lock point: comparators' branch on vctrl, R and C | 93.6, 2.13 | 105.2, 2.33 | 83.2, 1.92 | | kΩ, pF | `loop` | schematic |
 | Lock point: phase margin in the model (its bandwidth is the row of `gain`) | 59.5 | 59.0 | 61.6 | | ° | `loop` | model |
 | VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.285 to 8.522 | 7.005 to 8.181 | 7.595 to 8.847 | covers 7.68 to 8.0 | GHz | `vco` | schematic |
 | Least overlap of adjacent bands | 1.32 | 0.69 | 1.69 | ≥ 0.25 | steps | `vco` | schematic |
-| Locked-vctrl drift from −40 to 125 °C | 74.4 | 63.0 | 64.1 | ≤ 80 (own row) | mV | `vco` | schematic |
+| Locked-vctrl drift from −40 to 125 °C | 74.2 | 62.7 | 64.1 | ≤ 80 (own row) | mV | `vco` | schematic |
 | Varactor-node pole | 419 | 360 | 491 | ≥ 300 (own row) | MHz | `vco_node` | schematic |
 | Tail code chosen by the amplitude budget | 7 | 15 | 5 | | | `technique` | schematic |
 | Tail current at the chosen code | 4.11 | 6.12 | 3.84 | | mA | `technique` | schematic |
 | Differential amplitude at the chosen code | 800 | 1038 | 801 | | mV | `technique` | schematic |
-| Amplitude at the highest tail code | 1878.2 | – | – | ≥ 989 (own row) | mV | `technique` | schematic |
-| Tail codes above the chosen one | 24 | – | – | ≥ 1 (own row) | codes | `technique` | schematic |
-| Oscillator phase noise at 1 MHz from 8.0 GHz | – | −114.3 | – | ≤ −102 | dBc/Hz | `vco_pn` | estimate |
-| Tail share below the total at 1 MHz | – | 11.17 | – | stretch: ≥ 6 | dB | `vco_pn` | estimate |
-| Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 9.83 | – | – | ≤ 3 | ° | `quad` | schematic |
+| Amplitude at the highest tail code | 1878.2 | 1474.6 | 2107.7 | ≥ 989 (own row) | mV | `technique` | schematic |
+| Tail codes above the chosen one | 24 | 16 | 26 | ≥ 1 (own row) | codes | `technique` | schematic |
+| Oscillator phase noise at 1 MHz from 8.0 GHz | −112.3 | −114.3 | −112.8 | ≤ −102 | dBc/Hz | `vco_pn` | estimate |
+| Tail share below the total at 1 MHz | 6.68 | 11.17 | 6.24 | stretch: ≥ 6 | dB | `vco_pn` | estimate |
+| Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 8.54 | – | – | ≤ 3 | ° | `quad` | schematic |
 | Reference spur at 8 GHz | −74.4 | −67.8 | −92.1 | ≤ −42 | dBc | `pump` | schematic |
 | PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
 | PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
@@ -153,20 +152,22 @@ A row marked "pending" is missed and stands in `signoff/pending`.
 | Least phase margin | 59.70 | 59.19 | 60.39 | ≥ 55 | ° | `model` | model |
 | Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | 0.479 | 0.344 | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
 | Cold start to lock | 31.74 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
-| Comparator offset, mean ± 3σ of 12 samples, worst common mode | – | 0.85 ± 6.4 | – | within ±10 (own row) | mV | `comp` | schematic |
+| Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.99 ± 6.3 | 0.85 ± 6.4 | 0.92 ± 5.8 | within ±10 (own row) | mV | `comp` | schematic |
 | Logic bench, failed checks of 134 | 0 | – | – | 0 | | `logic` | RTL around the plant |
 | Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
-| Whole CI (`.ci/run`), wall time, from the previous design's run | 61 | – | – | aim 30 | min | CI | 8-core machine |
-| Whole CI (`.ci/run`), CPU time, from the previous design's run | 349 | – | – | | min | CI | 8-core machine |
+| Whole CI (`.ci/run`), wall time | 76 | – | – | aim 30, limit 120 | min | CI | 8-core machine |
+| Whole CI (`.ci/run`), CPU time | 506 | – | – | | min | CI | 8-core machine |
 
 The loop deck holds 399 MOSFETs. The power figure holds every transistor supply of the core over the hold
 window with the four outputs loaded. The logic's power is not in it, because the logic has not been
-through the flow. The CI figures were taken on a clean clone with an empty HOME before the split varactor,
-and the faults took 22 minutes of that run. The wall time is over the 30 minutes that CI aims at and
-inside its 120-minute limit.
+through the flow. The CI figures are those of the run above, on a clean clone with an empty HOME
+(76.4 minutes of wall time, 502 minutes of user and 4 of system CPU, measured by `/usr/bin/time`). Its
+`signoff run` spent 59.8 minutes on the specification's rows and 16.3 on the three faults, one after
+another. The loop's three corners, each a lock run and an in-phase run on two cores, hold the longest
+path. The wall time is over the 30 minutes that CI aims at and inside its 120-minute limit.
 
 The lock transient of the typical run is plotted in `doc/plots/lock_typical.png` (bench `loop`, typical,
-schematic), and the tuning curves in `doc/plots/tuning_typical.png` (bench `vco`, typical, schematic,
+schematic, from the CI run above), and the tuning curves in `doc/plots/tuning_typical.png` (bench `vco`, typical, schematic,
 first cut of the oscillator).
 
 ## 5 Getting started
@@ -238,9 +239,11 @@ model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
 Three faults are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
 row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
-`band_overlap` (−0.20 steps at typical with the fault). The pump's reference mirror at half width is
-aimed at the own row `lock_bandwidth` of the bench `gain`, the shortest bench that computes the model's
-bandwidth (3.445 MHz at fast with the fault, against 3.5 MHz).
+`band_overlap` (−0.20, −0.43 and −0.07 steps at typical, slow and fast with the fault). The pump's
+reference mirror at half width is aimed at the own row `lock_bandwidth` of the bench `gain`, the
+shortest bench that computes the model's bandwidth (4.409, 4.949 and 3.447 MHz with the fault, against
+3.5 MHz, so only the fast corner catches it, by 1.5 %). The figures are from the faults of the CI run
+above.
 
 ## 7 Documents
 
