@@ -70,6 +70,12 @@ def instance(text, cell, name, nets):
     return " ".join([name, *(nets[port] for port in names), cell])
 
 
+def wide_detector(text, vss="0"):
+    """The wide-pulse detector on the PFD's upb and dnb, with its output wire, as in the core."""
+    nets = {"upb": "upb", "dnb": "dnb", "phase_wide": "wide", "vdd": "vdd", "vss": vss}
+    return [instance(text, "phase_wide", "xwide", nets), f"xw_wide wide {vss} cparasitic C=5f"]
+
+
 def internal_nodes(text, cell):
     """Nodes of a cell that are not its ports (for .ic)."""
     lines = statements(text)
@@ -618,9 +624,6 @@ def pump_and_bias(session, vctrl):
 # ---------------------------------------------------------------------------
 # PFD and pump gain: charge per reference cycle against phase error
 # ---------------------------------------------------------------------------
-# the wide-pulse detector on the PFD's outputs, as in the core
-WIDE = {"upb": "upb", "dnb": "dnb", "phase_wide": "wide", "vdd": "vdd", "vss": "0"}
-
 SWEEP_EDGE = 30e-12
 SWEEP_SOURCE_OHMS = 100
 SWEEP_STEP = 5e-12
@@ -687,8 +690,7 @@ def sweep_body(text, vdd, code, band, tail, vctrl):
         instance(text, "cp", "xcp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "en",
                                      "preset": "off", "vmid": "vmid", "vctrl": "cpout", "ibias": "ibias_cp",
                                      "vdd": "vdd", "vss": "0"}),
-        instance(text, "phase_wide", "xwide", WIDE),
-        "xw_wide wide 0 cparasitic C=5f",
+        *wide_detector(text),
         "vmeter cpout vctrl 0",
         "",
         "* vctrl's load in the core: filter, varactor node with the oscillator off, window comparators held, wire",
@@ -894,8 +896,7 @@ def pfd_reset(session, vmid):
         f"vfb fbsrc 0 {pulse}", "rfb fbsrc fb 1k",
         instance(text, "pfd", "xpfd", detector),
         instance(text, "cp", "xcp", pump),
-        instance(text, "phase_wide", "xwide", WIDE),
-        "xw_wide wide 0 cparasitic C=5f",
+        *wide_detector(text),
         f"vhold vctrl 0 {vmid:.4f}",
         ".options method=trap",
         f".tran 2p {1e-9 + 6 * period:.4e} 0 2p",

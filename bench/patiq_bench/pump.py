@@ -15,7 +15,7 @@ from patiq.waveform import MeasurementError, crossings
 
 from . import spice
 from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, instance, internal_nodes, netlist_text,
-                     operating_point, tone, topology)
+                     operating_point, tone, topology, wide_detector)
 
 EDGE = 30e-12
 SOURCE_OHMS = 100
@@ -71,8 +71,7 @@ def deck_body(text, vdd, band, icp, vctrl, ref_delay, stop, topo):
                                       "dnb": "dnb", **vss}),
         instance(text, "cp", "xcp", {"up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb", "en": "on",
                                     "preset": "off", "vmid": "vmid", "vctrl": "cpout", "ibias": "ibias_cp", **vss}),
-        instance(text, "phase_wide", "xwide", {"upb": "upb", "dnb": "dnb", "phase_wide": "wide", **vss}),
-        "xw_wide wide vss cparasitic C=5f",
+        *wide_detector(text, vss="vss"),
         "vmeter cpout vctrl 0",
         instance(text, "lf", "xlf", {"vctrl": "vctrl", **vss}),
         "",
