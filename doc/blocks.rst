@@ -324,7 +324,7 @@ of gate to each of upb and dnb, which delays both pulses alike and moved ``pfd_z
 +3.4 ps, so the pull-down was re-trimmed to 0.75 µm (section 3 of the failures document).
 
 The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
-PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``).
+PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``), all from the CI run of commit eefc7e5.
 
 .. list-table::
    :header-rows: 1
@@ -384,10 +384,10 @@ first input edge. The bench takes 5.3 to 5.7 CPU minutes a corner.
 
 The row ``pump_phase_charge`` (3 ps) is not met. The charge is within 1.1 fC at typical and 1.6 fC at
 fast over the whole window, but at slow it falls to −3.3 fC at 0.80 V, where the supply is 1.14 V and
-the dn switch has little gate drive left above vctrl. Part of the remaining charge is deliberate. With
-ref and fb from identical drivers the pump gives about +0.5 to +0.8 fC at 0.575 V, which cancels the
-detector's response to the slower TSPC edge in the row ``pfd_zero`` (section 4.1). A pump that met
-this row at 0.575 V would move the zero of ``pfd_zero`` by about 3 ps.
+the dn switch has little gate drive left above vctrl. With ref and fb from identical drivers the pump
+gives −0.05, +0.01 and −0.37 fC at 0.575 V (this bench), and with fb from a TSPC stage the row
+``pfd_zero`` reads +0.39, +0.22 and +1.01 ps (section 4.1), both with the wide-pulse detector on the
+PFD's outputs and the dn pull-down at 0.75 µm.
 
 In the earlier driver arrangement the up main gate was one stage from up and the dn main gate two
 stages from dn, behind the dn steering gate. The sink therefore turned on break-before-make, and the
@@ -409,7 +409,7 @@ cycle after a ref edge. A move is the mean of vctrl over the second whole refere
 rise less its mean over the cycle before. The row ``pump_enable_kick`` (at most 5 mV) takes the worst
 of both rises and all three levels. Each PFD carries the wide-pulse detector on its outputs, as in the
 core. The results are given in the following table (bench ``enable_kick``, schematic, dn pull-down at
-0.75 µm).
+0.75 µm, CI run of commit eefc7e5).
 
 .. list-table::
    :header-rows: 1
@@ -469,40 +469,41 @@ pump bench's.
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bench ``pfd``, schematic)
+   * - Figure (bench ``pfd``, schematic, CI run of commit eefc7e5)
      - typical
      - slow
      - fast
    * - reset_ps: rb low in phase, row ``pfd_reset`` (80 to 150 ps)
-     - 159.1
-     - 227.2
+     - 159.2
+     - 227.3
      - 114.2
-   * - min_up_ps, min_dn_ps: output pulses in phase, into the pump
-     - 291.1, 290.6
-     - 414.2, 413.2
-     - 214.5, 213.6
+   * - min_up_ps, min_dn_ps: output pulses in phase, into the pump and detector
+     - 290.5, 290.3
+     - 413.4, 412.7
+     - 213.7, 213.0
    * - lead_up_ps, lead_dn_ps: ref 200 ps ahead
-     - 475.7, 272.3
-     - 592.9, 388.8
-     - 403.6, 200.2
+     - 474.8, 270.6
+     - 591.8, 387.1
+     - 402.6, 198.6
    * - lag_up_ps, lag_dn_ps: ref 200 ps behind
-     - 264.5, 464.9
-     - 377.6, 577.6
-     - 194.8, 394.8
+     - 263.2, 464.2
+     - 376.2, 576.7
+     - 193.5, 393.9
    * - updn_balance_ps: up minus dn in phase, over vdd
-     - −1.75
-     - −1.95
-     - −0.35
+     - −1.90
+     - −2.16
+     - −0.49
    * - pfd_power_mw, in phase, pump loads (budget 0.3 mW)
-     - 0.140
-     - 0.125
-     - 0.158
+     - 0.146
+     - 0.130
+     - 0.164
    * - en_glitch_mv: largest up or dn from 0 to 4.9 ns, en low until 2.5 ns
-     - 381
-     - 333
-     - 464
+     - 138
+     - 121
+     - 187
 
-The largest en_glitch_mv value falls at 1.2 ns, when both inputs rise while en is still low, and not at
+In an earlier run, with the pump before its quiet enable, the largest en_glitch_mv value (381 mV at
+typical) fell at 1.2 ns, when both inputs rise while en is still low, and not at
 the release of en. While en is low ``d`` is high, so the input's rising edge sets ``c`` one gate
 before ``b`` falls, and ``upb`` dips for that gate delay. The pump of the bench has en high
 throughout. The figure is a maximum over the whole interval, so it does not show the output after the
@@ -513,37 +514,37 @@ The zero-charge sweep (part 2, fb from the TSPC stage, vctrl 0.575 V) is linear 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bench ``pfd``, schematic, vctrl 0.575 V)
+   * - Figure (bench ``pfd``, schematic, vctrl 0.575 V, CI run of commit eefc7e5)
      - typical
      - slow
      - fast
    * - zero_offset_ps: fb_buf − ref_buf at zero charge, row ``pfd_zero`` (±5 ps)
-     - −1.39
-     - −1.02
-     - −0.74
+     - +0.39
+     - +0.22
+     - +1.01
    * - input_zero_offset_ps: the same at the cell's own inputs
-     - −13.9
-     - −21.4
-     - −7.0
-   * - q_1_fc: charge a cycle at zero offset
-     - 0.38
-     - 0.21
-     - 0.24
+     - −12.1
+     - −20.2
+     - −5.3
+   * - q_1_fc: charge a cycle with ref and fb level at the buffered nets
+     - −0.12
+     - −0.06
+     - −0.38
    * - slope_fc_ps (Icp is 0.25 fC/ps)
-     - 0.278
-     - 0.211
-     - 0.353
+     - 0.276
+     - 0.210
+     - 0.350
    * - fit_residual_fc: largest distance of a point from the line
+     - 0.016
      - 0.008
-     - 0.002
-     - 0.019
+     - 0.029
 
 The zero at the buffered nets and the zero at the cell's inputs differ by 12.5 ps at typical because
 fb arrives from the TSPC stage with a slower edge than ref. The flip-flops are clocked by the first
 inverter's output, and the second inverter, whose output is ``fb_buf``, turns the slower edge into a
-later crossing. The pump is trimmed for this. With ref and fb from identical drivers the pump gives
-about +0.8 fC a cycle at 0.575 V (table of section 4), which is the charge that cancels the buffers'
-share at the TSPC edge.
+later crossing. The dn pull-down of the pump is trimmed so that the zero at the buffered nets sits
+near 0 ps with the TSPC edge and the wide-pulse detector in place (section 4 and the failures
+document, section 3).
 
 Before the output stage was strengthened (A gate 3/2 µm, output inverters 3/1.5 µm) the outputs did not
 reach full swing in phase (up peaked at 1.01 V), the pump's charge slope was 0.88 fC/ps (3.5 times Icp)
@@ -585,7 +586,7 @@ and by a detector, from pulse sources through 100 Ω with 30 ps edges. In the up
 same with ref slow. Both stop after 45 cycles. fire_ps is the width (at vdd/2 on up or dn) of the
 pulse during which ``phase_wide`` first rises, silent_ps the width of the pulse before it, and
 inphase_ps the first pulse of the run. The results are given in the following table, with the worse
-side in each row.
+side in each row (bench ``phase_wide``, schematic, CI run of commit eefc7e5).
 
 .. list-table::
    :header-rows: 1

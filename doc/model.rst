@@ -120,7 +120,8 @@ bench at the three corners, schematic blocks). At the window's ends a straight l
 vmid would miss it by 7 % (typical, 0.35 V), which is why the ends are measured.
 
 The figures of the sweep and of vctrl's load at each corner are given in the following table (bench
-``model``, trim codes 3, 7 and 0, schematic blocks, the wide-pulse detector on the PFD's outputs).
+``model``, trim codes 3, 7 and 0, schematic blocks, the wide-pulse detector on the PFD's outputs, CI run
+of commit eefc7e5).
 
 =========================  ========  ========  ========
 Figure                     typical   slow      fast
