@@ -7,13 +7,15 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all help netlists setup test loop fits crossings clean
+.PHONY: all help netlists layout plots setup test loop fits crossings clean
 
-all: netlists
+all: netlists layout plots
 
 help:
 	@echo "make setup      install the Python packages that the model, benches and tests import"
 	@echo "make netlists   netlist every xschem cell into build/netlist (needed before any signoff sim)"
+	@echo "make layout     draw cml_div2 in Magic and write build/gds/cml_div2.gds for sign-off"
+	@echo "make plots      draw doc/plots/layout_cml_div2.png from that GDS"
 	@echo "make test       setup, netlists and the unit tests (the command CI calls)"
 	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
 	@echo "make fits       model bench at the three corners, writing model/fits and the model plots"
@@ -37,6 +39,26 @@ build/netlist/%.spice: xschem/%.sch xschem/%.sym xschem/xschemrc
 	@grep -q '^\.subckt $*' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
 netlist/%: build/netlist/%.spice ;
+
+# ---------------------------------------------------------------------------
+# Layout of cml_div2
+# ---------------------------------------------------------------------------
+MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/gds/cml_div2.gds
+
+# Magic writes rppd without EXTBlock, so the signed-off GDS is the one with it added
+build/gds/cml_div2.gds: layout/cml_div2.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	$(MAGIC) layout/cml_div2.tcl > build/gds/cml_div2.magic.log 2>&1 || { tail -20 build/gds/cml_div2.magic.log; exit 1; }
+	@test -s build/gds/cml_div2_magic.gds || { echo "no GDS from Magic"; tail -20 build/gds/cml_div2.magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py build/gds/cml_div2_magic.gds $@
+
+plots: doc/plots/layout_cml_div2.png
+
+doc/plots/layout_cml_div2.png: build/gds/cml_div2.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 test: setup netlists
 	python3 -m pytest -q tests

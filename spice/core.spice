@@ -59,5 +59,7 @@ xw_vpk vpk vss cparasitic C=5f
 xw_clkb clkb vss cparasitic C=3f
 xw_fbclkb fbclkb vss cparasitic C=2f
 xw_fbb_inv fbb_inv vss cparasitic C=1f
+xw_tankp tankp vss cparasitic C=2f
+xw_tankn tankn vss cparasitic C=2f
 xw_fbb_drive fbb_drive vss cparasitic C=2f
 .ends patiq_core

@@ -124,44 +124,3 @@ C {sg13g2_pr/rppd.sym} 800 900 0 0 {name=R6 w=0.5e-6 l=9e-6 model=rppd body=vss 
 C {lab_pin.sym} 800 870 0 0 {name=l20p sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 800 930 0 0 {name=l20m sig_type=std_logic lab=ck_n}
 T {mirror bias to the clock gates} 740 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1200 900 0 0 {name=Cw1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 870 0 0 {name=l21p sig_type=std_logic lab=i}
-C {lab_pin.sym} 1200 930 0 0 {name=l21m sig_type=std_logic lab=vss}
-T {about 20 um to the buffers} 1140 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 900 0 0 {name=Cw2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 870 0 0 {name=l22p sig_type=std_logic lab=ib}
-C {lab_pin.sym} 1600 930 0 0 {name=l22m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 900 0 0 {name=Cw3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 2000 870 0 0 {name=l23p sig_type=std_logic lab=q}
-C {lab_pin.sym} 2000 930 0 0 {name=l23m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=Cw4 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 1170 0 0 {name=l24p sig_type=std_logic lab=qb}
-C {lab_pin.sym} 0 1230 0 0 {name=l24m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1200 0 0 {name=Cw5 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 400 1170 0 0 {name=l25p sig_type=std_logic lab=ck_p}
-C {lab_pin.sym} 400 1230 0 0 {name=l25m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1200 0 0 {name=Cw6 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 800 1170 0 0 {name=l26p sig_type=std_logic lab=ck_n}
-C {lab_pin.sym} 800 1230 0 0 {name=l26m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1200 0 0 {name=Cw7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1200 1170 0 0 {name=l27p sig_type=std_logic lab=inp}
-C {lab_pin.sym} 1200 1230 0 0 {name=l27m sig_type=std_logic lab=vss}
-T {tank stub} 1140 1250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1200 0 0 {name=Cw8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1600 1170 0 0 {name=l28p sig_type=std_logic lab=inn}
-C {lab_pin.sym} 1600 1230 0 0 {name=l28m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 1200 0 0 {name=Cw9 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2000 1170 0 0 {name=l29p sig_type=std_logic lab=xt_i}
-C {lab_pin.sym} 2000 1230 0 0 {name=l29m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1500 0 0 {name=Cw10 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 1470 0 0 {name=l30p sig_type=std_logic lab=xh_i}
-C {lab_pin.sym} 0 1530 0 0 {name=l30m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1500 0 0 {name=Cw11 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 400 1470 0 0 {name=l31p sig_type=std_logic lab=xt_q}
-C {lab_pin.sym} 400 1530 0 0 {name=l31m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1500 0 0 {name=Cw12 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 800 1470 0 0 {name=l32p sig_type=std_logic lab=xh_q}
-C {lab_pin.sym} 800 1530 0 0 {name=l32m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1500 0 0 {name=Cw13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 1470 0 0 {name=l33p sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1200 1530 0 0 {name=l33m sig_type=std_logic lab=vss}

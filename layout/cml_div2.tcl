@@ -1,0 +1,309 @@
+# ---------------------------------------------------------------------------
+# cml_div2.tcl: Magic layout of the CML quadrature divider
+# ---------------------------------------------------------------------------
+set root [pwd]
+file delete -force $root/build/mag
+file mkdir $root/build/mag $root/build/gds
+cd $root/build/mag
+load cml_div2 -silent
+snap internal
+
+# ---------------------------------------------------------------------------
+# Drawing helpers, all coordinates in um
+# ---------------------------------------------------------------------------
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# Both metals over 0.3 um and the cut 0.05 um inside, as the deck wants
+proc via {level x y} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set lower [lindex $metals [expr {$level - 1}]]
+    set upper [lindex $metals $level]
+    rect $lower [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc place {cell x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# Label centre of a generated cell, relative to its origin
+proc terminal {cell name} {
+    load $cell
+    box 0 0 0 0
+    findlabel $name
+    set b [box values]
+    load cml_div2
+    return [list [lindex $b 0] [lindex $b 1]]
+}
+
+# ---------------------------------------------------------------------------
+# Channel: one Metal3 bus a net, every row track ends on its bus
+# ---------------------------------------------------------------------------
+# Each output and each clock phase has a bus of another net beside it, because
+# coupling between antiphase neighbours counts twice at the latch.
+set buses {ibias vdd xh_q xt_q ck_p vss ck_n xh_i xt_i qb ib q i}
+set index 0
+foreach net $buses {
+    set busx($net) [expr {0.6 + 1.0 * $index}]
+    set busLow($net) 1e9
+    set busHigh($net) -1e9
+    incr index
+}
+
+proc track {net y xend} {
+    global busx busLow busHigh
+    rect metal2 [expr {$busx($net) - 0.15}] [expr {$y - 0.11}] [expr {$xend + 0.15}] [expr {$y + 0.11}]
+    via 2 $busx($net) $y
+    set busLow($net) [expr {min($busLow($net), $y)}]
+    set busHigh($net) [expr {max($busHigh($net), $y)}]
+}
+
+# ---------------------------------------------------------------------------
+# Kit devices
+# ---------------------------------------------------------------------------
+set unit  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set small [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set loads [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6]
+set feeds [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
+set mim   [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
+load cml_div2
+
+foreach cell [list $unit $small] {
+    foreach pin {S D G} {
+        lassign [terminal $cell $pin] pinx($cell,$pin) piny($cell,$pin)
+    }
+}
+
+# ---------------------------------------------------------------------------
+# NMOS array: one row a pair, dummies at both ends, guard ring around
+# ---------------------------------------------------------------------------
+# Each row: cell, pattern, tail, drain A, drain B, gate A, gate B. The pairs
+# have odd finger counts, so ABBA leaves the centroids 1/(2n) of a pitch apart.
+set pitch    1.1
+set rowpitch 4.0
+set centre   24.7
+set bottom   2.0
+set rows {
+    {unit ABBAABBAABBAAB xh_q qb   q    q    qb}
+    {unit ABBAABBAAB     xt_q qb   q    i    ib}
+    {unit ABBAABBAAB     vss  xt_q xh_q ck_n ck_p}
+    {small A             vss  ibias -   ibias -}
+    {unit ABBAABBAAB     vss  xt_i xh_i ck_p ck_n}
+    {unit ABBAABBAAB     xt_i ib   i    qb   q}
+    {unit ABBAABBAABBAAB xh_i ib   i    i    ib}
+}
+
+set ringleft  14.24
+set ringright 35.16
+set ringlow   -0.30
+set ringhigh  29.36
+
+set row 0
+foreach spec $rows {
+    lassign $spec kind pattern tail drainA drainB gateA gateB
+    set cell [set $kind]
+    set y [expr {$bottom + $row * $rowpitch}]
+    set sequence "D${pattern}D"
+    set count [string length $sequence]
+    set first [expr {$centre - ($count - 1) * $pitch / 2.0}]
+
+    set dx $pinx($cell,D)
+    set sx $pinx($cell,S)
+    set gy [expr {$y + $piny($cell,G)}]
+    set mid [expr {$y + $piny($cell,D)}]
+    if {$kind eq "unit"} {
+        set tailY $mid
+        set drainY(A) [expr {$mid - 0.75}]
+        set drainY(B) [expr {$mid + 0.75}]
+        set stripeLow [expr {$mid - 0.93}]
+    } else {
+        set tailY $mid
+        set stripeLow [expr {$mid - 0.43}]
+    }
+    set gateY(A) [expr {$gy + 0.5}]
+    set gateY(B) [expr {$gy + 1.3}]
+    array unset reach
+    foreach net [list $tail $drainA $drainB $gateA $gateB] { set reach($net) 0 }
+
+    for {set k 0} {$k < $count} {incr k} {
+        set x [expr {$first + $k * $pitch}]
+        set role [string index $sequence $k]
+        place $cell $x $y
+
+        # dummy: source, drain and gate tied to the ring
+        if {$role eq "D"} {
+            rect metal1 [expr {$x - 0.385}] $stripeLow [expr {$x + 0.385}] [expr {$gy + 0.08}]
+            if {$k == 0} {
+                rect metal1 [expr {$ringleft + 0.2}] [expr {$mid - 0.15}] $x [expr {$mid + 0.15}]
+            } else {
+                rect metal1 $x [expr {$mid - 0.15}] [expr {$ringright - 0.2}] [expr {$mid + 0.15}]
+            }
+            continue
+        }
+
+        # source to the tail track
+        via 1 [expr {$x + $sx}] $tailY
+        set reach($tail) [expr {max($reach($tail), $x + $sx)}]
+
+        # drain: to its track, or to the gate for the mirror diode
+        if {$kind eq "unit"} {
+            set net [expr {$role eq "A" ? $drainA : $drainB}]
+            via 1 [expr {$x + $dx}] $drainY($role)
+            set reach($net) [expr {max($reach($net), $x + $dx)}]
+        } else {
+            rect metal1 [expr {$x + $dx - 0.13}] [expr {$mid + 0.3}] [expr {$x + $dx + 0.13}] [expr {$gy + 0.08}]
+            rect metal1 [expr {$x + $dx - 0.13}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
+        }
+
+        # gate stub up to its track
+        set net [expr {$role eq "A" ? $gateA : $gateB}]
+        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] $gateY($role)
+        via 1 $x $gateY($role)
+        set reach($net) [expr {max($reach($net), $x)}]
+    }
+
+    track $tail $tailY $reach($tail)
+    if {$kind eq "unit"} {
+        track $drainA $drainY(A) $reach($drainA)
+        track $drainB $drainY(B) $reach($drainB)
+        track $gateB $gateY(B) $reach($gateB)
+    }
+    track $gateA $gateY(A) $reach($gateA)
+    incr row
+}
+
+# guard ring, tied to vss at its lower left corner
+foreach {x1 y1 x2 y2} [list \
+        $ringleft $ringlow [expr {$ringleft + 0.36}] $ringhigh \
+        [expr {$ringright - 0.36}] $ringlow $ringright $ringhigh \
+        $ringleft $ringlow $ringright [expr {$ringlow + 0.36}] \
+        $ringleft [expr {$ringhigh - 0.36}] $ringright $ringhigh] {
+    rect psubdiff $x1 $y1 $x2 $y2
+    rect metal1 [expr {$x1 + 0.05}] [expr {$y1 + 0.05}] [expr {$x2 - 0.05}] [expr {$y2 - 0.05}]
+    rect psubdiffcont [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+via 1 [expr {$ringleft + 0.18}] [expr {$ringlow + 0.18}]
+track vss [expr {$ringlow + 0.18}] [expr {$ringleft + 0.18}]
+
+# ---------------------------------------------------------------------------
+# Loads: one rppd array, I and Q on a common centroid, dummies at the ends
+# ---------------------------------------------------------------------------
+set loadX $centre
+set loadY 35.3
+place $loads $loadX $loadY
+set order {vdd i q qb ib vdd}
+set trackY {i 29.9 q 30.7 ib 31.5 qb 32.3}
+set topY 0
+for {set k 0} {$k < 6} {incr k} {
+    lassign [terminal $loads R1_$k] tx ty
+    lassign [terminal $loads R2_$k] bx by
+    set top [list [expr {$loadX + $tx}] [expr {$loadY + $ty}]]
+    set low [list [expr {$loadX + $bx}] [expr {$loadY + $by}]]
+    set topY [lindex $top 1]
+    set net [lindex $order $k]
+    if {$net eq "vdd"} {
+        rect metal2 [expr {[lindex $low 0] - 0.93}] [expr {[lindex $low 1] - 0.15}] \
+            [expr {[lindex $top 0] + 0.93}] [expr {[lindex $top 1] + 0.15}]
+        set lastX [expr {[lindex $top 0] + 0.93}]
+        continue
+    }
+    set y [dict get $trackY $net]
+    via 2 {*}$low
+    rect metal3 [expr {[lindex $low 0] - 0.15}] $y [expr {[lindex $low 0] + 0.15}] [lindex $low 1]
+    via 2 [lindex $low 0] $y
+    track $net $y [lindex $low 0]
+}
+track vdd $topY [expr {$lastX - 0.15}]
+
+# ---------------------------------------------------------------------------
+# Clock coupling: MIMs and bias feeds left of the channel, beside the clock rows
+# ---------------------------------------------------------------------------
+# ck_p and ck_n run in the free band above the diode row, where no row track lies.
+set clockY {ck_p 15.9 ck_n 16.7}
+
+# The bottom plates are reached through Metal5 tabs in the gap between the MIMs,
+# each Via4 0.85 um off its MIM edge.
+set mimX -5.5
+foreach {net y tabX viaY port} {ck_p 9.15 -7.0 13.65 inp ck_n 18.85 -4.0 14.35 inn} {
+    place $mim $mimX $y
+    if {$viaY > $y} {
+        rect metal5 [expr {$tabX - 0.5}] [expr {$y + 4.0}] [expr {$tabX + 0.5}] [expr {$viaY + 0.3}]
+    } else {
+        rect metal5 [expr {$tabX - 0.5}] [expr {$viaY - 0.3}] [expr {$tabX + 0.5}] [expr {$y - 4.0}]
+    }
+    via 4 $tabX $viaY
+    via 3 $tabX $viaY
+    rect metal4 [expr {$tabX - 0.15}] [expr {$viaY - 0.3}] [expr {$tabX + 0.15}] [expr {$viaY + 0.3}]
+    set trackY [dict get $clockY $net]
+    rect metal3 [expr {$tabX - 0.15}] $viaY [expr {$tabX + 0.15}] $trackY
+    via 2 $tabX $trackY
+    track $net $trackY $tabX
+    rect metal6 [expr {$mimX - 3.3}] [expr {$y - 3.3}] [expr {$mimX + 3.3}] [expr {$y + 3.3}]
+    box [um [expr {$mimX - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$mimX + 1.0}]] [um [expr {$y + 1.0}]]
+    label $port c metal6
+}
+
+# feeds from ibias, their ck ends just below the clock tracks
+set feedX -12.5
+set feedY 20.0
+place $feeds $feedX $feedY
+set feedNets {ck_p ck_n}
+for {set k 0} {$k < 2} {incr k} {
+    lassign [terminal $feeds R1_$k] tx ty
+    lassign [terminal $feeds R2_$k] bx by
+    set x [expr {$feedX + $bx}]
+    set low [expr {$feedY + $by}]
+    set net [lindex $feedNets $k]
+    set y [dict get $clockY $net]
+    via 2 $x $low
+    rect metal2 [expr {$x - 0.15}] [expr {$low - 0.3}] [expr {$x + 0.15}] [expr {$low + 0.3}]
+    rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $y
+    via 2 $x $y
+    set reachX($net) $x
+    set topX [expr {$feedX + $tx}]
+    set topY [expr {$feedY + $ty}]
+}
+foreach net $feedNets {
+    set y [dict get $clockY $net]
+    rect metal2 [expr {$reachX($net) - 0.15}] [expr {$y - 0.11}] [expr {$busx($net) + 0.15}] [expr {$y + 0.11}]
+}
+rect metal2 [expr {$feedX - 0.7}] [expr {$topY - 0.15}] [expr {$busx(ibias) + 0.15}] [expr {$topY + 0.15}]
+via 2 $busx(ibias) $topY
+set busHigh(ibias) [expr {max($busHigh(ibias), $topY)}]
+
+# ---------------------------------------------------------------------------
+# Buses and ports
+# ---------------------------------------------------------------------------
+foreach net $buses {
+    rect metal3 [expr {$busx($net) - 0.15}] [expr {$busLow($net) - 0.45}] \
+        [expr {$busx($net) + 0.15}] [expr {$busHigh($net) + 0.15}]
+}
+foreach net {i ib q qb ibias vdd vss} {
+    box [um [expr {$busx($net) - 0.15}]] [um [expr {$busLow($net) - 0.45}]] \
+        [um [expr {$busx($net) + 0.15}]] [um [expr {$busLow($net) - 0.15}]]
+    label $net c metal3
+}
+set number 1
+foreach port {inp inn i ib q qb ibias vdd vss} {
+    findlabel $port
+    port make $number
+    incr number
+}
+
+# ---------------------------------------------------------------------------
+# Views
+# ---------------------------------------------------------------------------
+foreach cell [concat [cellname list children cml_div2] cml_div2] {
+    load $cell
+    save
+}
+gds write $root/build/gds/cml_div2_magic.gds
+quit -noprompt
