@@ -50,12 +50,12 @@ proc terminal {cell name} {
 # Each output and each clock phase has a bus of another net beside it, because
 # coupling between antiphase neighbours counts twice at the latch.
 set buses {ibias vdd xh_q xt_q ck_p vss ck_n xh_i xt_i qb ib q i}
-set index 0
+set x 0.6
 foreach net $buses {
-    set busx($net) [expr {0.6 + 1.0 * $index}]
+    set busx($net) $x
     set busLow($net) 1e9
     set busHigh($net) -1e9
-    incr index
+    set x [expr {$x + ($net in {xt_i qb ib q i} ? 1.0 : 0.7)}]
 }
 
 proc track {net y xend} {
@@ -69,14 +69,15 @@ proc track {net y xend} {
 # ---------------------------------------------------------------------------
 # Kit devices
 # ---------------------------------------------------------------------------
-set unit  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set small [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set loads [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6]
-set feeds [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
-set mim   [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
+set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set loads  [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6]
+set feeds  [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
+set mim    [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
 load cml_div2
 
-foreach cell [list $unit $small] {
+foreach cell [list $single $small] {
     foreach pin {S D G} {
         lassign [terminal $cell $pin] pinx($cell,$pin) piny($cell,$pin)
     }
@@ -85,47 +86,68 @@ foreach cell [list $unit $small] {
 # ---------------------------------------------------------------------------
 # NMOS array: one row a pair, dummies at both ends, guard ring around
 # ---------------------------------------------------------------------------
-# Each row: cell, pattern, tail, drain A, drain B, gate A, gate B. The pairs
-# have odd finger counts, so ABBA leaves the centroids 1/(2n) of a pitch apart.
-set pitch    1.1
+# Each row: kind, pattern, tail, drain A, drain B, gate A, gate B. The pairs
+# have odd finger counts, so ABBA leaves the centroids 1/(2n) of a finger pitch
+# apart. Two adjacent fingers of one device share a PCell, drain in the middle.
+set finger   [expr {$pinx($single,S) - $pinx($single,D)}]
+set halfwidth(1) 0.405
+set halfwidth(2) [expr {$finger + 0.15}]
+set gap      0.29
 set rowpitch 4.0
-set centre   24.7
 set bottom   2.0
 set rows {
-    {unit ABBAABBAABBAAB xh_q qb   q    q    qb}
-    {unit ABBAABBAAB     xt_q qb   q    i    ib}
-    {unit ABBAABBAAB     vss  xt_q xh_q ck_n ck_p}
-    {small A             vss  ibias -   ibias -}
-    {unit ABBAABBAAB     vss  xt_i xh_i ck_p ck_n}
-    {unit ABBAABBAAB     xt_i ib   i    qb   q}
-    {unit ABBAABBAABBAAB xh_i ib   i    i    ib}
+    {unit  ABBAABBAABBAAB xh_q qb    q    q     qb}
+    {unit  ABBAABBAAB     xt_q qb    q    i     ib}
+    {unit  ABBAABBAAB     vss  xt_q  xh_q ck_n  ck_p}
+    {small A              vss  ibias -    ibias -}
+    {unit  ABBAABBAAB     vss  xt_i  xh_i ck_p  ck_n}
+    {unit  ABBAABBAAB     xt_i ib    i    qb    q}
+    {unit  ABBAABBAABBAAB xh_i ib    i    i     ib}
 }
 
-set ringleft  14.24
-set ringright 35.16
+# runs of one role: a dummy stands alone, fingers pair up
+proc runs {sequence} {
+    set result {}
+    set k 0
+    set count [string length $sequence]
+    while {$k < $count} {
+        set role [string index $sequence $k]
+        set length 1
+        if {$role ne "D" && [string index $sequence [expr {$k + 1}]] eq $role} {
+            set length 2
+        }
+        lappend result $role $length
+        incr k $length
+    }
+    return $result
+}
+
+set ringleft  [expr {$busx(i) + 0.9}]
 set ringlow   -0.30
 set ringhigh  29.36
+set firstX [expr {$ringleft + 0.36 + 0.5}]
+set ringright 0
+foreach spec $rows {
+    set x $firstX
+    foreach {role length} [runs "D[lindex $spec 1]D"] {
+        set x [expr {$x + 2 * $halfwidth($length) + $gap}]
+    }
+    set ringright [expr {max($ringright, $x - $gap + 0.5 + 0.36)}]
+}
 
 set row 0
 foreach spec $rows {
     lassign $spec kind pattern tail drainA drainB gateA gateB
-    set cell [set $kind]
     set y [expr {$bottom + $row * $rowpitch}]
-    set sequence "D${pattern}D"
-    set count [string length $sequence]
-    set first [expr {$centre - ($count - 1) * $pitch / 2.0}]
-
-    set dx $pinx($cell,D)
-    set sx $pinx($cell,S)
-    set gy [expr {$y + $piny($cell,G)}]
-    set mid [expr {$y + $piny($cell,D)}]
+    set base [expr {$kind eq "unit" ? $single : $small}]
+    set gy [expr {$y + $piny($base,G)}]
+    set mid [expr {$y + $piny($base,D)}]
+    set tailY $mid
     if {$kind eq "unit"} {
-        set tailY $mid
         set drainY(A) [expr {$mid - 0.75}]
         set drainY(B) [expr {$mid + 0.75}]
         set stripeLow [expr {$mid - 0.93}]
     } else {
-        set tailY $mid
         set stripeLow [expr {$mid - 0.43}]
     }
     set gateY(A) [expr {$gy + 0.5}]
@@ -133,34 +155,51 @@ foreach spec $rows {
     array unset reach
     foreach net [list $tail $drainA $drainB $gateA $gateB] { set reach($net) 0 }
 
-    for {set k 0} {$k < $count} {incr k} {
-        set x [expr {$first + $k * $pitch}]
-        set role [string index $sequence $k]
-        place $cell $x $y
+    set left $firstX
+    set runList [runs "D${pattern}D"]
+    set last [expr {[llength $runList] / 2 - 1}]
+    set index 0
+    foreach {role length} $runList {
+        set x [expr {$left + $halfwidth($length)}]
+        set left [expr {$x + $halfwidth($length) + $gap}]
+        if {$length == 2} {
+            place $double $x $y
+            set drains [list $x]
+            set sources [list [expr {$x - $finger}] [expr {$x + $finger}]]
+        } else {
+            place $base $x $y
+            set drains [list [expr {$x + $pinx($base,D)}]]
+            set sources [list [expr {$x + $pinx($base,S)}]]
+        }
 
         # dummy: source, drain and gate tied to the ring
         if {$role eq "D"} {
             rect metal1 [expr {$x - 0.385}] $stripeLow [expr {$x + 0.385}] [expr {$gy + 0.08}]
-            if {$k == 0} {
+            if {$index == 0} {
                 rect metal1 [expr {$ringleft + 0.2}] [expr {$mid - 0.15}] $x [expr {$mid + 0.15}]
             } else {
                 rect metal1 $x [expr {$mid - 0.15}] [expr {$ringright - 0.2}] [expr {$mid + 0.15}]
             }
+            incr index
             continue
         }
+        incr index
 
-        # source to the tail track
-        via 1 [expr {$x + $sx}] $tailY
-        set reach($tail) [expr {max($reach($tail), $x + $sx)}]
+        # sources to the tail track
+        foreach sx $sources {
+            via 1 $sx $tailY
+            set reach($tail) [expr {max($reach($tail), $sx)}]
+        }
 
         # drain: to its track, or to the gate for the mirror diode
+        set dx [lindex $drains 0]
         if {$kind eq "unit"} {
             set net [expr {$role eq "A" ? $drainA : $drainB}]
-            via 1 [expr {$x + $dx}] $drainY($role)
-            set reach($net) [expr {max($reach($net), $x + $dx)}]
+            via 1 $dx $drainY($role)
+            set reach($net) [expr {max($reach($net), $dx)}]
         } else {
-            rect metal1 [expr {$x + $dx - 0.13}] [expr {$mid + 0.3}] [expr {$x + $dx + 0.13}] [expr {$gy + 0.08}]
-            rect metal1 [expr {$x + $dx - 0.13}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
+            rect metal1 [expr {$dx - 0.13}] [expr {$mid + 0.3}] [expr {$dx + 0.13}] [expr {$gy + 0.08}]
+            rect metal1 [expr {$dx - 0.13}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
         }
 
         # gate stub up to its track
@@ -196,7 +235,7 @@ track vss [expr {$ringlow + 0.18}] [expr {$ringleft + 0.18}]
 # ---------------------------------------------------------------------------
 # Loads: one rppd array, I and Q on a common centroid, dummies at the ends
 # ---------------------------------------------------------------------------
-set loadX $centre
+set loadX [expr {$ringleft + 8.22}]
 set loadY 35.3
 place $loads $loadX $loadY
 set order {vdd i q qb ib vdd}
