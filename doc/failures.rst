@@ -568,3 +568,43 @@ enable, and the pump's benches were run again after it.
    * - div2 and buffer printed no figure at slow_bcs.
      - cml2cmos has too little gain at 4 GHz at ss, 125 °C and 1.14 V, as at slow.
      - Listed (``buffer_slow_bcs``) with ``buffer_slow``. The cell is to be redesigned.
+
+9 Divider layout
+================
+
+The failures below were met while ``cml_div2`` was drawn in Magic. DRC and LVS come from ``signoff run
+signoff/cml_div2.toml`` and the divider figures from its bench ``div2_fmax`` (extracted layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Every source and drain was extracted on the substrate net, with all ports shorted.
+     - ``findlabel`` fails when the box still belongs to the previously loaded cell, so every terminal
+       offset read as zero and the vias landed on the wrong stripes.
+     - The terminal lookup sets the box inside the generated cell before ``findlabel``.
+   * - EXTB.b: EXTBlock space 0.31 µm between the bars of the load array.
+     - Each rppd body grown by 0.18 µm leaves 0.12 µm between bars 0.48 µm apart.
+     - The EXTBlock step closes gaps under 0.32 µm before it writes the layer.
+   * - M2.d and M4.d: Metal2 and Metal4 pads under 0.144 µm² at the bias feeds and the MIM tabs.
+     - A lone 0.3 µm via pad is 0.09 µm².
+     - Those pads are drawn 0.3 by 0.6 µm.
+   * - The first drawn divider halved only up to 7.0 GHz at typical (bench ``div2_fmax``), against
+       13.41 GHz on the schematic.
+     - 20 fF between i and ib and 17 fF between ck_p and ck_n: antiphase buses ran side by side over
+       the whole cell height, and the two drain tracks of each row were neighbours.
+     - Buses of antiphase nets are separated by another bus, each bus spans only its own rows, and the
+       tail track runs between the drain tracks. Typical rose to 9.0 GHz, slow stayed at 6.94 GHz.
+   * - div2_fmax still missed 8.8 GHz at slow: 7.22 GHz with one-finger units at 1.1 µm pitch and the
+       MIMs moved beside the clock rows.
+     - About 28 fF of wiring on each output. With the output wiring removed from the extracted
+       netlist the slow figure is 9.75 GHz, with the clock or tail wiring removed it moves by 0.2 to
+       0.8 GHz only.
+     - Adjacent fingers of one device share a PCell with the drain in the middle, the rows start at the
+       ring and the loads sit beside the latch rows: 19 to 20 fF on each output and 7.97 GHz at slow
+       (10.03 GHz with the output wiring removed).
+       Listed (``cml_div2:spec:div2_fmax``). The output wiring must fall to about 8 fF, which needs
+       rows whose two halves share one set of tracks.

@@ -49,7 +49,7 @@ proc terminal {cell name} {
 # ---------------------------------------------------------------------------
 # Each output and each clock phase has a bus of another net beside it, because
 # coupling between antiphase neighbours counts twice at the latch.
-set buses {ibias vdd xh_q xt_q ck_p vss ck_n xh_i xt_i qb ib q i}
+set buses {vdd ibias xh_q xt_q ck_p vss ck_n xh_i xt_i qb ib q i}
 set x 0.6
 foreach net $buses {
     set busx($net) $x
@@ -93,16 +93,23 @@ set finger   [expr {$pinx($single,S) - $pinx($single,D)}]
 set halfwidth(1) 0.405
 set halfwidth(2) [expr {$finger + 0.15}]
 set gap      0.29
-set rowpitch 4.0
+set rowpitch 4.3
 set bottom   2.0
 set rows {
+    {small A              vss  ibias -    ibias -}
+    {unit  ABBAABBAAB     vss  xt_q  xh_q ck_n  ck_p}
     {unit  ABBAABBAABBAAB xh_q qb    q    q     qb}
     {unit  ABBAABBAAB     xt_q qb    q    i     ib}
-    {unit  ABBAABBAAB     vss  xt_q  xh_q ck_n  ck_p}
-    {small A              vss  ibias -    ibias -}
-    {unit  ABBAABBAAB     vss  xt_i  xh_i ck_p  ck_n}
     {unit  ABBAABBAAB     xt_i ib    i    qb    q}
     {unit  ABBAABBAABBAAB xh_i ib    i    i     ib}
+    {unit  ABBAABBAAB     vss  xt_i  xh_i ck_p  ck_n}
+}
+
+# Between two unit rows lies a band that no row track uses: the loads and
+# clocks cross the channel there.
+proc band {row} {
+    global bottom rowpitch
+    return [expr {$bottom + $row * $rowpitch + 2.94}]
 }
 
 # runs of one role: a dummy stands alone, fingers pair up
@@ -124,7 +131,7 @@ proc runs {sequence} {
 
 set ringleft  [expr {$busx(i) + 0.9}]
 set ringlow   -0.30
-set ringhigh  29.36
+set ringhigh  31.2
 set firstX [expr {$ringleft + 0.36 + 0.5}]
 set ringright 0
 foreach spec $rows {
@@ -233,66 +240,66 @@ via 1 [expr {$ringleft + 0.18}] [expr {$ringlow + 0.18}]
 track vss [expr {$ringlow + 0.18}] [expr {$ringleft + 0.18}]
 
 # ---------------------------------------------------------------------------
-# Loads: one rppd array, I and Q on a common centroid, dummies at the ends
+# Loads: one rppd array left of the channel, I and Q on a common centroid
 # ---------------------------------------------------------------------------
-set loadX [expr {$ringleft + 8.22}]
-set loadY 35.3
+# The array sits beside the latch rows, so each output bus ends where its rows do.
+set loadX [expr {$busx(vdd) - 0.9 - 8.22}]
+set loadY 21.8
 place $loads $loadX $loadY
 set order {vdd i q qb ib vdd}
-set trackY {i 29.9 q 30.7 ib 31.5 qb 32.3}
-set topY 0
+set trackY [list q [band 2] qb [band 3] i [band 4] ib [band 5]]
 for {set k 0} {$k < 6} {incr k} {
     lassign [terminal $loads R1_$k] tx ty
     lassign [terminal $loads R2_$k] bx by
-    set top [list [expr {$loadX + $tx}] [expr {$loadY + $ty}]]
-    set low [list [expr {$loadX + $bx}] [expr {$loadY + $by}]]
-    set topY [lindex $top 1]
+    set topX [expr {$loadX + $tx}]
+    set topY [expr {$loadY + $ty}]
+    set lowX [expr {$loadX + $bx}]
+    set lowY [expr {$loadY + $by}]
     set net [lindex $order $k]
+    # dummy: both ends on vdd through Metal3, clear of the output tracks
     if {$net eq "vdd"} {
-        rect metal2 [expr {[lindex $low 0] - 0.93}] [expr {[lindex $low 1] - 0.15}] \
-            [expr {[lindex $top 0] + 0.93}] [expr {[lindex $top 1] + 0.15}]
-        set lastX [expr {[lindex $top 0] + 0.93}]
+        via 2 $lowX $lowY
+        via 2 $topX $topY
+        rect metal3 [expr {$lowX - 0.15}] $lowY [expr {$topX + 0.15}] $topY
+        if {$k == 0} { set vddX [expr {$lowX - 0.93}] }
         continue
     }
     set y [dict get $trackY $net]
-    via 2 {*}$low
-    rect metal3 [expr {[lindex $low 0] - 0.15}] $y [expr {[lindex $low 0] + 0.15}] [lindex $low 1]
-    via 2 [lindex $low 0] $y
-    track $net $y [lindex $low 0]
+    via 2 $lowX $lowY
+    rect metal3 [expr {$lowX - 0.15}] $y [expr {$lowX + 0.15}] $lowY
+    via 2 $lowX $y
+    track $net $y $lowX
 }
-track vdd $topY [expr {$lastX - 0.15}]
+track vdd $topY $vddX
 
 # ---------------------------------------------------------------------------
-# Clock coupling: MIMs and bias feeds left of the channel, beside the clock rows
+# Clock coupling: MIMs and bias feeds below the loads
 # ---------------------------------------------------------------------------
-# ck_p and ck_n run in the free band above the diode row, where no row track lies.
-set clockY {ck_p 15.9 ck_n 16.7}
+# ck_p and ck_n cross the channel in the band above the diode row.
+set clockY [list ck_p [expr {$bottom + 1.9}] ck_n [expr {$bottom + 2.75}]]
 
 # The bottom plates are reached through Metal5 tabs in the gap between the MIMs,
-# each Via4 0.85 um off its MIM edge.
-set mimX -5.5
-foreach {net y tabX viaY port} {ck_p 9.15 -7.0 13.65 inp ck_n 18.85 -4.0 14.35 inn} {
-    place $mim $mimX $y
-    if {$viaY > $y} {
-        rect metal5 [expr {$tabX - 0.5}] [expr {$y + 4.0}] [expr {$tabX + 0.5}] [expr {$viaY + 0.3}]
-    } else {
-        rect metal5 [expr {$tabX - 0.5}] [expr {$viaY - 0.3}] [expr {$tabX + 0.5}] [expr {$y - 4.0}]
-    }
-    via 4 $tabX $viaY
-    via 3 $tabX $viaY
-    rect metal4 [expr {$tabX - 0.15}] [expr {$viaY - 0.3}] [expr {$tabX + 0.15}] [expr {$viaY + 0.3}]
+# each Via4 0.95 um off its MIM edge.
+set mimY 5.0
+foreach {net mimX tabX side port} {ck_p -14.0 -9.4 1 inp ck_n -4.0 -8.6 -1 inn} {
+    place $mim $mimX $mimY
     set trackY [dict get $clockY $net]
-    rect metal3 [expr {$tabX - 0.15}] $viaY [expr {$tabX + 0.15}] $trackY
+    set edge [expr {$mimX + 4.1 * $side}]
+    rect metal5 $edge [expr {$trackY - 0.3}] [expr {$tabX + 0.15 * $side}] [expr {$trackY + 0.3}]
+    via 4 $tabX $trackY
+    via 3 $tabX $trackY
+    rect metal4 [expr {$tabX - 0.15}] [expr {$trackY - 0.3}] [expr {$tabX + 0.15}] [expr {$trackY + 0.3}]
+    rect metal3 [expr {$tabX - 0.15}] [expr {$trackY - 0.3}] [expr {$tabX + 0.15}] [expr {$trackY + 0.3}]
     via 2 $tabX $trackY
     track $net $trackY $tabX
-    rect metal6 [expr {$mimX - 3.3}] [expr {$y - 3.3}] [expr {$mimX + 3.3}] [expr {$y + 3.3}]
-    box [um [expr {$mimX - 1.0}]] [um [expr {$y - 1.0}]] [um [expr {$mimX + 1.0}]] [um [expr {$y + 1.0}]]
+    rect metal6 [expr {$mimX - 3.3}] [expr {$mimY - 3.3}] [expr {$mimX + 3.3}] [expr {$mimY + 3.3}]
+    box [um [expr {$mimX - 1.0}]] [um [expr {$mimY - 1.0}]] [um [expr {$mimX + 1.0}]] [um [expr {$mimY + 1.0}]]
     label $port c metal6
 }
 
 # feeds from ibias, their ck ends just below the clock tracks
-set feedX -12.5
-set feedY 20.0
+set feedX -20.0
+set feedY 7.8
 place $feeds $feedX $feedY
 set feedNets {ck_p ck_n}
 for {set k 0} {$k < 2} {incr k} {
@@ -306,13 +313,9 @@ for {set k 0} {$k < 2} {incr k} {
     rect metal2 [expr {$x - 0.15}] [expr {$low - 0.3}] [expr {$x + 0.15}] [expr {$low + 0.3}]
     rect metal3 [expr {$x - 0.15}] $low [expr {$x + 0.15}] $y
     via 2 $x $y
-    set reachX($net) $x
+    rect metal2 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$busx($net) + 0.15}] [expr {$y + 0.11}]
     set topX [expr {$feedX + $tx}]
     set topY [expr {$feedY + $ty}]
-}
-foreach net $feedNets {
-    set y [dict get $clockY $net]
-    rect metal2 [expr {$reachX($net) - 0.15}] [expr {$y - 0.11}] [expr {$busx($net) + 0.15}] [expr {$y + 0.11}]
 }
 rect metal2 [expr {$feedX - 0.7}] [expr {$topY - 0.15}] [expr {$busx(ibias) + 0.15}] [expr {$topY + 0.15}]
 via 2 $busx(ibias) $topY
