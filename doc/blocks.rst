@@ -4,8 +4,9 @@ PATIQ analog blocks, first cut
 
 Every block is an xschem leaf cell in ``xschem/`` with its own bench in ``bench/`` (decks, and command benches in ``bench/patiq_bench/``).
 All figures in this document come from ``signoff sim signoff/patiq.toml BENCH --corner CORNER`` on the
-schematic netlists, with junction areas and estimated wire loads, unless a row says otherwise. No block
-is drawn yet.
+schematic netlists, with junction areas and estimated wire loads, unless a row says otherwise. They were
+taken before ``cml_div2`` was drawn; its layout and extracted figures are in the document "PATIQ divider
+layout, cml_div2".
 
 1 Device count
 ==============
