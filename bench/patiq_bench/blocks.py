@@ -249,6 +249,8 @@ def tank_body(vdd, band, vctrl, tail, stop, temperature=None):
         "* next stages",
         "xpeak outp outn vpk vdd 0 peak_det",
         "xdiv outp outn i ib q qb ibias_cml vdd 0 cml_div2",
+        "xw_tankp outp 0 cparasitic C=2f",
+        "xw_tankn outn 0 cparasitic C=2f",
         "xload_i i 0 cparasitic C=8f",
         "xload_ib ib 0 cparasitic C=8f",
         "xload_q q 0 cparasitic C=8f",
