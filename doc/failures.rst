@@ -606,5 +606,6 @@ signoff/cml_div2.toml`` and the divider figures from its bench ``div2_fmax`` (ex
      - Adjacent fingers of one device share a PCell with the drain in the middle, the rows start at the
        ring and the loads sit beside the latch rows: 19 to 20 fF on each output and 7.97 GHz at slow
        (10.03 GHz with the output wiring removed).
-       Listed (``cml_div2:spec:div2_fmax``). The output wiring must fall to about 8 fF, which needs
-       rows whose two halves share one set of tracks.
+       Listed (``cml_div2:spec:div2_fmax``). By drawn length, row tracks make about 60 % of each output's
+       wire, the load track a quarter and the bus the rest, so the output wiring can fall to about 8 fF only with compact pair cells
+       whose drains are strapped locally, in place of full-length row tracks to a side channel.
