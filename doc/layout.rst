@@ -127,9 +127,9 @@ at typical) and its 3 fF wire. A bisection of seven steps between 6 and 18 GHz g
 
 The row is open at slow. Removing the output wiring from the extracted netlist at slow gives
 10.03 GHz, and removing all wiring 10.41 GHz, so the output wiring sets the figure. By drawn length,
-about 60 % of each output's wire is row track, a quarter load track and the rest bus. Bringing it from about 19 fF to about 8 fF
-needs compact pair cells whose drains are strapped locally, in place of full-length row tracks to a
-side channel.
+about 60 % of each output's wire is row track, a quarter load track and the rest bus. Bringing it
+from about 19 fF to about 8 fF needs compact pair cells whose drains are strapped locally, in place
+of full-length row tracks to a side channel.
 
 6 The drawn divider in the loop configuration
 ==============================================
