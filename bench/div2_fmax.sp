@@ -22,8 +22,8 @@ xrbias vdd_div ibias 0 rppd w=1e-6 l=23e-6 m=1 b=0
 xdiv inp inn i ib q qb ibias vdd_div 0 cml_div2
 
 * Each output drives one converter's AC-coupled input, 18.9 fF at typical (17.1 slow,
-* 21.6 fast, cml2cmos at 4 GHz), here a 3.5 um MIM of the same value, and its 3 fF wire.
-* A second cell would need its own layout in this configuration.
+* 21.6 fast, cml2cmos at 4 GHz), and its 3 fF wire. cml2cmos is no cell of this
+* configuration, so a 3.5 um MIM of the same value stands in for it.
 xci  i  0 cap_cmim w=3.5e-6 l=3.5e-6 m=1
 xcib ib 0 cap_cmim w=3.5e-6 l=3.5e-6 m=1
 xcq  q  0 cap_cmim w=3.5e-6 l=3.5e-6 m=1
