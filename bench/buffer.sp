@@ -17,6 +17,8 @@ vp sp 0 dc {vdd} sin({vdd} 0.3 8e9 0 0 0)
 vn sn 0 dc {vdd} sin({vdd} 0.3 8e9 0 0 180)
 rsp sp inp 200
 rsn sn inn 200
+xw_inp inp 0 cparasitic C=2f
+xw_inn inn 0 cparasitic C=2f
 xrbias vdd_div ibias 0 rppd w=1e-6 l=23e-6 m=1 b=0
 xdiv inp inn i ib q qb ibias vdd_div 0 cml_div2
 

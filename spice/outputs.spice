@@ -3,6 +3,12 @@
 * ---------------------------------------------------------------------------
 .subckt outputs i ib q qb en out_i out_q out_ib out_qb vdd vss
 
+* divider to converters, about 20 um
+xw_i  i  vss cparasitic C=3f
+xw_ib ib vss cparasitic C=3f
+xw_q  q  vss cparasitic C=3f
+xw_qb qb vss cparasitic C=3f
+
 * buffers
 xi  i  ib out_i  en vdd vss cml2cmos
 xib ib i  out_ib en vdd vss cml2cmos
