@@ -568,3 +568,58 @@ enable, and the pump's benches were run again after it.
    * - div2 and buffer printed no figure at slow_bcs.
      - cml2cmos has too little gain at 4 GHz at ss, 125 °C and 1.14 V, as at slow.
      - Listed (``buffer_slow_bcs``) with ``buffer_slow``. The cell is to be redesigned.
+
+9 Differential output converter
+===============================
+
+The failures below were met when ``cml2cmos`` was redrawn as one differential converter a pair: a CML
+preamplifier with rppd loads, AC-coupled self-biased inverters on both phases and weak cross-coupled
+inverters, with every PMOS in the edge path at L = 0.2 µm and the input pair at L = 0.25 µm. None of the
+trial cells was kept, so the single-ended cell stays. The figures are schematic and come from a trial
+buffer bench (divider at 0.3 V a side through 200 Ω, each output into 50 fF and a TSPC clock input, en
+rising at 0.5 ns, edges from 4 ns) and from the bench ``quad``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Failure
+     - Cause
+     - Fix
+   * - The divider stopped at slow with a 15 µm input pair on each output (i between 0.88 and 0.93 V).
+     - The pair's gate load, on top of the 3 fF wire, is more than the divider's loads drive at ss,
+       125 °C and 1.14 V.
+     - Pair cut to 10/0.25 µm, where the divider swings 0.74 to 1.03 V at slow.
+   * - The preamplifier's gain (the slope of its differential output over the divider's, each at its
+       crossing) was 1.0 to 1.1 at slow with the converter behind it, 1.4 with 20 fF and 1.6 with 10 fF
+       on each output.
+     - The divider's common mode is 0.91 V at slow, so each load can drop only about 0.3 V before the
+       pair leaves saturation (with 700 Ω loads and a tail of little more than the en switch, the
+       drains sat at 0.57 V). The gain is then about twice that drop over the overdrive, less the load
+       pole at 4 GHz.
+     - Open. A gain of 2 at slow needs a wider pair than the divider drives.
+   * - A self-biased inverter on the output (24/0.2 µm PMOS, 9/0.13 µm NMOS) swung 0.26 V at slow and
+       0.74 V at typical from the preamplifier, and 0.31 to 0.83 V at slow from a ±0.3 V sine in a side
+       deck.
+     - At its trip point the inverter runs near threshold (24 µA/µm of NMOS at 0.6 V against 400 µA/µm
+       at 1.2 V, typical), and a PMOS at 0.2 µm carries 128 µA/µm at full drive, about a third of the
+       NMOS, so its gm over 50 fF and its own drains is too low at 4 GHz.
+     - Open.
+   * - Three- and four-stage trials (self-biased stage, then DC-coupled inverters to a 24/9 µm driver)
+       gave 141 and 188 ps of delay at typical and 25 to 34 % duty at slow. With three stages the delay
+       σ of one converter was about 2.7 ps and the I-to-Q skew σ 3.93 ps (20 samples, typical), and ``quad``
+       read 1.37 to 13.76° over 20 samples.
+     - Every stage's edge takes 40 to 60 ps, so the trip-point mismatch of each DC-coupled stage is
+       worth picoseconds, and once the self-biased stage misses the rails its mean differs from the next
+       trip point by tens of mV. A 16/0.2 µm PMOS with a 6 µm NMOS takes 56 ps from mid-swing of a 6/2.25 µm
+       inverter's output to its own mid-swing into 65 fF (typical).
+     - Open. The committed cell keeps its quadrature figure.
+   * - The self-biased stage's input sat 90 mV above its output.
+     - An NMOS-only switch in the feedback path closed at the input node conducts less as that node
+       rises, so it rectified the 0.5 V swing.
+     - A transmission gate in its place.
+   * - With a second inverter the outputs sat at vdd and drew 1.3 mA when disabled.
+     - The input pull-down held the outputs low only for an odd number of inversions, and the weak
+       latch then fought the inverters that drive it.
+     - The input is pulled to the rail that sets the outputs low, and the latch is cut by a header or
+       footer on the side that is off. Disabled current 0.09 to 0.2 µA, outputs below 1 mV.
