@@ -623,3 +623,72 @@ rising at 0.5 ns, edges from 4 ns) and from the bench ``quad``.
        latch then fought the inverters that drive it.
      - The input is pulled to the rail that sets the outputs low, and the latch is cut by a header or
        footer on the side that is off. Disabled current 0.09 to 0.2 µA, outputs below 1 mV.
+   * - With the edges taken 3.5 ns after en rose, the four outputs of one trial read 35.3 to 43.6 %
+       at typical, and out and outb of one converter differed by 6.3 %. In the bench ``quad``, which
+       holds en high from the start, an AC-coupled trial read 20.5° with no mismatch at all.
+     - Each self-biased stage settles through its feedback rppd into its coupling MIM, about 1 ns for
+       15 µm of 0.5 µm rppd (7.8 kΩ) and a 10 × 10 µm MIM (152 fF), and a chain of such stages
+       settles more slowly. The quad deck starts the divider split, which charges the coupling
+       capacitors differentially. The same trial read 1.69° with the edges taken from 9 ns and 0.29°
+       from 19 ns, and the four duties of the first one agreed within 0.3 % from 9 ns.
+     - Feedback rppd cut to 4 µm. The nominal error in ``quad`` then fell to 0.38° in the bench's own
+       window, and the four duties in the trial bench agreed within 0.6 % from 4 ns.
+   * - The divider alone was off quadrature by 0.28 to 2.25° over the 20 samples of ``quad`` at
+       typical, measured at the differential crossings of its own outputs with two trial converters
+       as its load.
+     - Mismatch in ``cml_div2`` itself. In its worst sample the converters have about 0.75° (0.5 ps)
+       of the row's 3° left.
+     - Open. The row holds only if each converter adds well under 0.5 ps of delay σ to its rising
+       edge, or if the divider's own share shrinks.
+   * - A chain that reaches the rails (self-biased 16/6 µm, then DC-coupled inverters of 12/4.5, 24/9
+       and 48/18 µm, every PMOS at 0.2 µm) gave 50.7 to 50.9 % duty at typical with the edges taken
+       from 9 ns, 218 ps of delay and 5.7 mW a pair, but ``quad`` read 6.5 to 18.1° over six samples
+       (14.4 to 27.9° at half the widths), with the edges from 5 ns. The delay σ of a path was 2.8 to
+       4.6 ps (4.3 to 7.6 ps).
+     - In the worst sample the self-biased stage's outputs cross 0.6 V within 1.3 ps of each other on
+       all four paths, but the spread grows to 4.8 ps after the first DC-coupled inverter and 14.1 ps
+       after the second. At a fanout of two each inverter takes 50 to 60 ps an edge at 4 GHz and stops
+       up to 0.2 V short of a rail, so the trip-point and drive mismatch of every stage is worth
+       picoseconds. Doubling the widths cut σ only by a factor of 1.7.
+     - Dropped. A DC-coupled inverter after the self-biased stage cannot meet the quadrature row at
+       these edge rates.
+   * - With every stage AC-coupled and self-biased (8/8, 12/12 and 40/12 µm, PMOS and NMOS at 0.2 µm,
+       feedback rppd 4 µm), duty was 48.6 to 49.2 % at typical and 51.3 to 51.5 % at fast, but
+       ``quad`` read up to 4.20° over 20 samples at typical (mean 2.13°).
+     - The delay σ of a path grows from 0.3 to 0.6 ps at the preamplifier's outputs to 0.7 to 1.0 ps
+       at the converter's outputs, and the worst samples add this to the divider's share. In six
+       samples with the edges from 9 ns the outputs' σ was 0.5 to 0.7 ps with the NMOS at 0.2 µm and
+       0.7 to 1.1 ps at 0.13 µm, where 2 nm of L moves the current 2 %.
+     - Open. This was the best trial at typical and fast, and it fails at slow (below).
+   * - At slow no trial reached the rails. The AC-coupled chain above swung 0.21 to 0.57 V at its
+       outputs, and a second CML stage (8 to 16 µm pair at 0.25 µm, DC-coupled, or AC-coupled with its
+       gates biased near 0.85 V) swung only 0.36 to 0.38 V a side.
+     - At ss, 125 °C and 1.14 V every stage has a gain of about 1 at 4 GHz. The divider swings 0.31 V
+       peak to peak a side and the preamplifier gives 1.0 to 1.4 of gain. An inverter at its trip
+       point runs near threshold, so a self-biased stage gave 0.55 to 1.1 whatever its size (4/2 to
+       8/8 µm) and feedback rppd, and the chain cannot grow its swing.
+     - Open. The slow corner needs about twice the gain a stage gives at 4 GHz with the PMOS at
+       0.2 µm and the input pair at 0.25 µm.
+   * - Cross-coupled inverters of 3/1.1 µm at the outputs of a 12/4.5 µm self-biased stage gave
+       34.4 % duty at typical (edges from 9 ns), and of 6/2.2 µm held the outputs stuck. At the outputs
+       of the AC-coupled chain the latch left the duty where it was (45.3 to 45.8 % against 45.8 to
+       46.1 %).
+     - The weak latch left the stage at 0.28 to 0.89 V, and the inverter behind it turned that swing
+       into a mean of 0.67 V. The strong one holds against the 0.5 V drive from the preamplifier. At
+       the outputs the duty error comes from the rounded top of the rising edge (1.09 V at most),
+       which the latch does not correct.
+     - Open. A driver of 40/12 µm in place of 32/16 µm moved the duty from 46 % to 49 %.
+   * - A self-biased stage kept linear by its load (12/4.5 µm into a 24/9 µm inverter, feedback rppd
+       6 µm) swung 0.30 to 0.82 V around 0.58 V, but the inverter behind it sat at 0.50 to 1.10 V (mean
+       0.80 V), and a 48/18 µm driver stayed below 0.42 V.
+     - At the ends of the swing the PMOS gets 0.9 V of gate drive against 0.82 V for the NMOS, and both
+       are near threshold at 0.6 V, so the pull-up wins most of the cycle. A scaled copy of the
+       self-biased stage has the same trip point but not the same large-signal balance.
+     - Every stage AC-coupled and self-biased, as in the rows above.
+   * - No trial came near the 80 ps delay budget. Typical delays were 120 to 230 ps, and the
+       AC-coupled chain gave 164.6 ps at typical and 122.4 ps at fast.
+     - A PMOS at 0.2 µm costs 1.93 fF per µm of gate against 1.30 fF at 0.13 µm (typical, 0.6 V, 1 GHz,
+       one-device deck), and an NMOS at 0.13 µm 1.42 fF. In these trials a stage kept a gain above 1 at
+       4 GHz only up to a fanout of about two, so 50 fF and a TSPC input take three to four stages
+       after the preamplifier, at 40 to 60 ps each.
+     - Open. The AC-coupled chain drew 4.04 mW a pair at typical and 5.62 mW at fast.
