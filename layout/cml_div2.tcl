@@ -29,6 +29,22 @@ proc via {level x y} {
     rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Stacked vias from one metal up to another. Intermediate pads are 0.6 by
+# 0.3 um, because a lone via pad is under the minimum metal area; they lie
+# along the row, away from the tail track.
+proc stack {x y low high {upright 0}} {
+    set metals {metal1 metal2 metal3 metal4 metal5}
+    set dx [expr {$upright ? 0.15 : 0.3}]
+    set dy [expr {$upright ? 0.3 : 0.15}]
+    for {set level $low} {$level < $high} {incr level} {
+        via $level $x $y
+        if {$level > $low} {
+            rect [lindex $metals [expr {$level - 1}]] [expr {$x - $dx}] [expr {$y - $dy}] \
+                [expr {$x + $dx}] [expr {$y + $dy}]
+        }
+    }
+}
+
 proc place {cell x y} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell child 0 0 parent [um $x] [um $y]
@@ -45,17 +61,18 @@ proc terminal {cell name} {
 }
 
 # ---------------------------------------------------------------------------
-# Channel: one Metal3 bus a net, every row track ends on its bus
+# Channel: one Metal3 bus a net for the clocks, tails, bias and supplies
 # ---------------------------------------------------------------------------
-# Each output and each clock phase has a bus of another net beside it, because
-# coupling between antiphase neighbours counts twice at the latch.
-set buses {vdd ibias xh_q xt_q ck_p vss ck_n xh_i xt_i qb ib q i}
+# Each clock phase and tail has a bus of another net beside it. The outputs
+# have no bus: they are strapped inside the array.
+set buses {vdd ibias xh_q xt_q ck_p vss ck_n xh_i xt_i}
+set outputs {i ib q qb}
 set x 0.6
 foreach net $buses {
     set busx($net) $x
     set busLow($net) 1e9
     set busHigh($net) -1e9
-    set x [expr {$x + ($net in {xt_i qb ib q i} ? 1.0 : 0.7)}]
+    set x [expr {$x + ($net eq "xt_i" ? 1.0 : 0.7)}]
 }
 
 proc track {net y xend} {
@@ -64,6 +81,20 @@ proc track {net y xend} {
     via 2 $busx($net) $y
     set busLow($net) [expr {min($busLow($net), $y)}]
     set busHigh($net) [expr {max($busHigh($net), $y)}]
+}
+
+# Output track of one row: from its first to its last finger and over its
+# strap, where a Via3 lands it on the Metal4 strap. A Metal3 track is as wide
+# as its via pads, because pads closer than 0.21 um leave a notch (M3.b).
+proc local {net layer y low high} {
+    global strapX strapLow strapHigh
+    set low  [expr {min($low, $strapX($net))}]
+    set high [expr {max($high, $strapX($net))}]
+    set half [expr {$layer eq "metal3" ? 0.15 : 0.11}]
+    rect $layer [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+    stack $strapX($net) $y [expr {$layer eq "metal2" ? 2 : 3}] 4 1
+    set strapLow($net)  [expr {min($strapLow($net), $y)}]
+    set strapHigh($net) [expr {max($strapHigh($net), $y)}]
 }
 
 # ---------------------------------------------------------------------------
@@ -81,6 +112,10 @@ foreach cell [list $single $small] {
     foreach pin {S D G} {
         lassign [terminal $cell $pin] pinx($cell,$pin) piny($cell,$pin)
     }
+}
+for {set k 0} {$k < 6} {incr k} {
+    lassign [terminal $loads R1_$k] loadTopX($k) loadTopY($k)
+    lassign [terminal $loads R2_$k] loadLowX($k) loadLowY($k)
 }
 
 # ---------------------------------------------------------------------------
@@ -105,12 +140,17 @@ set rows {
     {unit  ABBAABBAAB     vss  xt_i  xh_i ck_p  ck_n}
 }
 
-# Between two unit rows lies a band that no row track uses: the loads and
-# clocks cross the channel there.
-proc band {row} {
-    global bottom rowpitch
-    return [expr {$bottom + $row * $rowpitch + 2.94}]
+# The load array lies between the Q track row and the I track row, so every
+# output strap spans its own three rows and the loads only.
+set loadRow   4
+set loadGap   3.7
+set loadHalf  2.62
+set rowTop    2.75
+set rowBase   1.3
+for {set row 0} {$row < [llength $rows]} {incr row} {
+    set rowY($row) [expr {$bottom + $row * $rowpitch + ($row >= $loadRow ? $loadGap + 2 * $loadHalf : 0)}]
 }
+set loadY [expr {$rowY([expr {$loadRow - 1}]) + $rowTop + 0.4 + $loadHalf}]
 
 # runs of one role: a dummy stands alone, fingers pair up
 proc runs {sequence} {
@@ -129,23 +169,40 @@ proc runs {sequence} {
     return $result
 }
 
-set ringleft  [expr {$busx(i) + 0.9}]
-set ringlow   -0.30
-set ringhigh  31.2
-set firstX [expr {$ringleft + 0.36 + 0.5}]
-set ringright 0
-foreach spec $rows {
-    set x $firstX
-    foreach {role length} [runs "D[lindex $spec 1]D"] {
-        set x [expr {$x + 2 * $halfwidth($length) + $gap}]
+proc rowWidth {pattern} {
+    global halfwidth gap
+    set width [expr {-$gap}]
+    foreach {role length} [runs "D${pattern}D"] {
+        set width [expr {$width + 2 * $halfwidth($length) + $gap}]
     }
-    set ringright [expr {max($ringright, $x - $gap + 0.5 + 0.36)}]
+    return $width
+}
+
+# every row is centred on the load array
+set ringleft  [expr {$busx(xt_i) + 0.9}]
+set ringlow   -0.30
+set halfArray 7.94
+foreach spec $rows {
+    set halfArray [expr {max($halfArray, [rowWidth [lindex $spec 1]] / 2)}]
+}
+set centreX   [expr {$ringleft + 0.36 + 0.5 + $halfArray}]
+set ringright [expr {$centreX + $halfArray + 0.5 + 0.36}]
+set ringhigh  [expr {$rowY([expr {[llength $rows] - 1}]) + $rowTop + 0.6}]
+
+set order {vdd i q qb ib vdd}
+for {set k 0} {$k < 6} {incr k} {
+    set net [lindex $order $k]
+    if {$net in $outputs} {
+        set strapX($net) [expr {$centreX + $loadLowX($k)}]
+        set strapLow($net) 1e9
+        set strapHigh($net) -1e9
+    }
 }
 
 set row 0
 foreach spec $rows {
     lassign $spec kind pattern tail drainA drainB gateA gateB
-    set y [expr {$bottom + $row * $rowpitch}]
+    set y $rowY($row)
     set base [expr {$kind eq "unit" ? $single : $small}]
     set gy [expr {$y + $piny($base,G)}]
     set mid [expr {$y + $piny($base,D)}]
@@ -158,13 +215,16 @@ foreach spec $rows {
         set stripeLow [expr {$mid - 0.43}]
     }
     set gateY(A) [expr {$gy + 0.5}]
-    set gateY(B) [expr {$gy + 1.3}]
+    set gateY(B) [expr {$gy + 1.45}]
     array unset reach
-    foreach net [list $tail $drainA $drainB $gateA $gateB] { set reach($net) 0 }
+    array unset start
+    foreach net [list $tail $drainA $drainB $gateA $gateB] {
+        set reach($net) -1e9
+        set start($net) 1e9
+    }
 
-    set left $firstX
+    set left [expr {$centreX - [rowWidth $pattern] / 2}]
     set runList [runs "D${pattern}D"]
-    set last [expr {[llength $runList] / 2 - 1}]
     set index 0
     foreach {role length} $runList {
         set x [expr {$left + $halfwidth($length)}]
@@ -198,31 +258,53 @@ foreach spec $rows {
             set reach($tail) [expr {max($reach($tail), $sx)}]
         }
 
-        # drain: to its track, or to the gate for the mirror diode
+        # drain: to its track, Metal3 for an output, or to the gate for the mirror diode
         set dx [lindex $drains 0]
         if {$kind eq "unit"} {
             set net [expr {$role eq "A" ? $drainA : $drainB}]
-            via 1 $dx $drainY($role)
+            if {$net in $outputs} {
+                stack $dx $drainY($role) 1 3
+            } else {
+                via 1 $dx $drainY($role)
+            }
             set reach($net) [expr {max($reach($net), $dx)}]
+            set start($net) [expr {min($start($net), $dx)}]
         } else {
             rect metal1 [expr {$dx - 0.13}] [expr {$mid + 0.3}] [expr {$dx + 0.13}] [expr {$gy + 0.08}]
             rect metal1 [expr {$dx - 0.13}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
         }
 
-        # gate stub up to its track
+        # gate stub up to its track; an output's B gate goes on to Metal3, clear of its antiphase A gate
         set net [expr {$role eq "A" ? $gateA : $gateB}]
         rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] $gateY($role)
-        via 1 $x $gateY($role)
+        if {$role eq "B" && $net in $outputs} {
+            stack $x $gateY($role) 1 3
+        } else {
+            via 1 $x $gateY($role)
+        }
         set reach($net) [expr {max($reach($net), $x)}]
+        set start($net) [expr {min($start($net), $x)}]
     }
 
     track $tail $tailY $reach($tail)
     if {$kind eq "unit"} {
-        track $drainA $drainY(A) $reach($drainA)
-        track $drainB $drainY(B) $reach($drainB)
-        track $gateB $gateY(B) $reach($gateB)
+        foreach role {A B} net [list $drainA $drainB] {
+            if {$net in $outputs} {
+                local $net metal3 $drainY($role) $start($net) $reach($net)
+            } else {
+                track $net $drainY($role) $reach($net)
+            }
+        }
+        foreach role {A B} net [list $gateA $gateB] {
+            if {$net in $outputs} {
+                local $net [expr {$role eq "A" ? "metal2" : "metal3"}] $gateY($role) $start($net) $reach($net)
+            } else {
+                track $net $gateY($role) $reach($net)
+            }
+        }
+    } else {
+        track $gateA $gateY(A) $reach($gateA)
     }
-    track $gateA $gateY(A) $reach($gateA)
     incr row
 }
 
@@ -240,40 +322,42 @@ via 1 [expr {$ringleft + 0.18}] [expr {$ringlow + 0.18}]
 track vss [expr {$ringlow + 0.18}] [expr {$ringleft + 0.18}]
 
 # ---------------------------------------------------------------------------
-# Loads: one rppd array left of the channel, I and Q on a common centroid
+# Loads: one rppd array between the latches, I and Q on a common centroid
 # ---------------------------------------------------------------------------
-# The array sits beside the latch rows, so each output bus ends where its rows do.
-set loadX [expr {$busx(vdd) - 0.9 - 8.22}]
-set loadY 21.8
-place $loads $loadX $loadY
-set order {vdd i q qb ib vdd}
-set trackY [list q [band 2] qb [band 3] i [band 4] ib [band 5]]
+place $loads $centreX $loadY
 for {set k 0} {$k < 6} {incr k} {
-    lassign [terminal $loads R1_$k] tx ty
-    lassign [terminal $loads R2_$k] bx by
-    set topX [expr {$loadX + $tx}]
-    set topY [expr {$loadY + $ty}]
-    set lowX [expr {$loadX + $bx}]
-    set lowY [expr {$loadY + $by}]
+    set topX [expr {$centreX + $loadTopX($k)}]
+    set topY [expr {$loadY + $loadTopY($k)}]
+    set lowX [expr {$centreX + $loadLowX($k)}]
+    set lowY [expr {$loadY + $loadLowY($k)}]
     set net [lindex $order $k]
-    # dummy: both ends on vdd through Metal3, clear of the output tracks
+    # dummy: both ends on vdd through Metal3
     if {$net eq "vdd"} {
         via 2 $lowX $lowY
         via 2 $topX $topY
         rect metal3 [expr {$lowX - 0.15}] $lowY [expr {$topX + 0.15}] $topY
-        if {$k == 0} { set vddX [expr {$lowX - 0.93}] }
         continue
     }
-    set y [dict get $trackY $net]
     via 2 $lowX $lowY
-    rect metal3 [expr {$lowX - 0.15}] $y [expr {$lowX + 0.15}] $lowY
-    via 2 $lowX $y
-    track $net $y $lowX
+    stack $lowX $lowY 3 4
+    rect metal3 [expr {$lowX - 0.15}] [expr {$lowY - 0.3}] [expr {$lowX + 0.15}] [expr {$lowY + 0.3}]
+    set strapLow($net)  [expr {min($strapLow($net), $lowY)}]
+    set strapHigh($net) [expr {max($strapHigh($net), $lowY)}]
 }
-track vdd $topY $vddX
 
+# the upper ends share one Metal2 track out to the vdd bus
+rect metal2 [expr {$busx(vdd) - 0.15}] [expr {$topY - 0.15}] $topX [expr {$topY + 0.15}]
+via 2 $busx(vdd) $topY
+set busLow(vdd)  [expr {min($busLow(vdd), $topY)}]
+set busHigh(vdd) [expr {max($busHigh(vdd), $topY)}]
+
+# output straps on Metal4, thin because they carry no DC current
+foreach net $outputs {
+    rect metal4 [expr {$strapX($net) - 0.15}] [expr {$strapLow($net) - 0.15}] \
+        [expr {$strapX($net) + 0.15}] [expr {$strapHigh($net) + 0.15}]
+}
 # ---------------------------------------------------------------------------
-# Clock coupling: MIMs and bias feeds below the loads
+# Clock coupling: MIMs and bias feeds left of the channel
 # ---------------------------------------------------------------------------
 # ck_p and ck_n cross the channel in the band above the diode row.
 set clockY [list ck_p [expr {$bottom + 1.9}] ck_n [expr {$bottom + 2.75}]]
@@ -328,10 +412,15 @@ foreach net $buses {
     rect metal3 [expr {$busx($net) - 0.15}] [expr {$busLow($net) - 0.45}] \
         [expr {$busx($net) + 0.15}] [expr {$busHigh($net) + 0.15}]
 }
-foreach net {i ib q qb ibias vdd vss} {
+foreach net {ibias vdd vss} {
     box [um [expr {$busx($net) - 0.15}]] [um [expr {$busLow($net) - 0.45}]] \
         [um [expr {$busx($net) + 0.15}]] [um [expr {$busLow($net) - 0.15}]]
     label $net c metal3
+}
+foreach net $outputs {
+    box [um [expr {$strapX($net) - 0.15}]] [um [expr {$strapLow($net) - 0.15}]] \
+        [um [expr {$strapX($net) + 0.15}]] [um [expr {$strapLow($net) + 0.15}]]
+    label $net c metal4
 }
 set number 1
 foreach port {inp inn i ib q qb ibias vdd vss} {
