@@ -84,14 +84,13 @@ proc track {net y xend} {
 }
 
 # Output track of one row: from its first to its last finger and over its
-# strap, where a Via3 lands it on the Metal4 strap. A Metal3 track is as wide
-# as its via pads, because pads closer than 0.21 um leave a notch (M3.b).
+# strap, where a Via3 lands it on the Metal4 strap. The track is as wide as
+# its via pads, because pads closer than 0.21 um leave a notch (M2.b, M3.b).
 proc local {net layer y low high} {
     global strapX strapLow strapHigh
     set low  [expr {min($low, $strapX($net))}]
     set high [expr {max($high, $strapX($net))}]
-    set half [expr {$layer eq "metal3" ? 0.15 : 0.11}]
-    rect $layer [expr {$low - 0.15}] [expr {$y - $half}] [expr {$high + 0.15}] [expr {$y + $half}]
+    rect $layer [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
     stack $strapX($net) $y [expr {$layer eq "metal2" ? 2 : 3}] 4 1
     set strapLow($net)  [expr {min($strapLow($net), $y)}]
     set strapHigh($net) [expr {max($strapHigh($net), $y)}]
@@ -103,7 +102,7 @@ proc local {net layer y low high} {
 set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 diffcov 60 viasrc 0 viadrn 0 viagate 0]
 set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 diffcov 60 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set loads  [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6]
+set loads  [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6 guard 0]
 set feeds  [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
 set mim    [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
 load cml_div2
@@ -207,6 +206,7 @@ foreach spec $rows {
     set gy [expr {$y + $piny($base,G)}]
     set mid [expr {$y + $piny($base,D)}]
     set tailY $mid
+    set cross [expr {$gateA eq $drainB && $gateB eq $drainA}]
     if {$kind eq "unit"} {
         set drainY(A) [expr {$mid - 0.52}]
         set drainY(B) [expr {$mid + 0.52}]
@@ -258,9 +258,22 @@ foreach spec $rows {
             set reach($tail) [expr {max($reach($tail), $sx)}]
         }
 
-        # drain: to its track, Metal3 for an output, or to the gate for the mirror diode
+        # drain: to its track, Metal3 for an output, or to the gate for the mirror diode.
+        # In a hold pair each drain rises straight to the gate track of its own net,
+        # A on Metal3 and B on Metal2, so the row needs no drain tracks.
         set dx [lindex $drains 0]
-        if {$kind eq "unit"} {
+        if {$cross} {
+            if {$role eq "A"} {
+                stack $dx $drainY(A) 1 3
+                rect metal3 [expr {$dx - 0.15}] [expr {$drainY(A) - 0.15}] [expr {$dx + 0.15}] [expr {$gateY(B) + 0.15}]
+            } else {
+                via 1 $dx $drainY(B)
+                rect metal2 [expr {$dx - 0.15}] [expr {$drainY(B) - 0.15}] [expr {$dx + 0.15}] [expr {$gateY(A) + 0.11}]
+            }
+            set net [expr {$role eq "A" ? $drainA : $drainB}]
+            set reach($net) [expr {max($reach($net), $dx)}]
+            set start($net) [expr {min($start($net), $dx)}]
+        } elseif {$kind eq "unit"} {
             set net [expr {$role eq "A" ? $drainA : $drainB}]
             if {$net in $outputs} {
                 stack $dx $drainY($role) 1 3
@@ -289,7 +302,9 @@ foreach spec $rows {
     track $tail $tailY $reach($tail)
     if {$kind eq "unit"} {
         foreach role {A B} net [list $drainA $drainB] {
-            if {$net in $outputs} {
+            if {$cross} {
+                continue
+            } elseif {$net in $outputs} {
                 local $net metal3 $drainY($role) $start($net) $reach($net)
             } else {
                 track $net $drainY($role) $reach($net)
