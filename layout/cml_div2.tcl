@@ -99,8 +99,8 @@ proc local {net layer y low high} {
 # ---------------------------------------------------------------------------
 # Kit devices
 # ---------------------------------------------------------------------------
-set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 diffcov 60 viasrc 0 viadrn 0 viagate 0]
-set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 diffcov 60 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
+set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0]
+set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set loads  [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6 guard 0]
 set feeds  [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
