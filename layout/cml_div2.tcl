@@ -287,16 +287,19 @@ foreach spec $rows {
             rect metal1 [expr {$dx - 0.13}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
         }
 
-        # gate stub up to its track; an output's B gate goes on to Metal3, clear of its antiphase A gate
+        # gate stub up to its track; an output's B gate goes on to Metal3, clear of its
+        # antiphase A gate. A two-finger cell's stub leaves from the end of its gate bar,
+        # away from the drain riser.
         set net [expr {$role eq "A" ? $gateA : $gateB}]
-        rect metal1 [expr {$x - 0.13}] [expr {$gy - 0.08}] [expr {$x + 0.13}] $gateY($role)
+        set gx [expr {$length == 2 ? $x + 0.38 : $x}]
+        rect metal1 [expr {$gx - 0.13}] [expr {$gy - 0.08}] [expr {$gx + 0.13}] $gateY($role)
         if {$role eq "B" && $net in $outputs} {
-            stack $x $gateY($role) 1 3
+            stack $gx $gateY($role) 1 3
         } else {
-            via 1 $x $gateY($role)
+            via 1 $gx $gateY($role)
         }
-        set reach($net) [expr {max($reach($net), $x)}]
-        set start($net) [expr {min($start($net), $x)}]
+        set reach($net) [expr {max($reach($net), $gx)}]
+        set start($net) [expr {min($start($net), $gx)}]
     }
 
     track $tail $tailY $reach($tail)
