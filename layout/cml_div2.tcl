@@ -50,6 +50,15 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
+# Half width and half height of a generated cell
+proc extent {cell} {
+    load $cell
+    select top cell
+    set b [box values]
+    load cml_div2
+    return [list [expr {([lindex $b 2] - [lindex $b 0]) / 2.0}] [expr {([lindex $b 3] - [lindex $b 1]) / 2.0}]]
+}
+
 # Label centre of a generated cell, relative to its origin
 proc terminal {cell name} {
     load $cell
@@ -101,8 +110,8 @@ proc local {net layer y low high} {
 # ---------------------------------------------------------------------------
 set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0]
 set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
-set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 1 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
-set loads  [magic::gencell_makecell sg13g2::rppd w 2 l 2.9 bar 0 nx 6 guard 0]
+set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.83 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set loads  [magic::gencell_makecell sg13g2::rppd w 2.4 l 2.9 bar 0 nx 6 guard 0]
 set feeds  [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
 set mim    [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
 load cml_div2
@@ -142,14 +151,15 @@ set rows {
 # The load array lies between the Q track row and the I track row, so every
 # output strap spans its own three rows and the loads only.
 set loadRow   4
-set loadGap   3.7
-set loadHalf  2.62
+set loadSpace 0.4
+lassign [extent $loads] loadWidth loadHalf
 set rowTop    2.75
 set rowBase   1.3
+set loadGap   [expr {$rowTop + $rowBase + 2 * ($loadSpace + $loadHalf) - $rowpitch}]
 for {set row 0} {$row < [llength $rows]} {incr row} {
-    set rowY($row) [expr {$bottom + $row * $rowpitch + ($row >= $loadRow ? $loadGap + 2 * $loadHalf : 0)}]
+    set rowY($row) [expr {$bottom + $row * $rowpitch + ($row >= $loadRow ? $loadGap : 0)}]
 }
-set loadY [expr {$rowY([expr {$loadRow - 1}]) + $rowTop + 0.4 + $loadHalf}]
+set loadY [expr {$rowY([expr {$loadRow - 1}]) + $rowTop + $loadSpace + $loadHalf}]
 
 # runs of one role: a dummy stands alone, fingers pair up
 proc runs {sequence} {
@@ -180,7 +190,7 @@ proc rowWidth {pattern} {
 # every row is centred on the load array
 set ringleft  [expr {$busx(xt_i) + 0.9}]
 set ringlow   -0.30
-set halfArray 7.94
+set halfArray $loadWidth
 foreach spec $rows {
     set halfArray [expr {max($halfArray, [rowWidth [lindex $spec 1]] / 2)}]
 }
@@ -357,7 +367,7 @@ for {set k 0} {$k < 6} {incr k} {
         continue
     }
     via 2 $lowX $lowY
-    stack $lowX $lowY 3 4
+    via 3 $lowX $lowY
     rect metal3 [expr {$lowX - 0.15}] [expr {$lowY - 0.3}] [expr {$lowX + 0.15}] [expr {$lowY + 0.3}]
     set strapLow($net)  [expr {min($strapLow($net), $lowY)}]
     set strapHigh($net) [expr {max($strapHigh($net), $lowY)}]
