@@ -110,7 +110,7 @@ proc local {net layer y low high} {
 # ---------------------------------------------------------------------------
 set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0]
 set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
-set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.83 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
+set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.65 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
 set loads  [magic::gencell_makecell sg13g2::rppd w 2.4 l 2.9 bar 0 nx 6 guard 0]
 set feeds  [magic::gencell_makecell sg13g2::rppd w 0.5 l 9 bar 0 nx 2]
 set mim    [magic::gencell_makecell sg13g2::cap_cmim w 7 l 7]
@@ -293,7 +293,7 @@ foreach spec $rows {
             set reach($net) [expr {max($reach($net), $dx)}]
             set start($net) [expr {min($start($net), $dx)}]
         } else {
-            rect metal1 [expr {$dx - 0.13}] [expr {$mid + 0.3}] [expr {$dx + 0.13}] [expr {$gy + 0.08}]
+            rect metal1 [expr {$dx - 0.13}] $mid [expr {$dx + 0.13}] [expr {$gy + 0.08}]
             rect metal1 [expr {$dx - 0.13}] [expr {$gy - 0.08}] $x [expr {$gy + 0.08}]
         }
 

@@ -14,12 +14,12 @@ C {opin.sym} -400 200 0 0 {name=p6 lab=qb}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=ibias}
 C {iopin.sym} -400 280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -400 320 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.83u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l0d sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 1 {name=l0g sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l0s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l0b sig_type=std_logic lab=vss}
-T {mirror diode, 100 uA in; 0.83 um sets 1.2 mA a clock device} -60 50 0 0 0.2 0.2 {}
+T {mirror diode, 100 uA in; 0.65 um for 1.2x latch current} -60 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=0.13u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l1d sig_type=std_logic lab=xt_i}
 C {lab_pin.sym} 380 0 0 1 {name=l1g sig_type=std_logic lab=ck_p}
@@ -95,7 +95,7 @@ T {Q hold pair} -60 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 400 600 0 0 {name=R1 w=2.4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 570 0 0 {name=l13p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 630 0 0 {name=l13m sig_type=std_logic lab=i}
-T {load, swing = latch current x R; 2.4 um keeps the swing at 1.2x current} 340 650 0 0 0.2 0.2 {}
+T {load, swing = latch current x R; 2.4 um keeps it at 1.2x current} 340 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 600 0 0 {name=R2 w=2.4e-6 l=2.9e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 570 0 0 {name=l14p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 800 630 0 0 {name=l14m sig_type=std_logic lab=ib}
