@@ -609,3 +609,35 @@ signoff/cml_div2.toml`` and the divider figures from its bench ``div2_fmax`` (ex
        Listed (``cml_div2:spec:div2_fmax``). By drawn length, row tracks make about 60 % of each output's
        wire, the load track a quarter and the bus the rest, so the output wiring can fall to about 8 fF only with compact pair cells
        whose drains are strapped locally, in place of full-length row tracks to a side channel.
+   * - M3.b and M2.b: notches of 0.005 to 0.135 µm on the output tracks, where a via pad sat close
+       to the strap's pad.
+     - The tracks were 0.22 µm wide and every via pad 0.3 µm, so two pads closer than 0.21 µm left a
+       notch between them.
+     - The output tracks are drawn 0.3 µm wide, as wide as their pads.
+   * - M2.b: 96 spaces of 0.20 µm between the drain taps and the source via pads.
+     - With contacts over 60 % of the finger, the drain taps moved to 0.50 µm from the tail track,
+       and the 0.3 µm pads then came within 0.20 µm of the source pads.
+     - Drain taps at 0.52 µm from the tail track.
+   * - LVS: every output lacked its drains with contacts over 20 % of the finger.
+     - The contact stripe then ends 0.19 µm from the finger's middle, short of the drain taps at
+       0.52 µm.
+     - Contacts over 40 % of the finger, where the tap pads still touch the stripe. The contact
+       stripes' own coupling to the tail fell from 0.27 to 0.11 fF a side against full contacts.
+   * - div2_fmax reached 8.72 GHz at slow with the redrawn layout (bench ``div2_fmax``, extracted),
+       with 10.6 to 12.1 fF of wiring on each output.
+     - About 1.3 fF of each output is the coupling of the contact stripes to the tail inside the
+       PCells, nearly 2 fF the load's heads and pads, and the rest the tracks that an ABBA row needs from its
+       first to its last finger.
+     - Design change: 1.2 times the latch current at the same swing (mirror diode 0.65 µm, loads
+       2.4 µm wide). Slow then reaches 9.56 GHz.
+   * - The first current step lowered the swing: 0.420 V against 0.468 V at typical (bench ``div2``,
+       schematic), and 1.5 times the current with 3 µm loads fell to 8.25 GHz at slow.
+     - A smaller mirror diode raises the clock devices' mean current less than the mirror ratio,
+       because the clock swing sets much of it. With the diode at 0.83 µm the current rose 1.11
+       times while 2.4 µm loads cut R by 1.2.
+     - The diode went to 0.65 µm, where the current rises 1.22 times (div_ma 3.67 against
+       3.00 mA) and the swing stays at 0.459 V.
+   * - LVS: the mirror diode's drain was open after its width fell to 0.65 µm.
+     - The riser from drain to gate started 0.3 µm above the stripe's middle, above the shorter
+       stripe's end (M1.b flagged the gap).
+     - The riser starts at the middle of the stripe.

@@ -14,16 +14,26 @@ Its configuration of kind analog is ``signoff/cml_div2.toml``.
 1 Floorplan
 ===========
 
-The cell is 48.1 by 31.8 µm. Every NMOS sits in one array of seven rows inside a ptap guard ring, one
-row a pair. From the bottom the rows are the mirror diode, the Q clock pair, the Q hold pair, the Q
-track pair, the I track pair, the I hold pair and the I clock pair, so the rows of the I and Q latches
-mirror each other in order about the middle of the latch rows. Each row carries its tail track between its two drain tracks and
-its two gate tracks above the fingers, all in Metal2. The tracks end on a channel of Metal3 buses left
-of the ring, one bus a net, and each bus spans only the rows that use it.
+The cell is 47.1 by 36.1 µm. Every NMOS sits in one array of seven rows inside a ptap guard ring, one
+row a pair, and the four rppd loads lie in the middle of that array. From the bottom the rows are the
+mirror diode, the Q clock pair, the Q hold pair and the Q track pair, then the load array, then the I
+track pair, the I hold pair and the I clock pair. The rows of the I and Q latches thus mirror each
+other about the loads, and every row is centred on the load array.
 
-The four rppd loads and their two dummies form one array left of the channel, level with the latch
-rows. The two clock MIMs and the two rppd bias feeds sit below it. The load and clock wires cross the
-channel in the bands between rows, where no row track lies.
+Each output has one Metal4 strap, 0.3 µm wide, that rises from its load's lower pad. The strap spans
+only its own three rows and the loads: i and ib run from the Q track row to the I hold row, q and qb
+from the Q hold row to the I track row. The straps sit above the loads in the order i, q, qb, ib, so
+the antiphase straps i and ib lie 8.6 µm apart and q and qb 2.9 µm apart.
+
+Inside a row the output nets are kept off the tail. The tail track runs on Metal2 through the middle
+of the fingers. The drains of a track pair are tapped 0.52 µm above and below it and carried on
+Metal3, and the gates on a Metal2 track (A) and a Metal3 track (B) above the fingers. In a hold pair
+each drain rises straight to the gate track of its own net, so that row has no drain tracks at all.
+Each output track runs from its first to its last finger and ends on its strap.
+
+The clocks, the tails, ibias and the supplies keep a channel of Metal3 buses left of the ring, one
+bus a net, with a bus of another net between any two antiphase nets. The two clock MIMs and the two
+rppd bias feeds sit left of that channel.
 
 2 Matching
 ==========
@@ -39,12 +49,13 @@ The measures below are drawn for every matched group.
    * - Track and hold pairs
      - ABBA interdigitation of 2 µm fingers (ABBAABBAAB for 5 + 5, ABBAABBAABBAAB for 7 + 7). With
        odd finger counts the centroids lie 1/(2n) of a finger pitch apart. Two adjacent fingers of one
-       device share a PCell with the drain in the middle.
+       device share a PCell with the drain in the middle. Contacts cover 40 % of each finger.
    * - Clock devices
      - Interdigitated in the same pattern, one row a latch, the I and Q rows at mirrored places.
    * - Loads
      - One array in the order dummy, i, q, qb, ib, dummy, so the I pair and the Q pair share a
-       centroid. The dummies connect to vdd at both ends.
+       centroid. The dummies connect to vdd at both ends. The array lies inside the ring, 0.4 µm
+       from the rows on either side.
    * - Clock MIMs and feeds
      - C1 and C2 side by side with their Metal5 tabs in the gap between them; R5 and R6 in one array.
    * - Dummies
@@ -66,7 +77,7 @@ Every port is labelled on metal in the top cell, as the table gives.
      - TopMetal1, on the MIM top plates
      - input, from the tank
    * - i, ib, q, qb
-     - Metal3 bus
+     - Metal4 strap, at its lower end
      - output
    * - ibias
      - Metal3 bus
@@ -75,16 +86,46 @@ Every port is labelled on metal in the top cell, as the table gives.
      - Metal3 bus
      - supply
 
-4 Verification
+4 Sizes
+=======
+
+The latch current is 1.2 times that of the first cut at the same swing, because the output wiring of
+the drawn cell alone left the slow corner below 8.8 GHz (section 6). The table lists the sizes that
+changed, and every other size is that of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 20 35
+
+   * - Device
+     - First cut
+     - Now
+     - Reason
+   * - M1, mirror diode
+     - 1 µm
+     - 0.65 µm
+     - Raises the clock devices' mean current 1.22 times (div_ma 3.67 against 3.00 mA, bench
+       ``div2``, typical, schematic). The clock swing sets much of that current, so the diode
+       shrinks by more than the current rises.
+   * - R1 to R4, loads
+     - 2 by 2.9 µm
+     - 2.4 by 2.9 µm
+     - R falls 1.2 times, so the swing stays at latch current times R.
+
+The divider then draws 3.67 mA at typical (4.4 mW), 2.70 mA at slow and 4.72 mA at fast (5.9 mW at
+1.26 V), inside the divider's 6 mW (bench ``div2``, schematic).
+
+5 Verification
 ==============
 
 ``signoff run signoff/cml_div2.toml`` gives zero DRC errors in the kit's KLayout deck and an LVS match,
 with the 14 dummy MOSFETs and two dummy loads dropped as shorted. The area figure is
-``cml_div2.area_um2`` = 1529.6 µm². The fault ``tests/faults/layout_load_via.patch`` leaves out the Via2
-on each load's lower pad and is caught by LVS. The whole run takes about 55 s on two cores.
+``cml_div2.area_um2`` = 1699.5 µm². The fault ``tests/faults/layout_load_via.patch`` leaves out the Via2
+on each load's lower pad and is caught by LVS. The whole run takes about 58 s on two cores.
 
 The extracted wiring capacitance (``parasitics = "c"``) is given below per net, as the sum of every
-capacitor that touches the net in ``signoff extract signoff/cml_div2.toml``.
+capacitor that touches the net in the netlist of that run. The output figures include about 1.3 fF
+of coupling between the contact stripes inside the PCells and nearly 2 fF of the load's heads and pads.
 
 .. list-table::
    :header-rows: 1
@@ -92,22 +133,22 @@ capacitor that touches the net in ``signoff extract signoff/cml_div2.toml``.
    * - Nets
      - Wiring (fF)
    * - i, ib, q, qb
-     - 18.5, 19.5, 19.9, 19.5
+     - 10.6, 12.0, 10.7, 11.2
    * - ck_p, ck_n
-     - 18.0, 17.4
+     - 17.2, 16.8
    * - xt_i, xh_i, xt_q, xh_q
-     - 12.3, 14.8, 13.5, 15.3
+     - 8.8, 10.2, 10.4, 10.9
    * - vdd, ibias
-     - 5.9, 5.4
+     - 6.6, 5.3
 
-5 Highest input frequency
+6 Highest input frequency
 =========================
 
 The row ``div2_fmax`` asks for division by two up to at least 8.8 GHz at every corner. Its bench
 ``div2_fmax`` drives the divider from 0.3 V a side through 200 Ω with the 2 fF tank stubs, feeds 100 µA
 through the kit rppd and loads each output with a 3.5 µm MIM (18.9 fF, the converter's input at 4 GHz
 at typical) and its 3 fF wire. A bisection of seven steps between 6 and 18 GHz gives the figure to
-94 MHz. The table lists the figures of that bench.
+94 MHz. The table lists the figures of that bench with the sizes of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -116,46 +157,57 @@ at typical) and its 3 fF wire. A bisection of seven steps between 6 and 18 GHz g
      - Extracted layout (GHz)
      - Schematic (GHz)
    * - typical
-     - 10.13
-     - 13.41
+     - 12.38
+     - 14.72
    * - slow
-     - 7.97 (missed)
-     - 10.59
+     - 9.56
+     - 11.53
    * - fast
-     - 11.91
-     - 15.56
+     - 14.44
+     - 16.97
 
-The row is open at slow. Removing the output wiring from the extracted netlist at slow gives
-10.03 GHz, and removing all wiring 10.41 GHz, so the output wiring sets the figure. By drawn length,
-about 60 % of each output's wire is row track, a quarter load track and the rest bus. Bringing it
-from about 19 fF to about 8 fF needs compact pair cells whose drains are strapped locally, in place
-of full-length row tracks to a side channel.
+With the first-cut sizes the same layout reaches 8.72 GHz at slow (extracted), against 7.97 GHz for
+the first drawing with its 19 to 20 fF on each output.
 
-6 The drawn divider in the loop configuration
+7 The drawn divider in the loop configuration
 ==============================================
 
 ``signoff/patiq.toml`` names the layout of ``cml_div2`` with ``parasitics = "c"``, so every bench
-there simulates the extracted divider. The table compares the bench ``div2`` at typical on the
-schematic (``--schematic``) and on the layout.
+there simulates the extracted divider. The table compares the bench ``div2`` on the schematic
+(``--schematic``) and on the layout. At slow the bench's 250 MHz feedback output finds no edge, as it
+does on the schematic, because the converters lack gain there, so the figures at slow are read from
+the run's log.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - Schematic
-     - Extracted layout
+     - Schematic, typical
+     - Extracted, typical
+     - Schematic, slow
+     - Extracted, slow
    * - cin_ff
-     - 27.77
-     - 34.72
+     - 27.90
+     - 34.42
+     - 27.42
+     - 34.73
    * - delay_ps
-     - 26.13
-     - 35.07
+     - 21.13
+     - 24.80
+     - 23.21
+     - 29.91
    * - div_ma
-     - 3.00
-     - 2.89
+     - 3.67
+     - 3.64
+     - 2.70
+     - 2.68
    * - swing_v
-     - 0.468
-     - 0.401
+     - 0.459
+     - 0.429
+     - 0.294
+     - 0.239
    * - ratio_7g0, ratio_8g8, ratio_8g0
-     - 1.9996, 1.9995, 1.9998
-     - 1.9994, 1.9985, 1.9993
+     - 1.9996, 1.9996, 1.9998
+     - 1.9994, 1.9992, 1.9996
+     - 1.9990, 1.9987, 1.9993
+     - 1.9985, 1.9975, 1.9988
