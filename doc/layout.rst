@@ -121,7 +121,7 @@ The divider then draws 3.67 mA at typical (4.4 mW), 2.70 mA at slow and 4.72 mA 
 ``signoff run signoff/cml_div2.toml`` gives zero DRC errors in the kit's KLayout deck and an LVS match,
 with the 14 dummy MOSFETs and two dummy loads dropped as shorted. The area figure is
 ``cml_div2.area_um2`` = 1699.5 µm². The fault ``tests/faults/layout_load_via.patch`` leaves out the Via2
-on each load's lower pad and is caught by LVS. The whole run takes about 58 s on two cores.
+on each load's lower pad and is caught by LVS. The whole run takes about 55 s on two cores.
 
 The extracted wiring capacitance (``parasitics = "c"``) is given below per net, as the sum of every
 capacitor that touches the net in the netlist of that run. The output figures include about 1.3 fF
@@ -211,3 +211,32 @@ the run's log.
      - 1.9994, 1.9992, 1.9996
      - 1.9990, 1.9987, 1.9993
      - 1.9985, 1.9975, 1.9988
+
+8 Oscillator range with the drawn divider
+=========================================
+
+The divider's clock MIMs load the tank, so the range rows are checked with the extracted divider
+(bench ``vco``, slow, ``signoff/patiq.toml``, with the schematics of vco, peak_det, bandgap and bias).
+The table lists the figures of that run against their rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Row
+   * - f_low_ghz
+     - 6.982
+     - at most 7.68 (``range_low``)
+   * - f_high_ghz
+     - 8.144
+     - at least 8.0 (``range_high``)
+   * - overlap_min_steps
+     - 0.691
+     - at least 0.25 (``band_overlap``)
+   * - coverage_min_steps
+     - 1.718
+     - at least 1.6 (``band_coverage``)
+   * - vctrl_drift_mv
+     - 66.22
+     - at most 80 (``vctrl_drift``)

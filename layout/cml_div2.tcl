@@ -108,6 +108,8 @@ proc local {net layer y low high} {
 # ---------------------------------------------------------------------------
 # Kit devices
 # ---------------------------------------------------------------------------
+# Contacts cover 40 % of each finger: the shorter drain and source stripes
+# couple 0.11 fF a side instead of 0.27, and the drain taps still reach them.
 set single [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 1 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0]
 set double [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2 l 0.13 nf 2 botc 0 diffcov 40 viasrc 0 viadrn 0 viagate 0 conn_gates 1]
 set small  [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.65 l 0.13 nf 1 botc 0 viasrc 0 viadrn 0 viagate 0]
@@ -152,7 +154,7 @@ set rows {
 # output strap spans its own three rows and the loads only.
 set loadRow   4
 set loadSpace 0.4
-lassign [extent $loads] loadWidth loadHalf
+lassign [extent $loads] loadHalfWidth loadHalf
 set rowTop    2.75
 set rowBase   1.3
 set loadGap   [expr {$rowTop + $rowBase + 2 * ($loadSpace + $loadHalf) - $rowpitch}]
@@ -190,7 +192,7 @@ proc rowWidth {pattern} {
 # every row is centred on the load array
 set ringleft  [expr {$busx(xt_i) + 0.9}]
 set ringlow   -0.30
-set halfArray $loadWidth
+set halfArray $loadHalfWidth
 foreach spec $rows {
     set halfArray [expr {max($halfArray, [rowWidth [lindex $spec 1]] / 2)}]
 }
