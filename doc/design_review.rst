@@ -521,3 +521,54 @@ given in the following table with what covers each.
      - The in-phase run stops at the model's settling, each corner's pair runs on two cores, and the
        README states the whole CI's wall and CPU time against its 30-minute aim.
      - Bench ``loop`` (the in-phase run's length) and the README's CI rows.
+
+8 Findings of the quadrature-path work
+======================================
+
+Drawing the divider and redesigning the converter (K7, P3) gave the findings below. The figures are
+from the benches named, at typical unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Status
+   * - Q1
+     - The drawn divider's first floorplan put 19 to 20 fF of wiring on each output, and the divider
+       then halved only up to 7.97 GHz at slow, below the oscillator's 8.137 GHz top (bench
+       ``div2_fmax``, extracted).
+     - serious
+     - Loads inside the guard ring between the I and Q rows, each output on a local Metal4 strap
+       (10.6 to 12.0 fF), and 1.2 times the latch current at the same swing.
+     - Met: 12.38, 9.56 and 14.44 GHz at typical, slow and fast (row ``div2_fmax``).
+   * - Q2
+     - A self-biased inverter with its PMOS at 0.2 µm has a gain of about 1 at 4 GHz at slow whatever
+       its size, and a preamplifier on the divider's 0.91 V common mode gives 1.0 to 1.6, so the
+       converter of K7 and P3 does not reach the rails at slow, and no trial came under 120 ps.
+     - serious
+     - Open. More gain a stage at slow needs a change to the converter's length rules or to the
+       divider's swing and common mode at slow.
+     - Attempt 1 of ``quadrature``; ``buffer_slow`` stays open (design failures, section 10).
+   * - Q3
+     - The divider alone reads 0.28 to 2.25° at its own crossings over 20 samples (schematic), so
+       the 3° budget leaves about 0.75° to the converters in the worst sample, against the
+       architecture's 1.9 σ of about 1.9°.
+     - serious
+     - The divider's share needs its own budget row and matching work.
+     - Open, with ``quadrature``.
+   * - Q4
+     - AC-coupled stages settle through their feedback resistors over about 1.2 ns, and the bench
+       ``quad``, which takes edges from 5 ns, read 20.5° on an unsettled chain with no mismatch.
+     - moderate
+     - A short feedback resistor (4 µm of rppd) or a later window, in any AC-coupled design.
+     - Kept for the next converter.
+   * - Q5
+     - The extracted divider adds about 7 fF to each tank node (cin 34.4 against 27.9 fF), so the loop
+       locks at a higher vctrl.
+     - minor
+     - None needed. The range and overlap rows hold with the extracted divider (bench ``vco``).
+     - Met.
