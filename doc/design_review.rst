@@ -555,8 +555,8 @@ from the benches named, at typical unless stated.
      - Attempt 1 of ``quadrature``; ``buffer_slow`` stays open (design failures, section 10).
    * - Q3
      - The divider alone reads 0.28 to 2.25° at its own crossings over 20 samples (schematic), so
-       the 3° budget leaves about 0.75° to the converters in the worst sample, against the
-       architecture's 1.9 σ of about 1.9°.
+       the 3° budget leaves about 0.75° to the converters in the worst sample. The architecture's
+       budget gives the divider a σ of 0.6°.
      - serious
      - The divider's share needs its own budget row and matching work.
      - Open, with ``quadrature``.
