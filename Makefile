@@ -69,7 +69,7 @@ test: setup netlists
 LOOP_RUN := build/signoff/patiq.sim.loop
 LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
 
-loop: setup netlists
+loop: setup netlists layout
 	@rm -rf $(LOOP_RUN) build/loop.log
 	@echo "loop: measuring the corner, then the lock and in-phase runs on two cores (about 50 minutes of CPU)"
 	@trap 'kill -TERM $$job 2>/dev/null; wait $$job; echo "loop: stopped"; exit 130' INT TERM HUP; \
@@ -84,7 +84,7 @@ loop: setup netlists
 
 # model bench at each corner; its fits feed the logic's bench. A missed row does not
 # stop the copy, but a run that wrote no fit does, since every run empties its folder.
-fits: setup netlists
+fits: setup netlists layout
 	@mkdir -p model/fits
 	for corner in typical slow fast; do \
 	  signoff sim signoff/patiq.toml model --corner $$corner; \
@@ -97,7 +97,7 @@ fits: setup netlists
 # each block's short bench at the four corner crossings of crossings/crossings.toml, one
 # simulation at a time, then the generated table in doc/blocks.rst. Never part of CI.
 # BENCHES="cp pfd" reruns some benches and keeps the others' last runs.
-crossings: setup netlists
+crossings: setup netlists layout
 	PYTHONPATH=model:bench python3 -m patiq_bench.crossings run $(foreach bench,$(BENCHES),--bench $(bench))
 	PYTHONPATH=model:bench python3 -m patiq_bench.crossings table
 

@@ -9,11 +9,13 @@ lock detection and the register port. The oscillator's tail current is set by am
 biasing, in which a budget of tank noise against tail noise upconverted through AM-to-PM conversion picks
 the amplitude at each corner.
 
-Every analog block is a transistor-level schematic with estimated wire loads, and the kit's model computes
-every junction from the device geometry. Nothing has been laid out or extracted yet. The closed loop on
-transistors locks at every corner, and the phase-domain model follows its response to a phase step
-there. The PFD's reset pulse, the pump's charge in phase and the quadrature error are still missed, and
-the drawn divider, the logic's flow and the CML-to-CMOS buffer's redesign are not done. Every open item is listed with its reason in
+Every analog block is a transistor-level schematic with estimated wire loads, except the CML quadrature
+divider, which is drawn in Magic (`layout/cml_div2.tcl`, described in `doc/layout.rst`) and simulated from
+its extracted layout in every bench that holds it. The kit's model computes every junction of the
+schematics from the device geometry. The closed loop on transistors locks at every corner with the
+extracted divider, and the phase-domain model follows its response to a phase step there. The PFD's
+reset pulse, the pump's charge in phase and the quadrature error are still missed, and the CML-to-CMOS
+converter's redesign and the logic's flow are not done. Every open item is listed with its reason in
 `signoff/pending`.
 
 ## 1 Block diagram
@@ -172,22 +174,28 @@ first cut of the oscillator).
 
 ## 5 Getting started
 
-The project needs the tools of this machine: ngspice 45, xschem, Icarus Verilog, the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. In a fresh clone these two
+The project needs the tools of this machine: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout's
+Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. In a fresh clone these two
 commands set everything up and run it.
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics and runs the closed loop at the typical corner, printing its stage and simulated time while it runs. It then prints the figures, writes the lock transient to `doc/plots/lock_typical.png` and names every row that misses, with whether it is pending. It exits 0 unless the run failed or a row that is not pending missed, and Ctrl-C stops the run and every simulation under it. |
+| `make loop` | installs the Python packages, netlists the schematics, draws the divider and runs the closed loop at the typical corner, printing its stage and simulated time while it runs. It then prints the figures, writes the lock transient to `doc/plots/lock_typical.png` and names every row that misses, with whether it is pending. It exits 0 unless the run failed or a row that is not pending missed, and Ctrl-C stops the run and every simulation under it. |
 | `make test` | installs the Python packages, netlists the schematics and runs the unit tests. This is the command that CI calls. |
 
-`make netlists` must come before any `signoff sim`, because the benches read the cells' netlists from
-`build/netlist`. `make help` lists every target. `make fits` runs the model bench at the three corners
+`make netlists` and `make layout` must come before any `signoff sim`, because the benches read the cells'
+netlists from `build/netlist` and the divider's layout from `build/gds`. `make help` lists every target. `make fits` runs the model bench at the three corners
 and writes `model/fits/CORNER.json`. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
 every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off, and while items stand
 in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
 ## 6 Verification
+
+`signoff/cml_div2.toml` (kind analog) signs off the drawn divider with DRC in the kit's KLayout deck,
+LVS against its schematic, capacitance extraction and the row `div2_fmax` at the three corners. Its
+fault `tests/faults/layout_load_via.patch` leaves out the Via2 under each load's output end, and LVS
+catches it. `signoff/patiq.toml` names the same layout with `parasitics = "c"`, so its benches simulate
+the extracted divider.
 
 `signoff/patiq.toml` (kind models) lists the leaf cells and includes the specification's limits
 (`signoff/patiq.limits.toml`) and the benches, rows and faults of each block under `signoff/parts/`. The
@@ -216,6 +224,7 @@ own rows are given in the following table.
 | `comp`, `comp_kick` | `bench/comp.sp`, `bench/comp_kick.sp` | offset at three common modes, kickback on vctrl | offset and kickback rows |
 | `lf`, `tspc`, `vco_peak` | `bench/` | filter R, C1, C2; toggling at 5 GHz; detector load | filter_r, filter_c1, filter_c2, tspc rows, peak_load |
 | `quad`, `div2`, `buffer` | `bench/` | error_deg, divider and buffer figures | |
+| `div2_fmax` | `bench/div2_fmax.sp`, in `signoff/cml_div2.toml` | fmax_ghz, the highest input frequency that the drawn divider halves | div2_fmax |
 
 The loop bench measures what the loop needs at its corner (tail code, band and vctrl at 32 × 250 MHz,
 pump trim, the PFD and pump's effective gain at the lock point, filter, varactor node and vctrl's whole
@@ -237,7 +246,7 @@ transient a vctrl level that steps through −100 to +100 ps of error (`blocks.p
 vmid, vhi and 0.80 V. The window comparators' input filters load vctrl as a series R and C, which the
 model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
-Three faults are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
+Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
 row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
 `band_overlap` (−0.20, −0.43 and −0.07 steps at typical, slow and fast with the fault). The pump's
 reference mirror at half width is aimed at the own row `lock_bandwidth` of the bench `gain`, the
@@ -250,6 +259,7 @@ above.
 | Document | Contents |
 |---|---|
 | `doc/blocks.rst` | figures of every block |
+| `doc/layout.rst` | the drawn divider: floorplan, matching, verification and extracted figures |
 | `doc/technique.rst` | the amplitude budget, C_eff, K_am/pm and Q_T |
 | `doc/noise.rst` | the oscillator's phase noise by the impulse sensitivity function, and the spur |
 | `doc/model.rst` | the phase-domain model |
