@@ -566,6 +566,12 @@ from the benches named, at typical unless stated.
      - moderate
      - A short feedback resistor (4 µm of rppd) or a later window, in any AC-coupled design.
      - Kept for the next converter.
+   * - Q5
+     - The extracted divider adds about 7 fF to each tank node (cin 34.4 against 27.9 fF), so the loop
+       locks at a higher vctrl (0.567 against 0.501 V at typical, band 5 both ways, bench ``loop``).
+     - minor
+     - None needed. The range and overlap rows hold with the extracted divider (bench ``vco``).
+     - Met.
    * - Q6
      - The extracted divider is flat, with each finger and dummy a device of its own, so every bench
        that puts it on the tank runs about twice as long. In the CI run of commit 79df81f the benches
@@ -575,9 +581,3 @@ from the benches named, at typical unless stated.
      - Time-outs of 45 and 60 minutes. A lighter stand-in of the extracted netlist (merged fingers,
        lumped wiring, ``extracted = "path"``) would bring CI back towards its aim.
      - Time-outs raised; CI not rerun.
-   * - Q5
-     - The extracted divider adds about 7 fF to each tank node (cin 34.4 against 27.9 fF), so the loop
-       locks at a higher vctrl (0.567 against 0.501 V at typical, band 5 both ways, bench ``loop``).
-     - minor
-     - None needed. The range and overlap rows hold with the extracted divider (bench ``vco``).
-     - Met.
