@@ -104,7 +104,10 @@ The results are given in the following table, one figure a row. The figures of t
 `gain`, `pump`, `technique` and `quad` come from the `signoff run` of one clean-clone CI run (`.ci/run`
 on commit 79df81f). That run ended in FAIL, because the benches `vco`, `vco_pn` and `model` ran past
 their time-outs of 20 and 30 minutes with the extracted divider, so their figures come from one
-`signoff sim signoff/patiq.toml vco vco_pn model` run on the commit that raised those time-outs. Figures
+`signoff sim signoff/patiq.toml vco vco_pn model` run on the commit that raised those time-outs
+(98c16a3). That run's `vco_pn` at fast and `model` at every corner had not finished when this was
+written, so the model's rows (bandwidth, margin, jitter, cold start) still give the CI run of commit
+eefc7e5, with the schematic divider. Figures
 of benches that hold no divider are unchanged from the CI run of commit eefc7e5. "Schematic" means
 transistor-level netlists with estimated wire loads, "divider extracted" that the divider is simulated
 from its drawn layout (capacitance only), and "model" the phase-domain model on block figures measured
@@ -131,17 +134,17 @@ not apply. A row marked "pending" is missed and stands in `signoff/pending`.
 | Lock point: effective PFD-pump gain, slope of charge against phase error | 277.4 | 290.0 | 262.3 | | µA | `loop` | schematic, divider extracted |
 | Lock point: comparators' branch on vctrl, R and C | 93.6, 2.12 | 105.2, 2.33 | 83.2, 1.92 | | kΩ, pF | `loop` | schematic, divider extracted |
 | Lock point: phase margin in the model (its bandwidth is the row of `gain`) | 60.6 | 60.0 | 61.4 | | ° | `loop` | model |
-| VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.285 to 8.522 | 7.005 to 8.181 | 7.595 to 8.847 | covers 7.68 to 8.0 | GHz | `vco` | schematic |
-| Least overlap of adjacent bands | 1.32 | 0.69 | 1.69 | ≥ 0.25 | steps | `vco` | schematic |
-| Locked-vctrl drift from −40 to 125 °C | 74.2 | 62.7 | 64.1 | ≤ 80 (own row) | mV | `vco` | schematic |
+| VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.261 to 8.485 | 6.982 to 8.144 | 7.570 to 8.810 | covers 7.68 to 8.0 | GHz | `vco` | schematic, divider extracted |
+| Least overlap of adjacent bands | 1.32 | 0.69 | 1.69 | ≥ 0.25 | steps | `vco` | schematic, divider extracted |
+| Locked-vctrl drift from −40 to 125 °C | 77.0 | 66.2 | 66.5 | ≤ 80 (own row) | mV | `vco` | schematic, divider extracted |
 | Varactor-node pole | 419 | 360 | 491 | ≥ 300 (own row) | MHz | `vco_node` | schematic |
 | Tail code chosen by the amplitude budget | 7 | 15 | 5 | | | `technique` | schematic, divider extracted |
 | Tail current at the chosen code | 4.13 | 6.12 | 3.84 | | mA | `technique` | schematic, divider extracted |
 | Differential amplitude at the chosen code | 798 | 1036 | 798 | | mV | `technique` | schematic, divider extracted |
 | Amplitude at the highest tail code | 1876.5 | 1473.0 | 2106.2 | ≥ 989 (own row) | mV | `technique` | schematic, divider extracted |
 | Tail codes above the chosen one | 24 | 16 | 26 | ≥ 1 (own row) | codes | `technique` | schematic, divider extracted |
-| Oscillator phase noise at 1 MHz from 8.0 GHz | −112.3 | −114.3 | −112.8 | ≤ −102 | dBc/Hz | `vco_pn` | estimate |
-| Tail share below the total at 1 MHz | 6.68 | 11.17 | 6.24 | stretch: ≥ 6 | dB | `vco_pn` | estimate |
+| Oscillator phase noise at 1 MHz from 8.0 GHz | −112.8 | −114.2 | not finished | ≤ −102 | dBc/Hz | `vco_pn` | estimate, divider extracted |
+| Tail share below the total at 1 MHz | 7.88 | 8.34 | not finished | stretch: ≥ 6 | dB | `vco_pn` | estimate, divider extracted |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 10.17 | no edge | 6.20 | ≤ 3 | ° | `quad` | schematic, divider extracted |
 | Reference spur at 8 GHz | −77.8 | −67.9 | −83.6 | ≤ −42 | dBc | `pump` | schematic, divider extracted |
 | PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
