@@ -105,9 +105,9 @@ The results are given in the following table, one figure a row. The figures of t
 on commit 79df81f). That run ended in FAIL, because the benches `vco`, `vco_pn` and `model` ran past
 their time-outs of 20 and 30 minutes with the extracted divider, so their figures come from one
 `signoff sim signoff/patiq.toml vco vco_pn model` run on the commit that raised those time-outs
-(98c16a3). That run's `vco_pn` at fast and `model` at every corner had not finished when this was
-written, so the model's rows (bandwidth, margin, jitter, cold start) still give the CI run of commit
-eefc7e5, with the schematic divider. Figures
+(98c16a3). That run's `model` had given bandwidth and margin but not yet jitter and cold start when
+this was written, so those two rows still give the CI run of commit eefc7e5, with the schematic
+divider. The tail share at fast (4.68 dB) is under its stretch goal of 6 dB with the extracted divider. Figures
 of benches that hold no divider are unchanged from the CI run of commit eefc7e5. "Schematic" means
 transistor-level netlists with estimated wire loads, "divider extracted" that the divider is simulated
 from its drawn layout (capacitance only), and "model" the phase-domain model on block figures measured
@@ -143,8 +143,8 @@ not apply. A row marked "pending" is missed and stands in `signoff/pending`.
 | Differential amplitude at the chosen code | 798 | 1036 | 798 | | mV | `technique` | schematic, divider extracted |
 | Amplitude at the highest tail code | 1876.5 | 1473.0 | 2106.2 | ≥ 989 (own row) | mV | `technique` | schematic, divider extracted |
 | Tail codes above the chosen one | 24 | 16 | 26 | ≥ 1 (own row) | codes | `technique` | schematic, divider extracted |
-| Oscillator phase noise at 1 MHz from 8.0 GHz | −112.8 | −114.2 | not finished | ≤ −102 | dBc/Hz | `vco_pn` | estimate, divider extracted |
-| Tail share below the total at 1 MHz | 7.88 | 8.34 | not finished | stretch: ≥ 6 | dB | `vco_pn` | estimate, divider extracted |
+| Oscillator phase noise at 1 MHz from 8.0 GHz | −112.8 | −114.2 | −112.1 | ≤ −102 | dBc/Hz | `vco_pn` | estimate, divider extracted |
+| Tail share below the total at 1 MHz | 7.88 | 8.34 | 4.68 | stretch: ≥ 6 | dB | `vco_pn` | estimate, divider extracted |
 | Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 10.17 | no edge | 6.20 | ≤ 3 | ° | `quad` | schematic, divider extracted |
 | Reference spur at 8 GHz | −77.8 | −67.9 | −83.6 | ≤ −42 | dBc | `pump` | schematic, divider extracted |
 | PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
@@ -155,10 +155,10 @@ not apply. A row marked "pending" is missed and stands in `signoff/pending`.
 | Wide-pulse detector, margin of its width over the in-phase pulse | 324 | 379 | 269 | ≥ 150 (own row) | ps | `phase_wide` | schematic |
 | Wide-pulse detector, hold of its output after a wide pulse | 29.2 | 35.7 | 23.5 | ≥ 18 (own row) | ns | `phase_wide` | schematic |
 | Pump charge in phase over the window, worst, in ps of Icp (pending) | 3.84 | 15.25 | 4.65 | ≤ 3 (own row) | ps | `cp` | schematic |
-| Loop bandwidth over every lockable band, least | 3.511 | 3.684 | 3.801 | ≥ 3.5 | MHz | `model` | model |
-| Loop bandwidth over every lockable band, greatest | 6.920 | 5.575 | 6.503 | ≤ 7 | MHz | `model` | model |
+| Loop bandwidth over every lockable band, least | 3.564 | 3.723 | 3.788 | ≥ 3.5 | MHz | `model` | model, divider extracted |
+| Loop bandwidth over every lockable band, greatest | 6.893 | 5.561 | 6.464 | ≤ 7 | MHz | `model` | model, divider extracted |
 | Loop bandwidth at the nominal lock point, effective gain and vctrl's whole load | 6.777 | 5.535 | 6.325 | ≥ 3.5 (own row) | MHz | `gain` | model on schematic blocks, divider extracted |
-| Least phase margin | 59.70 | 59.19 | 60.39 | ≥ 55 | ° | `model` | model |
+| Least phase margin | 60.43 | 59.91 | 60.12 | ≥ 55 | ° | `model` | model, divider extracted |
 | Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | 0.479 | 0.344 | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
 | Cold start to lock | 31.74 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.99 ± 6.3 | 0.85 ± 6.4 | 0.92 ± 5.8 | within ±10 (own row) | mV | `comp` | schematic |
