@@ -4,9 +4,9 @@ PATIQ analog blocks, first cut
 
 Every block is an xschem leaf cell in ``xschem/`` with its own bench in ``bench/`` (decks, and command benches in ``bench/patiq_bench/``).
 All figures in this document come from ``signoff sim signoff/patiq.toml BENCH --corner CORNER`` on the
-schematic netlists, with junction areas and estimated wire loads, unless a row says otherwise. They were
-taken before ``cml_div2`` was drawn; its layout and extracted figures are in the document "PATIQ divider
-layout, cml_div2".
+schematic netlists, with junction areas and estimated wire loads, unless a row says otherwise. The
+oscillator table of section 2 and the divider and buffer figures of section 3 were re-run with the drawn
+divider extracted, as those sections say. The other blocks hold no divider, so their figures stand.
 
 1 Device count
 ==============
@@ -68,8 +68,9 @@ amplitude budget picks at the corner, with four vctrl points a band, and biases 
 and the bias block. The overlap of two adjacent codes is the span of frequency that both reach over the
 pump's window, in units of the distance between their frequencies at vmid. That distance is taken whichever
 way the code moves the frequency, so the bench still gives its figures for a bank wired out of order. Kvco
-rises as the amplitude falls, and at the fast corner's code 5 it is 486 to 570 MHz/V at vmid. The
-figures below come from the split varactor bias of section 2.1 (bench ``vco``, schematic).
+rises as the amplitude falls, and at the fast corner's code 5 it is 484 to 564 MHz/V at vmid. The
+figures below come from the split varactor bias of section 2.1 (bench ``vco`` of commit 98c16a3,
+schematic with the divider extracted, one ``signoff sim`` run at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -84,28 +85,28 @@ figures below come from the split varactor bias of section 2.1 (bench ``vco``, s
      - vctrl_drift_mv
    * - typical
      - 7
-     - 7.285
-     - 8.522
+     - 7.261
+     - 8.485
      - 1.32
      - 2.40
-     - 414 to 477
-     - 74.4
+     - 412 to 471
+     - 77.0
    * - slow
      - 15
-     - 7.005
-     - 8.181
+     - 6.982
+     - 8.144
      - 0.69
      - 1.72
-     - 289 to 324
-     - 63.0
+     - 287 to 319
+     - 66.2
    * - fast
      - 5
-     - 7.595
-     - 8.847
+     - 7.570
+     - 8.810
      - 1.69
      - 2.80
-     - 486 to 570
-     - 64.1
+     - 484 to 564
+     - 66.5
 
 2.1 Varactor bias
 -----------------
@@ -239,7 +240,10 @@ the 2 % of the row ``peak_load``.
 ======================
 
 The divider's clock devices act as its tails, mirrored from ibias, with the clock AC-coupled through
-75 fF. It puts 28 fF on each tank node. The figures are from the benches ``div2``, ``buffer`` and ``tspc``.
+75 fF. Its layout and its extracted-against-schematic figures are in the document "PATIQ divider layout,
+cml_div2". The divider and buffer figures below are from the benches ``div2`` and ``buffer``, one
+``signoff sim`` run at each corner of commit c17cb85 with the divider extracted, and the TSPC figures
+from the bench ``tspc``, schematic.
 
 .. list-table::
    :header-rows: 1
@@ -250,19 +254,19 @@ The divider's clock devices act as its tails, mirrored from ibias, with the cloc
      - fast
    * - Divides at 7.0, 8.0 and 8.8 GHz (0.3 V a side)
      - yes
-     - yes (own deck with the corner's models)
+     - yes
      - yes
    * - Divider current
-     - 2.99 mA
-     - 2.23 mA (own deck)
-     - 3.84 mA
+     - 3.64 mA
+     - 2.67 mA
+     - 4.69 mA
    * - Buffer duty cycle, I and Q
-     - 52.2 and 52.2 %
-     - 43 and 18 % (fails)
-     - 51.0 and 50.7 %
+     - 51.3 and 51.3 %
+     - 51.8 % and no edge on Q (fails)
+     - 50.6 and 50.4 %
    * - Buffer swing
      - 1.27 V
-     - 0.83 V
+     - 0.82 V
      - 1.34 V
    * - TSPC at 5 GHz
      - divides
@@ -278,10 +282,8 @@ low and both high, at every corner (rows ``tspc_toggle``, ``tspc_toggle_low``, `
 its power at 4 GHz is held to 0.4 mW by the row ``tspc_power``.
 
 The buffer fails its own bench at the slow corner, driven by the divider bench's 0.3 V a side. In the loop
-deck at slow, where the tank swings 0.9 to 1.4 V, the buffers and div16 did run and the loop locked. The bench
-``quad`` gives 0.94° with no mismatch and 8.54° as the worst of 20 mismatch samples at typical (CI run of
-commit eefc7e5; an earlier run gave 9.83°), against the
-specification's 3°.
+deck at slow the buffers and div16 run and the loop locks. The quadrature error is given in the README's
+results table (row of the bench ``quad``).
 
 4 Phase detector, pump and filter
 =================================

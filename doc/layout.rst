@@ -104,7 +104,7 @@ changed, and every other size is that of the first cut.
    * - M1, mirror diode
      - 1 µm
      - 0.65 µm
-     - Raises the clock devices' mean current 1.22 times (div_ma 3.67 against 3.00 mA, bench
+     - Raises the clock devices' mean current 1.22 times (div_ma 3.68 against 3.00 mA, bench
        ``div2``, typical, schematic). The clock swing sets much of that current, so the diode
        shrinks by more than the current rises.
    * - R1 to R4, loads
@@ -112,8 +112,8 @@ changed, and every other size is that of the first cut.
      - 2.4 by 2.9 µm
      - R falls 1.2 times, so the swing stays at latch current times R.
 
-The divider then draws 3.67 mA at typical (4.4 mW), 2.70 mA at slow and 4.72 mA at fast (5.9 mW at
-1.26 V), inside the divider's 6 mW (bench ``div2``, schematic).
+The divider's current at typical and slow is given in section 7. At fast it draws 4.69 mA (5.9 mW at
+1.26 V, bench ``div2``, extracted, one ``signoff sim`` run of commit c17cb85), inside the divider's 6 mW.
 
 5 Verification
 ==============
@@ -174,7 +174,7 @@ the first drawing with its 19 to 20 fF on each output.
 
 ``signoff/patiq.toml`` names the layout of ``cml_div2`` with ``parasitics = "c"``, so every bench
 there simulates the extracted divider. The table compares the bench ``div2`` on the schematic
-(``--schematic``) and on the layout. At slow the bench's 250 MHz feedback output finds no edge, as it
+(``--schematic``) and on the layout, each one ``signoff sim`` run of commit c17cb85. At slow the bench's 250 MHz feedback output finds no edge, as it
 does on the schematic, because the converters lack gain there, so the figures at slow are read from
 the run's log.
 
@@ -187,30 +187,30 @@ the run's log.
      - Schematic, slow
      - Extracted, slow
    * - cin_ff
-     - 27.90
-     - 34.42
-     - 27.42
-     - 34.73
+     - 27.86
+     - 34.38
+     - 27.37
+     - 34.68
    * - delay_ps
-     - 21.13
-     - 24.80
-     - 23.21
-     - 29.91
+     - 22.02
+     - 25.83
+     - 24.64
+     - 31.69
    * - div_ma
-     - 3.67
+     - 3.68
      - 3.64
-     - 2.70
-     - 2.68
+     - 2.71
+     - 2.67
    * - swing_v
-     - 0.459
-     - 0.429
+     - 0.460
+     - 0.428
      - 0.294
-     - 0.239
+     - 0.230
    * - ratio_7g0, ratio_8g8, ratio_8g0
      - 1.9996, 1.9996, 1.9998
      - 1.9994, 1.9992, 1.9996
-     - 1.9990, 1.9987, 1.9993
-     - 1.9985, 1.9975, 1.9988
+     - 1.9991, 1.9986, 1.9993
+     - 1.9985, 1.9972, 1.9987
 
 8 Oscillator range with the drawn divider
 =========================================

@@ -189,9 +189,9 @@ schematic's static error was not measured.
 
 | Figure | Schematic | Extracted | Unit | Bench |
 |---|---|---|---|---|
-| Divider delay, clock crossing to output crossing | 21.13 | 24.80 | ps | `div2` |
-| Divider input capacitance, each tank node | 27.90 | 34.42 | fF | `div2` |
-| Divider output swing | 0.459 | 0.429 | V | `div2` |
+| Divider delay, clock crossing to output crossing | 22.02 | 25.83 | ps | `div2` |
+| Divider input capacitance, each tank node | 27.86 | 34.38 | fF | `div2` |
+| Divider output swing | 0.460 | 0.428 | V | `div2` |
 | Highest input frequency halved, typical, slow, fast | 14.72, 11.53, 16.97 | 12.38, 9.56, 14.44 | GHz | `div2_fmax` |
 | Quadrature error, worst of 20 mismatch samples | 8.53 | 10.17 | ° | `quad` |
 | Lock point: band, vctrl, Kvco | 5, 0.501, 483 | 5, 0.567, 454 | –, V, MHz/V | `loop` |
