@@ -46,7 +46,7 @@ netlist/%: build/netlist/%.spice ;
 MAGIC      := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layout: build/gds/cml_div2.gds
+layout: build/gds/cml_div2.gds build/extracted/cml_div2.lumped.spice
 
 # Magic writes rppd without EXTBlock, so the signed-off GDS is the one with it added
 build/gds/cml_div2.gds: layout/cml_div2.tcl layout/extblock.py
@@ -54,6 +54,14 @@ build/gds/cml_div2.gds: layout/cml_div2.tcl layout/extblock.py
 	$(MAGIC) layout/cml_div2.tcl > build/gds/cml_div2.magic.log 2>&1 || { tail -20 build/gds/cml_div2.magic.log; exit 1; }
 	@test -s build/gds/cml_div2_magic.gds || { echo "no GDS from Magic"; tail -20 build/gds/cml_div2.magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py build/gds/cml_div2_magic.gds $@
+
+# The models configuration simulates Magic's extraction with the fingers of each device
+# grouped, which keeps every waveform and halves the divider's share of the tank decks.
+build/extracted/cml_div2.spice: build/gds/cml_div2.gds build/netlist/cml_div2.spice signoff/cml_div2.toml
+	signoff extract signoff/cml_div2.toml cml_div2
+
+build/extracted/cml_div2.lumped.spice: build/extracted/cml_div2.spice layout/lumped.py
+	python3 layout/lumped.py $< $@
 
 plots: doc/plots/layout_cml_div2.png
 

@@ -173,7 +173,22 @@ the first drawing with its 19 to 20 fF on each output.
 ==============================================
 
 ``signoff/patiq.toml`` names the layout of ``cml_div2`` with ``parasitics = "c"``, so every bench
-there simulates the extracted divider. The table compares the bench ``div2`` on the schematic
+there simulates the extracted divider. Magic's netlist holds one MOSFET a finger and one a dummy (79
+MOSFETs against the schematic's 13), and on the tank it doubled the device count of the oscillator
+decks. The configuration therefore gives that netlist with its fingers grouped per device
+(``extracted = "build/extracted/{cell}.lumped.spice"``, made by ``layout/lumped.py`` from the output
+of ``signoff extract`` in ``make layout``). Each group is one instance with ``m`` equal to its finger
+count, the fingers' own width and the group's mean diffusion areas, so the totals stay as extracted.
+The dummies, whose terminals are all on vss, and the two shorted dummy loads are left out. Every
+capacitor is kept. signoff compares that netlist with the schematic (the circuits match uniquely) before it
+simulates it.
+
+Fingers are not merged into one ``ng`` device, because the kit's model then takes the junction's gate
+edge once for the device. In a one-device AC deck (three 2 µm fingers at 0.8 V) the merged device
+showed 4.07 fF of drain capacitance against 4.90 fF for the three fingers. With ``m`` the tone deck
+of band 5 at vctrl 0.525 V (typical) gives 7.980586 GHz and the same amplitude to 1e-10 V as Magic's
+netlist, and its device evaluations fall by a third. In mismatch runs each group draws one length and
+width, as a schematic device does, where Magic's netlist draws them per finger. The table compares the bench ``div2`` on the schematic
 (``--schematic``) and on the layout, each one ``signoff sim`` run of commit c17cb85. At slow the bench's 250 MHz feedback output finds no edge, as it
 does on the schematic, because the converters lack gain there, so the figures at slow are read from
 the run's log.
