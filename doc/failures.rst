@@ -765,3 +765,109 @@ rising at 0.5 ns, edges from 4 ns) and from the bench ``quad``.
        4 GHz only up to a fanout of about two, so 50 fF and a TSPC input take three to four stages
        after the preamplifier, at 40 to 60 ps each.
      - Open. The AC-coupled chain drew 4.04 mW a pair at typical and 5.62 mW at fast.
+   * - A converter that builds its swing in current mode fails at slow. The trial had a preamplifier
+       (10/0.25 µm pair, tail 10 times the reference, 2 × 4 µm rppd loads), a second CML stage
+       (12/0.13 µm pair, tail 25 times the reference, 2 × 6 µm rppd loads, 8/0.13 µm cross-coupled
+       PMOS), then a MIM-coupled self-biased driver (16/0.16 µm PMOS, 8/0.13 µm NMOS, 1 × 8 µm
+       feedback rppd) on each phase. In the bench ``buffer`` at slow (converter from a trial netlist,
+       extracted divider) the output swung 0.27 V with 43.5 % duty, and ``quad`` read 14.36° with no
+       mismatch.
+     - At slow the divider swings 0.19 V peak to peak a side into the 10/0.25 µm pair (0.30 V into a 4
+       or 5 µm pair). The tails are mirrored from a V/R reference (23 µm of 1 µm rppd into a 2/0.5 µm
+       diode), which gives 60 µA at slow against 80 µA at typical, and with a 5 × tail the
+       preamplifier's tail node sat at 0.38 V. The preamplifier gave 0.15 to 0.17 V a side with tails
+       of 5 to 16 times the reference and loads of 1.5 to 4 squares, and the second stage 0.31 V.
+       With the reference doubled and the loads halved, the current of two converters rose only from
+       5.1 to 6.4 mA, because the tails left saturation.
+     - Open. The second stage gives a gain of about 2 at slow, but the preamplifier and the driver stay
+       near 1.
+   * - The second CML stage did not swing near the rails. At typical an 8/0.2 µm pair with rppd loads
+       alone swung 0.61 to 0.96 V, and an 8/0.13 µm pair with the cross-coupled PMOS 0.32 to 1.03 V.
+       The 12/0.13 µm stage above swung 0.41 to 0.72 V at slow.
+     - The low level of an NMOS pair cannot fall far below the tail node, which sits a Vgs under the
+       input's high level (0.5 to 0.65 V at typical). The cross-coupled PMOS raises the gain but not
+       the headroom.
+     - Open. Behind the MIM the self-biased driver turned about 0.6 V at its gate into 0.97 V at
+       typical and 1.21 V at fast, but 0.26 V into 0.27 V at slow.
+   * - The same converter missed the quadrature row at typical and fast. ``quad`` read 0.92 to 4.54° over
+       20 samples at typical and 1.06 to 3.89° at fast (four and three samples outside, the worst in
+       sample 9 at both corners), with 0.66 and 0.97° nominal. The bench ``buffer`` gave 48.4 % duty,
+       0.97 V of swing, 107.8 ps of delay and 4.7 mW a pair at typical, and 49.9 %, 1.21 V, 80.6 ps and
+       6.3 mW a pair at fast. Disabled, the converters drew 0.38 µA with the outputs below 0.1 mV.
+     - The delay σ of each output is 0.58 ps at typical, from one-at-a-time shifts of L, Vt, mobility
+       and resistance in a nominal ``quad`` run (table below). The driver's PMOS at L = 0.16 µm gives
+       0.51 ps of it. The divider alone reads 0.31 to 2.30° over the same 20 samples at its own
+       differential crossings, but only 0.82° in sample 9, so the converters set the worst sample.
+     - Open. Each output's delay σ must fall to about 0.3 to 0.45 ps for the worst sample to stay
+       under 3° with the divider's share.
+   * - Lengthening the driver's PMOS did not cut its share. Per 2 nm of L the rising edge moved 0.73 ps
+       with 16/0.13 µm, 0.81 ps with 24/0.13 µm, 0.51 ps with 16/0.16 µm, 0.45 ps with 16/0.18 µm and
+       0.44 ps with 16/0.2 µm (duty 45.6 %, swing 0.87 V, 117 ps at typical). A 24/0.2 µm PMOS with
+       the second stage's pair at 0.2 µm swung 0.61 V with 41.3 % duty.
+     - A longer PMOS moves its current less per nanometre but slows the rising edge that the second
+       stage can drive, and the delay shift is the edge time times the current's shift.
+     - Open. A faster edge at the driver's gate is needed before a longer PMOS pays.
+   * - Cross-coupled inverters between out and outb did not help. At 4/2 µm the driver's PMOS share
+       rose to 0.57 ps and the duty fell to 45.0 %. At 8/4 µm the latch held one phase, with 55.9 and
+       32.4 % duty and 54° in ``quad`` with no mismatch.
+     - The latch's own PMOS pulls out up only once outb has fallen, after the driver has done most of
+       the edge, and the stronger latch overrides the 0.6 V drive from the coupling MIM.
+     - Dropped.
+
+The delay budget of that converter's out at typical is given below. Each device's L was moved by 2 nm,
+its Vt and mobility by one Pelgrom σ, and each rppd by its σ, one at a time in a nominal ``quad`` run with
+the extracted divider. The shift is that of out's mean rising edge relative to the other converter's Q
+edge. Terms under 0.03 ps are left out, and the sum holds every term.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Device and term
+     - Size
+     - σ
+     - Shift of out (ps)
+   * - Driver PMOS, L
+     - 16/0.16 µm
+     - 2 nm
+     - 0.509
+   * - Driver PMOS, Vt
+     - 16/0.16 µm
+     - 1.4 mV
+     - 0.144
+   * - Second stage pair (each), L
+     - 12/0.13 µm
+     - 2 nm
+     - 0.124, 0.035
+   * - Second stage pair (each), Vt
+     - 12/0.13 µm
+     - 3.1 mV
+     - 0.074, 0.032
+   * - Bias reference NMOS, Vt
+     - 2/0.5 µm
+     - 3.9 mV
+     - 0.105 (same on outb)
+   * - Driver NMOS, Vt
+     - 8/0.13 µm
+     - 3.8 mV
+     - 0.064
+   * - Feedback rppd
+     - 1 × 8 µm
+     - 1.1 %
+     - 0.058
+   * - Preamplifier pair (each), L
+     - 10/0.25 µm
+     - 2 nm
+     - 0.051, 0.028
+   * - Preamplifier loads (each)
+     - 2 × 4 µm
+     - 0.8 %
+     - 0.050, 0.036
+   * - Feedback switch NMOS, Vt
+     - 1/0.13 µm
+     - 10.8 mV
+     - 0.050
+   * - Root sum of squares
+     -
+     -
+     - 0.583
