@@ -573,11 +573,14 @@ from the benches named, at typical unless stated.
      - None needed. The range and overlap rows hold with the extracted divider (bench ``vco``).
      - Met.
    * - Q6
-     - The extracted divider is flat, with each finger and dummy a device of its own, so every bench
-       that puts it on the tank runs about twice as long. In the CI run of commit 79df81f the benches
-       ``vco`` and ``vco_pn`` passed their 20-minute and ``model`` its 30-minute time-out, and eleven
-       rows gave no value.
+     - The extracted divider is flat, with each finger and dummy a device of its own (79 MOSFETs
+       against 13), so it more than doubles the device count of the oscillator decks. The bench ``vco``
+       took 870 CPU seconds at typical with it against 521 s on the schematic divider, and in the CI
+       run of commit 79df81f the benches ``vco`` and ``vco_pn`` passed their 20-minute and ``model``
+       its 30-minute time-out, and eleven rows gave no value.
      - serious
-     - Time-outs of 45 and 60 minutes. A lighter stand-in of the extracted netlist (merged fingers,
-       lumped wiring, ``extracted = "path"``) would bring CI back towards its aim.
-     - Time-outs raised; CI not rerun.
+     - Time-outs of 45 and 60 minutes, and the models configuration simulates Magic's netlist with
+       the fingers of each device grouped into one instance with ``m`` (``layout/lumped.py``,
+       ``extracted`` key), which gives the same tone to seven digits.
+     - The bench ``vco`` takes 657 CPU seconds at typical with the grouped netlist, with the same
+       rows (one ``signoff sim`` run each, flat and grouped, on a machine shared with other runs).
