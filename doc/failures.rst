@@ -765,3 +765,50 @@ rising at 0.5 ns, edges from 4 ns) and from the bench ``quad``.
        4 GHz only up to a fanout of about two, so 50 fF and a TSPC input take three to four stages
        after the preamplifier, at 40 to 60 ps each.
      - Open. The AC-coupled chain drew 4.04 mW a pair at typical and 5.62 mW at fast.
+   * - A preamplifier with a real tail (a 20/0.5 µm NMOS mirroring a 2/0.5 µm diode fed from en through
+       25 µm of 0.5 µm rppd, about 0.4 mA) swung 0.80 to 1.02 V a side at slow, a gain of about 1. A
+       second stage with a 20 to 30 µm pair at 0.25 µm added nothing (0.27 V peak to peak). These and
+       the rows below come from trial decks built from the benches ``buffer`` and ``quad`` with the
+       extracted divider and two converters of the two-output form.
+     - With the pair on it the divider swings only 0.78 to 0.99 V at slow. A 10/0.25 µm pair at 0.4 mA
+       has about 0.2 V of overdrive, so it does not switch fully, and at 0.25 µm and 20 µA/µm its fT at
+       slow is only about 10 GHz by estimate. The output pole (about 40 fF and 1.15 kΩ) sat near 3.5 GHz.
+     - Three stages, the second and third at L = 0.13 µm (12 µm and 20 µm pairs, tails of 45 and
+       120 µm at 0.5 µm, rppd loads of 1 × 3 and 1 × 1.5 µm). The third stage swings 0.43 to 0.98 V
+       a side at slow.
+   * - Cross-coupled PMOS of 2 to 8/0.2 µm across the loads of one or all three stages cut the third
+       stage's swing at slow from 0.47 to 0.38 to 0.45 V.
+     - Every stage is limited by its bandwidth at 4 GHz, not by its load's headroom, so the negative
+       conductance only adds capacitance.
+     - Dropped.
+   * - With 0.55 V a side from the third stage, no CMOS end reached the rails at slow. One AC-coupled
+       self-biased driver (24/8 µm) swung 0.26 to 0.84 V, two stages (16/16, then 40/12 µm) 0.27 to
+       0.85 V and three (8/8, 16/16, 40/12 µm) 0.34 to 0.86 V. ``quad`` read 4.54 to 7.41° at slow
+       with no mismatch, and its spacing errors moved between 0.6 and 7.4° from cycle to cycle.
+     - At slow a PMOS at 0.2 µm carries 77 µA/µm at full gate drive and 0.57 V on its drain, against
+       202 µA/µm for an NMOS at 0.2 µm (one-device deck). In a side deck driven by an ideal 4 GHz sine,
+       a 10/5 µm stage (NMOS at 0.13 µm) into a 24/9 µm driver swung 0.31 to 0.72 V with its input at
+       0.12 to 0.91 V, and 0.23 to 0.82 V with 40 µm of feedback rppd in place of 4 µm. The 4 µm rppd
+       (about 2.1 kΩ) carries 0.38 mA with 0.8 V across it.
+     - Open. The slow corner still needs a CMOS stage that reaches the rails at 4 GHz from about ±0.25 V.
+   * - With the third stage driving one AC-coupled driver (24/8 µm, 13 µm MIM), ``quad`` read 3.94 to
+       4.09° over 20 samples at typical (mean 1.79 to 2.03°) and 3.75° at fast (mean 1.99°). The delay
+       σ of a path was 0.46 to 0.75 ps at typical.
+     - With the mismatch of the converter switched off, device group by device group (``mm_ok=0``, for
+       analysis only), the divider alone gave 2.12° and a path σ of 0.28 to 0.33 ps. The input pair
+       raised σ to 0.31 to 0.38 ps, the driver with its MIM and feedback rppd to 0.35 to 0.53 ps, and
+       the second and third stages to 0.41 to 0.50 ps, of which their 1 µm wide rppd loads alone gave
+       0.35 to 0.41 ps. Loads 2 µm wide at the same resistance cut the worst sample from 4.04 to 3.94°.
+     - Open. Doubling the width of the driver (48/16 µm) or of the second stage (24 µm) moved σ by
+       less than 0.1 ps.
+   * - A 48/16 µm driver behind an 18 µm MIM read 11.8° on average in ``quad`` over 20 samples at
+       typical (worst 13.8°), because out and outb were 6.5 ps apart.
+     - The larger coupling MIM had not settled by 5 ns, when the bench takes its edges.
+     - MIM at most 13 µm square before a 24/8 µm driver.
+   * - The three-stage preamplifier with one driver drew 8.0 mW at slow, 12.0 mW at typical and 15.3 mW
+       at fast for the outputs block (two converters and four TSPC loads). Typical duty was 49.8 to
+       49.9 %, delay 128.6 ps and rise time 50.5 ps. At fast the duty was 50.1 to 50.4 % and the
+       delay 104.8 ps.
+     - The tails mirror an rppd reference on en, so their current grows from slow to fast with the
+       supply and the kit's resistor and threshold corners, while the swing at slow sets their size.
+     - Open. A tail current that does not follow the corner would cut the typical and fast power.
