@@ -812,3 +812,9 @@ rising at 0.5 ns, edges from 4 ns) and from the bench ``quad``.
      - The tails mirror an rppd reference on en, so their current grows from slow to fast with the
        supply and the kit's resistor and threshold corners, while the swing at slow sets their size.
      - Open. A tail current that does not follow the corner would cut the typical and fast power.
+   * - At slow, cross-coupled inverters (PMOS at 0.2 µm) between out and outb of the single-driver
+       converter left the outputs at 0.28 to 0.80 V with 3/1 µm, gave 28.1 to 60.1 % duty with 6/2 µm,
+       and with 10/4 µm reached the rails but missed edges (15.5 to 64.2 % duty).
+     - The latch pulls the outputs to the rails only when it is strong enough to override the driver,
+       and it then holds a state against the next edge as well.
+     - Open.
