@@ -550,15 +550,22 @@ from the benches named, at typical unless stated.
        its size, and a preamplifier on the divider's 0.91 V common mode gives 1.0 to 1.6, so the
        converter of K7 and P3 does not reach the rails at slow, and no trial came under 120 ps.
      - serious
-     - Open. More gain a stage at slow needs a change to the converter's length rules or to the
-       divider's swing and common mode at slow.
-     - Attempt 1 of ``quadrature``; ``buffer_slow`` stays open (design failures, section 10).
+     - Open. Two more converters were tried, one with a second CML stage and a cross-coupled PMOS
+       load, one with three CML stages. The third stage swings 0.43 to 0.98 V a side at slow, but the
+       CMOS end still stops at 0.26 to 0.84 V, because a PMOS at 0.2 µm carries 77 µA/µm there against
+       202 µA/µm for the NMOS. More gain at slow needs a change to the converter's length rules or to
+       the divider's swing and common mode at slow.
+     - Attempt 3 of ``quadrature``, pending as out of reach; ``buffer_slow`` stays open (design
+       failures, section 10).
    * - Q3
      - The divider alone reads 0.28 to 2.25° at its own crossings over 20 samples (schematic), so
        the 3° budget leaves about 0.75° to the converters in the worst sample. The architecture's
        budget gives the divider a σ of 0.6°.
      - serious
-     - The divider's share needs its own budget row and matching work.
+     - The divider's share needs its own budget row and matching work. Both later converters
+       measured it again (extracted divider, typical, 20 samples at the divider's own crossings) at
+       0.31 to 2.30° and 2.12° worst. The converters' paths then add 0.46 to 0.75 ps of delay σ each,
+       where 0.3 to 0.45 ps is left.
      - Open, with ``quadrature``.
    * - Q4
      - AC-coupled stages settle through their feedback resistors over about 1.2 ns, and the bench
