@@ -37,7 +37,7 @@ def lock(folder, out):
     bottom.set_ylabel("fb - ref at the PFD (ps)")
     bottom.set_xlabel("time (ns)")
     bottom.grid(alpha=0.3)
-    top.set_title("Closed loop on transistors, typical corner (schematic)")
+    top.set_title("Closed loop on transistors, typical corner (schematic, divider extracted)")
     figure.tight_layout()
     figure.savefig(out, dpi=90)
 
@@ -50,7 +50,7 @@ def tuning(folder, out):
     axis.axhspan(7.68, 8.0, color="grey", alpha=0.15)
     axis.set_xlabel("vctrl (V)")
     axis.set_ylabel("frequency (GHz)")
-    axis.set_title(f"VCO tuning curves, 16 bands, {Path(folder).name} (schematic)")
+    axis.set_title(f"VCO tuning curves, 16 bands, {Path(folder).name} (schematic, divider extracted)")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out, dpi=90)

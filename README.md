@@ -14,8 +14,9 @@ divider, which is drawn in Magic (`layout/cml_div2.tcl`, described in `doc/layou
 its extracted layout in every bench that holds it. The kit's model computes every junction of the
 schematics from the device geometry. The closed loop on transistors locks at every corner with the
 extracted divider, and the phase-domain model follows its response to a phase step there. The PFD's
-reset pulse, the pump's charge in phase and the quadrature error are still missed, and the CML-to-CMOS
-converter's redesign and the logic's flow are not done. Every open item is listed with its reason in
+reset pulse, the pump's charge in phase and the quadrature error are still missed, each after three
+recorded attempts, and the logic's flow is not done. The differential CML-to-CMOS converters tried for
+the quadrature row were not kept, so the single-ended converter stays. Every open item is listed with its reason in
 `signoff/pending`.
 
 ## 1 Block diagram
@@ -100,20 +101,14 @@ Every figure is judged at three corners, listed in the following table.
 
 ## 4 Results
 
-The results are given in the following table, one figure a row. The figures of the benches `loop`,
-`gain`, `pump`, `technique` and `quad` come from the `signoff run` of one clean-clone CI run (`.ci/run`
-on commit 79df81f). That run ended in FAIL, because the benches `vco`, `vco_pn` and `model` ran past
-their time-outs of 20 and 30 minutes with the extracted divider, so their figures come from one
-`signoff sim signoff/patiq.toml vco vco_pn model` run on the commit that raised those time-outs
-(98c16a3). That run's `model` had given bandwidth and margin but not yet jitter and cold start when
-this was written, so those two rows still give the CI run of commit eefc7e5, with the schematic
-divider. The tail share at fast (4.68 dB) is under its stretch goal of 6 dB with the extracted divider. Figures
-of benches that hold no divider are unchanged from the CI run of commit eefc7e5. "Schematic" means
+The results are given in the following table, one figure a row. Every figure comes from the `signoff
+run` of one clean-clone CI run (`.ci/run` on commit f958552, empty HOME). "Schematic" means
 transistor-level netlists with estimated wire loads, "divider extracted" that the divider is simulated
-from its drawn layout (capacitance only), and "model" the phase-domain model on block figures measured
-in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise,
-never from a noiseless transient. A dash marks a corner at which the figure was not run or its row does
-not apply. A row marked "pending" is missed and stands in `signoff/pending`.
+from its drawn layout (capacitance only, fingers grouped per device as `doc/layout.rst` section 7
+describes), and "model" the phase-domain model on block figures measured in the same run. Phase noise and
+jitter are estimates from simulated sensitivities and device noise, never from a noiseless transient. A
+dash marks a corner at which the figure was not run or its row does not apply. A row marked "pending" is
+missed and stands in `signoff/pending`.
 
 | Figure | Typical | Slow | Fast | Limit | Unit | Bench | Source |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +121,7 @@ not apply. A row marked "pending" is missed and stands in `signoff/pending`.
 | Power in lock, outputs loaded, logic not included | 16.07 | 15.06 | 18.35 | ≤ 36 | mW | `loop` | schematic, divider extracted |
 | Loop decks, simulated time, lock run and in-phase run | 397, 317 | 472, 392 | 396, 316 | | ns | `loop` | schematic, divider extracted |
 | Loop decks, time steps, lock run and in-phase run | 159,876, 127,596 | 190,262, 157,930 | 159,531, 127,247 | | | `loop` | schematic, divider extracted |
-| Loop decks, CPU time of the lock and in-phase runs together | 58.1 | 66.8 | 56.7 | | min | `loop` | schematic, divider extracted |
+| Loop decks, CPU time of the lock and in-phase runs together | 46.9 | 54.0 | 45.6 | | min | `loop` | schematic, divider extracted |
 | Lock point: band, pump code | 5, 3 | 1, 7 | 9, 0 | | | `loop` | schematic, divider extracted |
 | Lock point: vctrl | 0.567 | 0.575 | 0.513 | | V | `loop` | schematic, divider extracted |
 | Lock point: Kvco | 454 | 316 | 499 | | MHz/V | `loop` | schematic, divider extracted |
@@ -145,7 +140,7 @@ not apply. A row marked "pending" is missed and stands in `signoff/pending`.
 | Tail codes above the chosen one | 24 | 16 | 26 | ≥ 1 (own row) | codes | `technique` | schematic, divider extracted |
 | Oscillator phase noise at 1 MHz from 8.0 GHz | −112.8 | −114.2 | −112.1 | ≤ −102 | dBc/Hz | `vco_pn` | estimate, divider extracted |
 | Tail share below the total at 1 MHz | 7.88 | 8.34 | 4.68 | stretch: ≥ 6 | dB | `vco_pn` | estimate, divider extracted |
-| Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 10.17 | no edge | 6.20 | ≤ 3 | ° | `quad` | schematic, divider extracted |
+| Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 10.74 | – | – | ≤ 3 | ° | `quad` | schematic, divider extracted |
 | Reference spur at 8 GHz | −77.8 | −67.9 | −83.6 | ≤ −42 | dBc | `pump` | schematic, divider extracted |
 | PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
 | PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
@@ -159,33 +154,33 @@ not apply. A row marked "pending" is missed and stands in `signoff/pending`.
 | Loop bandwidth over every lockable band, greatest | 6.893 | 5.561 | 6.464 | ≤ 7 | MHz | `model` | model, divider extracted |
 | Loop bandwidth at the nominal lock point, effective gain and vctrl's whole load | 6.777 | 5.535 | 6.325 | ≥ 3.5 (own row) | MHz | `gain` | model on schematic blocks, divider extracted |
 | Least phase margin | 60.43 | 59.91 | 60.12 | ≥ 55 | ° | `model` | model, divider extracted |
-| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.371 | 0.479 | 0.344 | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
-| Cold start to lock | 31.74 | 31.04 | 31.04 | ≤ 40 | µs | `model` | model with the logic's RTL |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.372 | 0.505 | 0.344 | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
+| Cold start to lock | 31.14 | 31.68 | 31.81 | ≤ 40 | µs | `model` | model with the logic's RTL |
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.99 ± 6.3 | 0.85 ± 6.4 | 0.92 ± 5.8 | within ±10 (own row) | mV | `comp` | schematic |
 | Logic bench, failed checks of 134 | 0 | – | – | 0 | | `logic` | RTL around the plant |
 | Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
 | CI's sign-off of the specification's rows, wall time (run ended in FAIL, see below) | 90.5 | – | – | aim 30 for all of CI, limit 120 | min | CI | 8-core machine |
 
-The loop deck holds 469 MOSFETs, 399 of them in the schematics and the rest the extracted divider's
-fingers and dummies, each a device of its own in the extracted netlist, so the loop decks take about 50 %
-more CPU time than with the schematic divider. The power figure holds every transistor supply of the
-core over the hold window with the four outputs loaded, and the divider's 1.2 times larger latch
-current is in it. The logic's power is not in it, because the logic has not been through the flow.
+The loop deck holds 399 MOSFET instances, 386 of them in the schematics and 13 in the extracted divider,
+whose 69 fingers are grouped per device with `m` (its 14 dummies carry no current and are left out). The
+loop decks took 46.9, 54.0 and 45.6 CPU minutes at typical, slow and fast, against 58.1, 66.8 and 56.7
+minutes with every finger a device of its own (CI run of commit 79df81f), on the same 8-core machine
+with every bench of the run sharing it. The power figure holds every
+transistor supply of the core over the hold window with the four outputs loaded, and the divider's 1.2
+times larger latch current is in it. The logic's power is not in it, because the logic has not been
+through the flow.
 
-The CI run on commit 79df81f (clean clone, empty HOME) signed off the drawn divider (`signoff/cml_div2.toml`,
-SIGNOFF PASS), but its `signoff run` of `signoff/patiq.toml` spent 90.5 minutes on the specification's
-rows and ended with 40 of 56 passed. The benches `vco` and `vco_pn` stopped at their 20-minute time-out
-and `model` at its 30-minute time-out, with the extracted divider on the tank and six loop runs sharing
-the eight cores, so eleven rows gave no value. Their time-outs are now 45 and 60 minutes. CI was not run
-again after that change, and its faults were not run to the end.
+CI_PARAGRAPH
 
 The drawn divider moves the figures below against its schematic, at typical unless the row says
 otherwise. Both columns have the divider's final sizes and the same converters. The `div2` and
 `div2_fmax` figures come from `signoff sim` runs of those benches with and without `--schematic`, the
-quadrature figures from `signoff sim signoff/patiq.toml quad --samples 20` both ways (the extracted
-figure is also the CI run's), and the lock point from the CI run (extracted) and a `signoff sim
+quadrature figures from `signoff sim signoff/patiq.toml quad --samples 20` on the schematic and from
+the CI run on the extracted divider, and the lock point from the CI run (extracted) and a `signoff sim
 --schematic` run of `loop`, stopped after the lock point and before its transistor decks, so the
-schematic's static error was not measured.
+schematic's static error was not measured. With the fingers grouped, each device of the divider draws one
+length and width in the mismatch run, as a schematic device does, so the extracted quadrature figure rose
+from 10.17° (fingers drawn one by one) to 10.74°.
 
 | Figure | Schematic | Extracted | Unit | Bench |
 |---|---|---|---|---|
@@ -193,14 +188,16 @@ schematic's static error was not measured.
 | Divider input capacitance, each tank node | 27.86 | 34.38 | fF | `div2` |
 | Divider output swing | 0.460 | 0.428 | V | `div2` |
 | Highest input frequency halved, typical, slow, fast | 14.72, 11.53, 16.97 | 12.38, 9.56, 14.44 | GHz | `div2_fmax` |
-| Quadrature error, worst of 20 mismatch samples | 8.53 | 10.17 | ° | `quad` |
+| Quadrature error, worst of 20 mismatch samples | 8.53 | 10.74 | ° | `quad` |
 | Lock point: band, vctrl, Kvco | 5, 0.501, 483 | 5, 0.567, 454 | –, V, MHz/V | `loop` |
 | Model bandwidth at the lock point | 7.208 | 6.777 | MHz | `loop` |
 
-The lock transient of the typical run is plotted in `doc/plots/lock_typical.png` (bench `loop`, typical,
-schematic, from the CI run of commit eefc7e5, before the divider was drawn), the divider's layout in
-`doc/plots/layout_cml_div2.png` (drawn by `layout/plot.py` from the GDS), and the tuning curves in `doc/plots/tuning_typical.png` (bench `vco`, typical, schematic,
-first cut of the oscillator).
+The lock transient of the typical run is plotted in `doc/plots/lock_typical.png` and the tuning curves
+in `doc/plots/tuning_typical.png` (benches `loop` and `vco`, typical, schematic with the divider
+extracted), and the model's bandwidth over every lock point and its phase step in
+`doc/plots/model_typical.png`, `model_slow.png` and `model_fast.png`. All five are drawn by
+`bench/patiq_bench/plots.py` from the CI run above. The divider's layout is plotted in
+`doc/plots/layout_cml_div2.png` (drawn by `layout/plot.py` from the GDS).
 
 ## 5 Getting started
 
@@ -224,8 +221,9 @@ in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 `signoff/cml_div2.toml` (kind analog) signs off the drawn divider with DRC in the kit's KLayout deck,
 LVS against its schematic, capacitance extraction and the row `div2_fmax` at the three corners. Its
 fault `tests/faults/layout_load_via.patch` leaves out the Via2 under each load's output end, and LVS
-catches it. `signoff/patiq.toml` names the same layout with `parasitics = "c"`, so its benches simulate
-the extracted divider.
+catches it. `signoff/patiq.toml` names the same layout with `parasitics = "c"` and gives Magic's netlist with
+the fingers grouped per device (`layout/lumped.py`, made by `make layout`), which signoff compares with
+the schematic before its benches simulate it.
 
 `signoff/patiq.toml` (kind models) lists the leaf cells and includes the specification's limits
 (`signoff/patiq.limits.toml`) and the benches, rows and faults of each block under `signoff/parts/`. The
