@@ -159,7 +159,7 @@ missed and stands in `signoff/pending`.
 | Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.99 ± 6.3 | 0.85 ± 6.4 | 0.92 ± 5.8 | within ±10 (own row) | mV | `comp` | schematic |
 | Logic bench, failed checks of 134 | 0 | – | – | 0 | | `logic` | RTL around the plant |
 | Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
-| CI's sign-off of the specification's rows, wall time (run ended in FAIL, see below) | 90.5 | – | – | aim 30 for all of CI, limit 120 | min | CI | 8-core machine |
+| Whole CI, wall time (`signoff run` of the rows 72.1, its faults 14.9) | 87.8 | – | – | aim 30, limit 120 | min | CI | 8-core machine |
 
 The loop deck holds 399 MOSFET instances, 386 of them in the schematics and 13 in the extracted divider,
 whose 69 fingers are grouped per device with `m` (its 14 dummies carry no current and are left out). The
@@ -170,7 +170,14 @@ transistor supply of the core over the hold window with the four outputs loaded,
 times larger latch current is in it. The logic's power is not in it, because the logic has not been
 through the flow.
 
-CI_PARAGRAPH
+A clean-clone CI run of commit b786f53 (empty HOME, 8 cores, nothing else running) ended with exit 0:
+`signoff/cml_div2.toml` gave SIGNOFF PASS and `signoff/patiq.toml` SIGNOFF OPEN, with 51 of 56 rows
+passed, every missed row pending, and its three faults caught. It took 87.8 minutes of wall time and
+598 CPU minutes, against the 30-minute aim. The figures of that run are those of the table, because
+b786f53 changed only the layout fault's build against f958552. Most of the CPU time goes to the three
+loop pairs (146 minutes in the run of f958552), the bench `model`, and the tail-code budget that each of
+seven benches runs again at every corner (5.4 CPU minutes in one `signoff sim` run of the bench
+`technique` at typical), because benches share no results.
 
 The drawn divider moves the figures below against its schematic, at typical unless the row says
 otherwise. Both columns have the divider's final sizes and the same converters. The `div2` and
