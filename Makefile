@@ -56,7 +56,7 @@ build/gds/cml_div2.gds: layout/cml_div2.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py build/gds/cml_div2_magic.gds $@
 
 # The models configuration simulates Magic's extraction with the fingers of each device
-# grouped, which keeps every waveform and halves the divider's share of the tank decks.
+# grouped: the same waveform from 13 MOSFET instances in place of 79.
 build/extracted/cml_div2.spice: build/gds/cml_div2.gds build/netlist/cml_div2.spice signoff/cml_div2.toml
 	signoff extract signoff/cml_div2.toml cml_div2
 

@@ -641,6 +641,16 @@ signoff/cml_div2.toml`` and the divider figures from its bench ``div2_fmax`` (ex
      - The riser from drain to gate started 0.3 µm above the stripe's middle, above the shorter
        stripe's end (M1.b flagged the gap).
      - The riser starts at the middle of the stripe.
+   * - The layout fault of ``signoff/cml_div2.toml`` ended in an error rather than a catch (CI run of
+       commit f958552), once ``make layout`` also made the grouped netlist.
+     - The fault's build was ``make layout``, which now runs ``signoff extract``, and that refuses a
+       layout that does not match its schematic, so the build failed before LVS could judge it.
+     - The fault builds the GDS alone (``make build/gds/cml_div2.gds``), and LVS catches it again.
+   * - Merging a device's fingers into one ``ng`` instance changed the divider's capacitance.
+     - With given diffusion areas the kit's model takes the junction's gate edge once for the device,
+       so three 2 µm fingers showed 4.07 fF of drain capacitance merged against 4.90 fF apart
+       (one-device AC deck, typical).
+     - Fingers are grouped with ``m`` and their mean areas, which gives Magic's waveform.
 
 10 Differential output converter
 ================================

@@ -187,7 +187,7 @@ Fingers are not merged into one ``ng`` device, because the kit's model then take
 edge once for the device. In a one-device AC deck (three 2 µm fingers at 0.8 V) the merged device
 showed 4.07 fF of drain capacitance against 4.90 fF for the three fingers. With ``m`` the tone deck
 of band 5 at vctrl 0.525 V (typical) gives 7.980586 GHz and the same amplitude to 1e-10 V as Magic's
-netlist, and its device evaluations fall by a third. In mismatch runs each group draws one length and
+netlist, with 99 MOSFET instances in the deck against 165. In mismatch runs each group draws one length and
 width, as a schematic device does, where Magic's netlist draws them per finger. The table compares the bench ``div2`` on the schematic
 (``--schematic``) and on the layout, each one ``signoff sim`` run of commit c17cb85. At slow the bench's 250 MHz feedback output finds no edge, as it
 does on the schematic, because the converters lack gain there, so the figures at slow are read from
