@@ -15,7 +15,8 @@ help:
 	@echo "make setup      install the Python packages that the model, benches and tests import"
 	@echo "make netlists   netlist every xschem cell into build/netlist (needed before any signoff sim)"
 	@echo "make layout     draw cml_div2 in Magic and write build/gds/cml_div2.gds for sign-off"
-	@echo "make plots      draw doc/plots/layout_cml_div2.png from that GDS"
+	@echo "make plots      draw doc/plots/layout_cml_div2.png from that GDS; with RUN=folder of a signoff run"
+	@echo "                (and RUN_NAME=\"CI run of commit ...\") also doc/plots/noise_typical.png"
 	@echo "make test       setup, netlists and the unit tests (the command CI calls)"
 	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
 	@echo "make fits       model bench at the three corners, writing model/fits and the model plots"
@@ -67,6 +68,18 @@ plots: doc/plots/layout_cml_div2.png
 
 doc/plots/layout_cml_div2.png: build/gds/cml_div2.gds layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $< $@
+
+# Phase noise by source at typical, from the model and vco_pn benches of a finished run
+RUN      ?=
+RUN_NAME ?= $(notdir $(abspath $(RUN)))
+
+ifneq ($(RUN),)
+plots: doc/plots/noise_typical.png
+
+doc/plots/noise_typical.png: $(RUN)/spec/model/typical/fit.json $(RUN)/spec/vco_pn/typical/command.log \
+                             bench/patiq_bench/plots.py model/patiq/noise.py
+	PYTHONPATH=model:bench python3 -m patiq_bench.plots noise $(RUN) $@ "$(RUN_NAME)"
+endif
 
 test: setup netlists
 	python3 -m pytest -q tests
