@@ -282,8 +282,8 @@ low and both high, at every corner (rows ``tspc_toggle``, ``tspc_toggle_low``, `
 its power at 4 GHz is held to 0.4 mW by the row ``tspc_power``.
 
 The buffer fails its own bench at the slow corner, driven by the divider bench's 0.3 V a side. In the loop
-deck at slow the buffers and div16 run and the loop locks. The quadrature error is given in the README's
-results table (row of the bench ``quad``).
+deck at slow the buffers and div16 run and the loop locks. The quadrature error is the datasheet's
+row ``quadrature`` (section 6.1, bench ``quad``).
 
 4 Phase detector, pump and filter
 =================================

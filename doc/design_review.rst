@@ -474,8 +474,8 @@ given in the following table with what covers each.
      - minor
      - Each figure stated once, in the README's results table with its run, and the documents point
        there.
-     - The README's results table. ``doc/model.rst``, ``doc/technique.rst`` and ``doc/noise.rst`` name
-       its rows.
+     - The datasheet's results (``doc/datasheet.rst``, sections 6 and 7), which took over the README's
+       results table. ``doc/model.rst``, ``doc/technique.rst`` and ``doc/noise.rst`` name its rows.
    * - K11
      - ``lock`` and ``lol`` are combinational from the fbclk-domain loss flag, so they can change at any
        moment relative to clk.
@@ -520,7 +520,7 @@ given in the following table with what covers each.
      - moderate
      - The in-phase run stops at the model's settling, each corner's pair runs on two cores, and the
        README states the whole CI's wall and CPU time against its 30-minute aim.
-     - Bench ``loop`` (the in-phase run's length) and the README's CI rows.
+     - Bench ``loop`` (the in-phase run's length), the README's results and the datasheet, section 7.4.
 
 8 Findings of the quadrature-path work
 ======================================

@@ -351,6 +351,6 @@ are the test fits in ``tests/cases/``, typed from the first-cut block figures, n
      - 1, 18
      - 9, 10
 
-The whole bench takes about 30 s, and its figures are the README's rows "Logic bench, failed checks"
-and "Reset test, unknown outputs". The function ``cold_start(fit, folder)`` in ``patiq_bench.blocks``
+The whole bench takes about 30 s, and its figures are the datasheet's rows ``logic_bench`` and
+``logic_reset`` (section 6.1). The function ``cold_start(fit, folder)`` in ``patiq_bench.blocks``
 runs the same cold start for the model bench and returns both times.

@@ -26,8 +26,8 @@ P(s) = 1/(1 + s·Tv). The closed-loop phase transfer from reference to output is
 the phase error is E = 1/(1 + G). The code is in ``model/patiq/`` (``loopgain``, ``noise``,
 ``response``, ``operating``, ``pumpgain``), and the command bench ``model``
 (``bench/patiq_bench/model.py``) measures the blocks and prints the figures. The model's figures of
-the committed design are given once, in the results table of the README with the run that made each,
-and this document names the rows there.
+the committed design are given once, in the datasheet's results with the run that made each, and this
+document names the rows there.
 
 1 Figures of the loop
 =====================
@@ -181,9 +181,8 @@ draws from the model bench's runs on the split varactor (schematic netlists, mod
 
 .. image:: plots/model_typical.png
 
-The least and greatest bandwidth and the least phase margin at each corner are the README's rows
-"Loop bandwidth over every lockable band, least", "Loop bandwidth over every lockable band,
-greatest" and "Least phase margin" (bench ``model``, ``signoff sim signoff/patiq.toml model --corner
+The least and greatest bandwidth and the least phase margin at each corner are the datasheet's rows
+``bandwidth_low``, ``bandwidth_high`` and ``phase_margin`` (section 6.1, bench ``model``, ``signoff sim signoff/patiq.toml model --corner
 CORNER``). The bench also prints the bands that can lock, the track figures, the crossover, the
 peaking, the nominal lock point (the band and vctrl that hold 8.0 GHz nearest vmid) and the block
 values, and writes the block values to ``fit.json``. Those are read from the run and the fits and are
@@ -229,7 +228,8 @@ The sources are given in the following table.
 The bench prints the jitter terms (``jitter_NAME_ps``) for the band and vctrl whose total is worst,
 and the oscillator's phase noise at 1 MHz (``vco_pn_1mhz_dbc``). The oscillator's table comes from
 ``phase_noise()`` in ``patiq_bench.blocks``, the function that the bench ``vco_pn`` also runs. The
-total at typical is the README's row "Random jitter, 10 kHz to 100 MHz at 4 GHz". The pump's term
+total at typical is the datasheet's row ``jitter`` (section 6.1), and section 7.2 there gives the terms
+at each corner and plots the spectra by source. The pump's term
 follows the PFD's reset, because the pump's noise reaches vctrl only while up and dn are both on.
 
 6 Steps and the sampled-data check
@@ -284,4 +284,4 @@ prints the time to the lock flag, the time to settled phase and the later of the
 ``coldstart_us``.
 
 The cold start needs ``patiq.fit`` and the runner ``cold_start`` in ``patiq_bench.blocks``. The
-time to lock at each corner is the README's row "Cold start to lock".
+time to lock at each corner is the datasheet's row ``cold_start`` (section 6.1).

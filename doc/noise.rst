@@ -92,9 +92,9 @@ with the tail's 1/f³ part rescaled to the pushing of the tones (``pn_1mhz_pushe
 1.5 Figures
 ~~~~~~~~~~~
 
-The phase noise at 1 MHz and the tail's share below the total are the README's rows "Oscillator phase
-noise at 1 MHz from 8.0 GHz" and "Tail share below the total at 1 MHz" (bench ``vco_pn``, estimate,
-schematic). The specification's limit applies at the slow corner, and the stretch row wants the tail's
+The phase noise at 1 MHz and the tail's share below the total are the datasheet's rows ``phase_noise``
+(section 6.1) and ``tail_upconversion`` (section 6.2) (bench ``vco_pn``, estimate, schematic with the
+divider extracted). The specification's limit applies at the slow corner, and the stretch row wants the tail's
 share at least 6 dB below the total. The bench prints every group's term at 1 MHz, the six largest
 devices, the 1/f³ corner and the spectrum from 10 kHz to 100 MHz, which are read from the run and not
 restated here.
@@ -138,6 +138,7 @@ of peak A_k at f_k gives a first FM sideband of 20·log10(Kvco·A_k/(2·f_k)) at
 2.3 Figures
 ~~~~~~~~~~~
 
-The spur at each corner is the README's row "Reference spur at 8 GHz" (bench ``pump``, schematic). The
+The spur at each corner is the datasheet's row ``spur`` (section 6.1, bench ``pump``, schematic with
+the divider extracted). The
 bench prints the tones at the reference and its harmonics, the sidebands at 8 and 4 GHz, the static
 offset and the lock vctrl and Kvco, which are read from the run and not restated here.

@@ -104,9 +104,8 @@ phase-noise figure below is an estimate.
 2 Results
 ---------
 
-The chosen code, its tail current and its differential amplitude at each corner are the README's rows
-"Tail code chosen by the amplitude budget", "Tail current at the chosen code" and "Differential
-amplitude at the chosen code" (bench ``technique``, schematic netlists of vco, peak_det, cml_div2,
+The chosen code, its tail current and its differential amplitude at each corner are given in the
+datasheet, section 7.3 (bench ``technique``, schematic netlists of vco, peak_det, cml_div2,
 bandgap and bias). The bench prints a table of every code kept and the figures of the chosen one
 (``ceff_ff``, ``kampm``, ``kampm_bound``, ``qt``, ``q_tank``, ``q_loaded``, ``pn_tank_dbc``,
 ``pn_tail_dbc``, ``pn_total_dbc``), which are read from the run and not restated here. Its noise
@@ -114,13 +113,12 @@ figures are estimates at 1 MHz offset from the tank frequency of band 8 at vmid,
 8.0 GHz of the specification's phase-noise row.
 
 The rows ``tail_reach`` and ``tail_reserve`` judge the amplitude at the DAC's top code against the
-chosen one and the codes left above the choice. They are the README's rows "Amplitude at the highest
-tail code" and "Tail codes above the chosen one".
+chosen one and the codes left above the choice. They are given in the datasheet, section 6.3.
 
 In the typical run on the committed design Q_T is more than three orders of magnitude above the Q of
 the rest of the tank, so the pair's gate loading is negligible and the rest of the tank sets the
 loaded Q. The rest of the tank's Q lies below the coil's own, because the varactors and their bias
 resistors, the bank switches, the divider and the peak detector load it. The budget's tail term counts
 only the varactors' AM-to-PM conversion at mid band, and the specification's stretch row on tail
-upconversion is judged by the oscillator's own phase-noise bench (README row "Tail share below the
-total at 1 MHz"), not by the budget.
+upconversion is judged by the oscillator's own phase-noise bench (the datasheet's row
+``tail_upconversion``, section 6.2), not by the budget.

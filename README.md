@@ -19,194 +19,47 @@ recorded attempts, and the logic's flow is not done. The differential CML-to-CMO
 the quadrature row were not kept, so the single-ended converter stays. Every open item is listed with its reason in
 `signoff/pending`.
 
-## 1 Block diagram
+The datasheet (`doc/datasheet.rst`) gives the block diagram, the pins, the operating conditions and
+corners, the modes, registers and cold start, every row of the specification with its figure at each
+corner and the run that made it, the drawn divider's figures and what is not met.
 
-```
- ref ─┬─► pfd ─up/dn─► cp ─► lf ─ vctrl ─► vco + coil ─► cml_div2 ─ I Q Ib Qb ─► 4 x cml2cmos ─► I Q Ib Qb
-      │    ▲ en         ▲ preset, vmid       ▲ band, tail, en, settle             │ I
-      │    └─ fb 250 MHz ◄── tspc_div2 x 4 (÷16) ◄────────────────────────────────┘
-      │                  fbb ─► tspc_div2 x 2 (÷4) ─► fbclk ────────────┐
-      └─► tspc_div2 x 2 (÷4) ─► clk 62.5 MHz ─────────────────────────► patiq_ctrl
-                 tank ─► peak_det ─► comp (amplitude) ─────────────────►
-                vctrl ─► comp x 2 (window) ────────────────────────────►
-   bandgap ─► bias ─► Icp, tail and CML references, vmid, vlo, vhi, vamp
-```
+## 1 Results
 
-fb drives only the PFD's input buffer. The fbclk chain takes the last feedback stage's complement through
-two inverters, so that stage sees the same load every cycle. The PFD's enable and the pump's enable are
-both `pump_en`. The oscillator has the port `settle` (the tail filter's bypass, driven by the logic),
-which the plan's port list does not name, because the tail filter would otherwise take too long to settle
-in the cold start (finding G1 in `doc/design_review.rst`).
+The figures come from the `signoff run` of one clean-clone CI run, `.ci/run` on commit b786f53 (empty
+HOME, 8 cores, nothing else running), whose figures are identical to those of the CI run of commit
+f958552. The run ended with exit 0: `signoff/cml_div2.toml` gave SIGNOFF PASS and `signoff/patiq.toml`
+SIGNOFF OPEN, with 51 of 56 rows passed, every missed row pending, and its three faults caught. It took
+87.8 minutes of wall time and 598 CPU minutes, against the 30-minute aim. The specification's rows are
+summarised in the following table, with the worst figure of the three corners (or of the row's own
+corner) and the source of each. "Divider extracted" means that the drawn divider is simulated from its
+layout, and phase noise and jitter are estimates from simulated sensitivities and device noise, never
+from a noiseless transient. The datasheet, section 6, gives every corner and every row of the project's
+own.
 
-## 2 Pins
-
-The pins of the analog core (`spice/core.spice`) are given in the following table.
-
-| Pin | Dir | Description |
-|---|---|---|
-| ref | in | reference clock |
-| fb | out | feedback divider output, at the reference rate in lock (brought out for benches) |
-| clk | out | logic clock, ref / 4 |
-| fbclk | out | count clock, fb / 4 |
-| vctrl | inout | loop filter node and oscillator control (brought out for benches) |
-| out_i, out_q, out_ib, out_qb | out | quadrature outputs to the samplers |
-| amp_hi | out | amplitude comparator, high when the peak detector is above the amp target |
-| vctrl_lo, vctrl_hi | out | window comparators, high when vctrl is below vlo or above vhi |
-| phase_wide | out | wide-pulse detector beside the PFD, high for at least one logic clock after an up or dn pulse wider than its set width |
-| band[3:0] | in | capacitor bank code, band 0 is the highest frequency |
-| tail[4:0] | in | tail DAC code |
-| icp[2:0] | in | pump current code |
-| amp[3:0] | in | amplitude target code |
-| osc_en | in | oscillator and output buffers on |
-| settle | in | tail filter bypassed while a trim settles |
-| pump_en | in | pump on and PFD released; low holds the PFD reset |
-| preset | in | vctrl driven to vmid |
-| vdd, vss | supply | supply and ground |
-
-The pins of the controller (`rtl/patiq_ctrl.sv`) are given in the following table. Its registers and
-sequence are described in `doc/logic.rst`.
-
-| Pin | Dir | Description |
-|---|---|---|
-| clk, rst_n | in | logic clock from the core; reset, asserted asynchronously |
-| fbclk | in | count clock from the core, counted in its own domain |
-| amp_hi, vctrl_lo, vctrl_hi | in | comparator outputs of the core |
-| phase_wide | in | wide-pulse detector of the core, which restarts the lock test |
-| cfg_req, cfg_we, cfg_addr[3:0], cfg_wdata[7:0] | in | four-phase register port |
-| cfg_ack, cfg_rdata[7:0] | out | handshake answer and read data |
-| band[3:0], tail[4:0], icp[2:0], amp[3:0] | out | codes to the core |
-| osc_en, pump_en, preset, settle | out | controls to the core |
-| lock, lol | out | lock and loss-of-lock flags |
-
-## 3 Operating conditions
-
-The conditions under which the results of section 4 hold are given in the following table.
-
-| Parameter | Min | Typ | Max | Unit |
+| Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| Supply vdd | 1.14 | 1.2 | 1.26 | V |
-| Temperature | −40 | 27 | 125 | °C |
-| Reference frequency | 240 | 250 | 250 | MHz |
-| Oscillator frequency (32 × reference) | 7.68 | 8.0 | 8.0 | GHz |
-| Output frequency | 3.84 | 4.0 | 4.0 | GHz |
-| Load on each output | | 50 | | fF |
+| Oscillator range, 16 bands over vctrl 0.35 to 0.80 V | covers 7.68 to 8.0 GHz | 7.570 to 8.144 GHz | schematic, divider extracted | met |
+| Least overlap of adjacent bands | ≥ 0.25 steps | 0.691 steps (slow) | schematic, divider extracted | met |
+| Oscillator phase noise at 1 MHz from 8.0 GHz | ≤ −102 dBc/Hz at slow | −114.2 dBc/Hz | estimate, divider extracted | met |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz | ≤ 1.5 ps at typical (stretch ≤ 1.2) | 0.372 ps | estimate (model) | met, stretch met |
+| Reference spur at 8 GHz | ≤ −42 dBc | −67.9 dBc (slow) | schematic, divider extracted | met |
+| Loop bandwidth over every lockable band | 3.5 to 7 MHz | 3.564 to 6.893 MHz | model, divider extracted | met |
+| Least phase margin | ≥ 55° | 59.91° (slow) | model, divider extracted | met |
+| Quadrature error, worst of 20 mismatch samples | ≤ 3° | 10.74° (typical) | schematic, divider extracted | missed, pending |
+| Cold start to lock | ≤ 40 µs | 31.81 µs (fast) | model with the logic's RTL | met |
+| Power in lock, outputs loaded | ≤ 36 mW at typical | 16.07 mW, logic not included | schematic, divider extracted | met without the logic |
+| Tail upconversion below the total at 1 MHz | stretch: ≥ 6 dB | 4.68 dB (fast) | estimate, divider extracted | stretch missed |
+| Closed loop on transistors, worst error over the last 20 reference cycles | ≤ 10 ps | 7.57 ps (slow) | schematic, divider extracted | met |
+| Model against transistors on a 100 ps phase step | ≤ 20 % | 4.67 % (fast) | model and schematic, divider extracted | met |
+| Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | met |
+| Logic's routing violations and slack | 0, ≥ 0 ns | not measured | the flow is not built | pending |
 
-Every figure is judged at three corners, listed in the following table.
+Of the project's own rows, the PFD's reset pulse (159, 227 and 114 ps against 80 to 150 ps) and the
+pump's charge in phase (3.84, 15.25 and 4.65 ps against 3 ps) are missed and pending. The plots of the
+lock transient, the tuning curves, the loop model, the phase noise by source and the divider's layout
+are in `doc/plots/` and are shown in the datasheet with their runs and generators.
 
-| Corner | Process | vdd (V) | Temperature (°C) | Resistors, MIM capacitors, bipolars |
-|---|---|---|---|---|
-| typical | tt | 1.2 | 27 | typical |
-| slow | ss | 1.14 | 125 | worst case |
-| fast | ff | 1.26 | −40 | best case |
-
-## 4 Results
-
-The results are given in the following table, one figure a row. Every figure comes from the `signoff
-run` of one clean-clone CI run (`.ci/run` on commit f958552, empty HOME). "Schematic" means
-transistor-level netlists with estimated wire loads, "divider extracted" that the divider is simulated
-from its drawn layout (capacitance only, fingers grouped per device as `doc/layout.rst` section 7
-describes), and "model" the phase-domain model on block figures measured in the same run. Phase noise and
-jitter are estimates from simulated sensitivities and device noise, never from a noiseless transient. A
-dash marks a corner at which the figure was not run or its row does not apply. A row marked "pending" is
-missed and stands in `signoff/pending`.
-
-| Figure | Typical | Slow | Fast | Limit | Unit | Bench | Source |
-|---|---|---|---|---|---|---|---|
-| Closed loop, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles | 4.96 | 7.57 | 7.38 | ≤ 10 | ps | `loop` | schematic, divider extracted |
-| Mean error over the hold window | 4.31 | 6.67 | 6.59 | | ps | `loop` | schematic, divider extracted |
-| Drift over the hold window | −0.054 | −0.085 | −0.065 | | ps a cycle | `loop` | schematic, divider extracted |
-| Model against transistors on the 100 ps step, worst edge | 4.05 | 1.14 | 4.67 | ≤ 20 | % | `loop` | model and schematic, divider extracted |
-| Residual of that step fitted in the model's structure: share of the model's gain | 1.079 | 1.024 | 1.096 | | | `loop` | model and schematic, divider extracted |
-| Residual of that step fitted in the model's structure: extra lag | 1.54 | 0.54 | 1.87 | | ns | `loop` | model and schematic, divider extracted |
-| Power in lock, outputs loaded, logic not included | 16.07 | 15.06 | 18.35 | ≤ 36 | mW | `loop` | schematic, divider extracted |
-| Loop decks, simulated time, lock run and in-phase run | 397, 317 | 472, 392 | 396, 316 | | ns | `loop` | schematic, divider extracted |
-| Loop decks, time steps, lock run and in-phase run | 159,876, 127,596 | 190,262, 157,930 | 159,531, 127,247 | | | `loop` | schematic, divider extracted |
-| Loop decks, CPU time of the lock and in-phase runs together | 46.9 | 54.0 | 45.6 | | min | `loop` | schematic, divider extracted |
-| Lock point: band, pump code | 5, 3 | 1, 7 | 9, 0 | | | `loop` | schematic, divider extracted |
-| Lock point: vctrl | 0.567 | 0.575 | 0.513 | | V | `loop` | schematic, divider extracted |
-| Lock point: Kvco | 454 | 316 | 499 | | MHz/V | `loop` | schematic, divider extracted |
-| Lock point: pump's DC current, up leg | 304.1 | 316.0 | 295.0 | | µA | `loop` | schematic, divider extracted |
-| Lock point: effective PFD-pump gain, slope of charge against phase error | 277.4 | 290.0 | 262.3 | | µA | `loop` | schematic, divider extracted |
-| Lock point: comparators' branch on vctrl, R and C | 93.6, 2.12 | 105.2, 2.33 | 83.2, 1.92 | | kΩ, pF | `loop` | schematic, divider extracted |
-| Lock point: phase margin in the model (its bandwidth is the row of `gain`) | 60.6 | 60.0 | 61.4 | | ° | `loop` | model |
-| VCO range over vctrl 0.35 to 0.80 V, 16 bands | 7.261 to 8.485 | 6.982 to 8.144 | 7.570 to 8.810 | covers 7.68 to 8.0 | GHz | `vco` | schematic, divider extracted |
-| Least overlap of adjacent bands | 1.32 | 0.69 | 1.69 | ≥ 0.25 | steps | `vco` | schematic, divider extracted |
-| Locked-vctrl drift from −40 to 125 °C | 77.0 | 66.2 | 66.5 | ≤ 80 (own row) | mV | `vco` | schematic, divider extracted |
-| Varactor-node pole | 419 | 360 | 491 | ≥ 300 (own row) | MHz | `vco_node` | schematic |
-| Tail code chosen by the amplitude budget | 7 | 15 | 5 | | | `technique` | schematic, divider extracted |
-| Tail current at the chosen code | 4.13 | 6.12 | 3.84 | | mA | `technique` | schematic, divider extracted |
-| Differential amplitude at the chosen code | 798 | 1036 | 798 | | mV | `technique` | schematic, divider extracted |
-| Amplitude at the highest tail code | 1876.5 | 1473.0 | 2106.2 | ≥ 989 (own row) | mV | `technique` | schematic, divider extracted |
-| Tail codes above the chosen one | 24 | 16 | 26 | ≥ 1 (own row) | codes | `technique` | schematic, divider extracted |
-| Oscillator phase noise at 1 MHz from 8.0 GHz | −112.8 | −114.2 | −112.1 | ≤ −102 | dBc/Hz | `vco_pn` | estimate, divider extracted |
-| Tail share below the total at 1 MHz | 7.88 | 8.34 | 4.68 | stretch: ≥ 6 | dB | `vco_pn` | estimate, divider extracted |
-| Quadrature error at the loaded buffer outputs, worst of 20 mismatch samples (pending) | 10.74 | – | – | ≤ 3 | ° | `quad` | schematic, divider extracted |
-| Reference spur at 8 GHz | −77.8 | −67.9 | −83.6 | ≤ −42 | dBc | `pump` | schematic, divider extracted |
-| PFD zero-charge offset at the buffered inputs, wide-pulse detector on its outputs | +0.39 | +0.22 | +1.01 | within ±5 (own row) | ps | `pfd` | schematic |
-| PFD reset pulse (pending) | 159 | 227 | 114 | 80 to 150 (own row) | ps | `pfd` | schematic |
-| Pump current | 252.7 | 235.8 | 261.0 | 225 to 275 (own row) | µA | `cp` | schematic |
-| vctrl's move across the pump's enable, PFD inputs in phase | 0.92 | 0.71 | 1.20 | ≤ 5 (own row) | mV | `enable_kick` | schematic |
-| Wide-pulse detector, narrowest pulse that fires it | 664 | 855 | 534 | ≤ 900 (own row) | ps | `phase_wide` | schematic |
-| Wide-pulse detector, margin of its width over the in-phase pulse | 324 | 379 | 269 | ≥ 150 (own row) | ps | `phase_wide` | schematic |
-| Wide-pulse detector, hold of its output after a wide pulse | 29.2 | 35.7 | 23.5 | ≥ 18 (own row) | ns | `phase_wide` | schematic |
-| Pump charge in phase over the window, worst, in ps of Icp (pending) | 3.84 | 15.25 | 4.65 | ≤ 3 (own row) | ps | `cp` | schematic |
-| Loop bandwidth over every lockable band, least | 3.564 | 3.723 | 3.788 | ≥ 3.5 | MHz | `model` | model, divider extracted |
-| Loop bandwidth over every lockable band, greatest | 6.893 | 5.561 | 6.464 | ≤ 7 | MHz | `model` | model, divider extracted |
-| Loop bandwidth at the nominal lock point, effective gain and vctrl's whole load | 6.777 | 5.535 | 6.325 | ≥ 3.5 (own row) | MHz | `gain` | model on schematic blocks, divider extracted |
-| Least phase margin | 60.43 | 59.91 | 60.12 | ≥ 55 | ° | `model` | model, divider extracted |
-| Random jitter, 10 kHz to 100 MHz at 4 GHz | 0.372 | 0.505 | 0.344 | ≤ 1.5 (stretch ≤ 1.2) | ps rms | `model` | estimate (model) |
-| Cold start to lock | 31.14 | 31.68 | 31.81 | ≤ 40 | µs | `model` | model with the logic's RTL |
-| Comparator offset, mean ± 3σ of 12 samples, worst common mode | 0.99 ± 6.3 | 0.85 ± 6.4 | 0.92 ± 5.8 | within ±10 (own row) | mV | `comp` | schematic |
-| Logic bench, failed checks of 134 | 0 | – | – | 0 | | `logic` | RTL around the plant |
-| Reset test, unknown outputs | 0 | – | – | 0 | | `logic` | RTL in Icarus |
-| Whole CI, wall time (`signoff run` of the rows 72.1, its faults 14.9) | 87.8 | – | – | aim 30, limit 120 | min | CI | 8-core machine |
-
-The loop deck holds 399 MOSFET instances, 386 of them in the schematics and 13 in the extracted divider,
-whose 69 fingers are grouped per device with `m` (its 14 dummies carry no current and are left out). The
-loop decks took 46.9, 54.0 and 45.6 CPU minutes at typical, slow and fast, against 58.1, 66.8 and 56.7
-minutes with every finger a device of its own (CI run of commit 79df81f), on the same 8-core machine
-with every bench of the run sharing it. The power figure holds every
-transistor supply of the core over the hold window with the four outputs loaded, and the divider's 1.2
-times larger latch current is in it. The logic's power is not in it, because the logic has not been
-through the flow.
-
-A clean-clone CI run of commit b786f53 (empty HOME, 8 cores, nothing else running) ended with exit 0:
-`signoff/cml_div2.toml` gave SIGNOFF PASS and `signoff/patiq.toml` SIGNOFF OPEN, with 51 of 56 rows
-passed, every missed row pending, and its three faults caught. It took 87.8 minutes of wall time and
-598 CPU minutes, against the 30-minute aim. The figures of that run are those of the table, because
-b786f53 changed only the layout fault's build against f958552. Most of the CPU time goes to the three
-loop pairs (146 minutes in the run of f958552), the bench `model`, and the tail-code budget that each of
-seven benches runs again at every corner (5.4 CPU minutes in one `signoff sim` run of the bench
-`technique` at typical), because benches share no results.
-
-The drawn divider moves the figures below against its schematic, at typical unless the row says
-otherwise. Both columns have the divider's final sizes and the same converters. The `div2` and
-`div2_fmax` figures come from `signoff sim` runs of those benches with and without `--schematic`, the
-quadrature figures from `signoff sim signoff/patiq.toml quad --samples 20` on the schematic and from
-the CI run on the extracted divider, and the lock point from the CI run (extracted) and a `signoff sim
---schematic` run of `loop`, stopped after the lock point and before its transistor decks, so the
-schematic's static error was not measured. With the fingers grouped, each device of the divider draws one
-length and width in the mismatch run, as a schematic device does, so the extracted quadrature figure rose
-from 10.17° (fingers drawn one by one) to 10.74°.
-
-| Figure | Schematic | Extracted | Unit | Bench |
-|---|---|---|---|---|
-| Divider delay, clock crossing to output crossing | 22.02 | 25.83 | ps | `div2` |
-| Divider input capacitance, each tank node | 27.86 | 34.38 | fF | `div2` |
-| Divider output swing | 0.460 | 0.428 | V | `div2` |
-| Highest input frequency halved, typical, slow, fast | 14.72, 11.53, 16.97 | 12.38, 9.56, 14.44 | GHz | `div2_fmax` |
-| Quadrature error, worst of 20 mismatch samples | 8.53 | 10.74 | ° | `quad` |
-| Lock point: band, vctrl, Kvco | 5, 0.501, 483 | 5, 0.567, 454 | –, V, MHz/V | `loop` |
-| Model bandwidth at the lock point | 7.208 | 6.777 | MHz | `loop` |
-
-The lock transient of the typical run is plotted in `doc/plots/lock_typical.png` and the tuning curves
-in `doc/plots/tuning_typical.png` (benches `loop` and `vco`, typical, schematic with the divider
-extracted), and the model's bandwidth over every lock point and its phase step in
-`doc/plots/model_typical.png`, `model_slow.png` and `model_fast.png`. All five are drawn by
-`bench/patiq_bench/plots.py` from the CI run above. The divider's layout is plotted in
-`doc/plots/layout_cml_div2.png` (drawn by `layout/plot.py` from the GDS).
-
-## 5 Getting started
+## 2 Getting started
 
 The project needs the tools of this machine: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout's
 Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. In a fresh clone these two
@@ -219,11 +72,13 @@ commands set everything up and run it.
 
 `make netlists` and `make layout` must come before any `signoff sim`, because the benches read the cells'
 netlists from `build/netlist` and the divider's layout from `build/gds`. `make help` lists every target. `make fits` runs the model bench at the three corners
-and writes `model/fits/CORNER.json`. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
+and writes `model/fits/CORNER.json`. `make plots RUN=FOLDER RUN_NAME="CI run of commit ..."` draws the
+phase noise by source at typical from the model and vco_pn benches of a finished `signoff run` in FOLDER,
+and stops unless the plotted spectra integrate to the jitter that the run printed. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
 every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off, and while items stand
 in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-## 6 Verification
+## 3 Verification
 
 `signoff/cml_div2.toml` (kind analog) signs off the drawn divider with DRC in the kit's KLayout deck,
 LVS against its schematic, capacitance extraction and the row `div2_fmax` at the three corners. Its
@@ -271,28 +126,26 @@ settling. Both runs stop after a count of reference edges fixed in advance, and 
 index. The step response is the two runs' edge-by-edge difference, so the divider's start-up and the
 pump's enable are common to both and cancel. `step_mismatch_pct` is the worst difference between that
 response and the sampled model's, as a share of the step, and the bench also prints the gain factor and
-extra lag that fit the model to it. Both decks run at 2.5 ps steps, start with pump_en low, which holds
-the PFD reset, and release it at 1 ns. The reference enters through 100 Ω with 30 ps edges, and each
-output carries a 50 fF cap_cmim. The transients are noiseless, so their phase error is a settling figure,
-not random jitter.
+extra lag that fit the model to it. The decks' conditions and figures are given in the datasheet,
+section 7.1.
 
 The model's pump gain is the charge that the PFD and pump deliver per unit phase error, from one
 transient a vctrl level that steps through −100 to +100 ps of error (`blocks.pump_gain`), at 0.35 V, vlo,
 vmid, vhi and 0.80 V. The window comparators' input filters load vctrl as a series R and C, which the
 model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
-Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
-row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
-`band_overlap` (−0.20, −0.43 and −0.07 steps at typical, slow and fast with the fault). The pump's
-reference mirror at half width is aimed at the own row `lock_bandwidth` of the bench `gain`, the
-shortest bench that computes the model's bandwidth (4.409, 4.949 and 3.447 MHz with the fault, against
-3.5 MHz, so only the fast corner catches it, by 1.5 %). The figures are from the faults of the CI run
-above.
+Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in
+the logic is caught by the row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each
+other's band line by the row `band_overlap`. The pump's reference mirror at half width is aimed at the
+own row `lock_bandwidth` of the bench `gain`, the shortest bench that computes the model's bandwidth, and
+only the fast corner catches it, by 2.4 %. The figures with each fault in the CI run of commit b786f53
+are given in the datasheet, section 7.4.
 
-## 7 Documents
+## 4 Documents
 
 | Document | Contents |
 |---|---|
+| `doc/datasheet.rst` | the datasheet: pins, conditions, modes and registers, every row with its figures and run, what is not met |
 | `doc/blocks.rst` | figures of every block |
 | `doc/layout.rst` | the drawn divider: floorplan, matching, verification and extracted figures |
 | `doc/technique.rst` | the amplitude budget, C_eff, K_am/pm and Q_T |
