@@ -194,7 +194,70 @@ zero.
      - 20.8
      - 15.0
 
-2.3 Ports
+2.3 Band steps
+--------------
+
+The bench ``bank`` (``bench/bank.sp``) holds 16 copies of the cell, one for each band code, with vctrl at
+vmid (0.575 V), tail code 16 and en high. Both tank ports of each copy sit on vdd through a balanced ac
+source, so no copy oscillates, and the differential capacitance at 8 GHz is taken from the small-signal
+tank current at the operating point. It holds the pair, the varactors and the bank with its switches and
+wire estimates. The coil, divider and peak detector are not in the deck, because they add the same
+capacitance to every code. One run of the deck takes 2.5 to 3.8 s of CPU (ngspice, one thread).
+
+At typical bit 0 adds 9.30 fF, and bits 1, 2 and 3 add 2.04, 4.13 and 8.26 times as much, although their
+MIM areas are less than binary. Bit 0 adds 70 % of its MIM pair's 13.2 fF and bit 3 adds 80 % of 96.5 fF
+(MIM pairs from an ac run of the kit's MIM model alone, typical). The steps that
+carry into bit 3 (band 7 to 8) and into bit 2 are therefore the largest, and a step of bit 0 alone is the
+smallest. The row ``band_step`` holds the step farthest from the mean step to 0.7 to 1.3 of it. The upper
+bound comes from the bench ``vco``, where a band covers 1.72 local steps at slow, so a step of 1.3 mean
+steps would still leave about 0.32 steps of overlap against the 0.25 of ``band_overlap``. The lower bound
+mirrors it about the mean, and a bank wired out of order gives a negative step.
+
+The figures are given in the following table, from ``signoff sim signoff/patiq.toml bank --corner
+CORNER`` at each corner on the schematic of commit 57ad5f0. The faulted row comes from the same command
+on a copy of the tree with ``tests/faults/bank_bits_swapped.patch`` applied and ``make netlists`` run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - cap_band00_ff (band 0)
+     - 452.81
+     - 480.75
+     - 423.77
+   * - cap_band15_ff (band 15)
+     - 596.29
+     - 640.26
+     - 550.91
+   * - mean_step_ff
+     - 9.565
+     - 10.634
+     - 8.476
+   * - step_min_ratio
+     - 0.972
+     - 0.975
+     - 0.968
+   * - step_max_ratio
+     - 1.067
+     - 1.058
+     - 1.081
+   * - step_worst_ratio (``band_step``, 0.7 to 1.3)
+     - 1.067
+     - 1.058
+     - 1.081
+   * - step_worst_ratio with bank bits 1 and 2 swapped
+     - −2.997
+     - −2.998
+     - −2.997
+   * - CPU time of the deck (s)
+     - 2.5
+     - 2.7
+     - 3.8
+
+2.4 Ports
 ---------
 
 The cell's ports are listed in the following table.

@@ -254,6 +254,7 @@ own rows are given in the following table.
 | `enable_kick` | `bench/enable_kick.sp` | vctrl's move across the pump's enable | pump_enable_kick |
 | `phase_wide` | `bench/phase_wide.sp` | firing width, margin and hold of the wide-pulse detector | phase_wide_fire, phase_wide_silent, phase_wide_hold |
 | `cp` | `bench/cp.sp` | icp_ua, mismatch_pct, leak_na, preset_error_mv, replica_pm_deg, charge_in_phase_ps | preset_vmid, pump_match, pump_current, pump_replica_margin, pump_phase_charge |
+| `bank` | `bench/bank.sp` | cap_band00_ff to cap_band15_ff, mean_step_ff, step_min_ratio, step_max_ratio, step_worst_ratio | band_step |
 | `vco_node` | `bench/vco_node.sp` | varactor_pole_mhz, tail filter corner and settling | varactor_pole, tail_filter, tail_bypass_settle, varactor_bias_settle |
 | `bandgap`, `bias` | `bench/bandgap.sp`, `bench/bias.sp` | vbg_v, start_us, vmid, vlo, vhi | bandgap_low_supply, bandgap_start, vmid_centre, window_symmetry |
 | `comp`, `comp_kick` | `bench/comp.sp`, `bench/comp_kick.sp` | offset at three common modes, kickback on vctrl | offset and kickback rows |
@@ -282,12 +283,13 @@ vmid, vhi and 0.80 V. The window comparators' input filters load vctrl as a seri
 model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
 Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
-row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
-`band_overlap` (−0.20, −0.43 and −0.07 steps at typical, slow and fast with the fault). The pump's
-reference mirror at half width is aimed at the own row `lock_bandwidth` of the bench `gain`, the
-shortest bench that computes the model's bandwidth (4.409, 4.949 and 3.447 MHz with the fault, against
-3.5 MHz, so only the fast corner catches it, by 1.5 %). The figures are from the faults of the CI run
-above.
+row `logic_bench`. Bank bits 1 and 2 of the oscillator wired to each other's band line are aimed at the
+own row `band_step` of the bench `bank`, a deck of a few seconds, where the step farthest from the mean
+reads −3.00 mean steps at typical, slow and fast with the fault, against 0.7 to 1.3 (`signoff sim` on a
+patched copy, schematic). The pump's reference mirror at half width is aimed at the own row
+`lock_bandwidth` of the bench `gain`, the shortest bench that computes the model's bandwidth (4.409,
+4.949 and 3.447 MHz with the fault, against 3.5 MHz, so only the fast corner catches it, by 1.5 %). The
+pump's figures are from the faults of the CI run above.
 
 ## 7 Documents
 
