@@ -480,8 +480,12 @@ given in the following table with what covers each.
      - ``lock`` and ``lol`` are combinational from the fbclk-domain loss flag, so they can change at any
        moment relative to clk.
      - moderate
-     - Register both flags in the clk domain behind a synchroniser, with the logic bench's cases met.
-     - The flow. ``signoff/pending`` (``flow``, ``logic_route``, ``logic_slack``).
+     - The loss flag is a flip-flop of its own. It sets a two-stage synchroniser in the clk domain at
+       once and is released on clk, as a reset is, and lock and lol are one gate on clk-domain
+       flip-flops. They cannot be one flip-flop each, because lol must be cleared by rst_n and set by
+       the watchdog with clk stopped, and the kit's usable flip-flops have one asynchronous input.
+     - Bench ``logic`` (cases ``reference_loss`` and the reset test), and the crossing's bound in the
+       flow's constraints, timed by bench ``flow`` (rows ``logic_route`` and ``logic_slack``).
    * - P1
      - A truthful pump gain breaks a met row. With the effective gain of K2 and the slow fits, the least
        bandwidth at slow falls to 2.93 to 3.11 MHz.

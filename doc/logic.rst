@@ -16,6 +16,7 @@ rst_n clears every register asynchronously and is released into each clock domai
 flip-flops. The comparator outputs amp_hi, vctrl_lo and vctrl_hi are clocked by the comparator
 cells on the falling edge of clk and are read on the rising edge, so they have no synchroniser.
 phase_wide and cfg_req pass through two flip-flops, and the Gray count through two more.
+The watchdog's loss flag crosses into the clk domain as section 3 describes.
 
 1 Ports
 -------
@@ -80,8 +81,9 @@ The ports are listed in the following table.
      - lock and loss of lock
 
 Every output except lock and lol comes straight from a flip-flop clocked by clk, so pump_en
-(with the PFD's enable) and preset change on one clk edge. lock and lol are gated by the
-watchdog, because it must act while clk is stopped.
+(with the PFD's enable) and preset change on one clk edge. lock and lol are each one gate on
+clk-domain flip-flops, one of which is the watchdog's loss flag after its synchroniser (section
+3). They change between clk edges only when the watchdog fires, and clk has stopped by then.
 
 2 Cold start
 ------------
@@ -152,11 +154,16 @@ locked, because such an offset moves the counter by less than one count in 128 c
 pass, lock rises, lol falls and the reference value is stored as the lock value.
 
 In lock, lol rises and lock falls when the difference moves by 2 or more from the lock value.
-A watchdog in the fbclk domain counts fbclk cycles with no clk toggle. After 8 it clears lock
-and raises lol at once, and it keeps them so until the clk domain has seen the loss, so the
-flags do not glitch when the reference comes back. A loss during a cold start voids its windows,
-and the cold start begins again at the bias step with the oscillator left on. The register port
-needs the reference, and rst_n always recovers the block.
+A watchdog in the fbclk domain counts fbclk cycles with no clk toggle. After 8 it raises its loss
+flag, a flip-flop that stays set until the clk domain has seen the loss through three stages and
+fbclk has seen that answer through three more. The flag sets a two-stage synchroniser in the clk
+domain asynchronously, because clk is stopped at that moment, and the synchroniser is released on
+clk two cycles after the flag falls, as a reset synchroniser is. While the synchroniser is set,
+lock is low, and lol is high if the loop was locked. The flags hold while the reference comes
+back and are released on a clk edge. In the case reference_loss of the logic bench (RTL, typical
+fit) lock falls and lol rises 172 ns after the reference stops. A loss during a cold start voids
+its windows, and the cold start begins again at the bias step with the oscillator left on. The
+register port needs the reference, and rst_n always recovers the block.
 
 The window comparators are acted on in lock. When vctrl_lo or vctrl_hi has been high for 128
 cycles, the band is stepped once (band − 1 for vctrl_hi, band + 1 for vctrl_lo), lock falls and

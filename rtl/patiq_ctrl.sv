@@ -101,6 +101,7 @@ module patiq_ctrl (
   logic [2:0] lost_ack_sync;
   logic       lost_ack;
   logic       lost_hold;
+  logic       watchdog_fires;
 
   assign fb_next = fb_count + 10'd1;
 
@@ -117,9 +118,12 @@ module patiq_ctrl (
     if (!rst_clk_n) clk_toggle <= 1'b0;
     else            clk_toggle <= ~clk_toggle;
 
+  assign watchdog_fires = toggle_sync[2] == toggle_sync[1] && idle_count == 4'(WATCHDOG - 1) && !ref_idle;
+
   // A loss toggles lost_req once. lost_hold stays up until the clk domain has
-  // answered through three stages, so lock and lol never glitch when the
-  // reference comes back.
+  // answered through three stages, so the flags hold while the reference comes
+  // back. It is a flip-flop of its own because it sets clk-domain flip-flops
+  // asynchronously.
   always_ff @(posedge fbclk or negedge rst_fb_n)
     if (!rst_fb_n) begin
       toggle_sync   <= '0;
@@ -127,21 +131,21 @@ module patiq_ctrl (
       ref_idle      <= 1'b0;
       lost_req      <= 1'b0;
       lost_ack_sync <= '0;
+      lost_hold     <= 1'b0;
     end else begin
       toggle_sync   <= {toggle_sync[1:0], clk_toggle};
       lost_ack_sync <= {lost_ack_sync[1:0], lost_ack};
+      lost_hold     <= (lost_req ^ watchdog_fires) != lost_ack_sync[1];
       if (toggle_sync[2] != toggle_sync[1]) begin
         idle_count <= '0;
         ref_idle   <= 1'b0;
       end else if (idle_count == 4'(WATCHDOG - 1)) begin
-        if (!ref_idle) lost_req <= ~lost_req;
+        if (watchdog_fires) lost_req <= ~lost_req;
         ref_idle <= 1'b1;
       end else begin
         idle_count <= idle_count + 4'd1;
       end
     end
-
-  assign lost_hold = lost_req != lost_ack_sync[2];
 
   // -------------------------------------------------------------------------
   // clk domain: crossings and difference counter
@@ -575,6 +579,17 @@ module patiq_ctrl (
   logic       lock_shown;
   logic       lol_shown;
   logic       watched;
+  logic [1:0] loss_sync;
+  logic       loss;
+
+  // The watchdog sets loss at once, because clk has stopped by then, and loss is
+  // released on clk through two flip-flops like a reset. It needs no reset of its
+  // own: armed and lock_shown are low until it has been clocked.
+  always_ff @(posedge clk or posedge lost_hold)
+    if (lost_hold) loss_sync <= 2'b11;
+    else           loss_sync <= {loss_sync[0], 1'b0};
+
+  assign loss = loss_sync[1];
 
   always_ff @(posedge clk or negedge rst_clk_n)
     if (!rst_clk_n) begin
@@ -595,9 +610,10 @@ module patiq_ctrl (
       watched    <= armed;
     end
 
-  // The watchdog acts without clk, so its flag gates the clk-domain flags directly.
-  // watched covers the cycle between armed falling and lol_shown rising.
-  assign lock = lock_shown && !lost_hold;
-  assign lol  = lol_shown || (lost_hold && (armed || watched));
+  // lock and lol come from clk-domain flip-flops alone, so they change between clk
+  // edges only while clk is stopped. watched covers the cycle between armed
+  // falling and lol_shown rising.
+  assign lock = lock_shown && !loss;
+  assign lol  = lol_shown || (loss && (armed || watched));
 
 endmodule
