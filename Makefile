@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all help netlists layout plots setup test loop fits crossings clean
+.PHONY: all help netlists layout flow plots setup test loop fits crossings clean
 
 all: netlists layout plots
 
@@ -15,6 +15,7 @@ help:
 	@echo "make setup      install the Python packages that the model, benches and tests import"
 	@echo "make netlists   netlist every xschem cell into build/netlist (needed before any signoff sim)"
 	@echo "make layout     draw cml_div2 in Magic and write build/gds/cml_div2.gds for sign-off"
+	@echo "make flow       patiq_ctrl through the stock OpenROAD flow into build/flow (before the bench flow)"
 	@echo "make plots      draw doc/plots/layout_cml_div2.png from that GDS"
 	@echo "make test       setup, netlists and the unit tests (the command CI calls)"
 	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
@@ -63,6 +64,27 @@ build/extracted/cml_div2.spice: build/gds/cml_div2.gds build/netlist/cml_div2.sp
 build/extracted/cml_div2.lumped.spice: build/extracted/cml_div2.spice layout/lumped.py
 	python3 layout/lumped.py $< $@
 
+# ---------------------------------------------------------------------------
+# Stock OpenROAD flow of patiq_ctrl
+# ---------------------------------------------------------------------------
+FLOW_WORK    := build/flow
+FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/patiq_ctrl/base
+FLOW_INPUTS  := rtl/patiq_ctrl.sv $(wildcard flow/*)
+
+flow: $(FLOW_RESULTS)/6_final.odb
+
+# ORFS does not follow a change of its settings, so every run starts from an empty
+# folder. A failed run leaves no final ODB behind.
+$(FLOW_RESULTS)/6_final.odb $(FLOW_RESULTS)/1_2_yosys.v &: $(FLOW_INPUTS)
+	@test -d "$(FLOW_HOME)" || { echo "flow: FLOW_HOME is not set to the flow's folder"; exit 1; }
+	rm -rf $(FLOW_WORK)
+	@mkdir -p $(FLOW_WORK)
+	@start=$$(date +%s); \
+	$(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK)) \
+	  FLOW_VARIANT=base finish > $(FLOW_WORK)/flow.log 2>&1 || \
+	  { tail -30 $(FLOW_WORK)/flow.log; rm -f $(FLOW_RESULTS)/6_final.odb; exit 1; }; \
+	echo "flow: done in $$(( $$(date +%s) - start )) s, log in $(FLOW_WORK)/flow.log"
+
 plots: doc/plots/layout_cml_div2.png
 
 doc/plots/layout_cml_div2.png: build/gds/cml_div2.gds layout/plot.py
@@ -77,7 +99,7 @@ test: setup netlists
 LOOP_RUN := build/signoff/patiq.sim.loop
 LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
 
-loop: setup netlists layout
+loop: setup netlists layout flow
 	@rm -rf $(LOOP_RUN) build/loop.log
 	@echo "loop: measuring the corner, then the lock and in-phase runs on two cores (about 50 minutes of CPU)"
 	@trap 'kill -TERM $$job 2>/dev/null; wait $$job; echo "loop: stopped"; exit 130' INT TERM HUP; \
