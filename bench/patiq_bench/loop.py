@@ -3,7 +3,8 @@
 # ---------------------------------------------------------------------------
 """Bench `loop`. Measures what the loop needs at the corner, then runs the whole
 transistor deck from preset codes and vctrl twice side by side, once with a reference
-phase error and once in phase, and compares their difference with the model's step."""
+phase error and once in phase, and compares their difference with the model's step.
+Its power is the transistor supplies' plus the logic's from its routed netlist."""
 
 import re
 import resource
@@ -18,6 +19,7 @@ from patiq.waveform import crossings
 
 from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, filter_values, operating_point,
                      pump_and_bias, pump_gain, varactor_node, vctrl_load)
+from .openroad import corner_from_environment, logic_power_mw
 from .spice import LEVELS, Session, SimulationError, command
 
 # ---- run plan ----
@@ -123,6 +125,10 @@ def main():
     vdd = session.vdd
     target = DIVIDE * REFERENCE_HZ
     period = 1 / REFERENCE_HZ
+
+    # first, so that a missing layout stops the bench before its long runs
+    stage("logic power from the routed netlist")
+    logic_mw = logic_power_mw(corner_from_environment(), session.folder / "logic_power")
 
     stage("amplitude budget (tail code)")
     tail = choose_tail_code(session)
@@ -247,7 +253,9 @@ def main():
     if settle is not None:
         print(f"settle_ns = {(settle - runs['loop_closed'][0]) * 1e9:.1f}")
     print(f"hold_error_ps = {hold * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print(f"supply_power_mw = {power * 1e3:.3f}")
+    print(f"logic_power_mw = {logic_mw:.3f}")
+    print(f"power_mw = {power * 1e3 + logic_mw:.3f}")
     print(f"residual_gain = {residual['gain']:.4f}")
     print(f"residual_lag_ns = {residual['lag'] * 1e9:.3f}")
     print(f"step_mismatch_pct = {response.step_mismatch_pct(measured_step, model, float(measured_step[0])):.2f}")
