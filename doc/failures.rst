@@ -400,6 +400,15 @@ its fix. Figures come from schematic runs at the named corner.
        0.65 V.
      - The never-flips case scales every code below the lowest target, and the hold case compares with
        vctrl at the moment hold is written.
+   * - lol could not be made one flip-flop clocked by clk. A trial flip-flop with an asynchronous
+       reset and an asynchronous set was refused by the flow's SystemVerilog front end (yosys-slang:
+       "multiple asynchronous loads unsupported").
+     - clk stops with the reference, so the watchdog must set lol without a clock, and rst_n must clear
+       it without one. The kit's only flip-flop with both inputs (sg13g2_sdfbbp_1) is a scan cell
+       marked dont_use.
+     - The loss flag sets a two-stage synchroniser asynchronously, which is released on clk. lock and
+       lol are one gate each on clk-domain flip-flops, and the logic bench is met (design review,
+       finding K11).
 
 7 Loop model and tests
 ======================
