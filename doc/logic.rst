@@ -361,3 +361,114 @@ are the test fits in ``tests/cases/``, typed from the first-cut block figures, n
 The whole bench takes about 30 s, and its figures are the README's rows "Logic bench, failed checks"
 and "Reset test, unknown outputs". The function ``cold_start(fit, folder)`` in ``patiq_bench.blocks``
 runs the same cold start for the model bench and returns both times.
+
+7 Layout
+--------
+
+The controller is placed and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2), from the
+settings in ``flow/config.mk`` and the constraints in ``flow/patiq_ctrl.sdc``. ``make flow`` runs it into
+``build/flow`` whenever the RTL or a file of ``flow/`` has changed, and always from an empty folder,
+because the flow does not follow a change of its own settings. The final ODB (``6_final.odb``) and the
+synthesised netlist (``1_2_yosys.v``) are its outputs. The settings are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Setting
+     - Value
+     - Reason
+   * - SYNTH_HDL_FRONTEND
+     - slang
+     - reads the SystemVerilog directly
+   * - Clocks (SDC)
+     - clk and fbclk, 16 ns each
+     - 62.5 MHz, fbclk equal to clk in lock
+   * - CORNERS
+     - slow (1.08 V, 125 °C), fast (1.32 V, −40 °C)
+     - repair at both ends of the library
+   * - Derates (SDC)
+     - 0.95 early, 1.05 late, cells and nets
+     -
+   * - HOLD_SLACK_MARGIN
+     - 0.1 ns
+     -
+   * - CORE_UTILIZATION, PLACE_DENSITY
+     - 40 %, 0.6
+     -
+   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
+     - 8, 100 µm
+     - Liberty's fanout limit of 8 holds on the clock tree too
+   * - MAKE_TRACKS
+     - pitch 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5
+     - the platform's own tracks miss the cells' grid
+   * - FASTROUTE_TCL
+     - layer adjustment 0.3, Metal2 to Metal5
+     -
+   * - FILL_CELLS
+     - sg13g2_fill_1, sg13g2_fill_2
+     - no decap cells
+   * - Inputs (SDC)
+     - driven by sg13g2_buf_4, 3.2 ns after the rising clk edge; amp_hi, vctrl_lo and vctrl_hi 4.0 ns
+       after the falling edge
+     - the comparators decide after the falling edge
+   * - Outputs (SDC)
+     - 10 fF, 3.2 ns before the rising clk edge
+     -
+   * - Crossings (SDC)
+     - set_max_delay 16 ns with -ignore_clock_latency each way, hold false path each way
+     - the bits of one Gray code land in the same destination cycle
+
+The crossings between clk and fbclk are the Gray count, the clk toggle, the loss flag with its answer,
+and the loss flag's asynchronous set of the synchroniser, which is timed as a recovery check. The
+comparators' 4.0 ns covers a decision well away from the threshold. Within 0.67 mV of it a decision can
+take up to 7.94 ns at slow (comparator figures in the block document), and such a read is not a timed
+path.
+
+The bench ``flow`` (``bench/patiq_bench/flow.py`` with ``flow.tcl``, in ``signoff/parts/logic.toml``)
+reads the final ODB and fails when it is missing. It never runs the flow. For each of the slow and the
+fast corner it starts one OpenROAD session with that corner's Liberty alone, extracts the parasitics
+with the kit's OpenRCX rules (nominal at both corners), reads the SDC and sets the 5 % derates again.
+It prints ``violations``, the detailed-route report's entries plus the antenna violations of
+``check_antennas``, and ``worst_slack_ns``, the least of setup and hold over both corners, with setup,
+hold and power per corner as further figures. The rows logic_route (no violation) and logic_slack (at
+least 0 ns) read them.
+
+The loop bench adds the logic's power to its ``power_mw``. It runs the same session on the final ODB
+with the Liberty nearest its corner (typical 1.20 V and 25 °C, slow, fast), both clocks at 62.5 MHz
+and OpenSTA's default activity, prints the total as ``logic_power_mw`` and the transistor supplies'
+power as ``supply_power_mw``, and stops at once if the ODB is missing.
+
+The results of one run are given in the following table. They come from a clean clone of commit
+7b9e063, where ``make flow`` with NUM_CORES=3 took 231 s of wall time (141 s of it in detailed
+routing), followed by ``signoff sim signoff/patiq.toml flow``. The typical power is from
+``logic_power_mw`` on the same ODB, not from a loop run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - slow
+     - fast
+     - typical
+   * - Setup slack (ns)
+     - 1.898
+     - 3.166
+     - –
+   * - Hold slack (ns)
+     - 0.246
+     - 0.103
+     - –
+   * - Violations, detailed route and antenna
+     - 0
+     - 0
+     - –
+   * - Power at 62.5 MHz, default activity (mW)
+     - 1.508
+     - 2.368
+     - 1.900
+
+The layout holds 1,896 standard cells besides fill, 253 of them flip-flops, in 30,402 µm² of cell area,
+43 % of a 265.9 µm by 264.6 µm core. The least slack is the fast corner's hold (0.103 ns), and the
+least setup slack is the comparator inputs' path to the trip counter at slow.

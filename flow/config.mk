@@ -20,7 +20,7 @@ export PLACE_DENSITY      = 0.6
 export CTS_CLUSTER_SIZE   = 8
 export CTS_BUF_DISTANCE   = 100
 
-# Tracks on the cells' grid and a lighter layer adjustment cut routing time by two thirds.
+# The platform's tracks miss the cells' grid, which slows detailed routing.
 export MAKE_TRACKS        = $(DESIGN_DIR)/make_tracks.tcl
 export FASTROUTE_TCL      = $(DESIGN_DIR)/fastroute.tcl
 
