@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_openroad.py: flow reports, the flow bench and the logic's power
 # ---------------------------------------------------------------------------
+import os
 import stat
 import sys
 from pathlib import Path
@@ -137,6 +138,12 @@ def test_logic_power_known_answer(layout):
 def test_logic_power_without_the_layout_fails(layout):
     (layout / "6_final.odb").unlink()
     with pytest.raises(FlowError, match="make flow"):
+        openroad.logic_power_mw("typical", layout / "run")
+
+
+def test_logic_power_of_a_stale_layout_fails(layout):
+    os.utime(layout / "6_final.odb", (0, 0))
+    with pytest.raises(FlowError, match="older than patiq_ctrl.sv"):
         openroad.logic_power_mw("typical", layout / "run")
 
 

@@ -17,6 +17,7 @@ FLOW_REPORTS = ROOT / "build" / "flow" / "reports" / "ihp-sg13g2" / "patiq_ctrl"
 FINAL_ODB = FLOW_RESULTS / "6_final.odb"
 ROUTE_DRC = FLOW_REPORTS / "5_route_drc.rpt"
 SDC = ROOT / "flow" / "patiq_ctrl.sdc"
+FLOW_INPUTS = (ROOT / "rtl" / "patiq_ctrl.sv", *sorted((ROOT / "flow").glob("*")))
 SCRIPT = Path(__file__).with_name("flow.tcl")
 
 # Liberty nearest each corner of the specification
@@ -103,7 +104,12 @@ def flow_output(path):
 
 
 def final_odb():
-    return flow_output(FINAL_ODB)
+    """The final ODB, which must be newer than the RTL and every file of flow/."""
+    odb = flow_output(FINAL_ODB)
+    newer = [path.name for path in FLOW_INPUTS if path.stat().st_mtime > odb.stat().st_mtime]
+    if newer:
+        raise FlowError(f"{odb} is older than {', '.join(newer)}: run make flow")
+    return odb
 
 
 def corner_session(corner, folder):
