@@ -440,9 +440,9 @@ and OpenSTA's default activity, prints the total as ``logic_power_mw`` and the t
 power as ``supply_power_mw``, and stops at once if the ODB is missing.
 
 The results of one run are given in the following table. They come from a clean clone of commit
-7b9e063, where ``make flow`` with NUM_CORES=3 took 231 s of wall time (141 s of it in detailed
-routing), followed by ``signoff sim signoff/patiq.toml flow``. The typical power is from
-``logic_power_mw`` on the same ODB, not from a loop run.
+23a46ef, where ``make flow`` with NUM_CORES=3 took 227 s of wall time and 389 s of user CPU time
+(151 s of wall time in detailed routing), followed by ``signoff sim signoff/patiq.toml flow``. The
+typical power is from ``logic_power_mw`` on the same ODB, not from a loop run.
 
 .. list-table::
    :header-rows: 1
