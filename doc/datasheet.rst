@@ -380,16 +380,16 @@ table.
      - 3.01
    * - 2
      - amplitude trim, five bits of tail by successive approximation against amp_hi
-     - 150
-     - 2.40
+     - 155
+     - 2.48
    * - 3
      - band search, four count windows of 256 clk cycles at vmid with settle low
      - 1056
      - 16.90
    * - 4
      - second amplitude trim with settle high, then one verify window with settle low
-     - 414
-     - 6.62
+     - 419
+     - 6.70
    * - 5
      - pump_en high and preset low; the loop acquires (a budget, not a fixed wait)
      - 125
@@ -400,8 +400,8 @@ table.
      - 2.05
    * -
      - total
-     - 2061
-     - 32.98
+     - 2071
+     - 33.14
 
 The time from cold start to the lock flag, with the logic's RTL in Icarus around the plant fitted at
 each corner, is the row ``cold_start`` of section 6.1 (31.14 to 31.81 µs against 40 µs). The lock test

@@ -597,3 +597,35 @@ from the benches named, at typical unless stated.
        rows (one ``signoff sim`` run each, flat and grouped, on a machine shared with other runs).
        The clean-clone CI run of commit b786f53 gave every row a value and took 87.8 minutes, still
        above the 30-minute aim.
+
+9 Findings of the flow work
+===========================
+
+Taking the logic through the stock flow and shortening CI gave the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Status
+   * - L1
+     - amp_hi, vctrl_lo and vctrl_hi went from the comparators straight into several flip-flops
+       (the trim's first decision, its flip flag and the tail bit read amp_hi on one edge). A decision
+       near the threshold takes up to 7.9 ns at slow (bench ``comp``), against the 8 ns before the
+       rising edge that reads it, so those flip-flops could take different answers from one decision.
+     - moderate
+     - Each comparator output is sampled by one flip-flop, which every consumer reads. A trim bit is
+       held 31 cycles in place of 30, so the amplitude keeps its 0.48 µs to settle before the read.
+     - Bench ``logic`` (134 checks, 0 failures) and its fault, one ``signoff sim`` run each; the
+       flow's constraints time the comparator inputs 4.0 ns after the falling edge.
+   * - L2
+     - The fault with bank bits 1 and 2 swapped was caught by ``band_overlap`` of the bench ``vco``,
+       which the faults group reran at three corners, about 12.5 minutes of CI's wall time.
+     - minor
+     - The bench ``bank`` (a deck of about 3 CPU seconds) measures the tank capacitance of the 16
+       band codes, and its row ``band_step`` catches the fault at every corner.
+     - One ``signoff sim`` run of ``bank`` at each corner, with and without the fault.

@@ -13,8 +13,10 @@ when the loop is locked. That domain holds a 10-bit Gray counter of fbclk and th
 watchdog.
 
 rst_n clears every register asynchronously and is released into each clock domain through two
-flip-flops. The comparator outputs amp_hi, vctrl_lo and vctrl_hi are clocked by the comparator
-cells on the falling edge of clk and are read on the rising edge, so they have no synchroniser.
+flip-flops. The comparators start their decisions on the falling edge of clk, and each output (amp_hi,
+vctrl_lo, vctrl_hi) is sampled by one flip-flop on the rising edge, which every consumer reads. A
+decision near the threshold can still be resolving at that edge (up to 7.9 ns at slow), and the single
+sample keeps the trim and window logic from seeing two different answers.
 phase_wide and cfg_req pass through two flip-flops, and the Gray count through two more.
 The watchdog's loss flag crosses into the clk domain as section 3 describes.
 
@@ -106,16 +108,16 @@ is 33 µs against the 40 µs of the specification.
      - 3.01
    * - 2
      - amplitude trim, five bits of tail
-     - 150
-     - 2.40
+     - 155
+     - 2.48
    * - 3
      - band search, four windows at vmid with settle low
      - 1056
      - 16.90
    * - 4
      - second amplitude trim with settle high, then one verify window with settle low
-     - 414
-     - 6.62
+     - 419
+     - 6.70
    * - 5
      - pump_en high and preset low; the loop acquires (a budget, not a fixed wait)
      - 125
@@ -126,11 +128,11 @@ is 33 µs against the 40 µs of the specification.
      - 2.05
    * - 
      - total
-     - 2061
-     - 32.98
+     - 2071
+     - 33.14
 
 The amplitude trim is a successive approximation from the top bit of tail. Each bit is held
-for 30 cycles, then amp_hi is read, and a bit that leaves the amplitude above the target is
+for 31 cycles (30 to settle, one for the decision's flip-flop), then amp_hi is read, and a bit that leaves the amplitude above the target is
 cleared. A trim whose five decisions are all equal (the comparator never flips) keeps the code
 that it ended with, sets its status bit and the sequence goes on.
 

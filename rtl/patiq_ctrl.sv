@@ -31,7 +31,7 @@ module patiq_ctrl (
   // Timing, in clk cycles of 16 ns
   // -------------------------------------------------------------------------
   localparam int BIAS_CYCLES    = 188;    // 3.0 us
-  localparam int TRIM_CYCLES    = 30;     // a trim bit, 0.48 us
+  localparam int TRIM_CYCLES    = 31;     // a trim bit: 0.48 us, then the decision register
   localparam int GAP_CYCLES     = 8;      // band switch and Gray crossing
   localparam int WINDOW_CYCLES  = 256;
   localparam int TEST_CYCLES    = 128;
@@ -161,6 +161,12 @@ module patiq_ctrl (
   logic [1:0] wide_sync;
   logic       wide;
   logic [2:0] req_sync;
+  // A comparator near its threshold can still be resolving at the rising edge
+  // (up to 7.9 ns after its falling-edge start at slow), so each decision is
+  // sampled by one flip-flop and every consumer reads that one.
+  logic       amp_hi_q;
+  logic       vctrl_lo_q;
+  logic       vctrl_hi_q;
 
   for (genvar i = 0; i < 10; i++) begin : gray_to_binary
     assign fb_binary[i] = ^(gray_sync2 >> i);
@@ -175,6 +181,9 @@ module patiq_ctrl (
       lost_sync  <= '0;
       wide_sync  <= '0;
       req_sync   <= '0;
+      amp_hi_q   <= 1'b0;
+      vctrl_lo_q <= 1'b0;
+      vctrl_hi_q <= 1'b0;
     end else begin
       gray_sync1 <= fb_gray;
       gray_sync2 <= gray_sync1;
@@ -183,6 +192,9 @@ module patiq_ctrl (
       lost_sync  <= {lost_sync[1:0], lost_req};
       wide_sync  <= {wide_sync[0], phase_wide};
       req_sync   <= {req_sync[1:0], cfg_req};
+      amp_hi_q   <= amp_hi;
+      vctrl_lo_q <= vctrl_lo;
+      vctrl_hi_q <= vctrl_hi;
     end
 
   assign difference = fb_seen - clk_count;
@@ -318,12 +330,12 @@ module patiq_ctrl (
   assign window_now     = fb_seen - window_start;
   assign above_distance = above_count - TARGET;
   assign below_distance = TARGET - below_count;
-  assign stuck_now      = !trim_flipped && (amp_hi == trim_first);
+  assign stuck_now      = !trim_flipped && (amp_hi_q == trim_first);
 
   // A window trip acts only once it has lasted TRIP_CYCLES, so a frequency jump
   // that slips cycles raises lol before it can step the band. A band step that
   // does not relock within RELOCK_CYCLES is a loss of lock.
-  assign trip = window_armed && (vctrl_lo || vctrl_hi) && (trip_count == 7'(TRIP_CYCLES - 1));
+  assign trip = window_armed && (vctrl_lo_q || vctrl_hi_q) && (trip_count == 7'(TRIP_CYCLES - 1));
   assign lose = (armed && (lock_moved || lost_event))
              || (relocking && timer == 13'(RELOCK_CYCLES - 1));
 
@@ -390,7 +402,7 @@ module patiq_ctrl (
       if (access && cfg_we && cfg_addr == 4'd7) trips <= '0;
       if (lost_event) ref_lost <= 1'b1;
 
-      if (window_armed && (vctrl_lo || vctrl_hi)) begin
+      if (window_armed && (vctrl_lo_q || vctrl_hi_q)) begin
         if (trip_count != 7'(TRIP_CYCLES - 1)) trip_count <= trip_count + 7'd1;
       end else begin
         trip_count <= '0;
@@ -446,9 +458,9 @@ module patiq_ctrl (
           S_TRIM, S_TRIM2:
             if (timer == 13'(TRIM_CYCLES - 1)) begin
               timer <= '0;
-              if (trim_bit == 3'd4) trim_first <= amp_hi;
-              else if (amp_hi != trim_first) trim_flipped <= 1'b1;
-              if (amp_hi) tail[trim_bit] <= 1'b0;
+              if (trim_bit == 3'd4) trim_first <= amp_hi_q;
+              else if (amp_hi_q != trim_first) trim_flipped <= 1'b1;
+              if (amp_hi_q) tail[trim_bit] <= 1'b0;
               if (trim_bit != 3'd0) begin
                 tail[trim_bit - 3'd1] <= 1'b1;
                 trim_bit <= trim_bit - 3'd1;
@@ -534,11 +546,11 @@ module patiq_ctrl (
             end else if (trip) begin
               window_armed <= 1'b0;
               trips        <= (trips == 8'hff) ? trips : trips + 8'd1;
-              if (vctrl_hi) trip_hi <= 1'b1;
+              if (vctrl_hi_q) trip_hi <= 1'b1;
               else          trip_lo <= 1'b1;
               // at the end of the range only the status is set
-              if ((vctrl_hi && band != 4'd0) || (vctrl_lo && band != 4'd15)) begin
-                band       <= vctrl_hi ? band - 4'd1 : band + 4'd1;
+              if ((vctrl_hi_q && band != 4'd0) || (vctrl_lo_q && band != 4'd15)) begin
+                band       <= vctrl_hi_q ? band - 4'd1 : band + 4'd1;
                 lock_reg   <= 1'b0;
                 armed      <= 1'b0;
                 relocking  <= 1'b1;
