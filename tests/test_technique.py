@@ -171,6 +171,72 @@ def test_qt_and_loaded_q():
         technique.loaded_q()
 
 
+# The rest of the tank at 400 ohm and the default resolution of 3e-4 put the edge at
+# |<R_IN>| = 1.333 Mohm, so 2 Mohm (2e-4 of the tank's loss) and 1 Mohm (4e-4) sit either side
+@pytest.mark.parametrize("sign", [1, -1])
+def test_unresolved_gate_loss_is_no_loss(sign):
+    assert technique.gate_resistance(sign * 2.0e6, 400.0) == math.inf
+    assert technique.gate_resistance(sign * 1.4e6, 400.0) == math.inf
+
+
+def test_half_the_resolution_resolves_the_same_loss():
+    assert technique.gate_resistance(2.0e6, 400.0, resolution=1.5e-4) == 2.0e6
+    with pytest.raises(ValueError):
+        technique.gate_resistance(-2.0e6, 400.0, resolution=1.5e-4)
+
+
+def test_resolved_gate_loss_is_kept():
+    assert technique.gate_resistance(1.0e6, 400.0) == 1.0e6
+    assert technique.gate_resistance(1.0e6, 400.0, resolution=6e-4) == math.inf
+    assert technique.gate_resistance(714.0, 400.0) == 714.0
+
+
+def test_resolved_gate_supply_is_refused():
+    with pytest.raises(ValueError, match="supplies 0.0004 of the tank"):
+        technique.gate_resistance(-1.0e6, 400.0)
+    with pytest.raises(ValueError):
+        technique.gate_resistance(-714.0, 400.0)
+
+
+@pytest.mark.parametrize("resistance, load", [(float("nan"), 400.0), (0.0, 400.0), ("x", 400.0), (None, 400.0),
+                                              (2.0e6, 0.0), (2.0e6, -400.0), (2.0e6, float("nan")),
+                                              (2.0e6, math.inf)])
+def test_gate_resistance_rejects_garbled_input(resistance, load):
+    with pytest.raises(ValueError):
+        technique.gate_resistance(resistance, load)
+
+
+def test_no_gate_loss_leaves_the_tank_q():
+    assert technique.transconductor_q(math.inf, 8e9, INDUCTANCE) == math.inf
+    assert technique.loaded_q(math.inf, 8.0) == 8.0
+    with pytest.raises(ValueError):
+        technique.loaded_q(math.inf, math.inf)
+    with pytest.raises(ValueError):
+        technique.transconductor_q(float("nan"), 8e9, INDUCTANCE)
+
+
+def gate_sweep(resistance):
+    points = [point(4, 3e-3, 0.6), point(8, 5e-3, 0.9), point(12, 7e-3, 1.1)]
+    points[1].resistance = resistance
+    return technique.budget(points, INDUCTANCE, 27)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_budget_takes_unresolved_gate_loss_as_none(sign):
+    row = gate_sweep(sign * 2.0e6)[1]
+    assert row.qt == math.inf
+    assert row.quality == row.qtank == pytest.approx(400.0 / (2 * math.pi * row.frequency * INDUCTANCE), rel=1e-12)
+
+
+def test_budget_keeps_resolved_gate_loss_and_refuses_supply():
+    row = gate_sweep(1.0e6)[1]
+    omega = 2 * math.pi * row.frequency
+    assert row.qt == pytest.approx(1.0e6 / (omega * INDUCTANCE), rel=1e-12)
+    assert row.quality == pytest.approx(1 / (omega * INDUCTANCE / 1.0e6 + omega * INDUCTANCE / 400.0), rel=1e-12)
+    with pytest.raises(ValueError, match="tail code 8: .* supplies"):
+        gate_sweep(-1.0e6)
+
+
 # ---------------------------------------------------------------------------
 # Phase-noise terms and the choice
 # ---------------------------------------------------------------------------

@@ -57,7 +57,12 @@ def main():
         "full_scale_ma": max(rows, key=lambda row: row.code).current * 1e3,
         "full_scale_mv": max(rows, key=lambda row: row.code).amplitude * 1e3,
         "reserve_codes": TAIL_TOP - chosen.code,
+        "gate_share_ppm": 1e6 * chosen.point.load / chosen.point.resistance,
     }
+
+    # a gate loss below the resolution has no Q_T, and signoff reads only numbers
+    if math.isinf(chosen.qt):
+        del figures["qt"]
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -20,6 +20,11 @@ SAMPLES = 256
 # not an extraction, and the tank term moves by 10*log10((1 + F) / 2) with it.
 NOISE_FACTOR = 1.0
 
+# At the bench's 1.25 ps step the pair's in-phase current, and with it the loss of the rest
+# of the tank, reads up to 3e-4 of itself low against runs at steps two and four times finer.
+# A gate conductance below that share of the tank's is taken as no loss, whatever its sign.
+GATE_RESOLUTION = 3e-4
+
 
 # ---------------------------------------------------------------------------
 # Input checks
@@ -38,12 +43,12 @@ def _vector(values, what, size=None, least=1):
     return array
 
 
-def _positive(value, what):
+def _positive(value, what, infinite=False):
     try:
         value = float(value)
     except (TypeError, ValueError):
         raise ValueError(f"{what} is not a number") from None
-    if not math.isfinite(value) or value <= 0:
+    if math.isnan(value) or value <= 0 or (math.isinf(value) and not infinite):
         raise ValueError(f"{what} must be a positive number, not {value}")
     return value
 
@@ -202,17 +207,43 @@ def parallel_resistance(time, voltage, current, period):
     return float(amplitude / parts[0])
 
 
+def gate_resistance(resistance, load, resolution=GATE_RESOLUTION):
+    """<R_IN> as the budget takes it, against the rest of the tank's parallel resistance.
+
+    A conductance 1/<R_IN> within resolution/load of zero is no loss and gives inf. A negative
+    one beyond it means the gates supply the tank, and is refused."""
+    load = _positive(load, "tank load")
+    resolution = _positive(resolution, "resolution")
+    try:
+        resistance = float(resistance)
+    except (TypeError, ValueError):
+        raise ValueError("<R_IN> is not a number") from None
+    if math.isnan(resistance) or resistance == 0:
+        raise ValueError(f"<R_IN> must be a number other than zero, not {resistance}")
+
+    share = load / resistance
+    if abs(share) < resolution:
+        return math.inf
+    if share < 0:
+        raise ValueError(f"<R_IN> of {resistance:.4g} ohm supplies {-share:.2g} of the tank's loss, "
+                         f"beyond the resolution of {resolution:g}")
+    return resistance
+
+
 def transconductor_q(resistance, frequency, inductance):
-    """Q_T = <R_IN>/(w0*L), equal to the w0*<R_IN>*C of section IV at resonance."""
-    resistance = _positive(resistance, "<R_IN>")
+    """Q_T = <R_IN>/(w0*L), equal to the w0*<R_IN>*C of section IV at resonance; inf for no loss."""
+    resistance = _positive(resistance, "<R_IN>", infinite=True)
     return resistance / (2 * math.pi * _positive(frequency, "frequency") * _positive(inductance, "inductance"))
 
 
 def loaded_q(*qualities):
-    """Q of parallel losses, each given as its own Q."""
+    """Q of parallel losses, each given as its own Q (inf for no loss)."""
     if not qualities:
         raise ValueError("no Q given")
-    return 1 / sum(1 / _positive(quality, "Q") for quality in qualities)
+    loss = sum(1 / _positive(quality, "Q", infinite=True) for quality in qualities)
+    if loss == 0:
+        raise ValueError("every Q given is infinite")
+    return 1 / loss
 
 
 # ---------------------------------------------------------------------------
@@ -294,7 +325,8 @@ class Row:
         return self.tank + self.tail
 
 
-def budget(points, inductance, temperature, offset=OFFSET, noise_factor=NOISE_FACTOR, degree=2, span=5):
+def budget(points, inductance, temperature, offset=OFFSET, noise_factor=NOISE_FACTOR, degree=2, span=5,
+           resolution=GATE_RESOLUTION):
     """Rows of tank and tail noise for each point, K_am/pm and dA0/dI from local fits over the sweep."""
     points = sorted(points, key=lambda point: point.current)
     if len(points) < degree + 1:
@@ -306,7 +338,14 @@ def budget(points, inductance, temperature, offset=OFFSET, noise_factor=NOISE_FA
     amplitude = _vector([point.amplitude for point in points], "amplitude")
 
     capacitance = np.atleast_1d(effective_capacitance(frequency, inductance))
-    qt = np.array([transconductor_q(point.resistance, point.frequency, inductance) for point in points])
+    qt = []
+    for point in points:
+        try:
+            gate = gate_resistance(point.resistance, point.load, resolution)
+        except ValueError as error:
+            raise ValueError(f"tail code {point.code}: {error}") from None
+        qt.append(transconductor_q(gate, point.frequency, inductance))
+    qt = np.array(qt)
     qtank = np.array([transconductor_q(point.load, point.frequency, inductance) for point in points])
     quality = np.array([loaded_q(*pair) for pair in zip(qtank, qt)])
     kampm = am_to_pm(amplitude, capacitance, quality, degree, span)
