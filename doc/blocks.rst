@@ -1104,9 +1104,9 @@ through the pump's dn gate.
      - 2026-12-23 05:09, 1d44624, 3.0 min
    * - ``technique``
      - slow_cold
-     - tail_reach (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974) 1 of 1 runs gave no value: (missed); tail_reserve (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974) 1 of 1 runs gave no value: (missed)
-     - fails: the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974; no figure printed; missed tail_reach, tail_reserve
-     - 2026-12-23 04:33, fa42106, 3.1 min
+     - tail_reach 1901 mV; tail_reserve 22 codes
+     - rows met
+     - 2026-12-24 01:42, d1e7db7, 3.2 min
    * - ``technique``
      - fast_hot
      - tail_reach 1696 mV; tail_reserve 22 codes
@@ -1174,11 +1174,13 @@ crossing. The detector's margin over the in-phase pulse is least at slow_bcs (19
 (207 ps), both at 1.14 V and 125 °C, against 150 ps. The comparator decides at every crossing (5.7 to 7.9 ns), and
 at slow_cold its low common mode is 0.41 V, above the 0.38 V where it stops at 1.14 V. The divider and
 buffer run at every crossing but slow_bcs, where neither bench finds an edge. The oscillator reaches its
-amplitude with 20 or more codes of reserve wherever the technique bench finishes.
+amplitude with 20 or more codes of reserve at every crossing.
 
 The misses are listed in the following table with the open item that holds each. Their causes are
 given in the failures document, section 8. The pfd bench first stopped at slow_cold with no operating
-point, and now carries ``rshunt`` as the other decks with TSPC stages do.
+point, and now carries ``rshunt`` as the other decks with TSPC stages do. The technique bench first
+stopped at slow_cold on a negative gate ⟨R_IN⟩ at code 9, whose conductance is below the resolution of the
+tank's loss, and now takes such a gate loss as none ("Amplitude-optimal tank bias", section 1.3).
 
 .. list-table::
    :header-rows: 1
@@ -1203,10 +1205,6 @@ point, and now carries ``rshunt`` as the other decks with TSPC stages do.
      - slow_cold, slow_bcs
      - pfd_reset 173.4 and 225.3 ps, as at slow
      - ``pfd_reset_crossings``
-   * - ``technique``
-     - slow_cold
-     - stops on a negative gate ⟨R_IN⟩ at code 9
-     - ``technique_slow_cold``
    * - ``div2``, ``buffer``
      - slow_bcs
      - no edge at the buffer outputs

@@ -562,9 +562,13 @@ enable, and the pump's benches were run again after it.
        173.4 ps, which is open at slow as well).
    * - The technique bench stopped at slow_cold with ⟨R_IN⟩ = −2.87 MΩ at tail code 9.
      - The gates' in-phase loss passes through zero between codes 7 (+7.5 MΩ) and 11 (+2.3 MΩ), about
-       1e-4 of the tank's loss, and the budget refuses a negative value. The figures were computed
-       again from the run's own waveforms with the model's function.
-     - Listed (``technique_slow_cold``). The oscillator runs at every code from 5 to 31.
+       1e-4 of the tank's loss, and the budget refused any negative value. The sign holds at steps two
+       and four times finer, but the rest of the tank's loss is known only to about 3e-4 at the bench's
+       step.
+     - A gate conductance of either sign below 3e-4 of the rest's is taken as no loss, and a negative one
+       beyond it still stops the budget ("Amplitude-optimal tank bias", section 1.3). The bench then
+       chooses code 9 at slow_cold (gate share −99 ppm), with tail_reach 1901 mV and tail_reserve 22
+       codes (bench ``technique``, schematic, divider extracted).
    * - div2 and buffer printed no figure at slow_bcs.
      - cml2cmos has too little gain at 4 GHz at ss, 125 °C and 1.14 V, as at slow.
      - Listed (``buffer_slow_bcs``) with ``buffer_slow``. The cell is to be redesigned.

@@ -79,6 +79,58 @@ In steady state the in-phase fundamental of the pair's whole current (drains and
 every other loss, so it gives the parallel resistance of the rest and its Q, Q_tank. The loaded
 Q is Q_tank and Q_T in parallel.
 
+A gate conductance 1/⟨R_IN⟩ of either sign whose magnitude is below 3e-4 of the conductance of the
+rest of the tank is taken as no loss, with Q_T infinite. A negative one beyond that share means that the
+gates supply the tank, and it stops the budget.
+
+The share is the resolution of the tank's loss at the bench's 1.25 ps step. The bench's transient decks
+at typical and slow_cold (schematic, divider extracted) were run again with ngspice outside signoff at
+steps of 0.625 ps and 0.3125 ps. At 1.25 ps the pair's in-phase current, which gives the rest's loss,
+reads 1.9e-4 to 2.8e-4 of itself below the run at 0.3125 ps, and 2.0e-4 to 3.1e-4 below the value
+extrapolated to zero step. The gates' own in-phase current moves by at most 2.6e-5 of the gate
+current's fundamental over the three steps, so the sign of a small gate share is repeatable. Such a
+share moves the loaded Q by less than the rest's loss is known, however, and so it is left out. The
+bench prints the chosen code's share (its gate conductance over the rest's) as ``gate_share_ppm`` and
+omits ``qt`` where Q_T is infinite.
+
+The step runs at the codes nearest the threshold, and at the top code of typical for comparison, are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 18 36 24
+
+   * - Corner
+     - Code
+     - Gate share at 1.25 ps
+     - Gate in-phase current at 1.25, 0.625 and 0.3125 ps
+     - Rest's loss at 1.25 ps against 0.3125 ps
+   * - slow_cold
+     - 7
+     - 45 ppm
+     - 0.112, 0.109, 0.105 µA
+     - 2.2e-4 low
+   * - slow_cold
+     - 9
+     - −99 ppm
+     - −0.307, −0.312, −0.328 µA
+     - 2.7e-4 low
+   * - slow_cold
+     - 11
+     - 106 ppm
+     - 0.386, 0.383, 0.369 µA
+     - 2.7e-4 low
+   * - typical
+     - 7
+     - 306 ppm
+     - 0.843, 0.839, 0.831 µA
+     - 2.6e-4 low
+   * - typical
+     - 31
+     - 2272 ppm
+     - 14.75, 14.77, 14.77 µA
+     - 2.8e-4 low
+
 1.4 Noise budget
 ~~~~~~~~~~~~~~~~
 
@@ -119,8 +171,11 @@ tail code" and "Tail codes above the chosen one".
 
 In the typical run on the committed design Q_T is more than three orders of magnitude above the Q of
 the rest of the tank, so the pair's gate loading is negligible and the rest of the tank sets the
-loaded Q. The rest of the tank's Q lies below the coil's own, because the varactors and their bias
-resistors, the bank switches, the divider and the peak detector load it. The budget's tail term counts
+loaded Q. The chosen code's gate share is 306 ppm at typical, just above the resolution, and 37 ppm at
+fast, where Q_T is therefore infinite. At the crossing slow_cold the chosen code 9 has a share of
+−99 ppm, inside the resolution (bench ``technique``, schematic, divider extracted). The rest of the
+tank's Q lies below the coil's own, because the varactors and their bias resistors, the bank switches,
+the divider and the peak detector load it. The budget's tail term counts
 only the varactors' AM-to-PM conversion at mid band, and the specification's stretch row on tail
 upconversion is judged by the oscillator's own phase-noise bench (README row "Tail share below the
 total at 1 MHz"), not by the budget.

@@ -21,8 +21,8 @@ SAMPLES = 256
 NOISE_FACTOR = 1.0
 
 # At the bench's 1.25 ps step the pair's in-phase current, and with it the loss of the rest
-# of the tank, reads up to 3e-4 of itself low against runs at steps two and four times finer.
-# A gate conductance below that share of the tank's is taken as no loss, whatever its sign.
+# of the tank, reads up to 3e-4 of itself low (runs at 0.625 and 0.3125 ps, extrapolated to
+# zero step). A gate conductance below that share of the tank's is no loss, whatever its sign.
 GATE_RESOLUTION = 3e-4
 
 

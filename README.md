@@ -246,7 +246,7 @@ own rows are given in the following table.
 | `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms | |
 | `gain` | `bench/patiq_bench/gain.py` | effective pump gain and bandwidth at the nominal lock point | lock_bandwidth |
 | `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
-| `technique` | `bench/patiq_bench/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt, noise by source, full_scale_mv, reserve_codes | tail_reach, tail_reserve |
+| `technique` | `bench/patiq_bench/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt (left out when infinite), gate_share_ppm, noise by source, full_scale_mv, reserve_codes | tail_reach, tail_reserve |
 | `vco_pn` | `bench/patiq_bench/vco_pn.py` | pn_1mhz_dbc, tail_margin_db, terms by source | |
 | `pump` | `bench/patiq_bench/pump.py` | spur_dbc, static_offset_ps, kvco_mhz_per_v | |
 | `logic` | `bench/patiq_bench/logic.py` | failures, unknown_outputs | |
