@@ -829,7 +829,7 @@ BENCH --corner CROSSING --samples 0 -j 1`` and then writes the table of section 
 crossing's devices, passives and temperature. ``--samples 0`` leaves out the comparator's mismatch rows,
 so ``comp`` shows its offsets and decision time without mismatch and no comparator row is judged there.
 ``BENCHES="cp pfd"`` reruns some benches and keeps the last runs of the others. The oscillator's bench
-is ``technique`` (3.1 to 3.4 CPU minutes a crossing), because the bench ``vco`` runs the whole tuning
+is ``technique`` (about 3 CPU minutes a crossing), because the bench ``vco`` runs the whole tuning
 search and is given 20 minutes a corner. The whole sweep took 128 CPU minutes, of which ``phase_wide``
 took 50, ``cp`` 26, ``pfd`` 21, ``technique`` 12 and ``enable_kick`` 11. Note that ``technique`` runs two
 simulations at once.
@@ -1111,17 +1111,17 @@ through the pump's dn gate.
      - fast_hot
      - tail_reach 1696 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-23 04:35, fa42106, 3.0 min
+     - 2026-12-24 01:46, d1e7db7, 3.2 min
    * - ``technique``
      - fast_wcs
-     - tail_reach 1846 mV; tail_reserve 22 codes
+     - tail_reach 1844 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-23 04:36, fa42106, 3.1 min
+     - 2026-12-24 01:48, d1e7db7, 3.1 min
    * - ``technique``
      - slow_bcs
      - tail_reach 1663 mV; tail_reserve 20 codes
      - rows met
-     - 2026-12-23 04:38, fa42106, 3.3 min
+     - 2026-12-24 01:50, d1e7db7, 2.9 min
    * - ``pfd``
      - slow_cold
      - pfd_reset 173.4 ps (missed); pfd_zero -2.794 ps
