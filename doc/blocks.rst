@@ -892,7 +892,7 @@ BENCH --corner CROSSING --samples 0 -j 1`` and then writes the table of section 
 crossing's devices, passives and temperature. ``--samples 0`` leaves out the comparator's mismatch rows,
 so ``comp`` shows its offsets and decision time without mismatch and no comparator row is judged there.
 ``BENCHES="cp pfd"`` reruns some benches and keeps the last runs of the others. The oscillator's bench
-is ``technique`` (3.1 to 3.4 CPU minutes a crossing), because the bench ``vco`` runs the whole tuning
+is ``technique`` (about 3 CPU minutes a crossing), because the bench ``vco`` runs the whole tuning
 search and is given 20 minutes a corner. The whole sweep took 128 CPU minutes, of which ``phase_wide``
 took 50, ``cp`` 26, ``pfd`` 21, ``technique`` 12 and ``enable_kick`` 11. Note that ``technique`` runs two
 simulations at once.
@@ -1167,24 +1167,24 @@ through the pump's dn gate.
      - 2026-12-23 05:09, 1d44624, 3.0 min
    * - ``technique``
      - slow_cold
-     - tail_reach (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974) 1 of 1 runs gave no value: (missed); tail_reserve (, the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974) 1 of 1 runs gave no value: (missed)
-     - fails: the command of bench technique exited with 1: technique: <R_IN> must be a positive number, not -2868832.2711044974; no figure printed; missed tail_reach, tail_reserve
-     - 2026-12-23 04:33, fa42106, 3.1 min
+     - tail_reach 1901 mV; tail_reserve 22 codes
+     - rows met
+     - 2026-12-24 01:42, d1e7db7, 3.2 min
    * - ``technique``
      - fast_hot
      - tail_reach 1696 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-23 04:35, fa42106, 3.0 min
+     - 2026-12-24 01:46, d1e7db7, 3.2 min
    * - ``technique``
      - fast_wcs
-     - tail_reach 1846 mV; tail_reserve 22 codes
+     - tail_reach 1844 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-23 04:36, fa42106, 3.1 min
+     - 2026-12-24 01:48, d1e7db7, 3.1 min
    * - ``technique``
      - slow_bcs
      - tail_reach 1663 mV; tail_reserve 20 codes
      - rows met
-     - 2026-12-23 04:38, fa42106, 3.3 min
+     - 2026-12-24 01:50, d1e7db7, 2.9 min
    * - ``pfd``
      - slow_cold
      - pfd_reset 173.4 ps (missed); pfd_zero -2.794 ps
@@ -1237,11 +1237,13 @@ crossing. The detector's margin over the in-phase pulse is least at slow_bcs (19
 (207 ps), both at 1.14 V and 125 °C, against 150 ps. The comparator decides at every crossing (5.7 to 7.9 ns), and
 at slow_cold its low common mode is 0.41 V, above the 0.38 V where it stops at 1.14 V. The divider and
 buffer run at every crossing but slow_bcs, where neither bench finds an edge. The oscillator reaches its
-amplitude with 20 or more codes of reserve wherever the technique bench finishes.
+amplitude with 20 or more codes of reserve at every crossing.
 
 The misses are listed in the following table with the open item that holds each. Their causes are
 given in the failures document, section 8. The pfd bench first stopped at slow_cold with no operating
-point, and now carries ``rshunt`` as the other decks with TSPC stages do.
+point, and now carries ``rshunt`` as the other decks with TSPC stages do. The technique bench first
+stopped at slow_cold on a negative gate ⟨R_IN⟩ at code 9, whose conductance is below the resolution of the
+tank's loss, and now takes such a gate loss as none ("Amplitude-optimal tank bias", section 1.3).
 
 .. list-table::
    :header-rows: 1
@@ -1266,10 +1268,6 @@ point, and now carries ``rshunt`` as the other decks with TSPC stages do.
      - slow_cold, slow_bcs
      - pfd_reset 173.4 and 225.3 ps, as at slow
      - ``pfd_reset_crossings``
-   * - ``technique``
-     - slow_cold
-     - stops on a negative gate ⟨R_IN⟩ at code 9
-     - ``technique_slow_cold``
    * - ``div2``, ``buffer``
      - slow_bcs
      - no edge at the buffer outputs
