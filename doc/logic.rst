@@ -336,115 +336,12 @@ the bench ``enable_kick`` over three corners, schematic). Its cases are given in
        trip steps the band, no lol, vctrl inside the pump's window)
 
 The logic fault (``tests/faults/logic_lock_window.patch``) widens the lock test to ±2, and the
-lock_window case catches it. The results of one run are given in the following table. The fits
-are the test fits in ``tests/cases/``, typed from the first-cut block figures, not measured fits.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 20 20
-
-   * - Figure
-     - typical
-     - slow
-     - fast
-   * - Time to lock after rst_n (µs)
-     - 31.66
-     - 31.15
-     - 31.63
-   * - Time to phase within 10 ps (µs)
-     - 30.02
-     - 29.16
-     - 29.79
-   * - Band, tail
-     - 4, 15
-     - 1, 18
-     - 9, 10
-
-The whole bench takes about 30 s, and its figures are the datasheet's rows ``logic_bench`` and
-``logic_reset`` (section 6.1). The function ``cold_start(fit, folder)`` in ``patiq_bench.blocks``
-runs the same cold start for the model bench and returns both times.
-
-7 Layout
---------
-
-The controller is placed and routed by the kit's stock OpenROAD flow (platform ihp-sg13g2), from the
-settings in ``flow/config.mk`` and the constraints in ``flow/patiq_ctrl.sdc``. ``make flow`` runs it into
-``build/flow`` whenever the RTL or a file of ``flow/`` has changed, and always from an empty folder,
-because the flow does not follow a change of its own settings. The final ODB (``6_final.odb``) and the
-synthesised netlist (``1_2_yosys.v``) are its outputs. The settings are given in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 30 40
-
-   * - Setting
-     - Value
-     - Reason
-   * - SYNTH_HDL_FRONTEND
-     - slang
-     - reads the SystemVerilog directly
-   * - Clocks (SDC)
-     - clk and fbclk, 16 ns each
-     - 62.5 MHz, fbclk equal to clk in lock
-   * - CORNERS
-     - slow (1.08 V, 125 °C), fast (1.32 V, −40 °C)
-     - repair at both ends of the library
-   * - Derates (SDC)
-     - 0.95 early, 1.05 late, cells and nets
-     -
-   * - HOLD_SLACK_MARGIN
-     - 0.1 ns
-     -
-   * - CORE_UTILIZATION, PLACE_DENSITY
-     - 40 %, 0.6
-     -
-   * - CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE
-     - 8, 100 µm
-     - Liberty's fanout limit of 8 holds on the clock tree too
-   * - MAKE_TRACKS
-     - pitch 0.48 µm in x and 0.42 µm in y on Metal1 to Metal5
-     - the platform's own tracks miss the cells' grid
-   * - FASTROUTE_TCL
-     - layer adjustment 0.3, Metal2 to Metal5
-     -
-   * - FILL_CELLS
-     - sg13g2_fill_1, sg13g2_fill_2
-     - no decap cells
-   * - Inputs (SDC)
-     - driven by sg13g2_buf_4, 3.2 ns after the rising clk edge; amp_hi, vctrl_lo and vctrl_hi 4.0 ns
-       after the falling edge
-     - the comparators decide after the falling edge
-   * - Outputs (SDC)
-     - 10 fF, 3.2 ns before the rising clk edge
-     -
-   * - Crossings (SDC)
-     - set_max_delay 16 ns with -ignore_clock_latency each way, hold false path each way
-     - the bits of one Gray code land in the same destination cycle
-
-The crossings between clk and fbclk are the Gray count, the clk toggle, the loss flag with its answer,
-and the loss flag's asynchronous set of the synchroniser, which is timed as a recovery check. The
-comparators' 4.0 ns covers a decision well away from the threshold. Within 0.67 mV of it a decision can
-take up to 7.94 ns at slow (comparator figures in the block document), and such a read is not a timed
-path.
-
-The bench ``flow`` (``bench/patiq_bench/flow.py`` with ``flow.tcl``, in ``signoff/parts/logic.toml``)
-reads the final ODB and fails when it is missing. It never runs the flow. For each of the slow and the
-fast corner it starts one OpenROAD session with that corner's Liberty alone, extracts the parasitics
-with the kit's OpenRCX rules (nominal at both corners), reads the SDC and sets the 5 % derates again.
-It prints ``violations``, the detailed-route report's entries plus the antenna violations of
-``check_antennas``, and ``worst_slack_ns``, the least of setup and hold over both corners, with setup,
-hold and power per corner as further figures. The rows logic_route (no violation) and logic_slack (at
-least 0 ns) read them.
-
-The loop bench adds the logic's power to its ``power_mw``. It runs the same session on the final ODB
-with the Liberty nearest its corner (typical 1.20 V and 25 °C, slow, fast), both clocks at 62.5 MHz
-and OpenSTA's default activity, prints the total as ``logic_power_mw`` and the transistor supplies'
-power as ``supply_power_mw``, and stops at once if the ODB is missing.
-
-The results of one run are given in the following table. They come from a clean clone of commit
-23a46ef, where ``make flow`` with NUM_CORES=3 took 227 s of wall time and 389 s of user CPU time
-(151 s of wall time in detailed routing), followed by ``signoff sim signoff/patiq.toml flow``. The
-typical power is from ``logic_power_mw`` on the same ODB, not from a loop run.
+lock_window case catches it. The results of one run are given in the following table. They come from commit cc21d91, where
+``make flow`` with NUM_CORES=3 took 262 s of wall time on a machine shared with other runs, followed
+by ``signoff sim signoff/patiq.toml flow``. The typical power is from ``logic_power_mw`` on the same
+ODB, not from a loop run. Before the comparator outputs had their own flip-flops (clean clone of
+commit 23a46ef) the least setup slack was 1.898 ns at slow, on the comparator inputs' path to the trip
+counter.
 
 .. list-table::
    :header-rows: 1
@@ -455,22 +352,21 @@ typical power is from ``logic_power_mw`` on the same ODB, not from a loop run.
      - fast
      - typical
    * - Setup slack (ns)
-     - 1.898
-     - 3.166
+     - 4.178
+     - 4.101
      - –
    * - Hold slack (ns)
-     - 0.246
-     - 0.103
+     - 0.242
+     - 0.102
      - –
    * - Violations, detailed route and antenna
      - 0
      - 0
      - –
    * - Power at 62.5 MHz, default activity (mW)
-     - 1.508
-     - 2.368
-     - 1.900
+     - 1.527
+     - 2.398
+     - 1.924
 
-The layout holds 1,896 standard cells besides fill, 253 of them flip-flops, in 30,402 µm² of cell area,
-43 % of a 265.9 µm by 264.6 µm core. The least slack is the fast corner's hold (0.103 ns), and the
-least setup slack is the comparator inputs' path to the trip counter at slow.
+The layout holds 1,941 standard cells besides fill, 256 of them flip-flops, in 31,101 µm² of cell area,
+43 % of the core's 72,785 µm². The least slack is the fast corner's hold (0.102 ns).
