@@ -22,7 +22,7 @@ CROSSINGS = ["slow_cold", "fast_hot", "fast_wcs", "slow_bcs"]
 # shortest bench of each block, roughly shortest first
 BENCHES = [
     "bandgap", "bias", "lf", "vco_node", "tspc", "div2", "buffer",
-    "comp_kick", "comp", "vco_peak", "cp", "enable_kick", "technique", "pfd", "phase_wide",
+    "comp_kick", "comp", "bank", "vco_peak", "cp", "enable_kick", "technique", "pfd", "phase_wide",
 ]
 
 # figures shown for a bench whose rows are left out or that has none
