@@ -62,7 +62,8 @@ are in `doc/plots/` and are shown in the datasheet with their runs and generator
 ## 2 Getting started
 
 The project needs the tools of this machine: ngspice 45, xschem, Icarus Verilog, Magic, netgen, KLayout's
-Python module (`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. In a fresh clone these two
+Python module (`$PYTHON_EXE`), Yosys, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3.11 and `signoff`, the project's sign-off command. In a fresh clone these two
 commands set everything up and run it.
 
 | Command | What it does |
@@ -70,8 +71,9 @@ commands set everything up and run it.
 | `make loop` | installs the Python packages, netlists the schematics, draws the divider and runs the closed loop at the typical corner, printing its stage and simulated time while it runs. It then prints the figures, writes the lock transient to `doc/plots/lock_typical.png` and names every row that misses, with whether it is pending. It exits 0 unless the run failed or a row that is not pending missed, and Ctrl-C stops the run and every simulation under it. |
 | `make test` | installs the Python packages, netlists the schematics and runs the unit tests. This is the command that CI calls. |
 
-`make netlists` and `make layout` must come before any `signoff sim`, because the benches read the cells'
-netlists from `build/netlist` and the divider's layout from `build/gds`. `make help` lists every target. `make fits` runs the model bench at the three corners
+`make netlists`, `make layout` and `make flow` must come before any `signoff sim`, because the benches
+read the cells' netlists from `build/netlist`, the divider's layout from `build/gds` and the logic's
+routed layout from `build/flow`. `make help` lists every target. `make fits` runs the model bench at the three corners
 and writes `model/fits/CORNER.json`. `make plots RUN=FOLDER RUN_NAME="CI run of commit ..."` draws the
 phase noise by source at typical from the model and vco_pn benches of a finished `signoff run` in FOLDER,
 and stops unless the plotted spectra integrate to the jitter that the run printed. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
@@ -87,6 +89,15 @@ catches it. `signoff/patiq.toml` names the same layout with `parasitics = "c"` a
 the fingers grouped per device (`layout/lumped.py`, made by `make layout`), which signoff compares with
 the schematic before its benches simulate it.
 
+The logic goes through the kit's stock OpenROAD flow by `make flow` (settings in `flow/config.mk`,
+constraints in `flow/patiq_ctrl.sdc`, results in `build/flow`), which CI runs before `signoff run`. The
+bench `flow` times the final ODB at the slow and the fast Liberty corner, one at a time, with the 5 %
+derate, and counts the detailed router's and the antenna check's violations. The loop bench's
+`power_mw` is the transistor supplies' power in lock (`supply_power_mw`) plus the logic's power
+(`logic_power_mw`), which OpenROAD computes on the routed `patiq_ctrl` with the Liberty nearest the
+corner, both clocks at 62.5 MHz and OpenSTA's default activity. The logic datasheet, section 7, gives
+the flow's settings and results.
+
 `signoff/patiq.toml` (kind models) lists the leaf cells and includes the specification's limits
 (`signoff/patiq.limits.toml`) and the benches, rows and faults of each block under `signoff/parts/`. The
 command benches are scripts in `bench/patiq_bench/` on the equations of `model/patiq/`. The block
@@ -97,7 +108,7 @@ own rows are given in the following table.
 
 | Bench | Source | Figures | Own rows |
 |---|---|---|---|
-| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, power_mw, step_mismatch_pct, residual_gain, residual_lag_ns, mosfets, cpu_s | |
+| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, power_mw (supply_power_mw plus logic_power_mw), step_mismatch_pct, residual_gain, residual_lag_ns, mosfets, cpu_s | |
 | `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms | |
 | `gain` | `bench/patiq_bench/gain.py` | effective pump gain and bandwidth at the nominal lock point | lock_bandwidth |
 | `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
@@ -105,6 +116,7 @@ own rows are given in the following table.
 | `vco_pn` | `bench/patiq_bench/vco_pn.py` | pn_1mhz_dbc, tail_margin_db, terms by source | |
 | `pump` | `bench/patiq_bench/pump.py` | spur_dbc, static_offset_ps, kvco_mhz_per_v | |
 | `logic` | `bench/patiq_bench/logic.py` | failures, unknown_outputs | |
+| `flow` | `bench/patiq_bench/flow.py`, `flow.tcl` | violations, worst_slack_ns, setup, hold and power at slow and fast | |
 | `pfd` | `bench/pfd.sp` | reset_ps, zero_offset_ps, pulse widths | pfd_reset, pfd_zero |
 | `enable_kick` | `bench/enable_kick.sp` | vctrl's move across the pump's enable | pump_enable_kick |
 | `phase_wide` | `bench/phase_wide.sp` | firing width, margin and hold of the wide-pulse detector | phase_wide_fire, phase_wide_silent, phase_wide_hold |
