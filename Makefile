@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all help netlists layout flow plots setup test loop fits crossings clean
+.PHONY: all help netlists layout flow plots datasheet setup test loop fits crossings clean
 
 all: netlists layout flow plots
 
@@ -18,6 +18,8 @@ help:
 	@echo "make flow       patiq_ctrl through the stock OpenROAD flow into build/flow (before the bench flow)"
 	@echo "make plots      draw doc/plots/layout_cml_div2.png from that GDS; with RUN=folder of a signoff run"
 	@echo "                (and RUN_NAME=\"CI run of commit ...\") also doc/plots/noise_typical.png"
+	@echo "make datasheet  RUN=folder of a signoff run of signoff/patiq.toml and RUN_NAME=\"CI run of commit ...\":"
+	@echo "                the row tables of doc/datasheet.rst, section 6 (DIVIDER=folder adds cml_div2's run)"
 	@echo "make test       setup, netlists and the unit tests (the command CI calls)"
 	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
 	@echo "make fits       model bench at the three corners, writing model/fits and the model plots"
@@ -102,6 +104,14 @@ doc/plots/noise_typical.png: $(RUN)/spec/model/typical/fit.json $(RUN)/spec/vco_
                              bench/patiq_bench/plots.py model/patiq/noise.py
 	PYTHONPATH=model:bench python3 -m patiq_bench.plots noise $(RUN) $@ "$(RUN_NAME)"
 endif
+
+# Row tables of the datasheet, section 6, from a finished signoff run. signoff/cml_div2.toml
+# leaves its own run beside it in CI, and its row joins the tables when that run is there.
+DIVIDER ?= $(patsubst %/report.json,%,$(wildcard $(RUN)/../cml_div2/report.json))
+
+datasheet:
+	@test -n "$(RUN)" || { echo "datasheet: give RUN=folder of a signoff run and RUN_NAME=\"CI run of commit ...\""; exit 1; }
+	PYTHONPATH=model:bench python3 -m patiq_bench.datasheet $(RUN) --run "$(RUN_NAME)" $(if $(DIVIDER),--divider $(DIVIDER))
 
 test: setup netlists
 	python3 -m pytest -q tests

@@ -37,9 +37,10 @@ reference spur" (``doc/noise.rst``).
 
 The closed loop on transistors locks at every corner with the extracted divider, and the phase-domain
 model follows its response to a phase step there within 5 %. Every row of the specification that has a
-bench is met except the quadrature error, and the logic's place-and-route flow has not been built. The
-stretch row on tail upconversion is missed at fast, and the PFD's reset pulse and the pump's charge in
-phase, both rows of the project's own, are missed as well.
+bench is met except the quadrature error. The CI run of section 6 predates the bench of the logic's
+place-and-route flow, so its rows ``logic_route`` and ``logic_slack`` are not measured there. The stretch
+row on tail upconversion is missed at fast, and the PFD's reset pulse and the pump's charge in phase,
+both rows of the project's own, are missed as well.
 Section 9 lists every missed row and open item.
 
 2 Block diagram
@@ -426,18 +427,33 @@ each figure is given as follows:
   (impulse sensitivity function, loop transfer) and device noise from ``.noise``. ngspice has no
   periodic noise analysis and its devices are silent in transient, so no jitter figure here comes from
   a transient.
+- "RTL": the logic's RTL in Icarus, alone or around the behavioural plant.
+- "layout (stock flow)": the logic's routed layout from the kit's stock OpenROAD flow, timed at the
+  flow's own slow and fast corners.
 
-A dash marks a corner at which the row does not apply or the figure was not run. Corners outside a
-row's own are printed by the same testbench run and are not judged. The committed plots of the lock
-transient, the tuning curves and the loop model were drawn from the run of commit f958552, and redrawn
-from the folders of the run of commit b786f53 by the same generators they are identical to the byte.
+A dash marks a corner at which the row does not apply or the figure was not run, and "not measured" a
+corner that the row judges and the run has no figure for. Corners outside a row's own are printed by
+the same testbench run and are not judged. The committed plots of the lock transient, the tuning curves
+and the loop model were drawn from the run of commit f958552, and redrawn from the folders of the run of
+commit b786f53 by the same generators they are identical to the byte.
+
+.. rows run begin
+
+The tables of sections 6.1 to 6.3 are written by ``python3 -m patiq_bench.datasheet`` from the CI run of
+commit b786f53.
+
+.. rows run end
 
 6.1 Rows of the specification
 -----------------------------
 
 The binding rows of the specification are given in the following table, with the figure at each corner
-and the testbench that made it. The rows ``power``, ``logic_route`` and ``logic_slack`` are given in
-section 6.4.
+and the testbench that made it.
+
+.. spec rows table begin
+
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit b786f53.
+   Do not edit it by hand.
 
 .. list-table::
    :header-rows: 1
@@ -496,7 +512,7 @@ section 6.4.
      - (0.344)
      - ps rms
      - ``model``
-     - estimate (model)
+     - estimate (model), divider extracted
    * - spur
      - Reference spur at 8 GHz
      - ≤ −42
@@ -535,7 +551,7 @@ section 6.4.
      - model, divider extracted
    * - quadrature
      - Quadrature error at the loaded outputs, worst of 20 mismatch samples, untrimmed
-     - ≤ 3
+     - ≤ 3.0
      - 10.74 (missed)
      - –
      - –
@@ -550,14 +566,23 @@ section 6.4.
      - 31.81
      - µs
      - ``model``
-     - model with the logic's RTL
+     - model with the logic's RTL, divider extracted
+   * - power
+     - Power in lock at typical, outputs loaded with 50 fF, with the logic's power from its netlist
+     - ≤ 36
+     - 16.07
+     - (15.07)
+     - (18.35)
+     - mW
+     - ``loop``
+     - schematic, divider extracted
    * - lock_typical
      - Closed loop on transistors, worst \|fb − ref\| at the PFD's buffered inputs over the last 20
        reference cycles, typical
      - ≤ 10
      - 4.962
-     - –
-     - –
+     - (7.573)
+     - (7.383)
      - ps
      - ``loop``
      - schematic, divider extracted
@@ -581,8 +606,8 @@ section 6.4.
      - ``loop``
      - model and schematic, divider extracted
    * - logic_bench
-     - Self-checking logic bench around the model, with a calibration that cannot succeed, failed
-       checks of 134
+     - Self-checking logic bench around the model, with a calibration that cannot succeed, failed checks
+       of 134
      - 0
      - 0
      - –
@@ -599,11 +624,40 @@ section 6.4.
      -
      - ``logic``
      - RTL in Icarus
+   * - logic_route
+     - Routing and antenna violations after the stock flow
+     - 0
+     - not measured
+     - –
+     - –
+     -
+     - ``flow``
+     - layout (stock flow)
+   * - logic_slack
+     - Worst setup or hold slack at the flow's slow and fast corners, 5 % derate
+     - ≥ 0
+     - not measured
+     - –
+     - –
+     - ns
+     - ``flow``
+     - layout (stock flow)
+
+.. spec rows table end
 
 Figures in parentheses are printed by the same run at a corner the row does not judge. The quadrature
 row was run at typical alone, as a mismatch run of 20 samples whose errors span 1.91 to 10.74°, and 15
 samples lie above 3°. The logic bench runs its cases on the test fits typed from the first-cut block
 figures (``tests/cases/``), not on the fits of this run.
+
+The rows ``logic_route`` and ``logic_slack`` are judged by the bench ``flow`` on the final layout of the
+kit's stock OpenROAD flow. The run of commit b786f53 predates that bench, so signoff reports both rows
+as missed and pending there. A ``signoff sim`` run of the bench on the layout of commit cc21d91 found no
+violation and a least slack of 0.102 ns, the fast corner's hold ("patiq_ctrl, start-up and lock logic",
+section 6). The power figure holds every transistor supply of the core over the hold window of the
+closed-loop run (schematic, divider extracted), with the four outputs loaded and the divider's 1.2 times
+larger latch current in it. The bench ``loop`` adds the logic's power from its routed netlist only from
+commit 511249b on, so the figures of the run of commit b786f53 hold the core alone.
 
 6.2 Stretch rows
 ----------------
@@ -611,9 +665,14 @@ figures (``tests/cases/``), not on the fits of this run.
 The specification's two stretch rows are printed and gate nothing. Their figures are given in the
 following table.
 
+.. stretch rows table begin
+
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit b786f53.
+   Do not edit it by hand.
+
 .. list-table::
    :header-rows: 1
-   :widths: 16 30 10 9 9 9 7 10
+   :widths: 14 24 11 9 9 9 7 8 9
 
    * - Row
      - Parameter
@@ -623,23 +682,27 @@ following table.
      - Fast
      - Unit
      - Bench
+     - Source
    * - jitter_stretch
-     - Random jitter, 10 kHz to 100 MHz at 4 GHz, judged at typical (estimate, model)
+     - Random jitter, 10 kHz to 100 MHz at 4 GHz, judged at typical
      - ≤ 1.2
      - 0.372
      - (0.505)
      - (0.344)
      - ps rms
      - ``model``
+     - estimate (model), divider extracted
    * - tail_upconversion
-     - Tail noise upconverted below the oscillator's total phase noise at 1 MHz (estimate, divider
-       extracted)
+     - Tail noise upconverted below the oscillator's total phase noise at 1 MHz
      - ≥ 6
      - 7.88
      - 8.34
      - 4.68 (missed)
      - dB
      - ``vco_pn``
+     - estimate, divider extracted
+
+.. stretch rows table end
 
 The jitter stretch row is met with a margin of 3.2 times. The tail upconversion row is missed at fast
 (section 9).
@@ -647,10 +710,14 @@ The jitter stretch row is met with a margin of 3.2 times. The tail upconversion 
 6.3 Rows of the project's own
 -----------------------------
 
-The project adds rows of its own for each block, held in ``signoff/parts/`` and, for the drawn divider,
-``signoff/cml_div2.toml``. They are given in the following table. A figure given as a range is the span
-over the row's supplies or, for the comparator, the mean less and plus three sigma of 12 mismatch
-samples.
+The project adds rows of its own for each block, held in ``signoff/parts/``. They are given in the
+following table. A figure given as a range is the span over the row's supplies or, for the comparator,
+the mean less and plus three sigma of 12 mismatch samples.
+
+.. own rows table begin
+
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit b786f53.
+   Do not edit it by hand.
 
 .. list-table::
    :header-rows: 1
@@ -689,6 +756,15 @@ samples.
      - 0.058
      - %
      - ``vco_peak``, schematic
+   * - band_step
+     - Capacitance step between adjacent band codes farthest from the mean step, as a share of it, 8 GHz
+       at vmid
+     - 0.7 to 1.3
+     - not measured
+     - not measured
+     - not measured
+     - mean steps
+     - ``bank``, schematic
    * - varactor_pole
      - Pole of the varactor control node, from vctrl
      - ≥ 300
@@ -874,8 +950,8 @@ samples.
      - °
      - ``cp``, schematic
    * - pump_enable_kick
-     - Move of vctrl's mean across the rise of pump_en, ref and fb in phase, first enable and return
-       from hold
+     - Move of vctrl's mean across the rise of pump_en, ref and fb in phase, first enable and return from
+       hold
      - ≤ 5
      - 0.92
      - 0.71
@@ -962,57 +1038,18 @@ samples.
      - 6.325
      - MHz
      - ``gain``, model on schematic blocks, divider extracted
-   * - div2_fmax
-     - Highest input frequency the drawn divider halves, at the least tank swing
-     - ≥ 8.8
-     - 12.38
-     - 9.56
-     - 14.44
-     - GHz
-     - ``div2_fmax``, extracted
+
+.. own rows table end
 
 The comparator's offsets at the worst common mode (vdd − 0.40 V) are 0.99 ± 6.3, 0.85 ± 6.4 and
-0.92 ± 5.8 mV as mean ± 3σ at typical, slow and fast. The CI run's report of ``signoff/cml_div2.toml``
-gives only the least and greatest ``div2_fmax`` (9.56 and 14.44 GHz), and the typical figure of 12.38 GHz
-is that of "PATIQ divider layout, cml_div2", section 6, from the same bench on the same layout.
+0.92 ± 5.8 mV as mean ± 3σ at typical, slow and fast. The row ``band_step`` was added after commit
+b786f53, so that run has no figure for it.
 
-6.4 Rows that wait for the logic's flow
----------------------------------------
-
-Three rows depend on the logic's place-and-route flow, which has not been built at commit b786f53. The
-flow is the kit's stock OpenROAD flow run by one short script, and it is an open item of
-``signoff/pending`` (``flow``). Their state is given in the following table.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 40 10 26 10
-
-   * - Row
-     - Parameter
-     - Limit
-     - State at b786f53
-     - Bench
-   * - logic_route
-     - Routing and antenna violations after the stock flow
-     - 0
-     - not measured, no flow bench (pending)
-     - ``flow``
-   * - logic_slack
-     - Worst setup or hold slack at the flow's slow and fast corners, 5 % derate
-     - ≥ 0 ns
-     - not measured, no flow bench (pending)
-     - ``flow``
-   * - power
-     - Power in lock at typical, outputs loaded with 50 fF, with the logic's power from its netlist
-     - ≤ 36 mW
-     - 16.07 mW without the logic (slow 15.07, fast 18.35, not judged)
-     - ``loop``
-
-signoff reports ``logic_route`` and ``logic_slack`` as missed and pending, because there is no
-``[[bench]]`` named flow yet. The power figure holds every transistor supply of the core over the hold
-window of the closed-loop run (schematic, divider extracted), with the four outputs loaded and the
-divider's 1.2 times larger latch current in it. The logic's power is not in it, because the logic has not
-been through the flow.
+The drawn divider's row ``div2_fmax`` is signed off by ``signoff/cml_div2.toml`` and joins the table
+when the generator is given that configuration's run as well. The CI run's report of it gives only the
+least and greatest ``div2_fmax`` (9.56 GHz at slow and 14.44 GHz), so the row's figures are given in
+section 8, with the typical figure of 12.38 GHz taken from "PATIQ divider layout, cml_div2", section 6,
+from the same bench on the same layout.
 
 7 Further figures
 =================
@@ -1401,8 +1438,8 @@ cml_div2", and the layout is plotted below, drawn by ``layout/plot.py`` from the
 =================
 
 signoff gives SIGNOFF OPEN while items stand in ``signoff/pending``, which holds each with its full
-reason and its attempts. Section 6.4 gives the rows that wait for the logic's flow. The missed rows are
-given in the following table with the best figure of the committed design.
+reason and its attempts. The missed rows are given in the following table with the best figure of
+the committed design.
 
 .. list-table::
    :header-rows: 1

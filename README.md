@@ -76,7 +76,9 @@ read the cells' netlists from `build/netlist`, the divider's layout from `build/
 routed layout from `build/flow`. `make help` lists every target. `make fits` runs the model bench at the three corners
 and writes `model/fits/CORNER.json`. `make plots RUN=FOLDER RUN_NAME="CI run of commit ..."` draws the
 phase noise by source at typical from the model and vco_pn benches of a finished `signoff run` in FOLDER,
-and stops unless the plotted spectra integrate to the jitter that the run printed. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
+and stops unless the plotted spectra integrate to the jitter that the run printed. `make datasheet
+RUN=FOLDER RUN_NAME="CI run of commit ..."` writes the row tables of the datasheet, section 6, from the
+same run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
 every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off, and while items stand
 in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
