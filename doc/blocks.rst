@@ -893,8 +893,8 @@ crossing's devices, passives and temperature. ``--samples 0`` leaves out the com
 so ``comp`` shows its offsets and decision time without mismatch and no comparator row is judged there.
 ``BENCHES="cp pfd"`` reruns some benches and keeps the last runs of the others. The oscillator's bench
 is ``technique`` (about 3 CPU minutes a crossing), because the bench ``vco`` runs the whole tuning
-search and is given 20 minutes a corner. The whole sweep took 128 CPU minutes, of which ``phase_wide``
-took 50, ``cp`` 26, ``pfd`` 21, ``technique`` 12 and ``enable_kick`` 11. Note that ``technique`` runs two
+search and is given 20 minutes a corner. The whole sweep took 125.6 CPU minutes, of which ``phase_wide``
+took 44, ``cp`` 26, ``pfd`` 21, ``technique`` 13 and ``enable_kick`` 12. Note that ``technique`` runs two
 simulations at once.
 
 7.1 Results
@@ -905,11 +905,9 @@ The following table is written by ``python3 -m patiq_bench.crossings table`` fro
 gives the date of the run, the last commit of ``xschem/`` at that time (marked + when the schematics had
 uncommitted changes) and the CPU time.
 
-The whole sweep was run again on the design with the quiet enable, the wide-pulse detector and the
-re-centred pump trim (schematic commit fa42106). ``cp``, ``pfd`` and ``enable_kick`` were then run once
-more after their benches gained the detector on the PFD's outputs and the dn gate's pull-down went to
-0.75 µm (schematic commit 1d44624). ``phase_wide`` was not, since that change reaches its deck only
-through the pump's dn gate.
+The table holds one sweep of every bench at every crossing on the design of commit f5cf1ed, whose last
+schematic change is commit d1e7db7 (the divider's final sizes), run on 24 December 2026 with three or four
+benches at a time on a machine shared with other runs. It took 125.6 CPU minutes.
 
 .. crossings table begin
 
@@ -929,302 +927,322 @@ through the pump's dn gate.
      - slow_cold
      - bandgap_low_supply (vdd=1.08) 0.5986 V; bandgap_start 1.003 us
      - rows met
-     - 2026-12-23 04:33, fa42106, 3 s
+     - 2026-12-24 02:41, d1e7db7, 5 s
    * - ``bandgap``
      - fast_hot
      - bandgap_low_supply (vdd=1.08) 0.6042 V; bandgap_start 1.006 us
      - rows met
-     - 2026-12-23 04:33, fa42106, 3 s
+     - 2026-12-24 02:41, d1e7db7, 5 s
    * - ``bandgap``
      - fast_wcs
      - bandgap_low_supply (vdd=1.08) 0.6048 V; bandgap_start 1.003 us
      - rows met
-     - 2026-12-23 04:33, fa42106, 3 s
+     - 2026-12-24 02:42, d1e7db7, 5 s
    * - ``bandgap``
      - slow_bcs
      - bandgap_low_supply (vdd=1.08) 0.6003 V; bandgap_start 1.005 us
      - rows met
-     - 2026-12-23 04:33, fa42106, 3 s
+     - 2026-12-24 02:42, d1e7db7, 4 s
    * - ``bias``
      - slow_cold
      - vmid_centre (vdd=1.26) -2.216 mV; window_symmetry (vdd=1.14) 8.601e-05 mV
      - rows met
-     - 2026-12-23 04:33, fa42106, 10 s
+     - 2026-12-24 02:42, d1e7db7, 15 s
    * - ``bias``
      - fast_hot
      - vmid_centre (vdd=1.26) 8.269 mV (missed); window_symmetry (vdd=1.26) 8.87e-05 mV
      - fails: missed vmid_centre
-     - 2026-12-23 04:34, fa42106, 9 s
+     - 2026-12-24 02:42, d1e7db7, 12 s
    * - ``bias``
      - fast_wcs
      - vmid_centre (vdd=1.14) 1.4 mV; window_symmetry (vdd=1.14) 8.663e-05 mV
      - rows met
-     - 2026-12-23 04:34, fa42106, 13 s
+     - 2026-12-24 02:42, d1e7db7, 14 s
    * - ``bias``
      - slow_bcs
      - vmid_centre (vdd=1.26) 2.672 mV; window_symmetry (vdd=1.26) 8.701e-05 mV
      - rows met
-     - 2026-12-23 04:34, fa42106, 8 s
+     - 2026-12-24 02:42, d1e7db7, 12 s
    * - ``lf``
      - slow_cold
      - filter_r 8.922 kOhm; filter_c1 29.73 pF; filter_c2 0.4129 pF
      - rows met
-     - 2026-12-23 04:34, fa42106, 1 s
+     - 2026-12-24 02:43, d1e7db7, 1 s
    * - ``lf``
      - fast_hot
      - filter_r 7.523 kOhm; filter_c1 24.35 pF; filter_c2 0.3399 pF
      - rows met
-     - 2026-12-23 04:34, fa42106, 1 s
+     - 2026-12-24 02:43, d1e7db7, 1 s
    * - ``lf``
      - fast_wcs
      - filter_r 8.922 kOhm; filter_c1 29.73 pF; filter_c2 0.4129 pF
      - rows met
-     - 2026-12-23 04:34, fa42106, 1 s
+     - 2026-12-24 02:43, d1e7db7, 1 s
    * - ``lf``
      - slow_bcs
      - filter_r 7.523 kOhm; filter_c1 24.35 pF; filter_c2 0.3399 pF
      - rows met
-     - 2026-12-23 04:34, fa42106, 1 s
+     - 2026-12-24 02:43, d1e7db7, 1 s
    * - ``vco_node``
      - slow_cold
      - varactor_pole 355.6 MHz; tail_filter 33.11 kHz; tail_bypass_settle 0.2811 us; varactor_bias_settle 0.9442 us
      - rows met
-     - 2026-12-23 04:34, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 4 s
    * - ``vco_node``
      - fast_hot
      - varactor_pole 495.6 MHz; tail_filter 43.54 kHz; tail_bypass_settle 0.1847 us; varactor_bias_settle 0.5931 us
      - rows met
-     - 2026-12-23 04:34, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 3 s
    * - ``vco_node``
      - fast_wcs
      - varactor_pole 347.2 MHz; tail_filter 32.53 kHz; tail_bypass_settle 0.1645 us; varactor_bias_settle 0.711 us
      - rows met
-     - 2026-12-23 04:34, fa42106, 4 s
+     - 2026-12-24 02:32, d1e7db7, 4 s
    * - ``vco_node``
      - slow_bcs
      - varactor_pole 516.3 MHz; tail_filter 44.32 kHz; tail_bypass_settle 0.3228 us; varactor_bias_settle 0.7906 us
      - rows met
-     - 2026-12-23 04:34, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 4 s
    * - ``tspc``
      - slow_cold
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1807 mW
      - rows met
-     - 2026-12-23 04:34, fa42106, 22 s
+     - 2026-12-24 02:43, d1e7db7, 25 s
    * - ``tspc``
      - fast_hot
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1516 mW
      - rows met
-     - 2026-12-23 04:35, fa42106, 21 s
+     - 2026-12-24 02:43, d1e7db7, 24 s
    * - ``tspc``
      - fast_wcs
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1876 mW
      - rows met
-     - 2026-12-23 04:35, fa42106, 21 s
+     - 2026-12-24 02:43, d1e7db7, 27 s
    * - ``tspc``
      - slow_bcs
      - tspc_toggle 2 (at least 1.99, at most 2.01); tspc_toggle_low 2 (at least 1.99, at most 2.01); tspc_toggle_high 2 (at least 1.99, at most 2.01); tspc_power 0.1432 mW
      - rows met
-     - 2026-12-23 04:35, fa42106, 20 s
+     - 2026-12-24 02:44, d1e7db7, 25 s
    * - ``div2``
      - slow_cold
-     - ratio_7g0 2; ratio_8g0 2; ratio_8g8 2; fb_mhz 249.9; div_ma 2.872; swing_v 0.5187
+     - ratio_7g0 2; ratio_8g0 2; ratio_8g8 2; fb_mhz 249.7; div_ma 3.522; swing_v 0.4895
      - figures only
-     - 2026-12-23 04:36, fa42106, 17 s
+     - 2026-12-24 02:32, d1e7db7, 21 s
    * - ``div2``
      - fast_hot
-     - ratio_7g0 1.999; ratio_8g0 1.999; ratio_8g8 1.999; fb_mhz 250; div_ma 3.085; swing_v 0.3397
+     - ratio_7g0 1.992; ratio_8g0 1.998; ratio_8g8 1.998; fb_mhz 250; div_ma 3.686; swing_v 0.23
      - figures only
-     - 2026-12-23 04:36, fa42106, 18 s
+     - 2026-12-24 02:32, d1e7db7, 19 s
    * - ``div2``
      - fast_wcs
-     - ratio_7g0 2; ratio_8g0 2; ratio_8g8 1.999; fb_mhz 250; div_ma 3.443; swing_v 0.5833
+     - ratio_7g0 2; ratio_8g0 2; ratio_8g8 1.999; fb_mhz 250; div_ma 4.228; swing_v 0.5654
      - figures only
-     - 2026-12-23 04:36, fa42106, 16 s
+     - 2026-12-24 02:33, d1e7db7, 20 s
    * - ``div2``
      - slow_bcs
      - none
      - fails: the measure fb1, fb2 found nothing, and other figures rest on it; no figure printed
-     - 2026-12-23 04:37, fa42106, 16 s
+     - 2026-12-24 02:33, d1e7db7, 19 s
    * - ``buffer``
      - slow_cold
-     - duty_i_pct 52.66; duty_q_pct 53.32; swing_v 1.336; delay_ps 147.9
+     - duty_i_pct 51.28; duty_q_pct 52.42; swing_v 1.322; delay_ps 150.1
      - figures only
-     - 2026-12-23 04:37, fa42106, 7 s
+     - 2026-12-24 02:33, d1e7db7, 11 s
    * - ``buffer``
      - fast_hot
-     - duty_i_pct 51.62; duty_q_pct 51.58; swing_v 1.188; delay_ps 120.7
+     - duty_i_pct 49.16; duty_q_pct 49.14; swing_v 1.155; delay_ps 131.2
      - figures only
-     - 2026-12-23 04:37, fa42106, 8 s
+     - 2026-12-24 02:34, d1e7db7, 8 s
    * - ``buffer``
      - fast_wcs
-     - duty_i_pct 51.24; duty_q_pct 49.65; swing_v 1.34; delay_ps 103.1
+     - duty_i_pct 50.91; duty_q_pct 49.11; swing_v 1.342; delay_ps 102.4
      - figures only
-     - 2026-12-23 04:37, fa42106, 8 s
+     - 2026-12-24 02:34, d1e7db7, 9 s
    * - ``buffer``
      - slow_bcs
      - none
-     - fails: the measure ri1, fi1, ri2, rq1, fq1 and 3 more found nothing, and other figures rest on it; no figure printed
-     - 2026-12-23 04:37, fa42106, 7 s
+     - fails: the measure ri1, fi1, ri2, rq1, fq1 and 4 more found nothing, and other figures rest on it; no figure printed
+     - 2026-12-24 02:34, d1e7db7, 8 s
    * - ``comp_kick``
      - slow_cold
      - comp_kick_charge 0.1794 fC; comp_kick_area 0.8025 mV ns
      - rows met
-     - 2026-12-23 04:37, fa42106, 23 s
+     - 2026-12-24 02:43, d1e7db7, 25 s
    * - ``comp_kick``
      - fast_hot
      - comp_kick_charge 0.3011 fC; comp_kick_area 1.658 mV ns
      - rows met
-     - 2026-12-23 04:38, fa42106, 23 s
+     - 2026-12-24 02:44, d1e7db7, 26 s
    * - ``comp_kick``
      - fast_wcs
      - comp_kick_charge 0.2161 fC; comp_kick_area 0.9933 mV ns
      - rows met
-     - 2026-12-23 04:38, fa42106, 23 s
+     - 2026-12-24 02:44, d1e7db7, 24 s
    * - ``comp_kick``
      - slow_bcs
      - comp_kick_charge 0.2452 fC; comp_kick_area 1.327 mV ns
      - rows met
-     - 2026-12-23 04:38, fa42106, 26 s
+     - 2026-12-24 02:45, d1e7db7, 28 s
    * - ``comp``
      - slow_cold
      - offset_lo_mv 0.001365; offset_mid_mv 0.00988; offset_hi_mv -0.004945; decision_ns 7.705
      - figures only
-     - 2026-12-23 04:39, fa42106, 49 s
+     - 2026-12-24 02:45, d1e7db7, 54 s
    * - ``comp``
      - fast_hot
      - offset_lo_mv -8.75e-05; offset_mid_mv -0.000985; offset_hi_mv -0.003955; decision_ns 5.678
      - figures only
-     - 2026-12-23 04:40, fa42106, 38 s
+     - 2026-12-24 02:46, d1e7db7, 42 s
    * - ``comp``
      - fast_wcs
      - offset_lo_mv 0.3209; offset_mid_mv 0.3158; offset_hi_mv 0.005815; decision_ns 5.788
      - figures only
-     - 2026-12-23 04:40, fa42106, 38 s
+     - 2026-12-24 02:47, d1e7db7, 45 s
    * - ``comp``
      - slow_bcs
      - offset_lo_mv -0.001535; offset_mid_mv -0.0064; offset_hi_mv -0.706; decision_ns 7.866
      - figures only
-     - 2026-12-23 04:41, fa42106, 38 s
+     - 2026-12-24 02:47, d1e7db7, 36 s
+   * - ``bank``
+     - slow_cold
+     - band_step 1.056 mean steps
+     - rows met
+     - 2026-12-24 02:34, d1e7db7, 3 s
+   * - ``bank``
+     - fast_hot
+     - band_step 1.081 mean steps
+     - rows met
+     - 2026-12-24 02:34, d1e7db7, 4 s
+   * - ``bank``
+     - fast_wcs
+     - band_step 1.055 mean steps
+     - rows met
+     - 2026-12-24 02:34, d1e7db7, 4 s
+   * - ``bank``
+     - slow_bcs
+     - band_step 1.083 mean steps
+     - rows met
+     - 2026-12-24 02:34, d1e7db7, 4 s
    * - ``vco_peak``
      - slow_cold
      - peak_load 0.03275 %
      - rows met
-     - 2026-12-23 04:42, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 4 s
    * - ``vco_peak``
      - fast_hot
      - peak_load 0.06671 %
      - rows met
-     - 2026-12-23 04:42, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 2 s
    * - ``vco_peak``
      - fast_wcs
      - peak_load 0.05037 %
      - rows met
-     - 2026-12-23 04:42, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 3 s
    * - ``vco_peak``
      - slow_bcs
      - peak_load 0.05392 %
      - rows met
-     - 2026-12-23 04:42, fa42106, 3 s
+     - 2026-12-24 02:32, d1e7db7, 2 s
    * - ``cp``
      - slow_cold
      - preset_vmid 3.676 mV; pump_match 0.01932 %; pump_current 241.6 uA; pump_phase_charge 8.877 ps (missed); pump_replica_margin 88.85 deg
      - fails: missed pump_phase_charge
-     - 2026-12-23 05:01, 1d44624, 5.9 min
+     - 2026-12-24 02:02, d1e7db7, 6.3 min
    * - ``cp``
      - fast_hot
      - preset_vmid 1.187 mV; pump_match 0.1835 %; pump_current 258.6 uA; pump_phase_charge 21.1 ps (missed); pump_replica_margin 87.82 deg
      - fails: missed pump_phase_charge
-     - 2026-12-23 05:07, 1d44624, 6.2 min
+     - 2026-12-24 02:09, d1e7db7, 5.9 min
    * - ``cp``
      - fast_wcs
      - preset_vmid 4.066 mV; pump_match 0.02892 %; pump_current 264 uA; pump_phase_charge 5.855 ps (missed); pump_replica_margin 93.67 deg
      - fails: missed pump_phase_charge
-     - 2026-12-23 05:14, 1d44624, 6.2 min
+     - 2026-12-24 02:14, d1e7db7, 6.6 min
    * - ``cp``
      - slow_bcs
      - preset_vmid 4.094 mV; pump_match 0.249 %; pump_current 221.4 uA (missed); pump_phase_charge 19.17 ps (missed); pump_replica_margin 83.3 deg
      - fails: missed pump_current, pump_phase_charge
-     - 2026-12-23 05:21, 1d44624, 7.3 min
+     - 2026-12-24 02:22, d1e7db7, 7.1 min
    * - ``enable_kick``
      - slow_cold
      - pump_enable_kick 1.393 mV
      - rows met
-     - 2026-12-23 05:01, 1d44624, 2.5 min
+     - 2026-12-24 02:30, d1e7db7, 3.0 min
    * - ``enable_kick``
      - fast_hot
      - pump_enable_kick 1.691 mV
      - rows met
-     - 2026-12-23 05:03, 1d44624, 2.4 min
+     - 2026-12-24 02:33, d1e7db7, 2.8 min
    * - ``enable_kick``
      - fast_wcs
      - pump_enable_kick 1.183 mV
      - rows met
-     - 2026-12-23 05:06, 1d44624, 2.7 min
+     - 2026-12-24 02:36, d1e7db7, 2.8 min
    * - ``enable_kick``
      - slow_bcs
      - pump_enable_kick 1.411 mV
      - rows met
-     - 2026-12-23 05:09, 1d44624, 3.0 min
+     - 2026-12-24 02:39, d1e7db7, 2.9 min
    * - ``technique``
      - slow_cold
      - tail_reach 1901 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-24 01:42, d1e7db7, 3.2 min
+     - 2026-12-24 02:25, d1e7db7, 3.3 min
    * - ``technique``
      - fast_hot
      - tail_reach 1696 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-24 01:46, d1e7db7, 3.2 min
+     - 2026-12-24 02:27, d1e7db7, 3.0 min
    * - ``technique``
      - fast_wcs
      - tail_reach 1844 mV; tail_reserve 22 codes
      - rows met
-     - 2026-12-24 01:48, d1e7db7, 3.1 min
+     - 2026-12-24 02:28, d1e7db7, 3.4 min
    * - ``technique``
      - slow_bcs
      - tail_reach 1663 mV; tail_reserve 20 codes
      - rows met
-     - 2026-12-24 01:50, d1e7db7, 2.9 min
+     - 2026-12-24 02:30, d1e7db7, 3.4 min
    * - ``pfd``
      - slow_cold
      - pfd_reset 173.4 ps (missed); pfd_zero -2.794 ps
      - fails: missed pfd_reset
-     - 2026-12-23 05:01, 1d44624, 5.1 min
+     - 2026-12-24 02:02, d1e7db7, 5.1 min
    * - ``pfd``
      - fast_hot
      - pfd_reset 134.4 ps; pfd_zero 0.8062 ps
      - rows met
-     - 2026-12-23 05:06, 1d44624, 5.4 min
+     - 2026-12-24 02:07, d1e7db7, 4.9 min
    * - ``pfd``
      - fast_wcs
      - pfd_reset 115.1 ps; pfd_zero -0.08693 ps
      - rows met
-     - 2026-12-23 05:12, 1d44624, 5.2 min
+     - 2026-12-24 02:12, d1e7db7, 5.0 min
    * - ``pfd``
      - slow_bcs
      - pfd_reset 225.3 ps (missed); pfd_zero 1.418 ps
      - fails: missed pfd_reset
-     - 2026-12-23 05:18, 1d44624, 5.5 min
+     - 2026-12-24 02:17, d1e7db7, 5.9 min
    * - ``phase_wide``
      - slow_cold
      - phase_wide_fire 837.9 ps; phase_wide_silent 482.4 ps; phase_wide_hold 35.28 ns
      - rows met
-     - 2026-12-23 03:49, fa42106, 13.6 min
+     - 2026-12-24 02:02, d1e7db7, 10.2 min
    * - ``phase_wide``
      - fast_hot
      - phase_wide_fire 527 ps; phase_wide_silent 207.1 ps; phase_wide_hold 23.86 ns
      - rows met
-     - 2026-12-23 04:03, fa42106, 12.9 min
+     - 2026-12-24 02:12, d1e7db7, 10.8 min
    * - ``phase_wide``
      - fast_wcs
      - phase_wide_fire 696.4 ps; phase_wide_silent 429 ps; phase_wide_hold 33.87 ns
      - rows met
-     - 2026-12-23 04:15, fa42106, 12.0 min
+     - 2026-12-24 02:25, d1e7db7, 10.9 min
    * - ``phase_wide``
      - slow_bcs
      - phase_wide_fire 651.2 ps; phase_wide_silent 198.9 ps; phase_wide_hold 24.93 ns
      - rows met
-     - 2026-12-23 04:27, fa42106, 11.1 min
+     - 2026-12-24 02:36, d1e7db7, 12.1 min
 
 .. crossings table end
 
