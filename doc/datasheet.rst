@@ -440,7 +440,7 @@ commit b786f53 by the same generators they are identical to the byte.
 .. rows run begin
 
 The tables of sections 6.1 to 6.3 are written by ``python3 -m patiq_bench.datasheet`` from the CI run of
-commit b786f53.
+commit 5089b7a.
 
 .. rows run end
 
@@ -452,7 +452,7 @@ and the testbench that made it.
 
 .. spec rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit b786f53.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 5089b7a.
    Do not edit it by hand.
 
 .. list-table::
@@ -561,18 +561,18 @@ and the testbench that made it.
    * - cold_start
      - Cold start to lock, with band search and amplitude trim
      - ≤ 40
-     - 31.14
-     - 31.68
-     - 31.81
+     - 31.76
+     - 32.08
+     - 31.89
      - µs
      - ``model``
      - model with the logic's RTL, divider extracted
    * - power
      - Power in lock at typical, outputs loaded with 50 fF, with the logic's power from its netlist
      - ≤ 36
-     - 16.07
-     - (15.07)
-     - (18.35)
+     - 18.00
+     - (16.59)
+     - (20.75)
      - mW
      - ``loop``
      - schematic, divider extracted
@@ -627,7 +627,7 @@ and the testbench that made it.
    * - logic_route
      - Routing and antenna violations after the stock flow
      - 0
-     - not measured
+     - 0
      - –
      - –
      -
@@ -636,7 +636,7 @@ and the testbench that made it.
    * - logic_slack
      - Worst setup or hold slack at the flow's slow and fast corners, 5 % derate
      - ≥ 0
-     - not measured
+     - 0.102
      - –
      - –
      - ns
@@ -667,7 +667,7 @@ following table.
 
 .. stretch rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit b786f53.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 5089b7a.
    Do not edit it by hand.
 
 .. list-table::
@@ -716,7 +716,7 @@ the mean less and plus three sigma of 12 mismatch samples.
 
 .. own rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit b786f53.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 5089b7a.
    Do not edit it by hand.
 
 .. list-table::
@@ -760,9 +760,9 @@ the mean less and plus three sigma of 12 mismatch samples.
      - Capacitance step between adjacent band codes farthest from the mean step, as a share of it, 8 GHz
        at vmid
      - 0.7 to 1.3
-     - not measured
-     - not measured
-     - not measured
+     - 1.07
+     - 1.06
+     - 1.08
      - mean steps
      - ``bank``, schematic
    * - varactor_pole
@@ -1038,6 +1038,14 @@ the mean less and plus three sigma of 12 mismatch samples.
      - 6.325
      - MHz
      - ``gain``, model on schematic blocks, divider extracted
+   * - div2_fmax
+     - Highest input frequency the drawn divider halves, at the least tank swing
+     - ≥ 8.8
+     - 12.38
+     - 9.56
+     - 14.44
+     - GHz
+     - ``div2_fmax``, extracted
 
 .. own rows table end
 
