@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. datasheet.rst: PATIQ datasheet, figures of the CI run of b786f53
+.. datasheet.rst: PATIQ datasheet, figures of the CI run of 5089b7a
 .. ---------------------------------------------------------------------------
 
 =====================================================
@@ -37,10 +37,10 @@ reference spur" (``doc/noise.rst``).
 
 The closed loop on transistors locks at every corner with the extracted divider, and the phase-domain
 model follows its response to a phase step there within 5 %. Every row of the specification that has a
-bench is met except the quadrature error. The CI run of section 6 predates the bench of the logic's
-place-and-route flow, so its rows ``logic_route`` and ``logic_slack`` are not measured there. The stretch
-row on tail upconversion is missed at fast, and the PFD's reset pulse and the pump's charge in phase,
-both rows of the project's own, are missed as well.
+bench is met except the quadrature error. The logic is placed and routed by the kit's stock OpenROAD
+flow, and in the CI run of commit 5089b7a its layout meets the rows ``logic_route`` and
+``logic_slack``. The stretch row on tail upconversion is missed at fast, and the PFD's reset pulse and
+the pump's charge in phase, both rows of the project's own, are missed as well.
 Section 9 lists every missed row and open item.
 
 2 Block diagram
@@ -405,7 +405,8 @@ table.
      - 33.14
 
 The time from cold start to the lock flag, with the logic's RTL in Icarus around the plant fitted at
-each corner, is the row ``cold_start`` of section 6.1 (31.14 to 31.81 µs against 40 µs). The lock test
+each corner, is the row ``cold_start`` of section 6.1 (31.76 to 32.08 µs against 40 µs, bench
+``model``, CI run of commit 5089b7a). The lock test
 passes when the difference counter stays within ±1 for 128 clk cycles with phase_wide low, and the
 outputs are valid while lock is high.
 
@@ -413,9 +414,8 @@ outputs are valid while lock is high.
 =========
 
 Every figure of this section comes from the ``signoff run`` of one clean-clone CI run, ``.ci/run`` on
-commit b786f53 with an empty HOME, unless a row says otherwise. That commit changed only the layout
-fault's build against commit f958552, and the figures of the two CI runs are identical. The source of
-each figure is given as follows:
+commit 5089b7a with an empty HOME, unless a row says otherwise. The source of each figure is given as
+follows:
 
 - "schematic": transistor-level netlists with estimated wire loads and junction areas from the device
   geometry.
@@ -434,8 +434,10 @@ each figure is given as follows:
 A dash marks a corner at which the row does not apply or the figure was not run, and "not measured" a
 corner that the row judges and the run has no figure for. Corners outside a row's own are printed by
 the same testbench run and are not judged. The committed plots of the lock transient, the tuning curves
-and the loop model were drawn from the run of commit f958552, and redrawn from the folders of the run of
-commit b786f53 by the same generators they are identical to the byte.
+and the loop model were drawn from the run of commit f958552, and the same generators redraw them
+identically to the byte from the folders of the run of commit b786f53. The benches ``loop``, ``vco`` and
+``model`` of the run of commit 5089b7a print the same figures as that run, except the CPU times, the
+power with the logic's share and the cold start.
 
 .. rows run begin
 
@@ -651,13 +653,13 @@ samples lie above 3°. The logic bench runs its cases on the test fits typed fro
 figures (``tests/cases/``), not on the fits of this run.
 
 The rows ``logic_route`` and ``logic_slack`` are judged by the bench ``flow`` on the final layout of the
-kit's stock OpenROAD flow. The run of commit b786f53 predates that bench, so signoff reports both rows
-as missed and pending there. A ``signoff sim`` run of the bench on the layout of commit cc21d91 found no
-violation and a least slack of 0.102 ns, the fast corner's hold ("patiq_ctrl, start-up and lock logic",
-section 6). The power figure holds every transistor supply of the core over the hold window of the
-closed-loop run (schematic, divider extracted), with the four outputs loaded and the divider's 1.2 times
-larger latch current in it. The bench ``loop`` adds the logic's power from its routed netlist only from
-commit 511249b on, so the figures of the run of commit b786f53 hold the core alone.
+kit's stock OpenROAD flow, which CI builds beside the unit tests (274 s in this run). The layout has no
+routing or antenna violation, and its least slack is the fast corner's hold of 0.102 ns ("patiq_ctrl,
+start-up and lock logic", section 6). The power figure holds every transistor supply of the core over
+the hold window of the closed-loop run (schematic, divider extracted), with the four outputs loaded and
+the divider's 1.2 times larger latch current in it, plus the logic's power from its routed netlist at
+62.5 MHz. At typical the core draws 16.07 mW and the logic 1.92 mW. At slow and fast the bench takes the
+logic's power at the flow's slow and fast corners (1.53 and 2.40 mW).
 
 6.2 Stretch rows
 ----------------
@@ -1050,14 +1052,12 @@ the mean less and plus three sigma of 12 mismatch samples.
 .. own rows table end
 
 The comparator's offsets at the worst common mode (vdd − 0.40 V) are 0.99 ± 6.3, 0.85 ± 6.4 and
-0.92 ± 5.8 mV as mean ± 3σ at typical, slow and fast. The row ``band_step`` was added after commit
-b786f53, so that run has no figure for it.
+0.92 ± 5.8 mV as mean ± 3σ at typical, slow and fast. The row ``band_step`` has a bench of its own,
+``bank``, which also carries the bank fault (section 7.4).
 
-The drawn divider's row ``div2_fmax`` is signed off by ``signoff/cml_div2.toml`` and joins the table
-when the generator is given that configuration's run as well. The CI run's report of it gives only the
-least and greatest ``div2_fmax`` (9.56 GHz at slow and 14.44 GHz), so the row's figures are given in
-section 8, with the typical figure of 12.38 GHz taken from "PATIQ divider layout, cml_div2", section 6,
-from the same bench on the same layout.
+The drawn divider's row ``div2_fmax`` is signed off by ``signoff/cml_div2.toml``. Its figures come from
+that configuration's run in the same CI run, which the generator reads beside the run of
+``signoff/patiq.toml``.
 
 7 Further figures
 =================
@@ -1073,7 +1073,7 @@ at the model's settling. The step response is the edge-by-edge difference of the
 run at 2.5 ps steps, start with pump_en low and release it at 1 ns. The reference enters through 100 Ω
 with 30 ps edges, and each output carries a 50 fF cap_cmim. The transients are noiseless, so their
 phase error is a settling figure, not random jitter. The bench's further figures are given in the
-following table (schematic, divider extracted, unless the row says model).
+following table (CI run of commit 5089b7a, schematic, divider extracted, unless the row says model).
 
 .. list-table::
    :header-rows: 1
@@ -1115,9 +1115,9 @@ following table (schematic, divider extracted, unless the row says model).
      - 159,531, 127,247
      -
    * - CPU time of the lock and in-phase runs together
-     - 50.3
-     - 56.8
-     - 48.5
+     - 43.7
+     - 51.6
+     - 42.7
      - min
    * - Lock point: band, pump code
      - 5, 3
@@ -1162,13 +1162,15 @@ following table (schematic, divider extracted, unless the row says model).
 
 The loop deck holds 399 MOSFET instances, 386 of them in the schematics and 13 in the extracted divider,
 whose 69 fingers are grouped per device with ``m`` (its 14 dummies carry no current and are left out).
-The CPU times above are those of the CI run of commit b786f53 (8 cores, every testbench of the run
-sharing them). The CI run of commit f958552 took 46.9, 54.0 and 45.6 CPU minutes for the same decks,
-against 58.1, 66.8 and 56.7 minutes with every finger a device of its own (CI run of commit 79df81f).
+The CPU times above are those of the CI run of commit 5089b7a (8 cores, shared by every testbench of
+the run and, in its first 10 minutes, by two other ngspice processes). The same decks took 50.3, 56.8
+and 48.5 CPU minutes in the CI run of commit b786f53 and 46.9, 54.0 and 45.6 minutes in that of commit
+f958552, against 58.1, 66.8 and 56.7 minutes with every finger a device of its own (CI run of commit
+79df81f). The simulated times and time steps of the runs of commits b786f53 and 5089b7a are the same.
 
 The lock transient at typical is plotted below (bench ``loop``, typical, schematic, divider extracted,
-CI run of commit b786f53). ``make loop`` draws it with ``python -m patiq_bench.plots lock`` from the
-bench's folder.
+CI run of commit b786f53, whose lock figures the run of commit 5089b7a repeats). ``make loop`` draws it
+with ``python -m patiq_bench.plots lock`` from the bench's folder.
 
 .. image:: plots/lock_typical.png
 
@@ -1186,7 +1188,8 @@ The plots ``doc/plots/model_slow.png`` and ``doc/plots/model_fast.png`` show the
 The jitter is the square root of the integral of S_φ(f) = 2·L(f) from 10 kHz to 100 MHz at the 4 GHz
 output, at the lock point where it is largest. Every term is an estimate from simulated sensitivities
 and device noise, or a stated floor of −150 dBc/Hz, and none comes from a transient. The terms printed
-by the bench ``model`` at each corner are given in the following table (estimate, model).
+by the bench ``model`` at each corner are given in the following table (estimate, model, CI run of
+commit 5089b7a, the same terms as in the run of commit b786f53).
 
 .. list-table::
    :header-rows: 1
@@ -1246,7 +1249,8 @@ from the committed model code, the bench ``model``'s fit, log and pump noise, an
 spectrum, so the plot takes that of the bench ``vco_pn``, which runs the same function at band 5 and
 vctrl 0.5669 V against the model's 0.5672 V. Before it draws, the generator integrates each plotted
 spectrum from 10 kHz to 100 MHz and stops unless every term and the total agree with the run's printed
-figures, and for this run they agree to the last printed digit (0.3724 ps in total).
+figures, and for this run they agree to the last printed digit (0.3724 ps in total, as printed by
+the run of commit 5089b7a as well).
 
 .. image:: plots/noise_typical.png
 
@@ -1258,8 +1262,8 @@ which reaches vctrl while up and dn are both on (7.3 % of the cycle at typical w
 -----------------------------------
 
 The amplitude budget's choice at each corner and the oscillator's phase noise are given in the
-following table (benches ``technique`` and ``vco_pn``, schematic, divider extracted, phase noise an
-estimate).
+following table (benches ``technique`` and ``vco_pn``, CI run of commit 5089b7a, schematic, divider
+extracted, phase noise an estimate).
 
 .. list-table::
    :header-rows: 1
@@ -1311,6 +1315,11 @@ estimate).
      - 7.570 to 8.810
      - GHz
 
+At fast the pair's gate conductance at the chosen code 5 is 37 ppm of the rest of the tank's, inside the
+budget's resolution of 3e-4, so the budget takes Q_T as infinite and the loaded Q as the rest's 7.84
+("Amplitude-optimal tank bias", section 1). At typical and slow the share is 306 and 1348 ppm, and Q_T is
+resolved.
+
 The tuning curves of the 16 bands at typical are plotted below (bench ``vco``, typical, schematic,
 divider extracted, CI run of commit b786f53), drawn by ``python -m patiq_bench.plots tuning`` from the
 bench's folder. The grey band is 7.68 to 8.0 GHz.
@@ -1320,16 +1329,20 @@ bench's folder. The grey band is 7.68 to 8.0 GHz.
 7.4 The CI run
 --------------
 
-The clean-clone CI run of commit b786f53 (empty HOME, 8 cores, nothing else running) ended with exit 0.
-``signoff/cml_div2.toml`` gave SIGNOFF PASS and ``signoff/patiq.toml`` SIGNOFF OPEN, with 51 of 56 rows
-passed, every missed row pending, and its three faults caught. It took 87.8 minutes of wall time (the
-``signoff run`` of the rows 72.1 minutes, its faults 14.9) and 598 CPU minutes, against the 30-minute
-aim and the 120-minute limit. Most of the CPU time goes to the three loop pairs (155.7 minutes in this
-run, 146 in the run of commit f958552), the bench ``model``, and the tail-code budget that each of seven
+The clean-clone CI run of commit 5089b7a (``.ci/run``, empty HOME, 8 cores) ended with exit 0. Two
+other ngspice processes shared the machine during its first 10 minutes. ``signoff/cml_div2.toml`` gave
+SIGNOFF PASS and ``signoff/patiq.toml`` SIGNOFF OPEN, with 54 of 57 rows passed, the three missed rows
+(quadrature, pfd_reset and pump_phase_charge) pending, and its three faults caught. The run took
+78.7 minutes of wall time (the ``signoff run`` of the rows 61.9 minutes, its faults 11.8) and 536 CPU
+minutes, against the 30-minute aim and the 120-minute limit. The CI run of commit b786f53 took 87.8
+minutes and 598 CPU minutes (rows 72.1 minutes, faults 14.9). The logic's flow runs beside the unit
+tests and took 274 s. Most of the CPU time goes to the three loop pairs (137.9 minutes in this run,
+155.7 in that of commit b786f53), the bench ``model``, and the tail-code budget that each of seven
 testbenches runs again at every corner (5.4 CPU minutes in one ``signoff sim`` run of the bench
 ``technique`` at typical), because testbenches share no results.
 
-The faults of the run and what caught them are given in the following table.
+The faults of the run and what caught them are given in the following table. The layout fault belongs
+to ``signoff/cml_div2.toml``, the other three to ``signoff/patiq.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1343,20 +1356,20 @@ The faults of the run and what caught them are given in the following table.
      - every output lacks one rppd end (19 nets in the layout, 15 in the schematic)
    * - ``logic_lock_window`` (lock test at ±2)
      - row ``logic_bench``
-     - 1 failed check
+     - 1 failed check (lock_window, 1.72 % off never locks)
    * - ``pump_mirror_half`` (pump reference mirror at half width)
      - row ``lock_bandwidth``
      - 3.416 MHz at fast against 3.5 MHz, the other corners up to 4.743 MHz
    * - ``bank_bits_swapped`` (bank bits 1 and 2 on each other's band line)
-     - row ``band_overlap``
-     - −0.426 steps at slow, every corner below 0.25 steps (up to −0.068)
+     - row ``band_step``
+     - −3.00 mean steps at every corner (−2.997 to −2.998) against 0.7 to 1.3
 
 8 Drawn divider
 ===============
 
 ``cml_div2`` is drawn in Magic by ``layout/cml_div2.tcl`` and signed off by ``signoff/cml_div2.toml``
 (kind analog). The figures of the drawn cell are given in the following table (CI run of commit
-b786f53, extracted).
+5089b7a, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -1385,9 +1398,9 @@ The drawn divider moves the figures below against its schematic, at typical unle
 otherwise. Both columns have the divider's final sizes and the same converters. The ``div2`` and
 ``div2_fmax`` figures come from ``signoff sim`` runs of those testbenches with and without
 ``--schematic`` (commit c17cb85), the quadrature figures from ``signoff sim signoff/patiq.toml quad
---samples 20`` on the schematic and from the CI run on the extracted divider, and the lock point from the
-CI run (extracted) and a ``signoff sim --schematic`` run of ``loop``, stopped after the lock point and
-before its transistor decks, so the schematic's static error was not measured.
+--samples 20`` on the schematic and from the CI run of commit 5089b7a on the extracted divider, and the
+lock point from that CI run (extracted) and a ``signoff sim --schematic`` run of ``loop``, stopped
+after the lock point and before its transistor decks, so the schematic's static error was not measured.
 
 .. list-table::
    :header-rows: 1
@@ -1446,8 +1459,8 @@ cml_div2", and the layout is plotted below, drawn by ``layout/plot.py`` from the
 =================
 
 signoff gives SIGNOFF OPEN while items stand in ``signoff/pending``, which holds each with its full
-reason and its attempts. The missed rows are given in the following table with the best figure of
-the committed design.
+reason and its attempts. The missed rows of the specification are given in the following table with the
+best figure of the committed design (CI run of commit 5089b7a, where the row has a bench in it).
 
 .. list-table::
    :header-rows: 1
@@ -1462,20 +1475,20 @@ the committed design.
        divider alone takes 2.12 to 2.30° of the 3° and no CMOS end with its PMOS at 0.2 µm reaches the
        rails at 4 GHz at slow.
    * - pfd_reset
-     - 159, 227 and 114 ps against 80 to 150 ps
+     - 159.2, 227.3 and 114.2 ps against 80 to 150 ps
      - Gate delay spreads 1.9 times from fast to slow, and the three NAND stages of the reset loop alone
        take 72 ps at fast and 141 ps at slow, so no sizing fits both ends (third attempt).
    * - pump_phase_charge
      - 3.84, 15.25 and 4.65 ps against 3 ps
      - At the top of the window at slow the dn switch has little gate drive left, and the dn drive is
        trimmed for the balance at 0.575 V that the row ``pfd_zero`` judges (third attempt).
-   * - tail_upconversion (stretch)
-     - 4.68 dB at fast against 6 dB
-     - At fast the oscillator bench's tail term (−116.8 dBc/Hz) lies 5.0 dB above the amplitude
-       budget's, which counts only the varactors' AM-to-PM conversion at mid band.
 
-The open items of ``signoff/pending`` that are not rows, and the cases of the corner crossings that miss
-a row, are given in the following table.
+The stretch row ``tail_upconversion`` is missed at fast (4.68 dB against 6 dB), where the oscillator
+bench's tail term (−116.8 dBc/Hz) lies 5.0 dB above the amplitude budget's, because the budget counts
+only the varactors' AM-to-PM conversion at mid band. Stretch rows gate nothing, so it is not an item of
+``signoff/pending``.
+
+The open items of ``signoff/pending`` that are not rows are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -1485,32 +1498,53 @@ a row, are given in the following table.
      - Best figure
      - Reason
    * - vctrl_window
-     - locked vctrl down to 0.30 V at slow, band 0, against the pump's 0.35 V floor
+     - locked vctrl down to 0.30 V at slow, band 0, against the pump's 0.35 V floor (analysis)
      - Half a band step, a one-count read and the drift over temperature add up to more than the
        window leaves, so the margin rests on the verify window and the window comparators' relock.
    * - buffer_slow
      - duty 18 to 46 % at slow (bench ``buffer``)
      - ``cml2cmos`` has too little gain at 4 GHz at slow, so the ``div2`` and ``buffer`` testbenches
-       fail there and have no rows.
+       fail there and have no rows. Three differential converters were tried and not kept.
    * - comp_cold_low_cm
-     - decides from about 0.38 V of common mode, against vlo of 0.36 V at 1.14 V
+     - decides from about 0.38 V of common mode at ss, −40 °C and 1.14 V, against vlo of 0.41 V (bench
+       ``comp``, own run)
      - At the slow process and −40 °C the comparator does not decide below that common mode, so the low
-       window comparator needs PMOS or complementary inputs.
+       window comparator keeps about 30 mV, while vctrl itself can reach 0.30 V. Attempt 1, a window
+       comparator with complementary NMOS and PMOS input pairs, met every comparator row at the three
+       corners and decided from 0.30 to 0.85 V at the slow process and −40 °C, also at 1.14 V (own
+       ``signoff sim`` runs of its benches). It is not in the design yet, because it also removes the
+       input branch that the loop was tuned with (comp_input_pole).
    * - pump_trim_kvco
      - 3.04 to 8.02 MHz calibrated at one end of the temperature range or with amp 6 or 10 (model, committed
        fits)
      - The pump code follows the calibrated tail code, which tracks temperature, supply and the amp
        register as much as process.
    * - comp_input_pole
-     - pole at 0.65 to 0.99 MHz (94 kΩ and 2.1 pF at typical)
+     - pole at 0.65 to 0.99 MHz (93.6 kΩ and 2.12 pF at typical, bench ``loop``)
      - The pole lies between the filter's zero and the crossover, because the same cell serves the
        amplitude comparator, whose 0.48 µs read rules out a slower filter while a faster one breaks the
-       row ``comp_kick_charge``.
+       row ``comp_kick_charge``. Attempt 1, the complementary-input window comparator of
+       comp_cold_low_cm, loads vctrl with 2.9 kΩ and 0.35 pF, but without the old branch the model on
+       the committed fits gives 3.84 to 7.32 MHz and 54.7° at typical and 54.4° at slow, against 7 MHz
+       and 55°, so the filter resistor or the pump trim must be re-centred first (an estimate, model
+       and loop benches not run).
    * - pump_gain_levels
      - 277.4 µA at the typical lock point of 0.567 V (bench ``gain``) against 276.7 µA interpolated from
        the model's levels
      - The model interpolates the pump gain between five levels of vctrl, so it misses the gain between
        them, and a denser sweep is the next step.
+
+The cases of the corner crossings that miss a row, also items of ``signoff/pending``, are given in the
+following table. Their figures come from ``make crossings``, outside CI ("PATIQ analog blocks, first
+cut", section 7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 30 50
+
+   * - Item
+     - Best figure
+     - Reason
    * - vmid_fast_hot
      - vmid 5.86 to 8.27 mV above 0.575 V at ff and 125 °C, against 5 mV
      - vmid is vbg times a resistor ratio, and the bandgap's spread over process and temperature is too
@@ -1525,10 +1559,6 @@ a row, are given in the following table.
    * - pfd_reset_crossings
      - 173.4 ps at slow_cold, 225.3 ps at slow_bcs, against 150 ps
      - The reset loop's gate delay at the slow process, as for the row ``pfd_reset``.
-   * - technique_slow_cold
-     - no figure (the bench stops)
-     - The gates' ⟨R_IN⟩ of tail code 9 is −2.87 MΩ, a loss below the measurement's resolution whose
-       sign the budget refuses, although the tank oscillates at every code from 5 to 31.
    * - buffer_slow_bcs
      - no figure (no edge at the outputs)
      - The same gain shortfall of ``cml2cmos`` as buffer_slow.
