@@ -25,11 +25,11 @@ corner and the run that made it, the drawn divider's figures and what is not met
 
 ## 1 Results
 
-The figures come from the `signoff run` of one clean-clone CI run, `.ci/run` on commit b786f53 (empty
-HOME, 8 cores, nothing else running), whose figures are identical to those of the CI run of commit
-f958552. The run ended with exit 0: `signoff/cml_div2.toml` gave SIGNOFF PASS and `signoff/patiq.toml`
-SIGNOFF OPEN, with 51 of 56 rows passed, every missed row pending, and its three faults caught. It took
-87.8 minutes of wall time and 598 CPU minutes, against the 30-minute aim. The specification's rows are
+The figures come from the `signoff run` of one clean-clone CI run, `.ci/run` on commit 5089b7a (empty
+HOME, 8 cores, shared with two other ngspice processes during its first 10 minutes). The run ended with
+exit 0. `signoff/cml_div2.toml` gave SIGNOFF PASS and `signoff/patiq.toml` SIGNOFF OPEN, with 54 of 57
+rows passed, every missed row pending, and its three faults caught. It took 78.7 minutes of wall time
+and 536 CPU minutes, against the 30-minute aim. The specification's rows are
 summarised in the following table, with the worst figure of the three corners (or of the row's own
 corner) and the source of each. "Divider extracted" means that the drawn divider is simulated from its
 layout, and phase noise and jitter are estimates from simulated sensitivities and device noise, never
@@ -46,13 +46,14 @@ own.
 | Loop bandwidth over every lockable band | 3.5 to 7 MHz | 3.564 to 6.893 MHz | model, divider extracted | met |
 | Least phase margin | ≥ 55° | 59.91° (slow) | model, divider extracted | met |
 | Quadrature error, worst of 20 mismatch samples | ≤ 3° | 10.74° (typical) | schematic, divider extracted | missed, pending |
-| Cold start to lock | ≤ 40 µs | 31.81 µs (fast) | model with the logic's RTL | met |
-| Power in lock, outputs loaded | ≤ 36 mW at typical | 16.07 mW, logic not included | schematic, divider extracted | met without the logic |
+| Cold start to lock | ≤ 40 µs | 32.08 µs (slow) | model with the logic's RTL | met |
+| Power in lock, outputs loaded, with the logic | ≤ 36 mW at typical | 18.00 mW (16.07 core, 1.92 logic) | schematic, divider extracted, logic from its routed netlist | met |
 | Tail upconversion below the total at 1 MHz | stretch: ≥ 6 dB | 4.68 dB (fast) | estimate, divider extracted | stretch missed |
 | Closed loop on transistors, worst error over the last 20 reference cycles | ≤ 10 ps | 7.57 ps (slow) | schematic, divider extracted | met |
 | Model against transistors on a 100 ps phase step | ≤ 20 % | 4.67 % (fast) | model and schematic, divider extracted | met |
 | Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | met |
-| Logic's routing violations and slack | 0, ≥ 0 ns | not measured | the flow is not built | pending |
+| Logic's routing and antenna violations after the stock flow | 0 | 0 | layout (stock flow) | met |
+| Logic's worst setup or hold slack, flow's slow and fast corners | ≥ 0 ns | 0.102 ns (hold, fast) | layout (stock flow) | met |
 
 Of the project's own rows, the PFD's reset pulse (159, 227 and 114 ps against 80 to 150 ps) and the
 pump's charge in phase (3.84, 15.25 and 4.65 ps against 3 ps) are missed and pending. The plots of the
@@ -155,8 +156,8 @@ band line are aimed at the own row `band_step` of the bench `bank`, a deck of a 
 step farthest from the mean reads −3.00 mean steps at typical, slow and fast with the fault, against 0.7
 to 1.3 (`signoff sim` on a patched copy, schematic). The pump's reference mirror at half width is aimed
 at the own row `lock_bandwidth` of the bench `gain`, the shortest bench that computes the model's
-bandwidth, and only the fast corner catches it, by 2.4 %. The pump fault's figures in the CI run of
-commit b786f53 are given in the datasheet, section 7.4.
+bandwidth, and only the fast corner catches it, by 2.4 %. The faults' figures in the CI run of commit
+5089b7a are given in the datasheet, section 7.4.
 
 ## 4 Documents
 
