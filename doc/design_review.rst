@@ -595,8 +595,9 @@ from the benches named, at typical unless stated.
        ``extracted`` key), which gives the same tone to seven digits.
      - The bench ``vco`` takes 657 CPU seconds at typical with the grouped netlist, with the same
        rows (one ``signoff sim`` run each, flat and grouped, on a machine shared with other runs).
-       The clean-clone CI run of commit b786f53 gave every row a value and took 87.8 minutes, still
-       above the 30-minute aim.
+       The clean-clone CI run of commit b786f53 gave every row a value and took 87.8 minutes, and
+       that of commit 5089b7a took 78.7 minutes (two other ngspice processes sharing the machine in
+       its first 10 minutes), still above the 30-minute aim.
 
 9 Findings of the flow work
 ===========================

@@ -341,7 +341,9 @@ lock_window case catches it. The results of one run are given in the following t
 by ``signoff sim signoff/patiq.toml flow``. The typical power is from ``logic_power_mw`` on the same
 ODB, not from a loop run. Before the comparator outputs had their own flip-flops (clean clone of
 commit 23a46ef) the least setup slack was 1.898 ns at slow, on the comparator inputs' path to the trip
-counter.
+counter. The clean-clone CI run of commit 5089b7a built the layout in 274 s (31,101 µm² of cells
+again), and its bench ``flow`` printed the same slack, violation and power figures and its bench
+``loop`` the same typical power.
 
 .. list-table::
    :header-rows: 1
