@@ -1242,15 +1242,14 @@ commit 5089b7a, the same terms as in the run of commit b786f53).
      -
 
 The phase noise at the output at typical, split by source, is plotted below. The figure is an estimate
-(model) from the CI run of commit b786f53, at the worst lock point (band 4, vctrl 0.350 V). It is drawn
-by ``python -m patiq_bench.plots noise`` (``make plots RUN=folder RUN_NAME="CI run of commit b786f53"``)
+(model) from the CI run of commit 5089b7a, at the worst lock point (band 4, vctrl 0.350 V). It is drawn
+by ``python -m patiq_bench.plots noise`` (``make plots RUN=folder RUN_NAME="CI run of commit 5089b7a"``)
 from the committed model code, the bench ``model``'s fit, log and pump noise, and the bench
 ``vco_pn``'s oscillator spectrum at typical. The bench ``model`` does not keep its own oscillator
 spectrum, so the plot takes that of the bench ``vco_pn``, which runs the same function at band 5 and
 vctrl 0.5669 V against the model's 0.5672 V. Before it draws, the generator integrates each plotted
 spectrum from 10 kHz to 100 MHz and stops unless every term and the total agree with the run's printed
-figures, and for this run they agree to the last printed digit (0.3724 ps in total, as printed by
-the run of commit 5089b7a as well).
+figures, and for this run they agree to the last printed digit (0.3724 ps in total).
 
 .. image:: plots/noise_typical.png
 
