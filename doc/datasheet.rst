@@ -434,8 +434,8 @@ follows:
 A dash marks a corner at which the row does not apply or the figure was not run, and "not measured" a
 corner that the row judges and the run has no figure for. Corners outside a row's own are printed by
 the same testbench run and are not judged. The committed plots of the lock transient, the tuning curves
-and the loop model were drawn from the run of commit f958552, and the same generators redraw them
-identically to the byte from the folders of the run of commit b786f53. The benches ``loop``, ``vco`` and
+and the loop model were drawn from the run of commit 5089b7a, and are identical to the byte to those
+drawn from the runs of commits f958552 and b786f53. The benches ``loop``, ``vco`` and
 ``model`` of the run of commit 5089b7a print the same figures as that run, except the CPU times, the
 power with the logic's share and the cold start.
 
@@ -1169,7 +1169,7 @@ f958552, against 58.1, 66.8 and 56.7 minutes with every finger a device of its o
 79df81f). The simulated times and time steps of the runs of commits b786f53 and 5089b7a are the same.
 
 The lock transient at typical is plotted below (bench ``loop``, typical, schematic, divider extracted,
-CI run of commit b786f53, whose lock figures the run of commit 5089b7a repeats). ``make loop`` draws it
+CI run of commit 5089b7a, whose lock figures repeat those of the run of commit b786f53). ``make loop`` draws it
 with ``python -m patiq_bench.plots lock`` from the bench's folder.
 
 .. image:: plots/lock_typical.png
@@ -1179,7 +1179,7 @@ with ``python -m patiq_bench.plots lock`` from the bench's folder.
 
 The bandwidth at every lock point, with vlo and vhi marked, and the 100 ps phase step at the nominal lock
 point are plotted for each corner below (bench ``model``, model on blocks with the divider extracted,
-CI run of commit b786f53). ``make fits`` draws them with ``python -m patiq_bench.plots model``.
+CI run of commit 5089b7a). ``make fits`` draws them with ``python -m patiq_bench.plots model``.
 
 .. image:: plots/model_typical.png
 
@@ -1320,7 +1320,7 @@ budget's resolution of 3e-4, so the budget takes Q_T as infinite and the loaded 
 resolved.
 
 The tuning curves of the 16 bands at typical are plotted below (bench ``vco``, typical, schematic,
-divider extracted, CI run of commit b786f53), drawn by ``python -m patiq_bench.plots tuning`` from the
+divider extracted, CI run of commit 5089b7a), drawn by ``python -m patiq_bench.plots tuning`` from the
 bench's folder. The grey band is 7.68 to 8.0 GHz.
 
 .. image:: plots/tuning_typical.png

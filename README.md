@@ -13,9 +13,10 @@ Every analog block is a transistor-level schematic with estimated wire loads, ex
 divider, which is drawn in Magic (`layout/cml_div2.tcl`, described in `doc/layout.rst`) and simulated from
 its extracted layout in every bench that holds it. The kit's model computes every junction of the
 schematics from the device geometry. The closed loop on transistors locks at every corner with the
-extracted divider, and the phase-domain model follows its response to a phase step there. The PFD's
-reset pulse, the pump's charge in phase and the quadrature error are still missed, each after three
-recorded attempts, and the logic's flow is not done. The differential CML-to-CMOS converters tried for
+extracted divider, and the phase-domain model follows its response to a phase step there. The logic goes
+through the kit's stock OpenROAD flow with no violation and positive slack at its slow and fast corners.
+The PFD's reset pulse, the pump's charge in phase and the quadrature error are still missed, each after
+three recorded attempts. The differential CML-to-CMOS converters tried for
 the quadrature row were not kept, so the single-ended converter stays. Every open item is listed with its reason in
 `signoff/pending`.
 
