@@ -409,6 +409,14 @@ its fix. Figures come from schematic runs at the named corner.
      - The loss flag sets a two-stage synchroniser asynchronously, which is released on clk. lock and
        lol are one gate each on clk-domain flip-flops, and the logic bench is met (design review,
        finding K11).
+   * - The trim's first decision, its flip flag and the tail bit could take different answers from one
+       amp_hi decision.
+     - amp_hi, vctrl_lo and vctrl_hi went straight into several flip-flops, and a decision near the
+       threshold takes up to 7.9 ns at slow (bench ``comp``) against the 8 ns before the rising edge
+       that reads it.
+     - Each comparator output is sampled by one flip-flop that every consumer reads, and a trim bit is
+       held 31 cycles so the amplitude still settles for 0.48 µs (design review, finding L1; bench
+       ``logic`` 0 failures of 134, CI run of commit 5089b7a).
 
 7 Loop model and tests
 ======================

@@ -547,7 +547,7 @@ module patiq_ctrl (
               window_armed <= 1'b0;
               trips        <= (trips == 8'hff) ? trips : trips + 8'd1;
               if (vctrl_hi_q) trip_hi <= 1'b1;
-              else          trip_lo <= 1'b1;
+              else            trip_lo <= 1'b1;
               // at the end of the range only the status is set
               if ((vctrl_hi_q && band != 4'd0) || (vctrl_lo_q && band != 4'd15)) begin
                 band       <= vctrl_hi_q ? band - 4'd1 : band + 4'd1;

@@ -120,7 +120,8 @@ def corner_session(corner, folder):
         raise FlowError("openroad is not on PATH")
     odb = final_odb()
     platform = platform_folder()
-    folder = Path(folder)
+    # OpenROAD runs inside the folder, so every path handed to it is absolute
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     environment = dict(os.environ,
                        PATIQ_ODB=str(odb),
