@@ -158,12 +158,39 @@ while k < 71
 end
 print match_high_v
 
-* pump current at the window centre, and scaled to exactly 25 uA into ibias
+* pump current at the window centre from the bias resistor
 let icp_raw_ua = (iup[27]+idn[27])/2*1e6
-let icp_ua = icp_raw_ua*25/{$plot_op}.ibias_ua
 print icp_raw_ua
-print icp_ua
 set icp_raw = "$&icp_raw_ua"
+
+* pump current at the window centre for exactly 25 uA into ibias
+* The source in series with the bias resistor is trimmed for 25 uA, because the mirror's
+* ratio falls with its current and a linear scaling misreads it by up to 3.5 %.
+alter vup dc=0
+alter vupb dc=$vsup
+alter vdn dc=0
+alter vdnb dc=$vsup
+dc vbias -0.3 0.4 0.002
+let ibias_sweep = i(vbias)
+meas dc trim_v when ibias_sweep=25e-6
+let ibias_trim_mv = trim_v*1e3
+print ibias_trim_mv
+alter vbias dc=$&trim_v
+alter vup dc=$vsup
+alter vupb dc=0
+dc vctl 0.30 1.00 0.01
+set plot_up_trim = "$curplot"
+let iup_trim = i(vctl)
+alter vup dc=0
+alter vupb dc=$vsup
+alter vdn dc=$vsup
+alter vdnb dc=0
+dc vctl 0.30 1.00 0.01
+let idn_trim = -i(vctl)
+let iup_trim = {$plot_up_trim}.iup_trim
+let icp_ua = (iup_trim[27]+idn_trim[27])/2*1e6
+print icp_ua
+alter vbias dc=0
 
 * leakage into vctrl with en low, in every switch state
 alter ven dc=0
