@@ -389,8 +389,19 @@ side deck of one detector and pump at 0.575 V, typical). The wide-pulse detector
 of gate to each of upb and dnb, which delays both pulses alike and moved ``pfd_zero`` by +2.3 to
 +3.4 ps, so the pull-down was re-trimmed to 0.75 µm (section 3 of the failures document).
 
+The sink device (MNS, 80/1 µm) sits below its cascode, whose gate is at vmid, and its drain is left
+at about 0.16 V at typical and 0.13 V at slow (DC side deck, 25 µA into ibias). It is therefore not fully saturated, and the diode MNB was
+trimmed to 7.1 µm for 250 µA at that drain voltage. The mirror's ratio falls as its current rises,
+because MNS then needs more drain voltage than it has. The bench ``cp`` therefore trims a source in
+series with its bias resistor to give exactly 25 µA into ibias for the row ``pump_current``, and keeps
+the resistor's own current for the other figures. With the current scaled linearly from the
+resistor's current instead, the row read 252.7, 235.8 and 261.0 µA at typical, slow and fast, and
+221.4 µA at the crossing slow_bcs.
+
 The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
 PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``), all from the CI run of commit eefc7e5.
+icp_ua is from ``signoff sim signoff/patiq.toml cp --corner CORNER`` after the bench began to trim its
+bias source to exactly 25 µA, and the bench's other figures did not move in those runs.
 
 .. list-table::
    :header-rows: 1
@@ -399,10 +410,10 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``), all from the CI r
      - typical
      - slow
      - fast
-   * - icp_ua (scaled to 25 µA into ibias)
-     - 252.7
-     - 235.8
-     - 261.0
+   * - icp_ua (exactly 25 µA into ibias)
+     - 255.2
+     - 227.9
+     - 265.7
    * - mismatch_pct, 0.35 to 0.80 V
      - 0.067
      - 0.17
@@ -692,7 +703,9 @@ with a 20 ns hold.
 5 Reference and bias
 ====================
 
-The figures are from the benches ``bandgap`` and ``bias``.
+The figures are from the benches ``bandgap`` and ``bias`` (``signoff sim signoff/patiq.toml BENCH --corner
+typical,slow,fast``, schematic) with the kick device M14 at 5 µm. The rows of bias currents were not
+updated from those runs. vbg moved by at most 0.15 mV at these corners when M14 went from 0.5 to 5 µm.
 
 .. list-table::
    :header-rows: 1
@@ -703,16 +716,16 @@ The figures are from the benches ``bandgap`` and ``bias``.
      - fast
    * - vbg at 1.08 V
      - 0.6006 V
-     - 0.5978 V
+     - 0.5977 V
      - 0.6052 V
    * - vbg at the corner's vdd
      - 0.5992 V
-     - 0.5981 V
+     - 0.5980 V
      - 0.6002 V
    * - Start-up (from the start of a 1 µs ramp)
      - 1.005 µs
-     - 1.016 µs
-     - 0.998 µs
+     - 1.015 µs
+     - 1.000 µs
    * - ibias_cp at code 4
      - 25.19 µA
      - 22.37 µA
@@ -723,11 +736,11 @@ The figures are from the benches ``bandgap`` and ``bias``.
      - 113.38, 112.28 µA
    * - vlo, vmid, vhi
      - 0.410, 0.575, 0.740 V
-     - 0.409, 0.574, 0.738 V
+     - 0.409, 0.573, 0.738 V
      - 0.411, 0.576, 0.742 V
    * - vmid_error_mv over 1.14, 1.2 and 1.26 V
-     - −0.24 to 0.08
-     - −1.47 to 0.40
+     - −0.25 to 0.07
+     - −1.60 to 0.23
      - 1.18 to 3.17
 
 The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. vlo, vmid and vhi come from
@@ -737,8 +750,10 @@ the varactors are biased from a replica referred to the same bandgap level, so v
 tuning curve. vmid sits at the window's centre and vlo and vhi 165 mV either side of it at every supply
 (bench ``bias`` with ``--at vdd=1.14,1.26``). The amplitude DAC's two smallest legs are PMOS copies from vdd
 switched onto vamp by NMOS devices, as the larger legs are, so no code pin carries analog current. The
-bandgap's start-up pull-up is a weak PMOS from vdd. en only opens the kick path, so the start-up works with
-en tied to vdd and a disabled cell draws no current.
+bandgap's start-up pull-up is a weak PMOS from vdd. The kick device that pulls pg low (M14) is 5 µm long,
+because at 0.5 µm its leakage out of pg (38 nA at ff and 125 °C) set the bandgap amplifier's offset,
+which R3/R1 carries onto vbg 4.4 times, and raised vbg by about 4 mV there. en only opens the kick
+path, so the start-up works with en tied to vdd and a disabled cell draws no current.
 
 6 Comparator
 ============
@@ -1232,12 +1247,48 @@ through the pump's dn gate.
 ------------
 
 The filter, the oscillator's nodes and peak detector, the TSPC stage, the comparator's kickback, the
-pump's enable kick (1.18 to 1.69 mV), the wide-pulse detector and the bandgap meet their rows at every
-crossing. The detector's margin over the in-phase pulse is least at slow_bcs (199 ps) and fast_hot
+pump's enable kick (1.18 to 1.69 mV), the wide-pulse detector, the bandgap and, with M14 at 5 µm, the
+bias block meet their rows at every crossing. The detector's margin over the in-phase pulse is least at slow_bcs (199 ps) and fast_hot
 (207 ps), both at 1.14 V and 125 °C, against 150 ps. The comparator decides at every crossing (5.7 to 7.9 ns), and
 at slow_cold its low common mode is 0.41 V, above the 0.38 V where it stops at 1.14 V. The divider and
 buffer run at every crossing but slow_bcs, where neither bench finds an edge. The oscillator reaches its
 amplitude with 20 or more codes of reserve at every crossing.
+
+The table of section 7.1 predates two changes. The bench ``cp`` now reads ``pump_current`` at
+exactly 25 µA into ibias, and the bandgap's kick device M14 is 5 µm long (section 5). ``cp``,
+``bandgap`` and ``bias`` were run again at every crossing with ``signoff sim crossings/crossings.toml
+BENCH --corner CROSSING --samples 0 -j 1`` (schematic), outside ``make crossings``, so their rows in
+section 7.1 are stale. Their figures are given in the following table. Every other figure of
+``cp`` read as in section 7.1, and every row of ``bandgap`` and ``bias`` was met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - pump_current (µA)
+     - vbg at the crossing's vdd (V)
+     - vmid_error_mv over 1.14, 1.2 and 1.26 V
+     - bandgap_start (µs)
+   * - slow_cold
+     - 241.6
+     - 0.5973
+     - −2.22 to −0.66
+     - 1.003
+   * - fast_hot
+     - 268.0
+     - 0.6005
+     - 1.80 to 3.61
+     - 1.009
+   * - fast_wcs
+     - 265.7
+     - 0.5985
+     - −0.43 to 1.40
+     - 1.003
+   * - slow_bcs
+     - 228.0
+     - 0.6006
+     - 0.44 to 2.54
+     - 1.006
 
 The misses are listed in the following table with the open item that holds each. Their causes are
 given in the failures document, section 8. The pfd bench first stopped at slow_cold with no operating
@@ -1252,14 +1303,6 @@ tank's loss, and now takes such a gate loss as none ("Amplitude-optimal tank bia
      - Crossing
      - Miss
      - Open item
-   * - ``bias``
-     - fast_hot
-     - vmid 5.86 to 8.27 mV above 0.575 V, with vbg at 0.6048 V
-     - ``vmid_fast_hot``
-   * - ``cp``
-     - slow_bcs
-     - pump_current 221.4 µA
-     - ``pump_current_slow_bcs``
    * - ``cp``
      - every crossing
      - pump_phase_charge 5.85 to 21.10 ps

@@ -852,11 +852,11 @@ samples.
    * - pump_current
      - Pump current at vctrl 0.575 V for 25 µA into ibias
      - 225 to 275
-     - 252.7
-     - 235.8
-     - 261.0
+     - 255.2
+     - 227.9
+     - 265.7
      - µA
-     - ``cp``, schematic
+     - ``cp``, schematic, bias source trimmed to 25 µA (``signoff sim`` at each corner, not the CI run)
    * - pump_phase_charge
      - Worst net charge a reference cycle over Icp, ref and fb in phase, vctrl 0.35 to 0.80 V
      - ≤ 3
@@ -886,10 +886,10 @@ samples.
      - Bandgap output at a 1.08 V supply, loaded by the bias block
      - 0.588 to 0.612
      - 0.6006
-     - 0.5978
+     - 0.5977
      - 0.6052
      - V
-     - ``bandgap``, schematic
+     - ``bandgap``, schematic, M14 at 5 µm (``signoff sim`` at each corner, not the CI run)
    * - bandgap_start
      - Bandgap within 1 % of final from the start of a 1 µs supply ramp
      - ≤ 3
@@ -897,15 +897,15 @@ samples.
      - 1.015
      - 1.000
      - µs
-     - ``bandgap``, schematic
+     - ``bandgap``, schematic, M14 at 5 µm (``signoff sim`` at each corner, not the CI run)
    * - vmid_centre
      - vmid less 0.575 V, at 1.14, 1.2 and 1.26 V
      - within ±5
-     - −0.24 to +0.08
-     - −1.47 to +0.40
+     - −0.25 to +0.07
+     - −1.60 to +0.23
      - +1.18 to +3.17
      - mV
-     - ``bias``, schematic
+     - ``bias``, schematic, M14 at 5 µm (``signoff sim`` at each corner, not the CI run)
    * - window_symmetry
      - vhi + vlo − 2·vmid, at 1.14, 1.2 and 1.26 V
      - within ±5
@@ -1466,14 +1466,6 @@ a row, are given in the following table.
        the model's levels
      - The model interpolates the pump gain between five levels of vctrl, so it misses the gain between
        them, and a denser sweep is the next step.
-   * - vmid_fast_hot
-     - vmid 5.86 to 8.27 mV above 0.575 V at ff and 125 °C, against 5 mV
-     - vmid is vbg times a resistor ratio, and the bandgap's spread over process and temperature is too
-       large for any re-centring.
-   * - pump_current_slow_bcs
-     - 221.4 µA at ss, 125 °C, 1.14 V, passives at best case, against 225 µA
-     - The pump's ratio to its bias falls to 8.86 there, and the current at exactly 25 µA was not
-       simulated.
    * - pump_charge_crossings
      - 5.85 ps at fast_wcs, up to 21.10 ps at fast_hot, against 3 ps
      - The dn switch has little gate drive above vctrl at 1.14 V and 125 °C, as at slow.

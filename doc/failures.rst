@@ -549,14 +549,38 @@ enable, and the pump's benches were run again after it.
      - Fix
    * - vmid sat 5.86 to 8.27 mV above 0.575 V at fast_hot (ff, 125 °C, 1.14 to 1.26 V) against the 5 mV
        of the row ``vmid_centre`` (bench ``bias``).
-     - vbg reads 0.6048 V there against 0.5992 V at typical, and vmid is vbg times a resistor ratio. The
-       supply adds about 2.4 mV through the string's PMOS source.
-     - Listed (``vmid_fast_hot``). vmid spans −2.2 to +8.3 mV over the corners and crossings, which is
-       wider than the row allows, so the bandgap's spread must shrink first.
+     - vbg reads 0.6048 V there against 0.5992 V at typical, and vmid is vbg times a resistor ratio,
+       which held within 0.1 % at every corner. Side decks of the bandgap with its bias load (op at
+       1.14 V) split the 5.6 mV. The temperature gives 1.7 mV (0.6009 V at tt and 125 °C), the bipolar
+       spread −1.5 mV (0.5994 V with HBT at bcs, tt, 125 °C) and the MOS process 4.0 mV (0.6049 V at ff,
+       125 °C, HBT typical). The bandgap amplifier's input offset goes from −0.03 to −0.80 mV between
+       tt and ff at 125 °C, and R3/R1 (4.36) carries it onto vbg. Its pair currents then differ by
+       28 nA (2.107 against 2.078 µA), because the start-up kick device M14 (1/0.5 µm, gate at 5 mV)
+       leaks 37.7 nA out of pg at ff and 125 °C (10.7 nA at tt and 125 °C, 0.2 nA at typical), less
+       the 8.1 nA that the en switch M11 leaks into pg.
+     - First attempt: M14 lengthened to 5 µm. vbg at fast_hot falls to 0.6005 V, vmid reads 1.80 to
+       3.61 mV there, the bandgap still starts in 0.95 to 1.015 µs, and every row of ``bandgap`` and
+       ``bias`` is met at typical, slow and fast and at the four crossings (section 7.2 of the blocks
+       document). In the side decks M11 at L 1 µm moved the offset the wrong way (−1.06 mV), and M14
+       at 2 µm left −0.21 mV (vbg 0.6024 V at fast_hot).
    * - pump_current read 221.4 µA at slow_bcs against 225 µA (bench ``cp``).
-     - The bench's bias resistor at bcs gives 26.96 µA, and at ss, 125 °C and 1.14 V the pump's mirror
-       compresses to a ratio of 8.86. The bench scales Icp linearly to 25 µA.
-     - Listed (``pump_current_slow_bcs``). The cell belongs to the pump's own work.
+     - The bench's bias resistor at bcs gives 26.96 µA, the pump then delivers 238.7 µA (a ratio of
+       8.86), and the bench scaled that linearly to 25 µA. The ratio falls with the current, because the
+       sink MNS is short of drain voltage. At slow_bcs its drain sits at 0.128 V with the resistor's
+       current and 0.133 V at 25 µA, where its gds is half its gm (0.92 and 1.80 mS), against 0.157 V
+       and a tenth at typical. Its cascode's gate is the bench's vmid, 0.546 V at 1.14 V, and the
+       cascode takes 0.40 V of it. At exactly 25 µA the pump gives 227.96 µA at slow_bcs and 227.95 µA
+       at slow, the same devices with the other rppd corner, so the linear scaling misread both.
+     - First attempt: the bench trims a source in series with its bias resistor for exactly 25 µA
+       before it reads ``pump_current`` and keeps the resistor's current for every other figure. The
+       row reads 227.96 µA at slow_bcs (``signoff sim crossings/crossings.toml cp --corner slow_bcs
+       --samples 0 -j 1``, schematic) and 255.19, 227.95 and 265.68 µA at typical, slow and fast
+       (``signoff sim signoff/patiq.toml cp --corner CORNER``, schematic), with every other figure of
+       the bench as in the blocks document, section 4. The cell was not changed. In a DC side deck of
+       the pump alone at exactly 25 µA, MNC and its replica at twice their width (160/1 and 40/1 µm)
+       with MNB at 7.32 µm gave 254.3, 244.6 and 262.1 µA at typical, slow_bcs and fast. That sizing
+       was not kept, because the transient rows of ``cp``, ``enable_kick`` and ``pfd`` were not run
+       with it.
    * - pump_phase_charge was missed at every crossing, worst 21.99 ps at fast_hot (bench ``cp``),
        21.50 ps with the quiet enable, and 21.10 ps with the detector on the PFD and the dn pull-down
        at 0.75 µm.

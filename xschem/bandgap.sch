@@ -87,12 +87,12 @@ C {lab_pin.sym} 1260 260 0 1 {name=l50 sig_type=std_logic lab=vbg}
 C {lab_pin.sym} 1300 290 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 260 0 0 {name=l52 sig_type=std_logic lab=vss}
 T {ends the kick once vbg is up} 1220 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M14 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M14 l=5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l53 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1580 260 0 1 {name=l54 sig_type=std_logic lab=kick}
 C {lab_pin.sym} 1620 290 0 0 {name=l55 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 1620 260 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {kick pulls pg low while the core is off} 1540 310 0 0 0.18 0.18 {}
+T {kick pulls pg low while the core is off; L 5 um keeps its leakage off pg when hot} 1540 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/pnpMPA.sym} 1920 260 0 0 {name=Q1 model=pnpMPA spiceprefix=X w=2e-6 l=5e-6 m=1}
 C {lab_pin.sym} 1940 290 0 0 {name=l57 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1900 260 0 1 {name=l58 sig_type=std_logic lab=vss}
