@@ -3,11 +3,12 @@ PATIQ comp_kick: comparator kickback on vctrl
 * comp_kick.sp: comparator kickback charge into the loop filter
 * ---------------------------------------------------------------------------
 * The two window comparators sit on the loop filter as in the core, vlo below
-* and vhi above vctrl. The filter's DC comes through 10 Mohm, so vctrl moves
-* only with the comparators' charge over the run. The comparators' own input
-* filters settle for 1 us before the last whole clock cycle is measured.
+* and vhi above vctrl at the bias block's levels. The filter's DC comes through
+* 10 Mohm, so vctrl moves only with the comparators' charge over the run. The
+* latches' input filters settle for 1 us before the last whole clock cycle is
+* measured.
 .options method=trap
-.param vlo_set={vdd - 0.78} vhi_set={vdd - 0.45} vctrl_set={vdd - 0.625}
+.param vlo_set=0.41 vhi_set=0.74 vctrl_set=0.575
 
 vsup vdd 0 {vdd}
 
@@ -30,8 +31,8 @@ xvar_c vvar 0 cap_cmim w=25.8e-6 l=25.8e-6
 * the filter's charge into each comparator through an ammeter
 vlo_sense vctrl vctrl_lo 0
 vhi_sense vctrl vctrl_hi 0
-xclo vlo vctrl_lo clk outlo vdd 0 comp
-xchi vctrl_hi vhi clk outhi vdd 0 comp
+xclo vlo vctrl_lo clk outlo vdd 0 wcomp
+xchi vctrl_hi vhi clk outhi vdd 0 wcomp
 
 * load: a logic input on each output
 xnl fl outlo 0 0 sg13_lv_nmos w=0.74u l=0.13u ng=1

@@ -54,7 +54,10 @@ The loop deck holds the cells below. Its count is printed by the bench ``loop`` 
      - 1
    * - ``comp``
      - 14
-     - 0 (three in the core, not yet in the loop deck)
+     - 1 (the amplitude comparator)
+   * - ``wcomp``
+     - 22
+     - 2 (the window comparators)
 
 2 Oscillator
 ============
@@ -677,28 +680,32 @@ switched onto vamp by NMOS devices, as the larger legs are, so no code pin carri
 bandgap's start-up pull-up is a weak PMOS from vdd. en only opens the kick path, so the start-up works with
 en tied to vdd and a disabled cell draws no current.
 
-6 Comparator
-============
+6 Comparators
+=============
+
+The core holds two comparator cells. ``comp`` decides the amplitude bit (vpk against vamp), and
+``wcomp`` decides the two window bits (vlo against vctrl, vctrl against vhi). Both evaluate on the rising
+edge of their own clk. The core feeds them the complement of the 62.5 MHz logic clock, so they decide on
+the falling edge of the logic clock and are read on the next rising edge. Each output is high when inp
+is above inm.
+
+6.1 Amplitude comparator
+------------------------
 
 The comparator ``comp`` is an NMOS pair of 8/1 µm on a static rppd tail of about 20 kΩ, loaded by a PMOS
 latch whose two nodes are held at vdd by clocked PMOS devices while clk is low. When clk rises the reset
 lets go, the pair discharges the two nodes at rates set by its inputs, and the latch regenerates. Two NAND
 gates form an SR latch that keeps out through the reset half cycle, so out changes only when a decision
-differs from the last one. It is high when inp is above inm. The core feeds it the complement of the
-62.5 MHz logic clock, so it decides on the falling edge of the logic clock and is read on the next rising
-edge.
+differs from the last one.
 
 Because the tail is static, the pair's sources stay near their level in reset, and most of the kick comes
 from the pair's gate charge as one side falls into triode. Each input passes through an rppd of about
 200 kΩ into 1 pF of MIM (200 ns). The kick charge moves between the gates and these capacitors, and only
 a small part reaches the driving node before the reset returns it. The cell has 14 MOSFETs.
 
-The offset is the mean of the two thresholds on a ramp of 0.67 mV a decision, up and then down, at three common
-modes that follow the supply (0.35, 0.575 and 0.80 V at 1.2 V). They span the window comparators'
-thresholds and the amplitude comparator's vpk and vamp. The kickback bench puts the two window comparators
-on the ``lf`` cell as in the core, with vctrl between vlo and vhi, and takes the last whole clock cycle
-after 1 µs of settling. The figures below come from the benches ``comp`` (12 mismatch samples a corner)
-and ``comp_kick``.
+The offset is the mean of the two thresholds on a ramp of 0.67 mV a decision, up and then down, at three
+common modes that follow the supply (0.35, 0.575 and 0.80 V at 1.2 V). They span vpk and vamp. The
+figures below come from the bench ``comp`` (12 mismatch samples a corner).
 
 .. list-table::
    :header-rows: 1
@@ -723,18 +730,6 @@ and ``comp_kick``.
      - 0.99 ± 6.3 mV
      - 0.85 ± 6.4 mV
      - 0.92 ± 5.8 mV
-   * - Peak charge drawn from vctrl in a cycle (``kick_fc``)
-     - 0.227 fC
-     - 0.154 fC
-     - 0.342 fC
-   * - Largest area of the vctrl excursion in a cycle (``kick_mvns``)
-     - 1.10 mV·ns
-     - 0.65 mV·ns
-     - 1.87 mV·ns
-   * - Net charge from vctrl over the cycle
-     - −0.0002 fC
-     - 0.0022 fC
-     - −0.0004 fC
    * - Decision within 0.67 mV of the threshold, worst of the three common modes
      - 6.83 ns
      - 7.94 ns
@@ -744,30 +739,151 @@ and ``comp_kick``.
      - 12.6 µW
      - 22.4 µW
 
+The input filters delay the comparator's view of its inputs by 200 ns (about 240 ns at slow, with the
+high-resistance and high-capacitance corners). On the ramp the up and down thresholds therefore differ by
+19 to 28 mV. About 13 to 20 mV of that is the filter's lag in both directions, and the remaining 5 to 8 mV
+is hysteresis from the part of the kick that stays on the filter capacitors. The logic's amplitude trim
+reads amp_hi 0.48 µs after each code change, so at slow about 14 % of a step in vpk is still on its way
+when the bit is decided. Within one ramp step (0.67 mV) of the threshold the latch regenerates slowly,
+and at slow the decision comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads
+it.
+
+With the slow process at −40 °C and 1.14 V, ``comp`` never trips at vdd − 0.85 V (0.29 V), and an own run
+of the same deck trips at 0.38 V but not at 0.35 or 0.36 V. The pair then runs far below its threshold and
+discharges the latch nodes too slowly. vpk sits 0.46 to 0.62 V below vdd for 0.25 to 0.70 V of swing
+(section 2.3), which is above 0.52 V at 1.14 V, so the amplitude comparator keeps this cell. The window
+comparators have their own (section 6.2).
+
+6.2 Window comparator
+---------------------
+
+The window comparator ``wcomp`` puts a static rail-to-rail preamplifier ahead of the latch of ``comp``.
+An NMOS pair of 8/2 µm on an rppd tail of about 38 kΩ covers the top of the window, and a PMOS pair of
+16/2 µm in its own well on an rppd tail of about 24 kΩ covers the bottom. Each tail fades its pair out
+where the other takes over (the NMOS pair roughly below 0.45 V, the PMOS pair roughly above 0.6 V), so the
+pair currents need no bias circuit. The PMOS pair's drain currents are folded by NMOS mirrors of 2/4 µm
+onto the same two rppd loads of about 50 kΩ to vdd as the NMOS pair's, so both pairs drive the loads in
+the same sense and at the same common mode. The loads sit at 0.69 to 0.95 V, 0.2 to 0.45 V below vdd,
+where the latch's NMOS pair is fast at every corner. The preamplifier's differential gain is 3.7 to 7.1 from 0.30 to 0.85 V of
+input common mode over the three corners and the crossing slow_cold (own small-signal runs of the
+schematic cell). Each load carries 1 pF of MIM, which returns the latch's kick at 62.5 MHz before it
+reaches the pairs, and the latch sits behind the same 200 ns input filters as in ``comp``. The cell has
+22 MOSFETs.
+
+vctrl therefore sees only the gates of one NMOS and one PMOS device per comparator. The pairs are static,
+so the input is a capacitance with no clocked charge on it, and no pole of the comparators lies near the
+loop's crossover (``blocks.vctrl_load``, section 6.3).
+
+A PMOS source follower on each input, shifting vctrl and the threshold up into the latch's good range,
+was tried first and not kept. Its source-gate drop is 0.45 to 0.62 V at 2 to 10 µA over the corners (own
+DC runs of 40/1 µm and 10/2 µm followers), which puts vhi (0.74 V) at 1.19 to 1.36 V, above a 1.14 V
+supply. A single PMOS pair fails at the top of the window for the same reason, and a single NMOS pair at
+the bottom, which is the fault of ``comp``.
+
+The offset is measured as in section 6.1, on a ramp of 1.07 mV a decision at 0.35, 0.575 and 0.80 V. vlo,
+vmid and vhi come from the bandgap (section 5), so these common modes do not follow the supply. The ramp
+spans ±40 mV because the thresholds lie 17 to 25 mV either side of the true one, of which 13 mV is the
+filter's lag at this ramp rate. The bench ``window`` puts the two window comparators on vlo at 0.41 V and
+vhi at 0.74 V, as in the core, and steps vctrl through 0.30, 0.35, 0.385, 0.435, 0.575, 0.715, 0.765,
+0.80, 0.85 and back to 0.30 V, 40 clock cycles a level. It counts the outputs that are wrong at the
+logic's last read of each level. The kickback bench puts the two window comparators on the ``lf`` cell
+with the varactor node's rppd and MIM, as in the core, with vctrl at 0.575 V, and takes the last whole
+clock cycle after 1 µs of settling. The figures below come from the benches ``wcomp`` (12 mismatch
+samples a corner), ``window`` and ``comp_kick``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow
+     - fast
+   * - Offset with no mismatch at 0.35, 0.575 and 0.80 V
+     - 0.50, 0.52, 0.52 mV
+     - 0.52, 0.89, 0.41 mV
+     - 0.51, 0.03, 0.01 mV
+   * - Offset, mean and three sigma, 0.35 V
+     - −0.28 ± 4.3 mV
+     - 0.11 ± 4.2 mV
+     - −0.62 ± 4.6 mV
+   * - Offset, mean and three sigma, 0.575 V
+     - −0.05 ± 4.4 mV
+     - 0.14 ± 4.5 mV
+     - −0.13 ± 4.3 mV
+   * - Offset, mean and three sigma, 0.80 V
+     - 0.25 ± 3.9 mV
+     - 0.19 ± 4.6 mV
+     - 0.08 ± 3.4 mV
+   * - Decision within 1.07 mV of the threshold, worst common mode, no mismatch
+     - 2.67 ns
+     - 7.24 ns
+     - 2.39 ns
+   * - The same, worst of the 12 mismatch samples
+     - 3.51 ns
+     - 8.17 ns
+     - 2.84 ns
+   * - Supply power of one comparator (bench ``wcomp``)
+     - 56.7 µW
+     - 44.9 µW
+     - 74.3 µW
+   * - Wrong outputs over the ten vctrl levels (bench ``window``)
+     - 0
+     - 0
+     - 0
+   * - Supply power of both window comparators (bench ``window``)
+     - 133.9 µW
+     - 104.2 µW
+     - 176.0 µW
+   * - Peak charge drawn from vctrl in a cycle (``kick_fc``)
+     - 0.0028 fC
+     - 0.0019 fC
+     - 0.0060 fC
+   * - Largest area of the vctrl excursion in a cycle (``kick_mvns``)
+     - 0.015 mV·ns
+     - 0.010 mV·ns
+     - 0.035 mV·ns
+   * - Net charge from vctrl over the cycle
+     - −0.0004 fC
+     - −0.0002 fC
+     - −0.0007 fC
+
 The kick pulse on vctrl lasts a clock half cycle at 62.5 MHz, far outside the loop's bandwidth, so the
 oscillator's phase follows its area. A sideband at the 4 GHz output is about Kvco times that area, and
 2 mV·ns at 460 MHz/V gives −61 dBc, which is the limit of the row ``comp_kick_area``. The row
 ``comp_kick_charge`` holds the peak charge under 0.5 fC, below the 0.75 fC (3 ps of Icp) that the pump may
-leave in a reference cycle. The first cut of the comparator, a StrongARM with a clocked tail, drew 29.2 fC
-in a cycle, moved vctrl by 20.5 mV and gave 110 mV·ns (typical, own run with Gear integration because the
-first cut stops the trapezoidal run), which would have put a sideband near −26 dBc at the output.
+leave in a reference cycle. With ``comp`` as the window comparator the figures were 0.23, 0.15 and
+0.34 fC and 1.10, 0.65 and 1.87 mV·ns at typical, slow and fast. The first cut of that comparator, a
+StrongARM with a clocked tail, drew 29.2 fC in a cycle and gave 110 mV·ns (typical, own run with Gear
+integration), a sideband near −26 dBc.
 
-The input filters delay the comparator's view of its inputs by 200 ns (about 240 ns at slow, with the
-high-resistance and high-capacitance corners). On the ramp the up and down thresholds therefore differ by
-19 to 28 mV. About 13 to 20 mV of that is the filter's lag in both directions, and the remaining 5 to 8 mV
-is hysteresis from the part of the kick that stays on the filter capacitors. The logic's amplitude trim reads amp_hi 0.48 µs after each code
-change, so at slow about 14 % of a step in vpk is still on its way when the bit is decided.
+The offset figures with no mismatch come from the same bench with ``--samples 0``. Within one ramp step
+of the threshold the latch regenerates slowly, and at slow the worst sample decides 8.17 ns after the
+clock edge, just past the 8 ns after which the logic reads it (``comp`` gives 7.94 ns). An input
+that close to vlo or vhi can then leave the previous output in place for one more clock cycle. The
+comparators of the amplitude and window bits together draw 150 µW at typical and 198 µW at fast, within
+the 0.5 mW that the architecture gives them.
 
-Within one ramp step (0.67 mV) of the threshold the latch regenerates slowly, and at slow the decision
-comes 7.9 ns after the clock edge, close to the 8 ns after which the logic reads it.
+The crossing slow_cold (ss, 1.26 V, −40 °C, rppd and MIM at wcs), where ``comp`` fails, was run with
+``signoff sim crossings/crossings.toml BENCH --corner slow_cold -j 1 --samples 0``. The bench ``window``
+reads no wrong output over vctrl from 0.30 to 0.85 V (130 µW for both comparators), and the bench
+``wcomp`` gives offsets of 0.53, 0.53 and 1.03 mV at 0.35, 0.575 and 0.80 V with a decision of 2.71 ns.
+With ``--at vdd=1.14`` added, the case of ``comp``'s failure, ``window`` again reads no wrong output and
+``wcomp`` gives 0.52, −0.07 and −0.05 mV with a decision of 5.66 ns. The bench ``comp_kick`` gives
+0.0020 fC and 0.010 mV·ns at slow_cold and 0.0075 fC and 0.042 mV·ns at fast_hot. The ``comp_kick`` rows
+of the table in section 7.1 are from the earlier design with ``comp`` on vctrl.
 
-The benches were also run once outside the sign-off corners. With the fast process at 125 °C and 1.14 V,
-every figure stays inside its row (kick 0.30 fC and 1.64 mV·ns, decision 5.7 ns). With the slow process at
-−40 °C and 1.14 V the kickback is smaller (0.12 fC, 0.50 mV·ns), but the comparator at vdd − 0.85 V
-(0.29 V) never trips. An own run of the same deck trips at 0.38 V with a decision of 8.1 ns and not at
-0.35 or 0.36 V, which is where vlo sits at 1.14 V. The pair then runs far below its threshold and
-discharges the latch nodes too slowly, so the low window comparator needs inputs that work at the bottom
-of the window (PMOS or complementary), which is an open item.
+6.3 Load on vctrl
+-----------------
+
+``blocks.vctrl_load`` drives the vctrl input of the two window comparators alone with an AC source,
+their clock held low, and reads the branch as a series R and C from the admittance at 30 kHz and 3 MHz.
+The bench ``gain`` reads 2.9 kΩ and 0.352 pF at the typical lock point (vctrl 0.567 V), a pole at
+156 MHz, more than a decade above the loop's crossover. With ``comp`` on vctrl the branch was 93.6 kΩ and
+2.12 pF (bench ``loop`` in the CI run of commit f958552), a pole at 0.80 MHz. That branch damped the
+loop, and the pump trim and the filter's R were centred with it in place. Without it the model's
+bandwidth at the lock point is 7.228 MHz with a margin of 55.57° (bench ``gain``, typical), against
+6.777 MHz in the same CI run, so the trim or R must be re-centred (``loop_recentre`` in
+``signoff/pending``).
 
 7 Corner crossings
 ==================

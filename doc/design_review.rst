@@ -498,8 +498,8 @@ given in the following table with what covers each.
      - The model carries the branch as an R and a C fitted from vctrl's admittance at two frequencies,
        and the comparators' input pole moves at least a decade from the crossover.
      - The comparators' RC branch in the model (``patiq.loopgain``, fitted by ``blocks.vctrl_load``)
-       and the model bench's bandwidth and margin rows. The pole has not moved, because the cell also
-       serves the amplitude comparator (``comp_input_pole`` in ``signoff/pending``).
+       and the model bench's bandwidth and margin rows. The window comparators now have a cell of their
+       own whose input is a pair of gates (finding W1), so the pole has left the loop's band.
    * - P3
      - The converter's delay budget of K7 holds for NMOS only. The final stage's PMOS alone moves the
        rising edge 0.55 to 0.61 ps, about 1.1 to 1.2° of I-to-Q skew.
@@ -593,3 +593,48 @@ from the benches named, at typical unless stated.
        rows (one ``signoff sim`` run each, flat and grouped, on a machine shared with other runs).
        The clean-clone CI run of commit b786f53 gave every row a value and took 87.8 minutes, still
        above the 30-minute aim.
+
+9 Findings of the window comparator work
+========================================
+
+Giving the window comparators a cell of their own (P2 and the pending items of the cold low common mode
+and the input pole) gave the findings below. The figures are from the benches named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Status
+   * - W1
+     - The window comparators used ``comp``, the amplitude comparator's cell. Its NMOS pair did not
+       decide below about 0.38 V of common mode at the slow process and −40 °C, and its 200 ns input
+       filters loaded vctrl as about 94 kΩ with 2.1 pF, a pole at 0.65 to 0.99 MHz. A faster filter
+       passed the kick, and a slower one broke the amplitude trim's 0.48 µs read.
+     - serious
+     - A cell of its own, ``wcomp``. A rail-to-rail preamplifier (NMOS and PMOS pairs on static rppd
+       tails, the PMOS pair folded by NMOS mirrors onto the same loads) sits ahead of the latch and
+       filters of ``comp``, so vctrl sees only gates. A PMOS source follower was not used, because
+       its 0.45 to 0.62 V drop lifts vhi above a 1.14 V supply.
+     - Met: the rows ``wcomp_offset_low``, ``wcomp_offset_mid``, ``wcomp_offset_high``,
+       ``window_decisions``, ``comp_kick_charge`` and ``comp_kick_area`` at typical, slow and fast,
+       and no wrong output of the bench ``window`` at the crossing slow_cold (analog blocks,
+       section 6.2). The bench ``gain`` reads the branch as 2.9 kΩ in series with 0.352 pF, a pole at 156 MHz at typical.
+   * - W2
+     - The pump trim and the filter's R were centred with the old branch in the loop (P1, P2), where it
+       took about 7 % of the bandwidth. On the committed fits with the branch measured at typical in
+       place of the old one, the model gives 3.84 to 7.32 MHz at typical, 4.01 to 5.90 MHz at slow
+       and 4.16 to 7.05 MHz at fast, with least margins of 54.7, 54.4 and 57.2° (own computation with
+       ``patiq.loopgain``, not the bench ``model``). The row ``bandwidth_high`` would then miss at
+       typical and fast and ``phase_margin`` at typical and slow. The bandwidth at the fast lock point
+       rises by 8 %, so the pump mirror fault would read about 3.73 MHz against 3.447 MHz and escape
+       the row ``lock_bandwidth``.
+     - serious
+     - The filter's R or the pump trim re-centred on the bench ``model`` with the new branch, the fits
+       regenerated and the fault's margin checked again.
+     - Open (``loop_recentre`` in ``signoff/pending``). The benches ``model`` and ``loop`` were not
+       run with ``wcomp``. The bench ``gain`` reads 7.228 MHz and 55.57° at the typical lock
+       point, against 6.777 MHz in the CI run of commit f958552.

@@ -304,6 +304,27 @@ its fix. Figures come from schematic runs at the named corner.
      - The kickback bench loaded vctrl with the lf cell alone, while 1.0 pF of the loop's C2 now sits at
        the oscillator's varactor node behind 330 Ω.
      - The bench hangs that node's rppd and MIM on vctrl, as the core does (1.12, 0.68 and 1.89 mV·ns).
+   * - The comparator did not decide below about 0.38 V of common mode at the slow process and −40 °C,
+       and its input filters put a pole at 0.65 to 0.99 MHz on vctrl.
+     - An NMOS pair cannot work at the bottom of the window, and the filter that kept its kick off vctrl
+       also served the amplitude comparator, whose 0.48 µs read forbids a slower one.
+     - The window comparators got a cell of their own, ``wcomp`` (analog blocks, section 6.2).
+   * - A PMOS source follower ahead of the NMOS latch could not shift vhi into the latch's range.
+     - Its source-gate drop is 0.45 to 0.62 V at 2 to 10 µA over the corners, which puts vhi at 1.19 to
+       1.36 V, above a 1.14 V supply (own DC runs).
+     - A rail-to-rail preamplifier with an NMOS and a PMOS pair on static rppd tails.
+   * - The first preamplifier, with both pairs on one rppd divider per side, had a gain of 0.35 to 0.81
+       at 0.35 V and missed the row wcomp_offset_low at typical (mean plus three sigma 10.15 mV, 12
+       samples).
+     - The loads' common mode moved by about ±0.15 V with the pair that conducted, which drove the PMOS
+       pair into triode at the bottom of the window and the NMOS pair at the top.
+     - The PMOS pair folded by NMOS mirrors onto loads to vdd, so both pairs share one common mode
+       (gain 3.7 to 7.1 over 0.30 to 0.85 V).
+   * - The same preamplifier passed the latch's kick to vctrl, 0.55 fC and 2.75 mV·ns at fast.
+     - The kick charge on the latch's filter capacitors drained through the filter's rppd into the
+       loads, moved the pairs' common sources by about 1 mV and reached vctrl through the gate-source
+       capacitance.
+     - 1 pF of MIM on each load (0.12 fC and 0.71 mV·ns at fast), kept in the folded design.
 
 5 Loop bench
 ============

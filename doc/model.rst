@@ -19,7 +19,7 @@ loop is
 
 where Tv = Rv·Cv is the time constant of the local rppd and MIM at the varactor control node and Cv
 the capacitance that hangs on vctrl behind Rv. Rb and Cb (Tb = Rb·Cb) are the two window
-comparators' input filters seen from vctrl, a series branch and not a capacitance. C2 holds the lf
+comparators' inputs seen from vctrl, as a series branch. C2 holds the lf
 cell's shunt capacitor, the pump's output and the wire. With Cv = Cb = 0 the filter reduces to
 Z(s) = (1 + s·R·C1)/(s·(C1 + C2)·(1 + s·R·Cs)), Cs = C1·C2/(C1 + C2), followed by the pole
 P(s) = 1/(1 + s·Tv). The closed-loop phase transfer from reference to output is H = G/(1 + G) and
@@ -159,13 +159,14 @@ table from the fits with ``operating.trim_table`` on the effective gain and fail
 longer give it. The tail code also follows temperature, supply and the amp register, so at the
 crossings the rule can pick the wrong code (``pump_trim_kvco`` in ``signoff/pending``).
 
-The comparators' branch stays in the loop. Its pole lies at 0.65 to 0.99 MHz, between the filter's
-zero and the crossover, and takes about 7 % of the bandwidth, which the trim covers. Moving it a
-decade away was not done, because the same cell serves the amplitude comparator: a pole a decade
-below the crossover (time constant of 0.7 µs or more) leaves most of a step in vpk unseen when the
-amplitude trim reads amp_hi 0.48 µs after each code change, and a pole a decade above it (4 ns or
-less) passes the kick that the row ``comp_kick_charge`` bounds (0.34 fC at fast through the 200 ns
-filter, against 0.5 fC).
+The window comparators' branch is now the gates of their preamplifiers, 2.9 kΩ in series with
+0.352 pF at the typical lock point, a pole at 156 MHz (bench ``gain``, analog blocks, section 6.3). The
+committed fits still hold the earlier branch of 94 kΩ and 2.1 pF, whose pole at 0.65 to 0.99 MHz took
+about 7 % of the bandwidth, and the trim above was centred with it. With the new branch the model on
+those fits gives 3.84 to 7.32 MHz at typical and 4.16 to 7.05 MHz at fast, with least margins of 54.7°
+at typical and 54.4° at slow (own computation with ``patiq.loopgain``, not the bench ``model``). The
+trim or R must therefore be re-centred and the fits regenerated (``loop_recentre`` in
+``signoff/pending``).
 
 The bench ``gain`` (``bench/patiq_bench/gain.py``) runs the sweep once, at the nominal lock point of
 the budget's tail code, and prints the model's bandwidth there (``bw_lock_mhz``, row

@@ -46,8 +46,8 @@ xmfbp2 fbb_drive fbb_inv vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * comparators, evaluated on the falling edge of clk
 xcamp vpk vamp clkb amp_hi vdd vss comp
-xclo vlo vctrl clkb vctrl_lo vdd vss comp
-xchi vctrl vhi clkb vctrl_hi vdd vss comp
+xclo vlo vctrl clkb vctrl_lo vdd vss wcomp
+xchi vctrl vhi clkb vctrl_hi vdd vss wcomp
 
 * wire loads
 xw_vctrl vctrl vss cparasitic C=10f

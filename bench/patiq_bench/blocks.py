@@ -700,9 +700,9 @@ def sweep_body(text, vdd, code, band, tail, vctrl):
         instance(text, "vco", "xvco", {**vco, "outp": "tankp", "outn": "tankn", "vctrl": "vctrl", "en": "off",
                                        "settle": "off", "ibias": "ibias_vco", "vdd": "vdd", "vss": "0"}),
                                        "xcoil tankp tankn vdd coil",
-        instance(text, "comp", "xclo", {"inp": "vlo", "inm": "vctrl", "clk": "off", "out": "lo", "vdd": "vdd",
+        instance(text, "wcomp", "xclo", {"inp": "vlo", "inm": "vctrl", "clk": "off", "out": "lo", "vdd": "vdd",
                                         "vss": "0"}),
-        instance(text, "comp", "xchi", {"inp": "vctrl", "inm": "vhi", "clk": "off", "out": "hi", "vdd": "vdd",
+        instance(text, "wcomp", "xchi", {"inp": "vctrl", "inm": "vhi", "clk": "off", "out": "hi", "vdd": "vdd",
                                         "vss": "0"}),
                                         "xw_vctrl vctrl 0 cparasitic C=10f",
         "xw_ref ref 0 cparasitic C=5f",
@@ -749,7 +749,7 @@ SHUNT_AT = 3e5
 
 
 def vctrl_load(session, code, vctrl, vlo, vhi):
-    """(R, C) of the two window comparators' input branch, and (C, G) of the pump's output with the wire.
+    """(R, C) of the two window comparators' inputs as a series branch, and (C, G) of the pump's output with the wire.
 
     Both parts are driven alone at vctrl with their own AC source. The comparators' clock is held
     low, as between decisions."""
@@ -775,9 +775,9 @@ def vctrl_load(session, code, vctrl, vlo, vhi):
         "* window comparators on their own vctrl",
         f"vlo vlo 0 {vlo:.4f}",
         f"vhi vhi 0 {vhi:.4f}",
-        instance(text, "comp", "xclo", {"inp": "vlo", "inm": "vc", "clk": "off", "out": "lo",
+        instance(text, "wcomp", "xclo", {"inp": "vlo", "inm": "vc", "clk": "off", "out": "lo",
                                         "vdd": "vdd", "vss": "0"}),
-        instance(text, "comp", "xchi", {"inp": "vc", "inm": "vhi", "clk": "off", "out": "hi",
+        instance(text, "wcomp", "xchi", {"inp": "vc", "inm": "vhi", "clk": "off", "out": "hi",
                                         "vdd": "vdd", "vss": "0"}),
         f"vdrive_c vc 0 dc {vctrl:.4f} ac 1",
         "",

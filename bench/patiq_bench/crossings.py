@@ -22,12 +22,13 @@ CROSSINGS = ["slow_cold", "fast_hot", "fast_wcs", "slow_bcs"]
 # shortest bench of each block, roughly shortest first
 BENCHES = [
     "bandgap", "bias", "lf", "vco_node", "tspc", "div2", "buffer",
-    "comp_kick", "comp", "vco_peak", "cp", "enable_kick", "technique", "pfd", "phase_wide",
+    "comp_kick", "comp", "wcomp", "window", "vco_peak", "cp", "enable_kick", "technique", "pfd", "phase_wide",
 ]
 
 # figures shown for a bench whose rows are left out or that has none
 SHOWN = {
     "comp": ["offset_lo_mv", "offset_mid_mv", "offset_hi_mv", "decision_ns"],
+    "wcomp": ["offset_lo_mv", "offset_mid_mv", "offset_hi_mv", "decision_ns"],
     "div2": ["ratio_7g0", "ratio_8g0", "ratio_8g8", "fb_mhz", "div_ma", "swing_v"],
     "buffer": ["duty_i_pct", "duty_q_pct", "swing_v", "delay_ps"],
 }

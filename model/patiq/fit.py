@@ -47,7 +47,7 @@ class Fit:
     pfd_reset_s: float
     pump_gain_v: list             # vctrl levels of the charge sweep
     pump_gain_ratio: list         # PFD and pump gain over the DC current at each level
-    branch_r_ohm: float           # window comparators' input filters on vctrl
+    branch_r_ohm: float           # window comparators' inputs on vctrl
     branch_c_f: float
     source: str
 

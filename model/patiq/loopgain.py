@@ -8,7 +8,7 @@ Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R Cs)) with Cs = C1 C2 / (C1 + C2), va
 With varactor_c = 0 the varactor node is an unloaded pole. With varactor_c > 0 its
 capacitance hangs on vctrl through Rv = 1 / (2 pi varactor_pole varactor_c), and the
 filter's admittance becomes s C2 + s C1 / (1 + s R C1) + s Cv / (1 + s Rv Cv). A branch
-of Rb in series with Cb (the window comparators' input filters) adds s Cb / (1 + s Rb Cb)."""
+of Rb in series with Cb (the window comparators' inputs) adds s Cb / (1 + s Rb Cb)."""
 
 import math
 from dataclasses import dataclass

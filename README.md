@@ -278,7 +278,7 @@ not random jitter.
 
 The model's pump gain is the charge that the PFD and pump deliver per unit phase error, from one
 transient a vctrl level that steps through −100 to +100 ps of error (`blocks.pump_gain`), at 0.35 V, vlo,
-vmid, vhi and 0.80 V. The window comparators' input filters load vctrl as a series R and C, which the
+vmid, vhi and 0.80 V. The window comparators' input gates load vctrl as a series R and C, which the
 model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
 Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
