@@ -330,7 +330,9 @@ of gate to each of upb and dnb, which delays both pulses alike and moved ``pfd_z
 +3.4 ps, so the pull-down was re-trimmed to 0.75 µm (section 3 of the failures document).
 
 The figures in the following table are from the bench ``cp`` (schematic) at each corner, except the
-PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``), all from the CI run of commit eefc7e5.
+PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``). All are from the CI run of commit eefc7e5
+except the filter's, which were taken after its re-centre (``signoff sim signoff/patiq.toml lf --corner
+CORNER``, schematic).
 
 .. list-table::
    :header-rows: 1
@@ -376,9 +378,9 @@ PFD reset pulse (bench ``pfd``) and the filter (bench ``lf``), all from the CI r
      - 15.2
      - 4.65
    * - Filter R, C1, C2
-     - 8.19 kΩ, 27.0 pF, 0.376 pF
-     - 9.18 kΩ, 29.7 pF, 0.413 pF
-     - 7.31 kΩ, 24.3 pF, 0.340 pF
+     - 7.91 kΩ, 28.1 pF, 0.376 pF
+     - 8.86 kΩ, 30.9 pF, 0.413 pF
+     - 7.06 kΩ, 25.3 pF, 0.340 pF
 
 The replica loop's gain is taken from the closed loop as rmid/(vctrl − rmid), which assumes that the
 amplifier responds to the difference of its inputs alone. The charge in phase is measured with ref and fb
@@ -881,9 +883,10 @@ The bench ``gain`` reads 2.9 kΩ and 0.352 pF at the typical lock point (vctrl 0
 156 MHz, more than a decade above the loop's crossover. With ``comp`` on vctrl the branch was 93.6 kΩ and
 2.12 pF (bench ``loop`` in the CI run of commit f958552), a pole at 0.80 MHz. That branch damped the
 loop, and the pump trim and the filter's R were centred with it in place. Without it the model's
-bandwidth at the lock point is 7.228 MHz with a margin of 55.57° (bench ``gain``, typical), against
-6.777 MHz in the same CI run, so the trim or R must be re-centred (``loop_recentre`` in
-``signoff/pending``).
+bandwidth at the lock point was 7.228 MHz with a margin of 55.57° (bench ``gain``, typical, before
+the re-centre), against 6.777 MHz in the same CI run. The filter and the mid trim code were therefore
+re-centred (phase-domain model, section 3), and the bench ``gain`` now reads 6.765 MHz and 57.03° at
+typical, 5.734 MHz and 56.07° at slow and 6.686 MHz and 57.80° at fast.
 
 7 Corner crossings
 ==================

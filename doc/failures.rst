@@ -544,6 +544,20 @@ its fix. Figures come from schematic runs at the named corner.
        an extra lag fitted to the residual are 1.047 and 1.02 ns at typical, 1.028 and 2.08 ns at
        slow, 1.109 and 1.83 ns at fast. With the dn pull-down at 0.75 µm the CI run gives 2.31, 2.81
        and 5.18 %.
+   * - With ``wcomp`` on vctrl the loop left the window: 3.84 to 7.32 MHz at typical and 4.16 to
+       7.05 MHz at fast, least margins 54.7° at typical and 54.4° at slow (``patiq.loopgain`` on the
+       earlier fits with the new branch, not a bench run).
+     - The old comparators' branch was about 94 kΩ across vctrl near the crossover. Its conductance
+       damped the filter's high pole, and the trim and R had been centred with it in the loop.
+     - R 7.91 kΩ, C1 28.1 pF and the mid trim code 2. The bench ``model`` gives 3.679 to 6.888 MHz
+       and 56.84° at typical, 3.985 to 5.765 MHz and 55.99° at slow, 4.075 to 6.836 MHz and 57.66°
+       at fast. R alone could not do it, because ``filter_r`` misses at fast below 0.93 of the old R.
+   * - The pump mirror fault escaped ``lock_bandwidth`` after the re-centre: 4.161, 4.985 and 3.636 MHz
+       at typical, slow and fast (bench ``gain``, fault applied).
+     - The fast lock point's bandwidth rose from 6.325 MHz (CI run of commit f958552) to 6.686 MHz
+       (bench ``gain``) without the comparators' old branch, and the fault keeps 0.54 of it.
+     - The fault's entry names ``bandwidth_low`` (bench ``model``), which reads 2.357 MHz at fast and
+       2.320 MHz at typical with the fault.
 
 8 Corner crossings
 ==================

@@ -120,22 +120,22 @@ bench at the three corners, schematic blocks). At the window's ends a straight l
 vmid would miss it by 7 % (typical, 0.35 V), which is why the ends are measured.
 
 The figures of the sweep and of vctrl's load at each corner are given in the following table (bench
-``model``, trim codes 3, 7 and 0, schematic blocks, the wide-pulse detector on the PFD's outputs, CI run
-of commit eefc7e5).
+``model``, ``signoff sim signoff/patiq.toml model --corner CORNER``, trim codes 2, 7 and 0, schematic
+blocks with the divider extracted, the wide-pulse detector on the PFD's outputs and ``wcomp`` on vctrl).
 
 =========================  ========  ========  ========
 Figure                     typical   slow      fast
 =========================  ========  ========  ========
-DC current, µA             303.7     311.5     295.3
-gain at 0.35 V, µA         244.1     235.4     237.8
-gain at vlo, µA            266.9     261.6     259.4
-gain at vmid, µA           277.2     290.0     261.8
-gain at vhi, µA            267.0     281.7     253.1
-gain at 0.80 V, µA         262.6     273.2     248.6
-branch Rb, kΩ              93.6      105.2     83.2
-branch Cb, pF              2.13      2.33      1.92
-branch pole, MHz           0.80      0.65      0.99
-pump output and wire, fF   322       461       248
+DC current, µA             291.0     316.0     295.0
+gain at 0.35 V, µA         239.8     240.9     243.0
+gain at vlo, µA            259.7     266.1     262.8
+gain at vmid, µA           267.6     293.2     265.3
+gain at vhi, µA            259.8     286.3     258.7
+gain at 0.80 V, µA         256.2     278.5     254.8
+branch Rb, kΩ              2.91      4.48      2.35
+branch Cb, pF              0.352     0.377     0.363
+branch pole, MHz           155       94        187
+pump output and wire, fF   264       419       254
 =========================  ========  ========  ========
 
 The logic sets the pump trim from the tail code that the amplitude trim settled on. At the three
@@ -146,32 +146,35 @@ given in the following table and is ``operating.icp_code``.
 
 ================  ========  ========  ========
 tail code         0 to 5    6 to 10   11 to 31
-icp code          0         3         7
+icp code          0         2         7
 ================  ========  ========  ========
 
 The bias block's pump reference is a base of 16 units of 1.5625 µA with trim weights of 1, 2.45
-and 10 units, so codes 0, 3 and 7 give 16, 19.45 and 29.45 units. The pump's current compresses
-above about 250 µA at slow, which is why the top weight is large. The lf cell's R is 8.19 kΩ. At
-typical the lock points span Kvco from 245 to 472 MHz/V and the gain falls 5 % from vmid to 0.80 V,
-so the bandwidth spreads over 1.97 of the window's ratio of 2. The weight of 2.45 units and R
-together set the typical corner inside the window by under 1 % at either end. A test recomputes the
-table from the fits with ``operating.trim_table`` on the effective gain and fails when the fits no
-longer give it. The tail code also follows temperature, supply and the amp register, so at the
-crossings the rule can pick the wrong code (``pump_trim_kvco`` in ``signoff/pending``).
+and 10 units, so codes 0, 2 and 7 give 16, 18.45 and 29.45 units. The pump's current compresses
+above about 250 µA at slow, which is why the top weight is large. The lf cell holds R = 7.91 kΩ and
+C1 = 28.1 pF at typical (bench ``lf``). At typical the lock points span Kvco from 249 to 468 MHz/V
+and the gain falls 4 % from vmid to 0.80 V, so the bandwidth spreads over 1.87 of the window's ratio
+of 2. Code 2 and R place the typical corner 5.1 % above the floor and 1.6 % below the ceiling. A test
+recomputes the table from the fits with ``operating.trim_table`` on the effective gain and fails when
+the fits no longer give it. The tail code also follows temperature, supply and the amp register, so
+at the crossings the rule can pick the wrong code (``pump_trim_kvco`` in ``signoff/pending``).
 
-The window comparators' branch is now the gates of their preamplifiers, 2.9 kΩ in series with
-0.352 pF at the typical lock point, a pole at 156 MHz (bench ``gain``, analog blocks, section 6.3). The
-committed fits still hold the earlier branch of 94 kΩ and 2.1 pF, whose pole at 0.65 to 0.99 MHz took
-about 7 % of the bandwidth, and the trim above was centred with it. With the new branch the model on
-those fits gives 3.84 to 7.32 MHz at typical and 4.16 to 7.05 MHz at fast, with least margins of 54.7°
-at typical and 54.4° at slow (own computation with ``patiq.loopgain``, not the bench ``model``). The
-trim or R must therefore be re-centred and the fits regenerated (``loop_recentre`` in
-``signoff/pending``).
+The window comparators load vctrl through the gates of their preamplifiers, 2.35 to 4.48 kΩ in series
+with 0.35 to 0.38 pF, a pole at 94 to 187 MHz (table above). Near the crossover the branch is a
+capacitance that adds to C2. The comparators' earlier branch (94 kΩ with 2.1 pF, a pole at 0.65 to
+0.99 MHz) was a resistance there instead, and its conductance, about a fifth of C2's susceptance at
+4 MHz, damped the filter's high pole and gave 3 to 5° of margin at 5 to 8 % of the bandwidth. The trim
+and the filter were re-centred without it (design review, finding W2). The least margin sits at the
+lock points of highest Kvco, where the crossover (up to 4.2 MHz) lies furthest above the geometric
+mean of the filter's zero (0.72 MHz at typical) and its high pole (about 10 MHz with the branch and
+the varactor port on C2). Lowering Icp·R therefore narrows the crossover's excess and regains margin,
+and a larger C1 moves the zero down.
 
 The bench ``gain`` (``bench/patiq_bench/gain.py``) runs the sweep once, at the nominal lock point of
 the budget's tail code, and prints the model's bandwidth there (``bw_lock_mhz``, row
-``lock_bandwidth``). It is the shortest bench that computes the loop's bandwidth, and the pump
-mirror fault runs on it.
+``lock_bandwidth``). It is the shortest bench that computes the loop's bandwidth. The pump mirror
+fault is caught by the row ``bandwidth_low`` of the bench ``model``, because the lock point at fast
+keeps 3.636 MHz with it (design review, finding W2).
 
 4 Loop figures
 ==============

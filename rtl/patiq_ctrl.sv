@@ -48,7 +48,7 @@ module patiq_ctrl (
   localparam logic [4:0] TAIL_STEP_LOW  = 5'd6;
   localparam logic [4:0] TAIL_STEP_HIGH = 5'd11;
   localparam logic [2:0] ICP_LOW        = 3'd0;
-  localparam logic [2:0] ICP_MID        = 3'd3;
+  localparam logic [2:0] ICP_MID        = 3'd2;
   localparam logic [2:0] ICP_HIGH       = 3'd7;
 
   typedef enum logic [3:0] {

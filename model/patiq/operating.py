@@ -23,12 +23,12 @@ BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 # one corner can choose, so the band code needs no part in it. A tail code at or above a
 # step takes the next trim code. The codes centre the bandwidth on the PFD and pump's
 # effective gain, which is 76 to 93 % of the DC current and falls toward both ends of the
-# window. At typical the lock points span 1.99 of the window's 2.0, so the typical code
-# and the filter's R together leave well under 1 % either way.
+# window. At typical the lock points span 1.87 of the window's 2.0, so the typical code
+# and the filter's R together leave under 2 % at the top.
 DEFAULT_AMP_CODE = 8
 DEFAULT_ICP_CODE = 4
 TAIL_STEPS = (6, 11)
-ICP_BY_STEP = (0, 3, 7)
+ICP_BY_STEP = (0, 2, 7)
 
 
 def local_slopes(points, frequencies, at):

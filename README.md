@@ -283,11 +283,12 @@ model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
 Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in the logic is caught by the
 row `logic_bench`, and bank bits 1 and 2 of the oscillator wired to each other's band line by the row
-`band_overlap` (−0.20, −0.43 and −0.07 steps at typical, slow and fast with the fault). The pump's
-reference mirror at half width is aimed at the own row `lock_bandwidth` of the bench `gain`, the
-shortest bench that computes the model's bandwidth (4.409, 4.949 and 3.447 MHz with the fault, against
-3.5 MHz, so only the fast corner catches it, by 1.5 %). The figures are from the faults of the CI run
-above.
+`band_overlap` (−0.20, −0.43 and −0.07 steps at typical, slow and fast with the fault). These figures
+are from the faults of the CI run above. The pump's reference mirror at half width is caught by the row
+`bandwidth_low` of the bench `model`, which reads 2.357 MHz at fast and 2.320 MHz at typical with
+the fault (`signoff sim` on a copy with the patch applied, not a CI run). Since the loop's re-centre for
+the window comparators' cell (design review, finding W2) the fault no longer trips the own row
+`lock_bandwidth` of the bench `gain` (3.636 MHz at fast).
 
 ## 7 Documents
 
