@@ -304,6 +304,27 @@ its fix. Figures come from schematic runs at the named corner.
      - The kickback bench loaded vctrl with the lf cell alone, while 1.0 pF of the loop's C2 now sits at
        the oscillator's varactor node behind 330 Ω.
      - The bench hangs that node's rppd and MIM on vctrl, as the core does (1.12, 0.68 and 1.89 mV·ns).
+   * - The comparator did not decide below about 0.38 V of common mode at the slow process and −40 °C,
+       and its input filters put a pole at 0.65 to 0.99 MHz on vctrl.
+     - An NMOS pair cannot work at the bottom of the window, and the filter that kept its kick off vctrl
+       also served the amplitude comparator, whose 0.48 µs read forbids a slower one.
+     - The window comparators got a cell of their own, ``wcomp`` (analog blocks, section 6.2).
+   * - A PMOS source follower ahead of the NMOS latch could not shift vhi into the latch's range.
+     - Its source-gate drop is 0.45 to 0.62 V at 2 to 10 µA over the corners, which puts vhi at 1.19 to
+       1.36 V, above a 1.14 V supply (own DC runs).
+     - A rail-to-rail preamplifier with an NMOS and a PMOS pair on static rppd tails.
+   * - The first preamplifier, with both pairs on one rppd divider per side, had a gain of 0.35 to 0.81
+       at 0.35 V and missed the row wcomp_offset_low at typical (mean plus three sigma 10.15 mV, 12
+       samples).
+     - The loads' common mode moved by about ±0.15 V with the pair that conducted, which drove the PMOS
+       pair into triode at the bottom of the window and the NMOS pair at the top.
+     - The PMOS pair folded by NMOS mirrors onto loads to vdd, so both pairs share one common mode
+       (gain 3.7 to 7.1 over 0.30 to 0.85 V).
+   * - The same preamplifier passed the latch's kick to vctrl, 0.55 fC and 2.75 mV·ns at fast.
+     - The kick charge on the latch's filter capacitors drained through the filter's rppd into the
+       loads, moved the pairs' common sources by about 1 mV and reached vctrl through the gate-source
+       capacitance.
+     - 1 pF of MIM on each load (0.12 fC and 0.71 mV·ns at fast), kept in the folded design.
 
 5 Loop bench
 ============
@@ -540,6 +561,20 @@ its fix. Figures come from schematic runs at the named corner.
        an extra lag fitted to the residual are 1.047 and 1.02 ns at typical, 1.028 and 2.08 ns at
        slow, 1.109 and 1.83 ns at fast. With the dn pull-down at 0.75 µm the CI run gives 2.31, 2.81
        and 5.18 %.
+   * - With ``wcomp`` on vctrl the loop left the window: 3.84 to 7.32 MHz at typical and 4.16 to
+       7.05 MHz at fast, least margins 54.7° at typical and 54.4° at slow (``patiq.loopgain`` on the
+       earlier fits with the new branch, not a bench run).
+     - The old comparators' branch was about 94 kΩ across vctrl near the crossover. Its conductance
+       damped the filter's high pole, and the trim and R had been centred with it in the loop.
+     - R 7.91 kΩ, C1 28.1 pF and the mid trim code 2. The bench ``model`` gives 3.679 to 6.888 MHz
+       and 56.84° at typical, 3.985 to 5.765 MHz and 55.99° at slow, 4.075 to 6.836 MHz and 57.66°
+       at fast. R alone could not do it, because ``filter_r`` misses at fast below 0.93 of the old R.
+   * - The pump mirror fault escaped ``lock_bandwidth`` after the re-centre: 4.161, 4.985 and 3.636 MHz
+       at typical, slow and fast (bench ``gain``, fault applied).
+     - The fast lock point's bandwidth rose from 6.325 MHz (CI run of commit f958552) to 6.686 MHz
+       (bench ``gain``) without the comparators' old branch, and the fault keeps 0.54 of it.
+     - The fault's entry names ``bandwidth_low`` (bench ``model``), which reads 2.357 MHz at fast and
+       2.320 MHz at typical with the fault.
 
 8 Corner crossings
 ==================
