@@ -403,7 +403,18 @@ table.
      - total
      - 2071
      - 33.14
+   * - 7
+     - only with vctrl outside vlo to vhi when the lock test passes: band stepped toward the centre,
+       then steps 5 and 6 again
+     - 253
+     - 4.05
+   * -
+     - total with step 7
+     - 2324
+     - 37.18
 
+The first lock after a calibration is flagged only with vctrl between vlo and vhi, so the drift
+after calibration starts from inside that range and the window trip in track follows it.
 The time from cold start to the lock flag, with the logic's RTL in Icarus around the plant fitted at
 each corner, is the row ``cold_start`` of section 6.1 (31.76 to 32.08 µs against 40 µs, bench
 ``model``, CI run of commit 5089b7a). The lock test
@@ -1496,10 +1507,6 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
    * - Item
      - Best figure
      - Reason
-   * - vctrl_window
-     - locked vctrl down to 0.30 V at slow, band 0, against the pump's 0.35 V floor (analysis)
-     - Half a band step, a one-count read and the drift over temperature add up to more than the
-       window leaves, so the margin rests on the verify window and the window comparators' relock.
    * - buffer_slow
      - duty 18 to 46 % at slow (bench ``buffer``)
      - ``cml2cmos`` has too little gain at 4 GHz at slow, so the ``div2`` and ``buffer`` testbenches

@@ -168,11 +168,21 @@ S1 and S3 are covered by the logic bench, which runs an oscillator half a band o
 locked, and every mode change with hold clearing lock and masking lol. The model bench times its cold start
 to the lock flag and to settled phase.
 
-S2 is reduced but not closed. The repaired oscillator biases its varactors from a threshold replica, so the
-locked vctrl moves 46 to 56 mV over temperature (bench ``vco``), and vmid sits at the window's centre at
-every supply (bench ``bias``). At the slow corner's band 0, half a band step (130 mV), a one-count read
-(99 mV) and the drift still reach 0.30 V, below the 0.35 V floor, so the margin rests on the verify window
-and the window comparators' relock, and the case stays in ``signoff/pending`` (``vctrl_window``).
+S2 is closed in the logic. The oscillator biases its varactors from a threshold replica, so the locked
+vctrl moves 46 to 56 mV over temperature (bench ``vco``), and vmid sits at the window's centre at every
+supply (bench ``bias``). At the slow fit, half a band step (127 mV) and a one-count read (99 mV) still put
+the first lock as low as 0.347 V, and the drift over 165 K (44 mV in the fit) would take it to 0.30 V. The
+first lock after a calibration is therefore flagged only with vctrl between vlo and vhi. Outside that
+range the band steps toward the centre and the loop acquires again, which takes 4.05 µs of the cold
+start's budget (37.18 µs with the step). One step from anywhere between 0.35 V and vlo lands at 0.532 to
+0.661 V at the slow fit, and from vhi to 0.80 V at 0.471 to 0.555 V, inside the range at every fit. The
+bank's ends need no step inside the reference range, and there lock rises with the trip's status bit
+set. The drift after calibration then starts between vlo and vhi, and the window trip in track steps the
+band when vctrl leaves that range. Only a fast supply step of 5 % (about 25 mV, H4) and the comparators'
+10 mV of offset act before it, which leaves vctrl at 0.375 V or more. The figures are a computation on the
+committed fits. The logic bench's cases ``centre_after_first_lock`` (first lock at 0.38 V at the slow and
+typical fits and at 0.77 V at typical) and ``centre_at_bank_end`` cover the sequence, and one ``signoff
+sim`` run gives 0 failures of 167 checks.
 
 S4 holds. The bench ``quad`` measures between rising edges at the four loaded ``cml2cmos`` outputs, with
 the kit's mismatch in divider and buffers, and the I output also drives the feedback divider. It gives
@@ -293,9 +303,9 @@ given in the following table.
      - At low supply the locked vctrl could leave the pump's window.
      - serious
      - vmid at the window's centre at every supply, and a window trip in track steps the band once.
-     - Own rows ``vmid_centre`` and ``window_symmetry`` (bench ``bias``), and the logic bench's case with a
-       2 mV/K drift that trips the window and relocks. The window's worst case stays in ``signoff/pending``
-       (``vctrl_window``).
+     - Own rows ``vmid_centre`` and ``window_symmetry`` (bench ``bias``), the logic bench's case with a
+       2 mV/K drift that trips the window and relocks, and its cases of a first lock outside vlo to vhi,
+       which is stepped toward the centre before lock is flagged (section 3).
    * - G3
      - A varactor pole near 100 MHz could push the fast corner over 7 MHz.
      - serious
@@ -361,9 +371,10 @@ table.
        the tap spacing to 200 mV. The low tap moves about 0.42 V/V with supply, so ±5 % of supply drift
        after calibration moves the locked vctrl by about ±25 mV.
      - moderate
-     - Open. The spacing can be taken below the replica's gate rather than above it, which frees the
-       mirror's headroom.
-     - ``signoff/pending`` (``vctrl_window``).
+     - The first lock after a calibration is flagged only with vctrl between vlo and vhi (section 3), so
+       the 25 mV leaves vctrl at 0.375 V or more, and slower drift trips the window. The spacing could
+       still be taken below the replica's gate rather than above it, which frees the mirror's headroom.
+     - The logic bench's cases ``centre_after_first_lock`` and ``centre_at_bank_end``.
    * - H5
      - The blocks document gave 416 kΩ for the bias filter, and the bench ``vco_node`` measures the noise
        of the low half's network only.

@@ -438,6 +438,19 @@ its fix. Figures come from schematic runs at the named corner.
      - Each comparator output is sampled by one flip-flop that every consumer reads, and a trim bit is
        held 31 cycles so the amplitude still settles for 0.48 µs (design review, finding L1; bench
        ``logic`` 0 failures of 134, CI run of commit 5089b7a).
+   * - At the slow fit a calibration could flag lock with vctrl at 0.347 V, below the pump's 0.35 V
+       floor once the drift after it is added (design review, case S2).
+     - The search leaves up to half a band step and one count at vmid, 226 mV of vctrl at slow, and
+       lock was flagged wherever the loop first settled. The window trip acted only afterwards.
+     - Lock after a calibration rises only with vctrl between vlo and vhi. Outside it the band steps
+       toward the centre and the loop acquires again (bench ``logic``, cases
+       ``centre_after_first_lock`` and ``centre_at_bank_end``, 0 failures of 167).
+   * - The first case of a first lock outside the window never locked at the slow fit, with vctrl at
+       the supply.
+     - The case moves the band curves along vctrl as the pump starts, and the next band's lock point
+       then lay above 0.80 V, past the fit's last point, where the curve is held flat below the
+       target.
+     - The case continues each curve 0.2 V past both ends along its end slope.
 
 7 Loop model and tests
 ======================

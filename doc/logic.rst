@@ -92,7 +92,8 @@ clk-domain flip-flops, one of which is the watchdog's loss flag after its synchr
 
 A cold start begins when rst_n is released, when reset mode is left, and on loss of lock with
 auto-recalibration set. Its steps and their budget are given in the following table. The budget
-is 33 µs against the 40 µs of the specification.
+is 33.14 µs against the 40 µs of the specification, and 37.18 µs when the first lock lands outside
+the window and step 7 runs.
 
 .. list-table::
    :header-rows: 1
@@ -126,10 +127,19 @@ is 33 µs against the 40 µs of the specification.
      - lock test over 128 cycles
      - 128
      - 2.05
-   * - 
+   * -
      - total
      - 2071
      - 33.14
+   * - 7
+     - only with vctrl outside vlo to vhi when step 6 passes: band stepped toward the centre, then
+       steps 5 and 6 again
+     - 253
+     - 4.05
+   * -
+     - total with step 7
+     - 2324
+     - 37.18
 
 The amplitude trim is a successive approximation from the top bit of tail. Each bit is held
 for 31 cycles (30 to settle, one for the decision's flip-flop), then amp_hi is read, and a bit that leaves the amplitude above the target is
@@ -143,6 +153,23 @@ last band at or above the target. The band below it (one code higher) was measur
 the two the one nearer 256 is chosen. A tie goes to the lower count. The verify window after
 the second trim steps the band by one if its count is 258 or more, or 254 or less (more than
 1.5 counts off), and the loop then starts with that band.
+
+The first lock after a calibration is flagged only with vctrl inside the window. When the lock test
+first passes, vctrl_lo or vctrl_hi high steps the band toward the centre (band + 1 for vctrl_lo,
+band − 1 for vctrl_hi), and the loop acquires and runs the lock test again. The search leaves the
+band up to half a band step and one count off at vmid, and the second trim can move the frequency.
+At the slow fit this puts the first lock 226 mV from vmid at most, down to 0.347 V, and one band step
+from anywhere between 0.35 V and vlo lands at 0.532 to 0.661 V (from vhi to 0.80 V, at 0.471 to
+0.555 V), inside vlo to vhi at every fit. A step that would undo an earlier one is not taken, and at
+band 15 or band 0 lock rises where the loop sits and the window trip of section 3 sets its status
+bit. Inside the reference range neither end needs a step, because band 15 runs at 7.58 GHz or less at vlo
+and band 0 at 8.13 GHz or more at vhi, at every fit and both ends of the temperature range. Calibration
+thus ends with vctrl between vlo and vhi, within the window comparators' offset (the rows
+``wcomp_offset_low`` and ``wcomp_offset_high``, 10 mV). The drift over temperature after it is slow,
+and the window trip of section 3 steps the band as soon as vctrl leaves that range. The fast part is
+a supply step, which moves the low varactor tap 0.42 V/V (about 25 mV of vctrl for 5 %), so vctrl
+stays at 0.375 V or more. The figures are a computation on the committed fits (band curves and
+vlo, vmid and vhi), not a bench.
 
 3 Lock and loss of lock
 -----------------------
@@ -306,6 +333,13 @@ the bench ``enable_kick`` over three corners, schematic). Its cases are given in
    * - cold_start_corners
      - at each corner's fit: lock within 40 µs, no lol, phase within 10 ps, vctrl inside the
        window, band and tail next to the best codes, sequence order of the outputs
+   * - centre_after_first_lock
+     - the band curves move as the pump starts, so the first lock lands at 0.38 V (slow and typical
+       fits) or 0.77 V (typical): lock low there, one band step toward the centre, lock within 40 µs
+       with vctrl inside vlo to vhi, no lol, no trip, phase within 10 ps
+   * - centre_at_bank_end
+     - every band above the target and the first lock at 0.38 V in band 15: band kept, lock within
+       40 µs, the trip's status bit set, no lol
    * - trim_never_flips
      - tail amplitude too small for the target: tail 31, both trim bits set, lock all the same
    * - outside_every_band
@@ -334,6 +368,14 @@ the bench ``enable_kick`` over three corners, schematic). Its cases are given in
    * - calibrate_cold_run_hot
      - calibration at −40 °C and a ramp to 125 °C at the fit's drift (no trip) and at 2 mV/K (a
        trip steps the band, no lol, vctrl inside the pump's window)
+
+One ``signoff sim signoff/patiq.toml logic`` run with the window check before the first lock gives
+0 failures of 167 checks. The first lock outside the window moves the lock flag to 34.27 µs at the
+slow fit and to 33.74 µs (0.38 V) and 33.46 µs (0.77 V) at the typical fit. Without the check the
+same cases fail 15 checks, because lock rises at 0.38 or 0.77 V and the window trip steps the band
+only afterwards. On the committed fits the first lock lands inside the window, and the cold-start
+runner of the bench ``model`` (RTL around the plant, the bench itself not run) gives 31.78, 32.10 and
+31.90 µs to lock at typical, slow and fast, as before the check.
 
 The logic fault (``tests/faults/logic_lock_window.patch``) widens the lock test to ±2, and the
 lock_window case catches it. The results of one run are given in the following table. They come from commit cc21d91, where

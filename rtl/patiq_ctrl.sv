@@ -318,6 +318,10 @@ module patiq_ctrl (
   logic        armed;
   logic        window_armed;
   logic        relocking;
+  logic        centring;
+  logic        centre_moved;
+  logic        centre_up;
+  logic        centre_step;
   logic [6:0]  trip_count;
   logic        trip;
   logic        lose;
@@ -338,6 +342,13 @@ module patiq_ctrl (
   assign trip = window_armed && (vctrl_lo_q || vctrl_hi_q) && (trip_count == 7'(TRIP_CYCLES - 1));
   assign lose = (armed && (lock_moved || lost_event))
              || (relocking && timer == 13'(RELOCK_CYCLES - 1));
+
+  // The first lock after a calibration is flagged only with vctrl inside the window. Outside it,
+  // the band steps toward the centre and the loop acquires again. A step that would reverse an
+  // earlier one is not taken, so the sequence cannot cycle between two bands.
+  assign centre_step = centring
+                    && ((vctrl_lo_q && band != 4'd15 && !(centre_moved && !centre_up))
+                     || (vctrl_hi_q && band != 4'd0  && !(centre_moved && centre_up)));
 
   // Nearest of the last band at or above target and the one below it; a tie
   // goes to the lower count
@@ -371,6 +382,9 @@ module patiq_ctrl (
       armed        <= 1'b0;
       window_armed <= 1'b0;
       relocking    <= 1'b0;
+      centring     <= 1'b0;
+      centre_moved <= 1'b0;
+      centre_up    <= 1'b0;
       trip_count   <= '0;
       failed       <= 1'b0;
       trim1_stuck  <= 1'b0;
@@ -415,6 +429,7 @@ module patiq_ctrl (
         armed        <= 1'b0;
         window_armed <= 1'b0;
         relocking    <= 1'b0;
+        centring     <= 1'b0;
         failed       <= 1'b0;
         trim1_stuck  <= 1'b0;
         trim2_stuck  <= 1'b0;
@@ -442,7 +457,8 @@ module patiq_ctrl (
           // bandgap and bias settle
           S_BIAS:
             if (timer == 13'(BIAS_CYCLES - 1)) begin
-              timer <= '0;
+              timer    <= '0;
+              centring <= 1'b0;
               if (manual) begin
                 if (mode == MODE_HOLD) state <= S_HOLD;
                 else                   state <= S_RUN;
@@ -518,6 +534,8 @@ module patiq_ctrl (
               window_count <= window_now;
               if (window_now >= TARGET + 10'd2 && band != 4'd15) band <= band + 4'd1;
               else if (window_now <= TARGET - 10'd2 && band != 4'd0) band <= band - 4'd1;
+              centring     <= 1'b1;
+              centre_moved <= 1'b0;
               if (mode == MODE_HOLD) state <= S_HOLD;
               else                   state <= S_RUN;
             end
@@ -557,7 +575,14 @@ module patiq_ctrl (
                 timer      <= '0;
                 test_count <= '0;
               end
+            end else if (test_pass && !lock_reg && centre_step) begin
+              band         <= vctrl_hi_q ? band - 4'd1 : band + 4'd1;
+              centre_moved <= 1'b1;
+              centre_up    <= !vctrl_hi_q;
+              timer        <= '0;
+              test_count   <= '0;
             end else if (test_pass && !lock_reg) begin
+              centring     <= 1'b0;
               lock_reg     <= 1'b1;
               lol_reg      <= 1'b0;
               armed        <= 1'b1;

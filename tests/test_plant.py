@@ -100,6 +100,17 @@ def test_drift_moves_the_curve():
     assert plant.vco_frequency(Codes(**RUNNING)) < FIT.frequency(4, FIT.vmid_v)
 
 
+@pytest.mark.parametrize("shift", [0.15, -0.15])
+def test_tuning_shift_moves_the_lock_point(shift):
+    plant = started()
+    plant.tuning_shift_v = shift
+    plant.state = np.full(3, FIT.vmid_v + shift)
+    assert plant.vco_frequency(Codes(**RUNNING)) == pytest.approx(FIT.frequency(4, FIT.vmid_v), rel=1e-12)
+    plant.state = np.full(3, FIT.vmid_v)
+    moved = plant.vco_frequency(Codes(**RUNNING))
+    assert (moved < FIT.frequency(4, FIT.vmid_v)) == (shift > 0)
+
+
 def test_amplitude_comparator_after_trim_settling():
     plant = started()
     codes = Codes(band=4, tail=20, osc_en=True, settle=True, amp=8)

@@ -12,7 +12,7 @@ from patiq import operating
 
 from harness import (AMP, BAND, CONTROL, COUNT_HI, COUNT_LO, FAILED, HOLD, ICP, LOCK_HI, LOCK_LO, LOCKED,
                      MANUAL, RECAL, REF_LOST, RESET, RESET_S, S_BIAS, S_FAILED, S_HOLD, S_OFF, S_RUN, S_TRIM,
-                     STATE, STATUS, TAIL, TRACK, TRIM1_STUCK, TRIM2_STUCK, TRIP_HI, TRIPS, Checks, access, fits,
+                     STATE, STATUS, TAIL, TRACK, TRIM1_STUCK, TRIM2_STUCK, TRIP_HI, TRIP_LO, TRIPS, Checks, access, fits,
                      start)
 
 US = 1e-6
@@ -42,6 +42,15 @@ def target_hz(fit):
 
 def nearest_band(fit):
     return min(range(16), key=lambda band: abs(fit.frequency(band, fit.vmid_v) - target_hz(fit)))
+
+
+def lock_vctrl(fit, band):
+    """vctrl at which a band holds the target, by bisection over the fitted points."""
+    low, high = fit.vctrl_points_v[0], fit.vctrl_points_v[-1]
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if fit.frequency(band, middle) < target_hz(fit) else (low, middle)
+    return 0.5 * (low + high)
 
 
 async def cold_start(dut, fit, limit=60 * US, **options):
@@ -94,6 +103,95 @@ async def cold_start_corners(dut, checks):
                all(o["settle"] == 0 for t, o in loop.changes if o["pump_en"]))
         checks(name, "bypass closed from the oscillator start", loop.first("settle", 1) == loop.first("osc_en", 1))
         await stop(loop)
+
+
+# ---- first lock outside the window ----
+def extended(fit, span=0.2):
+    """The fit with every band curve continued past both ends of its points along its end
+    slopes, so that a shifted curve still reaches the target."""
+    points = fit.vctrl_points_v
+    curves = []
+    for curve in fit.band_frequency_hz:
+        low = (curve[1] - curve[0]) / (points[1] - points[0])
+        high = (curve[-1] - curve[-2]) / (points[-1] - points[-2])
+        curves.append([curve[0] - low * span] + list(curve) + [curve[-1] + high * span])
+    return dataclasses.replace(fit, vctrl_points_v=[points[0] - span] + list(points) + [points[-1] + span],
+                               band_frequency_hz=curves)
+
+
+async def first_lock_at(dut, fit, landing):
+    """Cold start whose tuning curves move as the pump starts, so that the calibrated band
+    first locks at vctrl = landing. Returns the loop and that band."""
+    loop = await start(dut, extended(fit))
+    await loop.until(lambda: loop.outputs["pump_en"] == 1, 40 * US)
+    band = loop.outputs["band"]
+    loop.plant.tuning_shift_v = landing - lock_vctrl(fit, band)
+    return loop, band
+
+
+def vctrl_before(loop, time):
+    """vctrl of the last reference cycle that started before a time."""
+    history = loop.plant.history
+    return next(v for t, v in zip(reversed(history["time"]), reversed(history["vctrl"])) if t < time)
+
+
+@case
+async def centre_after_first_lock(dut, checks):
+    corners = {fit.corner: fit for fit in fits()}
+    for corner, landing in (("slow", 0.38), ("typical", 0.38), ("typical", 0.77)):
+        fit = corners[corner]
+        name = f"centre_after_first_lock_{fit.corner}_{landing * 1e3:.0f}mV"
+        step = 1 if landing < fit.vlo_v else -1
+        loop, band = await first_lock_at(dut, fit, landing)
+        await loop.until(lambda: loop.outputs["band"] != band or loop.outputs["lock"] == 1, 20 * US)
+        stepped = next((t for t, o in loop.changes if o["pump_en"] and o["band"] != band), loop.time)
+        first = vctrl_before(loop, stepped)
+        checks(name, "first acquisition outside the window, lock low",
+               not fit.vlo_v <= first <= fit.vhi_v and loop.outputs["lock"] == 0, f"{first:.3f} V")
+        await loop.until(lambda: loop.outputs["lock"] == 1, 20 * US)
+        locked = loop.first("lock", 1)
+        checks(name, "lock within 40 us", locked is not None and locked - RESET_S <= LOCK_LIMIT_S,
+               f"{(locked - RESET_S) / US:.2f} us" if locked else "never")
+        checks(name, "lock only after the step", locked is not None and locked > stepped)
+        checks(name, "band stepped once toward the centre", loop.outputs["band"] == band + step,
+               f"band {band} to {loop.outputs['band']}")
+        checks(name, "vctrl inside the window at lock", fit.vlo_v < loop.plant.vctrl < fit.vhi_v,
+               f"{loop.plant.vctrl:.3f} V")
+        await loop.wait(4 * US)
+        checks(name, "vctrl stays inside the window", fit.vlo_v < loop.plant.vctrl < fit.vhi_v,
+               f"{loop.plant.vctrl:.3f} V")
+        checks(name, "no lol", not loop.ever("lol", 1))
+        checks(name, "phase settled within 10 ps", settled(loop, 1 * US) < SETTLED_PS,
+               f"{settled(loop, 1 * US):.2f} ps")
+        status = await access(dut, STATUS)
+        checks(name, "status shows lock alone, no trips", status == LOCKED and await access(dut, TRIPS) == 0,
+               f"status {status:#04x}")
+        await stop(loop)
+
+
+@case
+async def centre_at_bank_end(dut, checks):
+    """Every band above the target, so the search ends at band 15, whose first lock lands
+    below vlo. No band is left to step to: lock rises, the trip sets its status bit alone."""
+    name = "centre_at_bank_end"
+    fit = fits()[0]
+    scale = target_hz(fit) * 256.6 / 256 / fit.frequency(15, fit.vmid_v)
+    fast = dataclasses.replace(fit, band_frequency_hz=[[f * scale for f in c] for c in fit.band_frequency_hz])
+    loop, band = await first_lock_at(dut, fast, 0.38)
+    checks(name, "search ends at band 15", band == 15, band)
+    await loop.until(lambda: loop.outputs["lock"] == 1, 20 * US)
+    locked = loop.first("lock", 1)
+    checks(name, "lock within 40 us", locked is not None and locked - RESET_S <= LOCK_LIMIT_S,
+           f"{(locked - RESET_S) / US:.2f} us" if locked else "never")
+    checks(name, "band 15 kept", loop.outputs["band"] == 15, loop.outputs["band"])
+    checks(name, "vctrl below vlo, inside the pump's window", 0.35 < loop.plant.vctrl < fast.vlo_v,
+           f"{loop.plant.vctrl:.3f} V")
+    await loop.wait(4 * US)
+    status = await access(dut, STATUS)
+    checks(name, "trip sets its status bit, lock held", status == LOCKED | TRIP_LO and loop.outputs["band"] == 15,
+           f"status {status:#04x}")
+    checks(name, "no lol", not loop.ever("lol", 1))
+    await stop(loop)
 
 
 # ---- calibrations that cannot succeed ----

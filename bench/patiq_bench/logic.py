@@ -17,7 +17,7 @@ from .blocks import LOGIC_BENCH, RTL, simulate_logic
 from .spice import ROOT, SimulationError, command
 
 FITS = [ROOT / "model" / "fits" / f"{corner}.json" for corner in ("typical", "slow", "fast")]
-CASES = ("cold_start_corners", "trim_never_flips", "outside_every_band", "reference_loss", "frequency_jump",
+CASES = ("cold_start_corners", "centre_after_first_lock", "centre_at_bank_end", "trim_never_flips", "outside_every_band", "reference_loss", "frequency_jump",
          "auto_recalibration", "free_running_half_band", "lock_window", "search_nearest", "modes_and_registers",
          "calibrate_cold_run_hot")
 

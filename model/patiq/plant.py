@@ -68,6 +68,7 @@ class Plant:
         self.reference_hz = fit.reference_hz
         self.reference_on = True
         self.free_run_hz = None
+        self.tuning_shift_v = 0.0
         self.leak_a = fit.leak_a
         self.wide_detector = wide_detector
         self.filter = Filter(fit.filter_r_ohm, fit.filter_c1_f, fit.filter_c2_f, fit.varactor_pole_hz)
@@ -105,7 +106,8 @@ class Plant:
             return 0.0
         if self.free_run_hz is not None:
             return self.free_run_hz
-        shift = self.fit.vctrl_drift_v_per_k * (self.temperature_c - self.fit.temperature_c)
+        # tuning_shift_v moves every band curve up the vctrl axis, as drift or a count error would
+        shift = self.fit.vctrl_drift_v_per_k * (self.temperature_c - self.fit.temperature_c) + self.tuning_shift_v
         return self.fit.frequency(codes.band, float(self.state[2]) - shift)
 
     def comparators(self, codes):
