@@ -1521,10 +1521,12 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
        ``signoff sim`` runs of its benches). It is not in the design yet, because it also removes the
        input branch that the loop was tuned with (comp_input_pole).
    * - pump_trim_kvco
-     - 3.04 to 8.02 MHz calibrated at one end of the temperature range or with amp 6 or 10 (model, committed
-       fits)
+     - 3.12 to 9.23 MHz and 52.7° calibrated at one end of the temperature range or with amp 6 or 10
+       (model loop on the committed fits, codes 0, 2 and 7)
      - The pump code follows the calibrated tail code, which tracks temperature, supply and the amp
-       register as much as process.
+       register as much as process. In attempt 1 no measure that the logic holds separated the
+       corners over temperature, because the chosen band follows the reference and the counts are
+       too coarse.
    * - comp_input_pole
      - pole at 0.65 to 0.99 MHz (93.6 kΩ and 2.12 pF at typical, bench ``loop``)
      - The pole lies between the filter's zero and the crossover, because the same cell serves the

@@ -442,7 +442,11 @@ given in the following table with what covers each.
      - serious
      - A measure of Kvco itself, or a band-keyed table with a process measure that does not follow
        temperature.
-     - Kept for after the specification stands. ``signoff/pending`` (``pump_trim_kvco``).
+     - ``signoff/pending`` (``pump_trim_kvco``, attempt 1). On the committed fits and codes 0, 2 and 7
+       the cases give 3.12 to 9.23 MHz. A band-keyed table gives 3.23 to 7.24 MHz, because the
+       reference's 4 % spans four bands and adjacent corners share bands 4 and 5 and 8 to 10, and it
+       breaks the fast corner as calibrated. Tail steps keyed on the amp register remove the amp's part
+       but not temperature's (slow at −40 °C trims to tail 10, typical at 125 °C to 12).
    * - K5
      - The PFD's reset loop is four slow gates long, and gate delay spreads too far over the corners
        for any sizing to fit 80 to 150 ps.

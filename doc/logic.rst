@@ -223,7 +223,10 @@ goes straight to the pump after it, without trims or search.
 The pump current follows the tail code that the amplitude trim settled on. A slow corner needs a
 high tail code for the same swing and gives the least Kvco, so it takes the most current. The codes
 are given in the following table, which is the model's trim table (patiq.operating) and is checked
-against it by a test. With the manual bit set, icp comes from its register instead.
+against it by a test. With the manual bit set, icp comes from its register instead. The tail code
+also follows temperature, supply and the amp register, so a calibration at one end of the
+temperature range or with amp 6 or 10 can take the wrong code. This is open in ``signoff/pending``
+(``pump_trim_kvco``).
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +234,9 @@ against it by a test. With the manual bit set, icp comes from its register inste
    * - tail code
      - icp code
    * - 0 to 5
-     - 1
+     - 0
    * - 6 to 10
-     - 4
+     - 2
    * - 11 to 31
      - 7
 
