@@ -157,18 +157,19 @@ the second trim steps the band by one if its count is 258 or more, or 254 or les
 The first lock after a calibration is flagged only with vctrl inside the window. When the lock test
 first passes, vctrl_lo or vctrl_hi high steps the band toward the centre (band + 1 for vctrl_lo,
 band − 1 for vctrl_hi), and the loop acquires and runs the lock test again. The search leaves the
-band up to half a band step and one count off at vmid, and the second trim can move the frequency.
-At the slow fit this puts the first lock 226 mV from vmid at most, down to 0.347 V, and one band step
-from anywhere between 0.35 V and vlo lands at 0.532 to 0.661 V (from vhi to 0.80 V, at 0.471 to
-0.555 V), inside vlo to vhi at every fit. A step that would undo an earlier one is not taken, and at
+band up to half a band step and one count off at vmid. At the slow fit this puts the first lock up to
+226 mV from vmid, down to 0.347 V, before any move from the second trim. One band step from anywhere
+between 0.35 V and vlo lands at 0.532 to 0.661 V there, and from vhi to 0.80 V at 0.471 to 0.555 V.
+At the typical and fast fits the landings lie between 0.502 and 0.647 V, so one step always ends
+inside vlo to vhi. A step that would undo an earlier one is not taken, and at
 band 15 or band 0 lock rises where the loop sits and the window trip of section 3 sets its status
 bit. Inside the reference range neither end needs a step, because band 15 runs at 7.58 GHz or less at vlo
 and band 0 at 8.13 GHz or more at vhi, at every fit and both ends of the temperature range. Calibration
 thus ends with vctrl between vlo and vhi, within the window comparators' offset (the rows
 ``wcomp_offset_low`` and ``wcomp_offset_high``, 10 mV). The drift over temperature after it is slow,
-and the window trip of section 3 steps the band as soon as vctrl leaves that range. The fast part is
-a supply step, which moves the low varactor tap 0.42 V/V (about 25 mV of vctrl for 5 %), so vctrl
-stays at 0.375 V or more. The figures are a computation on the committed fits (band curves and
+and the window trip of section 3 steps the band 128 cycles after vctrl leaves that range. The fast
+part is a supply step, which moves the low varactor tap 0.42 V/V (about 25 mV of vctrl for 5 %, as the
+design review finds in H4), so vctrl stays at 0.375 V or more. The figures are a computation on the committed fits (band curves and
 vlo, vmid and vhi), not a bench.
 
 3 Lock and loss of lock
@@ -381,14 +382,18 @@ runner of the bench ``model`` (RTL around the plant, the bench itself not run) g
 31.90 µs to lock at typical, slow and fast, as before the check.
 
 The logic fault (``tests/faults/logic_lock_window.patch``) widens the lock test to ±2, and the
-lock_window case catches it. The results of one run are given in the following table. They come from commit cc21d91, where
-``make flow`` with NUM_CORES=3 took 262 s of wall time on a machine shared with other runs, followed
-by ``signoff sim signoff/patiq.toml flow``. The typical power is from ``logic_power_mw`` on the same
-ODB, not from a loop run. Before the comparator outputs had their own flip-flops (clean clone of
-commit 23a46ef) the least setup slack was 1.898 ns at slow, on the comparator inputs' path to the trip
-counter. The clean-clone CI run of commit 5089b7a built the layout in 274 s (31,101 µm² of cells
-again), and its bench ``flow`` printed the same slack, violation and power figures and its bench
-``loop`` the same typical power.
+lock_window case catches it, also with the window check before the first lock (one ``signoff sim``
+run on a copy with the patch applied, 1 failure of 167 checks). The results of one flow run are given
+in the following table. They come from the RTL with the window check, where ``make flow`` with
+NUM_CORES=3 took 380 s of wall time on a machine shared with other runs, followed by ``signoff sim
+signoff/patiq.toml flow``. The typical power is from ``logic_power_mw`` on the same ODB, called on its
+own, not from a loop run. Before the check (commit cc21d91, whose logic differs only in the mid pump
+code) the flow gave 4.178 and 4.101 ns of setup slack, 0.242 and 0.102 ns of hold slack and 1.527,
+2.398 and 1.924 mW, with 1,941 cells in 31,101 µm². The flow was not run again on that logic, so the
+rise in power is not split between the three added flip-flops with their gates and the flow's
+spread from run to run. Before the comparator outputs had their own flip-flops (clean clone of commit
+23a46ef) the least setup slack was 1.898 ns at slow, on the comparator inputs' path to the trip
+counter.
 
 .. list-table::
    :header-rows: 1
@@ -399,21 +404,21 @@ again), and its bench ``flow`` printed the same slack, violation and power figur
      - fast
      - typical
    * - Setup slack (ns)
-     - 4.178
-     - 4.101
+     - 4.231
+     - 4.115
      - –
    * - Hold slack (ns)
-     - 0.242
-     - 0.102
+     - 0.278
+     - 0.116
      - –
    * - Violations, detailed route and antenna
      - 0
      - 0
      - –
    * - Power at 62.5 MHz, default activity (mW)
-     - 1.527
-     - 2.398
-     - 1.924
+     - 1.699
+     - 2.675
+     - 2.141
 
-The layout holds 1,941 standard cells besides fill, 256 of them flip-flops, in 31,101 µm² of cell area,
-43 % of the core's 72,785 µm². The least slack is the fast corner's hold (0.102 ns).
+The layout holds 2,074 standard cells besides fill, 259 of them flip-flops, in 32,356 µm² of cell area
+(43 % utilisation as the flow reports it). The least slack is the fast corner's hold (0.116 ns).
