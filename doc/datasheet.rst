@@ -403,7 +403,18 @@ table.
      - total
      - 2071
      - 33.14
+   * - 7
+     - only with vctrl outside vlo to vhi when the lock test passes: band stepped toward the centre,
+       then steps 5 and 6 again
+     - 253
+     - 4.05
+   * -
+     - total with step 7
+     - 2324
+     - 37.18
 
+The first lock after a calibration is flagged only with vctrl between vlo and vhi, so the drift
+after calibration starts from inside that range and the window trip in track follows it.
 The time from cold start to the lock flag, with the logic's RTL in Icarus around the plant fitted at
 each corner, is the row ``cold_start`` of section 6.1 (31.76 to 32.08 µs against 40 µs, bench
 ``model``, CI run of commit 5089b7a). The lock test
@@ -1496,10 +1507,6 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
    * - Item
      - Best figure
      - Reason
-   * - vctrl_window
-     - locked vctrl down to 0.30 V at slow, band 0, against the pump's 0.35 V floor (analysis)
-     - Half a band step, a one-count read and the drift over temperature add up to more than the
-       window leaves, so the margin rests on the verify window and the window comparators' relock.
    * - buffer_slow
      - duty 18 to 46 % at slow (bench ``buffer``)
      - ``cml2cmos`` has too little gain at 4 GHz at slow, so the ``div2`` and ``buffer`` testbenches
@@ -1514,10 +1521,12 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
        ``signoff sim`` runs of its benches). It is not in the design yet, because it also removes the
        input branch that the loop was tuned with (comp_input_pole).
    * - pump_trim_kvco
-     - 3.04 to 8.02 MHz calibrated at one end of the temperature range or with amp 6 or 10 (model, committed
-       fits)
+     - 3.12 to 9.23 MHz and 52.7° calibrated at one end of the temperature range or with amp 6 or 10
+       (model loop on the committed fits, codes 0, 2 and 7)
      - The pump code follows the calibrated tail code, which tracks temperature, supply and the amp
-       register as much as process.
+       register as much as process. In attempt 1 no measure that the logic holds separated the
+       corners over temperature, because the chosen band follows the reference and the counts are
+       too coarse.
    * - comp_input_pole
      - pole at 0.65 to 0.99 MHz (93.6 kΩ and 2.12 pF at typical, bench ``loop``)
      - The pole lies between the filter's zero and the crossover, because the same cell serves the
