@@ -151,14 +151,16 @@ transient a vctrl level that steps through −100 to +100 ps of error (`blocks.p
 vmid, vhi and 0.80 V. The window comparators' input gates load vctrl as a series R and C, which the
 model carries as a branch of its own (`blocks.vctrl_load`, a small-signal run).
 
-Three faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in
+Four faults of `signoff/patiq.toml` are planted by patches in `tests/faults/`. A lock window of ±2 in
 the logic is caught by the row `logic_bench`. Bank bits 1 and 2 of the oscillator wired to each other's
 band line are aimed at the own row `band_step` of the bench `bank`, a deck of a few seconds, where the
 step farthest from the mean reads −3.00 mean steps at typical, slow and fast with the fault, against 0.7
 to 1.3 (`signoff sim` on a patched copy, schematic). The pump's reference mirror at half width is aimed
-at the own row `lock_bandwidth` of the bench `gain`, the shortest bench that computes the model's
-bandwidth, and only the fast corner catches it, by 2.4 %. The faults' figures in the CI run of commit
-5089b7a are given in the datasheet, section 7.4.
+at the own row `icp_base` of the bench `bias`, the reference's current at trim code 0, which reads 11.2
+to 14.3 µA with the fault against 20 to 31 µA (`signoff sim` on a patched copy, schematic). The loop
+filter's resistor drawn 2 µm wide, which halves R, is aimed at the row `lock_bandwidth` of the bench
+`gain`, a row of the model on schematic blocks: 3.273 MHz at slow with the fault against 3.5 MHz
+(`signoff sim` on a patched copy). The faults' figures in CI are given in the datasheet, section 7.4.
 
 ## 4 Documents
 
