@@ -730,3 +730,13 @@ fast, so ``lock_bandwidth`` passes at every corner. The bench ``model`` with the
 crossover falls toward the zero). The fault's entry therefore names the row ``bandwidth_low``, and its
 run takes the bench ``model`` at three corners instead of the bench ``gain``. The bench ``model`` was
 not run with the fault at slow, where the trim code keeps most of its current.
+
+That entry would have rerun the bench ``model`` at three corners in CI's faults group. The fault's entry
+names the own row ``icp_base`` of the bench ``bias`` instead, the pump reference's current at trim code 0
+(20 to 31 µA), which reads 12.6, 11.2 and 14.2 µA at typical, slow and fast with the fault, against
+25.2, 22.4 and 28.4 µA without it (``signoff sim signoff/patiq.toml bias --corner CORNER`` on a patched
+copy and on the design, schematic). The row of the model that a circuit fault must move is taken by a
+fault of its own: the filter's resistor drawn 2 µm wide, which halves R. The bench ``gain`` then reads
+``bw_lock_mhz`` = 3.273 MHz and ``pm_lock_deg`` = 53.53° at slow, so the row ``lock_bandwidth`` misses
+(``signoff sim signoff/patiq.toml gain --corner slow`` on a patched copy, schematic blocks, divider
+extracted; the other corners were not run with it).
