@@ -1510,16 +1510,9 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
    * - buffer_slow
      - duty 18 to 46 % at slow (bench ``buffer``)
      - ``cml2cmos`` has too little gain at 4 GHz at slow, so the ``div2`` and ``buffer`` testbenches
-       fail there and have no rows. Three differential converters were tried and not kept.
-   * - comp_cold_low_cm
-     - decides from about 0.38 V of common mode at ss, −40 °C and 1.14 V, against vlo of 0.41 V (bench
-       ``comp``, own run)
-     - At the slow process and −40 °C the comparator does not decide below that common mode, so the low
-       window comparator keeps about 30 mV, while vctrl itself can reach 0.30 V. Attempt 1, a window
-       comparator with complementary NMOS and PMOS input pairs, met every comparator row at the three
-       corners and decided from 0.30 to 0.85 V at the slow process and −40 °C, also at 1.14 V (own
-       ``signoff sim`` runs of its benches). It is not in the design yet, because it also removes the
-       input branch that the loop was tuned with (comp_input_pole).
+       fail there and have no rows. Three differential converters were tried and not kept (the
+       attempts of the row quadrature), so the item is out of reach with the converter rules for the
+       same cause.
    * - pump_trim_kvco
      - 3.12 to 9.23 MHz and 52.7° calibrated at one end of the temperature range or with amp 6 or 10
        (model loop on the committed fits, codes 0, 2 and 7)
@@ -1527,15 +1520,6 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
        register as much as process. In attempt 1 no measure that the logic holds separated the
        corners over temperature, because the chosen band follows the reference and the counts are
        too coarse.
-   * - comp_input_pole
-     - pole at 0.65 to 0.99 MHz (93.6 kΩ and 2.12 pF at typical, bench ``loop``)
-     - The pole lies between the filter's zero and the crossover, because the same cell serves the
-       amplitude comparator, whose 0.48 µs read rules out a slower filter while a faster one breaks the
-       row ``comp_kick_charge``. Attempt 1, the complementary-input window comparator of
-       comp_cold_low_cm, loads vctrl with 2.9 kΩ and 0.35 pF, but without the old branch the model on
-       the committed fits gives 3.84 to 7.32 MHz and 54.7° at typical and 54.4° at slow, against 7 MHz
-       and 55°, so the filter resistor or the pump trim must be re-centred first (an estimate, model
-       and loop benches not run).
    * - pump_gain_levels
      - 277.4 µA at the typical lock point of 0.567 V (bench ``gain``) against 276.7 µA interpolated from
        the model's levels
