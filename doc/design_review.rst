@@ -693,7 +693,8 @@ and the input pole) gave the findings below. The figures are from the benches na
      - Met: ``bandwidth_low``, ``bandwidth_high``, ``phase_margin``, ``lock_bandwidth``, ``jitter`` and
        ``cold_start`` at typical, slow and fast (table below). The pump mirror fault no longer trips
        ``lock_bandwidth`` (3.636 MHz at fast) and is caught by ``bandwidth_low`` instead. The bench
-       ``loop`` was not run.
+       ``loop`` on the whole transistor deck then met ``lock_typical``, ``lock_corners``,
+       ``model_agreement`` and ``power`` at the three corners (table below).
 
 The re-centred loop gives the figures in the following table. The model rows are from ``signoff sim
 signoff/patiq.toml model --corner CORNER``, the lock point from ``signoff sim signoff/patiq.toml gain
@@ -740,3 +741,24 @@ fault of its own: the filter's resistor drawn 2 µm wide, which halves R. The be
 ``bw_lock_mhz`` = 3.273 MHz and ``pm_lock_deg`` = 53.53° at slow, so the row ``lock_bandwidth`` misses
 (``signoff sim signoff/patiq.toml gain --corner slow`` on a patched copy, schematic blocks, divider
 extracted; the other corners were not run with it).
+
+The bench ``loop`` on the re-centred design (commit 8b3fbeb, the whole transistor deck with the divider
+extracted, one ``signoff sim signoff/patiq.toml loop --corner CORNER`` run each, three corners side by side
+on a machine shared with other runs) gives the figures in the following table.
+
+================================  ==============  ==============  ==============
+Figure                            typical         slow            fast
+================================  ==============  ==============  ==============
+band, tail code, icp code         5, 7, 2         1, 15, 7        9, 5, 0
+vctrl at lock, V                  0.5669          0.5750          0.5125
+Kvco, MHz/V                       453.65          316.35          499.16
+hold_error_ps                     4.476           7.600           7.265
+step_mismatch_pct                 4.16            1.17            4.42
+settle_ns                         164.1           284.1           212.0
+power_mw (supplies + logic)       18.119          16.708          20.955
+CPU seconds of the pair           3731            4272            3489
+================================  ==============  ==============  ==============
+
+Kvco at the fast lock point (499 MHz/V in band 9) lies above the 270 to 460 MHz/V of the architecture's
+loop budget; the bandwidth rows, which are what the budget serves, hold there (6.686 MHz at the lock
+point, 6.836 MHz the largest over every band).
