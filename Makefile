@@ -116,17 +116,18 @@ datasheet:
 test: setup netlists
 	python3 -m pytest -q tests
 
-# Closed loop at typical, then its lock-transient plot and the rows that miss. signoff runs
-# in the background, where the shell makes it ignore Ctrl-C, so the trap sends it SIGTERM.
+# Closed loop at typical in its full form, the whole transistor deck settling a 100 ps error
+# (CI runs the bench's two-run form), then its lock-transient plot and the rows that miss. signoff
+# runs in the background, where the shell makes it ignore Ctrl-C, so the trap sends it SIGTERM.
 # signoff then stops the bench's process group and its ngspice runs.
 LOOP_RUN := build/signoff/patiq.sim.loop
 LOOP_LOG := $(LOOP_RUN)/spec/loop/typical/command.log
 
 loop: setup netlists layout flow
 	@rm -rf $(LOOP_RUN) build/loop.log
-	@echo "loop: measuring the corner, then the lock and in-phase runs on two cores (about 50 minutes of CPU)"
+	@echo "loop: measuring the corner, then the lock and in-phase runs on transistors on two cores (about 50 minutes of CPU)"
 	@trap 'kill -TERM $$job 2>/dev/null; wait $$job; echo "loop: stopped"; exit 130' INT TERM HUP; \
-	signoff sim signoff/patiq.toml loop --corner typical > build/loop.log 2>&1 & job=$$!; \
+	LOOP_FORM=full signoff sim signoff/patiq.toml loop --corner typical > build/loop.log 2>&1 & job=$$!; \
 	tail -F -s 5 --pid=$$job $(LOOP_LOG) 2>/dev/null; wait $$job; \
 	trap - INT TERM HUP; \
 	grep -v '^\*' build/loop.log; \

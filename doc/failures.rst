@@ -386,6 +386,19 @@ its fix. Figures come from schematic runs at the named corner.
        and 0.11 V below its 0.85 V common mode at slow. With the tank's split alone the operating point
        is found at once.
      - The divider's split is vdd − 0.2 and vdd − 0.3 V (0.94 and 0.84 V at slow).
+   * - The settling pair with the behavioural oscillator and dividers at 20 ps steps held a static error
+       of 7.91 ps and a hold error of 9.52 ps at typical, against 4.92 and 5.82 ps at 2.5 ps steps.
+     - At ngspice's default trtol the truncation error control kept 20 ps steps through the PFD's and
+       pump's pulses and fb's edge. Only the reference source's breakpoints shortened them.
+     - trtol=1 and a longest step of 10 ps. The same decks then read 5.00 and 6.18 ps, and the step
+       response lies within 0.58 ps of the 2.5 ps pair's (typical, decks run alone).
+   * - The ten-cycle run on transistors with fb 20 ps late read vctrl stepping away from lock in six of
+       its ten cycles at typical, while the error fell from 20.4 to 4.3 ps.
+     - At the next edge vctrl still carries about a quarter of each pulse's jump on C2, so a shrinking
+       error reads as a fall. The loop's static error (about 5 ps) and a common drift of −0.85 ps a cycle
+       also left the pump with almost no net charge in the last cycles.
+     - The correction is read on the filter's C1 node, which integrates the net charge, and the run
+       starts with fb 50 ps late.
 
 6 Logic
 =======

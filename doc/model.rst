@@ -257,19 +257,67 @@ The bench prints these step figures at the nominal lock point as ``step_first_ps
 to 1 kHz). The continuous figures hold as long as ``sampled_mismatch_pct`` stays small, which it does
 at bandwidths near a fiftieth of the reference.
 
-The loop bench compares the sampled model with the transistors by superposition. It runs the whole
-transistor deck twice on two cores, alike in every respect except that the first reference edge lags
-fb by 100 ps at the PFD's buffered inputs in the lock run and meets it in the in-phase run. The number
-of reference edges is fixed before either run from the model's settling to 5 ps (K), and each run
-stops K + ½ periods after its own first edge. The lock run goes on for the 20-cycle hold window,
-which gives ``hold_error_ps`` and ``power_mw``. The step response is the edge-by-edge difference of
-the two records, paired by index (``lockmeas.step_response``, which fails on records of unequal length
-or with a missing edge), so the divider's first period and the pump's enable cancel.
-``step_mismatch_pct`` is the worst difference between that response and ``response.edge_errors`` for
-the same initial error, as a share of the step, over the whole record. The model at the lock point
-uses the gain sweep at that vctrl and vctrl's whole load. The bench also fits a gain factor and an
-extra lag on the varactor node's pole that bring the model onto the measured response
-(``response.fit_residual``) and prints them as ``residual_gain`` and ``residual_lag_ns``.
+The loop bench compares the sampled model with the closed loop by superposition. It runs one deck
+twice on two cores, alike in every respect except that the first reference edge lags fb by 100 ps at
+the PFD's buffered inputs in the lock run and meets it in the in-phase run. The number of reference
+edges is fixed before either run from the model's settling to 5 ps (K), and each run stops K + ½
+periods after its own first edge. The lock run goes on for the 20-cycle hold window, which gives
+``hold_error_ps``. The step response is the edge-by-edge difference of the two records, paired by
+index (``lockmeas.step_response``, which fails on records of unequal length or with a missing edge),
+so the divider's first period and the pump's enable cancel. ``step_mismatch_pct`` is the worst
+difference between that response and ``response.edge_errors`` for the same initial error, as a share
+of the step, over the whole record. The model at the lock point uses the gain sweep at that vctrl and
+vctrl's whole load. The bench also fits a gain factor and an extra lag on the varactor node's pole that
+bring the model onto the measured response (``response.fit_residual``) and prints them as
+``residual_gain`` and ``residual_lag_ns``.
+
+The whole transistor deck takes about 50 minutes a corner for this pair, so the bench in CI runs the
+specification's two-run form, and ``make loop`` runs the full form at typical. The runs of each form
+and the figures that they give are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Run
+     - Deck
+     - Figures
+   * - ``settle_lock``, ``settle_phase``
+     - Two-run form (CI). Bandgap, bias, PFD, wide-pulse detector, pump, filter, window comparators
+       and the reference divider on transistors. The oscillator and both dividers are one behavioural
+       source, and vctrl carries the varactor port's measured C and pole as a series R and C.
+     - ``hold_error_ps``, ``step_mismatch_pct``, ``static_error_ps``, ``drift_ps_per_cycle``,
+       ``residual_gain``, ``residual_lag_ns``
+   * - ``check``
+     - Two-run form (CI). The whole transistor deck from lock, fb 50 ps late at the PFD's buffered
+       inputs, for ten reference cycles.
+     - ``fb_cycles``, ``correction_uv``, ``power_mw``
+   * - ``loop_closed``, ``loop_phase``
+     - Full form (``LOOP_FORM=full``, ``make loop``). The whole transistor deck for the settling pair.
+     - every figure above, ``fb_cycles`` and ``correction_uv`` from the first ten cycles of
+       ``loop_closed`` and ``power_mw`` from its hold window
+
+The behavioural source holds fb's phase, less the reference's, as the voltage of a 1 nF capacitor
+fed 1 nA per hertz of the oscillator's frequency error divided by 32. The frequency is a quadratic in
+vctrl through five tone runs of the bench's oscillator deck from 40 mV below to 40 mV above the lock
+point, at the corner's band and tail code (``fit_frequency_ghz``, ``fit_kvco_mhz_v``,
+``fit_residual_khz``). fb is a tanh of the sine of that phase with a 30 ps rise, driven through 100 Ω
+into the PFD's input. The settling deck drops the tank, peak detector, amplitude comparator,
+quadrature divider, output buffers, feedback and count dividers from the core, and the bias block's
+oscillator and divider currents flow into diodes sized as the input devices of those cells. The
+settling runs take steps of up to 10 ps with ngspice's trtol at 1, so that the truncation error
+control shortens them at every edge and pulse, against 2.5 ps on the whole deck.
+
+In ``check``, ``fb_cycles`` is the number of tank cycles (rising zero crossings of tankp − tankn) in
+each period of fb, the one farthest from 32 (``lockmeas.cycles_per_period``). ``correction_uv`` is
+the step of the filter's C1 node over each reference cycle, read 0.25 ns ahead of each reference edge
+and signed so that a step which reduces the error is positive (``lockmeas.correction_steps``), the
+least of the ten. The C1 node integrates the pump's net charge. vctrl is not read, because it still
+carries a decaying part of each pulse on C2 at the next edge, so a shrinking error can read there as a
+step away from lock. The 50 ps start exceeds the loop's static error and its drift over ten cycles, so
+the pump's net charge keeps one sign. ``power_mw`` is the supplies' average over the ten cycles plus
+the logic's power from its routed netlist. The 50 ps error widens the pump's pulses by about 4 µW
+against lock.
 
 7 Reference spur
 ================

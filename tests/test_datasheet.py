@@ -90,6 +90,14 @@ def test_source_follows_the_bench_and_its_cells():
     assert rows["pfd_zero"]["bench"] == "``tspc``"
 
 
+def test_behavioural_run_holds_no_extracted_divider():
+    config = {"drawn": False, "benches": {"loop": {"cells": {"cml_div2", "pfd"}}}, "extracted": {"cml_div2"}}
+    words = {"source": {"loop.hold_error_ps": "schematic, behavioural oscillator and dividers"}}
+    assert datasheet.source({"figure": "loop.hold_error_ps"}, config, words) == \
+        "schematic, behavioural oscillator and dividers"
+    assert datasheet.source({"figure": "loop.power_mw"}, config, words) == "schematic, divider extracted"
+
+
 def test_row_without_wording_takes_its_about_less_the_bench_note():
     line = by_row(build())["spare_width"]
     assert line["parameter"] == "Narrowest pulse that the detector flags, worse side"

@@ -186,3 +186,96 @@ def test_garbled_record_fails():
     stepped[7] = np.nan
     with pytest.raises(lockmeas.MeasurementError):
         lockmeas.step_response(stepped_times, stepped, phased_times, phased, 60, PERIOD)
+
+
+# ---------------------------------------------------------------------------
+# Ten-cycle checks: count and correction
+# ---------------------------------------------------------------------------
+TANK_HZ = 32 / PERIOD
+
+
+def divided(ratio, periods=4, step=2e-12, phase=0.1):
+    """A tank sine at 8 GHz and fb, a square wave with ratio tank cycles a period, 30 ps edges."""
+    time = np.arange(0, periods * ratio / TANK_HZ + 1e-9, step)
+    tank = 0.8 * np.sin(2 * np.pi * (TANK_HZ * time + phase))
+    fb = square(time, [0.3e-9 + (ratio / 32 - 1) * k * PERIOD for k in range(periods + 1)])
+    return time, tank, fb
+
+
+def test_count_is_32_per_period():
+    time, tank, fb = divided(32)
+    _, counts = lockmeas.cycles_per_period(time, tank, fb, 0.0, 0.6)
+    assert list(counts) == [32] * 4
+
+
+def test_count_catches_a_divider_of_16_and_64():
+    for ratio in (16, 64):
+        time = np.arange(0, 5 * ratio / TANK_HZ, 2e-12)
+        tank = 0.8 * np.sin(2 * np.pi * TANK_HZ * time + 0.3)
+        fb = np.where((TANK_HZ * time / ratio + 0.75) % 1 < 0.5, 1.2, 0.0)
+        _, counts = lockmeas.cycles_per_period(time, tank, fb, 0.0, 0.6)
+        assert set(counts) == {ratio}
+
+
+def test_farthest_count_in_both_orders():
+    assert lockmeas.farthest_count([32, 32, 31, 32], 32) == 31
+    assert lockmeas.farthest_count([32, 33, 32, 34, 32], 32) == 34
+    assert lockmeas.farthest_count([34, 32, 33], 32) == 34
+    assert lockmeas.farthest_count([32] * 10, 32) == 32
+    with pytest.raises(MeasurementError):
+        lockmeas.farthest_count([], 32)
+
+
+def test_count_needs_a_whole_period_and_a_tank():
+    time, tank, fb = divided(32)
+    with pytest.raises(MeasurementError):
+        lockmeas.cycles_per_period(time, tank, np.zeros_like(time), 0.0, 0.6)
+    with pytest.raises(MeasurementError):
+        lockmeas.cycles_per_period(time, np.full_like(time, -0.1), fb, 0.0, 0.6)
+    tank[100] = np.nan
+    with pytest.raises(MeasurementError):
+        lockmeas.cycles_per_period(time, tank, fb, 0.0, 0.6)
+
+
+def charge_pump_vctrl(edges, errors, time):
+    """vctrl that steps by 2 mV per ns of error just after each reference edge (a lagging fb raises it)."""
+    vctrl = np.full_like(time, 0.55)
+    for edge, error in zip(edges, errors):
+        vctrl += np.where(time > edge + 0.1e-9, 2e-3 * error / 1e-9, 0)
+    return vctrl
+
+
+def test_correction_right_sign_is_positive():
+    edges = 5e-9 + np.arange(11) * PERIOD
+    time = np.arange(0, 50e-9, 10e-12)
+    for sign in (1, -1):
+        errors = sign * 20e-12 * 0.97 ** np.arange(11)
+        steps = lockmeas.correction_steps(edges, errors, time, charge_pump_vctrl(edges, errors, time), 0.25e-9)
+        assert steps == pytest.approx(2e-3 * 20e-12 / 1e-9 * 0.97 ** np.arange(10), rel=1e-9)
+
+
+def test_correction_swapped_sign_is_negative():
+    edges = 5e-9 + np.arange(11) * PERIOD
+    time = np.arange(0, 50e-9, 10e-12)
+    errors = np.full(11, 20e-12)
+    backwards = 1.1 - charge_pump_vctrl(edges, errors, time)
+    assert np.all(lockmeas.correction_steps(edges, errors, time, backwards, 0.25e-9) < 0)
+    # an oscillator that slows with vctrl turns the same steps over
+    forwards = charge_pump_vctrl(edges, errors, time)
+    assert np.all(lockmeas.correction_steps(edges, errors, time, forwards, 0.25e-9, rising=False) < 0)
+
+
+def test_correction_fails_on_garbled_input():
+    edges = 5e-9 + np.arange(11) * PERIOD
+    time = np.arange(0, 50e-9, 10e-12)
+    errors = np.full(11, 20e-12)
+    vctrl = charge_pump_vctrl(edges, errors, time)
+    with pytest.raises(MeasurementError):
+        lockmeas.correction_steps(edges, errors[:-1], time, vctrl, 0.25e-9)
+    with pytest.raises(MeasurementError):
+        lockmeas.correction_steps(edges[:1], errors[:1], time, vctrl, 0.25e-9)
+    with pytest.raises(MeasurementError):
+        lockmeas.correction_steps(edges + 20e-9, errors, time, vctrl, 0.25e-9)
+    vctrl[7] = np.nan
+    with pytest.raises(MeasurementError):
+        lockmeas.correction_steps(edges, errors, time, vctrl, 0.25e-9)

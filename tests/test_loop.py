@@ -3,10 +3,12 @@
 # ---------------------------------------------------------------------------
 from pathlib import Path
 
+import numpy as np
 import pytest
 
+from patiq.waveform import crossings
 from patiq_bench.blocks import core_codes
-from patiq_bench.loop import count_mosfets
+from patiq_bench.loop import FB_FIRST, REPLACED, Oscillator, count_mosfets, settling_core
 
 CASES = Path(__file__).parent / "cases"
 
@@ -36,3 +38,71 @@ def test_count_needs_the_top():
 
 def test_count_follows_continuation_lines():
     assert count_mosfets([CASES / "loop_count.spice"], top="patiq_wide") == 3
+
+
+# ---- settling deck: behavioural oscillator and dividers ----
+
+CORE = Path(__file__).parents[1] / "spice" / "core.spice"
+
+
+def test_settling_core_drops_the_oscillator_and_dividers():
+    text, ports = settling_core(CORE.read_text())
+    names = {line.split()[0].lower() for line in text.splitlines()[1:-1]}
+    assert not names & set(REPLACED)
+    assert {"xpfd", "xcp", "xlf", "xwide", "xbias", "xbandgap", "xclo", "xchi"} <= names
+    assert "fb" in ports and "vctrl" in ports
+    assert not {"tankp", "tankn", "out_i", "fbclk"} & set(text.split())
+
+
+def test_settling_core_needs_every_replaced_instance():
+    text = CORE.read_text().replace("xfb out_i", "xfeedback out_i")
+    with pytest.raises(ValueError):
+        settling_core(text)
+    with pytest.raises(ValueError):
+        settling_core(text.replace("patiq_core", "other_core"))
+
+
+def source_expression(line, vctrl=None, phase=0.0, time=None):
+    """Value of a B-source's expression with v(vctrl), v(fb_phase) and time put in."""
+    expression = line.split("=", 1)[1]
+    names = {"tanh": np.tanh, "sin": np.sin, "time": time}
+    expression = expression.replace("v(vctrl)", repr(vctrl)).replace("v(fb_phase)", repr(phase))
+    return eval(expression, {"__builtins__": {}}, names)
+
+
+def oscillator(coefficients):
+    text, ports = settling_core(CORE.read_text())
+    return Oscillator(text, ports, coefficients, 0.55, 1.6e-12, 0.8e9)
+
+
+def test_phase_source_follows_the_fitted_tuning():
+    # 8 GHz + 400 MHz/V + 1 GHz/V^2 about 0.55 V: at 0.60 V, 8.0225 GHz, so fb's phase gains
+    # 22.5 MHz / 32 cycles a second, fed as 1 nA per hertz
+    found = oscillator((1e9, 400e6, 8e9))
+    line = next(line for line in found.lines(1.2) if line.startswith("bphase"))
+    assert found.frequency(0.60) == pytest.approx(8.0225e9)
+    assert source_expression(line, vctrl=0.60) == pytest.approx(1e-9 * 22.5e6 / 32, rel=1e-6)
+    assert source_expression(line, vctrl=0.50) == pytest.approx(1e-9 * -17.5e6 / 32, rel=1e-6)
+
+
+def test_feedback_source_edge_and_period():
+    found = oscillator((0.0, 400e6, 8e9))
+    line = next(line for line in found.lines(1.2) if line.startswith("bfb"))
+    time = np.arange(0, 12e-9, 0.1e-12)
+    wave = source_expression(line, time=time)
+    rising = crossings(time, wave, 0.6)
+    assert rising == pytest.approx(FB_FIRST + np.arange(3) * 4e-9, abs=0.05e-12)
+    ten = crossings(time, wave, 0.12)[0]
+    ninety = crossings(time, wave, 1.08)[0]
+    assert ninety - ten == pytest.approx(30e-12, rel=0.05)
+    # a phase ahead by a tenth of a cycle moves every edge 0.4 ns earlier
+    early = crossings(time, source_expression(line, phase=0.1, time=time), 0.6)
+    assert early[0] == pytest.approx(FB_FIRST - 0.4e-9, abs=0.05e-12)
+
+
+def test_varactor_port_is_its_measured_c_and_pole():
+    lines = oscillator((0.0, 400e6, 8e9)).lines(1.2)
+    capacitance = float(next(line for line in lines if line.startswith("cvaractor")).split()[3])
+    resistance = float(next(line for line in lines if line.startswith("rvaractor")).split()[3])
+    assert capacitance == pytest.approx(1.6e-12, rel=1e-4)
+    assert 1 / (2 * np.pi * resistance * capacitance) == pytest.approx(0.8e9, rel=1e-4)

@@ -245,8 +245,9 @@ def source(row, config, words):
     if config["drawn"]:
         return "extracted"
     kind = words["source"].get(row["figure"]) or words["source"].get(bench) or "schematic"
+    # a figure of a run with the behavioural oscillator and dividers holds no divider
     cells = config["benches"].get(bench, {}).get("cells", set())
-    if cells & config["extracted"]:
+    if cells & config["extracted"] and "behavioural" not in kind:
         kind += ", divider extracted"
     return kind
 

@@ -107,3 +107,43 @@ def step_response(stepped_times, stepped, phased_times, phased, count, period):
     if np.ptp(shift) > 0.02 * period or abs(shift[0]) > 0.5 * period:
         raise MeasurementError("the two records' edges do not pair cycle by cycle")
     return stepped - phased
+
+
+def cycles_per_period(time, fast, slow, fast_level, slow_level):
+    """Rising crossings of fast in each period of slow, from one rising edge of slow to the next."""
+    time, (fast, slow) = _checked(time, fast, slow)
+    fast_edges = crossings(time, fast, fast_level)
+    slow_edges = crossings(time, slow, slow_level)
+    if slow_edges.size < 2:
+        raise MeasurementError(f"{slow_edges.size} rising edges of the slow clock: no whole period to count")
+    if fast_edges.size == 0:
+        raise MeasurementError("the fast clock never crosses its level")
+    counts = np.diff(np.searchsorted(fast_edges, slow_edges))
+    return slow_edges, counts
+
+
+def farthest_count(counts, expected):
+    """The count farthest from expected, the later one of a tie."""
+    counts = np.asarray(counts)
+    if counts.size == 0:
+        raise MeasurementError("no period was counted")
+    return int(counts[np.nonzero(np.abs(counts - expected) == np.max(np.abs(counts - expected)))[0][-1]])
+
+
+def correction_steps(edge_times, errors, time, level, lead, rising=True):
+    """Step of a loop node over each reference cycle, signed so that a step that reduces the error is positive.
+
+    level is read lead before each reference edge, ahead of that edge's pump pulse, and the step of
+    cycle k runs from edge k to edge k + 1. An error is fb's edge minus the reference's: a lagging fb
+    needs a faster oscillator, so the node must rise where the oscillator rises with it (rising=True)."""
+    edge_times, errors = np.asarray(edge_times, float), np.asarray(errors, float)
+    if edge_times.ndim != 1 or edge_times.shape != errors.shape or edge_times.size < 2:
+        raise MeasurementError("fewer than two reference edges, or edges and errors differ in length")
+    if not (np.all(np.isfinite(edge_times)) and np.all(np.isfinite(errors))):
+        raise MeasurementError("an edge time or error is not a number")
+    time, (level,) = _checked(time, level)
+    reads = edge_times - lead
+    if reads[0] < time[0] or reads[-1] > time[-1]:
+        raise MeasurementError("a reference edge lies outside the record")
+    steps = np.diff(np.interp(reads, time, level))
+    return steps * np.sign(errors[:-1]) * (1 if rising else -1)

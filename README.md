@@ -70,7 +70,7 @@ commands set everything up and run it.
 
 | Command | What it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, draws the divider and runs the closed loop at the typical corner, printing its stage and simulated time while it runs. It then prints the figures, writes the lock transient to `doc/plots/lock_typical.png` and names every row that misses, with whether it is pending. It exits 0 unless the run failed or a row that is not pending missed, and Ctrl-C stops the run and every simulation under it. |
+| `make loop` | installs the Python packages, netlists the schematics, draws the divider and runs the closed loop at the typical corner in its full form, the settling pair with every block on transistors (about 50 minutes, outside CI), printing its stage and simulated time while it runs. It then prints the figures, writes the lock transient to `doc/plots/lock_typical.png` and names every row that misses, with whether it is pending. It exits 0 unless the run failed or a row that is not pending missed, and Ctrl-C stops the run and every simulation under it. |
 | `make test` | installs the Python packages, netlists the schematics and runs the unit tests. This is the command that CI calls. |
 
 `make netlists`, `make layout` and `make flow` must come before any `signoff sim`, because the benches
@@ -112,7 +112,7 @@ own rows are given in the following table.
 
 | Bench | Source | Figures | Own rows |
 |---|---|---|---|
-| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, power_mw (supply_power_mw plus logic_power_mw), step_mismatch_pct, residual_gain, residual_lag_ns, mosfets, cpu_s | |
+| `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, step_mismatch_pct, residual_gain, residual_lag_ns (settling pair); fb_cycles, correction_uv, power_mw (supply_power_mw plus logic_power_mw) (ten-cycle run); mosfets, settle_mosfets, cpu_s, wall_s | loop_count, loop_correction |
 | `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms | |
 | `gain` | `bench/patiq_bench/gain.py` | effective pump gain and bandwidth at the nominal lock point | lock_bandwidth |
 | `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
@@ -135,16 +135,22 @@ own rows are given in the following table.
 
 The loop bench measures what the loop needs at its corner (tail code, band and vctrl at 32 × 250 MHz,
 pump trim, the PFD and pump's effective gain at the lock point, filter, varactor node and vctrl's whole
-load), then runs two transistor decks side by side, alike in every respect except the initial error. The
-lock run starts with the first counted reference edge 100 ps behind fb's first edge at the PFD's buffered
-inputs and lasts until the sampled-data model has settled to within 5 ps, plus the 20-cycle hold window.
-It gives the lock, hold and power figures. The in-phase run starts with no error and stops at the model's
-settling. Both runs stop after a count of reference edges fixed in advance, and their edges are paired by
-index. The step response is the two runs' edge-by-edge difference, so the divider's start-up and the
-pump's enable are common to both and cancel. `step_mismatch_pct` is the worst difference between that
-response and the sampled model's, as a share of the step, and the bench also prints the gain factor and
-extra lag that fit the model to it. The decks' conditions and figures are given in the datasheet,
-section 7.1.
+load), then runs the specification's two-run form of the closed loop. The settling pair (`settle_lock`,
+`settle_phase`) keeps every block on transistors except the oscillator and the dividers, which are one
+behavioural source whose frequency follows a quadratic fit of the oscillator's tuning measured by the
+bench at that corner, divided by 32. The lock run starts with the first counted reference edge 100 ps
+behind fb's first edge at the PFD's buffered inputs and lasts until the sampled-data model has settled
+to within 5 ps, plus the 20-cycle hold window. The in-phase run starts with no error and stops at the
+model's settling. Their edges are paired by index, and the step response is the two runs' edge-by-edge
+difference, so the divider's start-up and the pump's enable are common to both and cancel. The pair gives
+`hold_error_ps` and `step_mismatch_pct`, the worst difference between that response and the sampled
+model's as a share of the step. The ten-cycle run (`check`) runs the whole transistor deck from lock
+with fb 50 ps late for ten reference cycles, and gives the count (`fb_cycles`, tank cycles per fb
+period), the sign of the correction (`correction_uv`, the least step of the filter's C1 node toward
+lock in any cycle) and `power_mw`. `make loop` runs the full form instead (`LOOP_FORM=full`): the
+settling pair on the whole transistor deck (`loop_closed`, `loop_phase`, about 50 minutes a corner). The
+runs, their decks and their figures are given in "PATIQ phase-domain model", section 6, and the decks'
+conditions and figures in the datasheet, section 7.1.
 
 The model's pump gain is the charge that the PFD and pump deliver per unit phase error, from one
 transient a vctrl level that steps through −100 to +100 ps of error (`blocks.pump_gain`), at 0.35 V, vlo,
