@@ -463,8 +463,9 @@ CHECKED = ("v(fb)", REF, FB, INTEGRAL, "i(vdd)", *TANK)
 def two_run(session):
     """Settling pair with the behavioural oscillator and dividers, ten-cycle run on transistors.
 
-    After the lock point, one lane measures the model's loop and then runs the settling lock run, and
-    the other fits the tuning, runs both free runs, the ten-cycle run and the settling in-phase run."""
+    After the lock point, one lane measures the model's loop, the longest stretch, and then runs the
+    settling lock run. The other fits the tuning, runs both free runs, the ten-cycle run and then the
+    settling in-phase run."""
     point = lock_point(session)
     vdd, band, tail, code, vctrl = session.vdd, point["band"], point["tail"], point["code"], point["vctrl"]
     period = 1 / REFERENCE_HZ
@@ -498,8 +499,7 @@ def two_run(session):
 
     def check_lane():
         stage("tuning fit for the behavioural oscillator")
-        coefficients = tuning_fit(session, band, tail, vctrl)
-        oscillator = Oscillator(core, ports, coefficients, vctrl, *lanes.get("varactor"))
+        oscillator = Oscillator(core, ports, tuning_fit(session, band, tail, vctrl), vctrl, *lanes.get("varactor"))
         stage("free runs to fb's first edge, settling deck and whole deck")
         lanes.put("settling_deck", (oscillator, free_run(session, "settle_free", settling(oscillator, None, FREE_RUN))))
         edge, path = free_run(session, "loop_free", whole(None, FREE_RUN))
