@@ -1065,15 +1065,128 @@ that configuration's run in the same CI run, which the generator reads beside th
 7.1 Closed loop on transistors
 ------------------------------
 
-The bench ``loop`` measures what the loop needs at its corner, then runs two transistor decks side by
-side, alike except for the initial error (the method is in "PATIQ phase-domain model", section 6). The lock run starts with the first counted reference edge
-100 ps behind fb's first edge at the PFD's buffered inputs and lasts until the sampled-data model has
-settled to within 5 ps, plus the 20-cycle hold window. The in-phase run starts with no error and stops
-at the model's settling. The step response is the edge-by-edge difference of the two runs. Both decks
-run at 2.5 ps steps, start with pump_en low and release it at 1 ns. The reference enters through 100 Ω
-with 30 ps edges, and each output carries a 50 fF cap_cmim. The transients are noiseless, so their
-phase error is a settling figure, not random jitter. The bench's further figures are given in the
-following table (CI run of commit 5089b7a, schematic, divider extracted, unless the row says model).
+The bench ``loop`` measures what the loop needs at its corner, then runs the specification's two-run
+form of the closed loop, because the whole transistor deck takes about 50 minutes a corner to settle
+(the runs and the method are in "PATIQ phase-domain model", section 6). The settling pair
+(``settle_lock``, ``settle_phase``) keeps the bandgap, bias, PFD, wide-pulse detector, pump, filter and
+window comparators on transistors, with the oscillator and dividers as one behavioural source fitted to
+the oscillator's tuning at the corner. The lock run starts with the first counted reference edge 100 ps
+behind fb's first edge at the PFD's buffered inputs and lasts until the sampled-data model has settled
+to within 5 ps, plus the 20-cycle hold window. The in-phase run starts with no error and stops at the
+model's settling, and the step response is the edge-by-edge difference of the two runs. The ten-cycle
+run (``check``) holds the whole transistor deck for ten reference cycles from lock with fb 50 ps late,
+at 2.5 ps steps. Every deck starts with pump_en low and releases it at 1 ns. The reference enters
+through 100 Ω with 30 ps edges, and in ``check`` each output carries a 50 fF cap_cmim. The transients
+are noiseless, so their phase error is a settling figure, not random jitter. The two-run form's figures
+are given in the following table (bench ``loop`` run alone by ``signoff sim`` at each corner, schematic;
+the divider is extracted in ``check`` and behavioural in the settling pair).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 10
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+     - Unit
+   * - Hold error, worst \|fb − ref\| over the last 20 cycles (``settle_lock``)
+     - 5.842
+     - 7.449
+     - 8.141
+     - ps
+   * - Mean error over the hold window (``settle_lock``)
+     - 4.89
+     - 6.60
+     - 7.13
+     - ps
+   * - Drift over the hold window (``settle_lock``)
+     - −0.0666
+     - −0.0703
+     - −0.0874
+     - ps a cycle
+   * - Model against the step response, worst difference (``settle_lock`` less ``settle_phase``)
+     - 5.08
+     - 2.11
+     - 4.66
+     - %
+   * - Residual of the step fitted in the model's structure, gain
+     - 1.0926
+     - 1.0402
+     - 1.0845
+     -
+   * - Tuning fit: frequency at the lock point, slope, curvature
+     - 7.99998, 454.52, −202.9
+     - 7.99946, 316.75, −117.8
+     - 7.99985, 502.78, 344.4
+     - GHz, MHz/V, MHz/V²
+   * - Tuning fit: worst residual of the five tones
+     - 14.3
+     - 9.1
+     - 66.5
+     - kHz
+   * - Oscillator cycles in each fb period, farthest from 32 (``check``)
+     - 32
+     - 32
+     - 32
+     -
+   * - Error at the first and the last of the ten cycles (``check``)
+     - 50.39, 12.19
+     - 50.40, 17.38
+     - 50.41, 10.63
+     - ps
+   * - Least step of the filter's C1 node toward lock (``check``)
+     - 211.34
+     - 181.99
+     - 247.24
+     - µV
+   * - Power in lock: supplies (``check``) plus logic
+     - 18.135
+     - 16.713
+     - 20.973
+     - mW
+   * - Hold error in the full form (``loop_closed``)
+     - 4.476
+     - 7.600
+     - 7.265
+     - ps
+   * - Model against the step response in the full form
+     - 4.16
+     - 1.17
+     - 4.42
+     - %
+   * - Power in the full form (``loop_closed``, hold window)
+     - 18.119
+     - 16.708
+     - 20.955
+     - mW
+   * - MOSFETs: whole deck, settling deck
+     - 415, 223
+     - 415, 223
+     - 415, 223
+     -
+   * - CPU time of the bench's child processes
+     - 18.2
+     - 22.4
+     - 16.4
+     - min
+   * - Wall time of the bench, two ngspice runs at a time
+     - 10.0
+     - 12.1
+     - 9.5
+     - min
+
+The full form's rows come from ``signoff sim`` of the same bench in its full form at commit 8b3fbeb,
+the commit before the two-run form. The wall times are those of runs on 8 shared cores. At typical the
+bench took 10.0 minutes after the three full-form runs had finished (13.6 minutes while their six
+ngspice runs shared the cores), at slow 12.1 minutes beside them, and at fast 9.5 minutes after them.
+The lock point and the model's measurements take about 7 of those minutes and the settling pair about
+3.5. The fast run ordered the tuning fit and the settling deck's free run behind the varactor node in
+the measuring lane, which changes no figure.
+
+``make loop`` runs the full form (``LOOP_FORM=full``), in which the whole transistor deck makes the
+settling pair (``loop_closed``, ``loop_phase``). Its figures are given in the following table (CI run of
+commit 5089b7a, schematic, divider extracted, unless the row says model).
 
 .. list-table::
    :header-rows: 1

@@ -316,8 +316,13 @@ least of the ten. The C1 node integrates the pump's net charge. vctrl is not rea
 carries a decaying part of each pulse on C2 at the next edge, so a shrinking error can read there as a
 step away from lock. The 50 ps start exceeds the loop's static error and its drift over ten cycles, so
 the pump's net charge keeps one sign. ``power_mw`` is the supplies' average over the ten cycles plus
-the logic's power from its routed netlist. The 50 ps error widens the pump's pulses by about 4 µW
-against lock.
+the logic's power from its routed netlist. The 50 ps error adds about 4 µW of pump current against
+lock.
+
+The settling pair reads a hold error 1.37 ps above the full form's at typical, 0.88 ps above at fast
+and 0.15 ps below at slow (datasheet, section 7.1). The cause was not analysed. fb's edge from the
+behavioural source is not the last TSPC stage's, and fb's edge rate is known to move the PFD's
+zero-charge point (design failures, section 5).
 
 7 Reference spur
 ================
