@@ -1,5 +1,5 @@
 .. ---------------------------------------------------------------------------
-.. datasheet.rst: PATIQ datasheet, figures of the CI run of 5089b7a
+.. datasheet.rst: PATIQ datasheet, figures of the CI run of 02232a7
 .. ---------------------------------------------------------------------------
 
 =====================================================
@@ -35,10 +35,12 @@ the oscillator's 7 mW share of the power budget. The method is described in "Amp
 bias" (``doc/technique.rst``), and the oscillator's phase noise in "Oscillator phase noise and
 reference spur" (``doc/noise.rst``).
 
-The closed loop on transistors locks at every corner with the extracted divider, and the phase-domain
-model follows its response to a phase step there within 5 %. Every row of the specification that has a
+The closed loop locks at every corner: its settling pair (every block on transistors but the oscillator
+and dividers, which are behavioural) holds within 8.2 ps, ten cycles of the whole transistor deck with the
+extracted divider show the count of 32 and a correction of the right sign, and the phase-domain model
+follows the pair's response to a phase step within 5.1 %. Every row of the specification that has a
 bench is met except the quadrature error. The logic is placed and routed by the kit's stock OpenROAD
-flow, and in the CI run of commit 5089b7a its layout meets the rows ``logic_route`` and
+flow, and in the CI run of commit 02232a7 its layout meets the rows ``logic_route`` and
 ``logic_slack``. The stretch row on tail upconversion is missed at fast, and the PFD's reset pulse and
 the pump's charge in phase, both rows of the project's own, are missed as well.
 Section 9 lists every missed row and open item.
@@ -416,8 +418,8 @@ table.
 The first lock after a calibration is flagged only with vctrl between vlo and vhi, so the drift
 after calibration starts from inside that range and the window trip in track follows it.
 The time from cold start to the lock flag, with the logic's RTL in Icarus around the plant fitted at
-each corner, is the row ``cold_start`` of section 6.1 (31.76 to 32.08 µs against 40 µs, bench
-``model``, CI run of commit 5089b7a). The lock test
+each corner, is the row ``cold_start`` of section 6.1 (31.78 to 32.10 µs against 40 µs, bench
+``model``, CI run of commit 02232a7). The lock test
 passes when the difference counter stays within ±1 for 128 clk cycles with phase_wide low, and the
 outputs are valid while lock is high.
 
@@ -425,7 +427,7 @@ outputs are valid while lock is high.
 =========
 
 Every figure of this section comes from the ``signoff run`` of one clean-clone CI run, ``.ci/run`` on
-commit 5089b7a with an empty HOME, unless a row says otherwise. The source of each figure is given as
+commit 02232a7 with an empty HOME, unless a row says otherwise. The source of each figure is given as
 follows:
 
 - "schematic": transistor-level netlists with estimated wire loads and junction areas from the device
@@ -444,16 +446,16 @@ follows:
 
 A dash marks a corner at which the row does not apply or the figure was not run, and "not measured" a
 corner that the row judges and the run has no figure for. Corners outside a row's own are printed by
-the same testbench run and are not judged. The committed plots of the lock transient, the tuning curves
-and the loop model were drawn from the run of commit 5089b7a, and are identical to the byte to those
-drawn from the runs of commits f958552 and b786f53. The benches ``loop``, ``vco`` and
-``model`` of the run of commit 5089b7a print the same figures as that run, except the CPU times, the
-power with the logic's share and the cold start.
+the same testbench run and are not judged. The committed plots of the lock transient and the tuning
+curves were drawn from the run of commit 5089b7a, before the loop's re-centre and the loop bench's
+two-run form, and those of the loop model from the model bench runs that regenerated the fits after the
+re-centre (``signoff sim signoff/patiq.toml model --corner CORNER``, commit 18f5c7d); the phase noise
+plot is drawn from the run of commit 02232a7.
 
 .. rows run begin
 
 The tables of sections 6.1 to 6.3 are written by ``python3 -m patiq_bench.datasheet`` from the CI run of
-commit 5089b7a.
+commit 02232a7.
 
 .. rows run end
 
@@ -465,7 +467,7 @@ and the testbench that made it.
 
 .. spec rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 5089b7a.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 02232a7.
    Do not edit it by hand.
 
 .. list-table::
@@ -520,16 +522,16 @@ and the testbench that made it.
    * - jitter
      - Random jitter, 10 kHz to 100 MHz at the 4 GHz output, judged at typical
      - ≤ 1.5
-     - 0.372
-     - (0.505)
-     - (0.344)
+     - 0.379
+     - (0.506)
+     - (0.347)
      - ps rms
      - ``model``
      - estimate (model), divider extracted
    * - spur
      - Reference spur at 8 GHz
      - ≤ −42
-     - −77.8
+     - −79.4
      - −67.9
      - −83.6
      - dBc
@@ -538,27 +540,27 @@ and the testbench that made it.
    * - bandwidth_low
      - Least loop bandwidth over every band the search can choose
      - ≥ 3.5
-     - 3.564
-     - 3.723
-     - 3.788
+     - 3.679
+     - 3.983
+     - 4.075
      - MHz
      - ``model``
      - model, divider extracted
    * - bandwidth_high
      - Greatest loop bandwidth over every band the search can choose
      - ≤ 7.0
-     - 6.893
-     - 5.561
-     - 6.464
+     - 6.888
+     - 5.764
+     - 6.836
      - MHz
      - ``model``
      - model, divider extracted
    * - phase_margin
      - Least phase margin over every band the search can choose
      - ≥ 55
-     - 60.43
-     - 59.91
-     - 60.12
+     - 56.84
+     - 55.99
+     - 57.66
      - °
      - ``model``
      - model, divider extracted
@@ -574,50 +576,51 @@ and the testbench that made it.
    * - cold_start
      - Cold start to lock, with band search and amplitude trim
      - ≤ 40
-     - 31.76
-     - 32.08
-     - 31.89
+     - 31.78
+     - 32.10
+     - 31.90
      - µs
      - ``model``
      - model with the logic's RTL, divider extracted
    * - power
      - Power in lock at typical, outputs loaded with 50 fF, with the logic's power from its netlist
      - ≤ 36
-     - 18.00
-     - (16.59)
-     - (20.75)
+     - 18.29
+     - (16.83)
+     - (21.17)
      - mW
      - ``loop``
      - schematic, divider extracted
    * - lock_typical
-     - Closed loop on transistors, worst \|fb − ref\| at the PFD's buffered inputs over the last 20
-       reference cycles, typical
+     - Closed loop settling a 100 ps error with every block on transistors but the oscillator and
+       dividers, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles,
+       typical
      - ≤ 10
-     - 4.962
-     - (7.573)
-     - (7.383)
+     - 5.842
+     - (7.449)
+     - (8.141)
      - ps
      - ``loop``
-     - schematic, divider extracted
+     - schematic, behavioural oscillator and dividers
    * - lock_corners
      - The same at every corner
      - ≤ 10
-     - 4.962
-     - 7.573
-     - 7.383
+     - 5.842
+     - 7.449
+     - 8.141
      - ps
      - ``loop``
-     - schematic, divider extracted
+     - schematic, behavioural oscillator and dividers
    * - model_agreement
      - Model against transistors on the response to a 100 ps phase step, worst difference as a share of
        the step
      - ≤ 20
-     - 4.05
-     - 1.14
-     - 4.67
+     - 5.08
+     - 2.11
+     - 4.66
      - %
      - ``loop``
-     - model and schematic, divider extracted
+     - model and schematic, behavioural oscillator and dividers
    * - logic_bench
      - Self-checking logic bench around the model, with a calibration that cannot succeed, failed checks
        of 134
@@ -649,7 +652,7 @@ and the testbench that made it.
    * - logic_slack
      - Worst setup or hold slack at the flow's slow and fast corners, 5 % derate
      - ≥ 0
-     - 0.102
+     - 0.116
      - –
      - –
      - ns
@@ -665,12 +668,12 @@ figures (``tests/cases/``), not on the fits of this run.
 
 The rows ``logic_route`` and ``logic_slack`` are judged by the bench ``flow`` on the final layout of the
 kit's stock OpenROAD flow, which CI builds beside the unit tests (274 s in this run). The layout has no
-routing or antenna violation, and its least slack is the fast corner's hold of 0.102 ns ("patiq_ctrl,
+routing or antenna violation, and its least slack is the fast corner's hold of 0.116 ns ("patiq_ctrl,
 start-up and lock logic", section 6). The power figure holds every transistor supply of the core over
-the hold window of the closed-loop run (schematic, divider extracted), with the four outputs loaded and
+the ten reference cycles of the loop bench's transistor run in lock (schematic, divider extracted), with the four outputs loaded and
 the divider's 1.2 times larger latch current in it, plus the logic's power from its routed netlist at
-62.5 MHz. At typical the core draws 16.07 mW and the logic 1.92 mW. At slow and fast the bench takes the
-logic's power at the flow's slow and fast corners (1.53 and 2.40 mW).
+62.5 MHz. At typical the core draws 16.15 mW and the logic 2.14 mW. At slow and fast the bench takes the
+logic's power at the flow's slow and fast corners (1.70 and 2.68 mW).
 
 6.2 Stretch rows
 ----------------
@@ -680,7 +683,7 @@ following table.
 
 .. stretch rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 5089b7a.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 02232a7.
    Do not edit it by hand.
 
 .. list-table::
@@ -699,9 +702,9 @@ following table.
    * - jitter_stretch
      - Random jitter, 10 kHz to 100 MHz at 4 GHz, judged at typical
      - ≤ 1.2
-     - 0.372
-     - (0.505)
-     - (0.344)
+     - 0.379
+     - (0.506)
+     - (0.347)
      - ps rms
      - ``model``
      - estimate (model), divider extracted
@@ -729,7 +732,7 @@ the mean less and plus three sigma of 12 mismatch samples.
 
 .. own rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 5089b7a.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 02232a7.
    Do not edit it by hand.
 
 .. list-table::
@@ -748,16 +751,16 @@ the mean less and plus three sigma of 12 mismatch samples.
      - Least tuning range of any band over the pump's window, in local band steps
      - ≥ 1.6
      - 2.399
-     - 1.718
+     - 1.719
      - 2.801
      - steps
      - ``vco``, schematic, divider extracted
    * - vctrl_drift
      - Largest move of the locked vctrl between −40 and 125 °C after one calibration at vmid
      - ≤ 80
-     - 77.02
-     - 66.22
-     - 66.46
+     - 76.41
+     - 66.17
+     - 63.33
      - mV
      - ``vco``, schematic, divider extracted
    * - peak_load
@@ -814,7 +817,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - Amplitude at the highest oscillating tail code
      - ≥ 989
      - 1876.5
-     - 1473.0
+     - 1472.9
      - 2106.2
      - mV
      - ``technique``, schematic, divider extracted
@@ -901,17 +904,17 @@ the mean less and plus three sigma of 12 mismatch samples.
    * - filter_r
      - Series R of the loop filter
      - 6.8 to 9.2
-     - 8.191
-     - 9.180
-     - 7.314
+     - 7.906
+     - 8.860
+     - 7.060
      - kΩ
      - ``lf``, schematic
    * - filter_c1
      - Series C1 of the loop filter
      - 21.6 to 32.4
-     - 27.04
-     - 29.75
-     - 24.33
+     - 28.12
+     - 30.94
+     - 25.31
      - pF
      - ``lf``, schematic
    * - filter_c2
@@ -925,9 +928,9 @@ the mean less and plus three sigma of 12 mismatch samples.
    * - preset_vmid
      - Distance of vctrl from vmid after 1 µs of preset, from 0 V and from vdd
      - ≤ 10
-     - 2.07
-     - 6.34
-     - 1.65
+     - 2.17
+     - 6.61
+     - 1.68
      - mV
      - ``cp``, schematic
    * - pump_match
@@ -945,7 +948,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - 227.9
      - 265.7
      - µA
-     - ``cp``, schematic, bias source trimmed to 25 µA (``signoff sim`` at each corner, not the CI run)
+     - ``cp``, schematic
    * - pump_phase_charge
      - Worst net charge a reference cycle over Icp, ref and fb in phase, vctrl 0.35 to 0.80 V
      - ≤ 3
@@ -968,7 +971,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - ≤ 5
      - 0.92
      - 0.71
-     - 1.20
+     - 1.19
      - mV
      - ``enable_kick``, schematic
    * - bandgap_low_supply
@@ -978,7 +981,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - 0.5977
      - 0.6052
      - V
-     - ``bandgap``, schematic, M14 at 5 µm (``signoff sim`` at each corner, not the CI run)
+     - ``bandgap``, schematic
    * - bandgap_start
      - Bandgap within 1 % of final from the start of a 1 µs supply ramp
      - ≤ 3
@@ -986,7 +989,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - 1.015
      - 1.000
      - µs
-     - ``bandgap``, schematic, M14 at 5 µm (``signoff sim`` at each corner, not the CI run)
+     - ``bandgap``, schematic
    * - vmid_centre
      - vmid less 0.575 V, at 1.14, 1.2 and 1.26 V
      - within ±5
@@ -994,7 +997,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - −1.60 to +0.23
      - +1.18 to +3.17
      - mV
-     - ``bias``, schematic, M14 at 5 µm (``signoff sim`` at each corner, not the CI run)
+     - ``bias``, schematic
    * - window_symmetry
      - vhi + vlo − 2·vmid, at 1.14, 1.2 and 1.26 V
      - within ±5
@@ -1002,6 +1005,15 @@ the mean less and plus three sigma of 12 mismatch samples.
      - < 0.001
      - < 0.001
      - mV
+     - ``bias``, schematic
+   * - icp_base
+     - Pump reference current into a diode load at trim code 0, the base the trim codes were centred on,
+       at each supply
+     - 20 to 31
+     - 25.16 to 25.23
+     - 22.37 to 22.38
+     - 28.34 to 28.56
+     - µA
      - ``bias``, schematic
    * - comp_offset_low
      - Comparator offset at vdd − 0.85 V common mode
@@ -1027,30 +1039,84 @@ the mean less and plus three sigma of 12 mismatch samples.
      - −4.87 to +6.70
      - mV
      - ``comp``, schematic
+   * - wcomp_offset_low
+     - Window comparator offset at 0.35 V common mode, below vlo, mean and three sigma of the mismatch
+       run
+     - within ±10
+     - −4.562 to +4.003
+     - −4.041 to +4.266
+     - −5.222 to +3.979
+     - mV
+     - ``wcomp``, schematic
+   * - wcomp_offset_mid
+     - Window comparator offset at 0.575 V common mode, where its two input pairs hand over, mean and
+       three sigma of the mismatch run
+     - within ±10
+     - −4.484 to +4.387
+     - −4.391 to +4.664
+     - −4.405 to +4.135
+     - mV
+     - ``wcomp``, schematic
+   * - wcomp_offset_high
+     - Window comparator offset at 0.80 V common mode, above vhi, mean and three sigma of the mismatch
+       run
+     - within ±10
+     - −3.654 to +4.146
+     - −4.366 to +4.756
+     - −3.319 to +3.484
+     - mV
+     - ``wcomp``, schematic
+   * - window_decisions
+     - Wrong window comparator outputs at the logic's read over ten vctrl levels from 0.30 to 0.85 V,
+       each at least 25 mV from vlo or vhi
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - bits
+     - ``window``, schematic
    * - comp_kick_charge
      - Peak charge both window comparators draw from vctrl in one clock cycle
      - ≤ 0.5
-     - 0.226
-     - 0.154
-     - 0.341
+     - 0.003
+     - 0.002
+     - 0.006
      - fC
      - ``comp_kick``, schematic
    * - comp_kick_area
      - Largest area of vctrl's excursion in one clock cycle from the comparators' kickback
      - ≤ 2
-     - 1.124
-     - 0.678
-     - 1.892
+     - 0.015
+     - 0.008
+     - 0.035
      - mV ns
      - ``comp_kick``, schematic
    * - lock_bandwidth
      - Loop bandwidth at the nominal lock point, on the effective pump gain and vctrl's whole load
      - ≥ 3.5
-     - 6.777
-     - 5.535
-     - 6.325
+     - 6.765
+     - 5.733
+     - 6.686
      - MHz
      - ``gain``, model on schematic blocks, divider extracted
+   * - loop_count
+     - Oscillator cycles in each feedback period over ten reference cycles from lock, the one farthest
+       from 32 (run check, transistors)
+     - 32 to 32
+     - 32
+     - 32
+     - 32
+     - cycles
+     - ``loop``, schematic, divider extracted
+   * - loop_correction
+     - Step of the filter's C1 node toward lock in each of ten reference cycles from lock with fb 50 ps
+       late, the least (run check, transistors)
+     - ≥ 0
+     - 211.3
+     - 182
+     - 247.2
+     - uV
+     - ``loop``, schematic, divider extracted
    * - div2_fmax
      - Highest input frequency the drawn divider halves, at the least tank swing
      - ≥ 8.8
@@ -1291,6 +1357,10 @@ the run and, in its first 10 minutes, by two other ngspice processes). The same 
 and 48.5 CPU minutes in the CI run of commit b786f53 and 46.9, 54.0 and 45.6 minutes in that of commit
 f958552, against 58.1, 66.8 and 56.7 minutes with every finger a device of its own (CI run of commit
 79df81f). The simulated times and time steps of the runs of commits b786f53 and 5089b7a are the same.
+These full-form figures predate the loop's re-centre for the window comparators' own cell. The full form
+on the re-centred design (commit 8b3fbeb, one ``signoff sim`` run a corner) held within 4.476, 7.600 and
+7.265 ps at typical, slow and fast, with a step mismatch of 4.16, 1.17 and 4.42 % ("PATIQ design
+review of the plan", section 10).
 
 The lock transient at typical is plotted below (bench ``loop``, typical, schematic, divider extracted,
 CI run of commit 5089b7a, whose lock figures repeat those of the run of commit b786f53). ``make loop`` draws it
@@ -1303,7 +1373,7 @@ with ``python -m patiq_bench.plots lock`` from the bench's folder.
 
 The bandwidth at every lock point, with vlo and vhi marked, and the 100 ps phase step at the nominal lock
 point are plotted for each corner below (bench ``model``, model on blocks with the divider extracted,
-CI run of commit 5089b7a). ``make fits`` draws them with ``python -m patiq_bench.plots model``.
+the runs that regenerated the fits after the loop's re-centre, commit 18f5c7d). ``make fits`` draws them with ``python -m patiq_bench.plots model``.
 
 .. image:: plots/model_typical.png
 
@@ -1313,7 +1383,7 @@ The jitter is the square root of the integral of S_φ(f) = 2·L(f) from 10 kHz t
 output, at the lock point where it is largest. Every term is an estimate from simulated sensitivities
 and device noise, or a stated floor of −150 dBc/Hz, and none comes from a transient. The terms printed
 by the bench ``model`` at each corner are given in the following table (estimate, model, CI run of
-commit 5089b7a, the same terms as in the run of commit b786f53).
+commit 02232a7).
 
 .. list-table::
    :header-rows: 1
@@ -1325,29 +1395,29 @@ commit 5089b7a, the same terms as in the run of commit b786f53).
      - Fast
      - Unit
    * - Oscillator (impulse sensitivity and ``.noise``)
-     - 0.0505
-     - 0.0452
-     - 0.0464
+     - 0.0473
+     - 0.0456
+     - 0.0472
      - ps rms
    * - Pump and bias (``.noise``, times the share of the cycle the pump is on)
-     - 0.3484
-     - 0.4885
-     - 0.3146
+     - 0.3509
+     - 0.4889
+     - 0.3159
      - ps rms
    * - Filter resistor
-     - 0.0560
-     - 0.0603
-     - 0.0540
+     - 0.0608
+     - 0.0620
+     - 0.0558
      - ps rms
    * - Reference (−150 dBc/Hz at 250 MHz, stated)
-     - 0.0751
-     - 0.0710
-     - 0.0833
+     - 0.0845
+     - 0.0731
+     - 0.0854
      - ps rms
    * - Feedback divider and PFD inputs (−150 dBc/Hz at 250 MHz, stated estimate)
-     - 0.0751
-     - 0.0710
-     - 0.0833
+     - 0.0845
+     - 0.0731
+     - 0.0854
      - ps rms
    * - Quadrature divider and converters (−150 dBc/Hz at 4 GHz, stated estimate)
      - 0.0178
@@ -1355,31 +1425,31 @@ commit 5089b7a, the same terms as in the run of commit b786f53).
      - 0.0178
      - ps rms
    * - Total
-     - 0.3724
-     - 0.5047
-     - 0.3439
+     - 0.3790
+     - 0.5059
+     - 0.3465
      - ps rms
    * - Band of the worst lock point
-     - 4
+     - 5
      - 1
      - 10
      -
 
 The phase noise at the output at typical, split by source, is plotted below. The figure is an estimate
-(model) from the CI run of commit 5089b7a, at the worst lock point (band 4, vctrl 0.350 V). It is drawn
-by ``python -m patiq_bench.plots noise`` (``make plots RUN=folder RUN_NAME="CI run of commit 5089b7a"``)
+(model) from the CI run of commit 02232a7, at the worst lock point (band 5, vctrl 0.473 V). It is drawn
+by ``python -m patiq_bench.plots noise`` (``make plots RUN=folder RUN_NAME="CI run of commit 02232a7"``)
 from the committed model code, the bench ``model``'s fit, log and pump noise, and the bench
 ``vco_pn``'s oscillator spectrum at typical. The bench ``model`` does not keep its own oscillator
 spectrum, so the plot takes that of the bench ``vco_pn``, which runs the same function at band 5 and
 vctrl 0.5669 V against the model's 0.5672 V. Before it draws, the generator integrates each plotted
 spectrum from 10 kHz to 100 MHz and stops unless every term and the total agree with the run's printed
-figures, and for this run they agree to the last printed digit (0.3724 ps in total).
+figures, and for this run they agree to the last printed digit (0.3790 ps in total).
 
 .. image:: plots/noise_typical.png
 
-The pump's term is 88 % of the total in power. Inside the loop's bandwidth the pump's flicker noise,
-which reaches vctrl while up and dn are both on (7.3 % of the cycle at typical with the model's pulse of
-291 ps), sets the output's phase noise at −96.8 dBc/Hz at 10 kHz.
+The pump's term is 86 % of the total in power (0.3509 of 0.3790 ps). Inside the loop's bandwidth the
+pump's flicker noise, which reaches vctrl while up and dn are both on, sets the output's phase noise
+(about −97 dBc/Hz at 10 kHz in the plot).
 
 7.3 Oscillator and amplitude budget
 -----------------------------------
@@ -1452,20 +1522,22 @@ bench's folder. The grey band is 7.68 to 8.0 GHz.
 7.4 The CI run
 --------------
 
-The clean-clone CI run of commit 5089b7a (``.ci/run``, empty HOME, 8 cores) ended with exit 0. Two
-other ngspice processes shared the machine during its first 10 minutes. ``signoff/cml_div2.toml`` gave
-SIGNOFF PASS and ``signoff/patiq.toml`` SIGNOFF OPEN, with 54 of 57 rows passed, the three missed rows
-(quadrature, pfd_reset and pump_phase_charge) pending, and its three faults caught. The run took
-78.7 minutes of wall time (the ``signoff run`` of the rows 61.9 minutes, its faults 11.8) and 536 CPU
-minutes, against the 30-minute aim and the 120-minute limit. The CI run of commit b786f53 took 87.8
-minutes and 598 CPU minutes (rows 72.1 minutes, faults 14.9). The logic's flow runs beside the unit
-tests and took 274 s. Most of the CPU time goes to the three loop pairs (137.9 minutes in this run,
-155.7 in that of commit b786f53), the bench ``model``, and the tail-code budget that each of seven
+The clean-clone CI run of commit 02232a7 (``.ci/run``, empty HOME, 8 cores, nothing else running) ended
+with exit 0. ``signoff/cml_div2.toml`` gave SIGNOFF PASS and ``signoff/patiq.toml`` SIGNOFF OPEN, with
+61 of 64 rows passed, the three missed rows (quadrature, pfd_reset and pump_phase_charge) pending, and
+its four faults caught. The run took 77.1 minutes of wall time (the ``signoff run`` of the rows 59.1
+minutes, its faults 13.9), against the 30-minute aim and the 120-minute limit. The logic's flow runs
+beside the unit tests and took 217 s. The loop bench's two-run form took 965, 948 and 919 s of wall time
+at typical, slow and fast (1032, 1062 and 1006 CPU s of its ngspice runs), where the full form's pairs
+took 46 to 54 CPU minutes a corner in earlier runs, but the rows' wall time fell only from 61.9 minutes
+(CI run of commit 5089b7a, shared with two other ngspice processes in its first 10 minutes) to 59.1: the
+other testbenches now set it, chiefly the bench ``model`` and the tail-code budget that each of seven
 testbenches runs again at every corner (5.4 CPU minutes in one ``signoff sim`` run of the bench
-``technique`` at typical), because testbenches share no results.
+``technique`` at typical), because testbenches share no results. The CPU total of the run was not
+recorded.
 
 The faults of the run and what caught them are given in the following table. The layout fault belongs
-to ``signoff/cml_div2.toml``, the other three to ``signoff/patiq.toml``.
+to ``signoff/cml_div2.toml``, the other four to ``signoff/patiq.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -1479,13 +1551,16 @@ to ``signoff/cml_div2.toml``, the other three to ``signoff/patiq.toml``.
      - every output lacks one rppd end (19 nets in the layout, 15 in the schematic)
    * - ``logic_lock_window`` (lock test at ±2)
      - row ``logic_bench``
-     - 1 failed check (lock_window, 1.72 % off never locks)
+     - 1 failed check
    * - ``pump_mirror_half`` (pump reference mirror at half width)
-     - row ``lock_bandwidth``
-     - 3.416 MHz at fast against 3.5 MHz, the other corners up to 4.743 MHz
+     - own row ``icp_base``
+     - 11.21 to 14.31 µA at every corner and supply against 20 to 31 µA
+   * - ``filter_r_wide`` (loop filter resistor drawn 2 µm wide)
+     - row ``lock_bandwidth`` (model)
+     - 3.273 MHz at slow against 3.5 MHz, the other corners up to 3.997 MHz
    * - ``bank_bits_swapped`` (bank bits 1 and 2 on each other's band line)
-     - row ``band_step``
-     - −3.00 mean steps at every corner (−2.997 to −2.998) against 0.7 to 1.3
+     - own row ``band_step``
+     - −3.00 mean steps at every corner (−2.9979 to −2.9965) against 0.7 to 1.3
 
 8 Drawn divider
 ===============
@@ -1583,7 +1658,7 @@ cml_div2", and the layout is plotted below, drawn by ``layout/plot.py`` from the
 
 signoff gives SIGNOFF OPEN while items stand in ``signoff/pending``, which holds each with its full
 reason and its attempts. The missed rows of the specification are given in the following table with the
-best figure of the committed design (CI run of commit 5089b7a, where the row has a bench in it).
+best figure of the committed design (CI run of commit 02232a7, where the row has a bench in it).
 
 .. list-table::
    :header-rows: 1
