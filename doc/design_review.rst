@@ -612,7 +612,9 @@ from the benches named, at typical unless stated.
        rows (one ``signoff sim`` run each, flat and grouped, on a machine shared with other runs).
        The clean-clone CI run of commit b786f53 gave every row a value and took 87.8 minutes, and
        that of commit 5089b7a took 78.7 minutes (two other ngspice processes sharing the machine in
-       its first 10 minutes), still above the 30-minute aim.
+       its first 10 minutes), still above the 30-minute aim. That of commit 02232a7, with the loop
+       bench in its two-run form (about 16 minutes a corner) and four faults, took 77.1 minutes
+       (rows 59.1, faults 13.9): the other testbenches now set the rows' wall time.
 
 9 Findings of the flow work
 ===========================
