@@ -1707,12 +1707,17 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
      - The pump code follows the calibrated tail code, which tracks temperature, supply and the amp
        register as much as process. In attempt 1 no measure that the logic holds separated the
        corners over temperature, because the chosen band follows the reference and the counts are
-       too coarse.
+       too coarse. Attempt 2, a code from the band, the side of the window that vctrl reads and the
+       tail code's group, meets every case that the committed fits hold (3.51 to 6.93 MHz, at least
+       56.4°, model only), but an estimate for the slow corner calibrated and run at −40 °C gives
+       3.24 MHz; it is not in the design and its benches have not been run.
    * - pump_gain_levels
-     - 277.4 µA at the typical lock point of 0.567 V (bench ``gain``) against 276.7 µA interpolated from
-       the model's levels
-     - The model interpolates the pump gain between five levels of vctrl, so it misses the gain between
-       them, and a denser sweep is the next step.
+     - 6.972 MHz of bandwidth at typical with the gain swept at nine levels, 0.4 % under 7 MHz (own
+       model bench runs, not in the design), against 6.888 MHz with five levels
+     - The model interpolates the pump gain between five levels of vctrl, which reads the gain between
+       them up to 1.83, 2.54 and 1.09 % low at typical, slow and fast (attempt 1). With nine levels
+       every row is met, but the typical corner's margin to 7 MHz is too thin for the fits' own check,
+       so the filter resistor 2 % lower is the next step.
 
 The cases of the corner crossings that miss a row, also items of ``signoff/pending``, are given in the
 following table. Their figures come from ``make crossings``, outside CI ("PATIQ analog blocks, first
