@@ -58,7 +58,7 @@ The blocks of the core and the controller are connected as drawn below.
          │                  fbb ─► tspc_div2 x 2 (÷4) ─► fbclk ────────────┐
          └─► tspc_div2 x 2 (÷4) ─► clk 62.5 MHz ─────────────────────────► patiq_ctrl
                     tank ─► peak_det ─► comp (amplitude) ─────────────────►
-                   vctrl ─► comp x 2 (window) ────────────────────────────►
+                   vctrl ─► wcomp x 2 (window) ───────────────────────────►
       bandgap ─► bias ─► Icp, tail and CML references, vmid, vlo, vhi, vamp
 
 fb drives only the PFD's input buffer. The fbclk chain takes the last feedback stage's complement through
@@ -67,6 +67,16 @@ two inverters, so that stage sees the same load every cycle. Q, Ib and Qb each d
 pump's enable are both ``pump_en``. The oscillator has the port ``settle`` (the tail filter's bypass,
 driven by the logic), which the plan's port list does not name, because the tail filter would otherwise
 take too long to settle in the cold start (finding G1 of "PATIQ design review of the plan").
+
+The architecture names one clocked comparator cell, ``comp``, for the amplitude and both vctrl window
+comparators. The window comparators are a cell of their own, ``wcomp``, which puts a rail-to-rail
+preamplifier (NMOS and PMOS input pairs, the PMOS pair folded onto the NMOS pair's loads) ahead of the
+same clocked latch. ``comp``'s NMOS pair did not decide below about 0.38 V of common mode at the slow
+process and −40 °C, under vctrl's 0.35 V floor, and its 200 ns input filters loaded vctrl with a pole at
+0.65 to 0.99 MHz, between the loop filter's zero and the crossover; ``wcomp`` presents only gates to
+vctrl (2.9 kΩ in series with 0.35 pF, a pole at 156 MHz at typical, bench ``gain``). The amplitude
+comparator keeps ``comp``. The finding and its figures are W1 of "PATIQ design review of the plan",
+section 10.
 
 3 Pins
 ======

@@ -8,7 +8,8 @@ import pytest
 
 from patiq.waveform import crossings
 from patiq_bench.blocks import core_codes
-from patiq_bench.loop import FB_FIRST, REPLACED, Oscillator, count_mosfets, settling_core
+from patiq_bench.loop import FB_FIRST, REPLACED, Lanes, Oscillator, count_mosfets, settling_core
+from patiq_bench.spice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
 
@@ -106,3 +107,32 @@ def test_varactor_port_is_its_measured_c_and_pole():
     resistance = float(next(line for line in lines if line.startswith("rvaractor")).split()[3])
     assert capacitance == pytest.approx(1.6e-12, rel=1e-4)
     assert 1 / (2 * np.pi * resistance * capacitance) == pytest.approx(0.8e9, rel=1e-4)
+
+
+def test_lanes_pass_values_both_ways():
+    lanes = Lanes()
+    order = []
+
+    def first():
+        lanes.put("a", 1)
+        order.append(("first", lanes.get("b")))
+
+    def second():
+        order.append(("second", lanes.get("a")))
+        lanes.put("b", 2)
+
+    lanes.run(first, second)
+    assert sorted(order) == [("first", 2), ("second", 1)]
+
+
+def test_a_failing_lane_stops_the_other_at_its_wait():
+    lanes = Lanes()
+
+    def failing():
+        raise SimulationError("ngspice failed")
+
+    def waiting():
+        lanes.get("never put")
+
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        lanes.run(waiting, failing)

@@ -258,7 +258,7 @@ def lock_point(session):
     print(f"vctrl_lock_v = {point['vctrl']:.4f}")
     print(f"kvco_mhz_v = {point['kvco'] / 1e6:.2f}")
     return {"tail": tail, "band": point["band"], "code": code, "vctrl": point["vctrl"], "kvco": point["kvco"],
-            "logic_mw": logic_mw}
+            "frequency": point["frequency"], "logic_mw": logic_mw}
 
 
 def loop_model(session, point, port_c, pole):
@@ -293,10 +293,15 @@ def loop_model(session, point, port_c, pole):
     return {"loop": loop, "step_edges": step_edges}
 
 
-def tuning_fit(session, band, tail, vctrl):
-    """Frequency against vctrl around the lock point, a quadratic through TUNING_POINTS tones."""
+def tuning_fit(session, band, tail, vctrl, centre_frequency):
+    """Frequency against vctrl around the lock point, a quadratic through TUNING_POINTS tones.
+
+    The tone at vctrl itself is the lock point's last one, so its frequency is passed in, not run again."""
     levels = np.clip(vctrl + np.linspace(-TUNING_SPAN, TUNING_SPAN, TUNING_POINTS), *WINDOW)
-    found = np.array([tone(session, band, float(level), tail).frequency for level in levels])
+    centre = TUNING_POINTS // 2          # an odd count puts vctrl itself in the middle
+    levels[centre] = vctrl
+    found = np.array([centre_frequency if index == centre else tone(session, band, float(level), tail).frequency
+                      for index, level in enumerate(levels)])
     if not np.all(np.isfinite(found)) or not np.all(np.diff(found) > 0):
         raise SimulationError(f"band {band} does not rise with vctrl across the tuning fit")
     coefficients = np.polyfit(levels - vctrl, found, 2)
@@ -446,6 +451,13 @@ def check_figures(folder, result, vdd, name, kvco, first, cycles=CHECK_CYCLES):
     return power
 
 
+def print_power(supply_w, logic_mw):
+    """The core's supplies in lock plus the logic's power from its routed netlist."""
+    print(f"supply_power_mw = {supply_w * 1e3:.3f}")
+    print(f"logic_power_mw = {logic_mw:.3f}")
+    print(f"power_mw = {supply_w * 1e3 + logic_mw:.3f}")
+
+
 def tank_kicks(vdd):
     """A noiseless deck holds a balanced tank and divider, so both get a small split. The
     divider's split stays near its common mode (0.85 V at slow): a wider one left ngspice
@@ -499,7 +511,8 @@ def two_run(session):
 
     def check_lane():
         stage("tuning fit for the behavioural oscillator")
-        oscillator = Oscillator(core, ports, tuning_fit(session, band, tail, vctrl), vctrl, *lanes.get("varactor"))
+        fit = tuning_fit(session, band, tail, vctrl, point["frequency"])
+        oscillator = Oscillator(core, ports, fit, vctrl, *lanes.get("varactor"))
         stage("free runs to fb's first edge, settling deck and whole deck")
         lanes.put("settling_deck", (oscillator, free_run(session, "settle_free", settling(oscillator, None, FREE_RUN))))
         edge, path = free_run(session, "loop_free", whole(None, FREE_RUN))
@@ -523,9 +536,7 @@ def two_run(session):
 
     stage("fb_cycles, correction_uv and power_mw from the run check (whole transistor deck)")
     power = check_figures(session.folder, found["check"][1], vdd, "check", point["kvco"], found["check"][0])
-    print(f"supply_power_mw = {power * 1e3:.3f}")
-    print(f"logic_power_mw = {point['logic_mw']:.3f}")
-    print(f"power_mw = {power * 1e3 + point['logic_mw']:.3f}")
+    print_power(power, point["logic_mw"])
 
 
 def full(session):
@@ -563,9 +574,7 @@ def full(session):
     data = results["loop_closed"].vectors
     times, _ = edge_record(results["loop_closed"], vdd, step_edges + HOLD_CYCLES + 1, "loop_closed")
     power = lockmeas.average_power(data["time"], data["i(vdd)"], vdd, times[-HOLD_CYCLES], data["time"][-1])
-    print(f"supply_power_mw = {power * 1e3:.3f}")
-    print(f"logic_power_mw = {point['logic_mw']:.3f}")
-    print(f"power_mw = {power * 1e3 + point['logic_mw']:.3f}")
+    print_power(power, point["logic_mw"])
 
 
 FORMS = {"two_run": two_run, "full": full}
