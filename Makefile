@@ -7,7 +7,7 @@ XSCHEM   := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl "set top_is_subckt
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all help netlists layout flow plots datasheet setup test loop fits crossings clean
+.PHONY: all help netlists layout flow plots datasheet setup test loop fits crossings times clean
 
 all: netlists layout flow plots
 
@@ -24,6 +24,7 @@ help:
 	@echo "make loop       closed loop on transistors at typical, its plot, and the rows that miss"
 	@echo "make fits       model bench at the three corners, writing model/fits and the model plots"
 	@echo "make crossings  each block's short bench at the four corner crossings, table in doc/blocks.rst"
+	@echo "make times      RUN=folder of a signoff run: wall and CPU minutes of every bench and corner"
 	@echo "make clean      remove build/"
 
 # Python packages that the model, benches and tests import
@@ -154,6 +155,11 @@ fits: setup netlists layout
 crossings: setup netlists layout
 	PYTHONPATH=model:bench python3 -m patiq_bench.crossings run $(foreach bench,$(BENCHES),--bench $(bench))
 	PYTHONPATH=model:bench python3 -m patiq_bench.crossings table
+
+# wall and CPU minutes of every bench and corner of a finished signoff run
+times:
+	@test -n "$(RUN)" || { echo "times: give RUN=folder of a signoff run, for example build/signoff/patiq"; exit 1; }
+	@PYTHONPATH=model:bench python3 -m patiq_bench.times $(RUN)
 
 clean:
 	rm -rf build

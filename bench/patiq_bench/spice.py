@@ -9,6 +9,8 @@ import re
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -113,6 +115,45 @@ def last_time(path):
         return float(np.frombuffer(raw.read(8), dtype="<f8")[0])
 
 
+RUNS = "runs.csv"
+_RECORD = threading.Lock()
+
+
+def wait_timed(process, timeout=None):
+    """Wait for a child and return its (exit code, CPU seconds); past timeout seconds it is killed.
+
+    os.wait4 reaps this child alone, so runs in parallel threads each get their own CPU time."""
+    expired = threading.Event()
+
+    def expire():
+        expired.set()
+        process.kill()
+
+    timer = threading.Timer(timeout, expire) if timeout else None
+    if timer:
+        timer.start()
+    try:
+        _, status, usage = os.wait4(process.pid, 0)
+    finally:
+        if timer:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise subprocess.TimeoutExpired(process.args, timeout)
+    return process.returncode, usage.ru_utime + usage.ru_stime
+
+
+def record_run(folder, name, wall, cpu):
+    """One line of runs.csv: the run's name, wall and CPU seconds."""
+    with _RECORD:
+        path = Path(folder) / RUNS
+        fresh = not path.is_file()
+        with open(path, "a") as out:
+            if fresh:
+                out.write("run,wall_s,cpu_s\n")
+            out.write(f"{name},{wall:.2f},{cpu:.2f}\n")
+
+
 @dataclass
 class Session:
     """One corner: the header (models, temperature, vdd) and the cells' netlist."""
@@ -163,15 +204,18 @@ class Session:
         deck.write_text("\n".join(lines))
         raw.unlink(missing_ok=True)
         log = self.folder / f"{name}.log"
+        start = time.monotonic()
         with open(log, "w") as out:
             process = subprocess.Popen(["ngspice", "-b", "-r", raw.name, deck.name], cwd=self.folder, stdout=out,
                                        stderr=subprocess.STDOUT)
-            while process.poll() is None:
-                try:
-                    process.wait(timeout=every)
-                except subprocess.TimeoutExpired:
-                    if report is not None and raw.is_file():
-                        report(last_time(raw), stop)
+            found = {}
+            waiter = threading.Thread(target=lambda: found.update(cpu=wait_timed(process)[1]))
+            waiter.start()
+            while waiter.is_alive():
+                waiter.join(timeout=every)
+                if waiter.is_alive() and report is not None and raw.is_file():
+                    report(last_time(raw), stop)
+        record_run(self.folder, name, time.monotonic() - start, found.get("cpu", 0.0))
         text = log.read_text(errors="replace")
         found = FATAL.search(text)
         if process.returncode != 0 or found:
@@ -192,13 +236,15 @@ class Session:
         # ngspice's notes go to stderr unbuffered and can split a printed value in a shared log
         log = self.folder / f"{name}.log"
         notes = self.folder / f"{name}.err"
+        start = time.monotonic()
         with open(log, "w") as out, open(notes, "w") as err:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=err,
-                                  timeout=minutes * 60)
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=out, stderr=err)
+            returncode, cpu = wait_timed(process, minutes * 60)
+        record_run(self.folder, name, time.monotonic() - start, cpu)
         text = log.read_text(errors="replace")
         found = FATAL.search(text) or FATAL.search(notes.read_text(errors="replace"))
-        if done.returncode != 0 or found:
-            reason = found[0].strip() if found else f"exit code {done.returncode}"
+        if returncode != 0 or found:
+            reason = found[0].strip() if found else f"exit code {returncode}"
             raise SimulationError(f"{name}: ngspice failed ({reason}); see {log}")
         result = Result(text, read_values(text))
         if probes:
