@@ -253,7 +253,7 @@ print replica_pm_deg
 * net charge a cycle in phase over cycles 4 to 7, between mid-cycle points; the drivers start only now
 alterparam phase_start=1n
 reset
-tran 1p 31n
+tran 2p 31n
 set worst = 0
 foreach tag 350 450 575 700 800
   meas tran charge_$tag integ i(vhold$tag) from=15n to=31n

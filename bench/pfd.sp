@@ -90,7 +90,7 @@ vzhold2 zvctrl2 0 {vc}
 .options rshunt=1e9 method=trap
 .control
 * first run: where fb_buf's edge falls (ref at tb = 0)
-tran 1p 10n
+tran 2p 10n
 let vh = v(vdd)[0]/2
 set vhs = "$&vh"
 meas tran fbe when v(xz1.fb_buf)=$vhs rise=2
