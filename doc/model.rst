@@ -170,11 +170,10 @@ mean of the filter's zero (0.72 MHz at typical) and its high pole (about 10 MHz 
 the varactor port on C2). Lowering Icp·R therefore narrows the crossover's excess and regains margin,
 and a larger C1 moves the zero down.
 
-The bench ``gain`` (``bench/patiq_bench/gain.py``) runs the sweep once, at the nominal lock point of
-the budget's tail code, and prints the model's bandwidth there (``bw_lock_mhz``, row
-``lock_bandwidth``). It is the shortest bench that computes the loop's bandwidth. The pump mirror
-fault is caught by the row ``bandwidth_low`` of the bench ``model``, because the lock point at fast
-keeps 3.636 MHz with it (design review, finding W2).
+The bench ``model`` also runs the sweep at the nominal lock point itself and prints the bandwidth
+and margin there on that gain (``bw_lock_mhz``, ``pm_lock_deg``, row ``lock_bandwidth``), so the
+nominal loop takes no interpolation between levels. The pump mirror fault is caught by the row
+``bandwidth_low``, because the lock point at fast keeps 3.636 MHz with it (design review, finding W2).
 
 4 Loop figures
 ==============

@@ -6,7 +6,6 @@ import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -18,11 +17,10 @@ from patiq.technique import (OFFSET, Point, budget, choose, harmonics, in_phase,
 from patiq.tuning import LEAST_AMPLITUDE, locate, measure_tone, nearest_band
 from patiq.waveform import MeasurementError, crossings
 
-from .spice import ROOT, SimulationError
+from .spice import ROOT, SimulationError, read_vectors, side_by_side
 
 REFERENCE_HZ = 250e6
 DIVIDE = 32
-WORKERS = 2
 
 
 # ---------------------------------------------------------------------------
@@ -292,6 +290,42 @@ def tone(session, band, vctrl, tail, temperature=None):
     return found
 
 
+def tone_series(session, band, points, tail, temperature=None):
+    """tone at each vctrl of points, one ngspice process a band.
+
+    Each point is its own transient from a fresh operating point and the same kick, after
+    alterparam and reset; only the model loading is shared, about a fifth of a lone tone."""
+    points = [float(vctrl) for vctrl in points]
+    if not points:
+        raise ValueError("a tone series needs at least one vctrl")
+    stop = TONE_SETTLE + TONE_MEASURE
+    name = f"tones_b{band:02d}_t{tail:02d}"
+    if temperature is not None:
+        name += f"_{'m' if temperature < 0 else 'p'}{abs(round(temperature)):03d}c"
+    probes = ("v(outp)-v(outn)", "i(vtank)")
+    source = f"vvctrl vctrl 0 {points[0]:.4f}"
+    body = tank_body(session.vdd, band, points[0], tail, stop, temperature)
+    if source not in body:
+        raise ValueError("the tank deck holds no vctrl source to step")
+    body = body.replace(source, f".param tone_vctrl = {points[0]:.4f}\nvvctrl vctrl 0 {{tone_vctrl}}")
+    commands = []
+    for index, vctrl in enumerate(points):
+        if index:
+            commands += [f"alterparam tone_vctrl = {vctrl:.4f}", "reset", "run"]
+        commands.append(f"wrdata {name}_{index:02d}.dat " + " ".join(probes))
+    session.run(name, body, commands=commands)
+    found = []
+    for index, vctrl in enumerate(points):
+        data = read_vectors(session.folder / f"{name}_{index:02d}.dat", list(probes))
+        if data["time"][-1] < stop * (1 - 1e-6):
+            raise SimulationError(f"{name}: the run at {vctrl:.4f} V ends at {data['time'][-1]:.4g} s")
+        result = measure_tone(data["time"], data["v(outp)-v(outn)"], TONE_SETTLE)
+        late = data["time"] >= TONE_SETTLE
+        result.current = -float(np.mean(data["i(vtank)"][late]))
+        found.append(result)
+    return found
+
+
 def operating_point(session, target, tail, refine=4, measured=None):
     """Band, vctrl and Kvco that put the VCO at target.
 
@@ -515,11 +549,10 @@ def coil_inductance(session, frequency):
 def tail_budget(session, codes=CODES):
     """Budget rows of every oscillating code and the inductance used, at the session's corner."""
     cell, sources = probed_cell(netlist_text(session.netlist))
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = [point for point in pool.map(lambda code: oscillation(session, code, cell, sources), codes) if point]
-        if len(found) < 3:
-            raise ValueError(f"only {len(found)} of {len(codes)} tail codes oscillate")
-        densities = list(pool.map(lambda point: tail_density(session, point.code), found))
+    found = [point for point in side_by_side(lambda code: oscillation(session, code, cell, sources), codes) if point]
+    if len(found) < 3:
+        raise ValueError(f"only {len(found)} of {len(codes)} tail codes oscillate")
+    densities = side_by_side(lambda point: tail_density(session, point.code), found)
     for point, density in zip(found, densities):
         point.density = density
 
@@ -628,7 +661,7 @@ def pump_and_bias(session, vctrl):
 # ---------------------------------------------------------------------------
 SWEEP_EDGE = 30e-12
 SWEEP_SOURCE_OHMS = 100
-SWEEP_STEP = 5e-12
+SWEEP_STEP = 10e-12          # gains within 0.05 % of a 5 ps step at three levels (typical)
 SWEEP_ENABLE = 1e-9          # pump_en rises here
 SWEEP_FIRST_EDGE = 4e-9
 SWEEP_WARM_CYCLES = 30       # in phase after the enable, before the first counted cycle
@@ -732,8 +765,7 @@ def sweep(session, code, band, tail, vctrl, name):
 def pump_gain(session, code, band, tail, levels):
     """Effective Icp at each vctrl level: [(vctrl, gain, in-phase charge, drift)]."""
     jobs = [(float(level), f"gain_c{code}_{index}") for index, level in enumerate(levels)]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        found = list(pool.map(lambda job: sweep(session, code, band, tail, *job), jobs))
+    found = side_by_side(lambda job: sweep(session, code, band, tail, *job), jobs)
     for (level, _), (slope, _, _) in zip(jobs, found):
         if not 50e-6 < slope < 1e-3:
             raise SimulationError(f"the pump's gain at {level:.3f} V reads {slope * 1e6:.1f} uA")
@@ -1131,8 +1163,7 @@ def bias_noise(session, band, vctrl, tail, outp, outn, topo, carrier):
         signs = {key: result[f"{key}_transfer"] for key in ("tail", "pair_p", "pair_n")}
         return low, white, control, signs
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return list(pool.map(one, range(len(outp))))
+    return side_by_side(one, range(len(outp)))
 
 
 def noise_sources(points, topo):

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -19,12 +18,11 @@ from patiq.tuning import BANDS, locate, measure_tone
 
 from .blocks import (DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, bias_line, chosen_row, cold_start,
                      filter_values, instance, netlist_text, pfd_reset, phase_noise, pump_and_bias, pump_gain,
-                     pump_nodes, tail_budget, tank_body, tone, varactor_node, vctrl_load)
-from .spice import Session, SimulationError, command
+                     pump_nodes, tail_budget, tank_body, tone_series, varactor_node, vctrl_load)
+from .spice import Session, SimulationError, command, side_by_side
 
 # ---- run plan ----
 POINTS = np.linspace(0.35, 0.80, 10)
-WORKERS = 2
 STEP_ERROR = -100e-12            # reference lags fb by 100 ps at the first edge
 STEP_CYCLES = 250
 SETTLE_BOUND = 1e-12
@@ -120,14 +118,9 @@ def tail_amplitudes(rows):
 
 
 def tuning_table(session, tail):
-    """Frequency of every band at each of POINTS."""
-    jobs = [(band, float(vctrl)) for band in range(BANDS) for vctrl in POINTS]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        tones = list(pool.map(lambda job: tone(session, job[0], job[1], tail), jobs))
-    curves = {band: [] for band in range(BANDS)}
-    for (band, _), found in zip(jobs, tones):
-        curves[band].append(found.frequency)
-    return curves
+    """Frequency of every band at each of POINTS, a tone series a band."""
+    series = side_by_side(lambda band: tone_series(session, band, POINTS, tail), range(BANDS))
+    return {band: [found.frequency for found in tones] for band, tones in zip(range(BANDS), series)}
 
 
 def oscillator_noise(session, band, vctrl, tail, kvco):
@@ -206,7 +199,9 @@ def main():
 
     # ---- effective pump gain and the rest of vctrl's load ----
     levels = (operating.WINDOW[0], measured["vlo"], measured["vmid"], measured["vhi"], operating.WINDOW[1])
-    gains = [found[1] for found in pump_gain(session, code, lock_band, tail, levels)]
+    swept = pump_gain(session, code, lock_band, tail, [*levels, lock_vctrl])
+    gains = [found[1] for found in swept[:-1]]
+    lock_gain = swept[-1][1]
     (branch_r, branch_c), (shunt_c, shunt_g) = vctrl_load(session, code, lock_vctrl, measured["vlo"], measured["vhi"])
 
     def model_loop(vctrl, kvco):
@@ -229,7 +224,8 @@ def main():
                  f["peaking_db"]] for band, vctrl, code, loop, f in loops],
                header="band vctrl_v icp_code kvco_hz_v icp_a bandwidth_hz crossover_hz margin_deg peaking_db")
 
-    nominal = model_loop(lock_vctrl, slope)
+    # the nominal lock point takes its own sweep, not the line between levels
+    nominal = Loop(lock_gain, slope, r, c1, c2 + shunt_c, DIVIDE, pole, port_c, branch_r, branch_c)
 
     # ---- steps at the nominal lock point ----
     sampled = response.edge_errors(nominal, STEP_ERROR, STEP_CYCLES)
@@ -296,6 +292,9 @@ def main():
     for name, value in zip(("floor", "vlo", "vmid", "vhi", "ceiling"), gains):
         print(f"gain_{name}_ua = {value * 1e6:.2f}")
     print(f"gain_ratio = {gains[2] / operating.pump_current(measured['icp'], code):.4f}")
+    print(f"gain_lock_ua = {lock_gain * 1e6:.2f}")
+    print(f"bw_lock_mhz = {nominal.bandwidth() / 1e6:.3f}")
+    print(f"pm_lock_deg = {nominal.phase_margin():.2f}")
     print(f"branch_r_kohm = {branch_r / 1e3:.2f}")
     print(f"branch_c_pf = {branch_c * 1e12:.4f}")
     print(f"branch_pole_mhz = {1 / (2 * math.pi * branch_r * branch_c) / 1e6:.4f}")

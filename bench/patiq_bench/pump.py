@@ -6,7 +6,6 @@ and fb from a TSPC stage, at the loop's static offset from the pump's own balanc
 Kvco comes from the tank deck at the lock vctrl in the same bench run."""
 
 import math
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -27,7 +26,6 @@ KVCO_STEP = 0.02
 PROBES = (-45e-12, -5e-12)
 BALANCED = 0.5e-15
 FREE_RUN = 12e-9
-WORKERS = 2
 
 
 # ---------------------------------------------------------------------------
@@ -151,9 +149,8 @@ def measure(session):
     kvco = (tone(session, band, above, tail).frequency - tone(session, band, below, tail).frequency) / (above - below)
 
     edge = feedback_edge(session, text, band, icp, vctrl, topo)
-    with ThreadPoolExecutor(WORKERS) as pool:
-        probes = list(pool.map(lambda item: locked_run(session, text, band, icp, vctrl, topo, edge, item[1],
-                                                       f"pump_probe_{item[0]}"), enumerate(PROBES)))
+    probes = spice.side_by_side(lambda item: locked_run(session, text, band, icp, vctrl, topo, edge, item[1],
+                                                  f"pump_probe_{item[0]}"), enumerate(PROBES))
     balance = spur.balance_offset([run["offset"] for run in probes], [run["charge"] for run in probes])
     skew = np.mean([probe - run["offset"] for probe, run in zip(PROBES, probes)])
     locked = locked_run(session, text, band, icp, vctrl, topo, edge, balance + skew, "pump_lock")

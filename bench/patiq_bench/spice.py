@@ -4,6 +4,7 @@
 """Writes a deck around the corner's header and the cells' netlist, runs ngspice in
 batch mode on one thread, and reads back printed figures and written vectors."""
 
+import math
 import os
 import re
 import shutil
@@ -152,6 +153,70 @@ def record_run(folder, name, wall, cpu):
             if fresh:
                 out.write("run,wall_s,cpu_s\n")
             out.write(f"{name},{wall:.2f},{cpu:.2f}\n")
+
+
+# ---------------------------------------------------------------------------
+# Runs side by side
+# ---------------------------------------------------------------------------
+LEAST_WORKERS = 2
+
+
+def free_cores(loadavg="/proc/loadavg"):
+    """Cores that no runnable task holds now; the reading thread itself is not counted."""
+    try:
+        running = int(Path(loadavg).read_text().split()[3].split("/")[0])
+    except (OSError, IndexError, ValueError):
+        return 0
+    return max(0, (os.cpu_count() or 1) - max(0, running - 1))
+
+
+def side_by_side(function, jobs, least=LEAST_WORKERS, cores=free_cores, pause=0.5):
+    """[function(job) for job in jobs], run in threads: least of them at once always, more while a core is free.
+
+    Each ngspice run is one thread, so every job is one core. A job beyond least starts at
+    least pause seconds after the one before, so that the earlier run shows in the count."""
+    jobs = list(jobs)
+    results = [None] * len(jobs)
+    failures = []
+    state = threading.Condition()
+    counts = {"next": 0, "active": 0, "claimed": -math.inf}
+
+    def claim():
+        if counts["active"] < least:
+            return True
+        return time.monotonic() - counts["claimed"] >= pause and cores() > 0
+
+    def worker():
+        while True:
+            with state:
+                while True:
+                    if failures or counts["next"] >= len(jobs):
+                        return
+                    if claim():
+                        break
+                    state.wait(pause)
+                index = counts["next"]
+                counts["next"] += 1
+                counts["active"] += 1
+                counts["claimed"] = time.monotonic()
+            try:
+                results[index] = function(jobs[index])
+            except BaseException as error:
+                with state:
+                    failures.append((index, error))
+            finally:
+                with state:
+                    counts["active"] -= 1
+                    state.notify_all()
+
+    threads = [threading.Thread(target=worker) for _ in range(max(least, os.cpu_count() or 1))]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        raise min(failures, key=lambda failure: failure[0])[1]
+    return results
 
 
 @dataclass

@@ -5,8 +5,8 @@ import numpy as np
 
 from patiq.tuning import BANDS, figures
 
-from .blocks import KVCO_HALF_SPAN, VMID, WINDOW, choose_tail_code, tone
-from .spice import Session, command
+from .blocks import KVCO_HALF_SPAN, VMID, WINDOW, choose_tail_code, tone, tone_series
+from .spice import Session, command, side_by_side
 
 # Tail code of the bench. choose_tail_code picks the code in the loop; the bench holds
 # one code at every corner so that its curves compare.
@@ -28,8 +28,8 @@ def vctrl_points(vmid=VMID):
 def band_curves(session, tail=TAIL_CODE, bands=range(BANDS), points=None):
     points = vctrl_points() if points is None else np.asarray(points, float)
     curves, amplitudes, currents = {}, [], []
-    for band in bands:
-        tones = [tone(session, band, float(vctrl), tail) for vctrl in points]
+    series = side_by_side(lambda band: tone_series(session, band, points, tail), bands)
+    for band, tones in zip(bands, series):
         curves[band] = [found.frequency for found in tones]
         amplitudes += [found.amplitude for found in tones]
         currents += [found.current for found in tones]
@@ -66,13 +66,20 @@ def lock_vctrl(session, band, target, tail, temperature, start=VMID, steps=6):
 
 def temperature_drift(session, tail, bands=DRIFT_BANDS, ends=TEMPERATURES):
     """{(band, calibrated, operated): vctrl change in V}, for a lock taken at vmid at either end."""
-    drift = {}
-    for band in bands:
+    # bands side by side; a band's two cases share tone names, so they run in turn
+    def moved(band):
+        found = {}
         for calibrated, operated in (ends, ends[::-1]):
             target = tone(session, band, VMID, tail, calibrated).frequency
-            drift[band, calibrated, operated] = lock_vctrl(session, band, target, tail, operated) - VMID
-            print(f"* band {band:2d}: locked at vmid at {calibrated:g} C, {drift[band, calibrated, operated] * 1e3:+.1f} mV "
-                  f"at {operated:g} C", flush=True)
+            found[band, calibrated, operated] = lock_vctrl(session, band, target, tail, operated) - VMID
+        return found
+
+    drift = {}
+    for found in side_by_side(moved, bands):
+        drift.update(found)
+    for (band, calibrated, operated), change in drift.items():
+        print(f"* band {band:2d}: locked at vmid at {calibrated:g} C, {change * 1e3:+.1f} mV at {operated:g} C",
+              flush=True)
     return drift
 
 

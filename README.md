@@ -113,8 +113,7 @@ own rows are given in the following table.
 | Bench | Source | Figures | Own rows |
 |---|---|---|---|
 | `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, step_mismatch_pct, residual_gain, residual_lag_ns (settling pair); fb_cycles, correction_uv, power_mw (supply_power_mw plus logic_power_mw) (ten-cycle run); mosfets, settle_mosfets, cpu_s, wall_s | loop_count, loop_correction |
-| `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms | |
-| `gain` | `bench/patiq_bench/gain.py` | effective pump gain and bandwidth at the nominal lock point | lock_bandwidth |
+| `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms; gain_lock_ua, bw_lock_mhz, pm_lock_deg (own sweep at the nominal lock point) | lock_bandwidth |
 | `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
 | `technique` | `bench/patiq_bench/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt (left out when infinite), gate_share_ppm, noise by source, full_scale_mv, reserve_codes | tail_reach, tail_reserve |
 | `vco_pn` | `bench/patiq_bench/vco_pn.py` | pn_1mhz_dbc, tail_margin_db, terms by source | |
