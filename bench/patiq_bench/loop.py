@@ -26,7 +26,7 @@ from patiq.loopgain import Loop
 from patiq.waveform import crossings
 
 from .blocks import (DIVIDE, REFERENCE_HZ, WINDOW, choose_tail_code, core_codes, filter_values, operating_point,
-                     pump_and_bias, pump_gain, statements, tone, varactor_node, vctrl_load)
+                     pump_and_bias, pump_gain, statements, tone_series, varactor_node, vctrl_load)
 from .openroad import corner_from_environment, logic_power_mw
 from .spice import LEVELS, Session, SimulationError, command
 
@@ -300,8 +300,8 @@ def tuning_fit(session, band, tail, vctrl, centre_frequency):
     levels = np.clip(vctrl + np.linspace(-TUNING_SPAN, TUNING_SPAN, TUNING_POINTS), *WINDOW)
     centre = TUNING_POINTS // 2          # an odd count puts vctrl itself in the middle
     levels[centre] = vctrl
-    found = np.array([centre_frequency if index == centre else tone(session, band, float(level), tail).frequency
-                      for index, level in enumerate(levels)])
+    others = iter(tone_series(session, band, np.delete(levels, centre), tail))
+    found = np.array([centre_frequency if index == centre else next(others).frequency for index in range(levels.size)])
     if not np.all(np.isfinite(found)) or not np.all(np.diff(found) > 0):
         raise SimulationError(f"band {band} does not rise with vctrl across the tuning fit")
     coefficients = np.polyfit(levels - vctrl, found, 2)
