@@ -80,7 +80,9 @@ and writes `model/fits/CORNER.json`. `make plots RUN=FOLDER RUN_NAME="CI run of 
 phase noise by source at typical from the model and vco_pn benches of a finished `signoff run` in FOLDER,
 and stops unless the plotted spectra integrate to the jitter that the run printed. `make datasheet
 RUN=FOLDER RUN_NAME="CI run of commit ..."` writes the row tables of the datasheet, section 6, from the
-same run. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
+same run. `make times RUN=FOLDER` prints the wall and CPU minutes of every bench and corner of a finished
+`signoff run` (or `signoff sim`) in FOLDER, the CPU minutes of a command bench summed over the ngspice runs that
+it records and those of a deck bench taken as its wall time. CI runs `.ci/run`, which calls `make test` and then `signoff run` on
 every configuration in `signoff/`. Only a last line of `SIGNOFF PASS` is signed off, and while items stand
 in `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
@@ -164,8 +166,9 @@ to 1.3 (`signoff sim` on a patched copy, schematic). The pump's reference mirror
 at the own row `icp_base` of the bench `bias`, the reference's current at trim code 0, which reads 11.2
 to 14.3 µA with the fault against 20 to 31 µA (`signoff sim` on a patched copy, schematic). The loop
 filter's resistor drawn 2 µm wide, which halves R, is aimed at the row `lock_bandwidth` of the bench
-`gain`, a row of the model on schematic blocks: 3.273 MHz at slow with the fault against 3.5 MHz
-(`signoff sim` on a patched copy). The faults' figures in CI are given in the datasheet, section 7.4.
+`model`, a row of the model on schematic blocks: 3.273 MHz at slow with the fault against 3.5 MHz
+(`signoff sim` on a patched copy, with the same lock-point sweep in a bench of its own before it moved into
+`model`). The faults' figures in CI are given in the datasheet, section 7.4.
 
 ## 4 Documents
 
