@@ -31,9 +31,10 @@ HOME, 8 cores, nothing else running). The run ended with exit 0. `signoff/cml_di
 PASS and `signoff/patiq.toml` SIGNOFF OPEN, with 61 of 64 rows passed, every missed row pending, and its
 four faults caught. CI's time is that of a later clean-clone `.ci/run`, on commit e9423f5 (empty HOME,
 8 cores, nothing else running), which ended with exit 0 and the same 61 of 64 rows passed: 64.5 minutes
-of wall time (rows 42.6 minutes, faults 18.3) and 421 CPU minutes, against the 30-minute aim. The model
-bench takes 80 CPU minutes of it at the three corners and its rerun for the fault on `lock_bandwidth`
-another 74. The specification's rows are
+of wall time (rows 42.6 minutes, faults 18.3) and 421 CPU minutes, against the 30-minute aim. That is
+over the 50 minutes and 300 CPU minutes that keep a loaded machine under the 120-minute limit at which a
+landing is refused. The model bench takes 80 CPU minutes of it at the three corners and its rerun for the
+fault on `lock_bandwidth` another 74. The specification's rows are
 summarised in the following table, with the worst figure of the three corners (or of the row's own
 corner) and the source of each. "Divider extracted" means that the drawn divider is simulated from its
 layout, and phase noise and jitter are estimates from simulated sensitivities and device noise, never
@@ -170,7 +171,8 @@ at the own row `icp_base` of the bench `bias`, the reference's current at trim c
 to 14.3 µA with the fault against 20 to 31 µA (`signoff sim` on a patched copy, schematic). The loop
 filter's resistor drawn 2 µm wide, which halves R, is aimed at the row `lock_bandwidth` of the bench
 `model`, a row of the model on schematic blocks: 3.270 MHz at slow with the fault against 3.5 MHz, and
-3.879 and 4.009 MHz at typical and fast (the fault's run in CI on commit e9423f5). The faults' figures in CI are given in the datasheet, section 7.4.
+3.879 and 4.009 MHz at typical and fast (the fault's run in CI on commit e9423f5). The datasheet,
+section 7.4, gives the faults' figures of the run of commit 02232a7.
 
 ## 4 Documents
 
