@@ -300,7 +300,7 @@ gives, unless the manual bit is set.
      - 11 to 31
    * - icp code
      - 0
-     - 3
+     - 2
      - 7
 
 5.2 Registers
@@ -944,7 +944,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - mV
      - ``cp``, schematic
    * - pump_match
-     - Worst up/dn current mismatch over vctrl 0.35 to 0.80 V
+     - Worst up/dn current mismatch over vctrl 0.35 to 0.80 V at 25 µA into ibias (icp code 0)
      - ≤ 2
      - 0.067
      - 0.168
@@ -1137,6 +1137,8 @@ the mean less and plus three sigma of 12 mismatch samples.
      - ``div2_fmax``, extracted
 
 .. own rows table end
+
+At icp code 7, which the slow corner takes, up and dn differ by more than 2 % near vctrl 0.80 V.
 
 The comparator's offsets at the worst common mode (vdd − 0.40 V) are 0.99 ± 6.3, 0.85 ± 6.4 and
 0.92 ± 5.8 mV as mean ± 3σ at typical, slow and fast. The row ``band_step`` has a bench of its own,
