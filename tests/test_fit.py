@@ -79,3 +79,11 @@ def test_zero_target_reads_high_and_a_negative_one_fails():
     data["amp_target_v"] = [-0.1] + data["amp_target_v"][1:]
     with pytest.raises(FitError):
         Fit(**data)
+
+
+def test_band_tail_codes_are_checked():
+    data = json.loads(TYPICAL.read_text())
+    for codes in (data["band_tail_code"][:15], [32] + data["band_tail_code"][1:], [True] + data["band_tail_code"][1:],
+                  [7.0] + data["band_tail_code"][1:], [-1] + data["band_tail_code"][1:]):
+        with pytest.raises(FitError):
+            Fit(**{**data, "band_tail_code": codes})

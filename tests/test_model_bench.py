@@ -86,7 +86,7 @@ def test_garbled_oscillator_table_fails(monkeypatch):
 
 def test_amplitude_targets_invert_the_detector():
     amplitudes, levels = [0.0, 0.5, 1.0], [0.55, 0.60, 0.70]
-    found = model.amplitude_targets([0.50, 0.58, 0.65, 0.80], amplitudes, levels)
+    found = blocks.amplitude_targets([0.50, 0.58, 0.65, 0.80], amplitudes, levels)
     assert found == pytest.approx([0.0, 0.3, 0.75, 1.5])
 
 
@@ -95,3 +95,37 @@ def test_reference_block_is_read_from_the_tuning_deck():
     assert blocks.reference_lines(body) == ["xr1 vdd ibias 0 rppd", "xr2 vdd x 0 rppd"]
     with pytest.raises(SimulationError):
         blocks.reference_lines("* supplies\nvdd vdd 0 1.2\n")
+
+
+class ToneSession:
+    """Stands in for a session: each run returns a differential sine of the amplitude set by the tail code."""
+    vdd = 1.2
+
+    def __init__(self, amplitude_of, stop=None):
+        self.amplitude_of, self.stop, self.names = amplitude_of, stop, []
+
+    def run(self, name, body, probes=()):
+        self.names.append(name)
+        tail = int(name.split("_t")[1])
+        stop = self.stop or blocks.TONE_SETTLE + blocks.TONE_MEASURE
+        time = np.linspace(0, stop, 4001)
+        return type("Run", (), {"vectors": {
+            "time": time, "v(outp)-v(outn)": self.amplitude_of(tail) * np.sin(2 * np.pi * 8e9 * time)}})
+
+
+def test_swing_reads_the_late_amplitude():
+    session = ToneSession(lambda tail: 0.04 * tail)
+    assert blocks.swing(session, 8, 20) == pytest.approx(0.80, rel=2e-3)
+    assert blocks.swing(session, 8, 10) == pytest.approx(0.40, rel=2e-3)
+    assert session.names == ["trim_b08_t20", "trim_b08_t10"]
+    # a tank that does not start reads 0, and a run cut short fails
+    assert blocks.swing(ToneSession(lambda tail: 0.001), 8, 2) == 0.0
+    with pytest.raises(SimulationError):
+        blocks.swing(ToneSession(lambda tail: 0.5, stop=1e-9), 8, 20)
+
+
+def test_trimmed_tail_runs_the_logic_steps_at_its_band():
+    session = ToneSession(lambda tail: 0.04 * tail)
+    assert blocks.trimmed_tail(session, 11, 0.62) == 15
+    assert session.names == [f"trim_b11_t{tail:02d}" for tail in (16, 8, 12, 14, 15)]
+    assert blocks.trimmed_tail(ToneSession(lambda tail: 0.04 * tail), 11, 1.24) == 31

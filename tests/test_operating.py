@@ -72,13 +72,47 @@ def test_trim_code_follows_the_tail_steps_and_checks():
         operating.pump_current({4: float("nan")}, 4)
 
 
-def test_calibrated_tail_is_the_least_code_that_reaches():
-    amplitudes = [0.0, 0.0, 0.55, 0.67, 0.80, 0.90]
-    assert operating.calibrated_tail(amplitudes, 0.60) == 3
-    assert operating.calibrated_tail(amplitudes, 0.80) == 4
-    assert operating.calibrated_tail(amplitudes, 0.10) == 2
+def test_trim_code_keeps_the_largest_code_below_the_target():
+    # 50 mV a code: 0.52 V sits between codes 10 and 11, 1.04 V between 20 and 21
+    amplitudes = [0.05 * code for code in range(32)]
+    assert operating.trim_code(amplitudes, 0.52) == 10
+    assert operating.trim_code(amplitudes, 1.04) == 20
+    assert operating.trim_code(amplitudes, 0.50) == 10
+    assert operating.trim_code(amplitudes, 0.01) == 0
+    assert operating.trim_code(amplitudes, 5.0) == 31
+    # codes that do not start read 0 and are kept
+    assert operating.trim_code([0.0] * 4 + [0.4 + 0.05 * code for code in range(28)], 0.52) == 6
+
+
+def test_trim_code_steps_as_the_logic_does():
+    # five reads, top bit first: 16, 8, 12, 10, 11
+    asked = []
+
+    def swing(code):
+        asked.append(code)
+        return 0.05 * code
+
+    assert operating.trim_code(swing, 0.52) == 10
+    assert asked == [16, 8, 12, 10, 11]
+    # a swing that dips at code 16 sends the search up, where a plain scan would stop at 10
+    dipped = [0.05 * code for code in range(32)]
+    dipped[16] = 0.3
+    assert operating.trim_code(dipped, 0.52) == 16
+
+
+def test_trim_code_refuses_bad_input():
+    amplitudes = [0.05 * code for code in range(32)]
+    for target in (0.0, -0.5, float("nan"), None):
+        with pytest.raises(ValueError):
+            operating.trim_code(amplitudes, target)
     with pytest.raises(ValueError):
-        operating.calibrated_tail(amplitudes, 1.0)
+        operating.trim_code(amplitudes[:16], 0.5)
+    garbled = list(amplitudes)
+    garbled[16] = float("nan")
+    with pytest.raises(ValueError):
+        operating.trim_code(garbled, 0.5)
+    with pytest.raises(ValueError):
+        operating.trim_code(lambda code: -0.1, 0.5)
 
 
 def test_trim_table_centres_each_group_in_log_terms():

@@ -281,3 +281,23 @@ def test_topology_with_coupled_varactor_gates():
     assert topo.groups["xcb0p"] == "tank"
     assert topo.groups["xrb0p"] == "tank"
     assert topo.groups["xmt"] == "tail"
+
+
+class BudgetRow:
+    def __init__(self, code, tank, tail):
+        self.code, self.tank, self.tail = code, tank, tail
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_budget_terms_between_codes_are_log_linear(order):
+    from patiq_bench.vco_pn import budget_at
+    rows = [BudgetRow(3, 1e-11, 1e-13), BudgetRow(5, 1e-12, 4e-13), BudgetRow(7, 1e-13, 1e-12)][::order]
+    assert budget_at(rows, 5) == pytest.approx([1e-12, 4e-13])
+    assert budget_at(rows, 4) == pytest.approx([math.sqrt(1e-11 * 1e-12), 2e-13])
+    for code in (2, 8):
+        with pytest.raises(ValueError):
+            budget_at(rows, code)
+    with pytest.raises(ValueError):
+        budget_at([BudgetRow(3, 1e-11, float("nan")), BudgetRow(5, 1e-12, 4e-13)], 4)
+    with pytest.raises(ValueError):
+        budget_at([], 4)

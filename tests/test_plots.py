@@ -85,7 +85,8 @@ def test_another_band_or_a_missing_term_fails():
 
 
 # ---- reading a run ----
-MODEL_LOG = """* band  4 icp code 4: vctrl 0.350..0.411 V
+MODEL_LOG = """* band  4 tail code 15 icp code 7: vctrl 0.350..0.411 V
+lock_band = 5
 icp_code = 7
 varactor_c_pf = 1.0000
 jitter_ps = 0.5
@@ -124,7 +125,7 @@ def test_a_run_gives_the_model_loops_and_sources(tmp_path):
     assert list(sources.vco_dbc_hz) == [-60.0, -110.0, -150.0]
 
 
-@pytest.mark.parametrize("spoil", ["fit", "log", "varactor", "pump", "vco"])
+@pytest.mark.parametrize("spoil", ["fit", "log", "varactor", "band", "pump", "vco"])
 def test_a_run_with_a_missing_or_garbled_input_fails(tmp_path, spoil):
     folder = run_folder(tmp_path)
     model = folder / "spec" / "model" / "typical"
@@ -134,6 +135,8 @@ def test_a_run_with_a_missing_or_garbled_input_fails(tmp_path, spoil):
         (model / "command.log").unlink()
     elif spoil == "varactor":
         (model / "command.log").write_text(MODEL_LOG.replace("varactor_c_pf = 1.0000\n", ""))
+    elif spoil == "band":
+        (model / "command.log").write_text(MODEL_LOG.replace("lock_band = 5\n", ""))
     elif spoil == "pump":
         (model / "model_pump_noise.dat").write_text("1e3 1e-11\n1e6 nan\n")
     else:

@@ -214,7 +214,7 @@ def test_lock_vctrl_finds_the_known_voltage(monkeypatch):
 def test_drift_has_the_sign_and_size_of_the_shift(monkeypatch):
     # 165 K at -0.4 MHz/K is -66 MHz, which 400 MHz/V takes back with +165 mV when heated
     fake_tank(monkeypatch)
-    drift = tuning_runs.temperature_drift(None, 9, bands=(8,))
+    drift = tuning_runs.temperature_drift(None, {8: 9}, bands=(8,))
     assert drift[8, -40.0, 125.0] == pytest.approx(0.165, abs=1e-4)
     assert drift[8, 125.0, -40.0] == pytest.approx(-0.165, abs=1e-4)
 

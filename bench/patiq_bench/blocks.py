@@ -573,6 +573,108 @@ def choose_tail_code(session):
 
 
 # ---------------------------------------------------------------------------
+# Amplitude trim: the tail code that the logic calibrates to
+# ---------------------------------------------------------------------------
+# The cold start's first trim runs at the middle band, as patiq_ctrl starts it
+START_BAND = 8
+
+
+def amp_levels(session):
+    """vamp of every amp code, from the bandgap and bias block."""
+    vdd = session.vdd
+    lines = [f"vdd vdd 0 {vdd:g}", "xbandgap vbg vdd vdd 0 bandgap"]
+    for code in range(16):
+        lines += bias_line(f"a{code}", operating.DEFAULT_ICP_CODE, code, vdd)
+        lines.append(f"xa{code}_lcp a{code}_icp a{code}_icp 0 0 sg13_lv_nmos w=2u l=0.5u ng=1")
+    lines.append(".op")
+    names = [f"v(a{code}_vamp)" for code in range(16)]
+    result = session.run("trim_vamp", "\n".join(lines), commands=[f"print {name}" for name in names])
+    levels = []
+    for name in names:
+        match = re.search(rf"(?mi)^{re.escape(name)}\s*=\s*(\S+)", result.log)
+        if not match:
+            raise SimulationError(f"the bias run printed no {name}")
+        levels.append(float(match[1]))
+    return levels
+
+
+def peak_transfer(session):
+    """Peak detector output against the tank's differential amplitude, driven through 100 ohm a side."""
+    vdd = session.vdd
+    amplitudes = (0.0, 0.1, 0.25, 0.4, 0.55, 0.7, 0.85)
+    lines = [f"vdd vdd 0 {vdd:g}"]
+    for k, amplitude in enumerate(amplitudes):
+        lines += [f"vp{k} sp{k} 0 sin({vdd:g} {amplitude} 8e9)", f"vn{k} sn{k} 0 sin({vdd:g} {-amplitude} 8e9)",
+                  f"rp{k} sp{k} p{k} 100", f"rn{k} sn{k} n{k} 100", f"xpk{k} p{k} n{k} vpk{k} vdd 0 peak_det"]
+    lines += [".options method=trap", ".tran 2.5p 20n 0 2.5p"]
+    vectors = session.run("model_peak", "\n".join(lines), [f"v(vpk{k})" for k in range(len(amplitudes))]).vectors
+    late = vectors["time"] >= 15e-9
+    levels = [float(np.mean(vectors[f"v(vpk{k})"][late])) for k in range(len(amplitudes))]
+    if not np.all(np.diff(levels) > 0):
+        raise SimulationError("the peak detector's output does not rise with amplitude")
+    return 2 * np.array(amplitudes), np.array(levels)
+
+
+def amplitude_targets(vamp, amplitudes, levels):
+    """Tank amplitude at which the detector reaches each code's vamp: 0 where it is above vamp at rest,
+    extended by the last slope above the largest amplitude run."""
+    amplitudes, levels = np.asarray(amplitudes, float), np.asarray(levels, float)
+    slope = (amplitudes[-1] - amplitudes[-2]) / (levels[-1] - levels[-2])
+    targets = []
+    for level in vamp:
+        if level > levels[-1]:
+            targets.append(float(amplitudes[-1] + slope * (level - levels[-1])))
+        else:
+            targets.append(float(np.interp(level, levels, amplitudes)))
+    return targets
+
+
+def trim_targets(session):
+    """Tank amplitude at which amp_hi rises, for every amp code."""
+    amplitudes, levels = peak_transfer(session)
+    return amplitude_targets(amp_levels(session), amplitudes, levels)
+
+
+def swing(session, band, tail):
+    """Differential amplitude of one band and tail code at vmid; 0 where the tank does not start."""
+    stop = TONE_SETTLE + TONE_MEASURE
+    name = f"trim_b{band:02d}_t{tail:02d}"
+    vectors = session.run(name, tank_body(session.vdd, band, VMID, tail, stop), ("v(outp)-v(outn)",)).vectors
+    late = vectors["time"] >= TONE_SETTLE
+    if np.count_nonzero(late) < 3 or vectors["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"{name}: the run ends before {stop:g} s")
+    amplitude = 0.5 * float(np.ptp(vectors["v(outp)-v(outn)"][late]))
+    return amplitude if amplitude >= LEAST_AMPLITUDE else 0.0
+
+
+def trimmed_tail(session, band, target):
+    """Tail code that the amplitude trim leaves at one band, a tone at vmid for each of its steps.
+
+    The swing stands in for the comparator's decision: amp_hi is high where the swing lies above
+    target, the amplitude at which the detector's output reaches vamp."""
+    return operating.trim_code(lambda tail: swing(session, band, tail), target)
+
+
+def trimmed_tails(session, target, bands=range(16)):
+    """{band: tail code that the trim leaves there}, bands side by side."""
+    bands = list(bands)
+    return dict(zip(bands, side_by_side(lambda band: trimmed_tail(session, band, target), bands)))
+
+
+def calibrated_point(session, frequency, target):
+    """Band, vctrl, Kvco and tail code in lock at frequency, as the cold start leaves them.
+
+    The first trim runs at the start band and the search at vmid with its code; the second
+    trim runs at the band found, and the loop keeps that code whatever band it then holds."""
+    first = trimmed_tail(session, START_BAND, target)
+    band = nearest_band(lambda code: tone(session, code, VMID, first).frequency, frequency)
+    tail = trimmed_tail(session, band, target)
+    point = operating_point(session, frequency, tail)
+    point.update({"tail": tail, "first_tail": first, "search_band": band})
+    return point
+
+
+# ---------------------------------------------------------------------------
 # Bias block and pump
 # ---------------------------------------------------------------------------
 BIAS_PORTS = ("vbg icp[2] icp[1] icp[0] amp[3] amp[2] amp[1] amp[0] ibias_cp ibias_vco ibias_cml vmid vlo vhi "

@@ -25,8 +25,8 @@ from patiq import lockmeas, operating, response
 from patiq.loopgain import Loop
 from patiq.waveform import crossings
 
-from .blocks import (DIVIDE, REFERENCE_HZ, WINDOW, choose_tail_code, core_codes, filter_values, operating_point,
-                     pump_and_bias, pump_gain, statements, tone_series, varactor_node, vctrl_load)
+from .blocks import (AMP_CODE, DIVIDE, REFERENCE_HZ, WINDOW, calibrated_point, core_codes, filter_values,
+                     pump_and_bias, pump_gain, statements, tone_series, trim_targets, varactor_node, vctrl_load)
 from .openroad import corner_from_environment, logic_power_mw
 from .spice import LEVELS, Session, SimulationError, command
 
@@ -247,10 +247,9 @@ def lock_point(session):
     stage("logic power from the routed netlist")
     logic_mw = logic_power_mw(corner_from_environment(), session.folder / "logic_power")
 
-    stage("amplitude budget (tail code)")
-    tail = choose_tail_code(session)
-    stage("band and vctrl at 32 x 250 MHz")
-    point = operating_point(session, DIVIDE * REFERENCE_HZ, tail)
+    stage("amplitude trim, band search and vctrl at 32 x 250 MHz")
+    point = calibrated_point(session, DIVIDE * REFERENCE_HZ, trim_targets(session)[AMP_CODE])
+    tail = point["tail"]
     code = operating.icp_code(tail)
     print(f"tail_code = {tail}")
     print(f"band_code = {point['band']}")

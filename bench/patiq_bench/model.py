@@ -16,9 +16,10 @@ from patiq.fit import Fit
 from patiq.loopgain import Loop
 from patiq.tuning import BANDS, locate, measure_tone
 
-from .blocks import (DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, bias_line, chosen_row, cold_start,
-                     filter_values, instance, netlist_text, pfd_reset, phase_noise, pump_and_bias, pump_gain,
-                     pump_nodes, tail_budget, tank_body, tone_series, varactor_node, vctrl_load)
+from .blocks import (AMP_CODE, BUDGET_BAND, DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, amplitude_targets,
+                     bias_line, chosen_row, cold_start, filter_values, instance, netlist_text, peak_transfer, pfd_reset,
+                     phase_noise, pump_and_bias, pump_gain, pump_nodes, tail_budget, tank_body, tone_series,
+                     trimmed_tails, varactor_node, vctrl_load)
 from .spice import Session, SimulationError, command, side_by_side
 
 # ---- run plan ----
@@ -59,37 +60,6 @@ def pump_noise(session, vctrl, code):
     return vectors["time"], spectrum ** 2
 
 
-def peak_transfer(session):
-    """Peak detector output against the tank's differential amplitude, driven through 100 ohm a side."""
-    vdd = session.vdd
-    amplitudes = (0.0, 0.1, 0.25, 0.4, 0.55, 0.7, 0.85)
-    lines = [f"vdd vdd 0 {vdd:g}"]
-    for k, amplitude in enumerate(amplitudes):
-        lines += [f"vp{k} sp{k} 0 sin({vdd:g} {amplitude} 8e9)", f"vn{k} sn{k} 0 sin({vdd:g} {-amplitude} 8e9)",
-                  f"rp{k} sp{k} p{k} 100", f"rn{k} sn{k} n{k} 100", f"xpk{k} p{k} n{k} vpk{k} vdd 0 peak_det"]
-    lines += [".options method=trap", ".tran 2.5p 20n 0 2.5p"]
-    vectors = session.run("model_peak", "\n".join(lines), [f"v(vpk{k})" for k in range(len(amplitudes))]).vectors
-    late = vectors["time"] >= 15e-9
-    levels = [float(np.mean(vectors[f"v(vpk{k})"][late])) for k in range(len(amplitudes))]
-    if not np.all(np.diff(levels) > 0):
-        raise SimulationError("the peak detector's output does not rise with amplitude")
-    return 2 * np.array(amplitudes), np.array(levels)
-
-
-def amplitude_targets(vamp, amplitudes, levels):
-    """Tank amplitude at which the detector reaches each code's vamp: 0 where it is above vamp at rest,
-    extended by the last slope above the largest amplitude run."""
-    amplitudes, levels = np.asarray(amplitudes, float), np.asarray(levels, float)
-    slope = (amplitudes[-1] - amplitudes[-2]) / (levels[-1] - levels[-2])
-    targets = []
-    for level in vamp:
-        if level > levels[-1]:
-            targets.append(float(amplitudes[-1] + slope * (level - levels[-1])))
-        else:
-            targets.append(float(np.interp(level, levels, amplitudes)))
-    return targets
-
-
 def vctrl_drift(session, band, tail, vctrl, slope):
     """Locked vctrl's drift (V/K): the band's frequency at this and a warmer temperature, over Kvco."""
     temperature = float(os.environ["SIGNOFF_TEMP"])
@@ -117,9 +87,9 @@ def tail_amplitudes(rows):
     return [float(value) for value in table]
 
 
-def tuning_table(session, tail):
-    """Frequency of every band at each of POINTS, a tone series a band."""
-    series = side_by_side(lambda band: tone_series(session, band, POINTS, tail), range(BANDS))
+def tuning_table(session, tails):
+    """Frequency of every band at each of POINTS, a tone series a band at its own tail code."""
+    series = side_by_side(lambda band: tone_series(session, band, POINTS, tails[band]), range(BANDS))
     return {band: [found.frequency for found in tones] for band, tones in zip(range(BANDS), series)}
 
 
@@ -159,13 +129,13 @@ def extremes(loops):
     return loops[int(np.argmin(bandwidths))], loops[int(np.argmax(bandwidths))], loops[int(np.argmin(margins))]
 
 
-def band_summary(mine):
+def band_summary(mine, tail):
     """One comment line for the lock points of one band."""
     band, code = mine[0][0], mine[0][2]
     kvco = [loop.kvco / 1e6 for _, _, _, loop, _ in mine]
     bandwidth = [figures["bandwidth"] / 1e6 for *_, figures in mine]
     margin = min(figures["phase_margin"] for *_, figures in mine)
-    return (f"* band {band:2d} icp code {code}: vctrl {mine[0][1]:.3f}..{mine[-1][1]:.3f} V, "
+    return (f"* band {band:2d} tail code {tail:2d} icp code {code}: vctrl {mine[0][1]:.3f}..{mine[-1][1]:.3f} V, "
             f"Kvco {min(kvco):.0f}..{max(kvco):.0f} MHz/V, bandwidth {min(bandwidth):.2f}..{max(bandwidth):.2f} MHz, "
             f"margin {margin:.1f} deg")
 
@@ -178,51 +148,59 @@ def main():
     if not math.isfinite(temperature):
         raise SimulationError("SIGNOFF_TEMP is not set: run this through signoff")
 
-    # ---- oscillator: amplitude per tail code, then every band over the window ----
+    # ---- amplitude trim: the tail code that the cold start leaves at each band ----
     rows, _, _ = tail_budget(session)
-    tail = chosen_row(rows, vdd).code
-    curves = tuning_table(session, tail)
+    budget_code = chosen_row(rows, vdd).code
+    amplitude_axis, detector_levels = peak_transfer(session)
+    vamp = pump_and_bias(session, VMID)["vamp"]
+    targets = amplitude_targets(vamp, amplitude_axis, detector_levels)
+    tails = trimmed_tails(session, targets[AMP_CODE], range(BANDS))
+
+    # ---- oscillator: every band over the window at its trimmed code ----
+    curves = tuning_table(session, tails)
     lock_band, lock_vctrl = locate(curves, POINTS, DIVIDE * REFERENCE_HZ, VMID)
+    tail = tails[lock_band]
+    code = operating.icp_code(tail)
     slope = float(operating.local_slopes(POINTS, curves[lock_band], lock_vctrl))
 
-    # ---- pump, bias, filter, varactor node, PFD, peak detector ----
+    # ---- pump, bias, filter, varactor node, PFD ----
     measured = pump_and_bias(session, lock_vctrl)
     r, c1, c2 = filter_values(session)
     port_c, pole = varactor_node(session, lock_band, tail, lock_vctrl)
     reset = pfd_reset(session, measured["vmid"])
-    amplitude_axis, detector_levels = peak_transfer(session)
     drift = vctrl_drift(session, lock_band, tail, lock_vctrl, slope)
-    targets = amplitude_targets(measured["vamp"], amplitude_axis, detector_levels)
-    calibrated = operating.calibrated_tail(tail_amplitudes(rows), targets[operating.DEFAULT_AMP_CODE])
-    code = operating.icp_code(calibrated)
     pump_offsets, pump_density = pump_noise(session, lock_vctrl, code)
 
     # ---- effective pump gain and the rest of vctrl's load ----
+    # The charge sweep runs at the lock band's trim code; its gain over that code's DC current
+    # scales the DC current of the code that each band's tail code takes.
     levels = (operating.WINDOW[0], measured["vlo"], measured["vmid"], measured["vhi"], operating.WINDOW[1])
     swept = pump_gain(session, code, lock_band, tail, [*levels, lock_vctrl])
     gains = [found[1] for found in swept[:-1]]
+    ratios = [value / operating.pump_current(measured["icp"], code) for value in gains]
     lock_gain = swept[-1][1]
     (branch_r, branch_c), (shunt_c, shunt_g) = vctrl_load(session, code, lock_vctrl, measured["vlo"], measured["vhi"])
 
-    def model_loop(vctrl, kvco):
-        return Loop(float(pumpgain.at(levels, gains, vctrl)), kvco, r, c1, c2 + shunt_c, DIVIDE, pole, port_c,
+    def model_loop(band, vctrl, kvco):
+        icp = operating.pump_current(measured["icp"], operating.icp_code(tails[band]))
+        return Loop(icp * float(pumpgain.at(levels, ratios, vctrl)), kvco, r, c1, c2 + shunt_c, DIVIDE, pole, port_c,
                     branch_r, branch_c)
 
     # ---- loop at every lock point ----
     points = operating.lock_points(curves, POINTS)
     loops = []
     for band, vctrl, frequency, kvco in points:
-        loop = model_loop(vctrl, kvco)
-        loops.append((band, vctrl, code, loop, loop.figures()))
+        loop = model_loop(band, vctrl, kvco)
+        loops.append((band, vctrl, operating.icp_code(tails[band]), loop, loop.figures()))
     narrow, wide, worst_margin = extremes(loops)
     track = [entry for entry in loops if measured["vlo"] <= entry[1] <= measured["vhi"]]
     for band in sorted({entry[0] for entry in loops}):
-        print(band_summary([entry for entry in loops if entry[0] == band]), flush=True)
+        print(band_summary([entry for entry in loops if entry[0] == band], tails[band]), flush=True)
 
     np.savetxt(session.folder / "model_loops.dat",
-               [[band, vctrl, code, loop.kvco, loop.icp, f["bandwidth"], f["crossover"], f["phase_margin"],
-                 f["peaking_db"]] for band, vctrl, code, loop, f in loops],
-               header="band vctrl_v icp_code kvco_hz_v icp_a bandwidth_hz crossover_hz margin_deg peaking_db")
+               [[band, vctrl, tails[band], code, loop.kvco, loop.icp, f["bandwidth"], f["crossover"],
+                 f["phase_margin"], f["peaking_db"]] for band, vctrl, code, loop, f in loops],
+               header="band vctrl_v tail_code icp_code kvco_hz_v icp_a bandwidth_hz crossover_hz margin_deg peaking_db")
 
     # the nominal lock point takes its own sweep, not the line between levels
     nominal = Loop(lock_gain, slope, r, c1, c2 + shunt_c, DIVIDE, pole, port_c, branch_r, branch_c)
@@ -251,6 +229,7 @@ def main():
         "divide": DIVIDE,
         "vctrl_points_v": [float(v) for v in POINTS],
         "band_frequency_hz": [[float(f) for f in curves[band]] for band in range(BANDS)],
+        "band_tail_code": [int(tails[band]) for band in range(BANDS)],
         "vctrl_drift_v_per_k": float(drift),
         "tail_amplitude_v": tail_amplitudes(rows),
         "amp_target_v": targets,
@@ -269,11 +248,13 @@ def main():
         "leak_a": measured["leak"],
         "pfd_reset_s": reset,
         "pump_gain_v": [float(level) for level in levels],
-        "pump_gain_ratio": [float(value / operating.pump_current(measured["icp"], code)) for value in gains],
+        "pump_gain_ratio": [float(value) for value in ratios],
         "branch_r_ohm": branch_r,
         "branch_c_f": branch_c,
         "source": (f"generated by the model bench (patiq_bench.model) at the {corner} corner from schematic "
-                   "block runs; filter_c2_f holds the lf cell's C2 plus the VCO's vctrl port and the pump's output; "
+                   f"block runs; each band's frequencies are taken at the tail code that the amplitude trim leaves "
+                   f"there at amp code {AMP_CODE} (band_tail_code); tail_amplitude_v is the budget's sweep at band "
+                   f"{BUDGET_BAND}; filter_c2_f holds the lf cell's C2 plus the VCO's vctrl port and the pump's output; "
                    f"pump_gain_ratio is the charge sweep's gain at trim code {code} over that code's DC current at "
                    "the lock point, and the plant applies it to every code; comparator offset, "
                    "tail filter, bias settling and amplitude time constants are stated estimates; amplitude targets above "
@@ -282,11 +263,15 @@ def main():
     (session.folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
 
     # ---- figures ----
+    print(f"budget_tail_code = {budget_code}")
+    print(f"amp_code = {AMP_CODE}")
+    print(f"trim_target_mv = {targets[AMP_CODE] * 1e3:.1f}")
     print(f"tail_code = {tail}")
+    print(f"trim_tail_min = {min(tails[band] for band in {entry[0] for entry in loops})}")
+    print(f"trim_tail_max = {max(tails[band] for band in {entry[0] for entry in loops})}")
     print(f"lock_band = {lock_band}")
     print(f"lock_vctrl_v = {lock_vctrl:.4f}")
     print(f"kvco_mhz_v = {slope / 1e6:.2f}")
-    print(f"calibrated_tail_code = {calibrated}")
     print(f"icp_code = {code}")
     print(f"pump_current_ua = {measured['icp'][code] * 1e6:.2f}")
     for name, value in zip(("floor", "vlo", "vmid", "vhi", "ceiling"), gains):

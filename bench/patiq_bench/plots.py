@@ -71,8 +71,8 @@ def model(folder, out):
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 6.4))
     for band in np.unique(loops[:, 0]):
         mine = loops[loops[:, 0] == band]
-        top.plot(mine[:, 1], mine[:, 5] / 1e6, "-", lw=1.0,
-                 label=f"band {int(band)}, icp {int(mine[0, 2])}")
+        top.plot(mine[:, 1], mine[:, 6] / 1e6, "-", lw=1.0,
+                 label=f"band {int(band)}, tail {int(mine[0, 2])}, icp {int(mine[0, 3])}")
     top.axhspan(3.5, 7.0, color="grey", alpha=0.12)
     fit = json.loads(_one(folder, "fit.json").read_text())
     for name in ("vlo_v", "vhi_v"):
@@ -161,16 +161,17 @@ def noise_run(folder, corner="typical"):
     shunt_c = fit.filter_c2_f - port_c
     if not shunt_c > 0:
         raise ValueError(f"the varactor port's {port_c:g} F leaves no shunt capacitance of {fit.filter_c2_f:g} F")
-    calibrated = operating.calibrated_tail(fit.tail_amplitude_v, fit.amp_target_v[operating.DEFAULT_AMP_CODE])
-    code = operating.icp_code(calibrated)
+    if "lock_band" not in logged:
+        raise ValueError(f"{model_folder / 'command.log'} gives no lock_band")
+    code = operating.icp_code(fit.band_tail_code[int(logged["lock_band"])])
     if code != logged["icp_code"]:
         raise ValueError(f"the fit gives trim code {code}, the run {logged['icp_code']:g}")
-    gains = np.array(fit.pump_gain_ratio) * operating.pump_current(dict(enumerate(fit.icp_a)), code)
 
     curves = {band: fit.band_frequency_hz[band] for band in range(len(fit.band_frequency_hz))}
     loops = []
     for band, vctrl, _, kvco in operating.lock_points(curves, fit.vctrl_points_v):
-        icp = float(pumpgain.at(fit.pump_gain_v, gains, vctrl))
+        dc = operating.pump_current(dict(enumerate(fit.icp_a)), operating.icp_code(fit.band_tail_code[band]))
+        icp = dc * float(pumpgain.at(fit.pump_gain_v, fit.pump_gain_ratio, vctrl))
         loops.append((band, vctrl, Loop(icp, kvco, fit.filter_r_ohm, fit.filter_c1_f, shunt_c, fit.divide,
                                         fit.varactor_pole_hz, port_c, fit.branch_r_ohm, fit.branch_c_f)))
 

@@ -13,8 +13,8 @@ from patiq import operating, spur
 from patiq.waveform import MeasurementError, crossings
 
 from . import spice
-from .blocks import (DIVIDE, REFERENCE_HZ, choose_tail_code, core_codes, instance, internal_nodes, netlist_text,
-                     operating_point, tone, topology, wide_detector)
+from .blocks import (AMP_CODE, DIVIDE, REFERENCE_HZ, calibrated_point, core_codes, instance, internal_nodes,
+                     netlist_text, tone, topology, trim_targets, wide_detector)
 
 EDGE = 30e-12
 SOURCE_OHMS = 100
@@ -139,9 +139,8 @@ def locked_run(session, text, band, icp, vctrl, topo, edge, offset, name):
 def measure(session):
     text = netlist_text(session.netlist)
     topo = topology(text)
-    tail = choose_tail_code(session)
-    point = operating_point(session, DIVIDE * REFERENCE_HZ, tail)
-    band, vctrl = point["band"], point["vctrl"]
+    point = calibrated_point(session, DIVIDE * REFERENCE_HZ, trim_targets(session)[AMP_CODE])
+    tail, band, vctrl = point["tail"], point["band"], point["vctrl"]
     icp = operating.icp_code(tail)
 
     # Kvco across the lock vctrl, from the tank deck

@@ -5,12 +5,8 @@ import numpy as np
 
 from patiq.tuning import BANDS, figures
 
-from .blocks import KVCO_HALF_SPAN, VMID, WINDOW, choose_tail_code, tone, tone_series
+from .blocks import AMP_CODE, KVCO_HALF_SPAN, VMID, WINDOW, tone, tone_series, trim_targets, trimmed_tails
 from .spice import Session, command, side_by_side
-
-# Tail code of the bench. choose_tail_code picks the code in the loop; the bench holds
-# one code at every corner so that its curves compare.
-TAIL_CODE = 14
 
 
 # Four points a band: the window's ends and two straddling vmid, so Kvco is a
@@ -25,15 +21,16 @@ def vctrl_points(vmid=VMID):
 # ---------------------------------------------------------------------------
 # Simulation drivers
 # ---------------------------------------------------------------------------
-def band_curves(session, tail=TAIL_CODE, bands=range(BANDS), points=None):
+def band_curves(session, tails, bands=range(BANDS), points=None):
+    """Every band over the points at its own tail code (tails: {band: code})."""
     points = vctrl_points() if points is None else np.asarray(points, float)
     curves, amplitudes, currents = {}, [], []
-    series = side_by_side(lambda band: tone_series(session, band, points, tail), bands)
+    series = side_by_side(lambda band: tone_series(session, band, points, tails[band]), bands)
     for band, tones in zip(bands, series):
         curves[band] = [found.frequency for found in tones]
         amplitudes += [found.amplitude for found in tones]
         currents += [found.current for found in tones]
-        print(f"* band {band:2d}: " + " ".join(f"{found.frequency / 1e9:.4f}" for found in tones) + " GHz, "
+        print(f"* band {band:2d} tail {tails[band]:2d}: " + " ".join(f"{found.frequency / 1e9:.4f}" for found in tones) + " GHz, "
               + " ".join(f"{found.amplitude * 1e3:.0f}" for found in tones) + " mV", flush=True)
     return points, curves, np.array(amplitudes), np.array(currents)
 
@@ -64,14 +61,16 @@ def lock_vctrl(session, band, target, tail, temperature, start=VMID, steps=6):
     return vctrl
 
 
-def temperature_drift(session, tail, bands=DRIFT_BANDS, ends=TEMPERATURES):
-    """{(band, calibrated, operated): vctrl change in V}, for a lock taken at vmid at either end."""
+def temperature_drift(session, tails, bands=DRIFT_BANDS, ends=TEMPERATURES):
+    """{(band, calibrated, operated): vctrl change in V}, for a lock taken at vmid at either end.
+
+    Each band runs at its tail code of tails ({band: code}) at both ends."""
     # bands side by side; a band's two cases share tone names, so they run in turn
     def moved(band):
         found = {}
         for calibrated, operated in (ends, ends[::-1]):
-            target = tone(session, band, VMID, tail, calibrated).frequency
-            found[band, calibrated, operated] = lock_vctrl(session, band, target, tail, operated) - VMID
+            target = tone(session, band, VMID, tails[band], calibrated).frequency
+            found[band, calibrated, operated] = lock_vctrl(session, band, target, tails[band], operated) - VMID
         return found
 
     drift = {}
@@ -95,14 +94,18 @@ def main():
     session = Session.from_environment()
     vdd = session.vdd
     vmid = VMID
-    # the amplitude budget picks the tail code at this corner
-    tail = choose_tail_code(session)
-    points, curves, amplitudes, currents = band_curves(session, tail)
+    # each band at the tail code that the amplitude trim leaves there
+    target = trim_targets(session)[AMP_CODE]
+    tails = trimmed_tails(session, target)
+    points, curves, amplitudes, currents = band_curves(session, tails)
     result = figures(curves, points, vmid)
     np.savetxt(session.folder / "tuning_curves.dat", np.column_stack([points, *(curves[band] for band in sorted(curves))]),
                header="vctrl_v " + " ".join(f"band{band:02d}_hz" for band in sorted(curves)))
 
-    print(f"tail_code = {tail}")
+    print(f"amp_code = {AMP_CODE}")
+    print(f"trim_target_mv = {target * 1e3:.1f}")
+    print(f"tail_code_min = {min(tails.values())}")
+    print(f"tail_code_max = {max(tails.values())}")
     print(f"vctrl_points = {points.size}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
@@ -111,7 +114,7 @@ def main():
     print(f"tank_power_min_mw = {currents.min() * vdd * 1e3:.3f}")
     print(f"tank_power_max_mw = {currents.max() * vdd * 1e3:.3f}")
 
-    worst, size = worst_drift(temperature_drift(session, tail))
+    worst, size = worst_drift(temperature_drift(session, tails))
     print(f"vctrl_drift_mv = {size * 1e3:.2f}")
     print(f"vctrl_drift_band = {worst[0]}")
 

@@ -8,10 +8,28 @@ Every figure is an estimate (schematic)."""
 
 import math
 
+import numpy as np
+
 from . import spice
-from .blocks import GROUPS, PHASES, at_offset, chosen_row, operating_point, phase_noise, tail_budget
+from .blocks import (AMP_CODE, GROUPS, PHASES, at_offset, calibrated_point, chosen_row, phase_noise, tail_budget,
+                     trim_targets)
 
 TARGET = 8.0e9
+
+
+def budget_at(rows, code):
+    """Tank and tail terms of the budget at a tail code (W/Hz ratios), log-linear between the codes it ran."""
+    rows = sorted(rows, key=lambda row: row.code)
+    codes = [row.code for row in rows]
+    if not rows or not codes[0] <= code <= codes[-1]:
+        raise ValueError(f"the budget ran codes {codes}, which do not hold code {code}")
+    terms = []
+    for name in ("tank", "tail"):
+        values = [getattr(row, name) for row in rows]
+        if not all(math.isfinite(value) and value > 0 for value in values):
+            raise ValueError(f"the budget's {name} term is not a positive number at every code")
+        terms.append(float(np.exp(np.interp(code, codes, np.log(values)))))
+    return terms
 
 
 # ---------------------------------------------------------------------------
@@ -20,9 +38,8 @@ TARGET = 8.0e9
 def main():
     session = spice.Session.from_environment()
     rows, _, _ = tail_budget(session)
-    chosen = chosen_row(rows, session.vdd)
-    point = operating_point(session, TARGET, chosen.code)
-    result = phase_noise(session, point["band"], point["vctrl"], chosen.code, kvco=point["kvco"])
+    point = calibrated_point(session, TARGET, trim_targets(session)[AMP_CODE])
+    result = phase_noise(session, point["band"], point["vctrl"], point["tail"], kvco=point["kvco"])
 
     total = at_offset(result["total_dbc_hz"])
     tail = at_offset(result["by_source"]["tail"])
@@ -43,7 +60,7 @@ def main():
     for offset, value in zip(result["offsets_hz"][::5], result["total_dbc_hz"][::5]):
         print(f"{offset:12.3g} {value:9.1f}")
 
-    budget_tank, budget_tail = (10 * math.log10(chosen.tank), 10 * math.log10(chosen.tail))
+    budget_tank, budget_tail = (10 * math.log10(term) for term in budget_at(rows, point["tail"]))
     isf_tank = 10 * math.log10(10 ** (at_offset(result["by_source"]["tank"]) / 10)
                                + 10 ** (at_offset(result["by_source"]["pair"]) / 10))
     # the tail's mean term rescaled to the pushing measured by the two tones
@@ -77,7 +94,8 @@ def main():
         "band": point["band"],
         "vctrl_v": point["vctrl"],
         "kvco_mhz_per_v": point["kvco"] / 1e6,
-        "tail_code": chosen.code,
+        "tail_code": point["tail"],
+        "budget_tail_code": chosen_row(rows, session.vdd).code,
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

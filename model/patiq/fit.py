@@ -28,6 +28,7 @@ class Fit:
     divide: int
     vctrl_points_v: list
     band_frequency_hz: list       # [band][point], band 0 highest
+    band_tail_code: list          # tail code the trim leaves at each band, at which its frequencies hold
     vctrl_drift_v_per_k: float    # locked vctrl move per kelvin at fixed frequency
     tail_amplitude_v: list        # differential peak per tail code, 0 where it does not start
     amp_target_v: list
@@ -128,6 +129,13 @@ def validate(fit):
         means.append(sum(values) / len(values))
     if any(b >= a for a, b in zip(means, means[1:])):
         raise FitError("band_frequency_hz must fall from band 0 to band 15")
+
+    codes = fit.band_tail_code
+    if not isinstance(codes, (list, tuple)) or len(codes) != BANDS:
+        raise FitError(f"band_tail_code must hold {BANDS} codes")
+    for band, code in enumerate(codes):
+        if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < TAIL_CODES:
+            raise FitError(f"band_tail_code[{band}] = {code!r} is not a tail code")
 
     if min(_numbers("tail_amplitude_v", fit.tail_amplitude_v, TAIL_CODES)) < 0:
         raise FitError("tail_amplitude_v must not be negative")

@@ -68,12 +68,29 @@ def lock_points(curves, points, reference_range=REFERENCE_RANGE, divide=DIVIDE, 
     return found
 
 
-def calibrated_tail(tail_amplitudes, target):
-    """Least tail code whose swing reaches target: the code the amplitude trim settles on."""
-    for code, amplitude in enumerate(tail_amplitudes):
-        if amplitude >= target:
-            return code
-    raise ValueError(f"no tail code reaches {target:.3f} V")
+TAIL_BITS = 5
+
+
+def trim_code(amplitude, target, bits=TAIL_BITS):
+    """Tail code that the logic's amplitude trim leaves: successive approximation from the top bit.
+
+    Each step sets the next bit and clears it again where the swing at that code lies above
+    target (amp_hi high), so a swing that rises with the code ends at the largest code whose
+    swing does not exceed target. amplitude is a list by code or a function of the code."""
+    if not (isinstance(target, (int, float, np.floating)) and math.isfinite(target) and target > 0):
+        raise ValueError(f"the trim target {target!r} is not a positive number")
+    read = amplitude if callable(amplitude) else lambda code: amplitude[code]
+    if not callable(amplitude) and len(amplitude) != 2 ** bits:
+        raise ValueError(f"{len(amplitude)} amplitudes for a {bits}-bit tail code")
+    code = 0
+    for bit in reversed(range(bits)):
+        trial = code | 1 << bit
+        swing = read(trial)
+        if not (isinstance(swing, (int, float, np.floating)) and math.isfinite(swing) and swing >= 0):
+            raise ValueError(f"the swing at tail code {trial} is {swing!r}")
+        if swing <= target:
+            code = trial
+    return code
 
 
 def tail_group(tail, steps=TAIL_STEPS):

@@ -66,7 +66,7 @@ def main():
         drift, tail_tau, bias, amp_tau, offset = BUDGET[corner]
         fit = Fit(
             corner=corner, temperature_c=temp, vdd_v=vdd, reference_hz=250e6, divide=32,
-            vctrl_points_v=POINTS, band_frequency_hz=bands(f_low, f_high, cover, 0.575),
+            vctrl_points_v=POINTS, band_frequency_hz=bands(f_low, f_high, cover, 0.575), band_tail_code=[code] * 16,
             vctrl_drift_v_per_k=drift, tail_amplitude_v=amplitudes(code, amplitude, maximum),
             amp_target_v=[round(0.60 + 0.05 * k, 3) for k in range(16)], comparator_offset_v=offset,
             icp_a=[icp4 * (0.6 + 0.1 * k) for k in range(8)], filter_r_ohm=r, filter_c1_f=c1, filter_c2_f=c2,
