@@ -295,9 +295,9 @@ gives, unless the manual bit is set.
    :header-rows: 1
 
    * - tail code
-     - 0 to 5
-     - 6 to 10
-     - 11 to 31
+     - 0 to 6
+     - 7 to 12
+     - 13 to 31
    * - icp code
      - 0
      - 2
@@ -342,7 +342,7 @@ table. Unmapped addresses read 0.
    * - 4
      - amp
      - rw
-     - 0x08
+     - 0x09
      - [3:0] amplitude target code
    * - 5
      - status

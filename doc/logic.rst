@@ -226,19 +226,19 @@ high tail code for the same swing and gives the least Kvco, so it takes the most
 are given in the following table, which is the model's trim table (patiq.operating) and is checked
 against it by a test. With the manual bit set, icp comes from its register instead. The tail code
 also follows temperature, supply and the amp register, so a calibration at one end of the
-temperature range or with amp 6 or 10 can take the wrong code. This is open in ``signoff/pending``
-(``pump_trim_kvco``).
+temperature range or with amp written away from its reset value of 9 can take the wrong code. This is
+open in ``signoff/pending`` (``pump_trim_kvco``).
 
 .. list-table::
    :header-rows: 1
 
    * - tail code
      - icp code
-   * - 0 to 5
+   * - 0 to 6
      - 0
-   * - 6 to 10
+   * - 7 to 12
      - 2
-   * - 11 to 31
+   * - 13 to 31
      - 7
 
 5 Registers
@@ -279,7 +279,7 @@ raises cfg_ack, and cfg_ack falls on the third edge after cfg_req falls. The reg
    * - 4
      - amp
      - rw
-     - 0x08
+     - 0x09
      - [3:0] amplitude target code
    * - 5
      - status

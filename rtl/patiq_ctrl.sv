@@ -43,10 +43,11 @@ module patiq_ctrl (
   localparam logic [9:0] TARGET     = 10'd256;
   localparam logic [3:0] MID_BAND   = 4'd8;
   localparam logic [4:0] START_TAIL = 5'd16;
+  localparam logic [3:0] AMP_RESET  = 4'd9;
 
   // pump trim from the calibrated tail code
-  localparam logic [4:0] TAIL_STEP_LOW  = 5'd6;
-  localparam logic [4:0] TAIL_STEP_HIGH = 5'd11;
+  localparam logic [4:0] TAIL_STEP_LOW  = 5'd7;
+  localparam logic [4:0] TAIL_STEP_HIGH = 5'd13;
   localparam logic [2:0] ICP_LOW        = 3'd0;
   localparam logic [2:0] ICP_MID        = 3'd2;
   localparam logic [2:0] ICP_HIGH       = 3'd7;
@@ -280,7 +281,7 @@ module patiq_ctrl (
       band_set  <= MID_BAND;
       tail_set  <= START_TAIL;
       icp_set   <= 3'd4;
-      amp       <= 4'd8;
+      amp       <= AMP_RESET;
     end else begin
       cfg_ack <= req_sync[1];
       if (access && !cfg_we) cfg_rdata <= read_data;

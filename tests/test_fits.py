@@ -14,7 +14,7 @@ from patiq.loopgain import Loop
 FITS = Path(__file__).resolve().parents[1] / "model" / "fits"
 CORNERS = ("typical", "slow", "fast")
 FIELDS = ("corner", "temperature_c", "vdd_v", "reference_hz", "divide", "vctrl_points_v", "band_frequency_hz",
-          "vctrl_drift_v_per_k", "tail_amplitude_v", "amp_target_v", "comparator_offset_v", "icp_a", "filter_r_ohm",
+          "band_tail_code", "vctrl_drift_v_per_k", "tail_amplitude_v", "amp_target_v", "comparator_offset_v", "icp_a", "filter_r_ohm",
           "filter_c1_f", "filter_c2_f", "varactor_pole_hz", "vmid_v", "vlo_v", "vhi_v", "tail_filter_tau_s",
           "bias_settle_s", "amplitude_tau_s", "leak_a", "pfd_reset_s", "pump_gain_v", "pump_gain_ratio", "branch_r_ohm",
           "branch_c_f", "source")
@@ -36,11 +36,12 @@ def test_fit_holds_every_field(corner):
     assert fit["vlo_v"] < fit["vmid_v"] < fit["vhi_v"]
 
 
-def corner_case(fit):
+def corner_cases(fit):
+    """(tail code, lock points) of every band that holds the reference range, at its own trim code."""
     curves = {band: fit["band_frequency_hz"][band] for band in range(16)}
     points = operating.lock_points(curves, fit["vctrl_points_v"])
-    tail = operating.calibrated_tail(fit["tail_amplitude_v"], fit["amp_target_v"][operating.DEFAULT_AMP_CODE])
-    return tail, points
+    return [(fit["band_tail_code"][band], [point for point in points if point[0] == band])
+            for band in sorted({point[0] for point in points})]
 
 
 def loop(fit, code, vctrl, kvco):
@@ -54,19 +55,25 @@ def test_trim_table_matches_the_fits():
     cases = []
     for corner in CORNERS:
         fit = load(corner)
-        tail, points = corner_case(fit)
-        cases.append((tail, points, lambda code, vctrl, kvco, fit=fit: loop(fit, code, vctrl, kvco).bandwidth()))
+        for tail, points in corner_cases(fit):
+            cases.append((tail, points, lambda code, vctrl, kvco, fit=fit: loop(fit, code, vctrl, kvco).bandwidth()))
     derived = operating.trim_table(cases)
     assert derived == {group: operating.ICP_BY_STEP[group] for group in derived}
     assert sorted(derived) == [0, 1, 2]
 
 
 @pytest.mark.parametrize("corner", CORNERS)
+def test_each_corner_trims_into_one_group(corner):
+    groups = {operating.tail_group(tail) for tail, _ in corner_cases(load(corner))}
+    assert groups == {{"typical": 1, "slow": 2, "fast": 0}[corner]}
+
+
+@pytest.mark.parametrize("corner", CORNERS)
 def test_trimmed_loop_inside_the_window(corner):
     fit = load(corner)
-    tail, points = corner_case(fit)
-    code = operating.icp_code(tail)
-    for band, vctrl, _, kvco in points:
-        found = loop(fit, code, vctrl, kvco)
-        assert 3.5e6 <= found.bandwidth() <= 7e6 and found.phase_margin() >= 55, (band, vctrl)
-        assert math.isfinite(found.peaking_db())
+    for tail, points in corner_cases(fit):
+        code = operating.icp_code(tail)
+        for band, vctrl, _, kvco in points:
+            found = loop(fit, code, vctrl, kvco)
+            assert 3.5e6 <= found.bandwidth() <= 7e6 and found.phase_margin() >= 55, (band, vctrl)
+            assert math.isfinite(found.peaking_db())

@@ -129,3 +129,15 @@ def test_trimmed_tail_runs_the_logic_steps_at_its_band():
     assert blocks.trimmed_tail(session, 11, 0.62) == 15
     assert session.names == [f"trim_b11_t{tail:02d}" for tail in (16, 8, 12, 14, 15)]
     assert blocks.trimmed_tail(ToneSession(lambda tail: 0.04 * tail), 11, 1.24) == 31
+
+
+def test_trim_rule_error_counts_codes_either_way():
+    from patiq.fit import load
+    fit = load(CASES / "fit_typical.json")
+    rule = blocks.operating.trim_code(fit.tail_amplitude_v, fit.amp_target_v[blocks.AMP_CODE] + fit.comparator_offset_v)
+    assert model.trim_rule_error(fit, {"tail": rule}) == 0
+    assert model.trim_rule_error(fit, {"tail": rule + 2}) == 2
+    assert model.trim_rule_error(fit, {"tail": rule - 3}) == 3
+    for found in ({}, {"tail": None}, {"tail": 32}, {"tail": 7.0}):
+        with pytest.raises(ValueError):
+            model.trim_rule_error(fit, found)

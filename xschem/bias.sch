@@ -72,24 +72,24 @@ C {lab_pin.sym} -20 260 0 1 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=ibias_cml}
 C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {64 units, 100 uA} -60 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=29.4u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 260 0 1 {name=l34 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {16 units, 25 uA base of the pump reference} 260 310 0 0 0.18 0.18 {}
+T {14.7 units, 23 uA base of the pump reference: code 0 (fast) on the pump's effective gain} 260 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 260 0 1 {name=l38 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {1 unit, 1.5625 uA trim step} 580 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=4.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 1 {name=l42 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {2.45 units, sets code 3 (typical) on the pump's effective gain} 900 310 0 0 0.18 0.18 {}
+T {3.75 units, puts code 2 (typical) at 18.45 units} 900 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 260 0 1 {name=l46 sig_type=std_logic lab=pg}

@@ -410,7 +410,7 @@ async def modes_and_registers(dut, checks):
     checks(name, "tail reads the output", await access(dut, TAIL) == out["tail"])
     expected = operating.icp_code(out["tail"])
     checks(name, "icp follows the tail code", await access(dut, ICP) == expected == out["icp"], out["tail"])
-    checks(name, "amp reads 8 after reset", await access(dut, AMP) == 8 == out["amp"])
+    checks(name, "amp reads its reset value", await access(dut, AMP) == operating.DEFAULT_AMP_CODE == out["amp"])
     checks(name, "state reads run", await access(dut, STATE) == S_RUN)
     checks(name, "no window trips", await access(dut, TRIPS) == 0)
     count = await access(dut, COUNT_LO) + 256 * await access(dut, COUNT_HI)
@@ -432,7 +432,7 @@ async def modes_and_registers(dut, checks):
     checks(name, "icp written in manual", await access(dut, ICP) == 6 == loop.outputs["icp"])
     await access(dut, CONTROL, TRACK)
     await access(dut, ICP, 4)
-    await access(dut, AMP, 8)
+    await access(dut, AMP, operating.DEFAULT_AMP_CODE)
 
     # handshake: ack follows req, data held while ack is high
     dut.cfg_addr.value = BAND

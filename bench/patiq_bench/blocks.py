@@ -180,7 +180,7 @@ def topology(text, cell="vco"):
 # ---------------------------------------------------------------------------
 # Code sources
 # ---------------------------------------------------------------------------
-AMP_CODE = 8
+AMP_CODE = operating.DEFAULT_AMP_CODE
 
 
 def code_sources(name, code, width, vdd, bus=False):

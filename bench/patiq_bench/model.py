@@ -120,6 +120,15 @@ def jitter_figures(loops, sources):
 # ---------------------------------------------------------------------------
 # Bench
 # ---------------------------------------------------------------------------
+def trim_rule_error(fit, found):
+    """Codes between the tail code of the logic's cold start and the trim rule's on the fit's swings."""
+    tail = found.get("tail")
+    if isinstance(tail, bool) or not isinstance(tail, int) or not 0 <= tail < 32:
+        raise ValueError(f"the cold start reports tail code {tail!r}")
+    target = fit.amp_target_v[AMP_CODE] + fit.comparator_offset_v
+    return abs(tail - operating.trim_code(fit.tail_amplitude_v, target))
+
+
 def extremes(loops):
     """Entries of least and greatest bandwidth and of least margin."""
     if not loops:
@@ -326,7 +335,10 @@ def main():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
     # ---- cold start with the logic's RTL around the fitted plant ----
-    found = cold_start(Fit(**fit), session.folder / "coldstart")
+    plant = Fit(**fit)
+    found = cold_start(plant, session.folder / "coldstart")
+    print(f"coldstart_tail_code = {found.get('tail')}")
+    print(f"trim_rule_codes = {trim_rule_error(plant, found)}")
     lock, settled = found.get("lock_s"), found.get("settled_s")
     if lock is not None:
         print(f"coldstart_lock_us = {lock * 1e6:.3f}")

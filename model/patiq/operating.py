@@ -15,19 +15,16 @@ POINTS_PER_BAND = 24
 BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 
 # ---- pump trim ----
-# The logic sets icp from the tail code that the amplitude trim settled on. At the three
-# sign-off corners the tail code carries the corner (a slow corner needs more tail current
-# for the same swing, and its varactors give less Kvco). It also follows temperature, supply
-# and the amp register, so at crossings it can pick the wrong code (design review, H1).
-# With the split varactor bias, Kvco at one vctrl changes by about 10 % over the bands that
-# one corner can choose, so the band code needs no part in it. A tail code at or above a
-# step takes the next trim code. The codes centre the bandwidth on the PFD and pump's
-# effective gain, which is 76 to 93 % of the DC current and falls toward both ends of the
-# window. At typical the lock points span 1.87 of the window's 2.0, so the typical code
-# and the filter's R together leave under 2 % at the top.
-DEFAULT_AMP_CODE = 8
+# The logic sets icp from the tail code that the amplitude trim settled on. The detector's
+# level at rest follows the corner, so at amp 9, the register's reset value, the trim leaves
+# tail 4 to 5 at fast, 8 to 9 at typical and 16 to 19 at slow over the bands that each corner
+# can choose, and a tail code at or above a step takes the next trim code. The tail code also
+# follows temperature, supply and the amp register, so at crossings it can pick the wrong
+# code (design review, H1). The codes centre the bandwidth on the PFD and pump's effective
+# gain, which is 76 to 93 % of the DC current and falls toward both ends of the window.
+DEFAULT_AMP_CODE = 9
 DEFAULT_ICP_CODE = 4
-TAIL_STEPS = (6, 11)
+TAIL_STEPS = (7, 13)
 ICP_BY_STEP = (0, 2, 7)
 
 
