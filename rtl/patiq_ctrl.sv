@@ -43,11 +43,11 @@ module patiq_ctrl (
   localparam logic [9:0] TARGET     = 10'd256;
   localparam logic [3:0] MID_BAND   = 4'd8;
   localparam logic [4:0] START_TAIL = 5'd16;
-  localparam logic [3:0] AMP_RESET  = 4'd9;
+  localparam logic [3:0] AMP_RESET  = 4'd8;
 
   // pump trim from the calibrated tail code
-  localparam logic [4:0] TAIL_STEP_LOW  = 5'd7;
-  localparam logic [4:0] TAIL_STEP_HIGH = 5'd13;
+  localparam logic [4:0] TAIL_STEP_LOW  = 5'd8;
+  localparam logic [4:0] TAIL_STEP_HIGH = 5'd12;
   localparam logic [2:0] ICP_LOW        = 3'd0;
   localparam logic [2:0] ICP_MID        = 3'd2;
   localparam logic [2:0] ICP_HIGH       = 3'd7;

@@ -136,3 +136,25 @@ def test_a_failing_lane_stops_the_other_at_its_wait():
 
     with pytest.raises(SimulationError, match="ngspice failed"):
         lanes.run(waiting, failing)
+
+
+class FreeSession:
+    """Stands in for a session: fb rises every 4 ns from 1.5 ns, ref_buf once at the probe's time plus 80 ps."""
+    vdd = 1.2
+
+    def transient(self, name, body, stop, probes):
+        from patiq_bench.loop import FB, PROBE, REF
+        time = np.linspace(0, stop, 200001)
+        fb = np.where(((time - 1.5e-9) % 4e-9 < 2e-9) & (time >= 1.5e-9), 1.2, 0.0)
+        ref = np.where(time >= PROBE + 80e-12, 1.2, 0.0)
+        return type("Run", (), {"vectors": {"time": time, FB: fb, REF: ref}})
+
+
+def test_free_run_takes_the_edge_of_its_index():
+    from patiq_bench.loop import free_run
+    first, path = free_run(FreeSession(), "free", "", 11e-9)
+    second, _ = free_run(FreeSession(), "free", "", 11e-9, 1)
+    assert first == pytest.approx(1.5e-9, abs=1e-12) and second == pytest.approx(5.5e-9, abs=1e-12)
+    assert path == pytest.approx(80e-12, abs=1e-12)
+    with pytest.raises(SimulationError):
+        free_run(FreeSession(), "free", "", 4e-9, 1)

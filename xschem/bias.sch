@@ -72,30 +72,30 @@ C {lab_pin.sym} -20 260 0 1 {name=l30 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 290 0 0 {name=l31 sig_type=std_logic lab=ibias_cml}
 C {lab_pin.sym} 20 260 0 0 {name=l32 sig_type=std_logic lab=vdd}
 T {64 units, 100 uA} -60 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=29.4u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=M8 l=2u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 300 260 0 1 {name=l34 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 340 290 0 0 {name=l35 sig_type=std_logic lab=ibias_cp}
 C {lab_pin.sym} 340 260 0 0 {name=l36 sig_type=std_logic lab=vdd}
-T {14.7 units, 23 uA base of the pump reference: code 0 (fast) on the pump's effective gain} 260 310 0 0 0.18 0.18 {}
+T {16 units, 25 uA base of the pump reference} 260 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=M9 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 0 {name=l37 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 620 260 0 1 {name=l38 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 290 0 0 {name=l39 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 660 260 0 0 {name=l40 sig_type=std_logic lab=vdd}
 T {1 unit, 1.5625 uA trim step} 580 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=7.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=M10 l=2u w=4.9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 0 {name=l41 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 940 260 0 1 {name=l42 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 980 290 0 0 {name=l43 sig_type=std_logic lab=trim1}
 C {lab_pin.sym} 980 260 0 0 {name=l44 sig_type=std_logic lab=vdd}
-T {3.75 units, puts code 2 (typical) at 18.45 units} 900 310 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=20u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2.45 units, puts code 2 (typical) at 18.45 units} 900 310 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=M11 l=2u w=18.2u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1260 260 0 1 {name=l46 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1300 290 0 0 {name=l47 sig_type=std_logic lab=trim2}
 C {lab_pin.sym} 1300 260 0 0 {name=l48 sig_type=std_logic lab=vdd}
-T {10 units: code 7 (slow) needs 29.45 units, because the pump's current compresses above 250 uA at slow} 1220 310 0 0 0.18 0.18 {}
+T {9.1 units: code 7 (slow) at 28.55 units, large because the pump's current compresses above 250 uA at slow} 1220 310 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 0 {name=l49 sig_type=std_logic lab=trim0}
 C {lab_pin.sym} 1580 260 0 1 {name=l50 sig_type=std_logic lab=icp[0]}
@@ -132,12 +132,12 @@ C {lab_pin.sym} 620 520 0 1 {name=l70 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 660 550 0 0 {name=l71 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 660 520 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {4 units, 6.25 uA into the window string, so its levels are vbg times rppd ratios; 0.4 V of headroom at 1.14 V} 580 570 0 0 0.18 0.18 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M18 l=8u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=M18 l=8u w=0.65u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 0 {name=l73 sig_type=std_logic lab=vamp}
 C {lab_pin.sym} 940 520 0 1 {name=l74 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 980 550 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 980 520 0 0 {name=l76 sig_type=std_logic lab=vss}
-T {amplitude string sink, 6.25 uA} 900 570 0 0 0.18 0.18 {}
+T {amplitude string sink, 1.35 uA: at code 8 vamp sits about 0.12 V above the detector's rest level} 900 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 1280 520 0 0 {name=RA w=1e-6 l=103.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 490 0 0 {name=l77 sig_type=std_logic lab=vhi}
 C {lab_pin.sym} 1280 550 0 0 {name=l78 sig_type=std_logic lab=vmid}
@@ -151,9 +151,9 @@ C {lab_pin.sym} 1920 490 0 0 {name=l81 sig_type=std_logic lab=vlo}
 C {lab_pin.sym} 1920 550 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {vlo = 0.41 V, vmid = 0.575 V at the centre of the pump's 0.35 to 0.80 V window} 1860 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/rppd.sym} 2240 520 0 0 {name=RM w=1e-6 l=503e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 490 0 0 {name=l83 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2240 490 0 0 {name=l83 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2240 550 0 0 {name=l84 sig_type=std_logic lab=vamp}
-T {130 kOhm, 6.25 uA alone gives vdd - 0.80 V at code 0} 2180 570 0 0 0.18 0.18 {}
+T {130 kOhm from the detector replica, so a code step stays 30 mV} 2180 570 0 0 0.18 0.18 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=M19 l=2u w=0.27u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 0 {name=l85 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 780 0 1 {name=l86 sig_type=std_logic lab=pg}
@@ -261,3 +261,17 @@ C {sg13g2_pr/cap_cpara.sym} 640 1820 0 0 {name=Cw19 model=cparasitic C=1f spicep
 C {lab_pin.sym} 640 1790 0 0 {name=l153 sig_type=std_logic lab=leg1}
 C {lab_pin.sym} 640 1850 0 0 {name=l154 sig_type=std_logic lab=vss}
 T {leg1 wire} 580 1870 0 0 0.18 0.18 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2080 0 0 {name=M27 l=1.5u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2050 0 0 {name=l155 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -20 2080 0 1 {name=l156 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 20 2110 0 0 {name=l157 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 20 2080 0 0 {name=l158 sig_type=std_logic lab=vss}
+T {follower like peak_det's on the same bias, so vamp follows the detector's rest level; 0.9 um wide so that slow still trims to the most swing} -60 2130 0 0 0.18 0.18 {}
+C {sg13g2_pr/rppd.sym} 320 2080 0 0 {name=RR w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 320 2050 0 0 {name=l159 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 320 2110 0 0 {name=l160 sig_type=std_logic lab=vss}
+T {62 kOhm, the detector's bias per follower} 260 2130 0 0 0.18 0.18 {}
+C {sg13g2_pr/cap_cpara.sym} 640 2080 0 0 {name=Cw20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 640 2050 0 0 {name=l161 sig_type=std_logic lab=vrep}
+C {lab_pin.sym} 640 2110 0 0 {name=l162 sig_type=std_logic lab=vss}
+T {vrep wire} 580 2130 0 0 0.18 0.18 {}

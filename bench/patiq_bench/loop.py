@@ -37,6 +37,10 @@ SETTLE_STEP = 10e-12         # longest step with the behavioural oscillator; edg
 SETTLE_BOUND = 5e-12         # the model's error within 5 % of the step, then the hold window
 LONGEST_RUN = 600e-9
 FREE_RUN = 6e-9              # long enough for fb's first edge
+# The whole deck's divider chain starts from its initial state, and its first output period can
+# run cycles long (34 oscillator cycles at slow), so its runs start from fb's second edge.
+WHOLE_FREE_RUN = 11e-9       # long enough for fb's second edge
+WHOLE_FIRST_EDGE = 1
 ENABLE = 1e-9                # pump_en rises here
 PROBE = 0.2e-9               # a reference pulse before ENABLE times the reference's path
 HOLD_CYCLES = 20
@@ -316,16 +320,17 @@ def tuning_fit(session, band, tail, vctrl, centre_frequency):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def free_run(session, name, body):
-    """(fb's first edge after the enable, the reference's path to ref_buf), with the reference held low."""
-    ahead = session.transient(name, body, FREE_RUN, probes=(FB, REF))
+def free_run(session, name, body, stop=FREE_RUN, index=0):
+    """(fb's edge of that index after the enable, the reference's path to ref_buf), with the reference held low."""
+    ahead = session.transient(name, body, stop, probes=(FB, REF))
     edges = crossings(ahead.vectors["time"], ahead.vectors[FB], session.vdd / 2)
     edges = edges[edges > ENABLE]
     probe = crossings(ahead.vectors["time"], ahead.vectors[REF], session.vdd / 2)
-    if edges.size == 0 or probe.size == 0:
-        raise SimulationError(f"{name} gave no feedback edge after the enable or no probe edge at ref_buf")
+    if edges.size <= index or probe.size == 0:
+        raise SimulationError(f"{name} gave {edges.size} feedback edges after the enable, not {index + 1}, "
+                              "or no probe edge at ref_buf")
     print(f"{name}_reference_path_ps = {(probe[0] - PROBE) * 1e12:.1f}")
-    return float(edges[0]), float(probe[0] - PROBE)
+    return float(edges[index]), float(probe[0] - PROBE)
 
 
 def transient(session, name, body, stop, probes):
@@ -512,9 +517,9 @@ def two_run(session):
         stage("tuning fit for the behavioural oscillator")
         fit = tuning_fit(session, band, tail, vctrl, point["frequency"])
         oscillator = Oscillator(core, ports, fit, vctrl, *lanes.get("varactor"))
-        stage("free runs to fb's first edge, settling deck and whole deck")
+        stage("free runs to fb's first edge (settling deck) and second edge (whole deck)")
         lanes.put("settling_deck", (oscillator, free_run(session, "settle_free", settling(oscillator, None, FREE_RUN))))
-        edge, path = free_run(session, "loop_free", whole(None, FREE_RUN))
+        edge, path = free_run(session, "loop_free", whole(None, WHOLE_FREE_RUN), WHOLE_FREE_RUN, WHOLE_FIRST_EDGE)
 
         # The ten-cycle run starts with fb late at the PFD's buffered inputs, by more than the
         # loop's static error and its drift over ten cycles, so the pump's charge has one sign.
@@ -550,8 +555,8 @@ def full(session):
 
     stage("varactor node at the lock point")
     model = loop_model(session, point, *varactor_node(session, band, tail, vctrl))
-    stage("free run to fb's first edge")
-    edge, path = free_run(session, "loop_free", whole(None, FREE_RUN))
+    stage("free run to fb's second edge")
+    edge, path = free_run(session, "loop_free", whole(None, WHOLE_FREE_RUN), WHOLE_FREE_RUN, WHOLE_FIRST_EDGE)
 
     step_edges = model["step_edges"]
     starts = {"loop_closed": edge + PHASE_ERROR - path, "loop_phase": edge - path}

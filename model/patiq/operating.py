@@ -15,16 +15,17 @@ POINTS_PER_BAND = 24
 BANDWIDTH_WINDOW = (3.5e6, 7.0e6)
 
 # ---- pump trim ----
-# The logic sets icp from the tail code that the amplitude trim settled on. The detector's
-# level at rest follows the corner, so at amp 9, the register's reset value, the trim leaves
-# tail 4 to 5 at fast, 8 to 9 at typical and 16 to 19 at slow over the bands that each corner
-# can choose, and a tail code at or above a step takes the next trim code. The tail code also
-# follows temperature, supply and the amp register, so at crossings it can pick the wrong
-# code (design review, H1). The codes centre the bandwidth on the PFD and pump's effective
-# gain, which is 76 to 93 % of the DC current and falls toward both ends of the window.
-DEFAULT_AMP_CODE = 9
+# The logic sets icp from the tail code that the amplitude trim settled on. vamp follows the
+# peak detector's level at rest, so the trim at amp 8, the register's reset value, leaves a
+# swing of about 0.9 V at fast, 1.0 V at typical and 1.2 V at slow, and the tail code carries the
+# corner (6 to 7 at fast, 8 to 10 at typical, 14 to 17 at slow). A tail code at or above a step
+# takes the next trim code. The tail code also follows temperature, supply and the amp
+# register, so at crossings it can pick the wrong code (design review, H1). The codes centre
+# the bandwidth on the PFD and pump's effective gain, which is 76 to 93 % of the DC current
+# and falls toward both ends of the window.
+DEFAULT_AMP_CODE = 8
 DEFAULT_ICP_CODE = 4
-TAIL_STEPS = (7, 13)
+TAIL_STEPS = (8, 12)
 ICP_BY_STEP = (0, 2, 7)
 
 
