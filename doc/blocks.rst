@@ -752,9 +752,15 @@ The bias currents follow the rppd corner by about ±11 %, which holds Icp·R. vl
 none follows vdd. They must not, because the pump's window of 0.35 to 0.80 V is referred to ground, and
 the varactors are biased from a replica referred to the same bandgap level, so vdd no longer enters the
 tuning curve. vmid sits at the window's centre and vlo and vhi 165 mV either side of it at every supply
-(bench ``bias`` with ``--at vdd=1.14,1.26``). The amplitude DAC's two smallest legs are PMOS copies from vdd
-switched onto vamp by NMOS devices, as the larger legs are, so no code pin carries analog current. The
-bandgap's start-up pull-up is a weak PMOS from vdd. The kick device that pulls pg low (M14) is 5 µm long,
+(bench ``bias`` with ``--at vdd=1.14,1.26``). vamp hangs 130 kΩ below a follower like the peak detector's
+(0.9/1.5 µm on 62 kΩ, gate at vdd, where the tank's common mode sits), pulled down by a 1.35 µA sink and
+raised about 34 mV a code by the amplitude DAC's legs. The follower's level moves over the corners as the
+detector's level at rest does. At code 8 vamp lies 114, 121 and 128 mV above the detector's rest level at
+fast, typical and slow, where the string from vdd gave 53, 86 and 116 mV, so the swing that the trim
+aims at is 0.92, 1.02 and 1.21 V in place of 0.59, 0.83 and 1.13 V (bench ``model``). The follower is wider than the detector's devices, which
+leaves about a fifth of that spread, so slow still trims to the most swing and its tail code stays apart
+from typical's. The amplitude DAC's two smallest legs are PMOS copies from vdd switched onto vamp by
+NMOS devices, as the larger legs are, so no code pin carries analog current. The bandgap's start-up pull-up is a weak PMOS from vdd. The kick device that pulls pg low (M14) is 5 µm long,
 because at 0.5 µm its leakage out of pg (38 nA at ff and 125 °C) set the bandgap amplifier's offset,
 which R3/R1 carries onto vbg 4.4 times, and raised vbg by about 4 mV there. en only opens the kick
 path, so the start-up works with en tied to vdd and a disabled cell draws no current.

@@ -295,9 +295,9 @@ gives, unless the manual bit is set.
    :header-rows: 1
 
    * - tail code
-     - 0 to 6
-     - 7 to 12
-     - 13 to 31
+     - 0 to 7
+     - 8 to 11
+     - 12 to 31
    * - icp code
      - 0
      - 2
@@ -342,7 +342,7 @@ table. Unmapped addresses read 0.
    * - 4
      - amp
      - rw
-     - 0x09
+     - 0x08
      - [3:0] amplitude target code
    * - 5
      - status
@@ -371,6 +371,11 @@ table. Unmapped addresses read 0.
      - r
      - 0x00
      - difference counter at the last lock, [7:0] and [9:8]
+
+The rows of section 6 hold with amp at its reset value of 8. At that code the amplitude trim leaves tail
+codes 6 to 7 at fast, 8 to 10 at typical and 14 to 17 at slow over the bands that each corner can choose
+(section 7.3), and the pump code follows them (section 5.1). Another amp code moves the calibrated tail
+code and with it Kvco and the pump code, and the rows are not given for it.
 
 5.3 Cold start
 --------------
@@ -1714,22 +1719,22 @@ The open items of ``signoff/pending`` that are not rows are given in the followi
        attempts of the row quadrature), so the item is out of reach with the converter rules for the
        same cause.
    * - pump_trim_kvco
-     - 3.12 to 9.23 MHz and 52.7° calibrated at one end of the temperature range or with amp 6 or 10
-       (model loop on the committed fits, codes 0, 2 and 7)
+     - Not rerun with the trim on vamp's follower. On the earlier fits, at the budget's tail code with the steps at 6 and 11,
+       3.12 to 9.23 MHz and 52.7° calibrated at one end of the temperature range or with amp 6 or 10
+       (model loop, codes 0, 2 and 7)
      - The pump code follows the calibrated tail code, which tracks temperature, supply and the amp
        register as much as process. In attempt 1 no measure that the logic holds separated the
        corners over temperature, because the chosen band follows the reference and the counts are
        too coarse. Attempt 2, a code from the band, the side of the window that vctrl reads and the
-       tail code's group, meets every case that the committed fits hold (3.51 to 6.93 MHz, at least
-       56.4°, model only), but an estimate for the slow corner calibrated and run at −40 °C gives
+       tail code's group, met every case that the earlier fits held (3.51 to 6.93 MHz, at least
+       56.4°, model only), but an estimate for the slow corner calibrated and run at −40 °C gave
        3.24 MHz; it is not in the design and its benches have not been run.
    * - pump_gain_levels
-     - 6.972 MHz of bandwidth at typical with the gain swept at nine levels, 0.4 % under 7 MHz (own
-       model bench runs, not in the design), against 6.888 MHz with five levels
-     - The model interpolates the pump gain between five levels of vctrl, which reads the gain between
-       them up to 1.83, 2.54 and 1.09 % low at typical, slow and fast (attempt 1). With nine levels
-       every row is met, but the typical corner's margin to 7 MHz is too thin for the fits' own check,
-       so the filter resistor 2 % lower is the next step.
+     - The five-level line reads the gain up to 1.83, 2.54 and 1.09 % low at typical, slow and fast
+       (nine-level sweep, own model bench runs on the design before vamp's follower)
+     - The model interpolates the pump gain between five levels of vctrl. The bandwidth now lies 8.9,
+       15.8 and 11.3 % under 7 MHz at typical, slow and fast (bench ``model``), more than that error,
+       and the nine-level sweep has not been run on this design.
 
 The cases of the corner crossings that miss a row, also items of ``signoff/pending``, are given in the
 following table. Their figures come from ``make crossings``, outside CI ("PATIQ analog blocks, first

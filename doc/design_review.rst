@@ -764,3 +764,23 @@ CPU seconds of the pair           3731            4272            3489
 Kvco at the fast lock point (499 MHz/V in band 9) lies above the 270 to 460 MHz/V of the architecture's
 loop budget; the bandwidth rows, which are what the budget serves, hold there (6.686 MHz at the lock
 point, 6.836 MHz the largest over every band).
+
+11 Findings of the calibrated trim
+==================================
+
+A measurement of the loop at the tail codes that the chip calibrates to gave the finding in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - #
+     - Finding
+     - Severity
+     - Fix
+     - Status
+   * - T1
+     - Bandwidth figures took the budget's tail code; at amp 8 fast trims to tail 3 and reads 8.22 MHz.
+     - serious
+     - Benches take the trim's code; vamp follows the detector's rest level; tail steps 8 and 12.
+     - Met, model bench.

@@ -601,6 +601,30 @@ its fix. Figures come from schematic runs at the named corner.
        (bench ``gain``) without the comparators' old branch, and the fault keeps 0.54 of it.
      - The fault's entry names ``bandwidth_low`` (bench ``model``), which reads 2.357 MHz at fast and
        2.320 MHz at typical with the fault.
+   * - Bandwidth 4.426 to 8.219 MHz at fast, 7.873 MHz at the lock point, once each band's tuning was
+       taken at the tail code that the amplitude trim leaves there (bench ``model``, schematic blocks,
+       divider extracted, amp 8, the design of commit c8d99b5). At the budget's tail code the bench
+       had read 4.075 to 6.836 MHz (CI run of commit 02232a7).
+     - The trim's target is the amp register, one code for every corner, and the peak detector's level
+       at rest follows the corner, 53 mV under vamp at fast against 86 mV at typical and 116 mV at slow
+       (amp 8). The trim left tail 3 at fast (0.47 to 0.55 V of swing) and 6 to 7 at typical, where the
+       budget had 5 and 7, and Kvco rose by about 20 % at fast. Every bench had taken the budget's
+       code, and the model bench's own trim rule took the least code that reaches the target, one code
+       above the logic's.
+     - The benches take each band's code from the logic's five trim steps (``operating.trim_code``),
+       and the row ``trim_rule`` holds the rule to the RTL's cold start. A first repair (amp reset to 9,
+       steps 7 and 13, the pump base 8 % lower, commit 0e4fa5c) met the bandwidth rows but left slow at
+       tail 16 to 19 with about 1.3 V of swing, and its clean-clone CI run missed ``band_coverage`` at
+       slow (1.5766 steps). vamp now hangs below a follower like the detector's, which leaves about a
+       fifth of the spread, and the steps sit at 8 and 12. The bench ``model`` gives 3.732 to 6.375 MHz
+       and 57.62° at typical, 3.898 to 5.895 MHz and 55.83° at slow, 3.856 to 6.209 MHz and 57.91° at
+       fast (design of commit 24835ec).
+   * - The ten-cycle transistor check at slow counted 34 oscillator cycles in its first feedback period
+       (row ``loop_count``, clean-clone CI run of commit 0e4fa5c).
+     - The whole deck's divider chain starts from its initial state, and its first output period ran
+       two oscillator cycles long. The check aligned the reference with fb's first edge after the
+       enable, so that period was counted.
+     - The whole deck's runs start from fb's second edge after the enable.
 
 8 Corner crossings
 ==================

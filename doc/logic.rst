@@ -226,7 +226,7 @@ high tail code for the same swing and gives the least Kvco, so it takes the most
 are given in the following table, which is the model's trim table (patiq.operating) and is checked
 against it by a test. With the manual bit set, icp comes from its register instead. The tail code
 also follows temperature, supply and the amp register, so a calibration at one end of the
-temperature range or with amp written away from its reset value of 9 can take the wrong code. This is
+temperature range or with amp written away from its reset value of 8 can take the wrong code. This is
 open in ``signoff/pending`` (``pump_trim_kvco``).
 
 .. list-table::
@@ -234,11 +234,11 @@ open in ``signoff/pending`` (``pump_trim_kvco``).
 
    * - tail code
      - icp code
-   * - 0 to 6
+   * - 0 to 7
      - 0
-   * - 7 to 12
+   * - 8 to 11
      - 2
-   * - 13 to 31
+   * - 12 to 31
      - 7
 
 5 Registers
@@ -279,7 +279,7 @@ raises cfg_ack, and cfg_ack falls on the third edge after cfg_req falls. The reg
    * - 4
      - amp
      - rw
-     - 0x09
+     - 0x08
      - [3:0] amplitude target code
    * - 5
      - status

@@ -61,9 +61,15 @@ runs that give them are listed in the following table.
 
    * - Field
      - Run
+   * - ``band_tail_code``
+     - The tail code that the amplitude trim leaves at each band with amp at its reset value of 8
+       (``trimmed_tails`` in ``patiq_bench.blocks``). The trim's five steps run as the logic runs them
+       (``operating.trim_code``), each one a tone deck at vmid whose swing stands in for the
+       comparator: amp_hi is high where the swing lies above the amplitude at which the detector's
+       output reaches vamp (``amp_target_v``).
    * - ``band_frequency_hz``
      - Every band at ten vctrl points from 0.35 to 0.80 V, one transient each with the tone deck of
-       ``patiq_bench.blocks`` at the tail code that the amplitude budget picks.
+       ``patiq_bench.blocks`` at that band's ``band_tail_code``.
    * - ``tail_amplitude_v``
      - The amplitude budget's sweep of the odd tail codes at band 8 (``tail_budget`` in
        ``patiq_bench.blocks``), interpolated to every code. Codes below the lowest code that holds its amplitude read 0.
@@ -71,8 +77,9 @@ runs that give them are listed in the following table.
      - The bandgap, the bias block and the pump at each trim code, vctrl held at the nominal lock
        point, mean of the up and dn currents (one operating point).
    * - ``pump_gain_v``, ``pump_gain_ratio``
-     - The charge sweep of section 3 at 0.35 V, vlo, vmid, vhi and 0.80 V at the corner's trim code,
-       each gain over that code's DC current. The plant applies the ratio to every code.
+     - The charge sweep of section 3 at 0.35 V, vlo, vmid, vhi and 0.80 V at the lock band's trim code,
+       each gain over that code's DC current. The model and the plant apply the ratio to the code of
+       each band's tail code.
    * - ``branch_r_ohm``, ``branch_c_f``
      - The two window comparators driven at vctrl alone (clock held low), series C from the
        admittance at 30 kHz and series R from the admittance at 3 MHz.
@@ -115,27 +122,28 @@ linear in time cancels. Each is followed by a cycle in phase. The charge of each
 pump's output current integrated over one period, and the gain is the least-squares slope of charge
 against error (``pumpgain.gain``). One transient at each of 0.35 V, vlo, vmid, vhi and 0.80 V gives
 the gain across the window, and each lock point takes it by linear interpolation in vctrl. The
-effective gain is 89 to 93 % of the DC current at vmid and falls to 76 to 81 % at 0.35 V (model
+effective gain is 90 to 93 % of the DC current at vmid and falls to 77 to 83 % at 0.35 V (model
 bench at the three corners, schematic blocks). At the window's ends a straight line through vlo and
 vmid would miss it by 7 % (typical, 0.35 V), which is why the ends are measured.
 
 The figures of the sweep and of vctrl's load at each corner are given in the following table (bench
-``model``, ``signoff sim signoff/patiq.toml model --corner CORNER``, trim codes 2, 7 and 0, schematic
-blocks with the divider extracted, the wide-pulse detector on the PFD's outputs and ``wcomp`` on vctrl).
+``model``, ``signoff sim signoff/patiq.toml model --corner CORNER`` on the design of commit 24835ec, trim
+codes 2, 7 and 0, schematic blocks with the divider extracted, the wide-pulse detector on the PFD's
+outputs and ``wcomp`` on vctrl).
 
 =========================  ========  ========  ========
 Figure                     typical   slow      fast
 =========================  ========  ========  ========
-DC current, µA             291.0     316.0     295.0
-gain at 0.35 V, µA         239.8     240.9     243.0
-gain at vlo, µA            259.7     266.1     262.8
-gain at vmid, µA           267.6     293.2     265.3
-gain at vhi, µA            259.8     286.3     258.7
-gain at 0.80 V, µA         256.2     278.5     254.8
-branch Rb, kΩ              2.91      4.48      2.35
-branch Cb, pF              0.352     0.377     0.363
-branch pole, MHz           155       94        187
-pump output and wire, fF   264       419       254
+DC current, µA             291.0     311.6     295.0
+gain at 0.35 V, µA         240.2     239.4     243.8
+gain at vlo, µA            259.9     263.5     263.2
+gain at vmid, µA           267.7     289.3     265.7
+gain at vhi, µA            259.8     282.3     258.9
+gain at 0.80 V, µA         256.2     274.2     255.1
+branch Rb, kΩ              3.83      3.33      2.35
+branch Cb, pF              0.359     0.366     0.363
+branch pole, MHz           116       131       187
+pump output and wire, fF   261       409       254
 =========================  ========  ========  ========
 
 The logic sets the pump trim from the tail code that the amplitude trim settled on. At the three
@@ -145,22 +153,27 @@ changes little over the bands that one corner can choose, so the band code takes
 given in the following table and is ``operating.icp_code``.
 
 ================  ========  ========  ========
-tail code         0 to 5    6 to 10   11 to 31
+tail code         0 to 6    7 to 12   13 to 31
 icp code          0         2         7
 ================  ========  ========  ========
 
-The bias block's pump reference is a base of 16 units of 1.5625 µA with trim weights of 1, 2.45
-and 10 units, so codes 0, 2 and 7 give 16, 18.45 and 29.45 units. The pump's current compresses
+The logic trims the tail against the peak detector at the amp register's code, one code for every
+corner. vamp follows the detector's level at rest over the corners (analog blocks, section 5), so at
+amp 8, the register's reset value, the trim leaves a swing of 0.92, 1.02 and 1.21 V at fast, typical
+and slow, tail 6 to 7, 8 to 10 and 14 to 17 over the bands that each corner can choose, and the steps
+of 8 and 12 lie between those groups. The bias block's pump reference is a base of 16 units of
+1.5625 µA with trim weights of 1, 2.45 and 9.1 units, so codes 0, 2 and 7 give 16, 18.45 and 28.55
+units. The pump's current compresses
 above about 250 µA at slow, which is why the top weight is large. The lf cell holds R = 7.91 kΩ and
-C1 = 28.1 pF at typical (bench ``lf``). At typical the lock points span Kvco from 249 to 468 MHz/V
-and the gain falls 4 % from vmid to 0.80 V, so the bandwidth spreads over 1.87 of the window's ratio
-of 2. Code 2 and R place the typical corner 5.1 % above the floor and 1.6 % below the ceiling. A test
+C1 = 28.1 pF at typical (bench ``lf``). At typical the lock points span Kvco from 253 to 433 MHz/V
+and the gain falls 4 % from vmid to 0.80 V, so the bandwidth spreads over 1.71 of the window's ratio
+of 2. Code 2 and R place the typical corner 6.6 % above the floor and 8.9 % below the ceiling. A test
 recomputes the table from the fits with ``operating.trim_table`` on the effective gain and fails when
 the fits no longer give it. The tail code also follows temperature, supply and the amp register, so
 at the crossings the rule can pick the wrong code (``pump_trim_kvco`` in ``signoff/pending``).
 
-The window comparators load vctrl through the gates of their preamplifiers, 2.35 to 4.48 kΩ in series
-with 0.35 to 0.38 pF, a pole at 94 to 187 MHz (table above). Near the crossover the branch is a
+The window comparators load vctrl through the gates of their preamplifiers, 2.35 to 3.83 kΩ in series
+with 0.36 to 0.37 pF, a pole at 116 to 187 MHz (table above). Near the crossover the branch is a
 capacitance that adds to C2. The comparators' earlier branch (94 kΩ with 2.1 pF, a pole at 0.65 to
 0.99 MHz) was a resistance there instead, and its conductance, about a fifth of C2's susceptance at
 4 MHz, damped the filter's high pole and gave 3 to 5° of margin at 5 to 8 % of the bandwidth. The trim
@@ -173,14 +186,16 @@ and a larger C1 moves the zero down.
 The bench ``model`` also runs the sweep at the nominal lock point itself and prints the bandwidth
 and margin there on that gain (``bw_lock_mhz``, ``pm_lock_deg``, row ``lock_bandwidth``), so the
 nominal loop takes no interpolation between levels. The pump mirror fault is caught by the row
-``bandwidth_low``, because the lock point at fast keeps 3.636 MHz with it (design review, finding W2).
+``icp_base`` of the bench ``bias``, the pump reference at trim code 0.
 
 4 Loop figures
 ==============
 
 The bandwidth at every lock point, with vlo and vhi marked, and the 100 ps phase step at the
 nominal lock point are plotted for each corner in ``doc/plots/model_CORNER.png``, which ``make fits``
-draws from the model bench's runs on the split varactor (schematic netlists, model figures).
+draws from the model bench's runs (``signoff sim signoff/patiq.toml model --corner CORNER`` on the design
+of commit 24835ec, schematic netlists with the divider extracted, model figures). The legend gives each
+band's tail code from the trim and its pump code.
 
 .. image:: plots/model_typical.png
 

@@ -20,9 +20,10 @@ estimate on the schematic, with junction areas and estimated wire loads. The equ
 ~~~~~~~~~~~~~~~~~~~
 
 The deck is the tone deck of ``patiq_bench.blocks``: the VCO on its coil, loaded by the CML divider (8 fF on each output)
-and the peak detector. The tail code is the one that the amplitude budget picks at the corner (bench
-``technique``). The band and vctrl that put the oscillator at 8.0 GHz are found by bisection and secant
-steps (``operating_point`` in ``patiq_bench.blocks``), which also give Kvco across ±50 mV.
+and the peak detector. The band, tail code and vctrl are those that the cold start leaves for 8.0 GHz
+(``calibrated_point`` in ``patiq_bench.blocks``): the amplitude trim at band 8 with amp at its reset
+value of 8, the band search at vmid, the second trim at the band found, then bisection and secant steps
+to 8.0 GHz (``operating_point``), which also give Kvco across ±50 mV.
 
 1.2 Impulse sensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -105,8 +106,9 @@ restated here.
 The budget of the bench ``technique`` works at mid band and vmid from eq. 1 and eq. 6 of "Design Issues
 of LC Tuned Oscillators for Integrated Transceivers" (sections II and V). Its tank term counts the
 tank's loss and the pair through F = 1, and its tail term counts only the varactors' AM-to-PM
-conversion at mid band. The bench ``vco_pn`` prints both against the ISF's terms at the lock point
-(``tank_vs_budget_db``, ``tail_vs_budget_db``), so a budget that reads the tail too low shows there.
+conversion at mid band. The bench ``vco_pn`` prints both, taken at the calibrated tail code (log-linear
+between the budget's odd codes), against the ISF's terms at the lock point (``tank_vs_budget_db``,
+``tail_vs_budget_db``), so a budget that reads the tail too low shows there.
 
 2 Reference spur (bench ``pump``)
 ---------------------------------
@@ -114,14 +116,14 @@ conversion at mid band. The bench ``vco_pn`` prints both against the ISF's terms
 2.1 Deck
 ~~~~~~~~
 
-The bandgap and bias block set Icp. The trim code is ``operating.icp_code`` of the budget's tail code,
+The bandgap and bias block set Icp. The trim code is ``operating.icp_code`` of the calibrated tail code,
 as in the loop bench. The reference comes from a source with 30 ps edges
 behind 100 Ω, and fb from a ``tspc_div2`` stage clocked at 500 MHz by a like source, so fb reaches the
 PFD with the edge of a real divider stage. The PFD, pump and filter are on transistors, with a 0 V meter
 in the pump's output, and the oscillator cell loads vctrl with its varactors while held off (en low, its
 coil to vdd). Every instance is wired by port name, so cells that gain ports keep the deck's meaning.
-The band and vctrl that put the oscillator at 8.0 GHz come from the tank deck at the tail code of the
-amplitude budget, and Kvco from two more tones at the lock vctrl ±20 mV.
+The band, tail code and vctrl that put the oscillator at 8.0 GHz come from the tank deck as the cold
+start leaves them (``calibrated_point``), and Kvco from two more tones at the lock vctrl ±20 mV.
 
 2.2 Static offset and ripple
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~

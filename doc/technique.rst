@@ -158,7 +158,11 @@ phase-noise figure below is an estimate.
 
 The chosen code, its tail current and its differential amplitude at each corner are given in the
 datasheet, section 7.3 (bench ``technique``, schematic netlists of vco, peak_det, cml_div2,
-bandgap and bias). The bench prints a table of every code kept and the figures of the chosen one
+bandgap and bias). The logic does not load the chosen code. It trims the tail against the peak
+detector at the amp register's code. vamp follows the detector's level at rest, so the reset value of
+8 leaves a swing near the budget's at fast and typical and above it at slow, and centres the loop's
+bandwidth at the codes that the trim reaches. The datasheet, section 7.3, gives the code, swing and phase noise that the trim
+reaches beside the budget's choice. The bench prints a table of every code kept and the figures of the chosen one
 (``ceff_ff``, ``kampm``, ``kampm_bound``, ``qt``, ``q_tank``, ``q_loaded``, ``pn_tank_dbc``,
 ``pn_tail_dbc``, ``pn_total_dbc``), which are read from the run and not restated here. Its noise
 figures are estimates at 1 MHz offset from the tank frequency of band 8 at vmid, which is not the

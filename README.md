@@ -111,7 +111,7 @@ the flow's settings and results.
 `signoff/patiq.toml` (kind models) lists the leaf cells and includes the specification's limits
 (`signoff/patiq.limits.toml`) and the benches, rows and faults of each block under `signoff/parts/`. The
 command benches are scripts in `bench/patiq_bench/` on the equations of `model/patiq/`. The block
-measurements that more than one bench needs (tail-code budget, band and vctrl at a frequency, pump and
+measurements that more than one bench needs (tail-code budget, amplitude trim, band and vctrl at a frequency, pump and
 bias, filter, varactor node, PFD reset, oscillator phase noise, the logic's cold start) and the netlist
 helpers are in `bench/patiq_bench/blocks.py`, and no bench imports another. The benches and the project's
 own rows are given in the following table.
@@ -119,7 +119,7 @@ own rows are given in the following table.
 | Bench | Source | Figures | Own rows |
 |---|---|---|---|
 | `loop` | `bench/patiq_bench/loop.py` | hold_error_ps, static_error_ps, drift_ps_per_cycle, step_mismatch_pct, residual_gain, residual_lag_ns (settling pair); fb_cycles, correction_uv, power_mw (supply_power_mw plus logic_power_mw) (ten-cycle run); mosfets, settle_mosfets, cpu_s, wall_s | loop_count, loop_correction |
-| `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms; gain_lock_ua, bw_lock_mhz, pm_lock_deg (own sweep at the nominal lock point) | lock_bandwidth |
+| `model` | `bench/patiq_bench/model.py` | bw_min_mhz, bw_max_mhz, pm_min_deg, jitter_ps, coldstart_us, noise terms, each band at its trimmed tail code; gain_lock_ua, bw_lock_mhz, pm_lock_deg (own sweep at the nominal lock point); trim_rule_codes (the RTL's cold start against the trim rule) | lock_bandwidth, trim_rule |
 | `vco` | `bench/patiq_bench/tuning.py` | f_low_ghz, f_high_ghz, overlap_min_steps, coverage_min_steps, drift, Kvco per band | band_coverage, vctrl_drift |
 | `technique` | `bench/patiq_bench/technique.py` | tail_code, amplitude_mv, ceff_ff, kampm, qt (left out when infinite), gate_share_ppm, noise by source, full_scale_mv, reserve_codes | tail_reach, tail_reserve |
 | `vco_pn` | `bench/patiq_bench/vco_pn.py` | pn_1mhz_dbc, tail_margin_db, terms by source | |
@@ -138,7 +138,7 @@ own rows are given in the following table.
 | `quad`, `div2`, `buffer` | `bench/` | error_deg, divider and buffer figures | |
 | `div2_fmax` | `bench/div2_fmax.sp`, in `signoff/cml_div2.toml` | fmax_ghz, the highest input frequency that the drawn divider halves | div2_fmax |
 
-The loop bench measures what the loop needs at its corner (tail code, band and vctrl at 32 × 250 MHz,
+The loop bench measures what the loop needs at its corner (the tail code that the amplitude trim leaves, band and vctrl at 32 × 250 MHz,
 pump trim, the PFD and pump's effective gain at the lock point, filter, varactor node and vctrl's whole
 load), then runs the specification's two-run form of the closed loop. The settling pair (`settle_lock`,
 `settle_phase`) keeps every block on transistors except the oscillator and the dividers, which are one
