@@ -1169,7 +1169,9 @@ behind fb's first edge at the PFD's buffered inputs and lasts until the sampled-
 to within 5 ps, plus the 20-cycle hold window. The in-phase run starts with no error and stops at the
 model's settling, and the step response is the edge-by-edge difference of the two runs. The ten-cycle
 run (``check``) holds the whole transistor deck for ten reference cycles from lock with fb 50 ps late,
-at 2.5 ps steps. Every deck starts with pump_en low and releases it at 1 ns. The reference enters
+at 2.5 ps steps. It counts from fb's second edge, because the divider chain's first output period from
+its initial state is not a reference cycle, and its pump_en rises between fb's first two edges, so the
+PFD never sees fb's first edge. The settling pair releases pump_en at 1 ns. The reference enters
 through 100 Ω with 30 ps edges, and in ``check`` each output carries a 50 fF cap_cmim. The transients
 are noiseless, so their phase error is a settling figure, not random jitter. The two-run form's figures
 are given in the following table (bench ``loop`` run alone by ``signoff sim`` at each corner, schematic;

@@ -614,13 +614,13 @@ its fix. Figures come from schematic runs at the named corner.
      - The benches take each band's code from the logic's five trim steps (``operating.trim_code``),
        and the row ``trim_rule`` holds the rule to the RTL's cold start. A first repair (amp reset to 9,
        steps 7 and 13, the pump base 8 % lower, commit 0e4fa5c) met the bandwidth rows but left slow at
-       tail 16 to 19 with about 1.3 V of swing, and its clean-clone CI run missed ``band_coverage`` at
+       tail 16 to 19 with about 1.3 V of swing, and a clean-clone CI run of that design missed ``band_coverage`` at
        slow (1.5766 steps). vamp now hangs below a follower like the detector's, which leaves about a
        fifth of the spread, and the steps sit at 8 and 12. The bench ``model`` gives 3.732 to 6.375 MHz
        and 57.62° at typical, 3.898 to 5.895 MHz and 55.83° at slow, 3.856 to 6.209 MHz and 57.91° at
        fast (design of commit 24835ec).
    * - The ten-cycle transistor check at slow counted 34 oscillator cycles in its first feedback period
-       (row ``loop_count``, clean-clone CI run of commit 0e4fa5c).
+       (row ``loop_count``, the clean-clone CI run of the design of commit 0e4fa5c).
      - The whole deck's divider chain starts from its initial state, and its first output period ran
        two oscillator cycles long. The check aligned the reference with fb's first edge after the
        enable, so that period was counted.

@@ -150,11 +150,20 @@ class FreeSession:
         return type("Run", (), {"vectors": {"time": time, FB: fb, REF: ref}})
 
 
-def test_free_run_takes_the_edge_of_its_index():
+def test_free_run_gives_its_first_edges():
     from patiq_bench.loop import free_run
-    first, path = free_run(FreeSession(), "free", "", 11e-9)
-    second, _ = free_run(FreeSession(), "free", "", 11e-9, 1)
+    (first,), path = free_run(FreeSession(), "free", "", 11e-9)
+    (first, second), _ = free_run(FreeSession(), "free", "", 11e-9, 2)
     assert first == pytest.approx(1.5e-9, abs=1e-12) and second == pytest.approx(5.5e-9, abs=1e-12)
     assert path == pytest.approx(80e-12, abs=1e-12)
     with pytest.raises(SimulationError):
-        free_run(FreeSession(), "free", "", 4e-9, 1)
+        free_run(FreeSession(), "free", "", 4e-9, 2)
+
+
+def test_deck_holds_the_pump_off_until_its_enable():
+    from patiq_bench.loop import ENABLE, deck_body
+    early = [line for line in deck_body(1.2, 5, 8, 2, 0.57, None, 10e-9).splitlines() if line.startswith("vpump")]
+    late = [line for line in deck_body(1.2, 5, 8, 2, 0.57, None, 10e-9, enable=7.5e-9).splitlines()
+            if line.startswith("vpump")]
+    assert early == [f"vpump pump_src 0 pwl(0 0 {ENABLE:.4e} 0 {ENABLE + 50e-12:.4e} 1.2)"]
+    assert late == ["vpump pump_src 0 pwl(0 0 7.5000e-09 0 7.5500e-09 1.2)"]

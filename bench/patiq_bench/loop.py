@@ -38,9 +38,10 @@ SETTLE_BOUND = 5e-12         # the model's error within 5 % of the step, then th
 LONGEST_RUN = 600e-9
 FREE_RUN = 6e-9              # long enough for fb's first edge
 # The whole deck's divider chain starts from its initial state, and its first output period can
-# run cycles long (34 oscillator cycles at slow), so its runs start from fb's second edge.
+# run cycles long (34 oscillator cycles at slow), so its runs start from fb's second edge. The
+# pump stays off until fb's first edge has passed, or the PFD would answer it with a dn pulse
+# that lasts until the reference's first edge.
 WHOLE_FREE_RUN = 11e-9       # long enough for fb's second edge
-WHOLE_FIRST_EDGE = 1
 ENABLE = 1e-9                # pump_en rises here
 PROBE = 0.2e-9               # a reference pulse before ENABLE times the reference's path
 HOLD_CYCLES = 20
@@ -145,11 +146,11 @@ class Oscillator:
         ]
 
 
-def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks=(), oscillator=None):
+def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks=(), oscillator=None, enable=ENABLE):
     """The loop: core, reference through 100 ohm with 30 ps edges, outputs loaded with 50 fF.
 
-    pump_en rises 1 ns in, before fb's first edge, so the PFD starts reset and no node of its
-    state is forced. The pump's steering node and its follower's input start at vctrl: with
+    pump_en rises at enable, by default 1 ns in, before fb's first edge, so the PFD starts reset
+    and no node of its state is forced. The pump's steering node and its follower's input start at vctrl: with
     vctrl alone held, the operating point fails its gmin and source stepping. One reference pulse at PROBE, while the PFD is still held reset, times the
     reference's path to ref_buf. settle stays low, as in lock, so the tail filter is in place.
     With an oscillator, the settling core and the behavioural source stand for the whole core."""
@@ -182,7 +183,7 @@ def deck_body(vdd, band, tail, icp, vctrl, ref_start, stop, kicks=(), oscillator
         f"vprobe probe 0 pwl(0 0 {PROBE - 15e-12:.4e} 0 {PROBE + 15e-12:.4e} {vdd:g} {PROBE + 385e-12:.4e} {vdd:g}"
         f" {PROBE + 415e-12:.4e} 0)",
         "rref refsrc ref 100",
-        f"vpump pump_src 0 pwl(0 0 {ENABLE:.3e} 0 {ENABLE + 50e-12:.3e} {vdd:g})",
+        f"vpump pump_src 0 pwl(0 0 {enable:.4e} 0 {enable + 50e-12:.4e} {vdd:g})",
         "rpump pump_src pump_en 1k",
         "vosc osc_en 0 {vdd}",
         "vsettle settle 0 0",
@@ -320,17 +321,17 @@ def tuning_fit(session, band, tail, vctrl, centre_frequency):
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
-def free_run(session, name, body, stop=FREE_RUN, index=0):
-    """(fb's edge of that index after the enable, the reference's path to ref_buf), with the reference held low."""
+def free_run(session, name, body, stop=FREE_RUN, count=1):
+    """(fb's first count edges after 1 ns, the reference's path to ref_buf), with the reference held low."""
     ahead = session.transient(name, body, stop, probes=(FB, REF))
     edges = crossings(ahead.vectors["time"], ahead.vectors[FB], session.vdd / 2)
     edges = edges[edges > ENABLE]
     probe = crossings(ahead.vectors["time"], ahead.vectors[REF], session.vdd / 2)
-    if edges.size <= index or probe.size == 0:
-        raise SimulationError(f"{name} gave {edges.size} feedback edges after the enable, not {index + 1}, "
+    if edges.size < count or probe.size == 0:
+        raise SimulationError(f"{name} gave {edges.size} feedback edges after 1 ns, not {count}, "
                               "or no probe edge at ref_buf")
     print(f"{name}_reference_path_ps = {(probe[0] - PROBE) * 1e12:.1f}")
-    return float(edges[index]), float(probe[0] - PROBE)
+    return [float(edge) for edge in edges[:count]], float(probe[0] - PROBE)
 
 
 def transient(session, name, body, stop, probes):
@@ -490,8 +491,8 @@ def two_run(session):
     (session.folder / "settling_core.spice").write_text(core + "\n")
     lanes = Lanes()
 
-    def whole(ref_start, stop):
-        return deck_body(vdd, band, tail, code, vctrl, ref_start, stop, kicks)
+    def whole(ref_start, stop, enable):
+        return deck_body(vdd, band, tail, code, vctrl, ref_start, stop, kicks, enable=enable)
 
     def settling(oscillator, ref_start, stop):
         return deck_body(vdd, band, tail, code, vctrl, ref_start, stop, oscillator=oscillator)
@@ -517,16 +518,19 @@ def two_run(session):
         stage("tuning fit for the behavioural oscillator")
         fit = tuning_fit(session, band, tail, vctrl, point["frequency"])
         oscillator = Oscillator(core, ports, fit, vctrl, *lanes.get("varactor"))
-        stage("free runs to fb's first edge (settling deck) and second edge (whole deck)")
-        lanes.put("settling_deck", (oscillator, free_run(session, "settle_free", settling(oscillator, None, FREE_RUN))))
-        edge, path = free_run(session, "loop_free", whole(None, WHOLE_FREE_RUN), WHOLE_FREE_RUN, WHOLE_FIRST_EDGE)
+        stage("free runs to fb's first edge (settling deck) and second edge (whole deck, the pump off)")
+        (edge,), path = free_run(session, "settle_free", settling(oscillator, None, FREE_RUN))
+        lanes.put("settling_deck", (oscillator, (edge, path)))
+        (first, edge), path = free_run(session, "loop_free", whole(None, WHOLE_FREE_RUN, WHOLE_FREE_RUN),
+                                       WHOLE_FREE_RUN, 2)
+        enable = 0.5 * (first + edge)
 
         # The ten-cycle run starts with fb late at the PFD's buffered inputs, by more than the
         # loop's static error and its drift over ten cycles, so the pump's charge has one sign.
         start = edge - path - CHECK_OFFSET
         stop = start + (CHECK_CYCLES + 0.5) * period
         stage(f"check: {CHECK_CYCLES} reference cycles on transistors from lock, {STEP * 1e12:.1f} ps steps")
-        lanes.put("check", (start, transient(session, "check", whole(start, stop), stop, CHECKED)))
+        lanes.put("check", (start, transient(session, "check", whole(start, stop, enable), stop, CHECKED)))
         settling_run("settle_phase")
 
     lanes.run(model_lane, check_lane)
@@ -550,13 +554,14 @@ def full(session):
     period = 1 / REFERENCE_HZ
     kicks = tank_kicks(vdd)
 
-    def whole(ref_start, stop):
-        return deck_body(vdd, band, tail, code, vctrl, ref_start, stop, kicks)
+    def whole(ref_start, stop, enable):
+        return deck_body(vdd, band, tail, code, vctrl, ref_start, stop, kicks, enable=enable)
 
     stage("varactor node at the lock point")
     model = loop_model(session, point, *varactor_node(session, band, tail, vctrl))
-    stage("free run to fb's second edge")
-    edge, path = free_run(session, "loop_free", whole(None, WHOLE_FREE_RUN), WHOLE_FREE_RUN, WHOLE_FIRST_EDGE)
+    stage("free run to fb's second edge, the pump off")
+    (first, edge), path = free_run(session, "loop_free", whole(None, WHOLE_FREE_RUN, WHOLE_FREE_RUN), WHOLE_FREE_RUN, 2)
+    enable = 0.5 * (first + edge)
 
     step_edges = model["step_edges"]
     starts = {"loop_closed": edge + PHASE_ERROR - path, "loop_phase": edge - path}
@@ -567,7 +572,7 @@ def full(session):
           f" at {STEP * 1e12:.1f} ps steps")
     with ThreadPoolExecutor(2) as pool:
         results = dict(zip(starts, pool.map(
-            lambda name: transient(session, name, whole(starts[name], stops[name]), stops[name], probes[name]),
+            lambda name: transient(session, name, whole(starts[name], stops[name], enable), stops[name], probes[name]),
             starts)))
 
     print(f"mosfets = {count_mosfets([session.netlist, *(LEVELS / name for name in LEVEL_FILES)])}")

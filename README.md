@@ -150,7 +150,8 @@ model's settling. Their edges are paired by index, and the step response is the 
 difference, so the divider's start-up and the pump's enable are common to both and cancel. The pair gives
 `hold_error_ps` and `step_mismatch_pct`, the worst difference between that response and the sampled
 model's as a share of the step. The ten-cycle run (`check`) runs the whole transistor deck from lock
-with fb 50 ps late for ten reference cycles, and gives the count (`fb_cycles`, tank cycles per fb
+with fb 50 ps late for ten reference cycles from fb's second edge (the divider chain's first period from
+its initial state is not a reference cycle, and the pump is released between those edges), and gives the count (`fb_cycles`, tank cycles per fb
 period), the sign of the correction (`correction_uv`, the least step of the filter's C1 node toward
 lock in any cycle) and `power_mw`. `make loop` runs the full form instead (`LOOP_FORM=full`): the
 settling pair on the whole transistor deck (`loop_closed`, `loop_phase`, about 50 minutes a corner). The
