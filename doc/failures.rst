@@ -624,7 +624,11 @@ its fix. Figures come from schematic runs at the named corner.
      - The whole deck's divider chain starts from its initial state, and its first output period ran
        two oscillator cycles long. The check aligned the reference with fb's first edge after the
        enable, so that period was counted.
-     - The whole deck's runs start from fb's second edge after the enable.
+     - The whole deck's runs count from fb's second edge. A first try with the pump released at 1 ns
+       moved the filter 4.97 mV away from lock in the first counted cycle at slow (row
+       ``loop_correction``, own run), because the PFD answered fb's first edge with a dn pulse that
+       lasted until the reference's first edge, so the pump is now released between fb's first two
+       edges.
 
 8 Corner crossings
 ==================
