@@ -629,6 +629,14 @@ its fix. Figures come from schematic runs at the named corner.
        ``loop_correction``, own run), because the PFD answered fb's first edge with a dn pulse that
        lasted until the reference's first edge, so the pump is now released between fb's first two
        edges.
+   * - The logic bench's case ``calibrate_cold_run_hot`` at 2 mV/K never locked at −40 °C with the new
+       fits (4 failed checks, clean-clone CI run of commit c5a798d).
+     - The case took the typical fit 67 K from its own temperature, which shifts its curves 134 mV. The
+       search then picked band 6, whose curve ends at 7.994 GHz, short of 8.0 GHz, and the plant holds a
+       curve flat past its fitted points. With the earlier fits the same band ended at 8.012 GHz.
+     - The case takes the fit measured at −40 °C, so the calibration runs on measured curves and only
+       the heating leans on the drift. Every check of the bench passes (``signoff sim`` of the bench
+       ``logic``). Curves that go on past their points instead broke ``auto_recalibration``.
 
 8 Corner crossings
 ==================

@@ -553,7 +553,10 @@ async def hold_then_track(dut, checks):
 
 @case
 async def calibrate_cold_run_hot(dut, checks):
-    fit = fits()[0]
+    # The fit measured at -40 C, so that the calibration runs on the curves as measured and only the
+    # heating leans on the drift. Moved 67 K from its own temperature at 2 mV/K, a fit's curves
+    # shift 134 mV, and the band that the search picks can then end short of the reference.
+    fit = next(fit for fit in fits() if fit.temperature_c == -40.0)
     for drift, must_trip in ((fit.vctrl_drift_v_per_k, False), (2.0e-3, True)):
         name = f"calibrate_cold_run_hot_{drift * 1e3:.2f}mV_per_K"
         loop = await cold_start(dut, dataclasses.replace(fit, vctrl_drift_v_per_k=drift), temperature_c=-40.0)
