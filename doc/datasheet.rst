@@ -433,8 +433,8 @@ table.
 The first lock after a calibration is flagged only with vctrl between vlo and vhi, so the drift
 after calibration starts from inside that range and the window trip in track follows it.
 The time from cold start to the lock flag, with the logic's RTL in Icarus around the plant fitted at
-each corner, is the row ``cold_start`` of section 6.1 (31.78 to 32.10 µs against 40 µs, bench
-``model``, CI run of commit 02232a7). The lock test
+each corner, is the row ``cold_start`` of section 6.1 (31.38 to 32.13 µs against 40 µs, bench
+``model``, CI run of commit c5a798d). The lock test
 passes when the difference counter stays within ±1 for 128 clk cycles with phase_wide low, and the
 outputs are valid while lock is high.
 
@@ -1473,9 +1473,11 @@ pump's flicker noise, which reaches vctrl while up and dn are both on, sets the 
 7.3 Oscillator and amplitude budget
 -----------------------------------
 
-The amplitude budget's choice at each corner and the oscillator's phase noise are given in the
-following table (benches ``technique`` and ``vco_pn``, CI run of commit 5089b7a, schematic, divider
-extracted, phase noise an estimate).
+The amplitude budget's choice at each corner, the tail code that the amplitude trim reaches with amp at its
+reset value of 8, and the oscillator's phase noise at the trimmed code are given in the following table
+(benches ``technique``, ``vco_pn`` and ``vco``, CI run of commit c5a798d, schematic, divider extracted, phase
+noise an estimate). The chip runs at the trimmed code, and the budget's choice is the reference that the
+trim's target was set against.
 
 .. list-table::
    :header-rows: 1
@@ -1501,30 +1503,45 @@ extracted, phase noise an estimate).
      - 1036
      - 798
      - mV
+   * - Tail codes that the trim leaves over the 16 bands, amp 8
+     - 7 to 11
+     - 13 to 25
+     - 4 to 7
+     -
+   * - Tail code that the trim leaves at the band holding 8.0 GHz, and that band
+     - 8, band 5
+     - 14, band 1
+     - 6, band 9
+     -
+   * - Differential amplitude at that code
+     - 947
+     - 1182
+     - 885
+     - mV
    * - Amplitude at the highest tail code (row ``tail_reach``)
      - 1876.5
-     - 1473.0
+     - 1472.9
      - 2106.2
      - mV
-   * - Tail codes above the chosen one (row ``tail_reserve``)
+   * - Tail codes above the budget's choice (row ``tail_reserve``)
      - 24
      - 16
      - 26
      - codes
-   * - Oscillator phase noise at 1 MHz from 8.0 GHz (row ``phase_noise`` at slow)
-     - −112.8
-     - −114.2
-     - −112.1
+   * - Oscillator phase noise at 1 MHz from 8.0 GHz at the trimmed code (row ``phase_noise`` at slow)
+     - −113.5
+     - −114.0
+     - −113.8
      - dBc/Hz
-   * - Tail share below the total at 1 MHz (stretch row ``tail_upconversion``)
-     - 7.88
-     - 8.34
-     - 4.68
+   * - Tail share below the total at 1 MHz at the trimmed code (stretch row ``tail_upconversion``)
+     - 7.12
+     - 8.86
+     - 6.29
      - dB
-   * - VCO range over vctrl 0.35 to 0.80 V, 16 bands
-     - 7.261 to 8.485
-     - 6.982 to 8.144
-     - 7.570 to 8.810
+   * - VCO range over vctrl 0.35 to 0.80 V, 16 bands at their trimmed codes
+     - 7.269 to 8.485
+     - 6.985 to 8.155
+     - 7.577 to 8.827
      - GHz
 
 At fast the pair's gate conductance at the chosen code 5 is 37 ppm of the rest of the tank's, inside the
@@ -1533,7 +1550,7 @@ budget's resolution of 3e-4, so the budget takes Q_T as infinite and the loaded 
 resolved.
 
 The tuning curves of the 16 bands at typical are plotted below (bench ``vco``, typical, schematic,
-divider extracted, CI run of commit 5089b7a), drawn by ``python -m patiq_bench.plots tuning`` from the
+divider extracted, CI run of commit 5089b7a, every band at the budget's tail code), drawn by ``python -m patiq_bench.plots tuning`` from the
 bench's folder. The grey band is 7.68 to 8.0 GHz.
 
 .. image:: plots/tuning_typical.png
@@ -1700,10 +1717,8 @@ best figure of the committed design (CI run of commit 02232a7, where the row has
      - At the top of the window at slow the dn switch has little gate drive left, and the dn drive is
        trimmed for the balance at 0.575 V that the row ``pfd_zero`` judges (third attempt).
 
-The stretch row ``tail_upconversion`` is missed at fast (4.68 dB against 6 dB), where the oscillator
-bench's tail term (−116.8 dBc/Hz) lies 5.0 dB above the amplitude budget's, because the budget counts
-only the varactors' AM-to-PM conversion at mid band. Stretch rows gate nothing, so it is not an item of
-``signoff/pending``.
+The stretch row ``tail_upconversion`` is met at every corner, 6.29 dB at fast at the tail code that the
+trim leaves there (bench ``vco_pn``, CI run of commit c5a798d, estimate).
 
 The open items of ``signoff/pending`` that are not rows are given in the following table.
 

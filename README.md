@@ -26,15 +26,18 @@ corner and the run that made it, the drawn divider's figures and what is not met
 
 ## 1 Results
 
-The figures come from the `signoff run` of one clean-clone CI run, `.ci/run` on commit 02232a7 (empty
-HOME, 8 cores, nothing else running). The run ended with exit 0. `signoff/cml_div2.toml` gave SIGNOFF
-PASS and `signoff/patiq.toml` SIGNOFF OPEN, with 61 of 64 rows passed, every missed row pending, and its
-four faults caught. CI's time is that of a later clean-clone `.ci/run`, on commit e9423f5 (empty HOME,
-8 cores, nothing else running), which ended with exit 0 and the same 61 of 64 rows passed: 64.5 minutes
-of wall time (rows 42.6 minutes, faults 18.3) and 421 CPU minutes, against the 30-minute aim. That is
-over the 50 minutes and 300 CPU minutes that keep a loaded machine under the 120-minute limit at which a
-landing is refused. The model bench takes 80 CPU minutes of it at the three corners and its rerun for the
-fault on `lock_bandwidth` another 74. The specification's rows are
+The figures come from the `signoff run` of one clean-clone CI run, `.ci/run` on commit c5a798d (empty
+HOME, 8 cores, with other simulations running beside it for part of the run). `signoff/cml_div2.toml`
+gave SIGNOFF PASS, and in `signoff/patiq.toml` every row passed but the three pending misses and the
+row `logic_bench`, whose case `calibrate_cold_run_hot` failed 4 checks with the new fits. The next
+commit (06ea7d6) mends that case, and the bench `logic` then passes all 167 checks (`signoff sim
+signoff/patiq.toml logic`); the logic's figures below come from that run. The whole CI has not been
+run on the final commit. CI's time is that of an earlier clean-clone `.ci/run`, on commit e9423f5
+(empty HOME, 8 cores, nothing else running): 64.5 minutes of wall time (rows 42.6 minutes, faults 18.3)
+and 421 CPU minutes, against the 30-minute aim and over the 50 minutes and 300 CPU minutes that keep a
+loaded machine under the 120-minute limit at which a landing is refused. The benches now run the
+amplitude trim's steps in place of the tail-code budget, and the time of the current design on an
+unloaded machine has not been measured. The specification's rows are
 summarised in the following table, with the worst figure of the three corners (or of the row's own
 corner) and the source of each. "Divider extracted" means that the drawn divider is simulated from its
 layout, and phase noise and jitter are estimates from simulated sensitivities and device noise, never
@@ -43,22 +46,22 @@ own.
 
 | Row | Limit | Worst figure | Source | Status |
 |---|---|---|---|---|
-| Oscillator range, 16 bands over vctrl 0.35 to 0.80 V | covers 7.68 to 8.0 GHz | 7.570 to 8.144 GHz | schematic, divider extracted | met |
-| Least overlap of adjacent bands | ≥ 0.25 steps | 0.691 steps (slow) | schematic, divider extracted | met |
-| Oscillator phase noise at 1 MHz from 8.0 GHz | ≤ −102 dBc/Hz at slow | −114.2 dBc/Hz | estimate, divider extracted | met |
-| Random jitter, 10 kHz to 100 MHz at 4 GHz | ≤ 1.5 ps at typical (stretch ≤ 1.2) | 0.379 ps | estimate (model) | met, stretch met |
-| Reference spur at 8 GHz | ≤ −42 dBc | −67.9 dBc (slow) | schematic, divider extracted | met |
-| Loop bandwidth over every lockable band | 3.5 to 7 MHz | 3.679 to 6.888 MHz | model, divider extracted | met |
-| Least phase margin | ≥ 55° | 55.99° (slow) | model, divider extracted | met |
+| Oscillator range, 16 bands over vctrl 0.35 to 0.80 V | covers 7.68 to 8.0 GHz | 7.577 to 8.155 GHz | schematic, divider extracted | met |
+| Least overlap of adjacent bands | ≥ 0.25 steps | 0.602 steps (slow) | schematic, divider extracted | met |
+| Oscillator phase noise at 1 MHz from 8.0 GHz | ≤ −102 dBc/Hz at slow | −114.0 dBc/Hz | estimate, divider extracted | met |
+| Random jitter, 10 kHz to 100 MHz at 4 GHz | ≤ 1.5 ps at typical (stretch ≤ 1.2) | 0.375 ps | estimate (model) | met, stretch met |
+| Reference spur at 8 GHz | ≤ −42 dBc | −67.6 dBc (slow) | schematic, divider extracted | met |
+| Loop bandwidth over every lockable band, each at the tail code that the trim leaves | 3.5 to 7 MHz | 3.732 to 6.375 MHz (typical) | model, divider extracted | met |
+| Least phase margin | ≥ 55° | 55.83° (slow) | model, divider extracted | met |
 | Quadrature error, worst of 20 mismatch samples | ≤ 3° | 10.74° (typical) | schematic, divider extracted | missed, pending |
-| Cold start to lock | ≤ 40 µs | 32.10 µs (slow) | model with the logic's RTL | met |
-| Power in lock, outputs loaded, with the logic | ≤ 36 mW at typical | 18.29 mW (16.15 core, 2.14 logic) | schematic, divider extracted, ten transistor cycles in lock; logic from its routed netlist | met |
-| Tail upconversion below the total at 1 MHz | stretch: ≥ 6 dB | 4.68 dB (fast) | estimate, divider extracted | stretch missed |
-| Closed loop, worst error over the last 20 reference cycles | ≤ 10 ps | 8.14 ps (fast) | settling pair: schematic blocks with a behavioural oscillator and dividers; ten cycles of the whole transistor deck (divider extracted) give the count of 32 and a correction of the right sign | met |
-| Model against transistors on a 100 ps phase step | ≤ 20 % | 5.08 % (typical) | model and settling pair (schematic blocks, behavioural oscillator and dividers) | met |
+| Cold start to lock | ≤ 40 µs | 32.13 µs (fast) | model with the logic's RTL | met |
+| Power in lock, outputs loaded, with the logic | ≤ 36 mW at typical | 18.59 mW (16.68 core, 1.91 logic) | schematic, divider extracted, ten transistor cycles in lock; logic from its routed netlist | met |
+| Tail upconversion below the total at 1 MHz | stretch: ≥ 6 dB | 6.29 dB (fast) | estimate, divider extracted | stretch met |
+| Closed loop, worst error over the last 20 reference cycles | ≤ 10 ps | 8.08 ps (fast) | settling pair: schematic blocks with a behavioural oscillator and dividers; ten cycles of the whole transistor deck (divider extracted) give the count of 32 and a correction of the right sign | met |
+| Model against transistors on a 100 ps phase step | ≤ 20 % | 5.22 % (typical) | model and settling pair (schematic blocks, behavioural oscillator and dividers) | met |
 | Logic bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | RTL | met |
 | Logic's routing and antenna violations after the stock flow | 0 | 0 | layout (stock flow) | met |
-| Logic's worst setup or hold slack, flow's slow and fast corners | ≥ 0 ns | 0.116 ns (hold, fast) | layout (stock flow) | met |
+| Logic's worst setup or hold slack, flow's slow and fast corners | ≥ 0 ns | 0.115 ns (hold, fast) | layout (stock flow) | met |
 
 Of the project's own rows, the PFD's reset pulse (159, 227 and 114 ps against 80 to 150 ps) and the
 pump's charge in phase (3.84, 15.25 and 4.65 ps against 3 ps) are missed and pending. The plots of the
