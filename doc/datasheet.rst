@@ -442,7 +442,7 @@ outputs are valid while lock is high.
 =========
 
 Every figure of this section comes from the ``signoff run`` of one clean-clone CI run, ``.ci/run`` on
-commit 02232a7 with an empty HOME, unless a row says otherwise. The source of each figure is given as
+commit c5a798d with an empty HOME, unless a row says otherwise. The source of each figure is given as
 follows:
 
 - "schematic": transistor-level netlists with estimated wire loads and junction areas from the device
@@ -470,7 +470,7 @@ plot is drawn from the run of commit 02232a7.
 .. rows run begin
 
 The tables of sections 6.1 to 6.3 are written by ``python3 -m patiq_bench.datasheet`` from the CI run of
-commit 02232a7.
+commit c5a798d.
 
 .. rows run end
 
@@ -482,7 +482,7 @@ and the testbench that made it.
 
 .. spec rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 02232a7.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit c5a798d.
    Do not edit it by hand.
 
 .. list-table::
@@ -501,9 +501,9 @@ and the testbench that made it.
    * - range_low
      - Lowest frequency of the lowest band over vctrl 0.35 to 0.80 V
      - ≤ 7.68
-     - 7.261
-     - 6.982
-     - 7.570
+     - 7.269
+     - 6.985
+     - 7.577
      - GHz
      - ``vco``
      - schematic, divider extracted
@@ -511,71 +511,71 @@ and the testbench that made it.
      - Highest frequency of the highest band over vctrl 0.35 to 0.80 V
      - ≥ 8.0
      - 8.485
-     - 8.144
-     - 8.810
+     - 8.155
+     - 8.827
      - GHz
      - ``vco``
      - schematic, divider extracted
    * - band_overlap
      - Least overlap of adjacent bands
      - ≥ 0.25
-     - 1.324
-     - 0.691
-     - 1.692
+     - 1.127
+     - 0.602
+     - 1.501
      - steps
      - ``vco``
      - schematic, divider extracted
    * - phase_noise
      - Oscillator phase noise at 1 MHz from 8.0 GHz, judged at slow
      - ≤ −102
-     - (−112.8)
-     - −114.2
-     - (−112.1)
+     - (−113.5)
+     - −114.0
+     - (−113.8)
      - dBc/Hz
      - ``vco_pn``
      - estimate, divider extracted
    * - jitter
      - Random jitter, 10 kHz to 100 MHz at the 4 GHz output, judged at typical
      - ≤ 1.5
-     - 0.379
-     - (0.506)
-     - (0.347)
+     - 0.375
+     - (0.505)
+     - (0.336)
      - ps rms
      - ``model``
      - estimate (model), divider extracted
    * - spur
      - Reference spur at 8 GHz
      - ≤ −42
-     - −79.4
-     - −67.9
-     - −83.6
+     - −80.9
+     - −67.6
+     - −84.3
      - dBc
      - ``pump``
      - schematic, divider extracted
    * - bandwidth_low
      - Least loop bandwidth over every band the search can choose
      - ≥ 3.5
-     - 3.679
-     - 3.983
-     - 4.075
+     - 3.732
+     - 3.898
+     - 3.856
      - MHz
      - ``model``
      - model, divider extracted
    * - bandwidth_high
      - Greatest loop bandwidth over every band the search can choose
      - ≤ 7.0
-     - 6.888
-     - 5.764
-     - 6.836
+     - 6.375
+     - 5.895
+     - 6.209
      - MHz
      - ``model``
      - model, divider extracted
    * - phase_margin
      - Least phase margin over every band the search can choose
      - ≥ 55
-     - 56.84
-     - 55.99
-     - 57.66
+     - 57.62
+     - 55.83
+     - 57.91
      - °
      - ``model``
      - model, divider extracted
@@ -591,18 +591,18 @@ and the testbench that made it.
    * - cold_start
      - Cold start to lock, with band search and amplitude trim
      - ≤ 40
-     - 31.78
-     - 32.10
-     - 31.90
+     - 31.38
+     - 32.08
+     - 32.13
      - µs
      - ``model``
      - model with the logic's RTL, divider extracted
    * - power
      - Power in lock at typical, outputs loaded with 50 fF, with the logic's power from its netlist
      - ≤ 36
-     - 18.29
-     - (16.83)
-     - (21.17)
+     - 18.59
+     - (16.27)
+     - (21.54)
      - mW
      - ``loop``
      - schematic, divider extracted
@@ -611,18 +611,18 @@ and the testbench that made it.
        dividers, worst \|fb − ref\| at the PFD's buffered inputs over the last 20 reference cycles,
        typical
      - ≤ 10
-     - 5.842
-     - (7.449)
-     - (8.141)
+     - 5.692
+     - (6.607)
+     - (8.084)
      - ps
      - ``loop``
      - schematic, behavioural oscillator and dividers
    * - lock_corners
      - The same at every corner
      - ≤ 10
-     - 5.842
-     - 7.449
-     - 8.141
+     - 5.692
+     - 6.607
+     - 8.084
      - ps
      - ``loop``
      - schematic, behavioural oscillator and dividers
@@ -630,9 +630,9 @@ and the testbench that made it.
      - Model against transistors on the response to a 100 ps phase step, worst difference as a share of
        the step
      - ≤ 20
-     - 5.08
-     - 2.11
-     - 4.66
+     - 5.22
+     - 1.93
+     - 5.06
      - %
      - ``loop``
      - model and schematic, behavioural oscillator and dividers
@@ -640,7 +640,7 @@ and the testbench that made it.
      - Self-checking logic bench around the model, with a calibration that cannot succeed, failed checks
        of 134
      - 0
-     - 0
+     - 4 (missed)
      - –
      - –
      -
@@ -667,7 +667,7 @@ and the testbench that made it.
    * - logic_slack
      - Worst setup or hold slack at the flow's slow and fast corners, 5 % derate
      - ≥ 0
-     - 0.116
+     - 0.115
      - –
      - –
      - ns
@@ -675,6 +675,10 @@ and the testbench that made it.
      - layout (stock flow)
 
 .. spec rows table end
+
+The row ``logic_bench`` missed in that run, because its case ``calibrate_cold_run_hot`` took the typical
+fit 67 K from its own temperature at 2 mV/K. Commit 06ea7d6 gives the case the fit measured at −40 °C,
+and the bench ``logic`` then passes all 167 checks (``signoff sim signoff/patiq.toml logic``).
 
 Figures in parentheses are printed by the same run at a corner the row does not judge. The quadrature
 row was run at typical alone, as a mismatch run of 20 samples whose errors span 1.91 to 10.74°, and 15
@@ -698,7 +702,7 @@ following table.
 
 .. stretch rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 02232a7.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit c5a798d.
    Do not edit it by hand.
 
 .. list-table::
@@ -717,18 +721,18 @@ following table.
    * - jitter_stretch
      - Random jitter, 10 kHz to 100 MHz at 4 GHz, judged at typical
      - ≤ 1.2
-     - 0.379
-     - (0.506)
-     - (0.347)
+     - 0.375
+     - (0.505)
+     - (0.336)
      - ps rms
      - ``model``
      - estimate (model), divider extracted
    * - tail_upconversion
      - Tail noise upconverted below the oscillator's total phase noise at 1 MHz
      - ≥ 6
-     - 7.88
-     - 8.34
-     - 4.68 (missed)
+     - 7.12
+     - 8.86
+     - 6.29
      - dB
      - ``vco_pn``
      - estimate, divider extracted
@@ -747,7 +751,7 @@ the mean less and plus three sigma of 12 mismatch samples.
 
 .. own rows table begin
 
-.. Written by python3 -m patiq_bench.datasheet from the CI run of commit 02232a7.
+.. Written by python3 -m patiq_bench.datasheet from the CI run of commit c5a798d.
    Do not edit it by hand.
 
 .. list-table::
@@ -765,17 +769,17 @@ the mean less and plus three sigma of 12 mismatch samples.
    * - band_coverage
      - Least tuning range of any band over the pump's window, in local band steps
      - ≥ 1.6
-     - 2.399
-     - 1.719
-     - 2.801
+     - 2.199
+     - 1.658
+     - 2.642
      - steps
      - ``vco``, schematic, divider extracted
    * - vctrl_drift
      - Largest move of the locked vctrl between −40 and 125 °C after one calibration at vmid
      - ≤ 80
-     - 76.41
-     - 66.17
-     - 63.33
+     - 71.84
+     - 49.55
+     - 67.16
      - mV
      - ``vco``, schematic, divider extracted
    * - peak_load
@@ -897,7 +901,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - ≤ 900
      - 664.2
      - 855.2
-     - 534.2
+     - 534.3
      - ps
      - ``phase_wide``, schematic
    * - phase_wide_silent
@@ -911,9 +915,9 @@ the mean less and plus three sigma of 12 mismatch samples.
    * - phase_wide_hold
      - Time phase_wide stays high after the last wide pulse
      - ≥ 18
-     - 29.18
-     - 35.72
-     - 23.48
+     - 29.14
+     - 35.55
+     - 23.46
      - ns
      - ``phase_wide``, schematic
    * - filter_r
@@ -969,7 +973,7 @@ the mean less and plus three sigma of 12 mismatch samples.
      - ≤ 3
      - 3.84 (missed)
      - 15.25 (missed)
-     - 4.65 (missed)
+     - 4.64 (missed)
      - ps
      - ``cp``, schematic
    * - pump_replica_margin
@@ -1109,11 +1113,20 @@ the mean less and plus three sigma of 12 mismatch samples.
    * - lock_bandwidth
      - Loop bandwidth at the nominal lock point, on the effective pump gain and vctrl's whole load
      - ≥ 3.5
-     - 6.765
-     - 5.733
-     - 6.686
+     - 6.227
+     - 5.884
+     - 6.219
      - MHz
-     - ``gain``, model on schematic blocks, divider extracted
+     - ``model``, model, divider extracted
+   * - trim_rule
+     - Tail code that the logic's cold start reaches around the fitted plant, less the code of the model
+       bench's trim rule on the same swings
+     - ≤ 0
+     - 0
+     - 0
+     - 0
+     - codes
+     - ``model``, model, divider extracted
    * - loop_count
      - Oscillator cycles in each feedback period over ten reference cycles from lock, the one farthest
        from 32 (run check, transistors)
@@ -1127,9 +1140,9 @@ the mean less and plus three sigma of 12 mismatch samples.
      - Step of the filter's C1 node toward lock in each of ten reference cycles from lock with fb 50 ps
        late, the least (run check, transistors)
      - ≥ 0
-     - 211.3
-     - 182
-     - 247.2
+     - 192.6
+     - 152.7
+     - 235.2
      - uV
      - ``loop``, schematic, divider extracted
    * - div2_fmax
