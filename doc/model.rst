@@ -88,7 +88,8 @@ runs that give them are listed in the following table.
    * - ``vmid_v``, ``vlo_v``, ``vhi_v``
      - The bias block's outputs in the same run.
    * - ``amp_target_v``
-     - vamp of each amp code in the same run, turned into a differential tank amplitude through the
+     - vamp of each amp code from the bandgap and bias block alone (``trim_targets`` in ``patiq_bench.blocks``,
+       one operating point), turned into a differential tank amplitude through the
        peak detector's output against amplitude (seven 8 GHz sines through 100 Ω a side). Targets
        above 1.7 V are extended from the detector's last slope, and codes whose vamp lies below the
        detector's output at rest read 0.

@@ -706,7 +706,7 @@ def pump_nodes(tag):
 
 
 def pump_and_bias(session, vctrl):
-    """Icp (mean of up and dn) per trim code at vctrl, leakage with en low, vmid, vlo, vhi and vamp per amp code."""
+    """Icp (mean of up and dn) per trim code at vctrl, leakage with en low, vmid, vlo and vhi."""
     vdd = session.vdd
     text = netlist_text(session.netlist)
     lines = [f"vdd vdd 0 {vdd:g}", "xbandgap vbg vdd vdd 0 bandgap"]
@@ -728,13 +728,11 @@ def pump_and_bias(session, vctrl):
         lines += [f"v{tag}_en {tag}_en 0 0", f"v{tag}_pre {tag}_pre 0 0"]
         lines.append(instance(text, "cp", f"x{tag}_cp", pump_nodes(tag)))
         lines.append(f"v{tag}_hold {tag}_vctrl 0 {vctrl:.4f}")
-    for code in range(16):
-        lines += bias_line(f"a{code}", operating.DEFAULT_ICP_CODE, code, vdd)
     lines.append(".op")
 
     prints = [f"i(vp{code}{side}_hold)" for code in range(8) for side in ("up", "dn")]
     prints += [f"i(vleak{state}_hold)" for state in range(4)]
-    prints += ["v(p4up_vmid)", "v(p4up_vlo)", "v(p4up_vhi)"] + [f"v(a{code}_vamp)" for code in range(16)]
+    prints += ["v(p4up_vmid)", "v(p4up_vlo)", "v(p4up_vhi)"]
     result = session.run("model_pump", "\n".join(lines), commands=[f"print {name}" for name in prints])
     values = {}
     for name in prints:
@@ -754,7 +752,6 @@ def pump_and_bias(session, vctrl):
         "icp": icp,
         "leak": max(abs(values[f"i(vleak{state}_hold)"]) for state in range(4)),
         "vmid": values["v(p4up_vmid)"], "vlo": values["v(p4up_vlo)"], "vhi": values["v(p4up_vhi)"],
-        "vamp": [values[f"v(a{code}_vamp)"] for code in range(16)],
     }
 
 

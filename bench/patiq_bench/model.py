@@ -16,9 +16,9 @@ from patiq.fit import Fit
 from patiq.loopgain import Loop
 from patiq.tuning import BANDS, locate, measure_tone
 
-from .blocks import (AMP_CODE, BUDGET_BAND, DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, amplitude_targets,
-                     bias_line, chosen_row, cold_start, filter_values, instance, netlist_text, peak_transfer, pfd_reset,
-                     phase_noise, pump_and_bias, pump_gain, pump_nodes, tail_budget, tank_body, tone_series,
+from .blocks import (AMP_CODE, BUDGET_BAND, DIVIDE, REFERENCE_HZ, TONE_MEASURE, TONE_SETTLE, VMID, bias_line,
+                     chosen_row, cold_start, filter_values, instance, netlist_text, pfd_reset, phase_noise,
+                     pump_and_bias, pump_gain, pump_nodes, tail_budget, tank_body, tone_series, trim_targets,
                      trimmed_tails, varactor_node, vctrl_load)
 from .spice import Session, SimulationError, command, side_by_side
 
@@ -160,9 +160,7 @@ def main():
     # ---- amplitude trim: the tail code that the cold start leaves at each band ----
     rows, _, _ = tail_budget(session)
     budget_code = chosen_row(rows, vdd).code
-    amplitude_axis, detector_levels = peak_transfer(session)
-    vamp = pump_and_bias(session, VMID)["vamp"]
-    targets = amplitude_targets(vamp, amplitude_axis, detector_levels)
+    targets = trim_targets(session)
     tails = trimmed_tails(session, targets[AMP_CODE], range(BANDS))
 
     # ---- oscillator: every band over the window at its trimmed code ----
